@@ -1,0 +1,47 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all setup cells channel lane signoff test clean
+
+all: cells channel
+
+# SET-UP
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# CELL NETLISTS
+# xschem needs a home folder of its own and an in-memory undo list when several run at once
+cells: $(CELL_NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/cells $*.sch >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# CHANNEL
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: channel/gen_channel.py channel/ladder.py | setup
+	$(PYTHON) channel/gen_channel.py build/channel
+
+# LANE AT TYPICAL
+lane: setup all
+	signoff sim signoff/fradq.toml lane --corner tt
+
+# WHOLE SIGN-OFF
+signoff: setup all
+	signoff run signoff/fradq.toml
+
+# TESTS
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

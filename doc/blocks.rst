@@ -1,0 +1,105 @@
+Blocks and their ports
+======================
+
+Every leaf block is an xschem schematic in ``cells/`` with its symbol beside it.
+``make cells`` writes each one's SPICE subcircuit to ``build/cells/NAME.spice``.
+The levels above the leaves are hand-written SPICE in ``netlist/``.
+All logic levels are CMOS, 0 to VDD, and every subcircuit ends its port list with ``vdd vss``.
+
+Leaf cells
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - function
+   * - ``inv1``, ``inv4``
+     - ``a y vdd vss``
+     - inverters, unit and four times unit
+   * - ``nand2``, ``nor2``
+     - ``a b y vdd vss``
+     - two-input gates
+   * - ``mux2``
+     - ``a b s y vdd vss``
+     - ``y = s ? b : a``, static
+   * - ``dffr``
+     - ``d clk rst q qb vdd vss``
+     - rising-edge flip-flop, ``rst`` high clears ``q``
+   * - ``dffs``
+     - ``d clk set q qb vdd vss``
+     - rising-edge flip-flop, ``set`` high sets ``q``
+   * - ``clkgate``
+     - ``clk en gclk vdd vss``
+     - latch-based clock gate, ``en`` is taken while ``clk`` is low
+   * - ``padesd``
+     - ``pad vdd vss``
+     - kit ESD diodes and the estimated pad capacitance
+   * - ``rterm``
+     - ``pad en vdd vss``
+     - 60 ohm res_generic_po termination to VDD, on while ``en`` is high
+   * - ``vrefladder``
+     - ``c5 c4 c3 c2 c1 c0 vref vdd vss``
+     - res_high_po ladder and its code mux
+   * - ``vreffilt``
+     - ``in out vdd vss``
+     - per-bit VREF filter
+   * - ``sampler``
+     - ``in ref clk q qb vdd vss``
+     - StrongARM sampler with its output latch, decides on the rising edge of ``clk``
+   * - ``clkrx``
+     - ``inp inn out vdd vss``
+     - differential receiver for RCK
+   * - ``ckbuf``
+     - ``in out vdd vss``
+     - clock buffer
+   * - ``dlycell``
+     - ``in out tap vctrl vbp vdd vss``
+     - two current-starved inverters, tap buffer and dummy load
+   * - ``dllbias``
+     - ``vctrl vbp vdd vss``
+     - pMOS starving bias taken from VCTRL
+   * - ``bbpd``
+     - ``d clk rst q vdd vss``
+     - bang-bang detector flip-flop
+   * - ``dllcp``
+     - ``up dn c3 c2 c1 c0 vctrl vdd vss``
+     - charge pump with a 4-bit current DAC
+   * - ``dllcap``
+     - ``vctrl vss``
+     - MOS filter capacitor
+   * - ``dllstart``
+     - ``rst vctrl vdd vss``
+     - start-up switch that pulls VCTRL to VDD
+   * - ``predrv``
+     - ``in out vdd vss``
+     - pre-driver of one driver segment
+   * - ``drvpd``, ``drvpu``
+     - see ``netlist/tx.spice``
+     - pull-down and pull-up legs of the pseudo-open-drain driver
+
+Levels above
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - subcircuits
+   * - ``netlist/dll.spice``
+     - ``dll`` (master line, detectors, charge pump, filter, start-up)
+   * - ``netlist/line15.spice``
+     - ``line15`` (slaved front cell, 14 cells and the dummy)
+   * - ``netlist/mux15.spice``
+     - ``mux15_d`` (resets to tap 9), ``mux15_e`` (resets to tap 5)
+   * - ``netlist/deser4.spice``
+     - ``deser4``, ``ckdiv``
+   * - ``netlist/rxfront.spice``
+     - pad, termination, VREF and the two samplers
+   * - ``netlist/tx.spice``
+     - ``ser4``, ``drv``
+   * - ``build/channel/channel.spice``
+     - ``chan3 an vn bn af vf bf ref`` (aggressor, victim, aggressor; near ends at the slice), ``chanck tn cn tf cf ref`` (RCK pair), written by ``channel/gen_channel.py``
+   * - ``netlist/lane.spice``
+     - ``fradq_lane``, the transistor lane
