@@ -75,9 +75,12 @@ Leaf cells
    * - ``predrv``
      - ``in out vdd vss``
      - pre-driver of one driver segment
-   * - ``drvpd``, ``drvpu``
-     - see ``netlist/tx.spice``
-     - pull-down and pull-up legs of the pseudo-open-drain driver
+   * - ``drvpd``
+     - ``on5 on4 on3 on2 on1 on0 pad vdd vss``
+     - six binary pull-down legs of the pseudo-open-drain driver, gates active high
+   * - ``drvpu``
+     - ``onb5 onb4 onb3 onb2 onb1 onb0 pad vdd vss``
+     - six binary pull-up legs, gates active low
 
 Levels above
 ------------
@@ -98,7 +101,7 @@ Levels above
    * - ``netlist/rxfront.spice``
      - pad, termination, VREF and the two samplers
    * - ``netlist/tx.spice``
-     - ``ser4``, ``drv``
+     - ``ser4``, ``drv``, ``tx``
    * - ``build/channel/channel.spice``
      - ``chan3 an vn bn af vf bf ref`` (aggressor, victim, aggressor; near ends at the slice), ``chanck tn cn tf cf ref`` (RCK pair), written by ``channel/gen_channel.py``
    * - ``netlist/lane.spice``
