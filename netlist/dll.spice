@@ -1,0 +1,36 @@
+.subckt dll ckin rst force_slow c3 c2 c1 c0 pd pd3 vctrl vbp vdd vss
+
+* MASTER LINE
+xcell0 ckin out0 tap0 vctrl vbp vdd vss dlycell
+xcell1 out0 out1 tap1 vctrl vbp vdd vss dlycell
+xcell2 out1 out2 tap2 vctrl vbp vdd vss dlycell
+xcell3 out2 out3 tap3 vctrl vbp vdd vss dlycell
+xcell4 out3 out4 tap4 vctrl vbp vdd vss dlycell
+xcell5 out4 out5 tap5 vctrl vbp vdd vss dlycell
+xcell6 out5 out6 tap6 vctrl vbp vdd vss dlycell
+xcell7 out6 out7 tap7 vctrl vbp vdd vss dlycell
+xcell8 out7 out8 tap8 vctrl vbp vdd vss dlycell
+xcell9 out8 out9 tap9 vctrl vbp vdd vss dlycell
+
+* DETECTORS
+* pd high: tap 8 is already high at the tap 0 edge, so the line is early
+xpd tap8 tap0 rst pd vdd vss bbpd
+xpd3 tap3 tap0 rst pd3 vdd vss bbpd
+* Matches the load of tap 8 to that of tap 0 (two flip-flop inputs each).
+xpdload tap8 vss vss loadq vdd vss bbpd
+
+* LOOP
+xbias vctrl vbp vdd vss dllbias
+xpump pd force_slow c3 c2 c1 c0 vctrl vdd vss dllcp
+xfilter vctrl vss dllcap
+xstart rst vctrl vdd vss dllstart
+
+* WIRES
+Cw0 tap0 vss 5f $ wire estimate
+Cw3 tap3 vss 5f $ wire estimate
+Cw8 tap8 vss 5f $ wire estimate
+Cwpd pd vss 5f $ wire estimate
+Cwvc vctrl vss 20f $ wire estimate
+Cwvb vbp vss 20f $ wire estimate
+
+.ends dll
