@@ -1,5 +1,5 @@
 tx write path: driver impedance, pad edges and serialiser pattern
-.include ../netlist/deser4.spice
+.include ../netlist/ckdiv.spice
 .include ../netlist/tx.spice
 
 * CODE STIMULUS

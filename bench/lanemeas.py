@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+
+UI = 1e-9
+
+# PRBS TAPS
+POLYNOMIALS = {7: (7, 6), 9: (9, 5), 11: (11, 9), 15: (15, 14)}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def prbs(order, count, seed=1):
+    """Fibonacci LFSR bits, oldest register bit first."""
+    first, second = POLYNOMIALS[order]
+    state = seed & ((1 << order) - 1)
+    if state == 0:
+        raise MeasureError("a PRBS seed of zero never leaves zero")
+    bits = []
+    for _ in range(count):
+        feedback = ((state >> (first - 1)) ^ (state >> (second - 1))) & 1
+        bits.append((state >> (order - 1)) & 1)
+        state = ((state << 1) | feedback) & ((1 << order) - 1)
+    return bits
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path} names a column twice")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(words)} columns, not {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} runs backwards in time")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no column {name} in the waveform") from None
+
+
+# TIMING
+
+def crossings(time, value, level, direction=0):
+    """Interpolated times where value crosses level; direction +1 rising, -1 falling, 0 both."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    start, end = value[index], value[index + 1]
+    return time[index] + (level - start) / (end - start) * (time[index + 1] - time[index])
+
+
+def sample(time, value, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def phase(times, period=UI):
+    """Circular mean of event times modulo the period, in 0..period."""
+    if len(times) == 0:
+        raise MeasureError("no events to take a phase from")
+    angle = 2 * math.pi * (np.asarray(times) % period) / period
+    mean = math.atan2(np.sin(angle).mean(), np.cos(angle).mean())
+    return (mean / (2 * math.pi) * period) % period
+
+
+# BITS
+
+def bits_from_words(words):
+    """Serial bits from 4-bit words given as rows (q0, q1, q2, q3), q0 first on the line."""
+    return [int(bit) for word in words for bit in word]
+
+
+def compare(received, sent, offsets, count):
+    """Fewest errors over count bits with received[i] = sent[i + offset], searched once over offsets."""
+    best = None
+    for offset in offsets:
+        if offset < 0 or offset + count > len(sent) or count > len(received):
+            raise MeasureError(f"offset {offset} and {count} bits run past the sequences")
+        errors = sum(int(received[i] != sent[i + offset]) for i in range(count))
+        if best is None or errors < best[0]:
+            best = (errors, offset)
+    if best is None:
+        raise MeasureError("no offset to search")
+    return best
+
+
+def transitions(bits):
+    return sum(int(a != b) for a, b in zip(bits[:-1], bits[1:]))
+
+
+# EYE
+
+def inner_eye(values, bits):
+    """Lowest one less highest zero; negative when the eye is closed."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits, dtype=bool)
+    if values.shape != bits.shape:
+        raise MeasureError("values and bits differ in length")
+    if not bits.any() or bits.all():
+        raise MeasureError("an eye needs both ones and zeros")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a sample is not finite")
+    return float(values[bits].min() - values[~bits].max())
+
+
+def opening(values, bits, threshold):
+    """Vertical margin of a slicer at threshold: the smaller of the two rail distances."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits, dtype=bool)
+    return float(min(values[bits].min() - threshold, threshold - values[~bits].max()))
+
+
+def mid_level(values):
+    """Midpoint of the mean high and mean low level, from the samples alone."""
+    values = np.asarray(values, dtype=float)
+    split = 0.5 * (values.max() + values.min())
+    high, low = values[values > split], values[values <= split]
+    if not high.size or not low.size:
+        raise MeasureError("the samples hold only one level")
+    return 0.5 * (high.mean() + low.mean())
+
+
+def choose_tap(openings, first=1, last=13):
+    """Tap whose worst opening over itself and both neighbours is largest.
+
+    openings[tap][code] holds the opening; returns (tap, code, worst)."""
+    best = None
+    for tap in range(first, last + 1):
+        for code in range(len(openings[tap])):
+            worst = min(openings[tap + step][code] for step in (-1, 0, 1))
+            if not math.isfinite(worst):
+                raise MeasureError(f"opening at tap {tap} code {code} is not finite")
+            if best is None or worst > best[2]:
+                best = (tap, code, worst)
+    return best
+
+
+def edge_tap(data_tap):
+    return data_tap - 4 if data_tap >= 4 else data_tap + 4
+
+
+# ENERGY
+
+def mean_power(time, charge, volts, start, stop):
+    """Mean power drawn by a supply over a window, from the running integral of its source current."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the energy window lies outside the waveform")
+    drawn = np.interp([start, stop], time, charge)
+    return float(-(drawn[1] - drawn[0]) * volts / (stop - start))
+
+
+def energy_per_bit_pj(power, bit_rate=1e9):
+    return power / bit_rate * 1e12

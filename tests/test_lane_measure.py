@@ -1,0 +1,218 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import lanemeas as lm  # noqa: E402
+
+
+# PRBS
+
+def test_prbs7_period_and_weight():
+    bits = lm.prbs(7, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert all(bits[:k] != bits[k:k + 127] for k in range(1, 127) if k + 127 <= 254)
+
+
+def test_prbs_orders_differ():
+    assert lm.prbs(9, 127) != lm.prbs(7, 127)
+    assert sum(lm.prbs(9, 511)) == 256
+
+
+def test_prbs_zero_seed_raises():
+    with pytest.raises(lm.MeasureError):
+        lm.prbs(7, 10, seed=0)
+
+
+# WRDATA
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_reads_columns(tmp_path):
+    path = write(tmp_path, " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 -6\n")
+    waves = lm.read_wrdata(path)
+    assert list(waves) == ["time", "v(a)", "v(b)"]
+    assert waves["v(b)"][2] == -6
+    assert lm.column(waves, "V(A)")[1] == 3
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0 1\n 1e-9 2\n 2e-9\n",
+    " time v(a)\n 0 1\n 1e-9 nan\n 2e-9 3\n",
+    " time v(a)\n 0 1\n 1e-9 2x\n 2e-9 3\n",
+    " time v(a)\n 0 1\n 2e-9 2\n 1e-9 3\n",
+])
+def test_wrdata_garbled_raises(tmp_path, text):
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(write(tmp_path, text))
+
+
+def test_wrdata_missing_file_raises(tmp_path):
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_missing_column_raises():
+    with pytest.raises(lm.MeasureError):
+        lm.column({"time": np.zeros(3)}, "v(x)")
+
+
+# TIMING
+
+def test_crossings_direction_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert lm.crossings(time, value, 1.0, +1) == pytest.approx([0.5])
+    assert lm.crossings(time, value, 1.0, -1) == pytest.approx([2.5])
+    assert lm.crossings(time, value, 1.0) == pytest.approx([0.5, 2.5])
+    assert lm.crossings(time, value, 0.5, +1) == pytest.approx([0.25])
+
+
+def test_sample_outside_raises():
+    time = np.array([0.0, 1.0])
+    assert lm.sample(time, np.array([0.0, 4.0]), [0.25]) == pytest.approx([1.0])
+    with pytest.raises(lm.MeasureError):
+        lm.sample(time, np.array([0.0, 4.0]), [1.5])
+
+
+def test_phase_wraps_around_the_period():
+    times = np.array([0.95e-9, 2.05e-9, 3.0e-9 - 0.01e-9, 4.03e-9])
+    value = lm.phase(times)
+    assert min(value, 1e-9 - value) < 0.03e-9
+    assert lm.phase([0.3e-9, 1.3e-9]) == pytest.approx(0.3e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.phase([])
+
+
+# BITS
+
+def test_bits_from_words_keeps_q0_first():
+    assert lm.bits_from_words([(1, 0, 0, 0), (0, 0, 1, 1)]) == [1, 0, 0, 0, 0, 0, 1, 1]
+
+
+def test_compare_finds_offset_and_counts_errors():
+    sent = lm.prbs(7, 200)
+    received = sent[5:5 + 127]
+    assert lm.compare(received, sent, range(0, 20), 127) == (0, 5)
+    received[10] ^= 1
+    received[60] ^= 1
+    assert lm.compare(received, sent, range(0, 20), 127) == (2, 5)
+    inverted = [1 - bit for bit in sent[5:5 + 127]]
+    errors, _ = lm.compare(inverted, sent, range(0, 20), 127)
+    assert errors > 40
+
+
+def test_compare_runs_past_raises():
+    with pytest.raises(lm.MeasureError):
+        lm.compare([0] * 10, [0] * 12, range(0, 5), 10)
+    with pytest.raises(lm.MeasureError):
+        lm.compare([0] * 10, [0] * 12, [], 5)
+
+
+def test_transitions():
+    assert lm.transitions([0, 1, 1, 0, 1]) == 3
+    assert lm.transitions(lm.prbs(7, 128)) == 64
+
+
+# EYE
+
+def test_inner_eye_known_answer_and_sign():
+    values = [1.0, 0.9, 0.2, 0.35, 1.2]
+    bits = [1, 1, 0, 0, 1]
+    assert lm.inner_eye(values, bits) == pytest.approx(0.55)
+    assert lm.inner_eye(values, [0, 0, 1, 1, 0]) == pytest.approx(0.2 - 1.2)
+
+
+def test_inner_eye_picks_worst_in_either_order():
+    a = lm.inner_eye([0.8, 0.9, 0.1, 0.2], [1, 1, 0, 0])
+    b = lm.inner_eye([0.9, 0.8, 0.2, 0.1], [1, 1, 0, 0])
+    assert a == pytest.approx(0.6) and b == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("values,bits", [
+    ([1.0, 0.0], [1, 1]),
+    ([1.0, math.nan], [1, 0]),
+    ([1.0, 0.0, 1.0], [1, 0]),
+])
+def test_inner_eye_bad_input_raises(values, bits):
+    with pytest.raises(lm.MeasureError):
+        lm.inner_eye(values, bits)
+
+
+def test_opening_takes_the_nearer_rail():
+    values, bits = [1.0, 0.2], [1, 0]
+    assert lm.opening(values, bits, 0.7) == pytest.approx(0.3)
+    assert lm.opening(values, bits, 0.4) == pytest.approx(0.2)
+
+
+def test_mid_level():
+    assert lm.mid_level([1.0, 1.2, 0.2, 0.4, 1.1]) == pytest.approx(0.7)
+    with pytest.raises(lm.MeasureError):
+        lm.mid_level([0.5, 0.5])
+
+
+def test_choose_tap_ranks_by_worst_neighbour():
+    openings = [[0.0, 0.0] for _ in range(15)]
+    openings[6] = [0.30, 0.10]
+    openings[7] = [0.50, 0.20]  # best centre, but its neighbour 8 is poor
+    openings[8] = [0.05, 0.20]
+    openings[9] = [0.35, 0.20]
+    openings[10] = [0.35, 0.25]
+    openings[11] = [0.30, 0.10]
+    assert lm.choose_tap(openings) == (10, 0, pytest.approx(0.30))
+    openings[7] = [0.50, 0.05]
+    openings[8] = [0.05, 0.25]
+    openings[9] = [0.20, 0.35]
+    openings[10] = [0.25, 0.30]
+    openings[11] = [0.10, 0.10]
+    tap, code, worst = lm.choose_tap(openings)
+    assert (tap, code) == (9, 1) and worst == pytest.approx(0.25)
+
+
+def test_choose_tap_non_finite_raises():
+    openings = [[0.1] for _ in range(15)]
+    openings[5] = [math.nan]
+    with pytest.raises(lm.MeasureError):
+        lm.choose_tap(openings)
+
+
+def test_edge_tap_sides():
+    assert lm.edge_tap(9) == 5
+    assert lm.edge_tap(4) == 0
+    assert lm.edge_tap(3) == 7
+
+
+# ENERGY
+
+def test_mean_power_known_answer():
+    time = np.linspace(0, 10e-9, 101)
+    current = -np.where(time < 5e-9, 1e-3, 3e-3)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    power = lm.mean_power(time, charge, 1.8, 2e-9, 8e-9)
+    assert power == pytest.approx(1.8 * 2e-3, rel=0.02)
+    assert lm.energy_per_bit_pj(power) == pytest.approx(3.6, rel=0.02)
+
+
+def test_mean_power_sign_follows_ngspice_current():
+    time = np.array([0.0, 1e-9])
+    assert lm.mean_power(time, np.array([0.0, -1e-12]), 1.0, 0, 1e-9) == pytest.approx(1e-3)
+    assert lm.mean_power(time, np.array([0.0, 1e-12]), 1.0, 0, 1e-9) == pytest.approx(-1e-3)
+
+
+def test_mean_power_window_outside_raises():
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(lm.MeasureError):
+        lm.mean_power(time, np.zeros(2), 1.8, 0, 2e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.mean_power(time, np.zeros(2), 1.8, 0.5e-9, 0.5e-9)
