@@ -64,8 +64,8 @@ Leaf cells
      - ``d clk rst q vdd vss``
      - bang-bang detector flip-flop
    * - ``dllcp``
-     - ``up dn c3 c2 c1 c0 vctrl vdd vss``
-     - charge pump with a 4-bit current DAC
+     - ``pd force_slow c3 c2 c1 c0 vctrl vdd vss``
+     - charge pump with a 4-bit current DAC, slower while ``pd`` or ``force_slow`` is high
    * - ``dllcap``
      - ``vctrl vss``
      - MOS filter capacitor
@@ -91,18 +91,18 @@ Levels above
    * - file
      - subcircuits
    * - ``netlist/dll.spice``
-     - ``dll`` (master line, detectors, charge pump, filter, start-up)
+     - ``dll ckin rst force_slow c3 c2 c1 c0 pd pd3 vctrl vbp`` (master line, detectors, charge pump, filter, start-up)
    * - ``netlist/line15.spice``
-     - ``line15`` (slaved front cell, 14 cells and the dummy)
+     - ``line15 ckin vctrl vbp t0 .. t14`` (slaved front cell, 14 cells and the dummy)
    * - ``netlist/mux15.spice``
-     - ``mux15_d`` (resets to tap 9), ``mux15_e`` (resets to tap 5)
+     - ``mux15_d t0 .. t14 up dn rst out`` (resets to tap 9), ``mux15_e`` (resets to tap 5, same ports)
    * - ``netlist/deser4.spice``
-     - ``deser4``, ``ckdiv``
-   * - ``netlist/rxfront.spice``
-     - pad, termination, VREF and the two samplers
+     - ``deser4 d sck ck250 rst q0 q1 q2 q3``, ``deser4e`` (edge sample retimed on the data clock, same ports)
+   * - ``netlist/ckdiv.spice``
+     - ``ckdiv ck1g rst ck250 ck125``
    * - ``netlist/tx.spice``
-     - ``ser4``, ``drv``, ``tx``
+     - ``ser4 ck1g ck250 d0 d1 d2 d3 rst out``, ``drv din oe p5 .. p0 u5 .. u0 pad``, ``tx``
    * - ``build/channel/channel.spice``
      - ``chan3 an vn bn af vf bf ref`` (aggressor, victim, aggressor; near ends at the slice), ``chanck tn cn tf cf ref`` (RCK pair), written by ``channel/gen_channel.py``
    * - ``netlist/lane.spice``
-     - ``fradq_lane``, the transistor lane
+     - ``fradq_clock`` (RCK pads, receiver, buffer, DLL, slaved line, dividers) and ``fradq_lane``, the transistor lane

@@ -21,6 +21,9 @@ make lane      # installs the Python packages, builds the cells and the channel,
 make test      # installs, builds and runs the tests of the project's own measurement code
 ```
 
+`make lane` runs for several CPU hours today and does not yet finish with a result.
+`make dll`, `make tx`, `make clocks` and `make muxdeser` run the other long benches at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), and `make signoff` runs the sign-off as CI does.
+
 Both need the tools of the machine image on PATH: ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 
 ## Sign-off
@@ -32,7 +35,29 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 ## Results
 
-RESULTS_TABLE
+The transistor lane is built but has not yet carried PRBS7 to the end of a run, because one corner costs an estimated 2.5 to 3 CPU hours on this design (see the lane-cost note in doc/notes).
+Every figure below is from a schematic simulation with junction areas and estimated wire loads; nothing is extracted yet and no model exists yet.
+"CI" means the figure comes from `signoff run signoff/fradq.toml`; "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI today.
+
+| figure | tt | ss_hot | ff_cold | run |
+| --- | --- | --- | --- | --- |
+| channel loss at 500 MHz (dB) | 6.00 | | | CI, bench channel (channel model, no corner) |
+| channel FEXT at 500 MHz (dB) | -22.0 | | | CI, bench channel |
+| ngspice AC against scikit-rf (dB) | 0.036 | | | CI, bench channel |
+| ladder pulse against FFT of S21 (%) | 0.035 | | | CI, bench channel |
+| far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
+| slicer offset, mean plus 3 sigma of 10 samples (mV) | 25.7 | | | CI, bench slicer (stretch row) |
+| slicer clock to q at 10 mV overdrive (ps) | 316 | 416 | 244 | CI, bench slicer |
+| VREF kickback (mV) | 4.6 | 4.3 | 4.9 | CI, bench slicer |
+| eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | see DLL notes | long, bench dll |
+| locked tap 0 to tap 8 (ps) | 1002.3 | 1003.1 | see DLL notes | long, bench dll |
+| slaved step, smallest and largest (ps) | 125.0, 125.7 | 124.9, 125.65 | see DLL notes | long, bench dll |
+| driver pull-down code at 40 ohm | 34 | 45 | 26 | long, bench tx |
+| driver code step at 40 ohm (%) | 2.86 | 2.18 | 3.75 | long, bench tx |
+| RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks |
+| PRBS7 read and write errors | not run to the end | | | long, bench lane |
+
+Every row of the specification that is not met in CI stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
