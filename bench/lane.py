@@ -549,15 +549,19 @@ def run_lane(setup):
     return figures
 
 
-def main():
+def report(setup, label):
     try:
-        figures = run_lane(signoff_setup())
+        figures = run_lane(setup)
     except (LaneError, lm.MeasureError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return report(signoff_setup(), "lane")
 
 
 if __name__ == "__main__":

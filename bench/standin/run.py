@@ -8,7 +8,6 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 import lane  # noqa: E402
-import lanemeas as lm  # noqa: E402
 
 
 def main():
@@ -23,14 +22,7 @@ def main():
     includes = [f".param vdd={options.vdd}", f'.include "{HERE / "blocks.spice"}"',
                 f'.include "{lane.ROOT / "netlist/lane.spice"}"', f'.include "{folder / "channel/channel.spice"}"']
     setup = lane.Setup(folder, options.vdd, includes, "stand-ins")
-    try:
-        figures = lane.run_lane(setup)
-    except (lane.LaneError, lm.MeasureError) as error:
-        print(f"stand-in lane: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return lane.report(setup, "stand-in lane")
 
 
 if __name__ == "__main__":
