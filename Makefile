@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells channel signoff test clean lane dll muxdeser clocks tx dll-mismatch
+.PHONY: all setup cells channel signoff test clean lane dll muxdeser clocks tx 
 
 all: cells channel
 
@@ -34,13 +34,13 @@ build/channel/channel.spice: channel/gen_channel.py channel/ladder.py | setup
 # LONG BENCHES
 # Each runs one bench of bench/long.toml at one corner (CORNER=tt by default).
 CORNER ?= tt
-LONG := lane dll muxdeser clocks tx
+LONG := lane muxdeser clocks tx
 
 $(LONG): setup all
 	signoff sim bench/long.toml $@ --corner $(CORNER) --samples 0
 
-dll-mismatch: setup all
-	signoff sim bench/long.toml dll --corner tt --samples 10 -j 4
+dll: setup all
+	signoff sim signoff/fradq.toml dll --corner $(CORNER) --samples 0
 
 # WHOLE SIGN-OFF
 signoff: setup all

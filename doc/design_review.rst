@@ -20,7 +20,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - A line that is slower than 1 UI at its fastest setting reads "late" like one under 0.5 UI, so the forced-slow phase runs on and locks at 2 UI with 250 ps steps.
      - blocker
      - The cell's fast end is a hard target (at most 100 ps at ss_hot with real loads). A second flip-flop samples master tap 3 with tap 0 and flags a line between 4/3 and 8/3 UI.
-     - Bench ``dll`` prints ``d8_vdd_ui`` and the locked delay at every corner (0.735 UI at ss_hot). It runs from ``make dll`` and not yet in CI (pending ``dll_lock``). The logic case with a line too slow to lock is not built yet (pending ``logic``).
+     - Bench ``dll`` prints ``d8_vdd_ui`` and the delay after start-up at every corner in CI (0.735 UI at ss_hot). Its start-up at ff_cold has not settled by the end of the run (pending ``dll_lock``). The logic case with a line too slow to lock is not built yet (pending ``logic``).
    * - R2
      - An analog word slip moves the per-bit word clock by whole UIs, so at some slip and tap the word update falls on the capture edge and tracking repeats or drops a word.
      - blocker
@@ -60,7 +60,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - CI time was undercounted.
      - major, partly rejected
      - Runs, corners and samples are tabulated per bench, and faults are aimed at short benches.
-     - The whole sign-off run in CI. The count was still far too low: the transistor decks cost 25 to 40 CPU seconds per simulated ns rather than one, so the lane, dll and muxdeser benches run outside CI for now (pending ``lane_bench_cost`` and ``dll_bench_cost``).
+     - The whole sign-off run in CI. The count was still far too low: the transistor decks cost 25 to 40 CPU seconds per simulated ns rather than one, so the lane and muxdeser benches run outside CI for now (pending ``lane_bench_cost``), and the dll bench was split into a start-up deck and a slaved-step deck to fit.
    * - S1
      - In tracking mode a write of 400 ns or more feeds the slice's own driver edges to both samplers, and three updates move the tap to its limit before the next read.
      - major

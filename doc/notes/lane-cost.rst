@@ -42,7 +42,7 @@ Cause
   The clock path with the DLL, the 15-tap line and the dividers holds 843.
 * The channel ladder has 104 segments on three coupled lines and two clock lines.
   On its own it costs about 1.2 CPU s per simulated ns, which already is the whole allowance.
-* The DLL alone is slow to simulate. The dll bench's own 320 ns deck took about 26 CPU minutes at tt on this machine.
+* The DLL alone is slow to simulate. The dll bench's single 300 ns deck took about 26 CPU minutes at tt on this machine.
 * The operating point of the whole lane converged only through true gmin stepping, which took minutes before the transient began.
 * An earlier padesd with the plain junction diodes took 23 to 33 Newton iterations a time point on the RCK pads.
   The cell now uses the kit's ESD diodes and takes about 2.5.

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
+
+STARTUP_FIGURES = ["d8_vdd_ui", "lock_d8_ps", "vctrl_lock", "vctrl_drift_mv", "locked", "lock_ns"]
+STEP_FIGURES = ["step_min_ps", "step_max_ps"]
+
+# A failed measurement is left to the check of the figures below.
+FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)(?!:?\s*measure)|simulation\(s\) aborted|timestep too small|"
+                   r"could not find a valid modelname|unable to open|no such command|"
+                   r"too (few|many) parameters for subcircuit|unknown subckt", re.I | re.M)
+FIGURE = re.compile(r"^figure\s+(\w+)\s+(\S+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    except KeyError as error:
+        raise BenchError(f"signoff environment incomplete: {error}") from None
+    fields = {"HEADER": header, "CELLS": cells,
+              "DLL": ROOT / "netlist/dll.spice", "LINE15": ROOT / "netlist/line15.spice"}
+    for path in fields.values():
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    return folder, {key: f'"{path}"' for key, path in fields.items()}
+
+
+# ngspice takes the start-up file of its working folder in place of the one that signoff points
+# to, so the local copy starts from signoff's own. The parse of the kit is very slow without hsa.
+def spiceinit(folder):
+    path = folder / ".spiceinit"
+    given = Path(os.environ.get("SPICE_USERINIT_DIR", folder)) / ".spiceinit"
+    source = path if path.is_file() else given
+    lines = source.read_text().splitlines() if source.is_file() else []
+    for wanted in ("set ngbehavior=hsa", "set num_threads=1"):
+        if wanted not in lines:
+            lines.append(wanted)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, fields, wanted):
+    text = (BENCH / f"{name}.sp").read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in re.sub(r"(?m)^\*.*$", "", text):
+        raise BenchError(f"{name}.sp keeps a field that was not filled")
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    output = log.read_text(errors="replace")
+    figures = {}
+    for key, value in FIGURE.findall(output):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            continue
+    for key in wanted:
+        if math.isfinite(figures.get(key, math.nan)):
+            print(f"{key} = {figures[key]:.10g}", flush=True)
+    fatal = FATAL.search(output)
+    if done.returncode or fatal:
+        reason = fatal.group(0).strip() if fatal else f"exit {done.returncode}"
+        raise BenchError(f"{name} failed ({reason}), see {log}")
+    missing = [key for key in wanted if not math.isfinite(figures.get(key, math.nan))]
+    if missing:
+        raise BenchError(f"{name} gave no finite {', '.join(missing)}, see {log}")
+    return figures
+
+
+def main():
+    folder, fields = environment()
+    spiceinit(folder)
+
+    startup = simulate(folder, "dll_startup", fields, STARTUP_FIGURES)
+    fields["VCTRL"] = f"{startup['vctrl_lock']:.6f}"
+    simulate(folder, "dll_steps", fields, STEP_FIGURES)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"dll: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -22,7 +22,7 @@ make test      # installs, builds and runs the tests of the project's own measur
 ```
 
 `make lane` runs for several CPU hours today and does not yet finish with a result.
-`make dll`, `make tx`, `make clocks` and `make muxdeser` run the other long benches at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), and `make signoff` runs the sign-off as CI does.
+`make tx`, `make clocks` and `make muxdeser` run the other long benches, `make dll` runs the dll bench of the sign-off, at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), and `make signoff` runs the sign-off as CI does.
 
 Both need the tools of the machine image on PATH: ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 
@@ -38,6 +38,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 The transistor lane is built but has not yet carried PRBS7 to the end of a run, because one corner costs an estimated 2.5 to 3 CPU hours on this design (see the lane-cost note in doc/notes).
 Every figure below is from a schematic simulation with junction areas and estimated wire loads; nothing is extracted yet and no model exists yet.
 "CI" means the figure comes from `signoff run signoff/fradq.toml`; "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI today.
+The DLL figures come from the split dll bench (start-up deck, then the slaved-step deck), as run by `make dll CORNER=...`.
 
 | figure | tt | ss_hot | ff_cold | run |
 | --- | --- | --- | --- | --- |
@@ -49,9 +50,10 @@ Every figure below is from a schematic simulation with junction areas and estima
 | slicer offset, mean plus 3 sigma of 10 samples (mV) | 25.7 | | | CI, bench slicer (stretch row) |
 | slicer clock to q at 10 mV overdrive (ps) | 316 | 416 | 244 | CI, bench slicer |
 | VREF kickback (mV) | 4.6 | 4.3 | 4.9 | CI, bench slicer |
-| eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | see DLL notes | long, bench dll |
-| locked tap 0 to tap 8 (ps) | 1002.3 | 1003.1 | see DLL notes | long, bench dll |
-| slaved step, smallest and largest (ps) | 125.0, 125.7 | 124.9, 125.65 | see DLL notes | long, bench dll |
+| eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
+| tap 0 to tap 8 at the end of start-up (ps) | 1001.8 | 1002.4 | 951.3, still slewing | CI, bench dll |
+| slaved step, smallest and largest (ps) | 124.8, 125.4 | 125.4, 125.8 | 124.5, 125.4 | CI, bench dll |
+| slaved step over mismatch samples (ps) | 116.8 to 132.0 | | | former single-deck dll bench, 8 of 10 samples finished by hand |
 | driver pull-down code at 40 ohm | 34 | 45 | 26 | long, bench tx |
 | driver code step at 40 ohm (%) | 2.86 | 2.18 | 3.75 | long, bench tx |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks |
