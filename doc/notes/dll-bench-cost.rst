@@ -125,8 +125,9 @@ Figures
      - 125.8
      - 125.4
 
-The full deck has no ff_cold figures, because its ff_cold run did not finish. At tt and ss_hot
-the rows (``locked`` and the two steps) agree within 0.6 ps. The lock point agrees within 1 ps
+A later run of the former single deck at ff_cold (signoff sim, corner ff_cold, 60-minute limit) finished with ``locked`` = 1, ``lock_d8_ps`` = 1008.0, ``d8_vdd_ui`` = 0.432 and steps of 125.7 to 126.1 ps, so the master-only start-up settles more slowly than the full deck at ff_cold. We have not found why.
+
+At tt and ss_hot the rows (``locked`` and the two steps) agree within 0.6 ps. The lock point agrees within 1 ps
 and 1.3 mV, and the steps move by that much with the phase of the bang-bang ripple at the
 moment of measurement.
 
@@ -135,8 +136,7 @@ slaved line, which load VCTRL and vbp in the full deck. We confirmed this with t
 line added to the start-up deck. The lock time was then 144.0 ns at tt and 149.0 ns at ss_hot,
 and the other figures moved to within 0.8 mV and 0.8 ps of the full deck. That start-up deck
 took 631 s at tt, which is more than three times the cost of the master alone, so we kept the
-line out. The lock time is not a row. Where it is needed to the nanosecond, the full deck or the
-start-up deck with the line must be used.
+line out. The lock time is not a row. Where it is needed to the nanosecond, the start-up deck must carry the unclocked line.
 
 ff_cold
 -------
