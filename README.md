@@ -53,7 +53,7 @@ The DLL figures come from the split dll bench (start-up deck, then the slaved-st
 | eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
 | tap 0 to tap 8 at the end of start-up (ps) | 1001.8 | 1002.4 | 951.3, still slewing | CI, bench dll |
 | slaved step, smallest and largest (ps) | 124.8, 125.4 | 125.4, 125.8 | 124.5, 125.4 | CI, bench dll |
-| slaved step over mismatch samples (ps) | 116.8 to 132.0 | | | former single-deck dll bench, 8 of 10 samples finished by hand |
+| slaved step over 10 mismatch samples, smallest and largest (ps) | 116.7, 136.0 | | | CI, bench dll |
 | driver pull-down code at 40 ohm | 34 | 45 | 26 | long, bench tx |
 | driver code step at 40 ohm (%) | 2.86 | 2.18 | 3.75 | long, bench tx |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks |
