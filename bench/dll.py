@@ -3,12 +3,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
+sys.path.insert(0, str(BENCH))
+
+import decks  # noqa: E402
 
 STARTUP_FIGURES = ["d8_vdd_ui", "lock_d8_ps", "vctrl_lock", "vctrl_drift_mv", "locked", "lock_ns"]
 STEP_FIGURES = ["step_min_ps", "step_max_ps"]
@@ -53,17 +55,10 @@ def spiceinit(folder):
 
 
 def simulate(folder, name, fields, wanted):
-    text = (BENCH / f"{name}.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in re.sub(r"(?m)^\*.*$", "", text):
-        raise BenchError(f"{name}.sp keeps a field that was not filled")
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    output = log.read_text(errors="replace")
+    try:
+        output = decks.run(folder, name, decks.fill(BENCH / f"{name}.sp", fields), FATAL)
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from None
     figures = {}
     for key, value in FIGURE.findall(output):
         try:
@@ -73,13 +68,9 @@ def simulate(folder, name, fields, wanted):
     for key in wanted:
         if math.isfinite(figures.get(key, math.nan)):
             print(f"{key} = {figures[key]:.10g}", flush=True)
-    fatal = FATAL.search(output)
-    if done.returncode or fatal:
-        reason = fatal.group(0).strip() if fatal else f"exit {done.returncode}"
-        raise BenchError(f"{name} failed ({reason}), see {log}")
     missing = [key for key in wanted if not math.isfinite(figures.get(key, math.nan))]
     if missing:
-        raise BenchError(f"{name} gave no finite {', '.join(missing)}, see {log}")
+        raise BenchError(f"{name} gave no finite {', '.join(missing)}, see {folder / (name + '.log')}")
     return figures
 
 

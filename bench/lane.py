@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,24 +101,11 @@ FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
 
 
 def simulate(setup, name, template, fields):
-    text = (BENCH / template).read_text()
     fields = {"INCLUDES": "\n".join(setup.includes), "RAMP": f"{SUPPLY_RAMP / NS:g}n", **fields}
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in re.sub(r"(?m)^\*.*$", "", text):
-        raise LaneError(f"{template} keeps a field that was not filled")
-    deck = setup.folder / f"{name}.sp"
-    log = setup.folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], stdout=handle, stderr=subprocess.STDOUT,
-                              cwd=setup.folder)
-    output = log.read_text(errors="replace")
-    fatal = FATAL.search(output)
-    if done.returncode or fatal:
-        reason = fatal.group(0).strip() if fatal else f"exit {done.returncode}"
-        raise LaneError(f"{name} failed ({reason}), see {log}")
-    return output
+    try:
+        return decks.run(setup.folder, name, decks.fill(BENCH / template, fields), FATAL)
+    except decks.DeckError as error:
+        raise LaneError(str(error)) from None
 
 
 def wave_fields(setup, name, vectors, charges=()):
