@@ -29,23 +29,22 @@ rows of ten contacts, about 2 ohm for the whole resistor, so the simulated value
 VREF ladder
 -----------
 
-The ladder is 63 equal units (W 5.73 um, L 2.25 um) between code 0 and code 63, with a bottom
-resistor of 116 units and a top resistor of 31 units drawn as single long devices of the same
-width. VREF therefore runs from 0.55 to 0.85 VDD. We did not cover 0.5 VDD because 6 bits over
-0.35 VDD would give 10.5 mV steps at 1.89 V. The mux is a six-level binary tree of single
-pMOS pass gates, which is enough because VREF never goes below 0.5 VDD. A full transmission
-gate tree with a chain of 210 unit resistors made the slicer deck about seven times slower.
-
-The ladder draws 77 uW at the typical corner (the energy budget allows about 0.2 mW).
+The ladder is 63 equal steps between code 0 and code 63, with a bottom and a top resistor
+that place VREF between 0.55 and 0.85 VDD. We did not cover 0.5 VDD because 6 bits over
+0.35 VDD would give 10.5 mV steps at 1.89 V. A two-level 8 by 8 selector of native nMOS
+switches behind one-hot predecoders connects the chosen tap to ``vref`` with a source
+impedance of at most 7.3 kohm. The ladder draws 177 uW at the typical corner (the energy
+budget allows about 0.2 mW). The design, its bench and its figures are in ``vref-decoder``.
 
 VREF filter
 -----------
 
-``vreffilt`` is a 5 kohm res_high_po (W 0.35 um, L 4 um) and about 1 pF of nMOS gate
-capacitance (five 5 x 5 um devices). VREF is above 0.9 V, so the capacitor is in inversion.
-The local time constant is about 5 ns. Kickback from one bit reaches the shared ladder node
-through 5 kohm and is filtered again by its neighbours' capacitors, which leaves well under
-0.1 mV at a neighbour's VREF by estimate. This was not simulated with eight samplers running.
+``vreffilt`` is a 0.54 kohm res_high_po (W 2.85 um, L 3.5 um) and about 0.63 pF of nMOS gate
+capacitance (three 5 x 5 um devices). VREF is above 0.9 V, so the capacitor is in inversion.
+The capacitor is sized for kickback, and a single code step settles to within 1 mV in 13 ns
+or less. Kickback from one bit reaches the shared ladder node through the resistor and is
+filtered again by its neighbours' capacitors. This was not simulated with eight samplers
+running.
 
 Sampler
 -------
@@ -98,51 +97,52 @@ All figures are from the schematic (bench ``slicer``).
      - 72.3
      - 50.1
    * - VREF code 0 (mV)
-     - 990.1
-     - 945.1
-     - 1034.8
+     - 990.0
+     - 944.0
+     - 1035.7
    * - VREF code 32 (mV)
-     - 1264.4
-     - 1202.8
-     - 1325.9
+     - 1264.2
+     - 1202.6
+     - 1325.6
    * - VREF code 63 (mV)
-     - 1530.1
-     - 1452.5
-     - 1607.8
+     - 1529.9
+     - 1453.2
+     - 1606.5
    * - VREF step (mV)
      - 8.57
-     - 8.06
-     - 9.10
+     - 8.08
+     - 9.06
    * - ladder power (uW)
-     - 77
-     - 59
-     - 102
+     - 177
+     - 136
+     - 231
    * - pad capacitance (fF)
      - 204
      - 212
      - 191
    * - offset, nominal (mV)
-     - -1.51
-     - -1.89
-     - -0.09
+     - -2.78
+     - -3.74
+     - -2.52
    * - hysteresis (mV)
-     - 1.2
-     - 2.1
-     - 1.6
+     - 1.1
+     - 2.0
+     - 2.0
    * - kickback (mV)
-     - 4.6
-     - 4.3
-     - 4.9
+     - 7.6
+     - 7.0
+     - 8.5
    * - clock to q at 10 mV (ps)
-     - 316
+     - 315
      - 416
-     - 244
+     - 245
 
-The mismatch run (10 samples at tt) gives offsets from -15.5 to 12.7 mV, a mean of -1.8 mV
-and a standard deviation of 9.1 mV. The slicer_offset row reads 25.7 mV (mean plus three
-sigma) against 30 mV. Taken the other way, the mean less three sigma is -29.2 mV, so the
-margin is thin, and ten samples estimate sigma only to about 25%. Over the samples kickback
-stayed between 4.5 and 4.6 mV and clock to q between 313 and 322 ps.
+The mismatch run (10 samples at tt, seeds 1 to 10) gives offsets from -9.3 to 4.3 mV, a mean
+of -3.2 mV and a standard deviation of 4.2 mV, so mean plus three sigma is 9.5 mV and mean
+less three sigma is -15.8 mV against 30 mV. Over the samples kickback stayed between 7.4 and
+7.8 mV and clock to q between 310 and 319 ps. The run with the first VREF filter (5 kohm,
+1 pF) gave a standard deviation of 9.1 mV with the same sampler. We have not traced why the
+spread halved, and ten samples estimate sigma only to about 25%.
 
 The termination moves from 48.7 to 70.7 ohm over the corners because it is not trimmed.
 
