@@ -12,13 +12,18 @@ sys.path.insert(0, str(BENCH))
 
 import decks  # noqa: E402
 
-STARTUP_FIGURES = ["d8_vdd_ui", "lock_d8_ps", "vctrl_lock", "vctrl_drift_mv", "locked", "lock_ns"]
-STEP_FIGURES = ["step_min_ps", "step_max_ps"]
+STARTUP_FIGURES = ["d8_vdd_ui", "lock_d8_ps", "vctrl_lock", "vctrl_drift_mv", "locked", "lock_ns", "pd3_lock", "duty_pct"]
+STEP_FIGURES = ["step_min_ps", "step_max_ps", "line_passes"]
+FLOOR_FIGURES = ["vctrl_floor", "floor_drift_mv", "d8_floor_ps", "pd3_floor"]
 
 # A failed measurement is left to the check of the figures below.
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)(?!:?\s*measure)|simulation\(s\) aborted|timestep too small|"
                    r"could not find a valid modelname|unable to open|no such command|"
                    r"too (few|many) parameters for subcircuit|unknown subckt", re.I | re.M)
+# At the floor a line that stops leaves its delay measurements empty, which is a result and not a
+# failure of the deck.
+FLOOR_FATAL = re.compile(r"simulation\(s\) aborted|timestep too small|could not find a valid modelname|unable to open|"
+                         r"no such command|too (few|many) parameters for subcircuit|unknown subckt", re.I | re.M)
 FIGURE = re.compile(r"^figure\s+(\w+)\s+(\S+)\s*$", re.M)
 
 
@@ -54,9 +59,14 @@ def spiceinit(folder):
     path.write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, name, fields, wanted):
+def finite(figures, key):
+    return math.isfinite(figures.get(key, math.nan))
+
+
+def simulate(folder, name, fields, wanted, run=None, prefix="", fatal=FATAL):
+    run = run or name
     try:
-        output = decks.run(folder, name, decks.fill(BENCH / f"{name}.sp", fields), FATAL)
+        output = decks.run(folder, run, decks.fill(BENCH / f"{name}.sp", fields), fatal)
     except decks.DeckError as error:
         raise BenchError(str(error)) from None
     figures = {}
@@ -66,12 +76,15 @@ def simulate(folder, name, fields, wanted):
         except ValueError:
             continue
     for key in wanted:
-        if math.isfinite(figures.get(key, math.nan)):
-            print(f"{key} = {figures[key]:.10g}", flush=True)
-    missing = [key for key in wanted if not math.isfinite(figures.get(key, math.nan))]
-    if missing:
-        raise BenchError(f"{name} gave no finite {', '.join(missing)}, see {folder / (name + '.log')}")
+        if finite(figures, key):
+            print(f"{prefix}{key} = {figures[key]:.10g}", flush=True)
     return figures
+
+
+def require(figures, wanted, folder, run):
+    missing = [key for key in wanted if not finite(figures, key)]
+    if missing:
+        raise BenchError(f"{run} gave no finite {', '.join(missing)}, see {folder / (run + '.log')}")
 
 
 def main():
@@ -79,8 +92,26 @@ def main():
     spiceinit(folder)
 
     startup = simulate(folder, "dll_startup", fields, STARTUP_FIGURES)
+    require(startup, STARTUP_FIGURES, folder, "dll_startup")
     fields["VCTRL"] = f"{startup['vctrl_lock']:.6f}"
-    simulate(folder, "dll_steps", fields, STEP_FIGURES)
+    fields["FORCE"] = "0"
+    fields["TSTOP"] = "24n"
+    steps = simulate(folder, "dll_steps", fields, STEP_FIGURES)
+    require(steps, STEP_FIGURES, folder, "dll_steps")
+
+    # FLOOR
+    # Forced slow from the lock point, then the slaved line with VCTRL held where the floor stopped it.
+    floor = simulate(folder, "dll_floor", fields, FLOOR_FIGURES, fatal=FLOOR_FATAL)
+    passes = finite(floor, "d8_floor_ps") and finite(floor, "vctrl_floor")
+    if passes:
+        print(f"floor_margin_mv = {(startup['vctrl_lock'] - floor['vctrl_floor']) / 1e-3:.10g}", flush=True)
+        fields["VCTRL"] = f"{floor['vctrl_floor']:.6f}"
+        fields["FORCE"] = "{vdd}"
+        fields["TSTOP"] = "27n"
+        line = simulate(folder, "dll_steps", fields, ["step_min_ps", "step_max_ps"], run="dll_steps_floor",
+                        prefix="floor_", fatal=FLOOR_FATAL)
+        passes = line.get("line_passes") == 1
+    print(f"floor_passes = {int(passes)}", flush=True)
 
 
 if __name__ == "__main__":

@@ -73,7 +73,7 @@ adrive [forcedb acquire acquire acquire one] [force_slow c3 c2 c1 c0] dacbridge
 
 .control
 set num_threads=1
-save v(vdd) v(vctrl) v(xdll.tap0) v(xdll.tap1) v(xdll.tap2) v(xdll.tap3) v(xdll.tap4) v(xdll.tap5) v(xdll.tap6) v(xdll.tap7) v(xdll.tap8)
+save v(vdd) v(vctrl) v(pd3) v(xdll.tap0) v(xdll.tap1) v(xdll.tap2) v(xdll.tap3) v(xdll.tap4) v(xdll.tap5) v(xdll.tap6) v(xdll.tap7) v(xdll.tap8)
 run
 let half = v(vdd)[0]/2
 
@@ -137,10 +137,21 @@ echo figure vctrl_lock $&vctrl_lock
 echo figure vctrl_drift_mv $&vctrl_drift_mv
 echo figure locked $&locked
 
+* DETECTOR 3 AND DUTY CYCLE AT LOCK
+* pd3 must stay low at lock, and it misreads when tap 0 is high for more than 62.5% of a period.
+meas tran pd3max max v(pd3) from=280n to=300n
+let pd3_lock = pd3max gt half
+meas tran dutyfall when v(xdll.tap0)=$&half fall=1 td=$&lock0t0
+meas tran dutyrise when v(xdll.tap0)=$&half rise=1 td=$&dutyfall
+let duty_pct = (dutyfall - lock0t0)/(dutyrise - lock0t0)*100
+echo figure pd3_lock $&pd3_lock
+echo figure duty_pct $&duty_pct
+
 * TIME TO LOCK
 * time after reset at which VCTRL first comes within 5 mV of its locked value
 let nearlock = abs(v(vctrl) - vctrl_lock) lt 0.005
 let lock_ns = (vecmin(time + (1 - nearlock)) - 10n)/1n
 echo figure lock_ns $&lock_ns
+rusage all
 .endc
 .end

@@ -51,21 +51,22 @@ xgatedata14 t14 0 gdata14 vdd 0 clkgate
 xgateedge14 t14 0 gedge14 vdd 0 clkgate
 
 * TRACKING STATE
-* The sequencer has released reset and force_slow and holds the tracking code (1).
+* The sequencer has released reset and holds the tracking code (1). force_slow is low, or held
+* high to keep VCTRL at its floor.
 vreset rst 0 0
-vforce force_slow 0 0
+vforce force_slow 0 @FORCE@
 vcode3 c3 0 0
 vcode2 c2 0 0
 vcode1 c1 0 0
 vcode0 c0 0 {vdd}
 
-* VCTRL starts at the level that the start-up deck settled to.
+* VCTRL starts at the level that the start-up or the floor deck settled to.
 .ic v(vctrl)=@VCTRL@
 
 * The XSPICE sequencer of the start-up deck makes ngspice cut trtol to 1. This deck has no
 * XSPICE part, so it sets the same value to keep the time step, and the tap edges, as fine.
 .option bypass=1 trtol=1
-.tran 50p 24n
+.tran 50p @TSTOP@
 
 .control
 set num_threads=1
@@ -167,5 +168,14 @@ let step_min_ps = vecmin(steps)
 let step_max_ps = vecmax(steps)
 echo figure step_min_ps $&step_min_ps
 echo figure step_max_ps $&step_max_ps
+
+* CLOCK AT THE LAST TAP
+* A line near its slow end loses pulses before it stops, so tap 14 must give at least 11 rising
+* edges in the 12 ns window.
+let lastedge = 0
+meas tran lastedge when v(t14)=$&half rise=11 td=12n
+let line_passes = lastedge gt 0
+echo figure line_passes $&line_passes
+rusage all
 .endc
 .end

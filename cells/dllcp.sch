@@ -338,7 +338,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=MNSD W=1 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1170 0 0 {name=l160 lab=vctrl}
+C {devices/lab_pin.sym} 980 1170 0 0 {name=l160 lab=sink}
 C {devices/lab_pin.sym} 940 1200 0 1 {name=l161 lab=dn}
 C {devices/lab_pin.sym} 980 1230 0 0 {name=l162 lab=ndac}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l163 lab=vss}
@@ -389,12 +389,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=MNX1 W=1 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1370 0 0 {name=l184 lab=vctrl}
+C {devices/lab_pin.sym} 980 1370 0 0 {name=l184 lab=sink}
 C {devices/lab_pin.sym} 940 1400 0 1 {name=l185 lab=boost}
 C {devices/lab_pin.sym} 980 1430 0 0 {name=l186 lab=bxs}
 C {devices/lab_pin.sym} 980 1400 0 0 {name=l187 lab=vss}
 T {only while forced slow and pd reads late} 1000 1440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MNX2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MNX2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -402,4 +402,48 @@ C {devices/lab_pin.sym} 1220 1370 0 0 {name=l188 lab=bxs}
 C {devices/lab_pin.sym} 1180 1400 0 1 {name=l189 lab=vctrl}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l190 lab=vss}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l191 lab=vss}
-T {current falls with VCTRL, so it fades before the lock range} 1240 1440 0 0 0.15 0.15 {}
+T {1 um crosses the flat top by 60 ns at ff_cold, and the current fades with VCTRL before the lock range} 1240 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNEN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l192 lab=vctrl}
+C {devices/lab_pin.sym} -20 1600 0 1 {name=l193 lab=en}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l194 lab=sink}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l195 lab=vss}
+T {sinks stop while VCTRL is below the floor} 40 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1600 0 0 {name=MNFR W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 260 1570 0 0 {name=l196 lab=fs}
+C {devices/lab_pin.sym} 220 1600 0 1 {name=l197 lab=vctrl}
+C {devices/lab_pin.sym} 260 1630 0 0 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 260 1600 0 0 {name=l199 lab=vss}
+T {half the bias starving nMOS} 280 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1600 0 0 {name=MPFR W=3.2 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1570 0 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 460 1600 0 1 {name=l201 lab=pref}
+C {devices/lab_pin.sym} 500 1630 0 0 {name=l202 lab=fs}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l203 lab=vdd}
+T {three unit legs set the floor current} 520 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1600 0 0 {name=MPFI W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 740 1570 0 0 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} 700 1600 0 1 {name=l205 lab=fs}
+C {devices/lab_pin.sym} 740 1630 0 0 {name=l206 lab=en}
+C {devices/lab_pin.sym} 740 1600 0 0 {name=l207 lab=vdd}
+T {en = VCTRL above the floor} 760 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=MNFI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1570 0 0 {name=l208 lab=en}
+C {devices/lab_pin.sym} 940 1600 0 1 {name=l209 lab=fs}
+C {devices/lab_pin.sym} 980 1630 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=l211 lab=vss}

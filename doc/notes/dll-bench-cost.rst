@@ -20,8 +20,14 @@ Split bench
   0.5 ns, and the steps are averaged over the four edges after 12, 15, 18 and 21 ns of a 24 ns
   run, which mirrors the 12 ns that the full deck allows the line after its clock starts.
 
-The script writes both decks into ``$SIGNOFF_DIR`` with the corner's header and the leaf cells
-by path, and it exits non-zero when a deck fails or a figure is missing or not finite.
+* ``dll_floor.sp`` holds the master DLL forced slow at code 1 from the ``vctrl_lock`` of the
+  start-up deck for 150 ns and measures the floor, the tap 0 to tap 8 delay there and ``pd3``.
+  The steps deck then runs a second time (27 ns) with VCTRL at that floor and ``force_slow``
+  held. The note on the DLL control-voltage floor gives their figures.
+
+The script writes the decks into ``$SIGNOFF_DIR`` with the corner's header and the leaf cells
+by path, and it exits non-zero when a deck fails or a start-up or step figure is missing or not
+finite. A line that stops at the floor is a result, so it gives ``floor_passes`` = 0 instead.
 
 Two details are needed for the figures to match:
 
@@ -57,7 +63,9 @@ Every run was single-threaded, on a machine that was running other simulations a
      - ff_cold
      - 353 s
 
-At tt the start-up deck takes about 180 s and the steps deck about 130 s. The start-up deck
+At tt the start-up deck takes about 180 s and the steps deck about 130 s. These times predate
+KLU in every deck. With KLU and the two floor runs added, the bench took 282 s of ngspice
+analysis time at tt, 233 s at ss_hot and 312 s at ff_cold. The start-up deck
 takes about as many time points as the full deck (31212 against 31378 at tt), so the saving
 comes from the devices in each deck. In a 40 ns trial at tt the master alone took 32 s, the
 master with the unclocked line 81 s, and the full deck more than 187 s. The thirty clock gates
@@ -151,8 +159,11 @@ Its ``pd`` read early for 19 ns and VCTRL fell from 0.856 to 0.841 V before the 
 reversed, so its steps were measured while the line was still slowing down.
 
 The full deck has the same timeline and sequencer and can be expected to end in the same
-state, but that has not been shown. The ``dll_lock`` row at ff_cold needs a start-up that runs long enough for tracking to
-settle at every corner. That has not been run.
+state, but that has not been shown.
+
+With the boost nMOS widened (see the note on the DLL start-up, section on the faster boost) the
+forced-slow phase ends 48 ns earlier at ff_cold, tracking has settled well before 280 ns, and the
+split bench gave ``locked`` = 1 there with ``lock_d8_ps`` = 1012.3 and ``vctrl_lock`` = 0.8446 V.
 
 Mismatch
 --------

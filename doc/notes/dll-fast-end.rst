@@ -54,7 +54,7 @@ Slow end
 
 The slow end at ff_cold was taken from the same six-cell chain, built from the final cells with
 ``dllbias``. One cell takes 121 ps at VCTRL = 0.85 V, 173 ps at 0.80 V and 201 ps at 0.78 V.
-Below about 0.76 V a 1 GHz clock no longer passes the chain. The pump, held at "slower", pulls
-VCTRL to 0 V in the full ``dll`` subcircuit, so the slowest setting lies well beyond 160 ps.
-Note that a line stopped this way also freezes the detector, and only the logic's time-out
-will then end the start-up.
+Below about 0.76 V a 1 GHz clock no longer passes the chain. The pump, held at "slower", used
+to pull VCTRL to 0 V in the full ``dll`` subcircuit and freeze the detector. It now stops at a
+floor near 0.80 V, where the master line takes 1.40 UI at ff_cold (see the note on the DLL
+control-voltage floor).

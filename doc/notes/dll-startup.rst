@@ -40,3 +40,20 @@ Bench ``dll`` locked at tt and ss_hot with the boost in place. The ff_cold run o
 bench did not finish within the 30 minute time-out, so the boost has not yet been shown to
 stop inside the window at ff_cold. An earlier run of the master line alone at ff_cold (before
 the detector offset was fixed) started at 0.43 UI and settled near one period.
+
+Faster boost
+------------
+
+With the boost nMOS at 0.42 um the split bench at ff_cold released ``force_slow`` at 177 ns and
+ended the acquisition code at 273 ns, and tracking at code 1 then needed another 20 to 40 ns to
+remove the last excursion of the acquisition limit cycle. Whether ``locked`` read 1 at 300 ns
+depended on where that cycle ended. Two runs of the same start-up (one 450 ns long) gave
+``lock_d8_ps`` of 951 and 1052 ps over the 280 to 300 ns window, and the longer run settled at
+0.845 V by 290 ns.
+
+We widened the boost nMOS (``MNX2``) to 1 um. It still falls with VCTRL and still stops with
+``pd``, so the window is crossed at code 1 as before. At ff_cold the flat top is now crossed by
+60 ns, ``force_slow`` falls at 129 ns, the acquisition ends at 225 ns and tracking has settled by
+about 235 ns (a 450 ns run of the start-up deck). Bench ``dll`` at ff_cold then gave ``locked``
+= 1 with ``lock_d8_ps`` = 1012.3 and VCTRL at 0.8446 V. At tt and ss_hot the line reads early at
+VDD, so the boost is not used and their start-up is unchanged.

@@ -1,0 +1,229 @@
+DLL control-voltage floor
+=========================
+
+The charge pump stops sinking current from VCTRL at a floor near 0.80 V, so a clock always
+passes the master line and the slaved lines, and the detectors never freeze. Before the floor,
+the pump held at "slower" pulled VCTRL to 0 V, the line stopped below about 0.76 V and only
+the logic's time-out could end a start-up.
+
+Design
+------
+
+The floor sits in ``dllcp`` and uses five devices.
+
+- ``MNFR`` is a replica of the bias starving nMOS at half its width (1 um, L = 0.15 um), with
+  its gate on VCTRL. It works against ``MPFR``, three unit legs of the pump reference
+  (1.2 times the 10 uA reference).
+- Above the floor the replica wins, ``fs`` is low and ``en`` is high. Below it ``fs`` rises and
+  the inverter ``MPFI``/``MNFI`` pulls ``en`` low.
+- ``MNEN`` sits between VCTRL and both sinks (the DAC sink ``MNSD`` and the boost ``MNX1``), so
+  ``en`` low stops every path that pulls VCTRL down.
+
+The floor only cuts the sinks. It never sources current into VCTRL, so it adds no offset to the
+bang-bang loop at lock, and the pump's source still works below the floor, so the loop can always
+move VCTRL up again. Because the floor is a current taken from the pump reference, the floor voltage
+stays near 0.80 V at every corner, while the lock point moves from 0.845 V to 0.911 V.
+
+.. list-table:: Ports of ``dllcp`` (unchanged)
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - ``pd``
+     - in
+     - detector, high when the line is early
+   * - ``force_slow``
+     - in
+     - holds the pump at "slower"
+   * - ``c3`` .. ``c0``
+     - in
+     - DAC code, unit leg 4 uA
+   * - ``vctrl``
+     - inout
+     - filter node
+   * - ``vdd``, ``vss``
+     - inout
+     - supply
+
+``dllcp`` now holds 52 MOS devices and the reference resistor, and the ``dll`` subcircuit 297
+devices.
+
+Forced-slow phase
+-----------------
+
+The sequencer stand-in of the start-up deck holds code 1 while ``force_slow`` is high, which is
+the lowest code that moves VCTRL (code 0 turns every leg off). The boost sink adds current only
+while ``pd`` reads late, that is before the line enters the lock window and after an overshoot. In
+the window the pump therefore runs at code 1 alone, about 1 mV/ns. Note that the sequencer
+stand-in of the lane deck still forces slow at code 2.
+
+At the floor the line is 1.40 UI long at ff_cold, so ``pd`` reads late and ``pd3`` low, and a closed
+loop returns to lock by itself. At tt and ss_hot the floor lies beyond 1.5 UI, where ``pd`` reads
+early and ``pd3`` reads high, so the logic sees a line that is too slow and can restart.
+
+Where the clock stops
+---------------------
+
+We ramped VCTRL down at 2 mV/ns with the pump idle, in a scratch deck holding the master DLL and
+one ``line15`` (pump idle, bench source on VCTRL through 100 ohm), and counted the rising edges at
+each tap. The long slaved line loses pulses at its last taps before the master line stops,
+because the pulse shrinks a little in every cell near the slow end.
+
+.. list-table:: VCTRL at which the clock stops, ramp deck, schematic
+   :header-rows: 1
+
+   * - corner
+     - master tap 8
+     - slaved tap 14
+     - floor
+   * - tt
+     - 0.767 V
+     - about 0.785 V
+     - 0.806 V
+   * - ss_hot
+     - 0.751 V
+     - about 0.760 V
+     - 0.797 V
+   * - ff_cold
+     - 0.755 V
+     - about 0.780 V
+     - 0.799 V
+
+At ff_cold the floor has about 20 mV to the slaved line's limit and 45 mV to the lock point,
+which is the narrowest place. The floor has not been run under mismatch at ff_cold.
+
+Figures
+-------
+
+Bench ``dll`` now runs four decks in its run folder: the start-up, the slaved steps in tracking,
+``dll_floor.sp`` (the master forced slow at code 1 from its lock point for 150 ns) and the slaved
+steps deck again with VCTRL at the floor and ``force_slow`` held.
+
+.. list-table:: Bench ``dll``, signoff sim signoff/fradq.toml dll --samples 0, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``d8_vdd_ui``
+     - 0.5609
+     - 0.7347
+     - 0.4269
+   * - ``lock_d8_ps``
+     - 1002.0
+     - 996.5
+     - 1012.3
+   * - ``vctrl_lock`` (V)
+     - 0.8758
+     - 0.9109
+     - 0.8446
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ``pd3_lock``
+     - 0
+     - 0
+     - 0
+   * - ``duty_pct``
+     - 48.9
+     - 48.6
+     - 48.9
+   * - ``step_min_ps``
+     - 124.92
+     - 125.27
+     - 125.63
+   * - ``step_max_ps``
+     - 125.56
+     - 125.83
+     - 126.15
+   * - ``vctrl_floor`` (V)
+     - 0.8065
+     - 0.7975
+     - 0.7991
+   * - ``floor_margin_mv``
+     - 69.4
+     - 113.4
+     - 45.5
+   * - ``d8_floor_ps``
+     - 1519.8
+     - 1617.3
+     - 1398.0
+   * - ``pd3_floor``
+     - 1
+     - 1
+     - 0
+   * - ``floor_step_min_ps``
+     - 187.3
+     - 192.0
+     - 162.7
+   * - ``floor_step_max_ps``
+     - 189.9
+     - 201.6
+     - 173.4
+   * - ``floor_passes``
+     - 1
+     - 1
+     - 1
+
+``floor_margin_mv`` is the lock VCTRL less the floor. ``floor_passes`` is 1 when the master line
+has a tap 0 to tap 8 delay at the floor and slaved tap 14 gives at least 11 rising edges in
+12 ns there. ``line_passes`` is the same edge check in tracking and read 1 at every corner. The
+slowest setting is now the floor, at 1.40 UI at ff_cold against the 1.25 UI that the start-up
+needs. Against the split bench before the floor (tt and ss_hot), the lock VCTRL moved by at most
+0.5 mV, the fast end by 0.0001 UI and the slaved steps by at most 0.2 ps. ``lock_d8_ps`` at
+ss_hot came out 6 ps shorter, which is inside the bang-bang ripple at the moment of measurement
+(the first run with the floor gave 1001.8 ps there).
+
+First sizing
+------------
+
+The first floor used four unit legs, sized from a DC run of the bias current and the reference
+current. A DC sweep of the pump then put the floor at 0.83 V at every corner, which at ff_cold
+is only 15 mV below the lock point and shorter than 1.25 UI. We did not trace the error to one
+device and set the leg count from the sweep instead. Three legs gave about 0.80 to 0.81 V in the
+same sweep.
+
+Cost
+----
+
+CPU time is ngspice's analysis time of each deck, single-threaded, on a loaded machine.
+
+.. list-table:: CPU per simulated ns, bench ``dll``
+   :header-rows: 1
+
+   * - deck
+     - devices
+     - simulated
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``dll_startup``
+     - 297
+     - 300 ns
+     - 0.40 s
+     - 0.31 s
+     - 0.50 s
+   * - ``dll_steps``
+     - 1061
+     - 24 ns
+     - 2.07 s
+     - 2.07 s
+     - 1.86 s
+   * - ``dll_floor``
+     - 297
+     - 150 ns
+     - 0.33 s
+     - 0.29 s
+     - 0.38 s
+   * - ``dll_steps``, at the floor
+     - 1061
+     - 27 ns
+     - 2.30 s
+     - 1.67 s
+     - 2.23 s
+
+The whole bench took 282 s of analysis at tt, 233 s at ss_hot and 312 s at ff_cold, of which the
+two floor runs take 90 to 117 s.
