@@ -1,60 +1,61 @@
-Run time of the mux and deserialiser bench
-==========================================
+Run time of the tap mux benches
+===============================
 
-The muxdeser deck steps ``mux15_d`` over 40 requests and checks the words of ``deser4`` while it does.
-It was meant to run in under 3 CPU minutes at tt.
-It needs hours, and the target is unmet.
+The register mux made bench ``muxdeser`` cost about 3.4 CPU hours a corner (2400 devices,
+353 ns). With the mux of the tap mux note the deck runs in about 4 CPU minutes a corner, so it
+can run in CI.
 
-What was seen
--------------
+Bench ``muxdeser``
+------------------
 
-The deck holds about 2400 MOSFETs: ``mux15_d`` (about 1480), the fifteen clock gates that stand in for the edge mux's inputs, ``deser4`` and ``ckdiv``.
-The runs below used the model files and ngspice settings that ``signoff sim`` writes (``ngbehavior=hsa``, ``ng_nomodcheck``) on this shared machine.
+The deck holds 1014 MOS devices: ``mux15`` (430), the sampler (23), ``deser4`` as committed
+before the leaner flops (547) and seven ``inv4`` inputs for the edge deserialiser's clock pins
+(14). It simulates 183 ns: the deserialiser is released at 10 ns, the first enable change comes
+at 22 ns, the 40 changes follow 4.025 ns apart, and 4 ns of tail close the run.
 
-.. list-table::
+.. list-table:: Bench ``muxdeser``, schematic
    :header-rows: 1
 
-   * - run
-     - simulated
-     - timepoints
-     - CPU
-   * - whole deck with ``deser4e``, tt
-     - 2 ns
-     - 501
-     - 16 s to read, 79 s transient
-   * - same, Sparse in place of KLU
-     - 2 ns
-     - 501
-     - 123 s in all (KLU 111 s)
-   * - ``mux15_d`` alone with its fifteen taps, tt
-     - 6 ns
-     - 1496
-     - 129 s transient
-   * - same, taps from smooth tanh sources
-     - 6 ns
-     - 1214
-     - 117 s transient
-   * - deck with four requests, tt
-     - 64 ns
-     - 16107
-     - 8 s to read, 2220 s transient
+   * - corner
+     - iterations
+     - CPU (s)
+     - CPU a simulated ns (s)
+   * - tt
+     - 68859
+     - 232
+     - 1.27
+   * - ss_hot
+     - 64947
+     - 217
+     - 1.19
+   * - ff_cold
+     - 76320
+     - 283
+     - 1.55
 
-Cause
------
+Each run shared the machine with other ngspice jobs, and an earlier tt run on a busier machine
+took 289 s. A device costs 3.3 to 3.7 us an iteration, and the run needs 880 MB.
 
-Fifteen 1 GHz taps give 30 edges every nanosecond, so the step is held near 4 ps (about 250 timepoints a nanosecond, three to four Newton iterations each).
-Every iteration evaluates every BSIM4 instance, and with the kit's binned models that costs 20 to 40 ms for the whole deck on this machine.
-Quiet flip-flops cost as much as switching ones.
-Without ``ngbehavior=hsa`` the subcircuit expansion alone grows with the square of the device count (72 s for one mux, 252 s for two).
+What made it short:
 
-What was tried
---------------
+- The mux without a register has 430 devices in place of 1541, and the request
+  synchronisers and their 8 ns spacing are gone.
+- A step needs only two enable changes one CK250 cycle apart, so 20 steps give the 40 phases of
+  the sweep, and the run is 183 ns in place of 353 ns.
+- A CK250 source stands in for the divider (182 devices).
+- ``.option bypass=1`` took bench ``mux15`` at tt from 50.1 s to 39.2 s, and its delays moved
+  by less than 0.1 ps.
+- A 25 ps limit on the time step (the default is the 5 ps print step) took the same run from
+  10032 to 4574 iterations and 16.4 s, and lengthened its delays by 3 to 5 ps. The stepping
+  deck only counts edges and checks words, so it uses the limit. Bench ``mux15`` measures
+  delays and keeps the 5 ps limit.
 
-- The requests come 8 ns apart, twice as close as the logic sends them, which halves the run.
-- ``deser4e`` is left out of this deck, and ``sck`` carries one deserialiser and the flop that stands in for the sampler.
-- Smooth tap sources without breakpoints saved 16% of the points and no time.
-- Sparse was slower than KLU.
+With the leaner deserialiser flops the deck will hold fewer devices and run faster still.
 
-The 40 requests cannot be cut, because the request must walk over one RCK period in 25 ps steps, and the data tap must visit taps 0 and 14.
-The deck takes 353 ns of simulated time, which at the 35 CPU seconds a nanosecond of the tt run above is about 3.4 CPU hours a corner.
-The bench therefore needs a time allowance far above the 30 minutes that a signoff run allows by default.
+Other benches
+-------------
+
+Bench ``mux15`` holds two muxes, two samplers and the load stand-ins, 934 MOS devices for
+12 ns. It took 38 s at tt, 47 s at ss_hot and 39 s at ff_cold, about 3.5 CPU s a simulated ns.
+Bench ``tapgate_tau`` runs two sweeps of 49 and 26 tap gates for 3 ns each with tight
+tolerances, 75 s at ss_hot.
