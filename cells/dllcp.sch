@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} -20 1600 0 1 {name=l193 lab=en}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l194 lab=sink}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l195 lab=vss}
 T {sinks stop while VCTRL is below the floor} 40 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1600 0 0 {name=MNFR W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 240 1600 0 0 {name=MNFR W=1 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -420,8 +420,8 @@ C {devices/lab_pin.sym} 260 1570 0 0 {name=l196 lab=fs}
 C {devices/lab_pin.sym} 220 1600 0 1 {name=l197 lab=vctrl}
 C {devices/lab_pin.sym} 260 1630 0 0 {name=l198 lab=vss}
 C {devices/lab_pin.sym} 260 1600 0 0 {name=l199 lab=vss}
-T {half the bias starving nMOS} 280 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1600 0 0 {name=MPFR W=3.2 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
+T {four 1 um devices, narrow like the bias starving nMOS, for matching} 280 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1600 0 0 {name=MPFR W=3.2 L=1 nf=1 mult=12 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 500 1570 0 0 {name=l200 lab=vdd}
 C {devices/lab_pin.sym} 460 1600 0 1 {name=l201 lab=pref}
 C {devices/lab_pin.sym} 500 1630 0 0 {name=l202 lab=fs}
 C {devices/lab_pin.sym} 500 1600 0 0 {name=l203 lab=vdd}
-T {three unit legs set the floor current} 520 1640 0 0 0.15 0.15 {}
+T {twelve unit legs set the floor current} 520 1640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1600 0 0 {name=MPFI W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -64,8 +64,8 @@ Every run was single-threaded, on a machine that was running other simulations a
      - 353 s
 
 At tt the start-up deck takes about 180 s and the steps deck about 130 s. These times predate
-KLU in every deck. With KLU and the two floor runs added, the bench took 282 s of ngspice
-analysis time at tt, 233 s at ss_hot and 312 s at ff_cold. The start-up deck
+KLU in every deck. With KLU and the two floor runs added, the bench took 220 s of ngspice
+analysis time at tt, 244 s at ss_hot and 269 s at ff_cold. The start-up deck
 takes about as many time points as the full deck (31212 against 31378 at tt), so the saving
 comes from the devices in each deck. In a 40 ns trial at tt the master alone took 32 s, the
 master with the unclocked line 81 s, and the full deck more than 187 s. The thirty clock gates
@@ -163,7 +163,8 @@ state, but that has not been shown.
 
 With the boost nMOS widened (see the note on the DLL start-up, section on the faster boost) the
 forced-slow phase ends 48 ns earlier at ff_cold, tracking has settled well before 280 ns, and the
-split bench gave ``locked`` = 1 there with ``lock_d8_ps`` = 1012.3 and ``vctrl_lock`` = 0.8446 V.
+split bench gave ``locked`` = 1 there in two runs, with ``lock_d8_ps`` of 1012.3 and 1006.6 ps and
+``vctrl_lock`` = 0.8445 V.
 
 Mismatch
 --------

@@ -11,9 +11,9 @@ Design
 
 The floor sits in ``dllcp`` and uses five devices.
 
-- ``MNFR`` is a replica of the bias starving nMOS at half its width (1 um, L = 0.15 um), with
-  its gate on VCTRL. It works against ``MPFR``, three unit legs of the pump reference
-  (1.2 times the 10 uA reference).
+- ``MNFR`` is a replica of the bias starving nMOS, four separate devices of 1 um by 0.15 um with
+  their gates on VCTRL. It works against ``MPFR``, twelve unit legs of the pump reference (4.8
+  times the 10 uA reference, about 43 uA at tt).
 - Above the floor the replica wins, ``fs`` is low and ``en`` is high. Below it ``fs`` rises and
   the inverter ``MPFI``/``MNFI`` pulls ``en`` low.
 - ``MNEN`` sits between VCTRL and both sinks (the DAC sink ``MNSD`` and the boost ``MNX1``), so
@@ -22,7 +22,8 @@ The floor sits in ``dllcp`` and uses five devices.
 The floor only cuts the sinks. It never sources current into VCTRL, so it adds no offset to the
 bang-bang loop at lock, and the pump's source still works below the floor, so the loop can always
 move VCTRL up again. Because the floor is a current taken from the pump reference, the floor voltage
-stays near 0.80 V at every corner, while the lock point moves from 0.845 V to 0.911 V.
+stays near 0.80 V at every corner, while the lock point moves from 0.845 V to 0.911 V. The
+comparator draws its reference current all the time, about 80 uW at tt.
 
 .. list-table:: Ports of ``dllcp`` (unchanged)
    :header-rows: 1
@@ -58,7 +59,7 @@ while ``pd`` reads late, that is before the line enters the lock window and afte
 the window the pump therefore runs at code 1 alone, about 1 mV/ns. Note that the sequencer
 stand-in of the lane deck still forces slow at code 2.
 
-At the floor the line is 1.40 UI long at ff_cold, so ``pd`` reads late and ``pd3`` low, and a closed
+At the floor the line is 1.39 UI long at ff_cold, so ``pd`` reads late and ``pd3`` low, and a closed
 loop returns to lock by itself. At tt and ss_hot the floor lies beyond 1.5 UI, where ``pd`` reads
 early and ``pd3`` reads high, so the logic sees a line that is too slow and can restart.
 
@@ -108,17 +109,17 @@ steps deck again with VCTRL at the floor and ``force_slow`` held.
      - ss_hot
      - ff_cold
    * - ``d8_vdd_ui``
-     - 0.5609
+     - 0.5608
      - 0.7347
-     - 0.4269
+     - 0.4271
    * - ``lock_d8_ps``
-     - 1002.0
-     - 996.5
-     - 1012.3
+     - 1002.2
+     - 994.2
+     - 1006.6
    * - ``vctrl_lock`` (V)
-     - 0.8758
-     - 0.9109
-     - 0.8446
+     - 0.8768
+     - 0.9111
+     - 0.8445
    * - ``locked``
      - 1
      - 1
@@ -130,39 +131,39 @@ steps deck again with VCTRL at the floor and ``force_slow`` held.
    * - ``duty_pct``
      - 48.9
      - 48.6
-     - 48.9
+     - 48.8
    * - ``step_min_ps``
-     - 124.92
-     - 125.27
-     - 125.63
-   * - ``step_max_ps``
+     - 125.13
+     - 125.33
      - 125.56
-     - 125.83
-     - 126.15
+   * - ``step_max_ps``
+     - 125.71
+     - 125.87
+     - 126.06
    * - ``vctrl_floor`` (V)
-     - 0.8065
-     - 0.7975
+     - 0.8064
+     - 0.7974
      - 0.7991
    * - ``floor_margin_mv``
-     - 69.4
-     - 113.4
-     - 45.5
+     - 70.4
+     - 113.7
+     - 45.4
    * - ``d8_floor_ps``
-     - 1519.8
-     - 1617.3
-     - 1398.0
+     - 1520.3
+     - 1618.5
+     - 1394.6
    * - ``pd3_floor``
      - 1
      - 1
      - 0
    * - ``floor_step_min_ps``
-     - 187.3
-     - 192.0
-     - 162.7
+     - 187.6
+     - 191.5
+     - 163.5
    * - ``floor_step_max_ps``
-     - 189.9
-     - 201.6
-     - 173.4
+     - 189.8
+     - 201.2
+     - 173.8
    * - ``floor_passes``
      - 1
      - 1
@@ -171,20 +172,27 @@ steps deck again with VCTRL at the floor and ``force_slow`` held.
 ``floor_margin_mv`` is the lock VCTRL less the floor. ``floor_passes`` is 1 when the master line
 has a tap 0 to tap 8 delay at the floor and slaved tap 14 gives at least 11 rising edges in
 12 ns there. ``line_passes`` is the same edge check in tracking and read 1 at every corner. The
-slowest setting is now the floor, at 1.40 UI at ff_cold against the 1.25 UI that the start-up
+slowest setting is now the floor, at 1.39 UI at ff_cold against the 1.25 UI that the start-up
 needs. Against the split bench before the floor (tt and ss_hot), the lock VCTRL moved by at most
-0.5 mV, the fast end by 0.0001 UI and the slaved steps by at most 0.2 ps. ``lock_d8_ps`` at
-ss_hot came out 6 ps shorter, which is inside the bang-bang ripple at the moment of measurement
-(the first run with the floor gave 1001.8 ps there).
+0.5 mV, the fast end by less than 0.0001 UI and the slaved steps by at most 0.35 ps.
+``lock_d8_ps`` at ss_hot came out at 1001.8, 996.5 and 994.2 ps in three runs with the floor,
+against 1002.4 ps before, which is inside the bang-bang ripple at the moment of measurement.
 
-First sizing
-------------
+Sizing
+------
 
-The first floor used four unit legs, sized from a DC run of the bias current and the reference
-current. A DC sweep of the pump then put the floor at 0.83 V at every corner, which at ff_cold
-is only 15 mV below the lock point and shorter than 1.25 UI. We did not trace the error to one
-device and set the leg count from the sweep instead. Three legs gave about 0.80 to 0.81 V in the
-same sweep.
+The first floor had a single 1 um replica and four unit legs, sized from a DC run of the bias
+current and the reference current. A DC sweep of the pump then put the floor at 0.83 V at every
+corner, which at ff_cold is only 15 mV below the lock point and shorter than 1.25 UI. We did not
+trace the error to one device and set the leg count from the sweep instead. Three legs gave
+about 0.80 to 0.81 V in the same sweep.
+
+That floor met every corner but spread too far under mismatch (next section), because a single
+1 um by 0.15 um replica has a large threshold spread. A single 4 um replica with twelve legs put
+the floor 30 to 44 mV lower, and lowest at ff_cold, because a narrow device has a higher
+threshold than a wide one. Four separate 1 um devices keep the narrow-device threshold of the
+first replica, so with four times the legs the DC sweep gave the same floor as before at all
+three corners, and the threshold spread falls by half.
 
 Cost
 ----
@@ -203,27 +211,28 @@ CPU time is ngspice's analysis time of each deck, single-threaded, on a loaded m
    * - ``dll_startup``
      - 297
      - 300 ns
-     - 0.40 s
-     - 0.31 s
-     - 0.50 s
+     - 0.32 s
+     - 0.37 s
+     - 0.38 s
    * - ``dll_steps``
      - 1061
      - 24 ns
-     - 2.07 s
-     - 2.07 s
-     - 1.86 s
+     - 1.72 s
+     - 1.91 s
+     - 1.90 s
    * - ``dll_floor``
      - 297
      - 150 ns
-     - 0.33 s
+     - 0.27 s
      - 0.29 s
-     - 0.38 s
+     - 0.33 s
    * - ``dll_steps``, at the floor
      - 1061
      - 27 ns
-     - 2.30 s
-     - 1.67 s
-     - 2.23 s
+     - 1.59 s
+     - 1.58 s
+     - 2.26 s
 
-The whole bench took 282 s of analysis at tt, 233 s at ss_hot and 312 s at ff_cold, of which the
-two floor runs take 90 to 117 s.
+The whole bench took 220 s of analysis at tt, 244 s at ss_hot and 269 s at ff_cold, of which the
+two floor runs take 84 to 111 s. Other runs of the same decks on the same machine differed by up
+to 25%, with the load.

@@ -55,5 +55,5 @@ We widened the boost nMOS (``MNX2``) to 1 um. It still falls with VCTRL and stil
 ``pd``, so the window is crossed at code 1 as before. At ff_cold the flat top is now crossed by
 60 ns, ``force_slow`` falls at 129 ns, the acquisition ends at 225 ns and tracking has settled by
 about 235 ns (a 450 ns run of the start-up deck). Bench ``dll`` at ff_cold then gave ``locked``
-= 1 with ``lock_d8_ps`` = 1012.3 and VCTRL at 0.8446 V. At tt and ss_hot the line reads early at
+= 1 in two runs, with ``lock_d8_ps`` of 1012.3 and 1006.6 ps and VCTRL at 0.8445 V. At tt and ss_hot the line reads early at
 VDD, so the boost is not used and their start-up is unchanged.
