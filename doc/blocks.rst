@@ -30,6 +30,12 @@ Leaf cells
    * - ``dffs``
      - ``d clk set q qb vdd vss``
      - rising-edge flip-flop, ``set`` high sets ``q``
+   * - ``dffq``
+     - ``d clk q vdd vss``
+     - lean rising-edge flip-flop without reset, for data
+   * - ``dffrq``
+     - ``d clk rst q vdd vss``
+     - lean rising-edge flip-flop, ``rst`` high clears ``q``
    * - ``clkgate``
      - ``clk en gclk vdd vss``
      - latch-based clock gate, ``en`` is taken while ``clk`` is low
