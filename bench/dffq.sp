@@ -107,5 +107,6 @@ echo "dffq_tcq_fall_ps = $&dffq_tcq_fall_ps"
 echo "dffrq_tcq_rise_ps = $&dffrq_tcq_rise_ps"
 echo "dffrq_tcq_fall_ps = $&dffrq_tcq_fall_ps"
 echo "dffq_setup_ps = $&dffq_setup_ps"
+rusage all
 .endc
 .end
