@@ -34,13 +34,13 @@ build/channel/channel.spice: channel/gen_channel.py channel/ladder.py | setup
 # LONG BENCHES
 # Each runs one bench of bench/long.toml at one corner (CORNER=tt by default).
 CORNER ?= tt
-LONG := lane muxdeser clocks tx
+LONG := muxdeser clocks tx
 
 $(LONG): setup all
 	signoff sim bench/long.toml $@ --corner $(CORNER) --samples 0
 
-dll: setup all
-	signoff sim signoff/fradq.toml dll --corner $(CORNER) --samples 0
+lane dll: setup all
+	signoff sim signoff/fradq.toml $@ --corner $(CORNER) --samples 0
 
 # WHOLE SIGN-OFF
 signoff: setup all

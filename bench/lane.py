@@ -13,12 +13,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
+import dll  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
-LEVELS = ["netlist/dll.spice", "netlist/line15.spice", "netlist/mux15.spice", "netlist/deser4.spice", "netlist/ckdiv.spice",
-          "netlist/tx.spice", "netlist/lane.spice"]
+LEVELS = ["netlist/dll.spice", "netlist/line15.spice", "netlist/mux15.spice", "netlist/deser4.spice",
+          "netlist/ckdiv.spice", "netlist/tx.spice", "netlist/lane.spice"]
 
 UI = 1e-9
 NS = 1e-9
@@ -27,23 +28,31 @@ SUPPLY_RAMP = 2e-9
 CONTROL_EDGE = 40e-12
 TAPS = 15
 RESET_DATA_TAP = 9
-RESET_EDGE_TAP = 5
+RESET_VREF_CODE = 32
 
 # TIMELINE
 DATA_START = 1 * NS
-RX_RESET_END = 12 * NS
-FIRST_STEP = 20 * NS
-STEP_PERIOD = 16 * NS      # requests at least 16 ns apart
-STEP_WIDTH = 8 * NS
-SETTLE = 12 * NS
+RX_RESET_END = 10 * NS     # release of the dividers and deserialisers, at the reset taps
+ALIGN_START = 22 * NS      # words at the reset taps that the word alignment stand-in reads
+ALIGN_WORDS = 3
+FIRST_STEP = ALIGN_START + ALIGN_WORDS * 4 * NS
+STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
+STEP_BREAK = 4.5 * NS
+SETTLE = 8 * NS
+SCAN_START = 16 * NS
+SCAN_BITS = 130
+SCAN_SPAN = 3              # taps either side of the bit centre that the eye scan may choose
 WORDS = 32                 # 128 bits compared in each direction
-WRITE_START = 30 * NS
-DLL_RESET_END = 20 * NS
-DLL_STOP = 320 * NS
-DLL_SETTLED = 40 * NS      # VCTRL is averaged over the last 40 ns
-REVERSALS = 4              # detector reversals that declare lock
+WRITE_START = 16 * NS
+WORD_LAUNCH = 1 * NS
+AGGRESSOR_LAUNCH = DATA_START + 1.1 * NS    # victim launch at tt (RCK to ck1g, serialiser, driver) plus half a UI
 TRACK_CODE = 1
-AGGRESSOR_DELAY = "250p"
+
+# SETTLED STATE
+LOCK_WINDOW_PS = 30        # master tap 0 to tap 8 within this of one period
+VREF_WINDOW = 5e-3
+LATENCIES = range(0, 40)
+EDGE_SLOTS = range(-2, 3)
 
 PRBS_VICTIM = (7, 1)
 PRBS_AGGRESSOR_A = (9, 1)
@@ -55,11 +64,12 @@ class LaneError(Exception):
 
 
 class Setup:
-    def __init__(self, folder, vdd, includes, label):
+    def __init__(self, folder, vdd, includes, label, dll_fields):
         self.folder = Path(folder)
         self.vdd = vdd
         self.includes = includes
         self.label = label
+        self.dll_fields = dll_fields
 
 
 # SIGNOFF SET-UP
@@ -67,8 +77,8 @@ class Setup:
 def signoff_setup():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
@@ -76,6 +86,7 @@ def signoff_setup():
     for path in (header, cells, *(ROOT / level for level in LEVELS)):
         if not path.is_file():
             raise LaneError(f"missing {path}")
+    dll.spiceinit(folder)
     channel = folder / "channel"
     run_logged([sys.executable, str(ROOT / "channel/gen_channel.py"), str(channel)], folder / "channel.log")
     if not (channel / "channel.spice").is_file():
@@ -83,7 +94,8 @@ def signoff_setup():
     includes = [f'.include "{header}"', f'.include "{cells}"']
     includes += [f'.include "{ROOT / level}"' for level in LEVELS]
     includes.append(f'.include "{channel / "channel.spice"}"')
-    return Setup(folder, vdd, includes, corner)
+    dll_fields = {"HEADER": f'"{header}"', "CELLS": f'"{cells}"', "DLL": f'"{ROOT / "netlist/dll.spice"}"'}
+    return Setup(folder, vdd, includes, corner, dll_fields)
 
 
 def run_logged(command, log):
@@ -171,59 +183,31 @@ def rck_sources(stop, vdd):
             f"v_rck_c src_c 0 {clock_pwl(DATA_START, stop, vdd, invert=True)}"]
 
 
-# DLL START-UP
+# DLL
+# The start-up deck of the dll bench, run again in this corner's folder. The lane decks start
+# VCTRL at the value it settles to, and the lane stops here if the master line has not locked at
+# one period (tap 0 to tap 8 by chained crossings) or if the tap-3 detector reads high.
 
 def dll_run(setup):
-    vectors = ["v(xclock.vctrl)", "v(dll_pd)", "v(dll_force_slow)", "v(cp3)", "v(rck_t)", "v(rck_c)", "v(ck1g)",
-               "v(t0)", "v(t8)", "v(t14)"]
-    fields, path = wave_fields(setup, "dll", vectors)
-    lines = rck_sources(DLL_STOP, setup.vdd)
-    lines += control("dll_rst", [(0.0, 1), (DLL_RESET_END, 0)], setup.vdd)
-    lines += control("rx_rst", [(0.0, 1), (4 * NS, 0)], setup.vdd)
-    sequencer = ["aseen0 sq_pd sq_ck NULL sq_rst sq_seen0 NULL sq_dff"]
-    sequencer += [f"aseen{k} sq_seen{k - 1} sq_ck NULL sq_rst sq_seen{k} NULL sq_dff" for k in range(1, 8)]
-    sequencer += ["aeight [" + " ".join(f"sq_seen{k}" for k in range(8)) + "] sq_eight sq_and",
-                  "aclose [sq_eight sq_closed] sq_close sq_or",
-                  "aclosed sq_close sq_ck NULL sq_rst sq_closed NULL sq_dff",
-                  "aturn [sq_seen0 sq_seen1] sq_turn sq_xor"]
-    previous = "sq_closed"
-    for k in range(1, REVERSALS + 1):
-        sequencer += [f"aturned{k} [sq_turn {previous}] sq_turned{k} sq_and",
-                      f"ahold{k} [sq_turned{k} sq_count{k}] sq_hold{k} sq_or",
-                      f"acount{k} sq_hold{k} sq_ck NULL sq_rst sq_count{k} NULL sq_dff"]
-        previous = f"sq_count{k}"
-    sequencer += [f"atrack {previous} sq_track_b sq_inv",
-                  "aacquire [sq_closed sq_track_b] sq_acquire sq_and",
-                  "aslow [sq_closed sq_rst] sq_slow sq_nor",
-                  "adrive [sq_slow sq_acquire sq_acquire sq_track_b sq_closed] "
-                  "[slow_src cp3_src cp2_src cp1_src cp0_src] sq_dac",
-                  "rslow slow_src dll_force_slow 200"]
-    sequencer += [f"rcp{bit} cp{bit}_src cp{bit} 200" for bit in range(4)]
-    fields |= {"STIMULUS": "\n".join(lines), "SEQUENCER": "\n".join(sequencer), "STOP": f"{DLL_STOP / NS:g}n"}
-    simulate(setup, "dll", "lane_dll.sp", fields)
-    waves = lm.read_wrdata(path)
-    time = waves["time"]
-    vctrl = lm.column(waves, "v(xclock.vctrl)")
-    slow = lm.column(waves, "v(dll_force_slow)")
-    released = lm.crossings(time, slow, setup.vdd / 2, -1)
-    released = released[released > DLL_RESET_END]
-    if not released.size:
-        raise LaneError("the detector never read early eight times, so force_slow never ended")
-    window = time > time[-1] - DLL_SETTLED
-    settled = float(vctrl[window].mean())
-    ripple = float(vctrl[window].max() - vctrl[window].min())
-    t0, t8 = (lm.crossings(time, lm.column(waves, f"v({tap})"), setup.vdd / 2, +1) for tap in ("t0", "t8"))
-    settled_edges = [edges[edges > time[-1] - DLL_SETTLED] for edges in (t0, t8)]
-    if not all(edges.size for edges in settled_edges):
-        raise LaneError("no settled line edges in the DLL run")
-    # eight slaved cells span one period at lock, so the tap 8 edge of the next cycle is the one to take
-    line = UI + ((lm.phase(settled_edges[1]) - lm.phase(settled_edges[0]) + UI / 2) % UI) - UI / 2
-    t0 = settled_edges[0]
-    rck = lm.crossings(time, lm.column(waves, "v(rck_t)") - lm.column(waves, "v(rck_c)"), 0.0, +1)
-    rck = rck[rck > time[-1] - DLL_SETTLED - 2 * UI]
-    lag = [t0[t0 > edge][0] - edge for edge in rck if (t0 > edge).any()]
-    return {"vctrl": settled, "vctrl_ripple_mv": 1e3 * ripple, "slow_end_ns": released[0] / NS,
-            "line_t0_t8_ps": line / 1e-12, "tap0_phase_ps": float(np.mean(lag)) / 1e-12}
+    try:
+        output = decks.run(setup.folder, "dll_startup", decks.fill(BENCH / "dll_startup.sp", setup.dll_fields),
+                           dll.FATAL)
+    except decks.DeckError as error:
+        raise LaneError(str(error)) from None
+    figures = {}
+    for key, value in dll.FIGURE.findall(output):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            continue
+    for key in ("locked", "lock_d8_ps", "vctrl_lock", "pd3_lock"):
+        if not math.isfinite(figures.get(key, math.nan)):
+            raise LaneError(f"the DLL run gave no finite {key}")
+    if figures["locked"] < 1:
+        raise LaneError(f"the DLL did not lock (tap 0 to tap 8 at {figures['lock_d8_ps']:.1f} ps)")
+    if figures["pd3_lock"] > 0:
+        raise LaneError("the tap-3 detector reads high at lock")
+    return figures
 
 
 # CODE TABLES
@@ -236,6 +220,7 @@ def codes_run(setup):
             sweep += [f"alter vc{bit} dc = {level}", f"alter vp{bit} dc = {level}", f"alter vu{bit} dc = {level}"]
         sweep += ["op", f"let vref{code} = v(vref_b)", f"let down{code} = i(vpad_down)",
                   f"let up{code} = i(vpad_up)", f"print vref{code} down{code} up{code}"]
+    sweep.append("print all")
     output = simulate(setup, "codes", "lane_codes.sp", {"SWEEP": "\n".join(sweep)})
     found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output))
     try:
@@ -246,65 +231,117 @@ def codes_run(setup):
         raise LaneError("the code sweep printed no complete table") from None
     if not all(map(math.isfinite, vref + down + up)):
         raise LaneError("the code sweep printed a value that is not finite")
+    ladder = {int(tap): float(value) for tap, value in re.findall(r"(?m)^xladder\.k\[(\d+)\]\s*=\s*(\S+)", output)}
+    if sorted(ladder) != list(range(64)):
+        raise LaneError("the code sweep printed no complete set of ladder taps")
     down_ohm = [0.4 * setup.vdd / -current if current < 0 else math.inf for current in down]
-    up_ohm = [0.5 * setup.vdd / current if current > 0 else math.inf for current in up]
+    up_ohm = [0.4 * setup.vdd / current if current > 0 else math.inf for current in up]
+    # One target: the pull-down at 40 ohm, and the pull-up on the same code, which puts it near the
+    # 60 ohm of the far-end termination.
     pd_code = min(range(1, 64), key=lambda code: abs(down_ohm[code] - 40))
-    pu_code = min(range(1, 64), key=lambda code: abs(up_ohm[code] - 40))
-    return {"vref": vref, "pd_code": pd_code, "pd_ohm": down_ohm[pd_code], "pu_code": pu_code,
-            "pu_ohm": up_ohm[pu_code]}
+    return {"vref": vref, "ladder": [ladder[tap] for tap in range(64)], "pd_code": pd_code, "pd_ohm": down_ohm[pd_code], "pu_code": pd_code,
+            "pu_ohm": up_ohm[pd_code]}
+
+
+# EYE SCAN RUN
+
+def start_values(vctrl, vref, ladder):
+    """Fields that start VCTRL, VREF and every tap of the VREF ladder at their settled values."""
+    taps = [f".ic v(xlane.xdq.xladder.k[{tap}])={value:.5f}" for tap, value in enumerate(ladder)]
+    return {"VCTRL": f"{vctrl:.5f}", "VREF": f"{vref:.5f}", "LADDER": "\n".join(taps)}
+
+
+def scan_run(setup, vctrl, vref, vref_code, ladder):
+    stop = SCAN_START + (SCAN_BITS + 2) * UI
+    count = int(stop / UI) + 8
+    victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
+    vdd = setup.vdd
+    lines = rck_sources(stop, vdd) + data_sources(count, vdd)
+    for tap in range(TAPS):
+        lines += static(f"sd{tap}", int(tap == RESET_DATA_TAP), vdd)
+    for net, level in [("odt_en", 1)] + code_bits("vr", vref_code, 6):
+        lines += static(net, level, vdd)
+
+    vectors = ["v(dq)", "v(sck_d)", "v(agg_a)", "v(agg_b)"] + [f"v(xlane.t{tap})" for tap in range(TAPS)]
+    fields, path = wave_fields(setup, "scan", vectors)
+    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(vctrl, vref, ladder)
+    output = simulate(setup, "scan", "lane_scan.sp", fields)
+    return {"waves": lm.read_wrdata(path), "victim": victim, "start": SCAN_START, "stop": stop,
+            "analysis_s": analysis_seconds(output)}
+
+
+def data_sources(count, vdd):
+    """The memory end's victim and both aggressors, each its own PRBS, the aggressors half a UI off."""
+    victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
+    aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count, PRBS_AGGRESSOR_A[1])
+    aggressor_b = lm.prbs(PRBS_AGGRESSOR_B[0], count, PRBS_AGGRESSOR_B[1])
+    return [f"v_dq src_dq 0 {pwl(victim, DATA_START, vdd)}",
+            f"v_agg_a src_a 0 {pwl(aggressor_a, DATA_START + UI / 2, vdd)}",
+            f"v_agg_b src_b 0 {pwl(aggressor_b, DATA_START + UI / 2, vdd)}"]
 
 
 # READ
 
 def read_vectors():
-    vectors = ["v(dq)", "v(xlane.vref_b)", "v(xlane.sck_d)", "v(ck250)", "v(agg_a)", "v(agg_b)"]
-    vectors += [f"v(rx_data{bit})" for bit in range(4)]
-    vectors += [f"v(xlane.t{tap})" for tap in range(TAPS)]
+    vectors = ["v(dq)", "v(xlane.xdq.vref_b)", "v(xlane.sck_d)", "v(xlane.sck_e)", "v(ck250)", "v(agg_a)", "v(agg_b)",
+               "v(dll_pd3)"]
+    vectors += [f"v(rx_data{bit})" for bit in range(4)] + [f"v(rx_edge{bit})" for bit in range(4)]
+    vectors += [f"v(xlane.xclock.xdll.tap{tap})" for tap in range(9)]
     return vectors
 
 
-def step_requests(start, target):
-    """Times of single-tap requests from start to target."""
-    count = abs(target - start)
-    return [FIRST_STEP + index * STEP_PERIOD for index in range(count)], (1 if target > start else -1)
+def tap_path(target):
+    """Data taps from the reset tap to the target, one step at a time."""
+    step = 1 if target > RESET_DATA_TAP else -1
+    return list(range(RESET_DATA_TAP, target + step, step))
 
 
-def read_run(setup, name, vctrl, data_tap, vref_code):
-    edge = lm.edge_tap(data_tap)
-    data_steps, data_sign = step_requests(RESET_DATA_TAP, data_tap)
-    edge_steps, edge_sign = step_requests(RESET_EDGE_TAP, edge)
-    last = max(data_steps + edge_steps, default=FIRST_STEP - STEP_PERIOD)
-    compare_start = max(last + STEP_WIDTH + SETTLE, FIRST_STEP + SETTLE)
-    stop = compare_start + (WORDS + 3) * 4 * UI
+def enable_levels(path):
+    """Level timeline of each enable while a mux steps along path: make, then break one step later."""
+    timeline = {tap: [(0.0, int(tap == path[0]))] for tap in range(TAPS)}
+    for index, (old, new) in enumerate(zip(path[:-1], path[1:])):
+        make = FIRST_STEP + index * STEP_PERIOD
+        timeline[new].append((make, 1))
+        timeline[old].append((make + STEP_BREAK, 0))
+    return timeline
+
+
+def read_run(setup, vctrl, vref, vref_code, ladder, data_tap):
+    """Release at the reset taps, words for the alignment, single steps to the trained taps, then the
+    compared words. Every word after the alignment is compared, those taken while stepping too."""
+    data_path = tap_path(data_tap)
+    edge_path = [lm.edge_tap(tap) for tap in data_path]
+    steps = len(data_path) - 1
+    settled = FIRST_STEP + max(steps - 1, 0) * STEP_PERIOD + (STEP_BREAK if steps else 0) + SETTLE
+    stop = FIRST_STEP + (WORDS + 2) * 4 * UI
 
     count = int(stop / UI) + 8
     victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
-    aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count, PRBS_AGGRESSOR_A[1])
-    aggressor_b = lm.prbs(PRBS_AGGRESSOR_B[0], count, PRBS_AGGRESSOR_B[1])
     vdd = setup.vdd
-    lines = rck_sources(stop, vdd)
-    lines += [f"v_dq src_dq 0 {pwl(victim, DATA_START, vdd)}",
-              f"v_agg_a src_a 0 {pwl(aggressor_a, DATA_START + UI / 2, vdd)}",
-              f"v_agg_b src_b 0 {pwl(aggressor_b, DATA_START + UI / 2, vdd)}"]
+    lines = rck_sources(stop, vdd) + data_sources(count, vdd)
     lines += control("rx_rst", [(0.0, 1), (RX_RESET_END, 0)], vdd)
-    for port, steps, sign in (("d", data_steps, data_sign), ("e", edge_steps, edge_sign)):
-        for direction in ("up", "dn"):
-            active = steps if (direction == "up") == (sign > 0) else []
-            levels = [(0.0, 0)]
-            for time in active:
-                levels += [(time, 1), (time + STEP_WIDTH, 0)]
-            lines += control(f"{direction}_{port}", levels, vdd)
-    settings = [("odt_en", 1), ("dll_rst", 0), ("dll_force_slow", 0), ("tx_oe", 0)]
+    for prefix, path in (("sd", data_path), ("se", edge_path)):
+        for tap, levels in enable_levels(path).items():
+            lines += control(f"{prefix}{tap}", sorted(levels), vdd)
+    settings = [("odt_en", 1), ("dll_rst", 0), ("dll_force_slow", 0)]
     settings += code_bits("cp", TRACK_CODE, 4) + code_bits("vr", vref_code, 6)
-    settings += code_bits("pd", 0, 6) + code_bits("pu", 0, 6) + code_bits("tx_data", 0, 4)
     for net, level in settings:
         lines += static(net, level, vdd)
 
-    fields, path = wave_fields(setup, name, read_vectors(), [("charge_rx", "vrx")])
-    fields |= {"STIMULUS": "\n".join(lines), "VCTRL": f"{vctrl:.5f}", "STOP": f"{stop / NS:g}n"}
-    simulate(setup, name, "lane_read.sp", fields)
-    return {"waves": lm.read_wrdata(path), "victim": victim, "compare_start": compare_start, "stop": stop,
-            "data_tap": data_tap, "edge_tap": edge, "vref_code": vref_code}
+    fields, path = wave_fields(setup, "read", read_vectors(), [("charge_rx", "vrx")])
+    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(vctrl, vref, ladder)
+    output = simulate(setup, "read", "lane_read.sp", fields)
+    return {"waves": lm.read_wrdata(path), "victim": victim, "settled": settled, "stop": stop,
+            "data_tap": data_tap, "edge_tap": edge_path[-1], "vref_code": vref_code, "vref": vref,
+            "steps": steps, "analysis_s": analysis_seconds(output)}
+
+
+def analysis_seconds(output):
+    """ngspice's own time for the transient, on its one thread."""
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", output)
+    if not found:
+        raise LaneError("ngspice printed no analysis time")
+    return float(found[-1])
 
 
 def bit_timing(time, value, victim, start, stop):
@@ -332,38 +369,72 @@ def bit_index(instants, delay):
     return np.floor((np.asarray(instants) - DATA_START - delay) / UI).astype(int)
 
 
-def received_words(time, waves, vdd, start):
+def captured_words(waves, vdd, start, count, prefix):
+    """Words taken just before the first count CK250 rising edges after start, and the bit index of each edge."""
+    time = waves["time"]
     clock = lm.crossings(time, lm.column(waves, "v(ck250)"), vdd / 2, +1)
-    edges = clock[clock > start][:WORDS + 1]
-    if len(edges) < WORDS + 1:
+    edges = clock[clock > start][:count]
+    if len(edges) < count:
         raise LaneError("the read run ended before its compared words")
     instants = edges - 20e-12
-    rows = [lm.sample(time, lm.column(waves, f"v(rx_data{bit})"), instants) > vdd / 2 for bit in range(4)]
-    return [tuple(int(rows[bit][word]) for bit in range(4)) for word in range(len(edges))]
+    rows = [lm.sample(time, lm.column(waves, f"v({prefix}{bit})"), instants) > vdd / 2 for bit in range(4)]
+    words = [[int(rows[bit][word]) for bit in range(4)] for word in range(count)]
+    return words, np.floor((edges - DATA_START) / UI).astype(int)
 
 
-def read_figures(setup, run):
+def align(run, vdd):
+    """Word latency and edge slot from the words at the reset taps, as the logic's word alignment would find them."""
+    victim, waves = run["victim"], run["waves"]
+    words, bases = captured_words(waves, vdd, ALIGN_START, ALIGN_WORDS, "rx_data")
+    latency = min(LATENCIES, key=lambda value: lm.word_errors(words, bases, victim, value))
+    edges, _ = captured_words(waves, vdd, ALIGN_START, ALIGN_WORDS, "rx_edge")
+    shift = min(EDGE_SLOTS, key=lambda value: lm.edge_errors(edges, bases, victim, latency, value)[0])
+    return latency, shift, lm.word_errors(words, bases, victim, latency)
+
+
+def read_figures(setup, run, vref_code_volts):
     waves, victim, vdd = run["waves"], run["victim"], setup.vdd
     time = waves["time"]
+    latency, shift, align_errors = align(run, vdd)
+
+    words, bases = captured_words(waves, vdd, FIRST_STEP, WORDS, "rx_data")
+    errors = lm.word_errors(words, bases, victim, latency)
+    edges, _ = captured_words(waves, vdd, FIRST_STEP, WORDS, "rx_edge")
+    wrong_edges, compared_edges = lm.edge_errors(edges, bases, victim, latency, shift)
+
+    # eye, energy and settled state over the bits taken at the trained taps
     dq = lm.column(waves, "v(dq)")
-    delay, level = bit_timing(time, dq, victim, run["compare_start"] - 10 * NS, run["stop"] - 2 * NS)
-
-    received = lm.bits_from_words(received_words(time, waves, vdd, run["compare_start"]))
-    errors, offset = lm.compare(received, victim, range(0, len(victim) - len(received)), WORDS * 4)
-
+    delay, _ = bit_timing(time, dq, victim, run["settled"], run["stop"] - 2 * NS)
     sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), vdd / 2, +1)
-    index = bit_index(sck, delay)
-    chosen = (index >= offset) & (index < offset + WORDS * 4)
-    if chosen.sum() < WORDS * 4 - 1:
-        raise LaneError("the sampling clock does not cover the compared bits")
-    instants, bits = sck[chosen], np.asarray(victim)[index[chosen]]
-    difference = dq - lm.column(waves, "v(xlane.vref_b)")
-    eye = lm.inner_eye(lm.sample(time, difference, instants), bits)
-    start, stop = instants[0], instants[0] + WORDS * 4 * UI
+    instants = sck[(sck > run["settled"]) & (sck < run["stop"] - 4 * NS)]
+    if len(instants) < 64:
+        raise LaneError("too few bits at the trained taps")
+    bits = np.asarray(victim)[bit_index(instants, delay)]
+    vref_b = lm.column(waves, "v(xlane.xdq.vref_b)")
+    eye = lm.inner_eye(lm.sample(time, dq - vref_b, instants), bits)
+    first_bit = sck[sck > ALIGN_START][0]
+    vref_error = float(lm.sample(time, vref_b, [first_bit])[0] - vref_code_volts)
+    if abs(vref_error) > VREF_WINDOW:
+        raise LaneError(f"VREF is {1e3 * vref_error:.1f} mV off its code's value at the first compared bit")
+
+    start, stop = instants[0], instants[-1]
+    master = lm.chained_delay(time, [lm.column(waves, f"v(xlane.xclock.xdll.tap{tap})") for tap in range(9)],
+                              vdd / 2, start, stop)
+    if abs(master - UI) > LOCK_WINDOW_PS * 1e-12:
+        raise LaneError(f"the master line runs at {master / 1e-12:.1f} ps, not one period")
+    window = (time > ALIGN_START) & (time < stop)
+    if lm.column(waves, "v(dll_pd3)")[window].max() > vdd / 2:
+        raise LaneError("the tap-3 detector reads high during the compared bits")
+
     power = lm.mean_power(time, lm.column(waves, "charge_rx"), vdd, start, stop)
-    edges = min(aggressor_transitions(time, lm.column(waves, f"v({net})"), start, stop) for net in ("agg_a", "agg_b"))
-    return {"errors": errors, "bits": WORDS * 4, "eye_mv": 1e3 * eye, "energy_pj": lm.energy_per_bit_pj(power),
-            "aggressor_edges": edges, "delay": delay, "level": level, "offset": offset}
+    aggressors = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), FIRST_STEP, stop)
+                     for net in ("agg_a", "agg_b"))
+    return {"errors": errors, "bits": WORDS * 4, "edge_errors": wrong_edges, "edge_bits": compared_edges,
+            "latency": latency, "edge_slot": shift, "align_errors": align_errors,
+            "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
+            "aggressor_edges": aggressors, "delay": delay, "first": int(bit_index(instants[:1], delay)[0]),
+            "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12,
+            "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS)}
 
 
 def aggressor_transitions(time, value, start, stop):
@@ -381,12 +452,14 @@ def scan(setup, run, vref_table):
     waves, victim, vdd = run["waves"], run["victim"], setup.vdd
     time = waves["time"]
     dq = lm.column(waves, "v(dq)")
-    start, stop = run["compare_start"], run["stop"] - 2 * NS
-    delay, _ = bit_timing(time, dq, victim, start - 10 * NS, stop)
+    start, stop = run["start"], run["stop"] - 2 * NS
+    delay, _ = bit_timing(time, dq, victim, start, stop)
 
-    sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), vdd / 2, +1)
+    sck = lm.crossings(time, lm.column(waves, "v(sck_d)"), vdd / 2, +1)
     tap9 = lm.crossings(time, lm.column(waves, f"v(xlane.t{RESET_DATA_TAP})"), vdd / 2, +1)
     mux = [sck[sck > edge][0] - edge for edge in tap9 if start < edge < stop and (sck > edge).any()]
+    if not mux:
+        raise LaneError("no sampling clock edge follows tap 9")
     mux_delay = float(np.median(mux))
 
     openings, phases = [], []
@@ -397,9 +470,14 @@ def scan(setup, run, vref_table):
         bits = np.asarray(victim)[bit_index(edges, delay)]
         openings.append([lm.opening(values, bits, vref) for vref in vref_table])
         phases.append(lm.phase(edges - DATA_START - delay))
-    tap, code, worst = lm.choose_tap(openings)
+    # Training keeps the data tap within a few taps of the edge-centred point (the eye scan steps
+    # its offset from the edge tap), so the scan looks only there and never takes a neighbouring bit.
+    centre = centre_tap(phases)
+    nearest = int(round(centre))
+    tap, code, worst = lm.choose_tap(openings, max(1, nearest - SCAN_SPAN), min(TAPS - 2, nearest + SCAN_SPAN))
     return {"data_tap": tap, "vref_code": code, "scan_worst_mv": 1e3 * worst,
-            "centre_tap": centre_tap(phases), "mux_delay_ps": mux_delay / 1e-12}
+            "centre_tap": centre, "mux_delay_ps": mux_delay / 1e-12,
+            "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS)}
 
 
 def centre_tap(phases):
@@ -418,47 +496,37 @@ def centre_tap(phases):
 # WRITE
 
 def write_run(setup, vctrl, pd_code, pu_code):
+    """The logic's words as bench sources, launched just after each CK250 rising edge.
+
+    The dividers start CK250 on the first ck1g edge after rx_rst falls, so word m is launched
+    WORD_LAUNCH after the release plus m CK250 cycles; the serialiser loads it more than 2 ns later.
+    The neighbours' drivers switch half a UI after the victim's launch as estimated at tt."""
     vdd = setup.vdd
     stop = WRITE_START + (WORDS + 2) * 4 * UI
+    count = int(stop / UI) + 8
+    words = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
+    aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count, PRBS_AGGRESSOR_A[1])
+    aggressor_b = lm.prbs(PRBS_AGGRESSOR_B[0], count, PRBS_AGGRESSOR_B[1])
     lines = rck_sources(stop, vdd)
     lines += control("rx_rst", [(0.0, 1), (RX_RESET_END, 0)], vdd)
-    settings = [("odt_en", 0), ("dll_rst", 0), ("dll_force_slow", 0), ("tx_oe", 1),
-                ("up_d", 0), ("dn_d", 0), ("up_e", 0), ("dn_e", 0)]
-    settings += code_bits("cp", TRACK_CODE, 4) + code_bits("vr", 32, 6)
+    for bit in range(4):
+        levels = [(0.0, words[bit])]
+        levels += [(RX_RESET_END + WORD_LAUNCH + (word - 1) * 4 * UI, words[4 * word + bit])
+                   for word in range(1, count // 4)]
+        lines += control(f"tx_data{bit}", levels, vdd)
+    lines += [f"v_agg_a src_a 0 {pwl(aggressor_a, AGGRESSOR_LAUNCH, vdd)}",
+              f"v_agg_b src_b 0 {pwl(aggressor_b, AGGRESSOR_LAUNCH, vdd)}"]
+    settings = [("tx_oe", 1)] + code_bits("vr", 32, 6)
     settings += code_bits("pd", pd_code, 6) + code_bits("pu", pu_code, 6)
     for net, level in settings:
         lines += static(net, level, vdd)
 
-    # parallel PRBS7 on CK250: four steps of x^7 + x^6 + 1 a cycle
-    logic = []
-    seed = [1, 0, 0, 0, 0, 0, 0]
-    for bit in range(7):
-        flop_set, flop_reset = ("lg_rst", "NULL") if seed[bit] else ("NULL", "lg_rst")
-        logic.append(f"aword{bit} lg_next{bit} lg_ck250 {flop_set} {flop_reset} lg_s{bit} NULL lg_dff")
-    for bit in range(3):
-        logic.append(f"akeep{bit} lg_s{bit + 4} lg_next{bit} lg_buf")
-    for bit in range(4):
-        logic.append(f"anew{bit} [lg_s{bit} lg_s{bit + 1}] lg_next{bit + 3} lg_xor")
-    logic.append(".model lg_buf d_buffer(rise_delay=1p fall_delay=1p)")
-    logic.append("atx [lg_s3 lg_s4 lg_s5 lg_s6] [tx_src0 tx_src1 tx_src2 tx_src3] lg_dac")
-    logic += [f"rtx{bit} tx_src{bit} tx_data{bit} 200" for bit in range(4)]
-    for name, (order, tap) in (("a", (9, 5)), ("b", (11, 9))):
-        for bit in range(order):
-            flop_set = "lg_rst" if bit == 0 else "NULL"
-            flop_reset = "NULL" if bit == 0 else "lg_rst"
-            logic.append(f"a{name}{bit} lg_{name}next{bit} lg_ck1g_b {flop_set} {flop_reset} lg_{name}{bit} NULL lg_agg_dff")
-        for bit in range(order - 1):
-            logic.append(f"a{name}shift{bit} lg_{name}{bit + 1} lg_{name}next{bit} lg_buf")
-        logic.append(f"a{name}feed [lg_{name}0 lg_{name}{order - tap}] lg_{name}next{order - 1} lg_xor")
-        logic.append(f"a{name}out [lg_{name}{order - 1}] [src_{name}] lg_agg")
-
     vectors = ["v(dq_far)", "v(dq)", "v(ck250)", "v(agg_a_far)", "v(agg_b_far)"]
     vectors += [f"v(tx_data{bit})" for bit in range(4)]
     fields, path = wave_fields(setup, "write", vectors)
-    fields |= {"STIMULUS": "\n".join(lines), "LOGIC": "\n".join(logic), "VCTRL": f"{vctrl:.5f}",
-               "STOP": f"{stop / NS:g}n", "AGG_DELAY": AGGRESSOR_DELAY}
-    simulate(setup, "write", "lane_write.sp", fields)
-    return {"waves": lm.read_wrdata(path), "stop": stop}
+    fields |= {"STIMULUS": "\n".join(lines), "VCTRL": f"{vctrl:.5f}", "STOP": f"{stop / NS:g}n"}
+    output = simulate(setup, "write", "lane_write.sp", fields)
+    return {"waves": lm.read_wrdata(path), "stop": stop, "analysis_s": analysis_seconds(output)}
 
 
 def write_figures(setup, run):
@@ -481,7 +549,7 @@ def write_figures(setup, run):
     errors, offset = lm.compare(received, sent, range(0, len(sent) - len(received)), len(received))
     bits = np.asarray(sent[offset:offset + len(received)])
     eye = lm.inner_eye(values, bits)
-    edges = min(aggressor_transitions(time, lm.column(waves, f"v({net})"), instants[0], instants[-1] + UI)
+    edges = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), instants[0], instants[-1] + UI)
                 for net in ("agg_a_far", "agg_b_far"))
     victim_edges = lm.crossings(time[window], pad[window], level)
     skews = []
@@ -490,7 +558,7 @@ def write_figures(setup, run):
         found = lm.crossings(time[window], value[window], lm.mid_level(value[window]))
         skews.append(((lm.phase(found) - lm.phase(victim_edges)) % UI) / 1e-12)
     return {"errors": errors, "bits": len(received), "eye_mv": 1e3 * eye, "aggressor_edges": edges,
-            "aggressor_skew_ps": skews}
+            "aggressor_skew_ps": skews, "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS)}
 
 
 # MAIN
@@ -499,37 +567,40 @@ def run_lane(setup):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         dll_job = pool.submit(dll_run, setup)
         codes_job = pool.submit(codes_run, setup)
-        dll, codes = dll_job.result(), codes_job.result()
+        locked, codes = dll_job.result(), codes_job.result()
 
-    vctrl = dll["vctrl"]
+    vctrl, vref = locked["vctrl_lock"], codes["vref"]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        scan_job = pool.submit(read_run, setup, "scan", vctrl, RESET_DATA_TAP, 32)
+        scan_job = pool.submit(scan_run, setup, vctrl, vref[RESET_VREF_CODE], RESET_VREF_CODE, codes["ladder"])
         write_job = pool.submit(write_run, setup, vctrl, codes["pd_code"], codes["pu_code"])
-        reset_run, written = scan_job.result(), write_job.result()
-    chosen = scan(setup, reset_run, codes["vref"])
-    reset_read = read_figures(setup, reset_run)
+        scanned, written = scan_job.result(), write_job.result()
+    chosen = scan(setup, scanned, vref)
     write = write_figures(setup, written)
 
-    final = read_run(setup, "read", vctrl, chosen["data_tap"], chosen["vref_code"])
-    read = read_figures(setup, final)
+    code = chosen["vref_code"]
+    final = read_run(setup, vctrl, vref[code], code, codes["ladder"], chosen["data_tap"])
+    read = read_figures(setup, final, vref[code])
     summary = {"corner": setup.label, "vdd": setup.vdd, "data_tap": final["data_tap"], "delay": read["delay"],
-               "offset": read["offset"], "bits": read["bits"], "eye_mv": read["eye_mv"]}
+               "first": read["first"], "bits": read["eye_bits"], "eye_mv": read["eye_mv"]}
     (setup.folder / "read.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     figures = {
         "read_errors": read["errors"], "read_bits": read["bits"],
+        "edge_errors": read["edge_errors"], "edge_bits": read["edge_bits"],
         "write_errors": write["errors"], "write_bits": write["bits"],
         "aggressor_edges": min(read["aggressor_edges"], write["aggressor_edges"]),
         "read_eye_mv": read["eye_mv"], "rx_energy_pj": read["energy_pj"], "write_eye_mv": write["eye_mv"],
-        "vctrl": vctrl, "vctrl_ripple_mv": dll["vctrl_ripple_mv"], "dll_slow_end_ns": dll["slow_end_ns"],
-        "line_t0_t8_ps": dll["line_t0_t8_ps"], "tap0_phase_ps": dll["tap0_phase_ps"],
+        "vctrl": vctrl, "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
+        "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
+        "align_errors": read["align_errors"],
         "centre_tap": chosen["centre_tap"], "mux_delay_ps": chosen["mux_delay_ps"],
-        "data_tap": chosen["data_tap"], "edge_tap": lm.edge_tap(chosen["data_tap"]),
-        "vref_code": chosen["vref_code"], "scan_worst_mv": chosen["scan_worst_mv"],
-        "reset_tap_errors": reset_read["errors"], "reset_tap_eye_mv": reset_read["eye_mv"],
+        "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],
+        "vref_code": code, "scan_worst_mv": chosen["scan_worst_mv"],
         "drv_pd_code": codes["pd_code"], "drv_pd_ohm": codes["pd_ohm"],
         "drv_pu_code": codes["pu_code"], "drv_pu_ohm": codes["pu_ohm"],
         "write_skew_a_ps": write["aggressor_skew_ps"][0], "write_skew_b_ps": write["aggressor_skew_ps"][1],
+        "read_s_per_ns": read["seconds_per_ns"], "scan_s_per_ns": chosen["seconds_per_ns"],
+        "write_s_per_ns": write["seconds_per_ns"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -549,7 +620,12 @@ def report(setup, label):
 
 
 def main():
-    return report(signoff_setup(), "lane")
+    try:
+        setup = signoff_setup()
+    except LaneError as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    return report(setup, "lane")
 
 
 if __name__ == "__main__":

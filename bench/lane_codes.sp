@@ -18,9 +18,9 @@ vc0 c0 0 0
 * PULL-DOWN, PAD HELD AT 0.4 VDD
 xdown din_low oe_on p5 p4 p3 p2 p1 p0 u5 u4 u3 u2 u1 u0 pad_down vddq 0 drv
 vpad_down pad_down 0 {0.4*vdd}
-* PULL-UP, PAD HELD AT 0.5 VDD
+* PULL-UP, PAD HELD AT 0.6 VDD
 xup din_high oe_on p5 p4 p3 p2 p1 p0 u5 u4 u3 u2 u1 u0 pad_up vddq 0 drv
-vpad_up pad_up 0 {0.5*vdd}
+vpad_up pad_up 0 {0.6*vdd}
 vdin_low din_low 0 0
 vdin_high din_high 0 {vdd}
 voe oe_on 0 {vdd}

@@ -30,10 +30,10 @@ def main():
     import matplotlib.pyplot as plt
 
     time = waves["time"]
-    difference = lm.column(waves, "v(dq)") - lm.column(waves, "v(xlane.vref_b)")
+    difference = lm.column(waves, "v(dq)") - lm.column(waves, "v(xlane.xdq.vref_b)")
     sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), summary["vdd"] / 2, +1)
     index = lane.bit_index(sck, summary["delay"])
-    instants = sck[(index >= summary["offset"]) & (index < summary["offset"] + summary["bits"])]
+    instants = sck[(index >= summary["first"]) & (index < summary["first"] + summary["bits"])]
 
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
     for instant in instants:

@@ -9,12 +9,13 @@ vtx vddtx 0 pwl(0 0 @RAMP@ {vdd})
 vq vddq 0 pwl(0 0 @RAMP@ {vdd})
 vbench vdd_bench 0 pwl(0 0 @RAMP@ {vdd})
 
-* LANE
+* READ PATH
 xlane dq rck_t rck_c dll_rst dll_force_slow cp3 cp2 cp1 cp0 dll_pd dll_pd3
-+ up_d dn_d up_e dn_e rx_rst odt_en vr5 vr4 vr3 vr2 vr1 vr0
++ sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14
++ se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14
++ rx_rst odt_en vr5 vr4 vr3 vr2 vr1 vr0
 + rx_data3 rx_data2 rx_data1 rx_data0 rx_edge3 rx_edge2 rx_edge1 rx_edge0
-+ tx_data3 tx_data2 tx_data1 tx_data0 tx_oe pd5 pd4 pd3 pd2 pd1 pd0 pu5 pu4 pu3 pu2 pu1 pu0
-+ ck250 ck125 vddrx vddtx vddq 0 fradq_lane
++ ck250 ck125 vddrx vddtx vddq 0 fradq_read
 
 * LOGIC INPUT LOADS
 xload_d0 rx_data0 load_d0 vdd_bench 0 inv1
@@ -55,7 +56,12 @@ c_b_pad agg_b 0 200f
 * STIMULUS
 @STIMULUS@
 
-.ic v(xlane.xclock.vctrl)=@VCTRL@
+* START VALUES
+* VCTRL starts at the value that the DLL run of the same corner settled to, and VREF at its
+* code's value from the code sweep, and every tap of the ladder at its own, because the ladder's
+* poly capacitance would take tens of nanoseconds to charge from zero.
+.ic v(xlane.xclock.vctrl)=@VCTRL@ v(xlane.xdq.vref)=@VREF@ v(xlane.xdq.vref_b)=@VREF@
+@LADDER@
 .tran 5p @STOP@ 0 50p uic
 
 .control

@@ -94,6 +94,28 @@ def phase(times, period=UI):
     return (mean / (2 * math.pi) * period) % period
 
 
+def chained_delay(time, taps, level, start, stop):
+    """Mean delay from the first tap to the last, each rising edge followed from tap to tap.
+
+    A line locked at two periods gives two periods here, where a phase difference would fold it to one."""
+    first = crossings(time, taps[0], level, +1)
+    first = first[(first > start) & (first < stop)]
+    later_taps = [crossings(time, tap, level, +1) for tap in taps[1:]]
+    delays = []
+    for edge in first:
+        instant = edge
+        for edges in later_taps:
+            after = edges[edges > instant]
+            if not after.size:
+                break
+            instant = after[0]
+        else:
+            delays.append(instant - edge)
+    if not delays:
+        raise MeasureError("no edge passes every tap in the window")
+    return float(np.mean(delays))
+
+
 # BITS
 
 def bits_from_words(words):
@@ -113,6 +135,34 @@ def compare(received, sent, offsets, count):
     if best is None:
         raise MeasureError("no offset to search")
     return best
+
+
+def word_errors(words, bases, bits, latency):
+    """Bits of each received word against the bits sent, word w slot j holding bit bases[w] - latency + j."""
+    errors = 0
+    for word, base in zip(words, bases, strict=True):
+        for slot, value in enumerate(word):
+            index = base - latency + slot
+            if index < 0 or index >= len(bits):
+                raise MeasureError(f"latency {latency} runs past the bits sent")
+            errors += int(value != bits[index])
+    return errors
+
+
+def edge_errors(words, bases, bits, latency, slot_shift):
+    """Edge samples against the bits where the data holds across the boundary, and how many were compared.
+
+    Edge slot j of word w lies on the boundary ahead of bit bases[w] - latency + j + slot_shift."""
+    errors, compared = 0, 0
+    for word, base in zip(words, bases, strict=True):
+        for slot, value in enumerate(word):
+            after = base - latency + slot + slot_shift
+            if after < 1 or after >= len(bits):
+                raise MeasureError(f"edge slot {slot_shift} runs past the bits sent")
+            if bits[after - 1] == bits[after]:
+                compared += 1
+                errors += int(value != bits[after])
+    return errors, compared
 
 
 def transitions(bits):

@@ -79,6 +79,36 @@ def test_crossings_direction_and_interpolation():
     assert lm.crossings(time, value, 0.5, +1) == pytest.approx([0.25])
 
 
+def line_taps(cell_delay, count=9, period=1e-9, stop=20e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    taps = [np.where(((time - tap * cell_delay) % period) < period / 2, 1.0, 0.0) for tap in range(count)]
+    for tap in taps:
+        tap[time < 1e-9] = 0.0
+    return time, taps
+
+
+def test_chained_delay_one_period():
+    time, taps = line_taps(125e-12)
+    assert lm.chained_delay(time, taps, 0.5, 5e-9, 15e-9) == pytest.approx(1000e-12, abs=2e-12)
+
+
+def test_chained_delay_sees_two_periods():
+    time, taps = line_taps(250e-12)
+    assert lm.chained_delay(time, taps, 0.5, 5e-9, 15e-9) == pytest.approx(2000e-12, abs=2e-12)
+
+
+def test_chained_delay_short_line():
+    time, taps = line_taps(60e-12)
+    assert lm.chained_delay(time, taps, 0.5, 5e-9, 15e-9) == pytest.approx(480e-12, abs=2e-12)
+
+
+def test_chained_delay_stopped_line_raises():
+    time, taps = line_taps(125e-12)
+    taps[5][:] = 0.0
+    with pytest.raises(lm.MeasureError):
+        lm.chained_delay(time, taps, 0.5, 5e-9, 15e-9)
+
+
 def test_sample_outside_raises():
     time = np.array([0.0, 1.0])
     assert lm.sample(time, np.array([0.0, 4.0]), [0.25]) == pytest.approx([1.0])
@@ -118,6 +148,68 @@ def test_compare_runs_past_raises():
         lm.compare([0] * 10, [0] * 12, range(0, 5), 10)
     with pytest.raises(lm.MeasureError):
         lm.compare([0] * 10, [0] * 12, [], 5)
+
+
+def words_of(bits, bases, latency):
+    return [[bits[base - latency + slot] for slot in range(4)] for base in bases]
+
+
+def test_word_errors_known_latency():
+    bits = lm.prbs(7, 127)
+    bases = [20 + 4 * word for word in range(20)]
+    words = words_of(bits, bases, 7)
+    assert lm.word_errors(words, bases, bits, 7) == 0
+    assert lm.word_errors(words, bases, bits, 6) > 20
+    assert lm.word_errors(words, bases, bits, 8) > 20
+
+
+def test_word_errors_counts_each_flipped_bit():
+    bits = lm.prbs(7, 127)
+    bases = [20 + 4 * word for word in range(10)]
+    words = words_of(bits, bases, 3)
+    words[2][1] ^= 1
+    words[7][3] ^= 1
+    assert lm.word_errors(words, bases, bits, 3) == 2
+
+
+def test_word_errors_past_the_end_raises():
+    bits = lm.prbs(7, 40)
+    with pytest.raises(lm.MeasureError):
+        lm.word_errors([[0, 0, 0, 0]], [38], bits, 0)
+
+
+def test_word_errors_unequal_lengths_raise():
+    bits = lm.prbs(7, 127)
+    with pytest.raises(ValueError):
+        lm.word_errors([[0, 0, 0, 0]], [20, 24], bits, 0)
+
+
+def test_edge_errors_only_where_the_data_holds():
+    bits = [0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1]
+    bases = [4, 8]
+    # boundary ahead of bit n: at a hold it equals the bit, at a change either value may come
+    words = [[bits[4 + slot] if bits[3 + slot] == bits[4 + slot] else 1 - bits[4 + slot] for slot in range(4)]
+             for base in bases[:1]]
+    words.append([bits[8 + slot] if bits[7 + slot] == bits[8 + slot] else 1 - bits[8 + slot] for slot in range(4)])
+    holds = sum(int(bits[n - 1] == bits[n]) for n in range(4, 12))
+    assert lm.edge_errors(words, bases, bits, 0, 0) == (0, holds)
+
+
+def test_edge_errors_one_slot_off_is_caught():
+    # a sampler on the boundary ahead of bit n: the bit where the data holds, a one at every crossing
+    bits = lm.prbs(7, 127)
+    bases = [20 + 4 * word for word in range(20)]
+    words = [[bits[n] if bits[n - 1] == bits[n] else 1 for n in (base + slot for slot in range(4))]
+             for base in bases]
+    assert lm.edge_errors(words, bases, bits, 0, 0)[0] == 0
+    assert lm.edge_errors(words, bases, bits, 0, 1)[0] > 5
+    assert lm.edge_errors(words, bases, bits, 0, -1)[0] > 5
+
+
+def test_edge_errors_past_the_start_raises():
+    bits = lm.prbs(7, 40)
+    with pytest.raises(lm.MeasureError):
+        lm.edge_errors([[0, 0, 0, 0]], [0], bits, 0, 0)
 
 
 def test_transitions():
