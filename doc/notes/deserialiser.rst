@@ -159,6 +159,9 @@ Between two runs 125 ps apart the figures can fall by at most 125 ps, so over ev
 The lead must cover the clock to q of ``dffq`` and its setup time, 290 ps at ss_hot from ``bench/dffq.sp`` (180 ps and 110 ps), and the lag only the hold time of ``dffq`` less its clock to q, which is below zero.
 The window shifts toward the lag side at ff_cold because the release, the counter and the word flop are all faster there.
 
+``ck_skew_ps`` is negative because ``ck250`` carries both deserialisers and ``ck125`` nothing.
+With an ``inv4`` on each output, ``bench/clocks.sp`` at tt gives ``ckdiv_skew_ps`` = 19 (``ck125`` later), ``ckdiv_delay_ps`` = 348 and ``ckdiv_edges`` = 1 for both of its release phases, so both clocks rise on the first ``ck1g`` edge after ``rst`` falls, 4.000 and 8.002 ns apart.
+
 The latency is measured at tap 9.
 The sampler decides each bit one ``sck`` edge before the first flop takes it, so from the sampling edge to the capture edge it is one UI more, 3.4 to 4.4 ns at tt.
 A tap step of k - 9 shortens it by (k - 9) x 125 ps.
