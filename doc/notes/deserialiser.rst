@@ -89,7 +89,7 @@ A 1 GHz ``ck1g`` with 40 ps edges comes through 50 ohm, and ``ckdiv`` makes ``ck
 The deck holds ``sck`` fixed and moves ``ck1g`` earlier by ``d9``, so one stimulus file (written by ``bench/deser/stimulus.py``) serves every D9.
 ``d`` carries PRBS7, changing 650 ps before the ``sck`` edge that shifts each bit in.
 ``e`` stands in for the edge sampler at tap k-4 and carries the same bits 500 ps earlier, so every edge word must equal its data word.
-The deserialiser reset falls half a UI after a CK250 edge with ``sck`` at tap 9.
+The deserialiser reset falls half a UI after the ``ck1g`` edge that raises CK250, with ``sck`` at tap 9.
 From 32 ns the tap steps once per CK250 cycle from 9 up to 14 and down to 0, and the run ends after two words at tap 0 (112 ns).
 
 Words are read at the CK250 falling edges from 24 ns on.
@@ -154,16 +154,16 @@ All taps 0 to 14 therefore capture correctly over the whole D9 range of 1.4 to 2
      - 2485 to 3360
      - -21
 
-Lead and lag add up to 2255 ps at every corner, 4 UI less the 1.75 UI tap span.
+Lead and lag add up to 2255 ps at every corner, about 4 UI less the 1.75 UI tap span.
 Between two runs 125 ps apart the figures can fall by at most 125 ps, so over every D9 the lead stays above 850 ps (tt), 615 ps (ss_hot) and 965 ps (ff_cold), and the lag above 280, 515 and 170 ps.
 The lead must cover the clock to q of ``dffq`` and its setup time, 290 ps at ss_hot from ``bench/dffq.sp`` (180 ps and 110 ps), and the lag only the hold time of ``dffq`` less its clock to q, which is below zero.
 The window shifts toward the lag side at ff_cold because the release, the counter and the word flop are all faster there.
 
 ``ck_skew_ps`` is negative because ``ck250`` carries both deserialisers and ``ck125`` nothing.
-With an ``inv4`` on each output, ``bench/clocks.sp`` at tt gives ``ckdiv_skew_ps`` = 19 (``ck125`` later), ``ckdiv_delay_ps`` = 348 and ``ckdiv_edges`` = 1 for both of its release phases, so both clocks rise on the first ``ck1g`` edge after ``rst`` falls, 4.000 and 8.002 ns apart.
+With an ``inv4`` on each output, ``bench/clocks.sp`` at tt gives ``ckdiv_skew_ps`` = 19 (``ck125`` later), ``ckdiv_delay_ps`` = 348 and ``ckdiv_edges`` = 1 for both of its release phases, so both clocks rise on the first ``ck1g`` edge after ``rst`` falls, with periods of 4.000 and 8.002 ns.
 
 The latency is measured at tap 9.
-The sampler decides each bit one ``sck`` edge before the first flop takes it, so from the sampling edge to the capture edge it is one UI more, 3.4 to 4.4 ns at tt.
+The sampler decides each bit one ``sck`` edge before the first flop takes it, so from the sampling edge to the capture edge it is one UI more, 3.43 to 4.31 ns at tt over the sweep.
 A tap step of k - 9 shortens it by (k - 9) x 125 ps.
 
 Run cost
