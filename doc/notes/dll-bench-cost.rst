@@ -172,8 +172,12 @@ Mismatch
 Under mismatch each deck draws its own devices. The master is placed first in both decks, but
 we have not checked that a sample then draws the same master twice. If it does not, the steps
 deck starts a few millivolts away from its own lock point and relocks in tracking, so the steps
-are still those of a locked line. The ten mismatch samples have not been run with the split
-bench.
+are still those of a locked line.
+
+The ten mismatch samples at tt (seeds 1 to 10) were run with the split bench and the floor, two
+at a time by hand with the headers that signoff writes for them. Every sample locked, and the
+slaved steps came out at 117.7 to 133.1 ps. The note on the DLL control-voltage floor gives the
+floor figures of these samples.
 
 Fault check
 -----------
@@ -183,3 +187,13 @@ the project and ran the split bench at tt. The loop settled at the next stable p
 inverted detector, with ``lock_d8_ps`` = 1488.2 and VCTRL at 0.808 V, so ``locked`` = 0 and the
 ``dll_lock`` row failed. The slaved steps came out at 182.1 to 183.6 ps, so ``tap_step_max``
 failed as well. The run took 295 CPU seconds.
+
+With the floor in place (its first replica, which gave the same floor at tt) the same check at tt
+gave ``lock_d8_ps`` = 1469.2 with VCTRL at
+0.810 V, 4 mV above the floor, ``pd3_lock`` = 1, and slaved steps of 182.3 to 184.0 ps, so
+``dll_lock`` and ``tap_step_max`` failed as before. At ff_cold the line starts at 0.43 UI, where
+the inverted detector already reads early, so the loop closes at once and settles at half a
+period (``lock_d8_ps`` = 495.4, VCTRL at 1.044 V). There the steps came out at 60.8 to 61.1 ps, so
+``dll_lock`` and ``tap_step_min`` failed and ``tap_step_max`` was met. The floor plays no part
+in that run, and the wider boost does not either, because the inverted ``pd`` is high from the
+start.

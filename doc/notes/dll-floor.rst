@@ -1,8 +1,8 @@
 DLL control-voltage floor
 =========================
 
-The charge pump stops sinking current from VCTRL at a floor near 0.80 V, so a clock always
-passes the master line and the slaved lines, and the detectors never freeze. Before the floor,
+The charge pump stops sinking current from VCTRL at a floor near 0.80 V, so a clock passes the
+master line and the slaved lines at every corner, and the detectors never freeze. Before the floor,
 the pump held at "slower" pulled VCTRL to 0 V, the line stopped below about 0.76 V and only
 the logic's time-out could end a start-up.
 
@@ -23,7 +23,8 @@ The floor only cuts the sinks. It never sources current into VCTRL, so it adds n
 bang-bang loop at lock, and the pump's source still works below the floor, so the loop can always
 move VCTRL up again. Because the floor is a current taken from the pump reference, the floor voltage
 stays near 0.80 V at every corner, while the lock point moves from 0.845 V to 0.911 V. The
-comparator draws its reference current all the time, about 80 uW at tt.
+comparator draws its reference current all the time, about 80 uW at tt (estimated from the
+reference current of a DC run).
 
 .. list-table:: Ports of ``dllcp`` (unchanged)
    :header-rows: 1
@@ -66,10 +67,10 @@ early and ``pd3`` reads high, so the logic sees a line that is too slow and can 
 Where the clock stops
 ---------------------
 
-We ramped VCTRL down at 2 mV/ns with the pump idle, in a scratch deck holding the master DLL and
-one ``line15`` (pump idle, bench source on VCTRL through 100 ohm), and counted the rising edges at
-each tap. The long slaved line loses pulses at its last taps before the master line stops,
-because the pulse shrinks a little in every cell near the slow end.
+We ramped VCTRL down at 2 mV/ns in a scratch deck holding the master DLL and one ``line15``, with
+the pump idle and a bench source on VCTRL through 100 ohm, and counted the rising edges at each
+tap. The long slaved line loses pulses at its last taps 10 to 25 mV before the master line stops.
+We take this to be pulse shrinkage adding up over the longer line, and did not trace it further.
 
 .. list-table:: VCTRL at which the clock stops, ramp deck, schematic
    :header-rows: 1
@@ -92,7 +93,7 @@ because the pulse shrinks a little in every cell near the slow end.
      - 0.799 V
 
 At ff_cold the floor has about 20 mV to the slaved line's limit and 45 mV to the lock point,
-which is the narrowest place. The floor has not been run under mismatch at ff_cold.
+which is the narrowest place at the corners.
 
 Figures
 -------
@@ -177,6 +178,32 @@ needs. Against the split bench before the floor (tt and ss_hot), the lock VCTRL 
 0.5 mV, the fast end by less than 0.0001 UI and the slaved steps by at most 0.35 ps.
 ``lock_d8_ps`` at ss_hot came out at 1001.8, 996.5 and 994.2 ps in three runs with the floor,
 against 1002.4 ps before, which is inside the bang-bang ripple at the moment of measurement.
+
+Mismatch
+--------
+
+We ran bench ``dll`` on ten mismatch samples at tt (seeds 1 to 10, the sample headers that signoff
+writes, two samples at a time by hand), with the final replica. Every sample locked, with
+``pd3_lock`` = 0, the duty cycle at 48.0 to 49.6% and the slaved steps at 117.7 to 133.1 ps. The
+floor came out at 0.772 to 0.816 V (mean 0.799 V, standard deviation 14 mV), at least 51 mV
+below the sample's own lock point. The master line passed a clock at the floor in all ten
+samples (``d8_floor_ps`` 1384 to 1827 ps), so the detectors kept running.
+
+The slaved line did not. In four samples (floors of 0.772, 0.781, 0.796 and 0.798 V) slaved tap
+14 gave fewer than 11 rising edges in 12 ns at the floor, so ``floor_passes`` read 0, while
+another sample passed at 0.796 V. Under mismatch the slaved line's limit rises from about
+0.785 V towards 0.80 V, and the floor spreads by 14 mV around a point only 20 mV above the
+nominal limit. The same run with the first replica (a single 1 um device, five samples) spread
+the floor from 0.764 to 0.826 V and stopped the master line once.
+
+This is not fixed. The floor cannot move up at tt without moving up at ff_cold, where it would
+fall below 1.25 UI, because a floor current taken from the pump reference is about 50% larger
+at ff_cold than at ss_hot while the bias current that the line needs hardly changes (a DC run
+gave 36 uA at 0.80 V at ff_cold and 33 uA at 0.83 V at ss_hot, both about 1.35 UI). A reference that
+varies less over the corners would let the floor sit near 1.4 UI at every corner and clear the
+slaved line's limit by 30 mV or more at tt. The training order puts the DLL first, so the slaved
+lines carry no data while the loop sits at the floor. What the start-up needs is the master
+line, and it ran in every sample.
 
 Sizing
 ------
