@@ -66,7 +66,7 @@ let d8_floor_ps = (floor0t8 - floor0t0 + floor1t8 - floor1t0)/2/1p
 echo figure d8_floor_ps $&d8_floor_ps
 
 * DETECTOR 3 AT THE FLOOR
-* pd3 reads high for a line longer than 4/3 UI, so at most corners it shows the logic a loop held at the floor.
+* pd3 reads high for a line longer than 4/3 UI, so at tt and ss_hot it shows the logic a loop held at the floor.
 meas tran pd3floor avg v(pd3) from=140n to=150n
 let pd3_floor = pd3floor/v(vdd)[0]
 echo figure pd3_floor $&pd3_floor

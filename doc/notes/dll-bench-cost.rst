@@ -189,11 +189,10 @@ inverted detector, with ``lock_d8_ps`` = 1488.2 and VCTRL at 0.808 V, so ``locke
 failed as well. The run took 295 CPU seconds.
 
 With the floor in place (its first replica, which gave the same floor at tt) the same check at tt
-gave ``lock_d8_ps`` = 1469.2 with VCTRL at
-0.810 V, 4 mV above the floor, ``pd3_lock`` = 1, and slaved steps of 182.3 to 184.0 ps, so
-``dll_lock`` and ``tap_step_max`` failed as before. At ff_cold the line starts at 0.43 UI, where
-the inverted detector already reads early, so the loop closes at once and settles at half a
-period (``lock_d8_ps`` = 495.4, VCTRL at 1.044 V). There the steps came out at 60.8 to 61.1 ps, so
-``dll_lock`` and ``tap_step_min`` failed and ``tap_step_max`` was met. The floor plays no part
-in that run, and the wider boost does not either, because the inverted ``pd`` is high from the
-start.
+gave ``lock_d8_ps`` = 1469.2 with VCTRL at 0.810 V, 4 mV above the floor, ``pd3_lock`` = 1, and
+slaved steps of 182.3 to 184.0 ps, so ``dll_lock`` and ``tap_step_max`` failed as before. At
+ff_cold the line starts at 0.43 UI, where the inverted detector already reads early, so the loop
+closes at once and settles at half a period (``lock_d8_ps`` = 495.4, VCTRL at 1.044 V). There the
+steps came out at 60.8 to 61.1 ps, so ``dll_lock`` and ``tap_step_min`` failed and
+``tap_step_max`` was met. Neither the floor nor the wider boost decides where that loop settles,
+because the inverted ``pd`` is high from the start.
