@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells channel signoff test clean lane dll muxdeser clocks tx 
+.PHONY: all setup cells channel signoff test clean lane dll muxdeser mux15 tapgate_tau deser dffq clocks tx
 
 all: cells channel
 
@@ -34,12 +34,12 @@ build/channel/channel.spice: channel/gen_channel.py channel/ladder.py | setup
 # LONG BENCHES
 # Each runs one bench of bench/long.toml at one corner (CORNER=tt by default).
 CORNER ?= tt
-LONG := muxdeser clocks tx
+LONG := mux15 tapgate_tau deser dffq clocks tx
 
 $(LONG): setup all
 	signoff sim bench/long.toml $@ --corner $(CORNER) --samples 0
 
-lane dll: setup all
+lane dll muxdeser: setup all
 	signoff sim signoff/fradq.toml $@ --corner $(CORNER) --samples 0
 
 # WHOLE SIGN-OFF

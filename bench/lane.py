@@ -32,8 +32,11 @@ RESET_VREF_CODE = 32
 
 # TIMELINE
 DATA_START = 1 * NS
-RX_RESET_END = 10 * NS     # release of the dividers and deserialisers, at the reset taps
-ALIGN_START = 22 * NS      # words at the reset taps that the word alignment stand-in reads
+# The read deck powers up from zero, and its sampling clock runs steadily only after about 20 ns
+# at tt, once the receiver, the starving bias and the mux gates have settled, so the release of
+# the dividers and deserialisers waits for it.
+RX_RESET_END = 22 * NS     # release at the reset taps
+ALIGN_START = 32 * NS      # words at the reset taps that the word alignment stand-in reads
 ALIGN_WORDS = 3
 FIRST_STEP = ALIGN_START + ALIGN_WORDS * 4 * NS
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
@@ -43,6 +46,7 @@ SCAN_START = 16 * NS
 SCAN_BITS = 130
 SCAN_SPAN = 3              # taps either side of the bit centre that the eye scan may choose
 WORDS = 32                 # 128 bits compared in each direction
+WRITE_RESET_END = 10 * NS  # the write deck's dividers leave reset once its clock runs
 WRITE_START = 16 * NS
 WORD_LAUNCH = 1 * NS
 AGGRESSOR_LAUNCH = DATA_START + 1.1 * NS    # victim launch at tt (RCK to ck1g, serialiser, driver) plus half a UI
@@ -51,7 +55,8 @@ TRACK_CODE = 1
 # SETTLED STATE
 LOCK_WINDOW_PS = 30        # master tap 0 to tap 8 within this of one period
 VREF_WINDOW = 5e-3
-LATENCIES = range(0, 40)
+MIN_LATENCY = 2            # UI from a bit's launch at the memory end to the edge that captures its word
+MAX_LATENCY = 16
 EDGE_SLOTS = range(-2, 3)
 
 PRBS_VICTIM = (7, 1)
@@ -213,16 +218,23 @@ def dll_run(setup):
 # CODE TABLES
 
 def codes_run(setup):
+    # The values go to a file of their own, because ngspice's notes can land inside a printed number in the log.
+    table = setup.folder / "codes.txt"
+    table.unlink(missing_ok=True)
     sweep = []
     for code in range(64):
         for bit in range(6):
             level = setup.vdd * ((code >> bit) & 1)
             sweep += [f"alter vc{bit} dc = {level}", f"alter vp{bit} dc = {level}", f"alter vu{bit} dc = {level}"]
         sweep += ["op", f"let vref{code} = v(vref_b)", f"let down{code} = i(vpad_down)",
-                  f"let up{code} = i(vpad_up)", f"print vref{code} down{code} up{code}"]
-    sweep.append("print all")
-    output = simulate(setup, "codes", "lane_codes.sp", {"SWEEP": "\n".join(sweep)})
-    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output))
+                  f"let up{code} = i(vpad_up)", f"print vref{code} down{code} up{code} >> {table.name}"]
+    sweep.append(f"print all >> {table.name}")
+    simulate(setup, "codes", "lane_codes.sp", {"SWEEP": "\n".join(sweep)})
+    try:
+        output = table.read_text()
+    except OSError as error:
+        raise LaneError(f"the code sweep wrote no table: {error}") from None
+    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)$", output))
     try:
         vref = [float(found[f"vref{code}"]) for code in range(64)]
         down = [float(found[f"down{code}"]) for code in range(64)]
@@ -231,7 +243,7 @@ def codes_run(setup):
         raise LaneError("the code sweep printed no complete table") from None
     if not all(map(math.isfinite, vref + down + up)):
         raise LaneError("the code sweep printed a value that is not finite")
-    ladder = {int(tap): float(value) for tap, value in re.findall(r"(?m)^xladder\.k\[(\d+)\]\s*=\s*(\S+)", output)}
+    ladder = {int(tap): float(value) for tap, value in re.findall(r"(?m)^xladder\.k\[(\d+)\]\s*=\s*(\S+)$", output)}
     if sorted(ladder) != list(range(64)):
         raise LaneError("the code sweep printed no complete set of ladder taps")
     down_ohm = [0.4 * setup.vdd / -current if current < 0 else math.inf for current in down]
@@ -386,16 +398,20 @@ def align(run, vdd):
     """Word latency and edge slot from the words at the reset taps, as the logic's word alignment would find them."""
     victim, waves = run["victim"], run["waves"]
     words, bases = captured_words(waves, vdd, ALIGN_START, ALIGN_WORDS, "rx_data")
-    latency = min(LATENCIES, key=lambda value: lm.word_errors(words, bases, victim, value))
+    latencies = range(MIN_LATENCY, min(MAX_LATENCY, int(bases.min()) + min(EDGE_SLOTS) - 1) + 1)
+    latency = min(latencies, key=lambda value: lm.word_errors(words, bases, victim, value))
     edges, _ = captured_words(waves, vdd, ALIGN_START, ALIGN_WORDS, "rx_edge")
     shift = min(EDGE_SLOTS, key=lambda value: lm.edge_errors(edges, bases, victim, latency, value)[0])
-    return latency, shift, lm.word_errors(words, bases, victim, latency)
+    errors = lm.word_errors(words, bases, victim, latency)
+    if errors:
+        raise LaneError(f"no word latency matches the words at the reset taps ({errors} bits wrong at the best)")
+    return latency, shift
 
 
 def read_figures(setup, run, vref_code_volts):
     waves, victim, vdd = run["waves"], run["victim"], setup.vdd
     time = waves["time"]
-    latency, shift, align_errors = align(run, vdd)
+    latency, shift = align(run, vdd)
 
     words, bases = captured_words(waves, vdd, FIRST_STEP, WORDS, "rx_data")
     errors = lm.word_errors(words, bases, victim, latency)
@@ -412,8 +428,9 @@ def read_figures(setup, run, vref_code_volts):
     bits = np.asarray(victim)[bit_index(instants, delay)]
     vref_b = lm.column(waves, "v(xlane.xdq.vref_b)")
     eye = lm.inner_eye(lm.sample(time, dq - vref_b, instants), bits)
+    # VREF as the mean over the first compared word, because each sampler decision kicks it for a moment
     first_bit = sck[sck > ALIGN_START][0]
-    vref_error = float(lm.sample(time, vref_b, [first_bit])[0] - vref_code_volts)
+    vref_error = lm.mean_level(time, vref_b, first_bit - 2 * UI, first_bit + 2 * UI) - vref_code_volts
     if abs(vref_error) > VREF_WINDOW:
         raise LaneError(f"VREF is {1e3 * vref_error:.1f} mV off its code's value at the first compared bit")
 
@@ -430,7 +447,7 @@ def read_figures(setup, run, vref_code_volts):
     aggressors = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), FIRST_STEP, stop)
                      for net in ("agg_a", "agg_b"))
     return {"errors": errors, "bits": WORDS * 4, "edge_errors": wrong_edges, "edge_bits": compared_edges,
-            "latency": latency, "edge_slot": shift, "align_errors": align_errors,
+            "latency": latency, "edge_slot": shift,
             "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
             "aggressor_edges": aggressors, "delay": delay, "first": int(bit_index(instants[:1], delay)[0]),
             "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12,
@@ -508,10 +525,10 @@ def write_run(setup, vctrl, pd_code, pu_code):
     aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count, PRBS_AGGRESSOR_A[1])
     aggressor_b = lm.prbs(PRBS_AGGRESSOR_B[0], count, PRBS_AGGRESSOR_B[1])
     lines = rck_sources(stop, vdd)
-    lines += control("rx_rst", [(0.0, 1), (RX_RESET_END, 0)], vdd)
+    lines += control("rx_rst", [(0.0, 1), (WRITE_RESET_END, 0)], vdd)
     for bit in range(4):
         levels = [(0.0, words[bit])]
-        levels += [(RX_RESET_END + WORD_LAUNCH + (word - 1) * 4 * UI, words[4 * word + bit])
+        levels += [(WRITE_RESET_END + WORD_LAUNCH + (word - 1) * 4 * UI, words[4 * word + bit])
                    for word in range(1, count // 4)]
         lines += control(f"tx_data{bit}", levels, vdd)
     lines += [f"v_agg_a src_a 0 {pwl(aggressor_a, AGGRESSOR_LAUNCH, vdd)}",
@@ -533,7 +550,7 @@ def write_figures(setup, run):
     waves, vdd = run["waves"], setup.vdd
     time = waves["time"]
     clock = lm.crossings(time, lm.column(waves, "v(ck250)"), vdd / 2, -1)
-    clock = clock[clock > RX_RESET_END]
+    clock = clock[clock > WRITE_RESET_END]
     rows = [lm.sample(time, lm.column(waves, f"v(tx_data{bit})"), clock) > vdd / 2 for bit in range(4)]
     sent = lm.bits_from_words([tuple(int(rows[bit][word]) for bit in range(4)) for word in range(len(clock))])
 
@@ -592,7 +609,6 @@ def run_lane(setup):
         "read_eye_mv": read["eye_mv"], "rx_energy_pj": read["energy_pj"], "write_eye_mv": write["eye_mv"],
         "vctrl": vctrl, "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
         "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
-        "align_errors": read["align_errors"],
         "centre_tap": chosen["centre_tap"], "mux_delay_ps": chosen["mux_delay_ps"],
         "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],
         "vref_code": code, "scan_worst_mv": chosen["scan_worst_mv"],

@@ -116,6 +116,16 @@ def chained_delay(time, taps, level, start, stop):
     return float(np.mean(delays))
 
 
+def mean_level(time, value, start, stop):
+    """Time average of a waveform over a window."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the averaging window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
 # BITS
 
 def bits_from_words(words):

@@ -30,6 +30,9 @@ Leaf cells
    * - ``dffs``
      - ``d clk set q qb vdd vss``
      - rising-edge flip-flop, ``set`` high sets ``q``
+   * - ``tapgate``
+     - ``tap en gclk_b vdd vss``
+     - one tap of the mux: takes ``en`` on the rising edge of ``tap``, holds it through a latch open while ``tap`` is low, ``gclk_b`` is the gated tap inverted
    * - ``dffq``
      - ``d clk q vdd vss``
      - lean rising-edge flip-flop without reset, for data
@@ -101,7 +104,7 @@ Levels above
    * - ``netlist/line15.spice``
      - ``line15 ckin vctrl vbp t0 .. t14`` (slaved front cell, 14 cells and the dummy)
    * - ``netlist/mux15.spice``
-     - ``mux15_d t0 .. t14 up dn rst out`` (resets to tap 9), ``mux15_e`` (resets to tap 5, same ports)
+     - ``mux15 t0 .. t14 e0 .. e14 out``, the data and the edge tap mux, one-hot enables from the logic
    * - ``netlist/deser4.spice``
      - ``deser4 d sck ck250 rst q0 q1 q2 q3``, ``deser4e`` (edge sample retimed on the data clock, same ports)
    * - ``netlist/ckdiv.spice``
@@ -111,4 +114,4 @@ Levels above
    * - ``build/channel/channel.spice``
      - ``chan3 an vn bn af vf bf ref`` (aggressor, victim, aggressor; near ends at the slice), ``chanck tn cn tf cf ref`` (RCK pair), written by ``channel/gen_channel.py``
    * - ``netlist/lane.spice``
-     - ``fradq_clock`` (RCK pads, receiver, buffer, DLL, slaved line, dividers) and ``fradq_lane``, the transistor lane
+     - ``fradq_rck`` (RCK pads, receiver, buffer), ``fradq_taps`` (padding cells and slaved line), ``fradq_clock`` (with the DLL and dividers), ``fradq_dq`` (DQ pad, termination, VREF, samplers), ``fradq_idle_drv``, and the three deck levels ``fradq_read``, ``fradq_scan`` and ``fradq_write``

@@ -25,10 +25,12 @@ xfront6 ck1g front6 front_tap6 vctrl vbp vddrx vss dlycell
 
 * CLOCK INSERTION AND SLAVED LINE
 * The slaved padding cells ahead of the line set the tap at which a skew-free bit is sampled at
-* its centre. Their number comes from the receiver, buffer and tap mux delays measured at tt.
+* its centre. Three put it at tap 8.7 at tt with the receiver, buffer and tap mux as built (two
+* gave 9.7 in the lane's eye scan).
 .subckt fradq_taps ck1g vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddrx vss
 xins1 ck1g ins1 ins_tap1 vctrl vbp vddrx vss dlycell
-xins2 ins1 ins_out ins_tap2 vctrl vbp vddrx vss dlycell
+xins2 ins1 ins2 ins_tap2 vctrl vbp vddrx vss dlycell
+xins3 ins2 ins_out ins_tap3 vctrl vbp vddrx vss dlycell
 xline ins_out vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddrx vss line15
 .ends
 

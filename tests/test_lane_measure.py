@@ -287,6 +287,25 @@ def test_edge_tap_sides():
 
 # ENERGY
 
+def test_mean_level_of_a_square_wave():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where((time % 1e-9) < 0.25e-9, 1.0, 0.0)
+    assert lm.mean_level(time, value, 2e-9, 6e-9) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_mean_level_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert lm.mean_level(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_mean_level_window_outside_raises():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(lm.MeasureError):
+        lm.mean_level(time, time, 0.5, 1.5)
+    with pytest.raises(lm.MeasureError):
+        lm.mean_level(time, time, 0.5, 0.5)
+
+
 def test_mean_power_known_answer():
     time = np.linspace(0, 10e-9, 101)
     current = -np.where(time < 5e-9, 1e-3, 3e-3)
