@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from dll import spiceinit  # noqa: E402
+
 TAP_EDGE = 1500.0      # ps, start of the tap source's rising edge
 ENABLE_EDGE = 100.0    # ps
 CAPTURED = 1000.0      # ps, a later crossing belongs to the next tap edge
@@ -45,19 +48,6 @@ def deck(header, cells, offsets):
                   f'echo "resolve{index} = $&resolve{index}"']
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-# ngspice reads the start-up file of its working folder, so the folder gets signoff's own with
-# hsa, without which the kit parses very slowly.
-def spiceinit(folder):
-    path = folder / ".spiceinit"
-    given = Path(os.environ.get("SPICE_USERINIT_DIR", folder)) / ".spiceinit"
-    source = path if path.is_file() else given
-    lines = source.read_text().splitlines() if source.is_file() else []
-    for wanted in ("set ngbehavior=hsa", "set num_threads=1"):
-        if wanted not in lines:
-            lines.append(wanted)
-    path.write_text("\n".join(lines) + "\n")
 
 
 def sweep(folder, name, header, cells, offsets):
