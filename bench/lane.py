@@ -33,10 +33,10 @@ RESET_VREF_CODE = 32
 # TIMELINE
 DATA_START = 1 * NS
 # The read deck powers up from zero, and its sampling clock runs steadily only after about 20 ns
-# at tt, once the receiver, the starving bias and the mux gates have settled, so the release of
-# the dividers and deserialisers waits for it.
-RX_RESET_END = 22 * NS     # release at the reset taps
-ALIGN_START = 32 * NS      # words at the reset taps that the word alignment stand-in reads
+# at tt and 23 ns at ss_hot, once the receiver, the starving bias and the mux gates have settled,
+# so the release of the dividers and deserialisers waits for it.
+RX_RESET_END = 28 * NS     # release at the reset taps
+ALIGN_START = 38 * NS      # words at the reset taps that the word alignment stand-in reads
 ALIGN_WORDS = 3
 FIRST_STEP = ALIGN_START + ALIGN_WORDS * 4 * NS
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it

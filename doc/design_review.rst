@@ -76,3 +76,89 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - major
      - Rank each offset and VREF by the smallest opening across the budgeted timing error, and recompute the timing and tap-range budgets around the chosen offset.
      - The lane script's own eye scan ranks by the smallest opening over a tap either side. The budget recomputation and the tracking row with aggressors are not built yet (pending ``review_s3``).
+
+Second round
+------------
+
+After the first lane landed, a designer's read of every netlist and deck, a study of ngspice's cost on this machine and the clean-clone CI run gave R10 to R18.
+The plan was then revised, and a reviewer who had no part in it read the revised plan against the specification, which gave R19 to R23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - The transistor lane never finished a run: ngspice's default Sparse solver and 5,666 devices in the read deck.
+     - blocker
+     - KLU in every deck (``[spice] options``), the tap mux without a register, lean deserialiser flops, the idle driver's legs alone as the pad load, separate read, scan and write decks that hold only their own paths, and no XSPICE in the write deck (it cuts ngspice's ``trtol`` to 1 and doubled that deck's cost).
+     - Bench ``lane`` in CI, which prints the seconds a simulated nanosecond of each deck. The figures are in the lane-cost note.
+   * - R11
+     - VREF started at 0 V behind a 130 kohm decoder, so every read bit came out one.
+     - blocker
+     - A two-level decoder of native switches (at most 7.3 kohm) and a smaller filter. The lane decks start VREF and every ladder tap at their values from the code sweep and fail when VREF is more than 5 mV off its code's value at the first compared bit.
+     - Bench ``vref`` rows ``vref_source`` and ``vref_settle_step``. The full-range step misses 15 ns (row ``vref_settle_full``, pending). Bench ``lane`` figure ``vref_error_mv``.
+   * - R12
+     - The mux's own register changed the tap enables within 45 ps of a tap edge at ss_hot.
+     - blocker
+     - The logic owns the one-hot enables. Each tap takes its enable on its own rising edge and gates itself through a latch that is transparent while the tap is low. No register, synchroniser or control in the mux.
+     - Bench ``lane`` steps both muxes from the reset taps to the trained taps and compares every word taken while stepping. Bench ``muxdeser`` (make target) sweeps the enable change against the tap phase.
+   * - R13
+     - The padding cells were set from a guessed mux delay, which put the centre near tap 6.85.
+     - major
+     - The padding count is set from the centre tap that bench ``lane`` measures at tt with the built mux.
+     - Bench ``lane`` figure ``centre_tap`` at every corner. The row ``centre_tap`` is judged on bench ``blocks``, which is not built (pending).
+   * - R14
+     - The lane's DLL run folded a lock at two periods into one and never looked at the tap-3 detector, and below about 0.76 V no clock passed the line at ff_cold.
+     - major
+     - The lane runs the dll bench's start-up deck (tap 0 to tap 8 by chained crossings, ``locked`` and ``pd3_lock``) and stops unless the DLL locked with the tap-3 detector low. The read deck checks the master line by chained crossings and the tap-3 detector over the compared bits. A VCTRL floor keeps a clock in the line.
+     - Bench ``lane`` (its DLL run and the read deck's checks), bench ``dll``.
+   * - R15
+     - Bang-bang dither of 8 to 14 ps at the slaved taps.
+     - major
+     - Not built yet.
+     - Pending ``review_r15``.
+   * - R16
+     - The edge path was simulated but nothing read it.
+     - major
+     - See R23.
+     - See R23.
+   * - R17
+     - The tap-3 detector misreads at 62.5% duty, and nothing measured the duty cycle.
+     - major
+     - Bench ``dll`` prints the duty cycle of tap 0 and ``pd3_lock``.
+     - Bench ``dll`` figures ``duty_pct`` and ``pd3_lock``. A row on the duty cycle is not written yet (pending ``review_r17``).
+   * - R18
+     - The driver code was an ideal pick with two pull-up targets.
+     - minor
+     - One target: the pull-down at 40 ohm, and the pull-up on the same code (near 60 ohm). The code from the logic's ZQ calibration on the model is not built yet.
+     - Bench ``lane`` figures ``drv_pd_ohm`` and ``drv_pu_ohm``. Rows ``driver_z_min`` and ``driver_z_max`` wait for bench ``blocks`` (pending).
+   * - R19
+     - The edge tap jumps from 0 to 7 when the data tap crosses 4 to 3.
+     - major
+     - Taps 0 and 7 are neighbours for the edge mux, and the lane's step sequence takes that pair in one step.
+     - The logic case is not built (pending ``logic``). Bench ``lane`` takes the pair only when training picks a data tap below 4.
+   * - R20
+     - The eight-tap move was decided on a short mean.
+     - major
+     - Decide on the 40 us mean into the window 3 to 11.
+     - Not built yet (pending ``logic``).
+   * - R21
+     - The revised CPU budget did not add up.
+     - major
+     - The budget is taken from the decks as measured.
+     - The lane-cost note and the per-bench times of the CI run.
+   * - R22
+     - A read deck that starts at the trained tap skips the release at tap 9.
+     - major
+     - The read deck releases the deserialisers at the reset taps, finds the word latency and edge slot there as the logic's alignment would, steps both muxes to the trained taps one tap at a time, and compares every later word at that latency without a search.
+     - Bench ``lane`` rows ``prbs_read_tt`` and ``read_bits``.
+   * - R23
+     - An edge check at data transitions cannot fail.
+     - major
+     - Edge samples are compared only where the data holds across the boundary, where they must equal the bit. The early and late counts at transitions against the model wait for the model.
+     - Bench ``lane`` figures ``edge_errors`` and ``edge_bits`` and row ``read_edge_errors``.

@@ -1,65 +1,98 @@
-Lane simulation cost
-====================
+Lane decks and their cost
+=========================
 
-The lane bench runs four decks at each corner: the clock path and DLL from start-up, an eye scan at the reset taps, the read with the chosen codes and the write.
-The plan allowed about one CPU second per simulated nanosecond for the whole lane, which puts the script near 10 CPU minutes a corner.
-The transistor lane is far slower than that, and the first runs at tt did not finish inside the time we had.
-
-What was seen
--------------
-
-We ran each piece at tt with the cells as they stood and timed it on one thread.
+Bench ``lane`` runs five decks at each corner, all from one script (``bench/lane.py``) and all in
+the corner's own run folder.
 
 .. list-table::
    :header-rows: 1
 
    * - deck
+     - holds
+     - MOS devices
      - simulated
-     - CPU time
-   * - ``chan3`` and ``chanck`` alone, 1 Gb/s pattern
-     - 100 ns
-     - 118 s
-   * - clock path, DLL and slaved line, no channel, with the operating point
-     - 450 ns
-     - more than 27 min, stopped
-   * - the same from a supply ramp without the operating point
-     - 450 ns
-     - 44 min
-   * - whole lane, read at the reset taps
-     - 40 ns
-     - more than 7 min, stopped
-   * - whole lane, write
-     - 166 ns
-     - more than 52 min, stopped
-   * - ``fradq_clock`` alone, with the padesd that used the plain junction diodes
-     - 10 ns
-     - 94 s
+   * - ``dll_startup``
+     - the dll bench's start-up deck: master DLL from reset to lock at the tracking code
+     - 296
+     - 300 ns
+   * - ``codes``
+     - VREF ladder, filter and the driver, operating points at every code
+     - 314
+     - 64 operating points
+   * - ``scan``
+     - RCK path, the ck1g loads, padding and slaved line (VCTRL held by the DLL's filter capacitor), the data mux, the DQ pad with both samplers and VREF, the idle driver's legs, the channel
+     - 1108
+     - 148 ns
+   * - ``write``
+     - RCK path, ck1g loads, dividers, serialiser, driver, the DQ pad with both samplers (clocks low) and VREF, the channel
+     - 875
+     - 152 ns
+   * - ``read``
+     - the whole read path: RCK path, DLL with its loop closed at the tracking code, padding and slaved line, both muxes, both samplers, VREF, both deserialisers, dividers, the idle driver's legs, the channel
+     - 2529
+     - 186 ns
 
-Cause
------
+The DLL run and the code sweep run side by side, then the scan beside the write, then the read.
+The device counts come from the netlists as they stand.
 
-* The lane holds 4778 MOS devices, and 3082 of them are in the two tap muxes (1541 each).
-  The clock path with the DLL, the 15-tap line and the dividers holds 843.
-* The channel ladder has 104 segments on three coupled lines and two clock lines.
-  On its own it costs about 1.2 CPU s per simulated ns, which already is the whole allowance.
-* The DLL alone is slow to simulate. The dll bench's single 300 ns deck took about 26 CPU minutes at tt on this machine.
-* The operating point of the whole lane converged only through true gmin stepping, which took minutes before the transient began.
-* An earlier padesd with the plain junction diodes took 23 to 33 Newton iterations a time point on the RCK pads.
-  The cell now uses the kit's ESD diodes and takes about 2.5.
+Read run
+--------
 
-What we changed
----------------
+The read deck starts with both muxes at the reset taps (9 and 5), VCTRL at the DLL run's lock value
+and VREF with every ladder tap at its value from the code sweep.
+The deck powers up from zero, and the sampling clock runs steadily only after about 20 ns at tt
+and 23 ns at ss_hot (receiver bias, starving bias and the mux gates settle first), so the
+deserialisers and dividers leave reset at 28 ns.
+Three words from 38 ns on stand in for the logic's word alignment: the script finds the word
+latency and the edge slot on them, and stops when no latency matches all twelve bits.
+From 50 ns the enables then step both muxes one tap at a time to the taps that the eye scan chose
+(make, the break 4.5 ns later, the next make 8 ns after the last), and the next 32 words are
+compared bit by bit at that latency, with no search, the words taken while stepping among them.
+Edge samples are compared where the data holds across their boundary.
+The run fails when the DLL did not lock, the tap-3 detector reads high, the master line is not
+within 30 ps of one period over the compared bits, or VREF is more than 5 mV off its code's value
+over the first compared word.
 
-* The decks skip the operating point (``uic``) and ramp every supply from zero in 2 ns with all resets held.
-* The transient keeps a 5 ps print step for the waveforms but lets the time step grow to 50 ps.
-  Only the vectors that the script reads are saved, and the supply current is integrated inside ngspice before the waveforms are resampled.
-* The DLL start-up deck drives the RCK pads without the channel, because the lock point depends on the period alone.
-* The DLL start-up runs beside the code sweep and the eye scan beside the write, so the wall time is well under the CPU time.
+What the cost is made of
+------------------------
 
-Still open
-----------
+The first lane read never finished with Sparse and 5,666 devices.
+We timed 20 ns of the write deck at tt, one thread each, on a machine running eight simulations:
 
-The budget of 20 CPU minutes a corner is not met, and the lane figures at tt were not produced in this round.
-The DLL start-up now stops at 320 ns, where the dll bench shows lock at about 144 ns, but that run has not been timed.
-The DLL run at tt settled VCTRL at 0.875 V (9 mV ripple) and released force_slow at 86 ns. It put tap 0 498 ps after the RCK edge with seven insertion cells, so the lane now has four, which centres a skew-free bit near tap 9 if the tap mux takes about 250 ps. The scan has not yet measured the centre tap on transistors.
-Faster options, which change other blocks, are a tap mux with fewer devices per tap and a channel ladder with fewer, longer segments where its check allows.
+.. list-table::
+   :header-rows: 1
+
+   * - write deck, 20 ns at tt
+     - iterations
+     - ngspice analysis time
+   * - with the XSPICE stand-in for the logic
+     - 21319
+     - 210 s
+   * - the same with bench sources for the logic
+     - 10599
+     - 102 s
+   * - without the channel (pads driven through 40 ohm)
+     - 5477
+     - 29 s
+   * - the channel alone, terminated
+     -
+     - 9.6 s
+
+* An XSPICE part makes ngspice cut ``trtol`` to 1, which doubled the iterations, so the write deck
+  now drives the logic's words from bench sources timed to the CK250 that the dividers start.
+* The channel costs more than its own run time.
+  Its 10,000 elements add about 4 ms to every iteration of the lane deck, and its reactive nodes
+  halve the time step.
+  Two cheaper ladders were tried: skin and dielectric sections shared by three neighbouring
+  segments (half the elements, 0.10 dB AC agreement) took 115 s because the time step shrank
+  further, and skin sections up to 10 GHz in place of 30 GHz took 93 s.
+  Neither was kept.
+* Every MOS device is evaluated at every iteration, so the tap mux without a register (460
+  devices against 1,541), the lean deserialisers (286 and 304 against 547 and 578), the lean
+  divider, and the idle driver's legs alone as the pad load (12 devices against 134) cut the read
+  deck to 2,529 devices.
+
+Figures
+-------
+
+@FIGURES@
