@@ -44,3 +44,14 @@ VREF ladder starting from zero
 With only VREF and the filter output set by ``.ic``, the filter's charge ran into the ladder taps,
 which start at 0 V under ``uic``, and VREF was still 16 mV low at 22 ns (37 mV at ss_hot).
 The decks now start every ladder tap at its value from the code sweep.
+
+Latency moved by a step at ss_hot
+---------------------------------
+
+In the CI run at ss_hot, the three alignment words at the reset tap 9 matched at a latency of
+11 UI, and every word after the data tap's step from 9 to 8 matched at 12, so 58 of the 128
+compared bits differ at the latency found at tap 9.
+The eye at tap 8 was 512 mV and the edge samples compared where the data holds were all right, so
+the data itself arrives intact, but the read as the logic would see it fails.
+The cause is not found yet.
+A step from 9 to 10 at tt kept the latency.

@@ -16,8 +16,8 @@ the corner's own run folder.
      - 296
      - 300 ns
    * - ``codes``
-     - VREF ladder, filter and the driver, operating points at every code
-     - 314
+     - VREF ladder, filter and two drivers, operating points at every code
+     - 449
      - 64 operating points
    * - ``scan``
      - RCK path, the ck1g loads, padding and slaved line (VCTRL held by the DLL's filter capacitor), the data mux, the DQ pad with both samplers and VREF, the idle driver's legs, the channel
@@ -95,4 +95,25 @@ We timed 20 ns of the write deck at tt, one thread each, on a machine running ei
 Figures
 -------
 
-@FIGURES@
+ngspice's own analysis time a simulated nanosecond, one thread a deck, in the CI run of the commit
+that added this table (three lanes and the other benches side by side on eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - tt
+     - ss_hot
+   * - read
+     - 12.1 s
+     - 11.4 s
+   * - scan
+     - 9.6 s
+     - 9.4 s
+   * - write
+     - 8.8 s
+     - 8.3 s
+
+The read deck is the long pole: about 37 minutes of wall time at a corner in that run, after
+about 25 minutes for the DLL run, the code sweep and the scan beside the write.
+Every 1,000 devices cut from the read deck would save about 15 minutes of it.
