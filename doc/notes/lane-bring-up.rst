@@ -55,3 +55,8 @@ The eye at tap 8 was 512 mV and the edge samples compared where the data holds w
 the data itself arrives intact, but the read as the logic would see it fails.
 The cause is not found yet.
 A step from 9 to 10 at tt kept the latency.
+
+At ff_cold every data bit was right through the steps from 9 to 11, but 28 of the 64 edge samples
+compared after the steps were wrong at the edge slot found at the reset taps (edge tap 5, then 6
+and 7). The edge path is retimed on the falling edge of the data clock, whose phase against the
+edge clock changes with the steps, so this is the first place to look.

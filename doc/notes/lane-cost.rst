@@ -104,15 +104,19 @@ that added this table (three lanes and the other benches side by side on eight c
    * - deck
      - tt
      - ss_hot
+     - ff_cold
    * - read
      - 12.1 s
      - 11.4 s
+     - 15.4 s
    * - scan
      - 9.6 s
      - 9.4 s
+     - 10.9 s
    * - write
      - 8.8 s
      - 8.3 s
+     - 9.6 s
 
 The read deck is the long pole: about 37 minutes of wall time at a corner in that run, after
 about 25 minutes for the DLL run, the code sweep and the scan beside the write.

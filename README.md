@@ -10,7 +10,8 @@ The receive path uses StrongARM samplers against a programmable VREF, and the wr
           └── SAMPLER edge (StrongARM vs VREF) ── DESER4 ──┤── rx_data, rx_edge (CK250)
  VREF ladder (vref_code) ── filter per bit                 │
  RCK pads ── CLKRX ── CKBUF ──┬── DLL: front cell + 8 cells, BBPD, CP + DAC, filter ── VCTRL
-                              └── line15: 15 slaved taps ── MUX15 data / MUX15 edge
+                              └── 3 padding cells, line15: 15 slaved taps ── MUX15 data / MUX15 edge
+                                  (one-hot enables rx_sel_d, rx_sel_e from the logic)
  tx_data (CK250) ── SER4 (1 GHz) ── pre-driver ── DRV (pull-down legs, drv_pd_code) ── DQ pad
 ```
 
@@ -21,8 +22,8 @@ make lane      # installs the Python packages, builds the cells and the channel,
 make test      # installs, builds and runs the tests of the project's own measurement code
 ```
 
-`make lane` runs for several CPU hours today and does not yet finish with a result.
-`make tx`, `make clocks` and `make muxdeser` run the other long benches, `make dll` runs the dll bench of the sign-off, at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), and `make signoff` runs the sign-off as CI does.
+`make lane` takes about an hour of wall time at tt on this machine (five decks, at most two at once).
+`make lane`, `make dll` and `make muxdeser` run a bench of the sign-off at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), `make tx`, `make clocks`, `make mux15`, `make tapgate_tau`, `make deser` and `make dffq` run the longer block benches of `bench/long.toml`, and `make signoff` runs the sign-off as CI does.
 
 Both need the tools of the machine image on PATH: ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 
@@ -35,29 +36,46 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 ## Results
 
-The transistor lane is built but has not yet carried PRBS7 to the end of a run, because one corner costs an estimated 2.5 to 3 CPU hours on this design (see the lane-cost note in doc/notes).
-Every figure below is from a schematic simulation with junction areas and estimated wire loads; nothing is extracted yet and no model exists yet.
-"CI" means the figure comes from `signoff run signoff/fradq.toml`; "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI today.
-The DLL figures come from the split dll bench (start-up deck, then the slaved-step deck), as run by `make dll CORNER=...`.
+Every figure below is from a schematic simulation with junction areas and estimated wire loads.
+Nothing is extracted yet, so the DLL line is the schematic's, and no model exists yet.
+"CI" means the figure comes from the whole `signoff run signoff/fradq.toml` of `.ci/run` on a clean clone of the commit before the one that carries this table (the two differ only in documents and `signoff/pending`); "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
+The lane's taps, VREF code, word latency and driver code come from the lane script's own eye scan, alignment and code sweep, which stand in for the logic until it runs on the model.
+A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
 | figure | tt | ss_hot | ff_cold | run |
 | --- | --- | --- | --- | --- |
-| channel loss at 500 MHz (dB) | 6.00 | | | CI, bench channel (channel model, no corner) |
-| channel FEXT at 500 MHz (dB) | -22.0 | | | CI, bench channel |
-| ngspice AC against scikit-rf (dB) | 0.036 | | | CI, bench channel |
-| ladder pulse against FFT of S21 (%) | 0.035 | | | CI, bench channel |
-| far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
-| slicer offset, mean plus 3 sigma of 10 samples (mV) | 25.7 | | | CI, bench slicer (stretch row) |
-| slicer clock to q at 10 mV overdrive (ps) | 316 | 416 | 244 | CI, bench slicer |
-| VREF kickback (mV) | 4.6 | 4.3 | 4.9 | CI, bench slicer |
+| PRBS7 read errors, 128 bits compared, aggressors switching | 0 | 58 (latency moved at the step, see below) | 0 | CI, bench lane |
+| PRBS7 write errors, 128 bits compared, aggressors switching | 0 | 0 | 0 | CI, bench lane |
+| edge samples wrong, of those compared where the data holds | 0 of 64 | 0 of 64 | 28 of 64 (edge slot moved at the steps) | CI, bench lane |
+| aggressor transitions during the compared read bits | 135 | 135 | 135 | CI, bench lane |
+| read eye at the data slicer input at the trained tap (mV) | 531 | 512 | 517 | CI, bench lane |
+| write eye at the memory pad (mV, stretch row) | 369 | 492 | 283 | CI, bench lane |
+| receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.2 | 10.2 | 12.6 | CI, bench lane |
+| trained data tap, edge tap and VREF code (the lane's own eye scan) | 10, 6, 31 | 8, 4, 24 | 11, 7, 40 | CI, bench lane |
+| centre tap of a skew-free bit, three padding cells | 8.74 | 6.68 | 10.14 | CI, bench lane |
+| tap 9 to sampler clock through the data mux (ps) | 484 | 620 | 388 | CI, bench lane |
+| driver pull-down at the chosen code (ohm), pull-up on the same code (ohm) | 40.0, 58.9 (code 34) | 40.1, 53.1 (code 45) | 40.5, 65.0 (code 26) | CI, bench lane |
+| write aggressors after the victim's edges (ps, 500 intended) | 504 | 269 | 706 | CI, bench lane |
+| read, scan and write decks, ngspice seconds a simulated ns | 12.1, 9.6, 8.8 | 11.4, 9.4, 8.3 | 15.4, 10.9, 9.6 | CI, bench lane |
 | eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
-| tap 0 to tap 8 at the end of start-up (ps) | 1001.8 | 1002.4 | 951.3, still slewing | CI, bench dll |
-| slaved step, smallest and largest (ps) | 124.8, 125.4 | 125.4, 125.8 | 124.5, 125.4 | CI, bench dll |
-| slaved step over 10 mismatch samples, smallest and largest (ps) | 116.7, 136.0 | | | CI, bench dll |
-| driver pull-down code at 40 ohm | 34 | 45 | 26 | long, bench tx |
-| driver code step at 40 ohm (%) | 2.86 | 2.18 | 3.75 | long, bench tx |
-| RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks |
-| PRBS7 read and write errors | not run to the end | | | long, bench lane |
+| tap 0 to tap 8 at the end of start-up (ps), locked, tap-3 detector | 1002.2, 1, 0 | 994.2, 1, 0 | 1006.6, 1, 0 | CI, bench dll |
+| duty cycle of master tap 0 at lock (%) | 48.9 | 48.6 | 48.8 | CI, bench dll |
+| slaved step, smallest and largest (ps) | 125.0, 125.6 | 125.3, 125.8 | 125.4, 125.9 | CI, bench dll |
+| slaved step over 10 mismatch samples, smallest and largest (ps) | 117.8, 133.4 | | | CI, bench dll |
+| VCTRL floor (V), tap 0 to tap 8 held there (ps) | 0.806, 1520 | 0.797, 1618 | 0.799, 1395 | CI, bench dll |
+| tap mux stepping: sampler clock edges added or lost, single steps, word errors | 0, 20, 0 | 0, 20, 0 | 0, 20, 0 | CI, bench muxdeser |
+| VREF one-code and full-range step, settling to 1 mV (ns) | 10.9, 32.2 | 12.9, 39.1 | 9.2, 26.1 | CI, bench vref |
+| VREF source impedance, largest (kohm) | 5.9 | 7.3 | 4.8 | CI, bench vref |
+| channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
+| far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
+| RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
+
+At ss_hot every word taken after the data tap's step from 9 to 8 matches at a latency one UI longer than the one found on the words at tap 9, so the read fails there, and at ff_cold the edge samples no longer sit in the slot found at the reset taps after the steps to 11 and 7, although every data bit is right.
+The causes are not found yet, and `prbs_read` and `read_edge_errors` are pending with them.
+
+The read eye at tt, at the trained tap with both aggressors switching, from the same run (plotted by `bench/lane_eye.py` from the run folder):
+
+![read eye at tt](doc/read_eye_tt.png)
 
 Every row of the specification that is not met in CI stands in `signoff/pending` with its reason.
 
