@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells channel signoff test clean lane dll muxdeser mux15 tapgate_tau deser dffq clocks tx
+.PHONY: all setup cells channel testbench signoff test clean lane dll muxdeser mux15 tapgate_tau deser dffq clocks tx crossed
 
-all: cells channel
+all: cells channel testbench
 
 # SET-UP
 setup: build/.setup
@@ -31,6 +31,11 @@ channel: build/channel/channel.spice
 build/channel/channel.spice: channel/gen_channel.py channel/ladder.py | setup
 	$(PYTHON) channel/gen_channel.py build/channel
 
+# LOGIC TESTBENCH
+# The Verilator build of the logic with its model, shared by bench logic and bench blocks.
+testbench: setup
+	$(MAKE) -C tb build
+
 # LONG BENCHES
 # Each runs one bench of bench/long.toml at one corner (CORNER=tt by default).
 CORNER ?= tt
@@ -41,6 +46,12 @@ $(LONG): setup all
 
 lane dll muxdeser: setup all
 	signoff sim signoff/fradq.toml $@ --corner $(CORNER) --samples 0
+
+# CROSSED CORNERS
+# One block bench at one corner of bench/crossed.toml, e.g. make crossed BENCH=dll CORNER=ss_cold.
+crossed: setup all
+	@test -n "$(BENCH)" || { echo "crossed: give BENCH=NAME"; exit 1; }
+	signoff sim bench/crossed.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # WHOLE SIGN-OFF
 signoff: setup all

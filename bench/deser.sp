@@ -52,7 +52,7 @@ Xload_e2 e2 load_e2 vdd 0 inv1
 Xload_e3 e3 load_e3 vdd 0 inv1
 
 .save v(vdd) v(ck250) v(ck125) v(q0) v(q1) v(q2) v(q3) v(e0) v(e1) v(e2) v(e3)
-.save v(xdata.count_a) v(xedge.xdeser.count_a) v(sck) v(xedge.edge)
+.save v(xdata.count_a) v(xedge.xdeser.count_a) v(sck) v(xedge.edge) v(xedge.sck_late) v(e)
 .tran 5p {stop_time}
 
 .control
@@ -97,8 +97,22 @@ let capture_lag_min_ps = lag_min * 1e12
 let edge_phase_skew_ps = phase_skew * 1e12
 
 * EDGE RETIME
-* The retimed edge sample has half a UI, less during a step down, to reach the edge
-* shift register.
+* The edge sample must reach the retime flop before the delayed sck, and the retimed sample
+* the edge shift register before the next sck edge.
+meas tran retime_delay trig v(sck) val=$&half rise=20 targ v(xedge.sck_late) val=$&half rise=20
+let retime_delay_ps = retime_delay * 1e12
+let late_high = v(xedge.sck_late) gt half
+let late_rise = late_high[1,last] * (1 - late_high[0,last - 1])
+let e_high = v(e) gt half
+let e_change = abs(e_high[1,last] - e_high[0,last - 1])
+let retime_setup = 1
+let change = vecmin(edge_time + 1 - e_change * (edge_time gt first_word))
+while change lt time[last] - 1e-9
+  let slack = vecmin(edge_time + 1 - late_rise * (edge_time gt change)) - change
+  let retime_setup = min(retime_setup, slack)
+  let change = vecmin(edge_time + 1 - e_change * (edge_time gt change + 1e-12))
+end
+let retime_setup_min_ps = retime_setup * 1e12
 let sck_high = v(sck) gt half
 let sck_rise = sck_high[1,last] * (1 - sck_high[0,last - 1])
 let retimed_high = v(xedge.edge) gt half
@@ -205,6 +219,8 @@ echo "capture_lead_min_ps = $&capture_lead_min_ps"
 echo "capture_lag_min_ps = $&capture_lag_min_ps"
 echo "edge_phase_skew_ps = $&edge_phase_skew_ps"
 echo "retime_slack_min_ps = $&retime_slack_min_ps"
+echo "retime_delay_ps = $&retime_delay_ps"
+echo "retime_setup_min_ps = $&retime_setup_min_ps"
 echo "ck_skew_ps = $&ck_skew_ps"
 rusage all
 .endc

@@ -12,7 +12,7 @@ sys.path.insert(0, str(BENCH))
 
 import decks  # noqa: E402
 
-STARTUP_FIGURES = ["d8_vdd_ui", "lock_d8_ps", "vctrl_lock", "vctrl_drift_mv", "locked", "lock_ns", "pd3_lock", "duty_pct"]
+STARTUP_FIGURES = ["d8_vdd_ui", "lock_d8_ps", "vctrl_lock", "vbp_lock", "vctrl_drift_mv", "locked", "lock_ns", "pd3_lock", "duty_pct"]
 STEP_FIGURES = ["step_min_ps", "step_max_ps", "line_passes"]
 FLOOR_FIGURES = ["vctrl_floor", "floor_drift_mv", "d8_floor_ps", "pd3_floor"]
 

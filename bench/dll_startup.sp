@@ -73,7 +73,7 @@ adrive [forcedb acquire acquire acquire one] [force_slow c3 c2 c1 c0] dacbridge
 
 .control
 set num_threads=1
-save v(vdd) v(vctrl) v(pd3) v(xdll.tap0) v(xdll.tap1) v(xdll.tap2) v(xdll.tap3) v(xdll.tap4) v(xdll.tap5) v(xdll.tap6) v(xdll.tap7) v(xdll.tap8)
+save v(vdd) v(vctrl) v(vbp) v(pd3) v(xdll.tap0) v(xdll.tap1) v(xdll.tap2) v(xdll.tap3) v(xdll.tap4) v(xdll.tap5) v(xdll.tap6) v(xdll.tap7) v(xdll.tap8)
 run
 let half = v(vdd)[0]/2
 
@@ -129,11 +129,13 @@ meas tran lock3t7 when v(xdll.tap7)=$&half fall=1 td=$&lock3t6
 meas tran lock3t8 when v(xdll.tap8)=$&half fall=1 td=$&lock3t7
 let lock_d8_ps = (lock0t8 - lock0t0 + lock1t8 - lock1t0 + lock2t8 - lock2t0 + lock3t8 - lock3t0)/4/1p
 meas tran vctrl_lock avg v(vctrl) from=280n to=300n
+meas tran vbp_lock avg v(vbp) from=280n to=300n
 meas tran vctrlbefore avg v(vctrl) from=260n to=280n
 let vctrl_drift_mv = abs(vctrl_lock - vctrlbefore)/1m
 let locked = (abs(lock_d8_ps - 1000) lt 30) * (vctrl_drift_mv lt 3)
 echo figure lock_d8_ps $&lock_d8_ps
 echo figure vctrl_lock $&vctrl_lock
+echo figure vbp_lock $&vbp_lock
 echo figure vctrl_drift_mv $&vctrl_drift_mv
 echo figure locked $&locked
 

@@ -149,7 +149,8 @@ let step11 = (line0t11 - line0t10 + line1t11 - line1t10 + line2t11 - line2t10 + 
 let step12 = (line0t12 - line0t11 + line1t12 - line1t11 + line2t12 - line2t11 + line3t12 - line3t11)/4/1p
 let step13 = (line0t13 - line0t12 + line1t13 - line1t12 + line2t13 - line2t12 + line3t13 - line3t12)/4/1p
 let step14 = (line0t14 - line0t13 + line1t14 - line1t13 + line2t14 - line2t13 + line3t14 - line3t13)/4/1p
-let steps = vector(14)
+* A step whose crossings were not found keeps 0, which fails the step rows.
+let steps = 0 * vector(14)
 let steps[0] = step1
 let steps[1] = step2
 let steps[2] = step3

@@ -36,13 +36,17 @@ DATA_START = 1 * NS
 # at tt and 23 ns at ss_hot, once the receiver, the starving bias and the mux gates have settled,
 # so the release of the dividers and deserialisers waits for it.
 RX_RESET_END = 28 * NS     # release at the reset taps
-ALIGN_START = 38 * NS      # words at the reset taps that the word alignment stand-in reads
+# The pump stays at code 0 until then, because the detector sees no steady clock before it.
+PUMP_START = RX_RESET_END
+# The steps to the trained taps start after the release. Words are aligned only at the trained
+# taps, as the logic does after its edge loop, because the reset tap can sit near a bit boundary
+# at the slow corner.
+FIRST_STEP = 36 * NS
 ALIGN_WORDS = 3
-FIRST_STEP = ALIGN_START + ALIGN_WORDS * 4 * NS
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
 STEP_BREAK = 4.5 * NS
 SETTLE = 8 * NS
-SCAN_START = 16 * NS
+SCAN_START = 40 * NS       # after the clock path has settled from power-up
 SCAN_BITS = 130
 SCAN_SPAN = 3              # taps either side of the bit centre that the eye scan may choose
 WORDS = 32                 # 128 bits compared in each direction
@@ -205,7 +209,7 @@ def dll_run(setup):
             figures[key] = float(value)
         except ValueError:
             continue
-    for key in ("locked", "lock_d8_ps", "vctrl_lock", "pd3_lock"):
+    for key in ("locked", "lock_d8_ps", "vctrl_lock", "vbp_lock", "pd3_lock"):
         if not math.isfinite(figures.get(key, math.nan)):
             raise LaneError(f"the DLL run gave no finite {key}")
     if figures["locked"] < 1:
@@ -257,13 +261,18 @@ def codes_run(setup):
 
 # EYE SCAN RUN
 
-def start_values(vctrl, vref, ladder):
-    """Fields that start VCTRL, VREF and every tap of the VREF ladder at their settled values."""
+def start_values(bias, vref, ladder):
+    """Fields that start VCTRL, its pMOS bias, VREF and every tap of the VREF ladder at their settled values."""
     taps = [f".ic v(xlane.xdq.xladder.k[{tap}])={value:.5f}" for tap, value in enumerate(ladder)]
-    return {"VCTRL": f"{vctrl:.5f}", "VREF": f"{vref:.5f}", "LADDER": "\n".join(taps)}
+    return bias_values(bias) | {"VREF": f"{vref:.5f}", "LADDER": "\n".join(taps)}
 
 
-def scan_run(setup, vctrl, vref, vref_code, ladder):
+def bias_values(bias):
+    vctrl, vbp = bias
+    return {"VCTRL": f"{vctrl:.5f}", "VBP": f"{vbp:.5f}"}
+
+
+def scan_run(setup, bias, vref, vref_code, ladder):
     stop = SCAN_START + (SCAN_BITS + 2) * UI
     count = int(stop / UI) + 8
     victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
@@ -276,7 +285,7 @@ def scan_run(setup, vctrl, vref, vref_code, ladder):
 
     vectors = ["v(dq)", "v(sck_d)", "v(agg_a)", "v(agg_b)"] + [f"v(xlane.t{tap})" for tap in range(TAPS)]
     fields, path = wave_fields(setup, "scan", vectors)
-    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(vctrl, vref, ladder)
+    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(bias, vref, ladder)
     output = simulate(setup, "scan", "lane_scan.sp", fields)
     return {"waves": lm.read_wrdata(path), "victim": victim, "start": SCAN_START, "stop": stop,
             "analysis_s": analysis_seconds(output)}
@@ -318,14 +327,15 @@ def enable_levels(path):
     return timeline
 
 
-def read_run(setup, vctrl, vref, vref_code, ladder, data_tap):
-    """Release at the reset taps, words for the alignment, single steps to the trained taps, then the
-    compared words. Every word after the alignment is compared, those taken while stepping too."""
+def read_run(setup, bias, vref, vref_code, ladder, data_tap):
+    """Release at the reset taps, single steps to the trained taps, words for the alignment, then the
+    compared words."""
     data_path = tap_path(data_tap)
     edge_path = [lm.edge_tap(tap) for tap in data_path]
     steps = len(data_path) - 1
     settled = FIRST_STEP + max(steps - 1, 0) * STEP_PERIOD + (STEP_BREAK if steps else 0) + SETTLE
-    stop = FIRST_STEP + (WORDS + 2) * 4 * UI
+    compare = settled + ALIGN_WORDS * 4 * UI
+    stop = compare + (WORDS + 2) * 4 * UI
 
     count = int(stop / UI) + 8
     victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
@@ -335,15 +345,16 @@ def read_run(setup, vctrl, vref, vref_code, ladder, data_tap):
     for prefix, path in (("sd", data_path), ("se", edge_path)):
         for tap, levels in enable_levels(path).items():
             lines += control(f"{prefix}{tap}", sorted(levels), vdd)
-    settings = [("odt_en", 1), ("dll_rst", 0), ("dll_force_slow", 0)]
-    settings += code_bits("cp", TRACK_CODE, 4) + code_bits("vr", vref_code, 6)
+    for net, level in code_bits("cp", TRACK_CODE, 4):
+        lines += control(net, [(0.0, 0), (PUMP_START, level)], vdd)
+    settings = [("odt_en", 1), ("dll_rst", 0), ("dll_force_slow", 0)] + code_bits("vr", vref_code, 6)
     for net, level in settings:
         lines += static(net, level, vdd)
 
     fields, path = wave_fields(setup, "read", read_vectors(), [("charge_rx", "vrx")])
-    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(vctrl, vref, ladder)
+    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(bias, vref, ladder)
     output = simulate(setup, "read", "lane_read.sp", fields)
-    return {"waves": lm.read_wrdata(path), "victim": victim, "settled": settled, "stop": stop,
+    return {"waves": lm.read_wrdata(path), "victim": victim, "settled": settled, "compare": compare, "stop": stop,
             "data_tap": data_tap, "edge_tap": edge_path[-1], "vref_code": vref_code, "vref": vref,
             "steps": steps, "analysis_s": analysis_seconds(output)}
 
@@ -395,16 +406,16 @@ def captured_words(waves, vdd, start, count, prefix):
 
 
 def align(run, vdd):
-    """Word latency and edge slot from the words at the reset taps, as the logic's word alignment would find them."""
+    """Word latency and edge slot from the first words at the trained taps, as the logic's word alignment would find them."""
     victim, waves = run["victim"], run["waves"]
-    words, bases = captured_words(waves, vdd, ALIGN_START, ALIGN_WORDS, "rx_data")
+    words, bases = captured_words(waves, vdd, run["settled"], ALIGN_WORDS, "rx_data")
     latencies = range(MIN_LATENCY, min(MAX_LATENCY, int(bases.min()) + min(EDGE_SLOTS) - 1) + 1)
     latency = min(latencies, key=lambda value: lm.word_errors(words, bases, victim, value))
-    edges, _ = captured_words(waves, vdd, ALIGN_START, ALIGN_WORDS, "rx_edge")
+    edges, _ = captured_words(waves, vdd, run["settled"], ALIGN_WORDS, "rx_edge")
     shift = min(EDGE_SLOTS, key=lambda value: lm.edge_errors(edges, bases, victim, latency, value)[0])
     errors = lm.word_errors(words, bases, victim, latency)
     if errors:
-        raise LaneError(f"no word latency matches the words at the reset taps ({errors} bits wrong at the best)")
+        raise LaneError(f"no word latency matches the alignment words ({errors} bits wrong at the best)")
     return latency, shift
 
 
@@ -413,9 +424,9 @@ def read_figures(setup, run, vref_code_volts):
     time = waves["time"]
     latency, shift = align(run, vdd)
 
-    words, bases = captured_words(waves, vdd, FIRST_STEP, WORDS, "rx_data")
+    words, bases = captured_words(waves, vdd, run["compare"], WORDS, "rx_data")
     errors = lm.word_errors(words, bases, victim, latency)
-    edges, _ = captured_words(waves, vdd, FIRST_STEP, WORDS, "rx_edge")
+    edges, _ = captured_words(waves, vdd, run["compare"], WORDS, "rx_edge")
     wrong_edges, compared_edges = lm.edge_errors(edges, bases, victim, latency, shift)
 
     # eye, energy and settled state over the bits taken at the trained taps
@@ -429,7 +440,7 @@ def read_figures(setup, run, vref_code_volts):
     vref_b = lm.column(waves, "v(xlane.xdq.vref_b)")
     eye = lm.inner_eye(lm.sample(time, dq - vref_b, instants), bits)
     # VREF as the mean over the first compared word, because each sampler decision kicks it for a moment
-    first_bit = sck[sck > ALIGN_START][0]
+    first_bit = sck[sck > run["settled"]][0]
     vref_error = lm.mean_level(time, vref_b, first_bit - 2 * UI, first_bit + 2 * UI) - vref_code_volts
     if abs(vref_error) > VREF_WINDOW:
         raise LaneError(f"VREF is {1e3 * vref_error:.1f} mV off its code's value at the first compared bit")
@@ -439,12 +450,12 @@ def read_figures(setup, run, vref_code_volts):
                               vdd / 2, start, stop)
     if abs(master - UI) > LOCK_WINDOW_PS * 1e-12:
         raise LaneError(f"the master line runs at {master / 1e-12:.1f} ps, not one period")
-    window = (time > ALIGN_START) & (time < stop)
+    window = (time > run["settled"]) & (time < stop)
     if lm.column(waves, "v(dll_pd3)")[window].max() > vdd / 2:
         raise LaneError("the tap-3 detector reads high during the compared bits")
 
     power = lm.mean_power(time, lm.column(waves, "charge_rx"), vdd, start, stop)
-    aggressors = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), FIRST_STEP, stop)
+    aggressors = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), run["compare"], stop)
                      for net in ("agg_a", "agg_b"))
     return {"errors": errors, "bits": WORDS * 4, "edge_errors": wrong_edges, "edge_bits": compared_edges,
             "latency": latency, "edge_slot": shift,
@@ -512,7 +523,7 @@ def centre_tap(phases):
 
 # WRITE
 
-def write_run(setup, vctrl, pd_code, pu_code):
+def write_run(setup, bias, pd_code, pu_code):
     """The logic's words as bench sources, launched just after each CK250 rising edge.
 
     The dividers start CK250 on the first ck1g edge after rx_rst falls, so word m is launched
@@ -541,7 +552,7 @@ def write_run(setup, vctrl, pd_code, pu_code):
     vectors = ["v(dq_far)", "v(dq)", "v(ck250)", "v(agg_a_far)", "v(agg_b_far)"]
     vectors += [f"v(tx_data{bit})" for bit in range(4)]
     fields, path = wave_fields(setup, "write", vectors)
-    fields |= {"STIMULUS": "\n".join(lines), "VCTRL": f"{vctrl:.5f}", "STOP": f"{stop / NS:g}n"}
+    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | bias_values(bias)
     output = simulate(setup, "write", "lane_write.sp", fields)
     return {"waves": lm.read_wrdata(path), "stop": stop, "analysis_s": analysis_seconds(output)}
 
@@ -587,15 +598,16 @@ def run_lane(setup):
         locked, codes = dll_job.result(), codes_job.result()
 
     vctrl, vref = locked["vctrl_lock"], codes["vref"]
+    bias = (vctrl, locked["vbp_lock"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        scan_job = pool.submit(scan_run, setup, vctrl, vref[RESET_VREF_CODE], RESET_VREF_CODE, codes["ladder"])
-        write_job = pool.submit(write_run, setup, vctrl, codes["pd_code"], codes["pu_code"])
+        scan_job = pool.submit(scan_run, setup, bias, vref[RESET_VREF_CODE], RESET_VREF_CODE, codes["ladder"])
+        write_job = pool.submit(write_run, setup, bias, codes["pd_code"], codes["pu_code"])
         scanned, written = scan_job.result(), write_job.result()
     chosen = scan(setup, scanned, vref)
     write = write_figures(setup, written)
 
     code = chosen["vref_code"]
-    final = read_run(setup, vctrl, vref[code], code, codes["ladder"], chosen["data_tap"])
+    final = read_run(setup, bias, vref[code], code, codes["ladder"], chosen["data_tap"])
     read = read_figures(setup, final, vref[code])
     summary = {"corner": setup.label, "vdd": setup.vdd, "data_tap": final["data_tap"], "delay": read["delay"],
                "first": read["first"], "bits": read["eye_bits"], "eye_mv": read["eye_mv"]}
@@ -607,7 +619,7 @@ def run_lane(setup):
         "write_errors": write["errors"], "write_bits": write["bits"],
         "aggressor_edges": min(read["aggressor_edges"], write["aggressor_edges"]),
         "read_eye_mv": read["eye_mv"], "rx_energy_pj": read["energy_pj"], "write_eye_mv": write["eye_mv"],
-        "vctrl": vctrl, "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
+        "vctrl": vctrl, "vbp": bias[1], "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
         "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
         "centre_tap": chosen["centre_tap"], "mux_delay_ps": chosen["mux_delay_ps"],
         "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],

@@ -3,8 +3,10 @@ fradq lane read, PRBS7 from the memory end through the channel
 
 * SUPPLIES
 * The decks skip the operating point, which the whole lane reaches only by slow gmin stepping,
-* and power up from zero with every reset held.
-vrx vddrx 0 pwl(0 0 @RAMP@ {vdd})
+* and power up from zero with every reset held. The receive supply is up from the start, because
+* the pMOS bias of the delay cells sits on a capacitor to it and would otherwise start a supply's
+* worth above its value and take about 70 ns at ss_hot to come down.
+vrx vddrx 0 {vdd}
 vtx vddtx 0 pwl(0 0 @RAMP@ {vdd})
 vq vddq 0 pwl(0 0 @RAMP@ {vdd})
 vbench vdd_bench 0 pwl(0 0 @RAMP@ {vdd})
@@ -57,10 +59,11 @@ c_b_pad agg_b 0 200f
 @STIMULUS@
 
 * START VALUES
-* VCTRL starts at the value that the DLL run of the same corner settled to, and VREF at its
-* code's value from the code sweep, and every tap of the ladder at its own, because the ladder's
-* poly capacitance would take tens of nanoseconds to charge from zero.
-.ic v(xlane.xclock.vctrl)=@VCTRL@ v(xlane.xdq.vref)=@VREF@ v(xlane.xdq.vref_b)=@VREF@
+* VCTRL and its pMOS bias start at the values that the DLL run of the same corner settled to,
+* VREF at its code's value from the code sweep, and every tap of the ladder at its own. The bias
+* node rises with the supply through its capacitor to VDD and takes about 70 ns at ss_hot to come
+* down on its own, and the ladder's poly capacitance tens of nanoseconds to charge from zero.
+.ic v(xlane.xclock.vctrl)=@VCTRL@ v(xlane.xclock.vbp)=@VBP@ v(xlane.xdq.vref)=@VREF@ v(xlane.xdq.vref_b)=@VREF@
 @LADDER@
 .tran 5p @STOP@ 0 50p uic
 

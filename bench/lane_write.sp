@@ -3,8 +3,10 @@ fradq lane write, PRBS7 from the serialiser to the memory end
 
 * SUPPLIES
 * The decks skip the operating point, which the whole lane reaches only by slow gmin stepping,
-* and power up from zero with every reset held.
-vrx vddrx 0 pwl(0 0 @RAMP@ {vdd})
+* and power up from zero with every reset held. The receive supply is up from the start, because
+* the pMOS bias of the delay cells sits on a capacitor to it and would otherwise start a supply's
+* worth above its value and take about 70 ns at ss_hot to come down.
+vrx vddrx 0 {vdd}
 vtx vddtx 0 pwl(0 0 @RAMP@ {vdd})
 vq vddq 0 pwl(0 0 @RAMP@ {vdd})
 vbench vdd_bench 0 pwl(0 0 @RAMP@ {vdd})
@@ -43,7 +45,7 @@ r_b_drv agg_b src_b 40
 * STIMULUS
 @STIMULUS@
 
-.ic v(xlane.vctrl)=@VCTRL@
+.ic v(xlane.vctrl)=@VCTRL@ v(xlane.vbp)=@VBP@
 .tran 5p @STOP@ 0 50p uic
 
 .control

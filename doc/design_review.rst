@@ -20,12 +20,12 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - A line that is slower than 1 UI at its fastest setting reads "late" like one under 0.5 UI, so the forced-slow phase runs on and locks at 2 UI with 250 ps steps.
      - blocker
      - The cell's fast end is a hard target (at most 100 ps at ss_hot with real loads). A second flip-flop samples master tap 3 with tap 0 and flags a line between 4/3 and 8/3 UI.
-     - Bench ``dll`` prints ``d8_vdd_ui`` and the delay after start-up at every corner in CI (0.735 UI at ss_hot). Its start-up at ff_cold has not settled by the end of the run (pending ``dll_lock``). The logic case with a line too slow to lock is not built yet (pending ``logic``).
+     - Bench ``dll`` prints ``d8_vdd_ui`` and the delay after start-up at every corner in CI (0.735 UI at ss_hot). Its start-up at ff_cold has not settled by the end of the run (pending ``dll_lock``). The logic bench case ``dll_timeout`` (a line of 1.28 to 1.44 UI over the whole VCTRL range on the model) ends in ``dll_fail`` and ``train_fail``.
    * - R2
      - An analog word slip moves the per-bit word clock by whole UIs, so at some slip and tap the word update falls on the capture edge and tracking repeats or drops a word.
      - blocker
      - No slip. Each per-bit divider is released at tap 9 by a release launched on the common CK250, and word alignment moves to the logic's gearbox.
-     - Bench ``muxdeser`` row ``deser_word_errors`` steps the data tap over 0..14 under PRBS7. The deck costs about 3.4 CPU hours a corner and has run only in a shortened form, so the row is pending. The gearbox case is not built yet (pending ``logic``).
+     - Bench ``muxdeser`` row ``deser_word_errors`` steps the data tap over 0..14 under PRBS7. Bench ``muxdeser`` runs in CI at three corners. The logic bench case ``gearbox_random`` releases each bit's deserialiser at its own word phase on the model and tracks across at least three taps at one latency.
    * - R3
      - A binary tap select retimed on the mux output is caught mid-change for some tap and makes a runt or an extra sample, and an unused code can stop the clock.
      - blocker
@@ -40,12 +40,12 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - Ending training or changing mode at a wander trough loads a tap 2 or 3 steps away and adds a pulse.
      - major
      - Every change of target goes through the one-tap stepper.
-     - The mux moves one tap for each request (bench ``muxdeser``). The logic case at a trough is not built yet (pending ``logic``).
+     - The mux moves one tap for each request (bench ``muxdeser``). The logic bench case ``mode_change`` changes mode at a wander trough on the model, with the model's assertion on every enable vector.
    * - R6
      - Bang-bang centring on 125 ps taps cycles between two taps, and a 16 us training mean covers only 1.6 wander periods.
      - major
      - The edge loop holds when it reverses between neighbours, the trained tap is a mean over at least 40 us, and jitter is budgeted at 5.3 sigma.
-     - Not built yet (pending ``model`` and ``tracking_errors``).
+     - The logic bench case ``edge_between_taps`` puts every edge 10 ps past a tap on the model and checks that the edge tap stays on two neighbours with no read error. The tracking row on the model waits for bench ``blocks`` (pending ``tracking_errors``).
    * - R7
      - Nine unslaved stages in the clock insertion drift the skew-free centre past the tap range at ss_hot.
      - major
@@ -55,7 +55,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - With the ZQ resistor open, code 1 flips the comparator at once and the driver is left near 1.4 kohm with no failure flag.
      - minor
      - The comparator must read high at code 0 before stepping, and the final code must lie in a window from the corners.
-     - Not built yet (pending ``zq`` and ``logic``).
+     - The logic bench cases ``zq_open_high``, ``zq_open_low``, ``zq_short_vss`` and ``zq_short_vdd`` end in ``cal_fail`` with the driver at its reset code, on the model's replica. The transistor replica and comparator are not built (pending ``zq``).
    * - R9
      - CI time was undercounted.
      - major, partly rejected
@@ -65,12 +65,12 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - In tracking mode a write of 400 ns or more feeds the slice's own driver edges to both samplers, and three updates move the tap to its limit before the next read.
      - major
      - Votes count only words marked as read data, after the receive latency, and the tap is held and partial votes cleared during writes, turnarounds and idle.
-     - Not built yet. The rule is in the logic's description and a read-write-read case is listed for the logic bench (pending ``review_s1``).
+     - The logic bench case ``read_write_read`` (tracking, a 480 ns write, then reads) keeps every data tap across the write with no read error. The planted bug ``tests/faults/logic_votes_in_writes.patch`` makes that case fail; it is not yet a ``[[fault]]`` entry (pending ``fault_logic``).
    * - S2
      - Word alignment and the edge loop both start at tap 9, which at ss_hot with -0.25 UI skew lies on a bit boundary, so the trained tap can end a whole bit off and every word shifts.
      - major
      - The edge loop runs first. A mean edge-centred data tap outside 5 to 12 is moved eight taps to the neighbouring bit, and words are aligned only then.
-     - Not built yet. The rule is in the logic's description (pending ``review_s2``).
+     - The logic bench case ``wander_alignment`` (-0.25 UI skew on the slow-like set, trained at four phases of the wander) finds the same word latency every time.
    * - S3
      - The eye scan's tap offset spends timing margin that the budget has already used, tap quantisation under bang-bang votes is up to 125 ps rather than 62 ps, and the scan ranks height alone.
      - major
@@ -111,7 +111,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
      - The padding cells were set from a guessed mux delay, which put the centre near tap 6.85.
      - major
      - The padding count is set from the centre tap that bench ``lane`` measures at tt with the built mux.
-     - Bench ``lane`` figure ``centre_tap`` at every corner. The row ``centre_tap`` is judged on bench ``blocks``, which is not built (pending).
+     - Row ``centre_tap`` on bench ``blocks``, from the measured clock insertion, mux delay, sampler aperture, slaved step and data path at tt (8.62 in a pre-run). Bench ``lane`` prints its own scan's centre at every corner.
    * - R14
      - The lane's DLL run folded a lock at two periods into one and never looked at the tap-3 detector, and below about 0.76 V no clock passed the line at ff_cold.
      - major
@@ -135,18 +135,18 @@ The plan was then revised, and a reviewer who had no part in it read the revised
    * - R18
      - The driver code was an ideal pick with two pull-up targets.
      - minor
-     - One target: the pull-down at 40 ohm, and the pull-up on the same code (near 60 ohm). The code from the logic's ZQ calibration on the model is not built yet.
-     - Bench ``lane`` figures ``drv_pd_ohm`` and ``drv_pu_ohm``. Rows ``driver_z_min`` and ``driver_z_max`` wait for bench ``blocks`` (pending).
+     - One target: the pull-down at 40 ohm, and the pull-up on the same code (near 60 ohm). The code comes from the logic's ZQ calibration on the model, whose replica is the measured driver table at six times the impedance.
+     - Rows ``driver_z_min`` and ``driver_z_max`` on bench ``blocks`` (the transistor pull-down at the code the logic found). At ss_hot the model run stops on its serialiser's assertions (pending).
    * - R19
      - The edge tap jumps from 0 to 7 when the data tap crosses 4 to 3.
      - major
      - Taps 0 and 7 are neighbours for the edge mux, and the lane's step sequence takes that pair in one step.
-     - The logic case is not built (pending ``logic``). Bench ``lane`` takes the pair only when training picks a data tap below 4.
+     - The logic bench case ``track_3_4`` tracks every bit across data taps 3/4 with the edge pair 0/7 on the model, with the logic's and the model's assertions on every enable vector. Bench ``muxdeser`` steps across the 0/7 pair on transistors.
    * - R20
      - The eight-tap move was decided on a short mean.
      - major
      - Decide on the 40 us mean into the window 3 to 11.
-     - Not built yet (pending ``logic``).
+     - The logic decides the move on a mean over 5120 CK125 cycles (41 us). The logic bench case ``wander_alignment`` trains at four phases of a 0.25 UI wander with -0.25 UI skew.
    * - R21
      - The revised CPU budget did not add up.
      - major

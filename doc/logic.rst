@@ -1,37 +1,289 @@
 Logic
 =====
 
-The logic is not built yet.
-This note holds the rules that it must keep, so that they are in place when the SystemVerilog is written.
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``fradq_logic`` at the top.
+It runs on CK125 (RCK/8) and CK250 (RCK/4).
+Everything that decides runs on CK125, and CK250 holds only the gearbox registers and the registers that drive the analog blocks, so every CK250 path is one flop to the next through at most a 2:1 mux.
+The register map is in the register note.
 
-Training order
---------------
+Blocks
+------
 
-#. DLL start-up from the fastest setting, forced slow until the detector reads early for 8 CK125 samples in a row, then closed loop with the acquisition code and, after lock, the tracking code.
-   A time-out or a line outside 4/3 to 8/3 UI on the tap-3 detector sets ``dll_fail``.
-#. ZQ calibration.
-   The comparator must read high at code 0 before stepping starts, and the final code must lie in the window taken from the corners.
-   Otherwise ``cal_fail`` is set and the driver keeps its reset code.
-#. Read training of all eight bits at once.
-   The edge loop runs first, from the reset taps.
-   When the mean edge-centred data tap lies outside 5 to 12, the data and edge targets move eight taps to the neighbouring bit, through single steps.
-   Word alignment in the gearbox is done only after that, at the trained tap.
-   The eye scan then steps the data tap's offset from the edge tap and the VREF code with the aggressors running, and ranks every choice by its smallest opening over the budgeted timing error.
-#. Static or tracking mode.
+.. list-table::
+   :header-rows: 1
 
-Tracking
+   * - module
+     - clock
+     - contents
+   * - ``fradq_logic``
+     - both
+     - top, read mark pipeline, common VREF, CK250 output registers
+   * - ``fradq_regs``
+     - CK125
+     - APB register block
+   * - ``fradq_sequencer``
+     - CK125
+     - training sequencer, DLL start-up and lock detector, eye scan control
+   * - ``fradq_zq_cal``
+     - CK125
+     - ZQ calibration
+   * - ``fradq_rx_gearbox``
+     - both
+     - per bit: 4:8 gearbox for data and edge words, word alignment
+   * - ``fradq_phase``
+     - both
+     - per bit: votes, edge loop, training mean, tap targets, steppers, one-hot enables
+   * - ``fradq_prbs``
+     - CK125
+     - per bit: PRBS7/PRBS31 generator, self-synchronising checker, error counter
+   * - ``fradq_eye``
+     - CK125
+     - per bit: error-free VREF ranges of the eye scan and the choice of offset
+   * - ``fradq_tx_gearbox``
+     - both
+     - 8:4 gearbox, ``tx_oe`` and ``odt_en``
+   * - ``fradq_sync``, ``fradq_reset_sync``
+     - either
+     - two-flop synchronisers for ``dll_pd``, ``dll_pd3``, ``zq_cmp`` and for the reset release
+
+Clocks and reset
+----------------
+
+Every CK125 rising edge coincides with a CK250 rising edge.
+A CK250 flop therefore samples a CK125 flop at a coincident edge before it changes, and a CK125 flop samples the CK250 gearbox registers that were loaded at the CK250 edge in between, which leaves 4 ns for that path.
+The CK250 side finds the coincident edges by sampling a CK125 toggle flop on every CK250 edge.
+
+In simulation both clocks must rise in the same time step from one process.
+A CK125 made from CK250 by a nonblocking assignment rises one delta later, so its flops take the new values of the CK250 flops and every word moves by four bits.
+
+``rst_n`` clears every flop at once and is released through a two-flop synchroniser in each domain.
+Every flop has an asynchronous reset, so no output is unknown after reset.
+
+Training
 --------
 
-Tracking updates every 16 CK125 cycles on a majority of early and late votes, moves one tap an update and stays within three taps of the trained tap and within 0 to 14.
-Votes are counted only from words marked as read data, after the receive latency.
-During writes, turnarounds and idle the tap is held and partial votes are cleared, because both samplers then see the slice's own driver, whose edges have no set phase to read data.
+Training starts by itself after reset and again on a write of ``CTRL.train_start``.
+A retrain first steps the taps back to the reset taps, holds the deserialisers in reset and then starts from the DLL.
+Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train_fail``, where the taps step back to the reset taps.
+
+#. DLL.
+   ``dll_rst`` is held for 16 cycles, which pulls VCTRL to VDD.
+   ``dll_force_slow`` then runs with ``cp_slow`` until the synchronised ``dll_pd`` reads 1 (early) on 8 samples in a row.
+   The loop is then closed with ``cp_acquire``, and lock is declared when ``dll_pd`` reverses ``lock_reversals`` times within one window of ``lock_window`` cycles, or 32 cycles after its first reversal, whichever comes first.
+   The second rule is needed because a loop that dithers on every RCK cycle is seen at the same phase by every CK125 sample and reads constant once it has crossed the lock point.
+   When that phase reads early, no reversal is seen at all, so lock relies on the RCK jitter to break the pattern, and with no jitter the start-up times out with ``dll_fail``.
+   The pump drops to ``cp_track``, ``locked`` rises, and after 4 cycles ``dll_pd3`` must read 0 on 16 samples in a row.
+   A time-out of ``dll_timeout`` x 64 cycles in either wait, or ``dll_pd3`` high, sets ``dll_fail``, clears ``locked`` and stops training.
+#. ZQ calibration.
+   ``zq_en`` is high while it runs.
+   Each code is held ``zq_settle`` cycles plus two for the synchroniser before ``zq_cmp`` is read.
+   Code 0 must read high, the code then steps up until the comparator reads low, and the result must lie in ``zq_low`` to ``zq_high``.
+   A low at code 0, no flip by code 63, a result outside the window or a time-out of 16384 cycles sets ``cal_fail`` and leaves the driver at code 34.
+   Otherwise both driver codes take the result.
+   Read training goes on after a failed calibration.
+#. Read training, all eight bits at once, with ``mem_train`` = 1 (PRBS7) unless stated.
+
+   - ``rx_rst`` is released while every mux sits at its reset taps (data 9, edge 5), and the first 32 cycles are not used.
+   - The edge loop runs until every bit holds (see below).
+   - The edge-centred data tap (edge position plus 4) is summed on every cycle for 5120 cycles (40.96 us) while the loop keeps running.
+   - When the mean lies below 3 or at 11 or above, the centre moves eight taps toward the middle, and both muxes walk there through single steps.
+     The centre is the mean rounded to the nearest tap, plus or minus 8.
+   - Word alignment follows with ``mem_train`` = 2.
+     After 64 cycles for the memory side to switch, each bit looks for the gearbox offset at which the word equals 8'h17, and keeps it after 16 matching words in a row.
+     All bits must align within 1024 cycles.
+   - The eye scan runs with ``mem_train`` = 1 and the PRBS7 checker (see below).
+     The trained data tap is the centre plus the chosen offset, clamped to 0..14.
+#. Static or tracking mode by ``CTRL.track_en``, and ``train_done`` rises.
+   In tracking mode the loop first runs for 256 cycles on the PRBS7 stream, taking votes from every word, because by the end of the scan the wander can have carried the edge two taps from the trained mean and the first read words may come at once.
+
+The edge loop is stopped from the eight-tap move to the end of training, so alignment and the eye scan run at the centre found by the mean.
+
+Duration by design, in CK125 cycles of 8 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - cycles
+     - time-out
+   * - reset release and ``dll_rst``
+     - 19
+     -
+   * - forced slow
+     - 8 or more, set by the line
+     - ``dll_timeout`` x 64 (1024)
+   * - acquisition
+     - set by the loop, until ``lock_reversals`` reversals or 32 cycles after the first
+     - ``dll_timeout`` x 64 (1024)
+   * - tap-3 check
+     - 20
+     -
+   * - ZQ, result at code c
+     - 11 (c + 1), 385 at code 34
+     - 16384
+   * - deserialiser release
+     - 34
+     - 512 to reach the reset taps
+   * - edge loop until every bit holds
+     - about 26 a tap moved plus one update, 80 from a centre three taps away
+     - 2048
+   * - training mean
+     - 5120
+     -
+   * - centre and eight-tap move
+     - 24 to 50
+     - 512
+   * - word alignment
+     - about 82
+     - 1088
+   * - eye scan
+     - 6625 with ``scan_settle`` = 4 and ``scan_words`` = 16
+     - 512 a tap step
+   * - steps to the trained taps, or tracking on PRBS7 with ``track_en``
+     - up to 18, or 256
+     - 512
+
+With a DLL that locks within 100 cycles and a ZQ result near code 34 this comes to about 12,450 cycles, 99.6 us, and 2 us more with ``track_en``.
+The worst path without a failure (ZQ to code 63, DLL waits of 100 cycles each, ``track_en``) stays under 105 us.
+``TRAIN_TIME`` gives the cycles of the last training.
+
+Phase selection
+---------------
+
+Each bit holds an edge position E and a data tap.
+The edge mux is set to E when E >= 0, and to E + 8 (the trailing boundary, one UI later) when E < 0, so every data tap 0..14 can be used.
+The data tap is E + 4 + offset, where the offset is 0 during the edge loop, the scan offset during the eye scan, and the chosen offset afterwards.
+
+Targets and taps
+~~~~~~~~~~~~~~~~
+
+The sequencer sets one tap mode for all bits, and each bit computes its own targets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - edge target
+     - data target
+   * - reset
+     - 5
+     - 9
+   * - edge loop (training)
+     - loop position, -4..10
+     - E + 4
+   * - centre
+     - centre - 4
+     - centre
+   * - eye scan
+     - centre - 4
+     - centre + scan offset, clamped to 0..14
+   * - trained (static)
+     - centre - 4
+     - trained tap
+   * - tracking
+     - loop position
+     - E + 4 + chosen offset, held within the trained tap plus or minus 3 and within 0..14
+
+The edge loop stops at the ends of its range, so in tracking the data tap never leaves the trained tap plus or minus 3.
+
+A stepper for each mux walks its tap toward the target one tap at a time.
+A step sets the neighbour's enable for one CK125 cycle with the old one still set, then clears the old one, so both are held for two CK250 cycles.
+In E the neighbour is E plus or minus 1, which makes the edge mux step between taps 0 and 7 directly.
+The one-hot vectors are registered on CK125 and copied by a CK250 register, so they change only on the CK250 edges between coincident edges.
+Every change of target goes through these steppers, including the end of training, a change of mode and a retrain.
+
+Votes and updates
+~~~~~~~~~~~~~~~~~
+
+Votes come from the aligned words.
+Where the data changes across a boundary (bit j-1 differs from bit j, bit -1 taken from the previous word), an edge sample equal to the new bit is a late vote (step down) and one equal to the old bit an early vote (step up).
+An update takes the votes of 16 words.
+After every step the votes of the next 10 cycles are discarded, because the new taps take that long to reach the aligned words.
+In tracking mode only words marked as read data count, except in the 256 cycles that end training.
+Any other word clears the partial window, so the tap holds through writes, turnarounds and idle.
+
+An update moves one tap when early and late votes differ by more than ``dead_band``.
+When the requested direction reverses the last move, the loop holds at whichever of the two taps had the smaller vote margin.
+While held, votes pointing away from the pair move at once, and votes toward the other tap move only after ``hold_limit`` updates in a row, so a wandering edge is still followed.
+A bit counts as held for the training sequence after a reversal, at the end of its range, or after a balanced update with at least 16 votes.
+
+Eye scan
+~~~~~~~~
+
+The scan steps the offset from -2 to +2 and, at each offset, every VREF code, upward for even offsets and downward for odd ones, so VREF moves one code at a time.
+At each code ``scan_settle`` cycles pass before ``scan_words`` words are checked.
+The scan's point markers are delayed by 7 cycles, so each point counts the error flags of words sampled at its own code and tap.
+For each bit and offset the widest run of error-free codes is kept, and its width is the opening at that offset.
+Each bit chooses the offset in -1..+1 whose smallest opening over itself and its two neighbours is largest, with ties going to 0 and then to -1.
+Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.
+Training fails when a bit's chosen offset has no error-free code or the ranges do not overlap.
+
+Latencies
+---------
+
+The receive latency RL is five CK125 cycles (40 UI).
+``rd_en`` asserted in cycle c marks the word whose bits 0 to 7 occupy the pin from 8c to 8c + 8 UI in the memory side's framing, which is the framing of the alignment word, and that word comes out on ``rd_data`` with ``rd_valid`` in cycle c + 5.
+``READ_DELAY`` (4) in ``fradq_logic`` sets this, and the bench checks it on every read case.
+
+Training finds each bit's latency only modulo 8 UI, from the alignment word, so the whole-word part is fixed by the gearbox window.
+We count a bit's place in ``rx_data`` as an index, where the bit in slot j of the word that the deserialiser presents at the CK250 edge of RCK edge t has index t + j.
+The analog latency L of a bit is its index less its position at the pin in the memory side's framing.
+The aligned word that meets the mark holds indices 8c + 3 + offset to 8c + 10 + offset, so the window accepts L from 3 to 10 UI and the offset is L - 3.
+
+L is set by three things:
+
+- the word phase at the release, which places the first word 0 to 3 UI later and so takes four neighbouring values;
+- the data tap and the skew, which decide which RCK edge samples the bit;
+- the deserialiser's own delay, c2q plus ``deser_capture_ps`` less ``divider_delay_ps``, which is 0.865 to 0.875 UI in the three base sets.
+
+From the model's timing over data taps 0 to 14, skew and wander of up to 0.5 UI either way, every release phase and the three base sets, L lies between 3.24 and 9.99 UI when the bit is sampled at its centre, which gives the whole values 4 to 9.
+The lowest value can therefore fall by 1.24 UI and the highest rise by 1.01 UI before a word leaves the window.
+A sampling instant anywhere inside the bit widens the range to 2.74 to 10.49 UI, which still maps onto 3 to 10.
+The window holds while the deserialiser's own delay stays between -0.37 and 1.87 UI, and the clock insertion drops out because the release is taken at tap 9.
+Training moves the taps by at most one UI, tracking by at most three taps, and neither changes the release, so the latency holds through the eight-tap move and tracking.
+
+The write latency is also fixed.
+A word written in cycle c (``wr_en`` sampled at the edge that ends it) leaves on ``tx_data`` with bits 0 to 3 from the CK250 edge in the middle of cycle c + 1 and bits 4 to 7 from the edge that starts cycle c + 2, so bit 0 reaches ``tx_data`` 12 UI after the start of cycle c.
+``tx_oe`` is high for those two CK250 cycles.
+``odt_en`` is high from the deserialiser release on, except from the first CK250 cycle of a write word until one CK125 cycle after the last.
+
+With ``CTRL.prbs_gen`` set, write words carry each bit's generator (PRBS7, or PRBS31 with ``CTRL.prbs31``) in place of ``wr_data``, and the generator moves on by one word for every ``wr_en``.
+Each bit's generator starts from its own seed.
+The read checker counts with ``CTRL.prbs_en`` only on words marked as read data.
+The checker is self-synchronising, so it also flags a run of zeros longer than the sequence holds (7 for PRBS7, 31 for PRBS31), because an all-zero stream satisfies the recurrence and would let a slicer that reads only zeros pass the eye scan.
+
+Assertions
+----------
+
+Immediate assertions, inside ```ifndef SYNTHESIS``, run in Icarus and Verilator:
+
+- On every CK250 edge each data enable vector holds one tap or two neighbouring taps, and each edge vector the same with taps 0 and 7 counted as neighbours.
+- From one CK250 edge to the next a vector either stays, adds one neighbour to a single tap, or drops one tap of a pair, so no move is ever more than one tap.
+- On every CK125 edge the data target lies in 0..14 and the edge target in -8..14.
+- When ``rx_rst`` falls, every mux sits at its reset taps.
+
+Rules the logic keeps
+---------------------
+
+- The DLL starts from its fastest setting, is forced slow until 8 early samples in a row, then closes the loop with the acquisition code and drops to the tracking code after lock, which needs at least one reversal of the detector.
+  A time-out or a line outside 4/3 to 8/3 UI on the tap-3 detector sets ``dll_fail``.
+- ZQ calibration needs a high comparator at code 0 and a result inside the window, or it sets ``cal_fail`` and the driver keeps its reset code.
+- The edge loop runs first, from the reset taps, and the eight-tap move is decided on the 40 us mean, into 3 to 11.
+  Word alignment follows the move, and the eye scan comes last.
+- Tracking updates every 16 read words, moves one tap an update, and stays within three taps of the trained tap and within 0 to 14.
+- After training, votes count only from words marked as read data, after the receive latency, because during writes both samplers see the slice's own driver, whose edges have no set phase to the read data.
 
 Cases owed to the logic bench
 -----------------------------
 
 - A DLL that cannot lock, which must time out with ``dll_fail``.
 - Calibration that cannot succeed: ZQ open (starting high and low), shorted to VSS and shorted to VDD, each with ``cal_fail``.
-- A random gearbox offset with tracking across three taps, at constant latency.
+- A random deserialiser release phase for each bit, with the memory side framing every bit alike and tracking across three taps, at constant latency.
 - Training under wander with a mode change at a trough, with single steps and no errors.
 - Read, then a write of at least 400 ns, then read again in tracking mode, with the tap unchanged across the write and no read errors.
 - Skew of -0.25 UI at ss_hot, where tap 9 lies on a bit boundary, trained at several phases of the wander, with the same word alignment every time.
+
+Checks
+------
+
+``make -C rtl lint`` runs Verilator's lint with every warning on, ``make -C rtl synth`` runs Yosys through ``read_slang`` and fails on an error or a latch, and ``make -C rtl reset`` runs the Icarus reset test in ``tb/reset``, which prints ``reset_unknowns`` (output bits found x or z at eight points from reset assertion to 1000 cycles after release).

@@ -43,11 +43,16 @@ Xcapture3 word3 ck250 q3 vdd vss dffq
 
 * EDGE DESERIALISER
 * The edge sampler runs half a UI before or after the data sampler (tap k-4, or k+4 below
-* tap 4), so its output changes a sampler delay after the data sck falls. It is retimed on
-* that falling edge, which puts the same boundary between bits n-1 and n into the same
-* word slot in both cases, and then deserialised on the data sck like the data.
+* tap 4), so its decision lands a sampler clock to q after its own edge, 250 to 420 ps over
+* the corners near the threshold. It is retimed on the data sck delayed by four inverters,
+* which puts the capture well inside the sample's UI at every corner and keeps the delay in
+* step with the sampler's own slowing. The boundary between bits n-1 and n lands in the slot
+* of bit n in both cases, and the sample is then deserialised on the data sck like the data.
 .subckt deser4e d sck ck250 rst q0 q1 q2 q3 vdd vss
-Xsck_inv sck sck_b vdd vss inv1
-Xretime d sck_b edge vdd vss dffq
+Xlate0 sck late0 vdd vss inv1
+Xlate1 late0 late1 vdd vss inv1
+Xlate2 late1 late2 vdd vss inv1
+Xlate3 late2 sck_late vdd vss inv1
+Xretime d sck_late edge vdd vss dffq
 Xdeser edge sck ck250 rst q0 q1 q2 q3 vdd vss deser4
 .ends

@@ -75,3 +75,53 @@ With the kept cell ``edge_word_errors = 0`` in all 27 runs of the D9 sweep (nine
 The margin at ss_hot is small.
 A tap whose high phase is longer than 500 ps shortens the low phase before a step down by the same amount, so a duty cycle of 52.5% would use it up, while tap 0 is only held within 50% ± 6%.
 Clocking the retime flop from ``sck`` directly, with a flop that takes the falling edge, would win back the 38 ps of the inverter.
+
+Retime moved to the delayed rising edge
+---------------------------------------
+
+The retime on the falling ``sck`` edge survived the D9 sweep, but it failed in the lane.
+In the CI run at ff_cold, 28 of the 64 edge samples compared after the steps from taps 9 and 5 to
+11 and 7 were wrong, while every data bit was right.
+With the edge tap four taps before the data tap, the falling edge of ``sck`` comes one UI after
+the edge sampler's own clock edge, which is the instant the sampler starts its next decision.
+The retime therefore held only by the sampler's clock to q less the flop's hold time, and a
+longer high phase of ``sck`` or a step up uses that up.
+At ff_cold the sampler decides a large input in well under the 245 ps that the front-end note
+gives at 10 mV, so the flop took the next boundary's sample, one slot late.
+
+The retime flop now takes the rising edge of ``sck`` delayed by four ``inv1`` stages.
+That capture sits half a UI plus the delay after the edge sampler's clock, so the margin no longer
+rests on the sampler being slow, and the delay grows with the sampler's own clock to q at the slow
+corner.
+The boundary before bit n still lands in the slot of bit n, in both the k-4 and the k+4 case.
+
+.. list-table:: ``bench/deser.sp`` with the delayed retime (``make deser CORNER=...``)
+   :header-rows: 1
+
+   * - corner
+     - ``edge_word_errors``
+     - ``retime_delay_ps``
+     - ``retime_setup_min_ps``
+     - ``retime_slack_min_ps``
+   * - tt
+     - 0
+     - 118
+     - 145
+     - 630
+   * - ss_hot
+     - 0
+     - 151
+     - 180
+     - 550
+   * - ff_cold
+     - 0
+     - 95
+     - 125
+     - 685
+
+``retime_setup_min_ps`` is the shortest time from a change of the stand-in edge sample to the
+delayed ``sck`` edge, steps included; the stand-in changes 350 ps after its own clock, longer
+than the sampler's clock to q for a large input.
+``retime_slack_min_ps`` is now the time from the retimed sample to the next ``sck`` edge of the
+shift register.
+With the rising edge undelayed, the same bench gave one edge word error at ss_hot.

@@ -53,10 +53,48 @@ In the CI run at ss_hot, the three alignment words at the reset tap 9 matched at
 compared bits differ at the latency found at tap 9.
 The eye at tap 8 was 512 mV and the edge samples compared where the data holds were all right, so
 the data itself arrives intact, but the read as the logic would see it fails.
-The cause is not found yet.
 A step from 9 to 10 at tt kept the latency.
+
+The cause was the read deck's start, not the mux or the deserialiser.
+The deck started VCTRL at the DLL run's value but left the delay cells' pMOS bias (``vbp``) to
+find its own.
+That node sits on a MOS capacitor to the receive supply, so it rose with the supply ramp and then
+came down only through the starved bias current.
+A scratch run of the read deck at ss_hot, stopped after four compared words, measured the master
+line by chained crossings at 1177 ps from 20 to 28 ns, 1095 ps from 38 to 50 ns and 1061 ps from
+60 to 70 ns, against 994 ps in the DLL run; a scratch run of the clock path alone showed ``vbp`` at
+0.94 V at 12 to 24 ns and 0.79 V only after 50 ns.
+The alignment words at tap 9 were therefore sampled late, on the far side of a bit boundary, and
+the words after the step to tap 8, once the line had settled, one bit earlier.
+The sampler's aperture (58 ps at ss_hot, sampler aperture note) moves the centre by half a tap
+and was not the cause.
+
+Two changes fix it.
+
+- The receive supply is up from the first instant of the read, scan and write decks, and ``vbp``
+  starts at the value that the DLL run settled to (figure ``vbp_lock`` of the start-up deck).
+  With the supply ramped, an ``.ic`` on ``vbp`` is applied at 0 V of supply and the node then
+  starts a supply's worth high. The same scratch run with both changes gave 1008 ps from 38 to
+  50 ns and 993 ps from 50 to 60 ns.
+- Words are aligned at the trained taps after the steps, as the logic aligns them after its edge
+  loop. Even on a settled line, tap 9 lies within about 150 ps of the bit boundary at ss_hot
+  (centre 6.7 from the scan, 6.2 with the aperture), and the alignment there left 2 of its 12
+  bits wrong in the scratch run. The compared words follow the alignment words, and the master
+  line, VREF and the tap-3 detector are checked from the alignment on.
+
+The scan deck also starts its window at 40 ns now, after the clock path has settled.
+The DLL pump stays at code 0 until the release at 28 ns, because the detector sees no steady
+clock before it; that alone changed the line at 20 to 28 ns by 12 ps.
+
+Edge slot moved by the steps at ff_cold
+---------------------------------------
 
 At ff_cold every data bit was right through the steps from 9 to 11, but 28 of the 64 edge samples
 compared after the steps were wrong at the edge slot found at the reset taps (edge tap 5, then 6
-and 7). The edge path is retimed on the falling edge of the data clock, whose phase against the
-edge clock changes with the steps, so this is the first place to look.
+and 7).
+The edge sample was retimed on the falling edge of the data clock, which comes one UI after the
+edge sampler's own clock edge, at the instant the sampler starts its next decision.
+The retime held only by the sampler's clock to q, which is shortest at ff_cold, and a step up
+delays the falling edge by a tap during the make.
+The retime now takes the data clock's rising edge delayed by four inverters (deserialiser edge
+retime note).

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import characterise as ch  # noqa: E402
+import lanemeas as lm  # noqa: E402
+
+MODEL_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
+                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv"]
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+class BlocksError(Exception):
+    pass
+
+
+def model_run(setup, params):
+    """The logic trained on the model with this corner's parameters; its figures, each printed once."""
+    log = setup.folder / "model.log"
+    command = ["make", "-s", "-C", str(ROOT / "tb"), "blocks", f"PARAMS={params.resolve()}", "JOBS=1",
+               f"WORK={(setup.folder / 'model').resolve()}"]
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
+    if done.returncode:
+        raise BlocksError(f"the model run failed (exit {done.returncode}), see {log}")
+    return model_figures(log.read_text(errors="replace"), str(log))
+
+
+def model_figures(text, source):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in MODEL_FIGURES:
+            if name in found:
+                raise BlocksError(f"{source} prints {name} twice")
+            found[name] = value
+    figures = {}
+    for name in MODEL_FIGURES:
+        if name not in found:
+            raise BlocksError(f"{source} prints no {name}")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise BlocksError(f"{source} prints {name} = {found[name]}, not a number") from None
+    return figures
+
+
+def calibrated_impedance(pd_ohm, code):
+    """Transistor pull-down impedance at the code that the logic's calibration found on the model."""
+    if code != int(code) or not 0 <= code < len(pd_ohm):
+        raise BlocksError(f"the model's drv_pd_code {code:g} is not a driver code")
+    value = pd_ohm[int(code)]
+    if not math.isfinite(value):
+        raise BlocksError(f"the driver is open at code {int(code)}")
+    return value
+
+
+def block_figures(measured):
+    """Figures of the transistor block runs alone, printed ahead of the model run."""
+    clock, aperture, codes = measured["clock"], measured["aperture"], measured["codes"]
+    data_path = measured["dq_channel_ps"] - clock["rck_channel_ps"]
+    return finite({
+        "centre_tap": ch.centre_tap(clock["insertion_ps"], clock["step_ps"], clock["mux_ps"],
+                                    aperture["aperture_ps"], data_path),
+        "data_path_ps": data_path,
+        "dq_channel_ps": measured["dq_channel_ps"],
+        "rck_channel_ps": clock["rck_channel_ps"],
+        "clock_insertion_ps": clock["insertion_ps"],
+        "slaved_step_ps": clock["step_ps"],
+        "mux_delay_ps": clock["mux_ps"],
+        "edge_mux_delay_ps": clock["edge_mux_ps"],
+        "ck1g_delay_ps": clock["ck1g_ps"],
+        "divider_delay_ps": clock["divider_ps"],
+        "sampler_aperture_ps": aperture["aperture_ps"],
+        "sampler_c2q_ps": aperture["clk_to_q_ps"],
+        "vctrl_lock": measured["dll"]["vctrl_lock"],
+        "lock_d8_ps": measured["dll"]["lock_d8_ps"],
+        "tap0_duty_pct": measured["dll"]["duty_pct"],
+        "cell_delay_lock_ps": measured["lock_cell_ps"],
+        "master_d8_held_ps": measured["cells"]["master_d8_ps"],
+        "vctrl_floor": measured["floor"]["floor_v"],
+        "floor_drift_mv": measured["floor"]["drift_mv"],
+        "pump_unit_ua": measured["pump"]["unit_ua"],
+        "pump_up_ua": measured["pump"]["up_ua"],
+        "pump_down_ua": measured["pump"]["down_ua"],
+        "pump_boost_ua": measured["pump"]["boost_ua"],
+        "filter_pf": measured["pump"]["filter_pf"],
+        "slicer_offset_mv": measured["slicer"]["offset_mv"],
+        "termination_ohm": measured["slicer"]["termination_ohm"],
+        "vref_tau_ns": measured["slicer"]["vref_tau_ns"],
+        "vref_code32_mv": 1e3 * codes["vref"][32],
+    })
+
+
+def model_figures_with_driver(measured, model):
+    """The model's figures and the transistor driver impedance at the code that its calibration found."""
+    code = model["drv_pd_code"]
+    result = {"drv_pd_ohm": calibrated_impedance(measured["codes"]["pd_ohm"], code),
+              "drv_pu_ohm": calibrated_impedance(measured["codes"]["pu_ohm"], code)}
+    result.update(model)
+    return finite(result)
+
+
+def finite(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BlocksError(f"{name} is not a finite number")
+    return figures
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    try:
+        setup = ch.signoff_setup()
+        measured, text = ch.characterise(setup)
+        params = setup.folder / "blocks.params"
+        params.write_text(text)
+        for name, seconds in sorted(setup.cpu.items()):
+            print(f"cpu_{name}_s = {seconds:.1f}", flush=True)
+        print(f"cpu_blocks_s = {sum(setup.cpu.values()):.1f}", flush=True)
+        for name, (value, reason) in ch.ESTIMATES.items():
+            print(f"blocks: {name} = {value} is an estimate ({reason})", file=sys.stderr)
+        report(block_figures(measured))
+        report(model_figures_with_driver(measured, model_run(setup, params)))
+    except (ch.CharacteriseError, BlocksError, lm.MeasureError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,229 @@
+Logic testbench
+===============
+
+The testbench ``tb/tb_fradq.sv`` wraps ``fradq_logic`` (8 bits) with the real-number model (see the model note) in Verilator.
+It drives APB and the controller side, and each case, chosen by ``+case=NAME``, checks its own pass condition and prints one line, ``CASE name PASS`` or ``CASE name FAIL``, with its figures and, after a bar, every miss.
+A case also fails on any model assertion and on any error line from the simulation (an assertion of the logic).
+
+Running
+-------
+
+``make -C tb logic`` writes the channel pulses, builds the testbench once and runs ``tb/run_logic.py``, which runs every case in ``tests/cases/logic/`` with up to three at a time and fixed seeds (the model's ``seed`` and ``+verilator+seed+1``).
+It prints every case line, then ``failures = N``, ``cases = N`` and the ``reset_unknowns = N`` line of the Icarus reset test (``make -C rtl reset``).
+It exits non-zero only when something could not run: a build error, a case without its result line, or no ``reset_unknowns`` line.
+Logs of every case go to ``build/logic/cases/``.
+
+A case file names its base set with ``include = FILE`` and adds its own changes, and later lines override earlier ones.
+The base sets are ``nominal.params`` (the plan's figures, a skew-free bit centred on tap 9), ``slow.params`` (centre moved by -2 taps like the slow corner) and ``fast.params`` (+1.3 taps like the fast corner).
+The runner adds the generated channel pulses to every set.
+
+Controller side
+---------------
+
+Read words are handed to the memory side two ``ck125`` cycles ahead, and ``rd_en`` is asserted in the cycle (after the rising edge) in which the word is at the pin, that is bits 8c to 8c + 7 of every lane, where c is the cycle.
+Each lane sends its own PRBS7 (or PRBS31) stream as read data.
+The n-th word marked by ``rd_en`` must return as the n-th word with ``rd_valid``, and ``rd_valid`` must be high exactly five cycles after the mark (the receive latency in the logic note) throughout the case.
+The checker's counters (PRBS_ERR_b) are cleared after the first 16 words of each read burst and read back where a case says so.
+Written words are random and must appear, in order and complete, among the bits that the memory side captured.
+
+``+trace`` prints every sequencer state change.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - set and changes
+     - what it does
+     - passes when
+   * - ``train_nominal``, ``train_slow``, ``train_fast``
+     - the three base sets
+     - trains from reset, then 2000 words of PRBS7 reads with the checker counting
+     - training done without failure, no read bit error, one latency, PRBS_ERR all zero
+   * - ``dll_timeout``
+     - eight cells take 1.28 to 1.44 UI over the whole VCTRL range
+     - trains from reset
+     - ``dll_fail`` and ``train_fail`` set, ``locked`` clear
+   * - ``zq_open_high``, ``zq_open_low``, ``zq_short_vss``, ``zq_short_vdd``
+     - ZQ pad open (starting at VDD or VSS), shorted to VSS, shorted to VDD
+     - trains from reset
+     - ``cal_fail`` set, ``drv_pd_code`` and ``drv_pu_code`` at 34
+   * - ``read_write_read``
+     - nominal
+     - tracking mode, 500 words of reads, 60 words (480 ns) of writes, 500 words of reads
+     - data taps the same before and after the write, no read bit error, one latency, every written bit right at the memory side
+   * - ``wander_alignment``
+     - slow set, -0.25 UI skew on every bit, 0.25 UI wander at 100 kHz
+     - tracking mode, trains from reset and again at 90, 180 and 270 degrees of the wander, 300 words of reads after each
+     - the same latency after every training, no read bit error
+   * - ``mode_change``
+     - nominal, 0.25 UI wander
+     - static reads across a zero crossing of the wander, tracking for 10 us, back to static at a trough with reads stopped, static reads across the next zero crossing
+     - no model assertion (single steps only), at least one data tap walks two taps at the change, no read bit error
+   * - ``edge_between_taps``
+     - nominal, every edge 10 ps after tap 5's instant, no cell mismatch
+     - tracking mode, 2500 words of reads
+     - each bit's edge tap stays on two neighbouring taps, no read bit error
+   * - ``track_3_4``
+     - nominal, +0.45 UI skew, 0.25 UI wander
+     - training moves the taps eight down, then tracking with PRBS31 reads for 3000 words
+     - at least one bit crosses data taps 3/4 with the edge pair 0/7, no read bit error, PRBS_ERR all zero, no assertion
+   * - ``gearbox_random``
+     - nominal, deserialiser release phases 1 0 2 0 3 3 3 3 UI, 0.25 UI wander
+     - tracking mode, 3000 words of reads
+     - no read bit error at the receive latency, every data tap spread over at least three tap steps
+   * - ``dll_no_jitter``
+     - nominal, no RCK jitter
+     - trains from reset, then 500 words of reads
+     - ``locked`` set, training done, no read bit error
+
+The nominal case prints the training time from reset to ``train_done``.
+
+The release phases of ``gearbox_random`` were drawn once from 0 to 3 with Python's ``random.seed(1)``, and they hold every phase.
+The case earlier gave each lane its own framing at the memory side (word phases 5 2 7 0 3 6 1 4), which no fixed latency can meet, because the logic finds only the latency modulo 8 UI.
+The memory side now frames every bit alike, and the bits differ where the silicon does, in the word phase at which each deserialiser starts.
+
+Block bench run
+---------------
+
+The block characterisation runs the logic on the model of its own corner with
+
+.. code-block:: sh
+
+   make -C tb blocks PARAMS=/abs/path/params.txt
+
+``PARAMS`` holds the corner's block parameters, that is every name in the model note's parameter table except the seed, the channel pulses and the settings of the test.
+The target reuses the logic testbench build, so it builds only when a source has changed.
+It adds the channel pulses written by ``make -C tb pulses`` unless the file already gives ``channel_dc_ohm``, ``pulse_step_ps``, ``pulse_victim`` and ``pulse_xtalk``, in which case the file's own are used.
+``WORK`` names the folder for the flattened set and the log (``build/logic/blocks`` unless given), and the block bench points it into its own run folder.
+The settings of the test are always set by the target and replace any in the file:
+
+- ``seed`` 1, ``noise_mv`` 5, ``data_jitter_ps`` 10, ``wander_ui`` 0.25 at ``wander_khz`` 100;
+- ``skew_ui`` alternating -0.25 and +0.25 UI, so every victim's neighbours run 0.5 UI from it and carry their own PRBS31;
+- ``zq_pad`` 0, the PRBS7 seeds of the nominal set and the deserialiser release phases of ``gearbox_random``.
+
+It trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits on every bit), then prints these model figures and exits non-zero when training fails, the model or the logic raises an assertion, or a line cannot be printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``train_us``
+     - reset release to ``train_done``
+   * - ``track_errors``, ``track_bits``
+     - read bit errors and bits compared, over all eight bits
+   * - ``drv_pd_code``
+     - driver code found by the logic's ZQ calibration
+   * - ``vref_code``
+     - common VREF code chosen by the eye scan
+   * - ``data_tap_mean``
+     - mean trained data tap over the bits
+   * - ``xtalk_eye_ratio``
+     - eye height with the aggressors switching over the same without them, at the sampling instants of the tracking run
+   * - ``dll_jitter_ps``
+     - rms of the master line's tap-8 phase over the tracking run
+   * - ``eye_mv``
+     - eye height at the data slicer input with the aggressors switching
+
+The eye heights are those of the model note's eye figures, taken at every data sample of the tracking run, and both eye figures are the worst bit's.
+The log also gives, for every bit, both eye heights and the range of its sampling instants from the bit centre.
+The run takes about 80 CPU seconds after training.
+
+Its first run on ``nominal.params`` with the generated pulses printed no figure and exited non-zero, because training failed in the eye scan.
+With the skews alternating between -0.25 and +0.25 UI, the error-free VREF ranges of the offsets that the bits chose did not overlap, so no common code exists and ``train_fail`` was set.
+The same case run once outside the target on that file with the nominal set's skews in place of the alternating ones trained and gave ``track_errors = 0`` over 8000192 bits, ``eye_mv = 135.4``, ``xtalk_eye_ratio = 0.3873`` and ``dll_jitter_ps = 3.223``, but those skews put the aggressors at most 0.2 UI from each victim and are not the tracking row's conditions.
+
+On the block bench parameters of tt, after the model's swing and data path fixes, training finishes and the tracking run gives read errors, because the sampling instants spread over about 410 ps and reach the crosstalk peak 217 ps before the bit centre.
+The model-eye note gives that run bit by bit.
+
+Results
+-------
+
+Last full run of ``make -C tb logic`` (logic and model as they stand in the working tree, model figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+     - figures and misses
+   * - ``dll_no_jitter``
+     - FAIL
+     - ``dll_fail`` at 8.4 us, the start-up timed out in acquisition (listed miss, see below)
+   * - ``dll_timeout``
+     - PASS
+     - ``dll_fail`` and ``train_fail`` at 8.4 us
+   * - ``edge_between_taps``
+     - PASS
+     - edge taps held on 4/5 for every bit, 2503 words, no error
+   * - ``gearbox_random``
+     - PASS
+     - gearbox offsets 2 3 5 3 4 4 4 4 (analog latency 5 to 8 UI), data taps spread over six taps on every bit, 3003 words, no error
+   * - ``mode_change``
+     - PASS
+     - data taps 7 7 6 7 5 6 5 7 at the trough walked to 9 9 8 9 8 9 8 9, 2416 words, no error
+   * - ``read_write_read``
+     - PASS
+     - taps unchanged across the write, 0 write bit errors, 1006 words, no error
+   * - ``track_3_4``
+     - PASS
+     - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, no error
+   * - ``train_fast``
+     - PASS
+     - trained in 99.0 us, 2003 words, no error
+   * - ``train_nominal``
+     - PASS
+     - trained in 99.7 us, 2003 words, no error
+   * - ``train_slow``
+     - PASS
+     - trained in 101.1 us, 2003 words, no error
+   * - ``wander_alignment``
+     - PASS
+     - gearbox offset 3 on every bit after all four trainings, 1212 words, no error
+   * - ``zq_open_high``
+     - PASS
+     - ``cal_fail``, driver at 34 (calibration stopped at code 1)
+   * - ``zq_open_low``
+     - PASS
+     - ``cal_fail``, driver at 34
+   * - ``zq_short_vdd``
+     - PASS
+     - ``cal_fail``, driver at 34 (no flip by code 63)
+   * - ``zq_short_vss``
+     - PASS
+     - ``cal_fail``, driver at 34
+
+Every read case returned its words at the receive latency of five cycles.
+That run printed ``failures = 1``, ``cases = 15`` and ``reset_unknowns = 0``.
+
+Causes found
+------------
+
+- Every read case returned the word marked one cycle later, because the mark pipeline was one cycle longer than the path from the pin to the aligned word (logic).
+  The receive latency is now defined against the memory side's framing, and the gearbox window is placed over the range of the analog latency (logic note, Latencies).
+- ``gearbox_random`` gave each lane its own framing at the memory side, which no logic can meet at one latency (testbench).
+- ``mode_change`` failed only in its static stretches and in the first updates after a change at a trough (testbench).
+  Static mode holds the trained tap, which is the mean over the wander, so at a trough of a 0.25 UI wander the slicer samples about two taps from the centre and the worst PRBS7 pattern failed once a period (errors every 127 bits).
+  Static mode carries no wander in its budget, so the case now reads in static mode only across zero crossings of the wander, while the change at the trough still walks every bit's data tap two or three taps.
+- ``wander_alignment`` had two causes.
+  It read in static mode under the same wander (testbench), and in tracking mode the first words after training were still sampled at the trained mean plus the chosen offset while the wander stood 0.21 UI away, because tracking moves only on votes from read words (logic).
+  Training now ends with 256 cycles of tracking on the PRBS7 stream when ``track_en`` is set.
+- The PRBS checker accepted an all-zero stream, which satisfies its recurrence, so a VREF code at which the slicer reads only zeros counted as error-free in the eye scan (logic).
+  The checker now flags a run of zeros longer than the sequence holds.
+
+``dll_no_jitter`` stays in as a listed miss.
+Without RCK jitter the locked loop dithers early and late on alternate RCK cycles, and a CK125 sample, eight cycles apart, lands on the same phase every time.
+In this run it read early throughout, so the detector never reversed and acquisition timed out.
+The lock rule that follows the first reversal helps only when that phase reads late, and the logic has no sample at an odd RCK phase that could see the dither (logic).
+
+A planted bug, ``tests/faults/logic_votes_in_writes.patch``, lets tracking take votes from every word.
+Applied to a copy of the tree, it fails ``read_write_read`` alone, on taps that moved across the write and the read errors that follow.
+
+What was not run
+----------------
+
+- The tracking row's 1e6-bit PRBS31 run under the row's conditions, because training fails there (see the block bench run).
+- Cases with mismatch drawn from a characterised spread; the sets use fixed offsets.

@@ -1,0 +1,721 @@
+#!/usr/bin/env python3
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
+BLOCKS = BENCH / "blocks"
+sys.path.insert(0, str(BENCH))
+
+import decks  # noqa: E402
+import dll  # noqa: E402
+import lanemeas as lm  # noqa: E402
+
+LEVELS = ["netlist/dll.spice", "netlist/line15.spice", "netlist/mux15.spice", "netlist/deser4.spice",
+          "netlist/ckdiv.spice", "netlist/tx.spice", "netlist/lane.spice"]
+
+UI_PS = 1000.0
+TAPS = 15
+MASTER_CELLS = 8
+PUMP_CODES = range(1, 16)
+VREF_STEP_CODE = 32
+CELL_RUN_NS = 5.0
+CELL_SETTLE_NS = 1.0
+CLOCK_STOP_NS = 10.0
+CLOCK_WINDOW_NS = (4.5, 9.5)
+AC_HZ = 1e6
+RAMP_START_NS = 4.0
+RCK_SOURCE_NS = 0.54    # 50% of the first rising edge at the memory end
+PULSE_EDGE_PS = 80.0
+RAMP_TURN_NS = 56.0
+VREF_STEP_NS = 2.02
+VREF_STOP_NS = 150.0
+
+# VCTRL points of the cell table above the floor, in volts; VDD closes the table.
+CELL_POINTS_V = [0.0, 0.03, 0.07, 0.15, 0.3, 0.6]
+
+FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"could not find a valid modelname|unable to open|no such (vector|command)|"
+                   r"too (few|many) parameters for subcircuit|unknown subckt|singular matrix", re.I | re.M)
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+# TEST SETTINGS
+# The memory side, the random sources and the figures that ngspice's silent devices cannot give
+# belong to the test, and come from the specification's tracking row and the read-timing budget.
+TEST_SETTINGS = {
+    "seed": "1",
+    "rck_jitter_ps": "11",
+    "data_jitter_ps": "10",
+    "noise_mv": "5",
+    "wander_ui": "0.25",
+    "wander_khz": "100",
+    "wander_phase_deg": "0",
+    "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
+    "deser_release_phase": "1 0 2 0 3 3 3 3",
+    "prbs7_seed": "1 17 35 53 71 89 107 125",
+    "memory_driver_ohm": "40",
+    "memory_termination_ohm": "60",
+    "zq_resistor_ohm": "240",
+    "zq_pad": "0",
+}
+
+# NOT MEASURED HERE
+# No block run of this bench gives these, so they are carried as estimates and printed as such.
+ESTIMATES = {
+    "cell_mismatch_pct": ("2", "per-cell mismatch needs a mismatch run, which the dll bench carries"),
+    "sampler_noise_mv": ("1", "ngspice's devices are silent in transient"),
+    "deser_release_ps": ("300", "no deserialiser release deck in this bench"),
+    "deser_capture_ps": ("900", "no deserialiser capture deck in this bench"),
+    "tx_delay_ps": ("476", "no write path deck in this bench"),
+    "tx_edge_ps": ("64", "no write path deck in this bench"),
+    "serialiser_load_ui": ("3", "no write path deck in this bench"),
+    "zq_pad_pf": ("0.2", "the ZQ block is not built"),
+    "zq_offset_mv": ("2", "the ZQ block is not built"),
+}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+class Setup:
+    def __init__(self, folder, vdd, header, cells):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.header = header
+        self.cells = cells
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def fields(self, **extra):
+        fields = {"HEADER": f'"{self.header}"', "CELLS": f'"{self.cells}"',
+                  "LEVELS": "\n.include ".join(f'"{ROOT / level}"' for level in LEVELS)}
+        fields.update(extra)
+        return fields
+
+
+def signoff_setup():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise CharacteriseError(f"signoff environment incomplete: {error}") from None
+    for path in (header, cells, *(ROOT / level for level in LEVELS)):
+        if not path.is_file():
+            raise CharacteriseError(f"missing {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    dll.spiceinit(folder)
+    return Setup(folder, vdd, header, cells)
+
+
+# NGSPICE
+
+def run_deck(setup, name, text, fatal=FATAL):
+    """Runs one deck in the run folder and keeps its CPU time."""
+    deck = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], stdout=handle, stderr=subprocess.STDOUT,
+                                   cwd=setup.folder)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with setup.lock:
+        setup.cpu[name] = usage.ru_utime + usage.ru_stime
+    output = log.read_text(errors="replace")
+    found = fatal.search(output)
+    if process.returncode or found:
+        reason = found.group(0).strip() if found else f"exit {process.returncode}"
+        raise CharacteriseError(f"{name} failed ({reason}), see {log}")
+    return output
+
+
+def deck_text(template, fields):
+    try:
+        return decks.fill(template, fields)
+    except decks.DeckError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def printed_values(text, names, source):
+    """Values of 'name = value' lines; every name must be there exactly once and finite."""
+    found = {}
+    for name, value in PRINTED.findall(text):
+        if name in names:
+            if name in found:
+                raise CharacteriseError(f"{source} prints {name} twice")
+            found[name] = value
+    values = {}
+    for name in names:
+        if name not in found:
+            raise CharacteriseError(f"{source} printed no {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise CharacteriseError(f"{source} printed {name} = {found[name]}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise CharacteriseError(f"{source} printed {name} = {found[name]}, not finite")
+    return values
+
+
+def waves(setup, name):
+    try:
+        return lm.read_wrdata(setup.folder / name)
+    except lm.MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def column(table, name):
+    try:
+        return lm.column(table, name)
+    except lm.MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+# MEASUREMENTS
+
+def rising(time, value, level, start=-math.inf, stop=math.inf):
+    found = lm.crossings(time, value, level, +1)
+    return found[(found > start) & (found < stop)]
+
+
+def chained_steps(first_edges, later_edges, limit):
+    """Delays from each first edge through the later taps in turn, each taken as the next edge after
+    the one before; one row per first edge that passes every tap within limit a step."""
+    rows = []
+    for edge in first_edges:
+        instant, row = edge, []
+        for edges in later_edges:
+            after = edges[edges > instant]
+            if not after.size or after[0] - instant > limit:
+                break
+            row.append(after[0] - instant)
+            instant = after[0]
+        else:
+            rows.append(row)
+    if not rows:
+        raise CharacteriseError("no edge passes every tap")
+    return np.array(rows)
+
+
+def delay_after(reference, later, limit):
+    """Median delay from each reference edge to the first later edge, which must come within limit."""
+    delays = []
+    for edge in reference:
+        after = later[later > edge]
+        if after.size and after[0] - edge < limit:
+            delays.append(after[0] - edge)
+    if len(delays) < len(reference) // 2 + 1 or not delays:
+        raise CharacteriseError("too few edges follow their reference within the limit")
+    return float(np.median(delays))
+
+
+def cell_delay(table, vdd, start):
+    """Mean rising delay of one cell of the slaved line, each edge followed from tap 0 to tap 14."""
+    time = column(table, "time")
+    taps = [rising(time, column(table, f"t{tap}"), vdd / 2) for tap in range(TAPS)]
+    steps = chained_steps(taps[0][taps[0] > start], taps[1:], 1e-9)
+    return float(steps.mean())
+
+
+def master_line(table, vdd, start):
+    """Mean delay from master tap 0 to tap 8, each edge followed through the line's own taps."""
+    time = column(table, "time")
+    first = rising(time, column(table, "xdll.tap0"), vdd / 2, start)
+    later = [rising(time, column(table, f"xdll.tap{tap}"), vdd / 2) for tap in range(1, MASTER_CELLS + 1)]
+    return float(chained_steps(first, later, 1e-9).sum(axis=1).mean())
+
+
+def fit_slope(codes, currents):
+    """Least-squares slope through the origin."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.size < 2 or codes.size != currents.size:
+        raise CharacteriseError("a slope needs two or more matched points")
+    return float(np.dot(codes, currents) / np.dot(codes, codes))
+
+
+def pump_unit(codes, up, down):
+    """Unit current per code from the currents into VCTRL: up must source (positive into the node)
+    and down must sink (negative); the unit is the mean of the two slopes."""
+    up_slope = fit_slope(codes, up)
+    down_slope = -fit_slope(codes, down)
+    if up_slope <= 0 or down_slope <= 0:
+        raise CharacteriseError(f"the pump runs the wrong way (up {up_slope:.3g}, down {-down_slope:.3g} A a code)")
+    return (up_slope + down_slope) / 2, up_slope, down_slope
+
+
+def settled_level(time, value, window, earlier):
+    """Mean of the last window seconds and its change from the window before."""
+    stop = time[-1]
+    last = lm.mean_level(time, value, stop - window, stop)
+    before = lm.mean_level(time, value, stop - window - earlier, stop - earlier)
+    return last, abs(last - before)
+
+
+def capacitance(current_imag, frequency):
+    """Capacitance that draws this imaginary AC current at 1 V."""
+    farads = abs(current_imag) / (2 * math.pi * frequency)
+    if not math.isfinite(farads) or farads <= 0:
+        raise CharacteriseError("the AC run gave no capacitance")
+    return farads
+
+
+def time_constant(time, value, step_time):
+    """Time from the step to 63.2 % of the way from the level before it to the final level."""
+    before = float(np.interp(step_time, time, value))
+    final = float(value[-1])
+    if abs(final - before) < 1e-6:
+        raise CharacteriseError("the step does not move the output")
+    target = before + (1 - math.exp(-1)) * (final - before)
+    direction = +1 if final > before else -1
+    found = lm.crossings(time, value, target, direction)
+    found = found[found > step_time]
+    if not found.size:
+        raise CharacteriseError("the output never reaches 63 % of its step")
+    tail = float(np.interp(time[-1] - 0.1 * (time[-1] - step_time), time, value))
+    if abs(final - tail) > 0.02 * abs(final - before):
+        raise CharacteriseError("the output has not settled at the end of the run")
+    return float(found[0] - step_time)
+
+
+def threshold(inputs, decisions):
+    """Input midway between the last sample decided low and the first decided high, for a ramp
+    sampled in time order; the ramp may run either way but must flip exactly once."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if inputs.size < 2 or inputs.size != decisions.size:
+        raise CharacteriseError("a threshold needs matched samples")
+    flips = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if flips.size != 1:
+        raise CharacteriseError(f"the decisions flip {flips.size} times on one ramp, not once")
+    index = flips[0]
+    low, high = (index, index + 1) if not decisions[index] else (index + 1, index)
+    if not inputs[high] > inputs[low]:
+        raise CharacteriseError("a higher input was decided low")
+    return float((inputs[low] + inputs[high]) / 2)
+
+
+def slicer_offset(table, vdd, turn):
+    """Offset of the data slicer from one ramp up and one down, each judged at the clock edges."""
+    time = column(table, "time")
+    pad, ref, q = column(table, "pad"), column(table, "ref"), column(table, "q")
+    edges = rising(time, column(table, "clk"), vdd / 2, RAMP_START_NS * 1e-9)
+    edges = edges[edges < time[-1] - 1e-9]
+    inputs = lm.sample(time, pad - ref, edges)
+    decided = lm.sample(time, q, edges + 0.9e-9) > vdd / 2
+    up = edges < turn
+    return (threshold(inputs[up], decided[up]) + threshold(inputs[~up], decided[~up])) / 2
+
+
+def differential_rising(time, positive, negative, start, stop):
+    return rising(time, positive - negative, 0.0, start, stop)
+
+
+def centre_tap(insertion, step, mux, aperture, data=0.0, target=9.0, ui=UI_PS):
+    """Fractional tap at which the sampling instant sits half a UI after a bit's crossing at the slicer,
+    the whole number of UIs chosen to put it nearest target. Times run from the RCK crossing at the
+    pads, and data is the bit's crossing at the slicer input after it."""
+    if step <= 0:
+        raise CharacteriseError("the slaved step is not positive")
+    base = insertion + mux + aperture - data
+    whole = round((base + target * step - ui / 2) / ui)
+    return (whole * ui + ui / 2 - base) / step
+
+
+def interpolate(points, values, at):
+    points = np.asarray(points, dtype=float)
+    if np.any(np.diff(points) <= 0):
+        raise CharacteriseError("table points do not rise")
+    if not points[0] <= at <= points[-1]:
+        raise CharacteriseError(f"{at:.4g} lies outside the table")
+    return float(np.interp(at, points, values))
+
+
+# BLOCK RUNS
+
+def run_dll(setup):
+    fields = {"HEADER": f'"{setup.header}"', "CELLS": f'"{setup.cells}"', "DLL": f'"{ROOT / "netlist/dll.spice"}"'}
+    output = run_deck(setup, "dll_startup", deck_text(BENCH / "dll_startup.sp", fields), dll.FATAL)
+    figures = {}
+    for key, value in dll.FIGURE.findall(output):
+        figures[key] = value
+    result = {}
+    for key in ("locked", "lock_d8_ps", "vctrl_lock", "pd3_lock", "duty_pct"):
+        try:
+            result[key] = float(figures[key])
+        except (KeyError, ValueError):
+            raise CharacteriseError(f"the DLL start-up gave no {key}") from None
+        if not math.isfinite(result[key]):
+            raise CharacteriseError(f"the DLL start-up gave {key} = {figures[key]}")
+    if result["locked"] < 1:
+        raise CharacteriseError(f"the DLL did not lock (tap 0 to tap 8 at {result['lock_d8_ps']:.1f} ps)")
+    if result["pd3_lock"] > 0:
+        raise CharacteriseError("the tap-3 detector reads high at lock")
+    return result
+
+
+def run_codes(setup):
+    table = setup.folder / "codes.txt"
+    table.unlink(missing_ok=True)
+    sweep = []
+    for code in range(64):
+        for bit in range(6):
+            level = setup.vdd * ((code >> bit) & 1)
+            sweep += [f"alter vc{bit} dc = {level}", f"alter vp{bit} dc = {level}", f"alter vu{bit} dc = {level}"]
+        sweep += ["op", f"let vref{code} = v(vref_b)", f"let down{code} = i(vpad_down)",
+                  f"let up{code} = i(vpad_up)", f"print vref{code} down{code} up{code} >> {table.name}"]
+    sweep.append("rusage all")
+    includes = [f'.include "{setup.header}"', f'.include "{setup.cells}"']
+    includes += [f'.include "{ROOT / level}"' for level in LEVELS]
+    run_deck(setup, "codes", deck_text(BENCH / "lane_codes.sp",
+                                        {"INCLUDES": "\n".join(includes), "SWEEP": "\n".join(sweep)}))
+    try:
+        text = table.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"the code sweep wrote no table: {error}") from None
+    names = [f"{kind}{code}" for code in range(64) for kind in ("vref", "down", "up")]
+    values = printed_values(text, names, "the code sweep")
+    vref = [values[f"vref{code}"] for code in range(64)]
+    down = [values[f"down{code}"] for code in range(64)]
+    up = [values[f"up{code}"] for code in range(64)]
+    return {"vref": vref, "pd_ohm": pull_down_ohms(down, setup.vdd), "pu_ohm": pull_up_ohms(up, setup.vdd)}
+
+
+def pull_down_ohms(currents, vdd):
+    """Impedance with the pad held at 0.4 VDD; a code that draws no current is open."""
+    return [0.4 * vdd / -current if current < -1e-9 else math.inf for current in currents]
+
+
+def pull_up_ohms(currents, vdd):
+    """Impedance with the pad held at 0.6 VDD."""
+    return [0.4 * vdd / current if current > 1e-9 else math.inf for current in currents]
+
+
+def run_slicer(setup, centre):
+    output = run_deck(setup, "slicer_offset", deck_text(BLOCKS / "slicer_offset.sp",
+                                                        setup.fields(CENTRE=f"{centre:.6f}")))
+    offset = slicer_offset(waves(setup, "slicer_ramp.txt"), setup.vdd, RAMP_TURN_NS * 1e-9)
+    values = printed_values(output, ["termination_ohm"], "the slicer deck")
+    return {"offset_mv": offset / 1e-3, "termination_ohm": values["termination_ohm"]}
+
+
+def run_vref_step(setup):
+    run_deck(setup, "vref_step", deck_text(BLOCKS / "vref_step.sp", setup.fields(STOP=f"{VREF_STOP_NS:g}n")))
+    table = waves(setup, "vref_step.txt")
+    tau = time_constant(column(table, "time"), column(table, "ref"), VREF_STEP_NS * 1e-9)
+    return {"vref_tau_ns": tau / 1e-9}
+
+
+def run_aperture(setup):
+    text = (BLOCKS / "sampler_aperture.sp").read_text()
+    title, _, body = text.partition("\n")
+    body = body.replace("../../netlist/deser4.spice", f'"{ROOT / "netlist/deser4.spice"}"')
+    text = "\n".join([title, f'.include "{setup.header}"', f'.include "{setup.cells}"', body])
+    output = run_deck(setup, "sampler_aperture", text)
+    faults = printed_values(output, ["sweep_faults", "first_flop_errors"], "the aperture deck")
+    if faults["sweep_faults"] != 0:
+        raise CharacteriseError(f"the aperture sweep has {faults['sweep_faults']:.0f} faults")
+    return printed_values(output, ["aperture_ps", "clk_to_q_ps", "aperture_width_ps"], "the aperture deck")
+
+
+def run_pump(setup, vctrl):
+    table = setup.folder / "pump.txt"
+    table.unlink(missing_ok=True)
+    sweep = [f"alter vhold dc = {vctrl:.6f}"]
+    for code in PUMP_CODES:
+        for bit in range(4):
+            sweep.append(f"alter vc{bit} dc = {setup.vdd * ((code >> bit) & 1)}")
+        for direction, level in (("up", 0), ("down", setup.vdd)):
+            sweep += [f"alter vpd dc = {level}", "op", f"let {direction}{code} = i(vhold)",
+                      f"print {direction}{code} >> {table.name}"]
+    # Forced slow at code 1 with VCTRL at VDD, reading late (boost on) and early (boost off).
+    sweep += [f"alter vc{bit} dc = {setup.vdd * (bit == 0)}" for bit in range(4)]
+    sweep += [f"alter vforce dc = {setup.vdd}", f"alter vhold dc = {setup.vdd}"]
+    for name, level in (("forced_late", 0), ("forced_early", setup.vdd)):
+        sweep += [f"alter vpd dc = {level}", "op", f"let {name} = i(vhold)", f"print {name} >> {table.name}"]
+    run_deck(setup, "pump", deck_text(BLOCKS / "pump.sp", setup.fields(VCTRL=f"{vctrl:.6f}",
+                                                                       SWEEP="\n".join(sweep))))
+    try:
+        text = table.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"the pump deck wrote no table: {error}") from None
+    names = [f"{kind}{code}" for code in PUMP_CODES for kind in ("up", "down")]
+    values = printed_values(text, names + ["forced_late", "forced_early"], "the pump deck")
+    # A current into VCTRL enters the holding source at its positive node, so it reads positive.
+    up = [values[f"up{code}"] for code in PUMP_CODES]
+    down = [values[f"down{code}"] for code in PUMP_CODES]
+    unit, up_unit, down_unit = pump_unit(list(PUMP_CODES), up, down)
+    boost = values["forced_early"] - values["forced_late"]
+    return {"unit_ua": unit / 1e-6, "up_ua": up_unit / 1e-6, "down_ua": down_unit / 1e-6, "boost_ua": boost / 1e-6}
+
+
+def run_load(setup, vctrl):
+    output = run_deck(setup, "vctrl_load", deck_text(BLOCKS / "vctrl_load.sp",
+                                                     setup.fields(VCTRL=f"{vctrl:.6f}", HZ=f"{AC_HZ:g}")))
+    values = printed_values(output, ["vctrl_load"], "the VCTRL load deck")
+    return {"filter_pf": capacitance(values["vctrl_load"], AC_HZ) / 1e-12}
+
+
+def run_floor(setup, vctrl):
+    run_deck(setup, "floor", deck_text(BLOCKS / "floor.sp", setup.fields(VCTRL=f"{vctrl:.6f}")))
+    table = waves(setup, "floor.txt")
+    level, drift = settled_level(column(table, "time"), column(table, "vctrl"), 10e-9, 10e-9)
+    return {"floor_v": level, "drift_mv": drift / 1e-3}
+
+
+def cell_points(floor, lock, vdd):
+    points = {round(floor + step, 4) for step in CELL_POINTS_V
+              if floor + step < vdd - 0.05 and (step == 0 or abs(floor + step - lock) > 0.01)}
+    return sorted(points | {round(lock, 4), vdd})
+
+
+def run_cells(setup, points, lock):
+    taps = " ".join(f"t{tap}" for tap in range(TAPS))
+    master = " ".join(f"xdll.tap{tap}" for tap in range(MASTER_CELLS + 1))
+    runs = []
+    for index, point in enumerate(points):
+        runs += [f"alter vhold dc = {point:.5f}", f"tran 5p {CELL_RUN_NS}n 0 10p",
+                 f"wrdata cell_delay_{index}.txt {taps} {master}"]
+    run_deck(setup, "cell_delay", deck_text(BLOCKS / "cell_delay.sp",
+                                             setup.fields(VCTRL_FIRST=f"{points[0]:.5f}", RUNS="\n".join(runs))))
+    delays = []
+    for index, point in enumerate(points):
+        try:
+            table = waves(setup, f"cell_delay_{index}.txt")
+            delays.append(cell_delay(table, setup.vdd, CELL_SETTLE_NS * 1e-9) / 1e-12)
+            if point == round(lock, 4):
+                master = master_line(table, setup.vdd, CELL_SETTLE_NS * 1e-9) / 1e-12
+        except CharacteriseError as error:
+            raise CharacteriseError(f"cell delay at VCTRL {point:.3f} V: {error}") from None
+    if np.any(np.diff(delays) >= 0):
+        raise CharacteriseError("the cell delay does not fall as VCTRL rises: "
+                                + " ".join(f"{value:.1f}" for value in delays))
+    return {"vctrl_v": points, "delay_ps": delays, "master_d8_ps": master}
+
+
+def run_clock(setup, vctrl, channel):
+    fields = setup.fields(VCTRL=f"{vctrl:.6f}", CHANNEL=f'"{channel}"', STOP=f"{CLOCK_STOP_NS:g}n")
+    run_deck(setup, "clock_path", deck_text(BLOCKS / "clock_path.sp", fields))
+    return clock_figures(waves(setup, "clock_path.txt"), setup.vdd)
+
+
+def clock_figures(table, vdd):
+    time = column(table, "time")
+    half = vdd / 2
+    start, stop = (value * 1e-9 for value in CLOCK_WINDOW_NS)
+    pad = differential_rising(time, column(table, "rck_t"), column(table, "rck_c"), start, stop)
+    if pad.size < 4:
+        raise CharacteriseError("too few RCK edges at the pads")
+    ck1g = rising(time, column(table, "ck1g"), half)
+    taps = [rising(time, column(table, f"t{tap}"), half) for tap in range(TAPS)]
+    ck250 = rising(time, column(table, "ck250"), half)
+    sck_d = rising(time, column(table, "sck_d"), half)
+    sck_e = rising(time, column(table, "sck_e"), half)
+
+    starts, ends = chain_ends(pad, [ck1g, taps[0]])
+    steps = chained_steps(ends, taps[1:], 1e-9)
+    divided_starts, divided = chain_ends(pad, [ck1g, ck250])
+    window = (taps[9] > start) & (taps[9] < stop)
+    return {
+        "rck_channel_ps": lm.phase(pad - RCK_SOURCE_NS * 1e-9) / 1e-12,
+        "insertion_ps": float(np.median(ends - starts)) / 1e-12,
+        "ck1g_ps": delay_after(pad, ck1g, 1e-9) / 1e-12,
+        "step_ps": float(steps.mean()) / 1e-12,
+        "mux_ps": delay_after(taps[9][window], sck_d, 1e-9) / 1e-12,
+        "edge_mux_ps": delay_after(taps[5][(taps[5] > start) & (taps[5] < stop)], sck_e, 1e-9) / 1e-12,
+        "divider_ps": divided_delay(divided_starts, divided) / 1e-12,
+    }
+
+
+def chain_ends(starts, chain):
+    """For each start edge, the edge reached by taking the next edge of each stage in turn."""
+    kept, ends = [], []
+    for edge in starts:
+        instant = edge
+        for edges in chain:
+            after = edges[edges > instant]
+            if not after.size:
+                break
+            instant = after[0]
+        else:
+            kept.append(edge)
+            ends.append(instant)
+    if not ends:
+        raise CharacteriseError("no edge reaches the end of the chain")
+    return np.array(kept), np.array(ends)
+
+
+def divided_delay(starts, ends):
+    """Delay of a clock divided from the start edges: only the shortest start-to-end delays within one
+    period of the least belong to the edge that the divider follows."""
+    delays = np.asarray(ends) - np.asarray(starts)
+    if not delays.size:
+        raise CharacteriseError("no divided edge")
+    own = delays[delays < delays.min() + 0.5e-9]
+    if own.size * 2 > delays.size:
+        raise CharacteriseError("the divided clock follows more than half of the edges")
+    return float(np.median(own))
+
+
+def victim_delay(pulses_text):
+    """Delay from the memory driver's 50% crossing to the victim step's half swing at the slice pad."""
+    found = dict(PRINTED.findall(pulses_text))
+    try:
+        step = float(found["pulse_step_ps"])
+    except (KeyError, ValueError):
+        raise CharacteriseError("the pulses give no pulse_step_ps") from None
+    line = re.search(r"(?m)^pulse_victim\s*=\s*(.+)$", pulses_text)
+    if not line or step <= 0:
+        raise CharacteriseError("the pulses give no victim pulse")
+    try:
+        pulse = np.array([float(word) for word in line.group(1).split()])
+    except ValueError:
+        raise CharacteriseError("the victim pulse is not numeric") from None
+    per_ui = int(round(UI_PS / step))
+    steps = np.zeros_like(pulse)
+    for shift in range(0, pulse.size, per_ui):
+        steps[shift:] += pulse[:pulse.size - shift]
+    above = np.nonzero(steps >= 0.5)[0]
+    if not above.size or above[0] == 0:
+        raise CharacteriseError("the victim step never crosses half its swing")
+    index = above[0]
+    half = step * (index - 1 + (0.5 - steps[index - 1]) / (steps[index] - steps[index - 1]))
+    return half - PULSE_EDGE_PS / 2
+
+
+# PARAMETER FILE
+
+def number_list(values):
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def parameters(measured, setup, pulses_text):
+    """The model's parameter file: measured blocks, test settings, estimates and the pulses."""
+    data_path = victim_delay(pulses_text) - measured["clock"]["rck_channel_ps"]
+    cells = measured["cells"]
+    dll_run = measured["dll"]
+    codes = measured["codes"]
+    lock_cell = interpolate(cells["vctrl_v"], cells["delay_ps"], dll_run["vctrl_lock"])
+    offset = measured["slicer"]["offset_mv"]
+    pd_ohm = [value if math.isfinite(value) else 1e9 for value in codes["pd_ohm"]]
+    values = {
+        "vdd_v": f"{setup.vdd:g}",
+        "divider_delay_ps": f"{measured['clock']['divider_ps']:.1f}",
+        "vctrl_floor_v": f"{measured['floor']['floor_v']:.4f}",
+        "pump_unit_ua": f"{measured['pump']['unit_ua']:.4g}",
+        "pump_boost_ua": f"{max(measured['pump']['boost_ua'], 0.0):.4g}",
+        "filter_pf": f"{measured['pump']['filter_pf']:.4g}",
+        "tap0_duty": f"{dll_run['duty_pct'] / 100:.4f}",
+        "dll_pd_offset_ps": f"{UI_PS - MASTER_CELLS * lock_cell:.1f}",
+        "cell_vctrl_v": number_list(cells["vctrl_v"]),
+        "cell_delay_ps": number_list(cells["delay_ps"]),
+        "clock_insertion_ps": f"{measured['clock']['insertion_ps']:.1f}",
+        "data_path_ps": f"{data_path:.1f}",
+        "mux_delay_ps": f"{measured['clock']['mux_ps']:.1f}",
+        "sampler_aperture_ps": f"{measured['aperture']['aperture_ps']:.1f}",
+        "sampler_c2q_ps": f"{measured['aperture']['clk_to_q_ps']:.1f}",
+        "data_offset_mv": number_list([offset] * 8),
+        "edge_offset_mv": number_list([offset] * 8),
+        "termination_ohm": f"{measured['slicer']['termination_ohm']:.2f}",
+        "vref_codes": number_list(range(64)),
+        "vref_mv": number_list([1e3 * value for value in codes["vref"]]),
+        "vref_tau_ns": f"{measured['slicer']['vref_tau_ns']:.3g}",
+        "drv_pd_ohm": number_list(pd_ohm),
+    }
+    values.update(TEST_SETTINGS)
+    values.update({name: value for name, (value, _) in ESTIMATES.items()})
+    lines = [f"{name} = {value}" for name, value in values.items()]
+    lines += ["", pulses_text.strip(), ""]
+    return "\n".join(lines), lock_cell
+
+
+def write_pulses(setup):
+    path = setup.folder / "pulses.params"
+    log = setup.folder / "pulses.log"
+    with open(log, "w") as handle:
+        done = subprocess.run([sys.executable, str(ROOT / "model/pulses.py"), str(path)], stdout=handle,
+                              stderr=subprocess.STDOUT, cwd=ROOT)
+    if done.returncode or not path.is_file():
+        raise CharacteriseError(f"model/pulses.py failed, see {log}")
+    return path.read_text()
+
+
+def write_channel(setup):
+    channel = setup.folder / "channel"
+    log = setup.folder / "channel.log"
+    with open(log, "w") as handle:
+        done = subprocess.run([sys.executable, str(ROOT / "channel/gen_channel.py"), str(channel)], stdout=handle,
+                              stderr=subprocess.STDOUT, cwd=ROOT)
+    path = channel / "channel.spice"
+    if done.returncode or not path.is_file():
+        raise CharacteriseError(f"the channel generator failed, see {log}")
+    return path
+
+
+# MAIN
+
+def characterise(setup):
+    channel = write_channel(setup)
+    pulses_text = write_pulses(setup)
+    measured = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        dll_job = pool.submit(run_dll, setup)
+
+        def clock_branch():
+            return run_clock(setup, dll_job.result()["vctrl_lock"], channel)
+
+        def block_branch():
+            codes = run_codes(setup)
+            slicer = run_slicer(setup, codes["vref"][VREF_STEP_CODE])
+            slicer.update(run_vref_step(setup))
+            aperture = run_aperture(setup)
+            vctrl = dll_job.result()["vctrl_lock"]
+            pump = run_pump(setup, vctrl)
+            pump.update(run_load(setup, vctrl))
+            floor = run_floor(setup, vctrl)
+            cells = run_cells(setup, cell_points(floor["floor_v"], vctrl, setup.vdd), vctrl)
+            return {"codes": codes, "slicer": slicer, "aperture": aperture, "pump": pump, "floor": floor,
+                    "cells": cells}
+
+        blocks_job = pool.submit(block_branch)
+        clock_job = pool.submit(clock_branch)
+        measured.update(blocks_job.result())
+        measured["dll"] = dll_job.result()
+        measured["clock"] = clock_job.result()
+    text, lock_cell = parameters(measured, setup, pulses_text)
+    measured["lock_cell_ps"] = lock_cell
+    measured["dq_channel_ps"] = victim_delay(pulses_text)
+    return measured, text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block runs of one corner and the model's parameter file")
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args()
+    try:
+        setup = signoff_setup()
+        _, text = characterise(setup)
+    except (CharacteriseError, lm.MeasureError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(text)
+    for name, seconds in sorted(setup.cpu.items()):
+        print(f"{name} {seconds:.1f} CPU s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

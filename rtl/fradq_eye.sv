@@ -1,0 +1,112 @@
+// Per-bit eye scan result: error-free VREF ranges by offset and the chosen offset.
+module fradq_eye (
+  input  logic              ck125,
+  input  logic              rst125_n,
+  input  logic              scan_clear,
+  input  logic              count_en,     // this word belongs to a scan point
+  input  logic              point_last,   // last word of the point
+  input  logic [5:0]        code,         // VREF code of the point
+  input  logic [2:0]        offset_index, // 0 to 4 for offsets -2 to +2
+  input  logic              descending,   // codes of this offset run from 63 down
+  input  logic              word_error,
+  output logic signed [2:0] chosen_offset,
+  output logic [5:0]        vref_low,
+  output logic [6:0]        vref_width,
+  output logic [6:0]        opening,
+  output logic              no_eye
+);
+
+  // RUNS OF ERROR-FREE CODES
+  logic [6:0] best_width [5];
+  logic [5:0] best_low [5];
+  logic [6:0] run_width, run_new, candidate_width;
+  logic [5:0] run_first, first_new, candidate_low;
+  logic       point_error, point_ok;
+
+  assign point_ok  = !(point_error || word_error);
+  assign run_new   = point_ok ? run_width + 7'd1 : 7'd0;
+  assign first_new = point_ok && run_width == 7'd0 ? code : run_first;
+
+  always_comb begin
+    candidate_width = point_ok ? run_new : run_width;
+    candidate_low   = descending ? 6'(first_new - 6'(candidate_width) + 6'd1) : first_new;
+    if (!point_ok) candidate_low = descending ? 6'(run_first - 6'(run_width) + 6'd1) : run_first;
+  end
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      point_error <= 1'b0;
+      run_width   <= '0;
+      run_first   <= '0;
+      for (int o = 0; o < 5; o++) begin
+        best_width[o] <= '0;
+        best_low[o]   <= '0;
+      end
+    end else if (scan_clear) begin
+      point_error <= 1'b0;
+      run_width   <= '0;
+      run_first   <= '0;
+      for (int o = 0; o < 5; o++) begin
+        best_width[o] <= '0;
+        best_low[o]   <= '0;
+      end
+    end else if (point_last) begin
+      point_error <= 1'b0;
+      if (candidate_width > best_width[offset_index]) begin
+        best_width[offset_index] <= candidate_width;
+        best_low[offset_index]   <= candidate_low;
+      end
+      if (code == (descending ? 6'd0 : 6'd63)) begin
+        run_width <= '0;
+        run_first <= '0;
+      end else begin
+        run_width <= run_new;
+        run_first <= first_new;
+      end
+    end else if (count_en && word_error) begin
+      point_error <= 1'b1;
+    end
+
+  // CHOICE
+  // Each candidate offset is ranked by its smallest opening over itself and its neighbours.
+  // Ties go to 0, then to -1.
+  function automatic logic [6:0] smallest(input logic [6:0] a, input logic [6:0] b, input logic [6:0] c);
+    logic [6:0] ab;
+    ab = a < b ? a : b;
+    smallest = ab < c ? ab : c;
+  endfunction
+
+  logic [6:0] rank_minus, rank_zero, rank_plus;
+
+  assign rank_minus = smallest(best_width[0], best_width[1], best_width[2]);
+  assign rank_zero  = smallest(best_width[1], best_width[2], best_width[3]);
+  assign rank_plus  = smallest(best_width[2], best_width[3], best_width[4]);
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      chosen_offset <= '0;
+      vref_low      <= '0;
+      vref_width    <= '0;
+      opening       <= '0;
+      no_eye        <= 1'b1;
+    end else if (rank_minus > rank_zero && rank_minus >= rank_plus) begin
+      chosen_offset <= -3'sd1;
+      vref_low      <= best_low[1];
+      vref_width    <= best_width[1];
+      opening       <= rank_minus;
+      no_eye        <= best_width[1] == 7'd0;
+    end else if (rank_plus > rank_zero && rank_plus > rank_minus) begin
+      chosen_offset <= 3'sd1;
+      vref_low      <= best_low[3];
+      vref_width    <= best_width[3];
+      opening       <= rank_plus;
+      no_eye        <= best_width[3] == 7'd0;
+    end else begin
+      chosen_offset <= 3'sd0;
+      vref_low      <= best_low[2];
+      vref_width    <= best_width[2];
+      opening       <= rank_zero;
+      no_eye        <= best_width[2] == 7'd0;
+    end
+
+endmodule

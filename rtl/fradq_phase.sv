@@ -1,0 +1,436 @@
+// Per-bit phase selection: edge loop, tap targets and one-hot tap mux enables.
+module fradq_phase (
+  input  logic              ck125,
+  input  logic              ck250,
+  input  logic              rst125_n,
+  input  logic              rst250_n,
+  input  logic [2:0]        mode,           // tap mode from the sequencer
+  // votes
+  input  logic [7:0]        data_word,      // aligned, index 0 oldest
+  input  logic [7:0]        edge_word,
+  input  logic              data_before,
+  input  logic              word_ok,
+  input  logic [3:0]        dead_band,
+  input  logic [3:0]        hold_limit,
+  // training mean
+  input  logic              mean_clear,
+  input  logic              mean_run,
+  input  logic              divide_start,
+  // eye scan and result
+  input  logic signed [2:0] scan_offset,
+  input  logic signed [2:0] chosen_offset,
+  input  logic              latch_trained,
+  // status
+  output logic              held,
+  output logic              idle,
+  output logic [3:0]        data_tap,
+  output logic [3:0]        edge_tap,
+  output logic [3:0]        trained_tap,
+  // mux enables on CK250
+  output logic [14:0]       sel_data,
+  output logic [14:0]       sel_edge
+);
+
+  localparam logic [2:0] MODE_LOOP    = 3'd1;
+  localparam logic [2:0] MODE_CENTRE  = 3'd2;
+  localparam logic [2:0] MODE_SCAN    = 3'd3;
+  localparam logic [2:0] MODE_TRAINED = 3'd4;
+  localparam logic [2:0] MODE_TRACK   = 3'd5;
+
+  localparam int RESET_DATA = 9;
+  localparam int RESET_EDGE = 5;
+  localparam int SETTLE     = 10;   // CK125 cycles from a tap change to its first vote
+  localparam int WINDOW     = 16;   // words a vote window
+  localparam int MIN_VOTES  = 16;   // a balanced window with fewer votes does not count as a hold
+  localparam int MEAN_CYCLES = 5120;
+
+  localparam logic [1:0] DIR_NONE = 2'd0;
+  localparam logic [1:0] DIR_UP   = 2'd1;
+  localparam logic [1:0] DIR_DOWN = 2'd2;
+
+  function automatic logic [14:0] onehot(input logic [3:0] tap);
+    onehot = 15'd1 << tap;
+  endfunction
+
+  // Edge positions below 0 use the trailing boundary, one UI (eight taps) later.
+  function automatic logic [3:0] edge_mux(input logic signed [5:0] position);
+    edge_mux = position < 0 ? 4'(position + 6'sd8) : 4'(position);
+  endfunction
+
+  function automatic logic signed [5:0] clamp(input logic signed [5:0] value,
+                                              input logic signed [5:0] low,
+                                              input logic signed [5:0] high);
+    clamp = value < low ? low : value > high ? high : value;
+  endfunction
+
+  function automatic logic [3:0] ones(input logic [7:0] bits);
+    ones = '0;
+    for (int i = 0; i < 8; i++) ones += {3'd0, bits[i]};
+  endfunction
+
+  logic loop_on;
+  assign loop_on = mode == MODE_LOOP || mode == MODE_TRACK;
+
+  // TRAINING MEAN AND CENTRE
+  // The sum of the edge-centred data tap over MEAN_CYCLES is divided by repeated subtraction.
+  logic [16:0] mean_sum;
+  logic [17:0] remainder;
+  logic [3:0]  quotient;
+  logic        dividing;
+  logic [3:0]  centre;                  // edge-centred data tap after the eight-tap move
+  logic signed [5:0] edge_pos;          // edge loop position, edge tap plus 4 is the data tap
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) mean_sum <= '0;
+    else if (mean_clear) mean_sum <= '0;
+    else if (mean_run) mean_sum <= mean_sum + 17'(edge_pos + 6'sd4);
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      remainder <= '0;
+      quotient  <= '0;
+      dividing  <= 1'b0;
+      centre    <= 4'(RESET_DATA);
+    end else if (divide_start) begin
+      remainder <= {1'b0, mean_sum} + 18'(MEAN_CYCLES / 2);
+      quotient  <= '0;
+      dividing  <= 1'b1;
+    end else if (dividing) begin
+      if (remainder >= 18'(MEAN_CYCLES)) begin
+        remainder <= remainder - 18'(MEAN_CYCLES);
+        quotient  <= quotient + 4'd1;
+      end else begin
+        dividing <= 1'b0;
+        if (mean_sum < 17'(3 * MEAN_CYCLES)) centre <= quotient + 4'd8;
+        else if (mean_sum >= 17'(11 * MEAN_CYCLES)) centre <= quotient - 4'd8;
+        else centre <= quotient;
+      end
+    end
+
+  // TRAINED TAP AND TRACKING RANGE
+  logic [3:0]        trained_goal;
+  logic signed [5:0] track_low, track_high;
+
+  assign trained_goal = 4'(clamp($signed({2'd0, centre}) + 6'(chosen_offset), 6'sd0, 6'sd14));
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) trained_tap <= '0;
+    else if (latch_trained) trained_tap <= trained_goal;
+
+  assign track_low  = clamp($signed({2'd0, trained_tap}) - 6'sd3, 6'sd0, 6'sd14);
+  assign track_high = clamp($signed({2'd0, trained_tap}) + 6'sd3, 6'sd0, 6'sd14);
+
+  logic signed [5:0] edge_low, edge_high;
+
+  always_comb
+    if (mode == MODE_TRACK) begin
+      edge_low  = track_low - 6'sd4 - 6'(chosen_offset);
+      edge_high = track_high - 6'sd4 - 6'(chosen_offset);
+    end else begin
+      edge_low  = -6'sd4;
+      edge_high = 6'sd10;
+    end
+
+  // TAP GOALS
+  logic signed [5:0] edge_goal, data_goal;
+
+  always_comb
+    case (mode)
+      MODE_LOOP: begin
+        edge_goal = edge_pos;
+        data_goal = edge_pos + 6'sd4;
+      end
+      MODE_CENTRE: begin
+        edge_goal = $signed({2'd0, centre}) - 6'sd4;
+        data_goal = $signed({2'd0, centre});
+      end
+      MODE_SCAN: begin
+        edge_goal = $signed({2'd0, centre}) - 6'sd4;
+        data_goal = clamp($signed({2'd0, centre}) + 6'(scan_offset), 6'sd0, 6'sd14);
+      end
+      MODE_TRAINED: begin
+        edge_goal = $signed({2'd0, centre}) - 6'sd4;
+        data_goal = $signed({2'd0, trained_tap});
+      end
+      MODE_TRACK: begin
+        edge_goal = edge_pos;
+        data_goal = clamp(edge_pos + 6'sd4 + 6'(chosen_offset), track_low, track_high);
+      end
+      default: begin
+        edge_goal = 6'(RESET_EDGE);
+        data_goal = 6'(RESET_DATA);
+      end
+    endcase
+
+  // STEPPERS
+  // A step enables the neighbour for one CK125 cycle before the old tap is cleared, so both
+  // are held for two CK250 cycles.
+  logic [3:0]        data_cur, data_next;
+  logic signed [5:0] edge_cur, edge_next;
+  logic              data_step, edge_step;
+  logic [3:0]        data_cur_d, data_next_d;
+  logic signed [5:0] edge_cur_d, edge_next_d;
+  logic              data_step_d, edge_step_d;
+  logic [14:0]       sel_data_125, sel_edge_125;
+
+  always_comb begin
+    data_cur_d  = data_cur;
+    data_next_d = data_next;
+    data_step_d = 1'b0;
+    if (data_step) data_cur_d = data_next;
+    else if ($signed({2'd0, data_cur}) != data_goal) begin
+      data_next_d = $signed({2'd0, data_cur}) < data_goal ? data_cur + 4'd1 : data_cur - 4'd1;
+      data_step_d = 1'b1;
+    end
+
+    edge_cur_d  = edge_cur;
+    edge_next_d = edge_next;
+    edge_step_d = 1'b0;
+    if (edge_step) edge_cur_d = edge_next;
+    else if (edge_cur != edge_goal) begin
+      edge_next_d = edge_cur < edge_goal ? edge_cur + 6'sd1 : edge_cur - 6'sd1;
+      edge_step_d = 1'b1;
+    end
+  end
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      data_cur     <= 4'(RESET_DATA);
+      data_next    <= 4'(RESET_DATA);
+      data_step    <= 1'b0;
+      edge_cur     <= 6'(RESET_EDGE);
+      edge_next    <= 6'(RESET_EDGE);
+      edge_step    <= 1'b0;
+      sel_data_125 <= onehot(4'(RESET_DATA));
+      sel_edge_125 <= onehot(4'(RESET_EDGE));
+    end else begin
+      data_cur     <= data_cur_d;
+      data_next    <= data_next_d;
+      data_step    <= data_step_d;
+      edge_cur     <= edge_cur_d;
+      edge_next    <= edge_next_d;
+      edge_step    <= edge_step_d;
+      sel_data_125 <= onehot(data_cur_d) | (data_step_d ? onehot(data_next_d) : 15'd0);
+      sel_edge_125 <= onehot(edge_mux(edge_cur_d)) | (edge_step_d ? onehot(edge_mux(edge_next_d)) : 15'd0);
+    end
+
+  always_ff @(posedge ck250 or negedge rst250_n)
+    if (!rst250_n) begin
+      sel_data <= onehot(4'(RESET_DATA));
+      sel_edge <= onehot(4'(RESET_EDGE));
+    end else begin
+      sel_data <= sel_data_125;
+      sel_edge <= sel_edge_125;
+    end
+
+  assign data_tap = data_cur;
+  assign edge_tap = edge_mux(edge_cur);
+
+  // SETTLING AFTER A STEP
+  logic [3:0] blank;
+  logic       moving;
+
+  assign moving = data_step || edge_step || $signed({2'd0, data_cur}) != data_goal || edge_cur != edge_goal;
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) blank <= 4'(SETTLE);
+    else if (moving) blank <= 4'(SETTLE);
+    else if (blank != 4'd0) blank <= blank - 4'd1;
+
+  assign idle = !moving && blank == 4'd0;
+
+  // VOTES
+  // A transition whose edge sample equals the new bit is late (step down), the old bit early.
+  logic [7:0] prior, transition;
+  logic [3:0] early_word, late_word;
+  logic       word_counts;
+
+  assign prior     = {data_word[6:0], data_before};
+  assign transition = prior ^ data_word;
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      early_word  <= '0;
+      late_word   <= '0;
+      word_counts <= 1'b0;
+    end else begin
+      early_word  <= ones(transition & (edge_word ^ data_word));
+      late_word   <= ones(transition & ~(edge_word ^ data_word));
+      word_counts <= loop_on && word_ok && blank == 4'd0 && !moving;
+    end
+
+  // VOTE WINDOW
+  // Any word that cannot vote clears the partial window, so the tap holds through writes,
+  // idle and the settling after a step.
+  logic [7:0] early_sum, late_sum, early_total, late_total;
+  logic [4:0] words;
+  logic       update;
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      early_sum   <= '0;
+      late_sum    <= '0;
+      words       <= '0;
+      early_total <= '0;
+      late_total  <= '0;
+      update      <= 1'b0;
+    end else begin
+      update <= 1'b0;
+      if (!word_counts || moving) begin
+        early_sum <= '0;
+        late_sum  <= '0;
+        words     <= '0;
+      end else if (words == 5'(WINDOW - 1)) begin
+        early_total <= early_sum + {4'd0, early_word};
+        late_total  <= late_sum + {4'd0, late_word};
+        update      <= 1'b1;
+        early_sum   <= '0;
+        late_sum    <= '0;
+        words       <= '0;
+      end else begin
+        early_sum <= early_sum + {4'd0, early_word};
+        late_sum  <= late_sum + {4'd0, late_word};
+        words     <= words + 5'd1;
+      end
+    end
+
+  // EDGE LOOP
+  // A reversal between two neighbouring taps holds the loop at whichever of the two had the
+  // weaker votes, because 125 ps taps cannot resolve the edge further. Votes pointing away from
+  // the pair move at once, and votes towards the other tap move only after hold_limit updates.
+  logic signed [8:0] difference;
+  logic [7:0]        margin, last_margin;
+  logic [8:0]        votes;
+  logic [1:0]        request, last_dir, hold_toward;
+  logic              hold;
+  logic [3:0]        hold_count, hold_needed;
+  logic              up_ok, down_ok;
+
+  assign difference  = $signed({1'b0, early_total}) - $signed({1'b0, late_total});
+  assign margin      = difference < 0 ? 8'(-difference) : 8'(difference);
+  assign votes       = {1'b0, early_total} + {1'b0, late_total};
+  assign request     = difference > $signed({5'd0, dead_band}) ? DIR_UP
+                     : -difference > $signed({5'd0, dead_band}) ? DIR_DOWN : DIR_NONE;
+  assign up_ok       = edge_pos < edge_high;
+  assign down_ok     = edge_pos > edge_low;
+  assign hold_needed = hold_limit == 4'd0 ? 4'd1 : hold_limit;
+
+  function automatic logic [1:0] opposite(input logic [1:0] dir);
+    opposite = dir == DIR_UP ? DIR_DOWN : dir == DIR_DOWN ? DIR_UP : DIR_NONE;
+  endfunction
+
+  logic signed [5:0] step_pos;
+  logic              may_step;
+
+  always_comb begin
+    may_step = request == DIR_UP ? up_ok : request == DIR_DOWN ? down_ok : 1'b0;
+    step_pos = request == DIR_UP ? edge_pos + 6'sd1 : request == DIR_DOWN ? edge_pos - 6'sd1 : edge_pos;
+  end
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      edge_pos    <= 6'(RESET_EDGE);
+      last_dir    <= DIR_NONE;
+      last_margin <= '0;
+      hold        <= 1'b0;
+      hold_toward <= DIR_NONE;
+      hold_count  <= '0;
+      held        <= 1'b0;
+    end else if (!loop_on) begin
+      edge_pos    <= edge_goal;
+      last_dir    <= DIR_NONE;
+      last_margin <= '0;
+      hold        <= 1'b0;
+      hold_toward <= DIR_NONE;
+      hold_count  <= '0;
+      held        <= 1'b0;
+    end else begin
+      if (update) begin
+        if (request == DIR_NONE) begin
+          hold_count <= '0;
+          if (votes >= 9'(MIN_VOTES)) held <= 1'b1;
+        end else if (!may_step && (!hold || request != hold_toward)) begin
+          held <= 1'b1;
+        end else if (!hold) begin
+          if (last_dir == DIR_NONE || request == last_dir) begin
+            edge_pos    <= step_pos;
+            last_dir    <= request;
+            last_margin <= margin;
+          end else begin
+            hold       <= 1'b1;
+            held       <= 1'b1;
+            hold_count <= '0;
+            if (margin > last_margin) begin
+              edge_pos    <= step_pos;
+              last_dir    <= request;
+              hold_toward <= opposite(request);
+            end else begin
+              hold_toward <= request;
+            end
+          end
+        end else if (request == hold_toward) begin
+          if (hold_count + 4'd1 >= hold_needed) begin
+            if (may_step) edge_pos <= step_pos;
+            hold        <= 1'b0;
+            hold_count  <= '0;
+            last_dir    <= request;
+            last_margin <= margin;
+          end else begin
+            hold_count <= hold_count + 4'd1;
+          end
+        end else begin
+          edge_pos    <= step_pos;
+          hold        <= 1'b0;
+          hold_count  <= '0;
+          last_dir    <= request;
+          last_margin <= margin;
+        end
+      end
+    end
+
+`ifndef SYNTHESIS
+  // ENABLE CHECKS
+  function automatic int count(input logic [14:0] bits);
+    count = 0;
+    for (int i = 0; i < 15; i++) count += int'(bits[i]);
+  endfunction
+
+  function automatic logic legal(input logic [14:0] bits, input logic ring);
+    legal = count(bits) == 1
+         || (count(bits) == 2 && ((bits & (bits >> 1)) != 15'd0
+                                  || (ring && bits == 15'b000_0000_1000_0001)));
+  endfunction
+
+  function automatic logic legal_move(input logic [14:0] before_bits, input logic [14:0] after_bits);
+    legal_move = after_bits == before_bits
+              || (count(before_bits) == 1 && count(after_bits) == 2 && (after_bits & before_bits) == before_bits)
+              || (count(before_bits) == 2 && count(after_bits) == 1 && (after_bits & before_bits) == after_bits);
+  endfunction
+
+  logic [14:0] sel_data_last, sel_edge_last;
+  logic        checked;
+
+  always @(posedge ck250 or negedge rst250_n)
+    if (!rst250_n) checked <= 1'b0;
+    else begin
+      assert (legal(sel_data, 1'b0)) else $error("data tap enables %b are not one tap or a step", sel_data);
+      assert (legal(sel_edge, 1'b1)) else $error("edge tap enables %b are not one tap or a step", sel_edge);
+      if (checked) begin
+        assert (legal_move(sel_data_last, sel_data))
+          else $error("data tap enables moved from %b to %b", sel_data_last, sel_data);
+        assert (legal_move(sel_edge_last, sel_edge))
+          else $error("edge tap enables moved from %b to %b", sel_edge_last, sel_edge);
+      end
+      sel_data_last <= sel_data;
+      sel_edge_last <= sel_edge;
+      checked       <= 1'b1;
+    end
+
+  always @(posedge ck125 or negedge rst125_n)
+    if (rst125_n) begin
+      assert (data_goal >= 0 && data_goal <= 14) else $error("data tap goal %0d out of range", data_goal);
+      assert (edge_goal >= -8 && edge_goal <= 14) else $error("edge goal %0d out of range", edge_goal);
+    end
+`endif
+
+endmodule

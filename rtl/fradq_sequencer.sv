@@ -1,0 +1,403 @@
+// Training sequencer: DLL start-up, ZQ calibration, read training and the run mode.
+module fradq_sequencer (
+  input  logic              ck125,
+  input  logic              rst125_n,
+  input  logic              train_start,
+  input  logic              track_en,
+  // DLL
+  input  logic              dll_pd,           // synchronised
+  input  logic              dll_pd3,          // synchronised
+  input  logic [3:0]        cp_acquire,
+  input  logic [3:0]        cp_track,
+  input  logic [3:0]        cp_slow,
+  input  logic [3:0]        lock_reversals,
+  input  logic [7:0]        lock_window,
+  input  logic [7:0]        dll_timeout,
+  output logic              dll_rst,
+  output logic              dll_force_slow,
+  output logic [3:0]        dll_cp_code,
+  output logic              locked,
+  output logic              dll_fail,
+  // ZQ
+  output logic              zq_start,
+  input  logic              zq_busy,
+  // read training
+  input  logic              all_idle,
+  input  logic              all_held,
+  input  logic              all_aligned,
+  output logic [2:0]        tap_mode,
+  output logic              mean_clear,
+  output logic              mean_run,
+  output logic              divide_start,
+  output logic              align_en,
+  output logic [1:0]        mem_train,
+  output logic              rx_rst,
+  output logic              odt_on,
+  // eye scan
+  input  logic [3:0]        scan_settle,
+  input  logic [4:0]        scan_words,
+  input  logic [5:0]        vref_start,
+  input  logic              eye_fail,
+  input  logic [5:0]        eye_vref,
+  output logic              scan_active,
+  output logic              scan_clear,
+  output logic signed [2:0] scan_offset,
+  output logic              tag_count,
+  output logic              tag_last,
+  output logic [5:0]        tag_code,
+  output logic [2:0]        tag_offset,
+  output logic              tag_descending,
+  output logic              latch_trained,
+  output logic              catch_up,         // tracking votes on the training stream
+  output logic [5:0]        vref_code,
+  // status
+  output logic              train_done,
+  output logic              train_fail,
+  output logic [3:0]        state,
+  output logic [23:0]       train_cycles
+);
+
+  // STATES
+  localparam logic [3:0] S_RESET       = 4'd0;
+  localparam logic [3:0] S_DLL_RESET   = 4'd1;
+  localparam logic [3:0] S_DLL_SLOW    = 4'd2;
+  localparam logic [3:0] S_DLL_ACQUIRE = 4'd3;
+  localparam logic [3:0] S_DLL_CHECK   = 4'd4;
+  localparam logic [3:0] S_ZQ          = 4'd5;
+  localparam logic [3:0] S_RX_RELEASE  = 4'd6;
+  localparam logic [3:0] S_EDGE        = 4'd7;
+  localparam logic [3:0] S_MEAN        = 4'd8;
+  localparam logic [3:0] S_MOVE        = 4'd9;
+  localparam logic [3:0] S_ALIGN       = 4'd10;
+  localparam logic [3:0] S_SCAN        = 4'd11;
+  localparam logic [3:0] S_FINISH      = 4'd12;
+  localparam logic [3:0] S_DONE        = 4'd13;
+  localparam logic [3:0] S_FAIL        = 4'd14;
+  localparam logic [3:0] S_RETURN      = 4'd15;
+
+  localparam logic [2:0] MODE_RESET   = 3'd0;
+  localparam logic [2:0] MODE_LOOP    = 3'd1;
+  localparam logic [2:0] MODE_CENTRE  = 3'd2;
+  localparam logic [2:0] MODE_SCAN    = 3'd3;
+  localparam logic [2:0] MODE_TRAINED = 3'd4;
+  localparam logic [2:0] MODE_TRACK   = 3'd5;
+
+  // TIMINGS (CK125 cycles)
+  localparam int DLL_RESET_CYCLES = 16;
+  localparam int EARLY_RUN        = 8;
+  localparam int LOCK_SETTLE      = 32;   // acquisition cycles after the first reversal
+  localparam int PD3_SKIP         = 4;
+  localparam int PD3_SAMPLES      = 16;
+  localparam int RX_WAIT          = 32;
+  localparam int EDGE_TIMEOUT     = 2048;
+  localparam int MEAN_CYCLES      = 5120;
+  localparam int DIVIDE_CYCLES    = 20;
+  localparam int MEM_SETTLE       = 64;
+  localparam int ALIGN_TIMEOUT    = 1024;
+  localparam int STEP_TIMEOUT     = 512;
+  localparam int SCAN_LEAD        = 128;
+  localparam int SCAN_GAP         = 16;
+  localparam int TAG_DELAY        = 7;    // scan point to the checker's error flag of its words
+  localparam int CATCH_CYCLES     = 256;
+
+  localparam logic [1:0] TRAIN_DATA  = 2'd0;
+  localparam logic [1:0] TRAIN_PRBS7 = 2'd1;
+  localparam logic [1:0] TRAIN_ALIGN = 2'd2;
+
+  localparam logic [1:0] SCAN_LEAD_IN = 2'd0;
+  localparam logic [1:0] SCAN_STEP    = 2'd1;
+  localparam logic [1:0] SCAN_POINT   = 2'd2;
+  localparam logic [1:0] SCAN_DRAIN   = 2'd3;
+
+  logic [3:0]  next;
+  logic [15:0] timer;
+  logic [15:0] dll_limit;
+  logic [3:0]  early_run;
+  logic        pd_last;
+  logic [7:0]  window_count;
+  logic [4:0]  reversals, reversals_needed;
+  logic        reversed;
+  logic [5:0]  settle_count;
+  logic        fail_dll;
+  logic [5:0]  release_count;
+
+  assign dll_limit        = {2'd0, (dll_timeout == 8'd0 ? 8'd1 : dll_timeout), 6'd0};
+  assign reversals_needed = lock_reversals == 4'd0 ? 5'd1 : {1'b0, lock_reversals};
+
+  // SCAN COUNTERS
+  logic [1:0] scan_step;
+  logic [2:0] offset_index;
+  logic [5:0] code_index, scan_code;
+  logic [5:0] point_phase, point_cycles;
+  logic       point_done, scan_finished;
+  logic [9:0] scan_timer;
+
+  assign point_cycles  = 6'(scan_settle) + (scan_words == 5'd0 ? 6'd1 : 6'(scan_words));
+  assign scan_code     = offset_index[0] ? 6'd63 - code_index : code_index;
+  assign point_done    = scan_step == SCAN_POINT && point_phase == point_cycles - 6'd1;
+  assign scan_finished = scan_step == SCAN_DRAIN && scan_timer >= 10'(TAG_DELAY + 4);
+
+  // NEXT STATE
+  always_comb begin
+    next     = state;
+    fail_dll = 1'b0;
+    case (state)
+      S_RESET:
+        next = S_DLL_RESET;
+      S_DLL_RESET:
+        if (timer == 16'(DLL_RESET_CYCLES - 1)) next = S_DLL_SLOW;
+      S_DLL_SLOW:
+        if (dll_pd && early_run == 4'(EARLY_RUN - 1)) next = S_DLL_ACQUIRE;
+        else if (timer >= dll_limit) fail_dll = 1'b1;
+      // A bang-bang loop that dithers every RCK cycle can read constant at CK125, so lock is
+      // also declared a fixed time after the first reversal.
+      S_DLL_ACQUIRE:
+        if ((dll_pd != pd_last && reversals + 5'd1 >= reversals_needed)
+            || (reversed && settle_count == 6'(LOCK_SETTLE - 1))) next = S_DLL_CHECK;
+        else if (timer >= dll_limit) fail_dll = 1'b1;
+      S_DLL_CHECK:
+        if (timer >= 16'(PD3_SKIP) && dll_pd3) fail_dll = 1'b1;
+        else if (timer == 16'(PD3_SKIP + PD3_SAMPLES - 1)) next = S_ZQ;
+      S_ZQ:
+        if (timer >= 16'd2 && !zq_busy) next = S_RX_RELEASE;
+      S_RX_RELEASE:
+        if (!rx_rst && release_count == 6'(RX_WAIT - 1)) next = S_EDGE;
+        else if (rx_rst && timer >= 16'(STEP_TIMEOUT)) next = S_FAIL;
+      S_EDGE:
+        if (timer >= 16'd1 && all_held) next = S_MEAN;
+        else if (timer >= 16'(EDGE_TIMEOUT)) next = S_FAIL;
+      S_MEAN:
+        if (timer == 16'(MEAN_CYCLES)) next = S_MOVE;
+      S_MOVE:
+        if (timer >= 16'(DIVIDE_CYCLES + 4) && all_idle) next = S_ALIGN;
+        else if (timer >= 16'(STEP_TIMEOUT)) next = S_FAIL;
+      S_ALIGN:
+        if (all_aligned) next = S_SCAN;
+        else if (timer >= 16'(MEM_SETTLE + ALIGN_TIMEOUT)) next = S_FAIL;
+      S_SCAN:
+        if (scan_step == SCAN_STEP && scan_timer >= 10'(STEP_TIMEOUT)) next = S_FAIL;
+        else if (scan_finished) next = eye_fail ? S_FAIL : S_FINISH;
+      // Tracking first follows the edge on the training stream, because the wander can have
+      // moved the edge up to two taps from the trained mean and read words may not come at once.
+      S_FINISH:
+        if (track_en ? timer >= 16'(CATCH_CYCLES) : timer >= 16'd2 && all_idle) next = S_DONE;
+        else if (timer >= 16'(STEP_TIMEOUT)) next = S_FAIL;
+      S_RETURN:
+        if (timer >= 16'd2 && all_idle) next = S_DLL_RESET;
+      default: ;
+    endcase
+    if (fail_dll) next = S_FAIL;
+    if (train_start) next = S_RETURN;
+  end
+
+  // STATE AND COUNTERS
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      state        <= S_RESET;
+      timer        <= '0;
+      early_run    <= '0;
+      pd_last      <= 1'b0;
+      window_count <= '0;
+      reversals    <= '0;
+      reversed     <= 1'b0;
+      settle_count <= '0;
+      release_count <= '0;
+      locked       <= 1'b0;
+      dll_fail     <= 1'b0;
+      train_done   <= 1'b0;
+      train_fail   <= 1'b0;
+      rx_rst       <= 1'b1;
+      odt_on       <= 1'b0;
+      vref_code    <= 6'd32;
+      train_cycles <= '0;
+    end else begin
+      state   <= next;
+      timer   <= next != state ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 16'd1);
+      pd_last <= dll_pd;
+
+      // forced slow: eight early samples in a row
+      early_run <= state == S_DLL_SLOW && dll_pd ? early_run + 4'd1 : 4'd0;
+
+      // acquisition: reversals of the detector in a window
+      if (state != S_DLL_ACQUIRE) begin
+        window_count <= '0;
+        reversals    <= '0;
+      end else if (window_count == lock_window) begin
+        window_count <= '0;
+        reversals    <= {4'd0, dll_pd != pd_last};
+      end else begin
+        window_count <= window_count + 8'd1;
+        if (dll_pd != pd_last) reversals <= reversals + 5'd1;
+      end
+
+      if (state != S_DLL_ACQUIRE) begin
+        reversed     <= 1'b0;
+        settle_count <= '0;
+      end else begin
+        if (dll_pd != pd_last) reversed <= 1'b1;
+        if (reversed) settle_count <= settle_count + 6'd1;
+      end
+
+      if (next == S_DLL_CHECK) locked <= 1'b1;
+      if (fail_dll) begin
+        dll_fail <= 1'b1;
+        locked   <= 1'b0;
+      end
+
+      if (next == S_RX_RELEASE && state != S_RX_RELEASE) odt_on <= 1'b1;
+      if (state == S_RX_RELEASE && rx_rst && all_idle) rx_rst <= 1'b0;
+      release_count <= state == S_RX_RELEASE && !rx_rst ? release_count + 6'd1 : 6'd0;
+
+      if (next == S_DONE) train_done <= 1'b1;
+      if (next == S_FAIL) train_fail <= 1'b1;
+
+      if (state == S_SCAN) begin
+        if (scan_finished) begin
+          if (!eye_fail) vref_code <= eye_vref;
+        end else if (scan_step != SCAN_DRAIN) vref_code <= scan_code;
+      end else if (state < S_SCAN || state == S_RETURN) vref_code <= vref_start;
+
+      if (state == S_RETURN || state == S_RESET) train_cycles <= '0;
+      else if (state != S_DONE && state != S_FAIL && train_cycles != 24'hFF_FFFF)
+        train_cycles <= train_cycles + 24'd1;
+
+      if (next == S_RETURN) begin
+        locked     <= 1'b0;
+        dll_fail   <= 1'b0;
+        train_done <= 1'b0;
+        train_fail <= 1'b0;
+        odt_on     <= 1'b0;
+      end
+      if (state == S_RETURN && next == S_DLL_RESET) rx_rst <= 1'b1;
+    end
+
+  // EYE SCAN
+  // Offsets run from -2 to +2, the codes up for even offsets and down for odd ones, so VREF
+  // moves one code at a time except at the start.
+  // The scan timer restarts at every change of step.
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      scan_step    <= SCAN_LEAD_IN;
+      scan_timer   <= '0;
+      offset_index <= '0;
+      code_index   <= '0;
+      point_phase  <= '0;
+    end else if (state != S_SCAN) begin
+      scan_step    <= SCAN_LEAD_IN;
+      scan_timer   <= '0;
+      offset_index <= '0;
+      code_index   <= '0;
+      point_phase  <= '0;
+    end else begin
+      if (scan_timer != 10'h3FF) scan_timer <= scan_timer + 10'd1;
+      case (scan_step)
+        SCAN_LEAD_IN:
+          if (scan_timer == 10'(SCAN_LEAD - 1)) begin
+            scan_step  <= SCAN_STEP;
+            scan_timer <= '0;
+          end
+        SCAN_STEP:
+          if (scan_timer >= 10'(SCAN_GAP) && all_idle) begin
+            scan_step   <= SCAN_POINT;
+            scan_timer  <= '0;
+            point_phase <= '0;
+          end
+        SCAN_POINT:
+          if (point_done) begin
+            point_phase <= '0;
+            if (code_index != 6'd63) code_index <= code_index + 6'd1;
+            else begin
+              scan_step  <= offset_index == 3'd4 ? SCAN_DRAIN : SCAN_STEP;
+              scan_timer <= '0;
+              if (offset_index != 3'd4) begin
+                offset_index <= offset_index + 3'd1;
+                code_index   <= '0;
+              end
+            end
+          end else
+            point_phase <= point_phase + 6'd1;
+        default: ;
+      endcase
+    end
+
+
+  // SCAN TAGS
+  logic [TAG_DELAY-1:0] count_line, last_line, descending_line;
+  logic [5:0]           code_line [TAG_DELAY];
+  logic [2:0]           offset_line [TAG_DELAY];
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      count_line      <= '0;
+      last_line       <= '0;
+      descending_line <= '0;
+      for (int i = 0; i < TAG_DELAY; i++) begin
+        code_line[i]   <= '0;
+        offset_line[i] <= '0;
+      end
+    end else begin
+      count_line      <= {count_line[TAG_DELAY-2:0],
+                          state == S_SCAN && scan_step == SCAN_POINT && point_phase >= 6'(scan_settle)};
+      last_line       <= {last_line[TAG_DELAY-2:0], state == S_SCAN && point_done};
+      descending_line <= {descending_line[TAG_DELAY-2:0], offset_index[0]};
+      code_line[0]    <= scan_code;
+      offset_line[0]  <= offset_index;
+      for (int i = 1; i < TAG_DELAY; i++) begin
+        code_line[i]   <= code_line[i-1];
+        offset_line[i] <= offset_line[i-1];
+      end
+    end
+
+  assign tag_count      = count_line[TAG_DELAY-1];
+  assign tag_last       = last_line[TAG_DELAY-1];
+  assign tag_descending = descending_line[TAG_DELAY-1];
+  assign tag_code       = code_line[TAG_DELAY-1];
+  assign tag_offset     = offset_line[TAG_DELAY-1];
+  assign scan_offset    = 3'(offset_index) - 3'sd2;
+  assign scan_active    = state == S_SCAN;
+  assign scan_clear     = state != S_SCAN && next == S_SCAN;
+  assign latch_trained  = state == S_SCAN && scan_finished && !eye_fail;
+
+  // PER-STATE OUTPUTS
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      dll_rst        <= 1'b1;
+      dll_force_slow <= 1'b0;
+      dll_cp_code    <= 4'd1;
+      mem_train      <= TRAIN_DATA;
+      zq_start       <= 1'b0;
+    end else begin
+      dll_rst        <= next == S_DLL_RESET || next == S_RESET;
+      dll_force_slow <= next == S_DLL_SLOW;
+      zq_start       <= next == S_ZQ && state != S_ZQ;
+      case (next)
+        S_RESET, S_DLL_RESET, S_DLL_SLOW: dll_cp_code <= cp_slow;
+        S_DLL_ACQUIRE:                    dll_cp_code <= cp_acquire;
+        default:                          dll_cp_code <= cp_track;
+      endcase
+      case (next)
+        S_RX_RELEASE, S_EDGE, S_MEAN, S_MOVE, S_SCAN: mem_train <= TRAIN_PRBS7;
+        S_FINISH:                                     mem_train <= track_en ? TRAIN_PRBS7 : TRAIN_DATA;
+        S_ALIGN:                                      mem_train <= TRAIN_ALIGN;
+        default:                                      mem_train <= TRAIN_DATA;
+      endcase
+    end
+
+  always_comb begin
+    mean_clear   = state == S_EDGE;
+    mean_run     = state == S_MEAN && timer < 16'(MEAN_CYCLES);
+    divide_start = state == S_MEAN && next == S_MOVE;
+    align_en     = state == S_ALIGN && timer >= 16'(MEM_SETTLE);
+    catch_up     = state == S_FINISH && track_en;
+    case (state)
+      S_EDGE, S_MEAN:   tap_mode = MODE_LOOP;
+      S_MOVE:           tap_mode = timer < 16'(DIVIDE_CYCLES) ? MODE_LOOP : MODE_CENTRE;
+      S_ALIGN:          tap_mode = MODE_CENTRE;
+      S_SCAN:           tap_mode = MODE_SCAN;
+      S_FINISH:         tap_mode = track_en ? MODE_TRACK : MODE_TRAINED;
+      S_DONE:           tap_mode = track_en ? MODE_TRACK : MODE_TRAINED;
+      default:          tap_mode = MODE_RESET;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,234 @@
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+RESULT = re.compile(r"^CASE (\S+) (PASS|FAIL)\b(.*)$")
+
+# SETTINGS OF THE BLOCK RUN
+# Neighbours alternate between -0.25 and +0.25 UI, so every victim's aggressors run 0.5 UI from it.
+BLOCK_SETTINGS = {
+    "seed": "1",
+    "noise_mv": "5",
+    "data_jitter_ps": "10",
+    "wander_ui": "0.25",
+    "wander_khz": "100",
+    "wander_phase_deg": "0",
+    "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
+    "zq_pad": "0",
+    "prbs7_seed": "1 17 35 53 71 89 107 125",
+    "deser_release_phase": "1 0 2 0 3 3 3 3",
+}
+# SETTINGS OF THE FIXED-TAP EYE
+# The transistor lane's footing: neighbours 0.5 UI off, no jitter, wander or noise.
+EYE_SETTINGS = {
+    "seed": "1",
+    "noise_mv": "0",
+    "rck_jitter_ps": "0",
+    "data_jitter_ps": "0",
+    "wander_ui": "0",
+    "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
+    "zq_pad": "0",
+}
+EYE_LINE = re.compile(r"^tap (\d+) bit (\d) phase_ps = (\S+) eye_mv = (\S+) quiet_mv = (\S+) samples = (\d+)$")
+BLOCK_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
+                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv"]
+PULSES = ("channel_dc_ohm", "pulse_step_ps", "pulse_victim", "pulse_xtalk")
+
+
+def read_set(path, seen=()):
+    # A set is 'name = value' lines; 'include = FILE' pulls in another set, which later lines override.
+    if path in seen:
+        raise SystemExit(f"{path}: include loop")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not name.strip() or not value.strip():
+            raise SystemExit(f"{path} line {number}: not 'name = value'")
+        name, value = name.strip(), value.strip()
+        if name == "include":
+            values.update(read_set(path.parent / value, seen + (path,)))
+        else:
+            values[name] = value
+    return values
+
+
+def is_case(path):
+    return any(line.startswith("include") for line in path.read_text().splitlines())
+
+
+def run_case(binary, params, name):
+    command = [str(binary), f"+params={params}", f"+case={name}", "+verilator+seed+1",
+               "+verilator+error+limit+1000000"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    results = [m for m in (RESULT.match(line) for line in output.splitlines()) if m]
+    errors = [line for line in output.splitlines() if "%Error" in line or "Assertion failed" in line]
+    return name, done.returncode, results, errors, output
+
+
+def with_pulses(args, path):
+    values = read_set(path)
+    given = [name for name in PULSES if name in values]
+    if given and len(given) != len(PULSES):
+        print(f"{path} gives {', '.join(given)} but not every pulse parameter", file=sys.stderr)
+        return None
+    if not given:
+        if not args.pulses.exists():
+            print(f"missing {args.pulses}", file=sys.stderr)
+            return None
+        values.update(read_set(args.pulses))
+    return values
+
+
+def run_eye(args):
+    if not args.binary.exists():
+        print(f"missing {args.binary}", file=sys.stderr)
+        return 2
+    values = with_pulses(args, args.eye)
+    if values is None:
+        return 2
+    values.update(EYE_SETTINGS)
+    args.work.mkdir(parents=True, exist_ok=True)
+    flat = args.work / "eye.params"
+    flat.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    done = subprocess.run([str(args.binary), f"+params={flat}", "+verilator+seed+1"], capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (args.work / "eye.log").write_text(output)
+    rows = [m.groups() for m in (EYE_LINE.match(line) for line in output.splitlines()) if m]
+    assertions = re.findall(r"^model assertions = (\d+)$", output, re.M)
+    if done.returncode or len(rows) != 15 * 8 or len(assertions) != 1:
+        print(f"the eye run stopped early (exit {done.returncode}, {len(rows)} of 120 lines), see {args.work / 'eye.log'}",
+              file=sys.stderr)
+        return 2
+    print("tap bit phase_ps eye_mv quiet_mv samples")
+    for row in rows:
+        print(" ".join(row))
+    print(f"model assertions = {assertions[0]}")
+    return 1 if int(assertions[0]) else 0
+
+
+def run_blocks(args):
+    if not args.binary.exists():
+        print(f"missing {args.binary}", file=sys.stderr)
+        return 2
+    values = with_pulses(args, args.blocks)
+    if values is None:
+        return 2
+    values.update(BLOCK_SETTINGS)
+    args.work.mkdir(parents=True, exist_ok=True)
+    flat = args.work / "blocks.params"
+    flat.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    name, code, results, errors, output = run_case(args.binary, flat, "blocks")
+    (args.work / "blocks.log").write_text(output)
+    figures = {}
+    for line in output.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match and match.group(1) in BLOCK_FIGURES:
+            figures[match.group(1)] = match.group(2)
+    for figure in BLOCK_FIGURES:
+        if figure in figures:
+            print(f"{figure} = {figures[figure]}")
+    sys.stdout.flush()
+    if len(results) != 1:
+        print(f"the block run gave no result line (exit {code}), see {args.work / 'blocks.log'}", file=sys.stderr)
+        return 2
+    if "training did not finish" in results[0].group(3):
+        print(f"training failed: {results[0].group(0)}", file=sys.stderr)
+        return 1
+    if errors or "model assertions" in results[0].group(3):
+        print(f"the block run raised errors: {results[0].group(0)} {errors[:1]}", file=sys.stderr)
+        return 1
+    missing = [figure for figure in BLOCK_FIGURES if figure not in figures]
+    if missing:
+        print(f"the block run printed no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="runs every case of the logic testbench")
+    parser.add_argument("--binary", type=Path)
+    parser.add_argument("--cases", type=Path)
+    parser.add_argument("--flatten", type=Path, help="only write this set with the pulses into --work")
+    parser.add_argument("--blocks", type=Path, help="run the block characterisation's case on this set")
+    parser.add_argument("--eye", type=Path, help="run the fixed-tap eye on this set")
+    parser.add_argument("--pulses", type=Path, required=True)
+    parser.add_argument("--work", type=Path, required=True)
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+
+    if args.blocks:
+        return run_blocks(args)
+    if args.eye:
+        return run_eye(args)
+    if args.flatten:
+        values = read_set(args.flatten)
+        values.update(read_set(args.pulses))
+        args.work.mkdir(parents=True, exist_ok=True)
+        (args.work / args.flatten.name).write_text("".join(f"{n} = {v}\n" for n, v in values.items()))
+        return 0
+    if args.binary is None or args.cases is None:
+        parser.error("--binary and --cases are needed to run the cases")
+    if not args.binary.exists() or not args.pulses.exists():
+        print(f"missing {args.binary if not args.binary.exists() else args.pulses}")
+        return 2
+    pulses = read_set(args.pulses)
+    args.work.mkdir(parents=True, exist_ok=True)
+    cases = sorted(p for p in args.cases.glob("*.params") if is_case(p))
+    if not cases:
+        print(f"no cases in {args.cases}")
+        return 2
+
+    jobs = []
+    for path in cases:
+        values = read_set(path)
+        values.update(pulses)
+        flat = args.work / f"{path.stem}.params"
+        flat.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+        jobs.append((flat, path.stem))
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        outcomes = list(pool.map(lambda job: run_case(args.binary, *job), jobs))
+
+    failures, broken = [], []
+    for name, code, results, errors, output in outcomes:
+        (args.work / f"{name}.log").write_text(output)
+        if len(results) != 1 or results[0].group(1) != name:
+            broken.append(name)
+            print(f"CASE {name} FAIL no result line (exit {code}), see {args.work / (name + '.log')}")
+            failures.append(name)
+            continue
+        line = results[0].group(0)
+        if errors:
+            line += f" | {len(errors)} error lines from the simulation, first: {errors[0].strip()}"
+            if results[0].group(2) == "PASS":
+                line = line.replace(" PASS ", " FAIL ", 1)
+        print(line)
+        if " FAIL " in line.split("|")[0] + " ":
+            failures.append(name)
+
+    print(f"failures = {len(failures)}")
+    print(f"cases = {len(outcomes)}")
+    if failures:
+        print("failed: " + ", ".join(failures))
+    sys.stdout.flush()
+
+    reset = subprocess.run(["make", "-s", "-C", str(Path(__file__).resolve().parents[1] / "rtl"), "reset"],
+                           capture_output=True, text=True)
+    lines = [line for line in (reset.stdout + reset.stderr).splitlines() if line.startswith("reset_unknowns = ")]
+    if reset.returncode != 0 or len(lines) != 1:
+        print(reset.stdout + reset.stderr)
+        print("the Icarus reset test printed no reset_unknowns line")
+        return 2
+    print(lines[0])
+    return 2 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,596 @@
+// Self-checking testbench of the logic closed around the real-number model.
+`timescale 1ps/1fs
+module tb_fradq;
+  import fradq_params::*;
+
+  localparam int BITS = 8;
+  localparam int RECEIVE_LATENCY = 5;      // rd_en in cycle c, rd_valid in cycle c + 5
+
+  // CONTRACT SIGNALS
+  logic                 ck125, ck250, rst_n;
+  logic                 psel, penable, pwrite;
+  logic [7:0]           paddr;
+  logic [31:0]          pwdata, prdata;
+  logic                 pready, pslverr;
+  logic                 rd_en, rd_valid, wr_en;
+  logic [BITS*8-1:0]    rd_data, wr_data;
+  logic [1:0]           mem_train;
+  logic                 dll_rst, dll_force_slow, dll_pd, dll_pd3;
+  logic [3:0]           dll_cp_code;
+  logic [BITS*15-1:0]   rx_sel_d, rx_sel_e;
+  logic                 rx_rst, odt_en, tx_oe, zq_en, zq_cmp;
+  logic [5:0]           vref_code, drv_pd_code, drv_pu_code, zq_code;
+  logic [BITS*4-1:0]    rx_data, rx_edge, tx_data;
+  logic                 locked, dll_fail, cal_fail, train_fail, train_done;
+
+  fradq_logic #(.BITS(BITS)) u_logic (.*);
+
+  fradq_model u_model (
+    .ck125, .ck250, .dll_rst, .dll_force_slow, .dll_cp_code, .dll_pd, .dll_pd3,
+    .rx_sel_d, .rx_sel_e, .rx_rst, .odt_en, .vref_code, .rx_data, .rx_edge,
+    .tx_data, .tx_oe, .drv_pd_code, .drv_pu_code, .zq_en, .zq_code, .zq_cmp, .mem_train
+  );
+
+  // CASE RESULT
+  string case_name;
+  int    misses;
+  string notes;
+
+  function automatic void miss(string what);
+    misses++;
+    notes = {notes, (notes.len() > 0) ? "; " : "", what};
+  endfunction
+
+  task automatic finish_case(string figures);
+    if (assertion_errors > 0) miss($sformatf("%0d model assertions", assertion_errors));
+    $display("CASE %s %s %s%s%s", case_name, misses == 0 ? "PASS" : "FAIL", figures,
+             notes.len() > 0 ? " | " : "", notes);
+    $finish;
+  endtask
+
+  // APB
+  task automatic apb_write(logic [7:0] address, logic [31:0] value);
+    @(posedge ck125);
+    psel <= 1; penable <= 0; pwrite <= 1; paddr <= address; pwdata <= value;
+    @(posedge ck125);
+    penable <= 1;
+    @(posedge ck125);
+    while (!pready) @(posedge ck125);
+    if (pslverr) miss($sformatf("write to 0x%02h answered pslverr", address));
+    psel <= 0; penable <= 0; pwrite <= 0;
+  endtask
+
+  task automatic apb_read(logic [7:0] address, output logic [31:0] value);
+    @(posedge ck125);
+    psel <= 1; penable <= 0; pwrite <= 0; paddr <= address;
+    @(posedge ck125);
+    penable <= 1;
+    @(posedge ck125);
+    while (!pready) @(posedge ck125);
+    value = prdata;
+    if (pslverr) miss($sformatf("read of 0x%02h answered pslverr", address));
+    psel <= 0; penable <= 0;
+  endtask
+
+  // CONTROLLER SIDE
+  // Read words are handed to the memory side two cycles ahead and marked with rd_en in their
+  // own cycle. Each lane sends its own PRBS7 or PRBS31 stream.
+  bit          reading, writing, use_prbs31;
+  longint      word_cycle;
+  logic [63:0] planned [longint];
+  logic [30:0] read_lfsr [BITS];
+  logic [63:0] expected [$];
+  longint      expected_cycle [$];
+  longint      read_words, read_bit_errors, latency_first, latency_changes;
+  int          latency;
+  logic [63:0] written [$];
+
+  function automatic logic [63:0] next_read_word();
+    logic [63:0] word;
+    for (int b = 0; b < BITS; b++)
+      for (int j = 0; j < 8; j++) begin
+        logic next = use_prbs31 ? read_lfsr[b][30] ^ read_lfsr[b][27] : read_lfsr[b][6] ^ read_lfsr[b][5];
+        read_lfsr[b] = {read_lfsr[b][29:0], next};
+        word[b * 8 + j] = next;
+      end
+    return word;
+  endfunction
+
+  initial begin
+    for (int b = 0; b < BITS; b++) read_lfsr[b] = 31'(b * 37 + 11);
+    reading = 0;
+    writing = 0;
+    use_prbs31 = 0;
+    read_words = 0;
+    read_bit_errors = 0;
+    latency = -1;
+    latency_changes = 0;
+  end
+
+  always @(posedge ck125) begin
+    word_cycle = u_model.divided_cycle / 8;
+    if (reading) begin
+      automatic logic [63:0] word = next_read_word();
+      planned[word_cycle + 2] = word;
+      u_model.u_memory.queue_read(word_cycle + 2, word);
+    end
+    if (planned.exists(word_cycle)) begin
+      rd_en <= 1;
+      expected.push_back(planned[word_cycle]);
+      expected_cycle.push_back(word_cycle);
+      planned.delete(word_cycle);
+    end else rd_en <= 0;
+    if (writing) begin
+      automatic logic [63:0] word = {$urandom(), $urandom()};
+      wr_en <= 1;
+      wr_data <= word;
+      written.push_back(word);
+    end else wr_en <= 0;
+  end
+
+  // READ CHECK
+  // The n-th marked word must come back as the n-th valid word, in the cycle RECEIVE_LATENCY
+  // after its mark. rd_valid seen at this edge was high in the cycle that the edge ends.
+  logic [63:0] returned [$];
+  logic [63:0] sent_words [$];
+  int          word_shift_found = 99;
+
+  // On the first wrong word, look for the sent word that it does match, for the report.
+  function automatic void find_word_shift();
+    for (int shift = -4; shift <= 4; shift++) begin
+      int good = 0;
+      for (int i = 8; i < returned.size() && i < 40; i++)
+        if (i + shift >= 0 && i + shift < sent_words.size() && returned[i] == sent_words[i + shift]) good++;
+      if (good >= 24) word_shift_found = shift;
+    end
+  endfunction
+
+  always @(posedge ck125) if (rd_valid === 1'b1) begin
+    if (expected.size() == 0) miss("rd_valid without a marked read");
+    else begin
+      automatic logic [63:0] want = expected.pop_front();
+      automatic longint      sent = expected_cycle.pop_front();
+      automatic int          now_latency = int'(u_model.divided_cycle / 8 - 1 - sent);
+      if (returned.size() < 40) begin
+        returned.push_back(rd_data);
+        sent_words.push_back(want);
+        if (returned.size() == 40)
+          for (int i = 0; i < 4 && i < expected.size(); i++) sent_words.push_back(expected[i]);
+      end
+      read_words++;
+      read_bit_errors += $countones(want ^ rd_data);
+      if (latency < 0) latency = now_latency;
+      else if (latency != now_latency) latency_changes++;
+    end
+  end
+
+  // The checker's counters are cleared once the stream has run in, because the first read
+  // words follow idle bits.
+  logic [31:0] control;
+  initial control = '0;
+
+  task automatic read_for(int words);
+    reading = 1;
+    repeat (16) @(posedge ck125);
+    apb_write(8'h00, control | 32'h10);
+    repeat (words - 16) @(posedge ck125);
+    reading = 0;
+    repeat (12) @(posedge ck125);
+  endtask
+
+  // TRACE
+  // +trace prints every sequencer state change, for bring-up of a failing case.
+  bit         trace;
+  logic [3:0] last_state;
+  initial trace = $test$plusargs("trace");
+  always @(posedge ck125) if (trace && u_logic.state !== last_state) begin
+    last_state <= u_logic.state;
+    $display("%0.3f us state %0d locked=%0d dll_fail=%0d cal_fail=%0d vctrl=%0.4f line=%0.1f zq_code=%0d taps=%s",
+             $realtime * 1e-6, u_logic.state, locked, dll_fail, cal_fail, u_model.vctrl, u_model.line_ps,
+             zq_code, tap_list());
+  end
+
+  // TAP HISTORY
+  bit data_taps_seen [BITS][15];
+  bit edge_taps_seen [BITS][15];
+  always @(posedge ck250) if (train_done)
+    for (int b = 0; b < BITS; b++)
+      for (int k = 0; k < 15; k++) begin
+        if (rx_sel_d[b * 15 + k]) data_taps_seen[b][k] = 1;
+        if (rx_sel_e[b * 15 + k]) edge_taps_seen[b][k] = 1;
+      end
+
+  function automatic void clear_taps_seen();
+    foreach (data_taps_seen[b, k]) begin
+      data_taps_seen[b][k] = 0;
+      edge_taps_seen[b][k] = 0;
+    end
+  endfunction
+
+  function automatic string taps_seen(int b, bit data);
+    string s = "";
+    for (int k = 0; k < 15; k++)
+      if (data ? data_taps_seen[b][k] : edge_taps_seen[b][k]) s = {s, s.len() > 0 ? "/" : "", $sformatf("%0d", k)};
+    return s;
+  endfunction
+
+  // TRAINING
+  real  reset_release_ps, train_us;
+
+  task automatic wait_training(real limit_us);
+    real start = $realtime;
+    while (!train_done && !train_fail && $realtime - start < limit_us * 1e6) @(posedge ck125);
+    train_us = ($realtime - reset_release_ps) * 1e-6;
+  endtask
+
+  task automatic retrain(real limit_us);
+    apb_write(8'h00, control | 32'h1);
+    repeat (4) @(posedge ck125);
+    reset_release_ps = $realtime;
+    while (train_done) @(posedge ck125);
+    wait_training(limit_us);
+  endtask
+
+  task automatic set_tracking(logic on);
+    control[1] = on;
+    apb_write(8'h00, control);
+  endtask
+
+  // Data taps from the mux enables, the lower one during a step.
+  function automatic string tap_list();
+    string s = "";
+    for (int b = 0; b < BITS; b++) begin
+      int tap = -1;
+      for (int k = 14; k >= 0; k--) if (rx_sel_d[b * 15 + k]) tap = k;
+      s = {s, b > 0 ? "," : "", $sformatf("%0d", tap)};
+    end
+    return s;
+  endfunction
+
+  function automatic int tap_of(int b, string list);
+    int value = 0, field = 0;
+    for (int i = 0; i < list.len(); i++)
+      if (list[i] == ",") field++;
+      else if (field == b) value = value * 10 + (list[i] - "0");
+    return value;
+  endfunction
+
+  // Gearbox offsets from the TAP_INFO registers.
+  task automatic read_gearbox(output string list);
+    logic [31:0] value;
+    list = "";
+    for (int b = 0; b < BITS; b++) begin
+      apb_read(8'h20 + 8'(4 * b), value);
+      list = {list, b > 0 ? "," : "", $sformatf("%0d", value[14:12])};
+    end
+  endtask
+
+  // Waits for the wander to reach the given phase in degrees (0 is its rising zero crossing).
+  task automatic wait_wander_phase(real degrees);
+    real period = 1e12 / u_model.u_memory.wander_hz;
+    real phase0 = u_model.u_memory.wander_rad * 180.0 / 3.141592653589793;
+    real now_deg = (($realtime / period) * 360.0 + phase0);
+    real wait_deg = degrees - (now_deg - 360.0 * $floor(now_deg / 360.0));
+    if (wait_deg < 0) wait_deg += 360.0;
+    #(wait_deg / 360.0 * period);
+  endtask
+
+  function automatic string read_figures();
+    if (read_bit_errors > 0 && returned.size() >= 40) find_word_shift();
+    return $sformatf("read_words=%0d bit_errors=%0d latency=%0d latency_changes=%0d%s",
+                     read_words, read_bit_errors, latency, latency_changes,
+                     word_shift_found != 99 ? $sformatf(" valid_word_holds_sent_word_offset=%0d", word_shift_found) : "");
+  endfunction
+
+  function automatic void check_reads(int minimum);
+    if (read_words < minimum) miss($sformatf("only %0d read words checked", read_words));
+    if (read_bit_errors > 0) miss($sformatf("%0d read bit errors", read_bit_errors));
+    if (latency_changes > 0) miss($sformatf("read latency changed %0d times", latency_changes));
+    if (read_words > 0 && latency != RECEIVE_LATENCY)
+      miss($sformatf("read latency %0d cycles, not %0d", latency, RECEIVE_LATENCY));
+  endfunction
+
+  task automatic check_prbs_counters();
+    logic [31:0] value;
+    int          total = 0;
+    for (int b = 0; b < BITS; b++) begin
+      apb_read(8'h40 + 8'(4 * b), value);
+      total += value;
+    end
+    if (total > 0) miss($sformatf("PRBS_ERR counters hold %0d errors", total));
+  endtask
+
+  // MASTER LINE
+  // The line is sampled on every RCK edge, because a dither of one RCK cycle aliases at CK125.
+  localparam int TRACK_WORDS = 125000;   // 1e6 bits a bit
+  bit  line_on;
+  real line_sum, line_square;
+  longint line_count;
+  initial begin
+    line_on = 0;
+    line_sum = 0;
+    line_square = 0;
+    line_count = 0;
+  end
+
+  always @(posedge u_model.rck) if (line_on) begin
+    line_sum += u_model.line_ps - UI;
+    line_square += (u_model.line_ps - UI) ** 2;
+    line_count++;
+  end
+
+  // WRITE CHECK
+  // The memory side's captured bits must hold every written word in order.
+  int write_bit_errors;
+  initial write_bit_errors = 0;
+
+  task automatic check_writes();
+    int total = written.size() * 8;
+    int have = u_model.u_memory.captured.size();
+    if (have != total) miss($sformatf("memory side captured %0d bits for %0d written", have, total));
+    for (int w = 0; w < written.size(); w++)
+      for (int j = 0; j < 8; j++)
+        if (w * 8 + j < have)
+          for (int b = 0; b < BITS; b++)
+            if (u_model.u_memory.captured[w * 8 + j][b] != written[w][b * 8 + j]) write_bit_errors++;
+    if (write_bit_errors > 0) miss($sformatf("%0d written bits wrong at the memory side", write_bit_errors));
+  endtask
+
+  // CASES
+  initial begin
+    logic [31:0] value;
+    rst_n = 0;
+    psel = 0; penable = 0; pwrite = 0; paddr = 0; pwdata = 0;
+    rd_en = 0; wr_en = 0; wr_data = 0;
+    misses = 0;
+    notes = "";
+    clear_taps_seen();
+    if (!$value$plusargs("case=%s", case_name)) begin
+      $display("CASE none FAIL no +case given");
+      $finish;
+    end
+    #100ns;
+    @(posedge ck125);
+    rst_n = 1;
+    reset_release_ps = $realtime;
+
+    if (case_name.substr(0, 5) == "train_") begin
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        control = 32'h4;                            // checker counts on read words
+        apb_write(8'h00, control);
+        read_for(2000);
+        check_reads(1900);
+        check_prbs_counters();
+      end
+      finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
+    end
+
+    else if (case_name == "dll_timeout") begin
+      wait_training(400);
+      if (!dll_fail) miss("dll_fail not set");
+      if (!train_fail) miss("train_fail not set");
+      if (locked) miss("locked set");
+      finish_case($sformatf("dll_fail=%0d train_fail=%0d locked=%0d after_us=%0.1f", dll_fail, train_fail, locked, train_us));
+    end
+
+    else if (case_name.substr(0, 2) == "zq_") begin
+      wait_training(400);
+      if (!cal_fail) miss("cal_fail not set");
+      if (drv_pd_code != 6'd34 || drv_pu_code != 6'd34) miss("driver left its reset code");
+      finish_case($sformatf("cal_fail=%0d drv_pd_code=%0d drv_pu_code=%0d zq_code=%0d after_us=%0.1f",
+                            cal_fail, drv_pd_code, drv_pu_code, zq_code, train_us));
+    end
+
+    else if (case_name == "read_write_read") begin
+      string taps_before, taps_after;
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        set_tracking(1);
+        read_for(500);
+        taps_before = tap_list();
+        writing = 1;
+        repeat (60) @(posedge ck125);            // 480 ns of writes
+        writing = 0;
+        repeat (16) @(posedge ck125);
+        taps_after = tap_list();
+        if (taps_before != taps_after) miss($sformatf("data taps moved across the write (%s to %s)", taps_before, taps_after));
+        read_for(500);
+        check_reads(950);
+        check_writes();
+      end
+      finish_case($sformatf("taps_before=%s taps_after=%s written_words=%0d write_bit_errors=%0d %s",
+                            taps_before, taps_after, written.size(), write_bit_errors, read_figures()));
+    end
+
+    else if (case_name == "wander_alignment") begin
+      string latencies = "", offsets = "", text;
+      int    first = -1, differ = 0;
+      set_tracking(1);
+      wait_training(400);
+      for (int k = 0; k < 4; k++) begin
+        if (k > 0) begin
+          wait_wander_phase(90.0 * k);
+          retrain(400);
+        end
+        if (!train_done || train_fail) begin
+          miss($sformatf("training %0d did not finish", k));
+          break;
+        end
+        latency = -1;
+        read_for(300);
+        latencies = {latencies, k > 0 ? "," : "", $sformatf("%0d", latency)};
+        read_gearbox(text);
+        offsets = {offsets, k > 0 ? "/" : "", text};
+        if (first < 0) first = latency;
+        else if (latency != first) differ++;
+      end
+      if (differ > 0) miss("word alignment differs between trainings");
+      check_reads(1100);
+      finish_case($sformatf("latencies=%s gearbox=%s taps=%s %s", latencies, offsets, tap_list(), read_figures()));
+    end
+
+    else if (case_name == "mode_change") begin
+      string taps_trough, taps_static;
+      int    walked = 0;
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        // Static reads only where the wander lies within 0.1 UI of its mean.
+        wait_wander_phase(337.0);
+        reading = 1;
+        repeat (150) @(posedge ck125);
+        set_tracking(1);
+        #10us;
+        wait_wander_phase(270.0);
+        reading = 0;
+        repeat (16) @(posedge ck125);
+        taps_trough = tap_list();
+        set_tracking(0);
+        repeat (64) @(posedge ck125);
+        taps_static = tap_list();
+        for (int b = 0; b < BITS; b++)
+          if (tap_of(b, taps_trough) - tap_of(b, taps_static) >= 2 || tap_of(b, taps_static) - tap_of(b, taps_trough) >= 2)
+            walked++;
+        if (walked == 0) miss("no data tap walked two or more taps at the change to static");
+        wait_wander_phase(337.0);
+        reading = 1;
+        repeat (150) @(posedge ck125);
+        reading = 0;
+        repeat (12) @(posedge ck125);
+        check_reads(1500);
+      end
+      finish_case($sformatf("taps_at_trough=%s taps_static=%s bits_walked=%0d %s", taps_trough, taps_static, walked,
+                            read_figures()));
+    end
+
+    else if (case_name == "edge_between_taps") begin
+      string edges = "";
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        set_tracking(1);
+        clear_taps_seen();
+        read_for(2500);
+        check_reads(2400);
+        for (int b = 0; b < BITS; b++) begin
+          edges = {edges, b > 0 ? "," : "", taps_seen(b, 0)};
+          if ($countones({edge_taps_seen[b][0], edge_taps_seen[b][1], edge_taps_seen[b][2], edge_taps_seen[b][3],
+                          edge_taps_seen[b][4], edge_taps_seen[b][5], edge_taps_seen[b][6], edge_taps_seen[b][7],
+                          edge_taps_seen[b][8], edge_taps_seen[b][9], edge_taps_seen[b][10]}) > 2)
+            miss($sformatf("bit %0d edge tap wandered over %s", b, taps_seen(b, 0)));
+        end
+      end
+      finish_case($sformatf("edge_taps=%s %s", edges, read_figures()));
+    end
+
+    else if (case_name == "track_3_4") begin
+      string data_seen = "", edge_seen = "";
+      int    crossed = 0;
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        set_tracking(1);
+        clear_taps_seen();
+        use_prbs31 = 1;
+        control = 32'h2 | 32'h4 | 32'h8;           // tracking, checker on PRBS31
+        apb_write(8'h00, control);
+        read_for(3000);
+        check_reads(2900);
+        check_prbs_counters();
+        for (int b = 0; b < BITS; b++) begin
+          data_seen = {data_seen, b > 0 ? "," : "", taps_seen(b, 1)};
+          edge_seen = {edge_seen, b > 0 ? "," : "", taps_seen(b, 0)};
+          if (data_taps_seen[b][3] && data_taps_seen[b][4] && edge_taps_seen[b][0] && edge_taps_seen[b][7]) crossed++;
+        end
+        if (crossed == 0) miss("no bit tracked across data taps 3/4 with the edge pair 0/7");
+      end
+      finish_case($sformatf("bits_crossing=%0d data_taps=%s edge_taps=%s %s", crossed, data_seen, edge_seen, read_figures()));
+    end
+
+    else if (case_name == "gearbox_random") begin
+      string offsets = "", data_seen = "";
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        set_tracking(1);
+        clear_taps_seen();
+        read_for(3000);
+        check_reads(2900);
+        read_gearbox(offsets);
+        for (int b = 0; b < BITS; b++) begin
+          automatic int low = 15, high = -1;
+          for (int k = 0; k < 15; k++) if (data_taps_seen[b][k]) begin
+            if (k < low) low = k;
+            high = k;
+          end
+          data_seen = {data_seen, b > 0 ? "," : "", taps_seen(b, 1)};
+          if (high - low < 3) miss($sformatf("bit %0d tracked over data taps %s only", b, taps_seen(b, 1)));
+        end
+      end
+      finish_case($sformatf("gearbox=%s data_taps=%s %s", offsets, data_seen, read_figures()));
+    end
+
+    else if (case_name == "dll_no_jitter") begin
+      wait_training(400);
+      if (!locked || dll_fail) miss("DLL not locked");
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        read_for(500);
+        check_reads(450);
+      end
+      finish_case($sformatf("locked=%0d dll_fail=%0d train_us=%0.1f line_ps=%0.1f %s", locked, dll_fail, train_us,
+                            u_model.line_ps, read_figures()));
+    end
+
+    // The block characterisation's run: tracking with PRBS31 reads on every bit, model figures.
+    else if (case_name == "blocks") begin
+      real tap_sum = 0, eye = 1e9, ratio = 1e9;
+      set_tracking(1);
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        for (int b = 0; b < BITS; b++) begin
+          apb_read(8'h20 + 8'(4 * b), value);
+          tap_sum += value[11:8];
+        end
+        use_prbs31 = 1;
+        u_model.clear_eye();
+        u_model.eye_on = 1;
+        line_on = 1;
+        read_for(TRACK_WORDS);
+        u_model.eye_on = 0;
+        line_on = 0;
+        check_reads(TRACK_WORDS);
+        for (int b = 0; b < BITS; b++) begin
+          automatic real height = u_model.one_low[b] - u_model.zero_high[b];
+          automatic real quiet = u_model.quiet_one_low[b] - u_model.quiet_zero_high[b];
+          if (u_model.eye_samples[b] < TRACK_WORDS * 8 - 64) miss($sformatf("bit %0d gave only %0d eye samples", b, u_model.eye_samples[b]));
+          $display("bit %0d: eye %0.1f mV, quiet %0.1f mV, sampled %0.0f to %0.0f ps from the bit centre", b,
+                   1e3 * height, 1e3 * quiet, u_model.phase_low[b], u_model.phase_high[b]);
+          if (height < eye) eye = height;
+          if (quiet <= 0) miss($sformatf("bit %0d has no quiet eye", b));
+          else if (height / quiet < ratio) ratio = height / quiet;
+        end
+        $display("train_us = %0.2f", train_us);
+        $display("track_errors = %0d", read_bit_errors);
+        $display("track_bits = %0d", read_words * 64);
+        $display("drv_pd_code = %0d", drv_pd_code);
+        $display("vref_code = %0d", vref_code);
+        $display("data_tap_mean = %0.3f", tap_sum / BITS);
+        $display("xtalk_eye_ratio = %0.4f", ratio);
+        $display("dll_jitter_ps = %0.3f", $sqrt(line_square / line_count - (line_sum / line_count) ** 2));
+        $display("eye_mv = %0.1f", 1e3 * eye);
+      end
+      finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
+    end
+
+    else begin
+      $display("CASE %s FAIL unknown case", case_name);
+      $finish;
+    end
+  end
+
+endmodule

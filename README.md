@@ -25,7 +25,10 @@ make test      # installs, builds and runs the tests of the project's own measur
 `make lane` takes about an hour of wall time at tt on this machine (five decks, at most two at once).
 `make lane`, `make dll` and `make muxdeser` run a bench of the sign-off at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), `make tx`, `make clocks`, `make mux15`, `make tapgate_tau`, `make deser` and `make dffq` run the longer block benches of `bench/long.toml`, and `make signoff` runs the sign-off as CI does.
 
-Both need the tools of the machine image on PATH: ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
+The logic has its own targets: `make -C rtl lint`, `make -C rtl synth` and `make -C rtl reset` (the Icarus reset test), and `make -C tb logic` runs the self-checking logic bench around the real-number model, as bench `logic` of the sign-off does.
+`make crossed BENCH=NAME CORNER=C` runs a block bench at one of the crossed corners of `bench/crossed.toml` (slow and cold, fast and hot at low supply, and passives against transistors).
+
+Both need the tools of the machine image on PATH: ngspice 45, xschem, Verilator 5, Icarus Verilog, Yosys, g++, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 
 ## Sign-off
 
@@ -87,7 +90,10 @@ Every row of the specification that is not met in CI stands in `signoff/pending`
 | netlist/ | hand-written SPICE levels above the leaves |
 | bench/ | ngspice decks and the lane script |
 | channel/ | the coupled channel generator and its check |
-| rtl/, model/, tb/, layout/, flow/ | logic, model, logic benches, layout and flow (not built yet) |
+| rtl/ | the logic in SystemVerilog, with its Makefile (lint, synthesis check, reset test) |
+| model/ | the real-number SystemVerilog model of every block and of the channel, and the block characterisation |
+| tb/ | the logic bench around the model (Verilator) and the reset test (Icarus) |
+| layout/, flow/ | layout and flow (not built yet) |
 | signoff/ | the sign-off configuration, locked limits and the pending list |
 | doc/ | design review, design notes, block ports, plots |
 | tests/ | tests of the measurement code, test cases and fault patches |
