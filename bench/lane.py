@@ -45,7 +45,9 @@ FIRST_STEP = 36 * NS
 ALIGN_WORDS = 3
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
 STEP_BREAK = 4.5 * NS
-SETTLE = 8 * NS
+# A word leaves the deserialiser about 13 UI after its first bit is sampled, so the words read for
+# the alignment must wait that long after the last break as well as for the line to settle.
+SETTLE = 16 * NS
 SCAN_START = 40 * NS       # after the clock path has settled from power-up
 SCAN_BITS = 130
 SCAN_SPAN = 3              # taps either side of the bit centre that the eye scan may choose
