@@ -106,7 +106,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
      - The mux's own register changed the tap enables within 45 ps of a tap edge at ss_hot.
      - blocker
      - The logic owns the one-hot enables. Each tap takes its enable on its own rising edge and gates itself through a latch that is transparent while the tap is low. No register, synchroniser or control in the mux.
-     - Bench ``lane`` steps both muxes from the reset taps to the trained taps and compares every word taken while stepping. Bench ``muxdeser`` (make target) sweeps the enable change against the tap phase.
+     - Bench ``muxdeser`` in CI at three corners sweeps the enable change against the tap phase while stepping across 3/4, 7/8 and 11/12 (rows ``mux_edge_count``, ``mux_steps``, ``deser_word_errors``). Bench ``lane`` steps both muxes from the reset taps to the trained taps and compares every word after them at one latency.
    * - R13
      - The padding cells were set from a guessed mux delay, which put the centre near tap 6.85.
      - major
@@ -115,7 +115,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
    * - R14
      - The lane's DLL run folded a lock at two periods into one and never looked at the tap-3 detector, and below about 0.76 V no clock passed the line at ff_cold.
      - major
-     - The lane runs the dll bench's start-up deck (tap 0 to tap 8 by chained crossings, ``locked`` and ``pd3_lock``) and stops unless the DLL locked with the tap-3 detector low. The read deck checks the master line by chained crossings and the tap-3 detector over the compared bits. A VCTRL floor keeps a clock in the line.
+     - The lane runs the dll bench's start-up deck (tap 0 to tap 8 by chained crossings, ``locked`` and ``pd3_lock``) and stops unless the DLL locked with the tap-3 detector low. The lane decks start VCTRL and the delay cells' pMOS bias at the values that run settled to, with the receive supply up from the start (lane bring-up note). The read deck checks the master line by chained crossings and the tap-3 detector from the alignment words on. A VCTRL floor keeps a clock in the line at the locked corners, but not at two crossed corners (pending ``dll_floor_crossed``).
      - Bench ``lane`` (its DLL run and the read deck's checks), bench ``dll``.
    * - R15
      - Bang-bang dither of 8 to 14 ps at the slaved taps.
@@ -155,10 +155,10 @@ The plan was then revised, and a reviewer who had no part in it read the revised
    * - R22
      - A read deck that starts at the trained tap skips the release at tap 9.
      - major
-     - The read deck releases the deserialisers at the reset taps, finds the word latency and edge slot there as the logic's alignment would, steps both muxes to the trained taps one tap at a time, and compares every later word at that latency without a search.
-     - Bench ``lane`` rows ``prbs_read_tt`` and ``read_bits``.
+     - The read deck releases the deserialisers at the reset taps, steps both muxes to the trained taps one tap at a time, finds the word latency and edge slot on three words there as the logic's alignment would after its edge loop, and compares every later word at that latency without a search. Aligning at the reset tap failed at ss_hot, where tap 9 lies near a bit boundary (lane bring-up note).
+     - Bench ``lane`` rows ``prbs_read`` and ``read_bits`` at three corners.
    * - R23
      - An edge check at data transitions cannot fail.
      - major
      - Edge samples are compared only where the data holds across the boundary, where they must equal the bit. The early and late counts at transitions against the model wait for the model.
-     - Bench ``lane`` figures ``edge_errors`` and ``edge_bits`` and row ``read_edge_errors``.
+     - Bench ``lane`` rows ``read_edge_errors`` and ``read_edge_bits`` at three corners. The row found the edge retime on the falling data clock failing at ff_cold; the retime now takes the delayed rising edge (deserialiser edge retime note).

@@ -96,7 +96,9 @@ Figures
 -------
 
 ngspice's own analysis time a simulated nanosecond, one thread a deck, in the CI run of the commit
-that added this table (three lanes and the other benches side by side on eight cores):
+before the one that carries this table (three lanes, bench blocks and the other benches side by
+side on eight cores). The read deck now runs 205 to 213 ns (alignment at the trained taps after a
+16 ns settle) and the scan 172 ns (its window starts at 40 ns).
 
 .. list-table::
    :header-rows: 1
@@ -106,18 +108,19 @@ that added this table (three lanes and the other benches side by side on eight c
      - ss_hot
      - ff_cold
    * - read
-     - 12.1 s
-     - 11.4 s
-     - 15.4 s
+     - 12.5 s
+     - 11.6 s
+     - 16.1 s
    * - scan
-     - 9.6 s
      - 9.4 s
-     - 10.9 s
+     - 9.1 s
+     - 10.6 s
    * - write
-     - 8.8 s
-     - 8.3 s
-     - 9.6 s
+     - 8.0 s
+     - 7.7 s
+     - 9.8 s
 
-The read deck is the long pole: about 37 minutes of wall time at a corner in that run, after
-about 25 minutes for the DLL run, the code sweep and the scan beside the write.
+The read deck is the long pole: about 55 minutes of ngspice time at ff_cold in that run, after
+the DLL run, the code sweep and the scan beside the write. The spec check of the whole CI run took
+90 minutes of wall time, over the 75 minutes that the plan allows.
 Every 1,000 devices cut from the read deck would save about 15 minutes of it.

@@ -39,44 +39,50 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 ## Results
 
-Every figure below is from a schematic simulation with junction areas and estimated wire loads.
-Nothing is extracted yet, so the DLL line is the schematic's, and no model exists yet.
-"CI" means the figure comes from the whole `signoff run signoff/fradq.toml` of `.ci/run` on a clean clone of the commit before the one that carries this table (the two differ only in documents and `signoff/pending`); "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
-The lane's taps, VREF code, word latency and driver code come from the lane script's own eye scan, alignment and code sweep, which stand in for the logic until it runs on the model.
+Every transistor figure below is from a schematic simulation with junction areas and estimated wire loads.
+Nothing is extracted yet, so the DLL line in every lane and DLL row is the schematic's, not the drawn line that the specification names for `prbs_read`, `prbs_write` and the DLL rows.
+"CI" means the figure comes from the whole `signoff run signoff/fradq.toml` of `.ci/run` on a clean clone of the commit before the one that carries this table (the two differ only in documents); "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
+The lane's taps, VREF code and driver code still come from the lane script's own eye scan and code sweep, and its word latency from its own alignment at the trained taps, which stand in for the logic's choices on the model.
 A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
 | figure | tt | ss_hot | ff_cold | run |
 | --- | --- | --- | --- | --- |
-| PRBS7 read errors, 128 bits compared, aggressors switching | 0 | 58 (latency moved at the step, see below) | 0 | CI, bench lane |
-| PRBS7 write errors, 128 bits compared, aggressors switching | 0 | 0 | 0 | CI, bench lane |
-| edge samples wrong, of those compared where the data holds | 0 of 64 | 0 of 64 | 28 of 64 (edge slot moved at the steps) | CI, bench lane |
+| PRBS7 read errors, 128 bits compared, aggressors switching (schematic DLL line) | 0 | 0 | 0 | CI, bench lane |
+| PRBS7 write errors, 128 bits compared, aggressors switching (schematic DLL line) | 0 | 0 | 0 | CI, bench lane |
+| edge samples wrong, of those compared where the data holds | 0 of 64 | 0 of 63 | 0 of 64 | CI, bench lane |
 | aggressor transitions during the compared read bits | 135 | 135 | 135 | CI, bench lane |
-| read eye at the data slicer input at the trained tap (mV) | 531 | 512 | 517 | CI, bench lane |
-| write eye at the memory pad (mV, stretch row) | 369 | 492 | 283 | CI, bench lane |
-| receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.2 | 10.2 | 12.6 | CI, bench lane |
-| trained data tap, edge tap and VREF code (the lane's own eye scan) | 10, 6, 31 | 8, 4, 24 | 11, 7, 40 | CI, bench lane |
-| centre tap of a skew-free bit, three padding cells | 8.74 | 6.68 | 10.14 | CI, bench lane |
+| read eye at the data slicer input at the trained tap (mV) | 537 | 590 | 516 | CI, bench lane |
+| write eye at the memory pad (mV, stretch row) | 370 | 492 | 283 | CI, bench lane |
+| receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.3 | 10.2 | 12.6 | CI, bench lane |
+| trained data tap, edge tap and VREF code (the lane's own eye scan), word latency (UI) | 10, 6, 34, 12 | 8, 4, 29, 13 | 11, 7, 40, 14 | CI, bench lane |
+| centre tap of a skew-free bit from the lane's eye scan, three padding cells | 8.77 | 6.73 | 10.15 | CI, bench lane |
 | tap 9 to sampler clock through the data mux (ps) | 484 | 620 | 388 | CI, bench lane |
 | driver pull-down at the chosen code (ohm), pull-up on the same code (ohm) | 40.0, 58.9 (code 34) | 40.1, 53.1 (code 45) | 40.5, 65.0 (code 26) | CI, bench lane |
 | write aggressors after the victim's edges (ps, 500 intended) | 504 | 269 | 706 | CI, bench lane |
-| read, scan and write decks, ngspice seconds a simulated ns | 12.1, 9.6, 8.8 | 11.4, 9.4, 8.3 | 15.4, 10.9, 9.6 | CI, bench lane |
+| read, scan and write decks, ngspice seconds a simulated ns | 12.5, 9.4, 8.0 | 11.6, 9.1, 7.7 | 16.1, 10.6, 9.8 | CI, bench lane |
+| centre tap from the measured clock insertion, mux delay, aperture, step and data path | 8.62 | 6.38 | 9.99 | CI, bench blocks (schematic) |
+| driver pull-down at the code that the logic's ZQ calibration found on the model (ohm) | 40.0 (code 34) | not printed (the model run stops) | 39.0 | CI, bench blocks (schematic at the model's code) |
+| training from reset, 8 bits, DLL and calibration included (us) | 101.8 | not printed | 100.5 | CI, bench blocks (model) |
+| PRBS31 tracking errors, 8.0e6 bits, wander, jitter, noise, skew, neighbours 0.5 UI off | 781 | not printed | 5261 | CI, bench blocks (model estimate) |
+| locked DLL jitter (ps rms, stretch row) | 3.1 | not printed | 4.5 | CI, bench blocks (model) |
 | eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
 | tap 0 to tap 8 at the end of start-up (ps), locked, tap-3 detector | 1002.2, 1, 0 | 994.2, 1, 0 | 1006.6, 1, 0 | CI, bench dll |
 | duty cycle of master tap 0 at lock (%) | 48.9 | 48.6 | 48.8 | CI, bench dll |
 | slaved step, smallest and largest (ps) | 125.0, 125.6 | 125.3, 125.8 | 125.4, 125.9 | CI, bench dll |
-| slaved step over 10 mismatch samples, smallest and largest (ps) | 117.8, 133.4 | | | CI, bench dll |
 | VCTRL floor (V), tap 0 to tap 8 held there (ps) | 0.806, 1520 | 0.797, 1618 | 0.799, 1395 | CI, bench dll |
 | tap mux stepping: sampler clock edges added or lost, single steps, word errors | 0, 20, 0 | 0, 20, 0 | 0, 20, 0 | CI, bench muxdeser |
 | VREF one-code and full-range step, settling to 1 mV (ns) | 10.9, 32.2 | 12.9, 39.1 | 9.2, 26.1 | CI, bench vref |
 | VREF source impedance, largest (kohm) | 5.9 | 7.3 | 4.8 | CI, bench vref |
 | channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
 | far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
+| logic bench: cases, failed cases, outputs unknown after reset | 15, 1 (dll_no_jitter), 0 | | | CI, bench logic (no corner) |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-At ss_hot every word taken after the data tap's step from 9 to 8 matches at a latency one UI longer than the one found on the words at tap 9, so the read fails there, and at ff_cold the edge samples no longer sit in the slot found at the reset taps after the steps to 11 and 7, although every data bit is right.
-The causes are not found yet, and `prbs_read` and `read_edge_errors` are pending with them.
+The read failures of the previous CI run (latency moved by a step at ss_hot, edge slot moved at ff_cold) had two causes, both in the lane bring-up note: the read deck started the delay cells' pMOS bias a supply's worth high, so the words at the reset tap were taken on a slow line, and the edge sample was retimed on the falling data clock, which races the edge sampler's next decision.
+Bench blocks stops at ss_hot on assertions of the model's serialiser, and the model's tracking run misses at tt and ff_cold because the eye scan does not cover the spread that tracking reaches (model eye note); both stand in `signoff/pending`.
+The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
-The read eye at tt, at the trained tap with both aggressors switching, from the same run (plotted by `bench/lane_eye.py` from the run folder):
+The read eye at tt, at the trained tap with both aggressors switching, from the same CI run (plotted by `bench/lane_eye.py` from the run folder):
 
 ![read eye at tt](doc/read_eye_tt.png)
 
