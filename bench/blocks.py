@@ -35,21 +35,10 @@ def model_run(setup, params):
 
 
 def model_figures(text, source):
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name in MODEL_FIGURES:
-            if name in found:
-                raise BlocksError(f"{source} prints {name} twice")
-            found[name] = value
-    figures = {}
-    for name in MODEL_FIGURES:
-        if name not in found:
-            raise BlocksError(f"{source} prints no {name}")
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise BlocksError(f"{source} prints {name} = {found[name]}, not a number") from None
-    return figures
+    try:
+        return ch.printed_values(text, MODEL_FIGURES, source, FIGURE)
+    except ch.CharacteriseError as error:
+        raise BlocksError(str(error)) from None
 
 
 def calibrated_impedance(pd_ohm, code):

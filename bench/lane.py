@@ -227,14 +227,7 @@ def codes_run(setup):
     # The values go to a file of their own, because ngspice's notes can land inside a printed number in the log.
     table = setup.folder / "codes.txt"
     table.unlink(missing_ok=True)
-    sweep = []
-    for code in range(64):
-        for bit in range(6):
-            level = setup.vdd * ((code >> bit) & 1)
-            sweep += [f"alter vc{bit} dc = {level}", f"alter vp{bit} dc = {level}", f"alter vu{bit} dc = {level}"]
-        sweep += ["op", f"let vref{code} = v(vref_b)", f"let down{code} = i(vpad_down)",
-                  f"let up{code} = i(vpad_up)", f"print vref{code} down{code} up{code} >> {table.name}"]
-    sweep.append(f"print all >> {table.name}")
+    sweep = decks.code_sweep(table.name, setup.vdd) + [f"print all >> {table.name}"]
     simulate(setup, "codes", "lane_codes.sp", {"SWEEP": "\n".join(sweep)})
     try:
         output = table.read_text()

@@ -149,10 +149,10 @@ def deck_text(template, fields):
         raise CharacteriseError(str(error)) from None
 
 
-def printed_values(text, names, source):
+def printed_values(text, names, source, pattern=PRINTED):
     """Values of 'name = value' lines; every name must be there exactly once and finite."""
     found = {}
-    for name, value in PRINTED.findall(text):
+    for name, value in pattern.findall(text):
         if name in names:
             if name in found:
                 raise CharacteriseError(f"{source} prints {name} twice")
@@ -370,14 +370,7 @@ def run_dll(setup):
 def run_codes(setup):
     table = setup.folder / "codes.txt"
     table.unlink(missing_ok=True)
-    sweep = []
-    for code in range(64):
-        for bit in range(6):
-            level = setup.vdd * ((code >> bit) & 1)
-            sweep += [f"alter vc{bit} dc = {level}", f"alter vp{bit} dc = {level}", f"alter vu{bit} dc = {level}"]
-        sweep += ["op", f"let vref{code} = v(vref_b)", f"let down{code} = i(vpad_down)",
-                  f"let up{code} = i(vpad_up)", f"print vref{code} down{code} up{code} >> {table.name}"]
-    sweep.append("rusage all")
+    sweep = decks.code_sweep(table.name, setup.vdd) + ["rusage all"]
     includes = [f'.include "{setup.header}"', f'.include "{setup.cells}"']
     includes += [f'.include "{ROOT / level}"' for level in LEVELS]
     run_deck(setup, "codes", deck_text(BENCH / "lane_codes.sp",
