@@ -1,6 +1,6 @@
 PYTHON ?= python3
 ROOT   := ..
-BUILD  := $(ROOT)/build/logic
+BUILD  ?= $(ROOT)/build/logic
 JOBS   ?= 3
 
 MAKEFLAGS += --no-print-directory
