@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import characterise as ch  # noqa: E402
 import decks  # noqa: E402
 import dll  # noqa: E402
 import lanemeas as lm  # noqa: E402
@@ -28,7 +30,6 @@ SUPPLY_RAMP = 2e-9
 CONTROL_EDGE = 40e-12
 TAPS = 15
 RESET_DATA_TAP = 9
-RESET_VREF_CODE = 32
 
 # TIMELINE
 DATA_START = 1 * NS
@@ -48,9 +49,6 @@ STEP_BREAK = 4.5 * NS
 # A word leaves the deserialiser about 13 UI after its first bit is sampled, so the words read for
 # the alignment must wait that long after the last break as well as for the line to settle.
 SETTLE = 16 * NS
-SCAN_START = 40 * NS       # after the clock path has settled from power-up
-SCAN_BITS = 130
-SCAN_SPAN = 3              # taps either side of the bit centre that the eye scan may choose
 WORDS = 32                 # 128 bits compared in each direction
 WRITE_RESET_END = 10 * NS  # the write deck's dividers leave reset once its clock runs
 WRITE_START = 16 * NS
@@ -75,12 +73,13 @@ class LaneError(Exception):
 
 
 class Setup:
-    def __init__(self, folder, vdd, includes, label, dll_fields):
+    def __init__(self, folder, vdd, includes, label, header, cells):
         self.folder = Path(folder)
         self.vdd = vdd
         self.includes = includes
         self.label = label
-        self.dll_fields = dll_fields
+        self.header = header
+        self.cells = cells
 
 
 # SIGNOFF SET-UP
@@ -105,8 +104,7 @@ def signoff_setup():
     includes = [f'.include "{header}"', f'.include "{cells}"']
     includes += [f'.include "{ROOT / level}"' for level in LEVELS]
     includes.append(f'.include "{channel / "channel.spice"}"')
-    dll_fields = {"HEADER": f'"{header}"', "CELLS": f'"{cells}"', "DLL": f'"{ROOT / "netlist/dll.spice"}"'}
-    return Setup(folder, vdd, includes, corner, dll_fields)
+    return Setup(folder, vdd, includes, corner, header, cells)
 
 
 def run_logged(command, log):
@@ -194,67 +192,43 @@ def rck_sources(stop, vdd):
             f"v_rck_c src_c 0 {clock_pwl(DATA_START, stop, vdd, invert=True)}"]
 
 
-# DLL
-# The start-up deck of the dll bench, run again in this corner's folder. The lane decks start
-# VCTRL at the value it settles to, and the lane stops here if the master line has not locked at
-# one period (tap 0 to tap 8 by chained crossings) or if the tap-3 detector reads high.
+# TRAINING ON THE MODEL
 
-def dll_run(setup):
+def train_on_model(setup):
+    """Block runs of this corner, the model's parameters from them, and the logic trained on the model
+    on the lane's footing: the data tap, VREF code and driver codes that the lane decks use."""
+    blocks = ch.Setup(setup.folder / "blocks", setup.vdd, setup.header, setup.cells)
+    blocks.folder.mkdir(parents=True, exist_ok=True)
+    dll.spiceinit(blocks.folder)
     try:
-        output = decks.run(setup.folder, "dll_startup", decks.fill(BENCH / "dll_startup.sp", setup.dll_fields),
-                           dll.FATAL)
-    except decks.DeckError as error:
+        measured, text = ch.characterise(blocks)
+    except (ch.CharacteriseError, lm.MeasureError) as error:
+        raise LaneError(f"block runs: {error}") from None
+    params = setup.folder / "model.params"
+    params.write_text(text)
+
+    log = setup.folder / "model.log"
+    command = ["make", "-s", "-C", str(ROOT / "tb"), "lane", f"PARAMS={params.resolve()}",
+               f"WORK={(setup.folder / 'model').resolve()}"]
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
+    if done.returncode:
+        raise LaneError(f"the logic's training on the model failed (exit {done.returncode}), see {log}")
+    try:
+        model = ch.printed_values(log.read_text(errors="replace"), MODEL_FIGURES, str(log))
+    except ch.CharacteriseError as error:
         raise LaneError(str(error)) from None
-    figures = {}
-    for key, value in dll.FIGURE.findall(output):
-        try:
-            figures[key] = float(value)
-        except ValueError:
-            continue
-    for key in ("locked", "lock_d8_ps", "vctrl_lock", "vbp_lock", "pd3_lock"):
-        if not math.isfinite(figures.get(key, math.nan)):
-            raise LaneError(f"the DLL run gave no finite {key}")
-    if figures["locked"] < 1:
-        raise LaneError(f"the DLL did not lock (tap 0 to tap 8 at {figures['lock_d8_ps']:.1f} ps)")
-    if figures["pd3_lock"] > 0:
-        raise LaneError("the tap-3 detector reads high at lock")
-    return figures
+    for name in ("data_tap", "vref_code", "drv_pd_code", "drv_pu_code"):
+        if model[name] != int(model[name]):
+            raise LaneError(f"the model's {name} {model[name]:g} is not a code")
+    if not 0 <= model["data_tap"] < TAPS:
+        raise LaneError(f"the model's data tap {model['data_tap']:g} is not a tap")
+    return measured, model
 
 
-# CODE TABLES
+MODEL_FIGURES = ["data_tap", "vref_code", "drv_pd_code", "drv_pu_code", "train_us", "model_eye_mv",
+                 "model_phase_ps"]
 
-def codes_run(setup):
-    # The values go to a file of their own, because ngspice's notes can land inside a printed number in the log.
-    table = setup.folder / "codes.txt"
-    table.unlink(missing_ok=True)
-    sweep = decks.code_sweep(table.name, setup.vdd) + [f"print all >> {table.name}"]
-    simulate(setup, "codes", "lane_codes.sp", {"SWEEP": "\n".join(sweep)})
-    try:
-        output = table.read_text()
-    except OSError as error:
-        raise LaneError(f"the code sweep wrote no table: {error}") from None
-    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)$", output))
-    try:
-        vref = [float(found[f"vref{code}"]) for code in range(64)]
-        down = [float(found[f"down{code}"]) for code in range(64)]
-        up = [float(found[f"up{code}"]) for code in range(64)]
-    except (KeyError, ValueError):
-        raise LaneError("the code sweep printed no complete table") from None
-    if not all(map(math.isfinite, vref + down + up)):
-        raise LaneError("the code sweep printed a value that is not finite")
-    ladder = {int(tap): float(value) for tap, value in re.findall(r"(?m)^xladder\.k\[(\d+)\]\s*=\s*(\S+)$", output)}
-    if sorted(ladder) != list(range(64)):
-        raise LaneError("the code sweep printed no complete set of ladder taps")
-    down_ohm = [0.4 * setup.vdd / -current if current < 0 else math.inf for current in down]
-    up_ohm = [0.4 * setup.vdd / current if current > 0 else math.inf for current in up]
-    # One target: the pull-down at 40 ohm, and the pull-up on the same code, which puts it near the
-    # 60 ohm of the far-end termination.
-    pd_code = min(range(1, 64), key=lambda code: abs(down_ohm[code] - 40))
-    return {"vref": vref, "ladder": [ladder[tap] for tap in range(64)], "pd_code": pd_code, "pd_ohm": down_ohm[pd_code], "pu_code": pd_code,
-            "pu_ohm": up_ohm[pd_code]}
-
-
-# EYE SCAN RUN
 
 def start_values(bias, vref, ladder):
     """Fields that start VCTRL, its pMOS bias, VREF and every tap of the VREF ladder at their settled values."""
@@ -265,25 +239,6 @@ def start_values(bias, vref, ladder):
 def bias_values(bias):
     vctrl, vbp = bias
     return {"VCTRL": f"{vctrl:.5f}", "VBP": f"{vbp:.5f}"}
-
-
-def scan_run(setup, bias, vref, vref_code, ladder):
-    stop = SCAN_START + (SCAN_BITS + 2) * UI
-    count = int(stop / UI) + 8
-    victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
-    vdd = setup.vdd
-    lines = rck_sources(stop, vdd) + data_sources(count, vdd)
-    for tap in range(TAPS):
-        lines += static(f"sd{tap}", int(tap == RESET_DATA_TAP), vdd)
-    for net, level in [("odt_en", 1)] + code_bits("vr", vref_code, 6):
-        lines += static(net, level, vdd)
-
-    vectors = ["v(dq)", "v(sck_d)", "v(agg_a)", "v(agg_b)"] + [f"v(xlane.t{tap})" for tap in range(TAPS)]
-    fields, path = wave_fields(setup, "scan", vectors)
-    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(bias, vref, ladder)
-    output = simulate(setup, "scan", "lane_scan.sp", fields)
-    return {"waves": lm.read_wrdata(path), "victim": victim, "start": SCAN_START, "stop": stop,
-            "analysis_s": analysis_seconds(output)}
 
 
 def data_sources(count, vdd):
@@ -432,6 +387,7 @@ def read_figures(setup, run, vref_code_volts):
     if len(instants) < 64:
         raise LaneError("too few bits at the trained taps")
     bits = np.asarray(victim)[bit_index(instants, delay)]
+    sample_phase = lm.phase(instants - DATA_START - delay) - UI / 2
     vref_b = lm.column(waves, "v(xlane.xdq.vref_b)")
     eye = lm.inner_eye(lm.sample(time, dq - vref_b, instants), bits)
     # VREF as the mean over the first compared word, because each sampler decision kicks it for a moment
@@ -456,7 +412,7 @@ def read_figures(setup, run, vref_code_volts):
             "latency": latency, "edge_slot": shift,
             "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
             "aggressor_edges": aggressors, "delay": delay, "first": int(bit_index(instants[:1], delay)[0]),
-            "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12,
+            "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12, "sample_phase_ps": sample_phase / 1e-12,
             "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS)}
 
 
@@ -465,55 +421,6 @@ def aggressor_transitions(time, value, start, stop):
     level = lm.mid_level(value[window])
     found = lm.crossings(time, value, level)
     return int(np.sum((found > start) & (found < stop)))
-
-
-# EYE SCAN
-# Until the SystemVerilog logic runs on the model, the scan below and the driver code taken from the code
-# sweep are this script's own stand-in for training, and the decks use its choices.
-
-def scan(setup, run, vref_table):
-    waves, victim, vdd = run["waves"], run["victim"], setup.vdd
-    time = waves["time"]
-    dq = lm.column(waves, "v(dq)")
-    start, stop = run["start"], run["stop"] - 2 * NS
-    delay, _ = bit_timing(time, dq, victim, start, stop)
-
-    sck = lm.crossings(time, lm.column(waves, "v(sck_d)"), vdd / 2, +1)
-    tap9 = lm.crossings(time, lm.column(waves, f"v(xlane.t{RESET_DATA_TAP})"), vdd / 2, +1)
-    mux = [sck[sck > edge][0] - edge for edge in tap9 if start < edge < stop and (sck > edge).any()]
-    if not mux:
-        raise LaneError("no sampling clock edge follows tap 9")
-    mux_delay = float(np.median(mux))
-
-    openings, phases = [], []
-    for tap in range(TAPS):
-        edges = lm.crossings(time, lm.column(waves, f"v(xlane.t{tap})"), vdd / 2, +1) + mux_delay
-        edges = edges[(edges > start) & (edges < stop)]
-        values = lm.sample(time, dq, edges)
-        bits = np.asarray(victim)[bit_index(edges, delay)]
-        openings.append([lm.opening(values, bits, vref) for vref in vref_table])
-        phases.append(lm.phase(edges - DATA_START - delay))
-    # Training keeps the data tap within a few taps of the edge-centred point (the eye scan steps
-    # its offset from the edge tap), so the scan looks only there and never takes a neighbouring bit.
-    centre = centre_tap(phases)
-    nearest = int(round(centre))
-    tap, code, worst = lm.choose_tap(openings, max(1, nearest - SCAN_SPAN), min(TAPS - 2, nearest + SCAN_SPAN))
-    return {"data_tap": tap, "vref_code": code, "scan_worst_mv": 1e3 * worst,
-            "centre_tap": centre, "mux_delay_ps": mux_delay / 1e-12,
-            "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS)}
-
-
-def centre_tap(phases):
-    """Fractional tap whose sampling instant is the middle of the bit, nearest tap 9."""
-    offsets = [(phase % UI) - UI / 2 for phase in phases]
-    found = []
-    for tap in range(TAPS - 1):
-        low, high = offsets[tap], offsets[tap + 1]
-        if low <= 0 < high and high - low < UI / 2:
-            found.append(tap + (-low) / (high - low))
-    if not found:
-        raise LaneError("no tap pair brackets the bit centre")
-    return min(found, key=lambda value: abs(value - RESET_DATA_TAP))
 
 
 # WRITE
@@ -587,43 +494,41 @@ def write_figures(setup, run):
 # MAIN
 
 def run_lane(setup):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        dll_job = pool.submit(dll_run, setup)
-        codes_job = pool.submit(codes_run, setup)
-        locked, codes = dll_job.result(), codes_job.result()
+    measured, model = train_on_model(setup)
+    locked, codes = measured["dll"], measured["codes"]
+    vref, ladder = codes["vref"], codes["ladder"]
+    bias = (locked["vctrl_lock"], locked["vbp_lock"])
+    tap, code = int(model["data_tap"]), int(model["vref_code"])
+    pd_code, pu_code = int(model["drv_pd_code"]), int(model["drv_pu_code"])
 
-    vctrl, vref = locked["vctrl_lock"], codes["vref"]
-    bias = (vctrl, locked["vbp_lock"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        scan_job = pool.submit(scan_run, setup, bias, vref[RESET_VREF_CODE], RESET_VREF_CODE, codes["ladder"])
-        write_job = pool.submit(write_run, setup, bias, codes["pd_code"], codes["pu_code"])
-        scanned, written = scan_job.result(), write_job.result()
-    chosen = scan(setup, scanned, vref)
-    write = write_figures(setup, written)
-
-    code = chosen["vref_code"]
-    final = read_run(setup, bias, vref[code], code, codes["ladder"], chosen["data_tap"])
+        read_job = pool.submit(read_run, setup, bias, vref[code], code, ladder, tap)
+        write_job = pool.submit(write_run, setup, bias, pd_code, pu_code)
+        final, written = read_job.result(), write_job.result()
     read = read_figures(setup, final, vref[code])
+    write = write_figures(setup, written)
     summary = {"corner": setup.label, "vdd": setup.vdd, "data_tap": final["data_tap"], "delay": read["delay"],
                "first": read["first"], "bits": read["eye_bits"], "eye_mv": read["eye_mv"]}
     (setup.folder / "read.json").write_text(json.dumps(summary, indent=1) + "\n")
 
+    # The model's eye of the lane's bit at the same tap, on the same footing
+    eye_error = 100 * abs(model["model_eye_mv"] - read["eye_mv"]) / read["eye_mv"]
     figures = {
         "read_errors": read["errors"], "read_bits": read["bits"],
         "edge_errors": read["edge_errors"], "edge_bits": read["edge_bits"],
         "write_errors": write["errors"], "write_bits": write["bits"],
         "aggressor_edges": min(read["aggressor_edges"], write["aggressor_edges"]),
         "read_eye_mv": read["eye_mv"], "rx_energy_pj": read["energy_pj"], "write_eye_mv": write["eye_mv"],
-        "vctrl": vctrl, "vbp": bias[1], "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
+        "eye_model_error_pct": eye_error, "model_eye_mv": model["model_eye_mv"],
+        "sample_phase_ps": read["sample_phase_ps"], "model_phase_ps": model["model_phase_ps"],
+        "vctrl": bias[0], "vbp": bias[1], "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
         "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
-        "centre_tap": chosen["centre_tap"], "mux_delay_ps": chosen["mux_delay_ps"],
         "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],
-        "vref_code": code, "scan_worst_mv": chosen["scan_worst_mv"],
-        "drv_pd_code": codes["pd_code"], "drv_pd_ohm": codes["pd_ohm"],
-        "drv_pu_code": codes["pu_code"], "drv_pu_ohm": codes["pu_ohm"],
+        "vref_code": code, "model_train_us": model["train_us"],
+        "drv_pd_code": pd_code, "drv_pd_ohm": codes["pd_ohm"][pd_code],
+        "drv_pu_code": pu_code, "drv_pu_ohm": codes["pu_ohm"][pu_code],
         "write_skew_a_ps": write["aggressor_skew_ps"][0], "write_skew_b_ps": write["aggressor_skew_ps"][1],
-        "read_s_per_ns": read["seconds_per_ns"], "scan_s_per_ns": chosen["seconds_per_ns"],
-        "write_s_per_ns": write["seconds_per_ns"],
+        "read_s_per_ns": read["seconds_per_ns"], "write_s_per_ns": write["seconds_per_ns"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

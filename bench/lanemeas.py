@@ -194,13 +194,6 @@ def inner_eye(values, bits):
     return float(values[bits].min() - values[~bits].max())
 
 
-def opening(values, bits, threshold):
-    """Vertical margin of a slicer at threshold: the smaller of the two rail distances."""
-    values = np.asarray(values, dtype=float)
-    bits = np.asarray(bits, dtype=bool)
-    return float(min(values[bits].min() - threshold, threshold - values[~bits].max()))
-
-
 def mid_level(values):
     """Midpoint of the mean high and mean low level, from the samples alone."""
     values = np.asarray(values, dtype=float)
@@ -209,21 +202,6 @@ def mid_level(values):
     if not high.size or not low.size:
         raise MeasureError("the samples hold only one level")
     return 0.5 * (high.mean() + low.mean())
-
-
-def choose_tap(openings, first=1, last=13):
-    """Tap whose worst opening over itself and both neighbours is largest.
-
-    openings[tap][code] holds the opening; returns (tap, code, worst)."""
-    best = None
-    for tap in range(first, last + 1):
-        for code in range(len(openings[tap])):
-            worst = min(openings[tap + step][code] for step in (-1, 0, 1))
-            if not math.isfinite(worst):
-                raise MeasureError(f"opening at tap {tap} code {code} is not finite")
-            if best is None or worst > best[2]:
-                best = (tap, code, worst)
-    return best
 
 
 def edge_tap(data_tap):

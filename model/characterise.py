@@ -48,6 +48,7 @@ FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
                    r"could not find a valid modelname|unable to open|no such (vector|command)|"
                    r"too (few|many) parameters for subcircuit|unknown subckt|singular matrix", re.I | re.M)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+LADDER_TAP = re.compile(r"^(xladder\.k\[\d+\])\s*=\s*(\S+)\s*$", re.M)
 
 # TEST SETTINGS
 # The memory side, the random sources and the figures that ngspice's silent devices cannot give
@@ -353,7 +354,7 @@ def run_dll(setup):
     for key, value in dll.FIGURE.findall(output):
         figures[key] = value
     result = {}
-    for key in ("locked", "lock_d8_ps", "vctrl_lock", "pd3_lock", "duty_pct"):
+    for key in ("locked", "lock_d8_ps", "vctrl_lock", "vbp_lock", "pd3_lock", "duty_pct"):
         try:
             result[key] = float(figures[key])
         except (KeyError, ValueError):
@@ -370,7 +371,10 @@ def run_dll(setup):
 def run_codes(setup):
     table = setup.folder / "codes.txt"
     table.unlink(missing_ok=True)
-    sweep = decks.code_sweep(table.name, setup.vdd) + ["rusage all"]
+    # The ladder's taps go to a file of their own, because 'print all' repeats the last code's values.
+    ladder_table = setup.folder / "ladder.txt"
+    ladder_table.unlink(missing_ok=True)
+    sweep = decks.code_sweep(table.name, setup.vdd) + [f"print all > {ladder_table.name}", "rusage all"]
     includes = [f'.include "{setup.header}"', f'.include "{setup.cells}"']
     includes += [f'.include "{ROOT / level}"' for level in LEVELS]
     run_deck(setup, "codes", deck_text(BENCH / "lane_codes.sp",
@@ -384,7 +388,14 @@ def run_codes(setup):
     vref = [values[f"vref{code}"] for code in range(64)]
     down = [values[f"down{code}"] for code in range(64)]
     up = [values[f"up{code}"] for code in range(64)]
-    return {"vref": vref, "pd_ohm": pull_down_ohms(down, setup.vdd), "pu_ohm": pull_up_ohms(up, setup.vdd)}
+    try:
+        taps = ladder_table.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"the code sweep wrote no ladder taps: {error}") from None
+    found = printed_values(taps, [f"xladder.k[{tap}]" for tap in range(64)], "the code sweep's ladder taps", LADDER_TAP)
+    ladder = [found[f"xladder.k[{tap}]"] for tap in range(64)]
+    return {"vref": vref, "ladder": ladder, "pd_ohm": pull_down_ohms(down, setup.vdd),
+            "pu_ohm": pull_up_ohms(up, setup.vdd)}
 
 
 def pull_down_ohms(currents, vdd):

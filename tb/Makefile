@@ -13,7 +13,7 @@ RTL   := $(addprefix $(ROOT)/rtl/,fradq_sync.sv fradq_reset_sync.sv fradq_regs.s
 VERILATOR_FLAGS := --binary --timing --assert -O3 --x-assign fast --build-jobs $(JOBS) \
                    -Wno-fatal -Wno-lint -Wno-style
 
-.PHONY: build logic model pulses blocks eye
+.PHONY: build logic model pulses blocks eye lane
 
 # CHANNEL PULSES
 # Written at every build from the channel generator, never kept in the repository.
@@ -31,7 +31,7 @@ $(BUILD)/bench/tb_fradq: $(MODEL) $(RTL) tb_fradq.sv
 
 # Built once ahead of the sign-off, because bench logic and bench blocks at three corners run
 # side by side and must not build into the same folder at once.
-build: $(BUILD)/bench/tb_fradq $(BUILD)/pulses.params
+build: $(BUILD)/bench/tb_fradq $(BUILD)/eye/model_eye $(BUILD)/pulses.params
 
 logic: $(BUILD)/bench/tb_fradq $(BUILD)/pulses.params
 	$(PYTHON) run_logic.py --binary $(BUILD)/bench/tb_fradq --cases $(ROOT)/tests/cases/logic \
@@ -65,3 +65,9 @@ $(BUILD)/eye/model_eye: $(MODEL) model_eye.sv
 eye: $(BUILD)/eye/model_eye $(BUILD)/pulses.params
 	@$(PYTHON) run_logic.py --eye $(EYE_PARAMS) --binary $(BUILD)/eye/model_eye \
 	  --pulses $(BUILD)/pulses.params --work $(or $(WORK),$(BUILD)/eye/run)
+
+# TRAINING ON THE LANE'S FOOTING
+lane: $(BUILD)/bench/tb_fradq $(BUILD)/eye/model_eye $(BUILD)/pulses.params
+	@test -n "$(PARAMS)" || { echo "lane: give PARAMS=/abs/path/params.txt"; exit 2; }
+	@$(PYTHON) run_logic.py --lane $(PARAMS) --binary $(BUILD)/bench/tb_fradq --eye-binary $(BUILD)/eye/model_eye \
+	  --pulses $(BUILD)/pulses.params --work $(or $(WORK),$(BUILD)/lane)

@@ -32,6 +32,20 @@ EYE_SETTINGS = {
     "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
     "zq_pad": "0",
 }
+# SETTINGS OF THE LANE'S TRAINING
+# Even bits run skew-free with both neighbours 0.5 UI late, as the transistor lane's victim and
+# aggressors do, so bit 2 stands for the lane's victim.
+LANE_SKEWS = "0 0.5 0 0.5 0 0.5 0 0.5"
+LANE_SETTINGS = {
+    "seed": "1",
+    "noise_mv": "0",
+    "data_jitter_ps": "0",
+    "wander_ui": "0",
+    "skew_ui": LANE_SKEWS,
+    "zq_pad": "0",
+}
+LANE_BIT = 2
+LANE_FIGURES = ["train_us", "drv_pd_code", "drv_pu_code", "vref_code", f"data_tap{LANE_BIT}"]
 EYE_LINE = re.compile(r"^tap (\d+) bit (\d) phase_ps = (\S+) eye_mv = (\S+) quiet_mv = (\S+) samples = (\d+)$")
 BLOCK_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
                  "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv"]
@@ -86,44 +100,95 @@ def with_pulses(args, path):
     return values
 
 
+def flat_set(args, path, settings, name):
+    """The set with the channel pulses and the run's own settings, written as one file for the binary."""
+    values = with_pulses(args, path)
+    if values is None:
+        return None
+    values.update(settings)
+    args.work.mkdir(parents=True, exist_ok=True)
+    flat = args.work / f"{name}.params"
+    flat.write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    return flat
+
+
+def eye_table(binary, flat, log):
+    """Rows (tap, bit, phase_ps, eye_mv, quiet_mv, samples) of the fixed-tap eye and its assertion count."""
+    done = subprocess.run([str(binary), f"+params={flat}", "+verilator+seed+1"], capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    rows = [m.groups() for m in (EYE_LINE.match(line) for line in output.splitlines()) if m]
+    assertions = re.findall(r"^model assertions = (\d+)$", output, re.M)
+    if done.returncode or len(rows) != 15 * 8 or len(assertions) != 1:
+        print(f"the eye run stopped early (exit {done.returncode}, {len(rows)} of 120 lines), see {log}",
+              file=sys.stderr)
+        return None, None
+    return rows, int(assertions[0])
+
+
 def run_eye(args):
     if not args.binary.exists():
         print(f"missing {args.binary}", file=sys.stderr)
         return 2
-    values = with_pulses(args, args.eye)
-    if values is None:
+    flat = flat_set(args, args.eye, EYE_SETTINGS, "eye")
+    if flat is None:
         return 2
-    values.update(EYE_SETTINGS)
-    args.work.mkdir(parents=True, exist_ok=True)
-    flat = args.work / "eye.params"
-    flat.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-    done = subprocess.run([str(args.binary), f"+params={flat}", "+verilator+seed+1"], capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (args.work / "eye.log").write_text(output)
-    rows = [m.groups() for m in (EYE_LINE.match(line) for line in output.splitlines()) if m]
-    assertions = re.findall(r"^model assertions = (\d+)$", output, re.M)
-    if done.returncode or len(rows) != 15 * 8 or len(assertions) != 1:
-        print(f"the eye run stopped early (exit {done.returncode}, {len(rows)} of 120 lines), see {args.work / 'eye.log'}",
-              file=sys.stderr)
+    rows, assertions = eye_table(args.binary, flat, args.work / "eye.log")
+    if rows is None:
         return 2
     print("tap bit phase_ps eye_mv quiet_mv samples")
     for row in rows:
         print(" ".join(row))
-    print(f"model assertions = {assertions[0]}")
-    return 1 if int(assertions[0]) else 0
+    print(f"model assertions = {assertions}")
+    return 1 if assertions else 0
+
+
+def run_lane(args):
+    """Static training on the lane's footing, then the fixed-tap eye of the lane's bit at its trained tap."""
+    for binary in (args.binary, args.eye_binary):
+        if binary is None or not binary.exists():
+            print(f"missing {binary}", file=sys.stderr)
+            return 2
+    flat = flat_set(args, args.lane, LANE_SETTINGS, "lane")
+    if flat is None:
+        return 2
+    name, code, results, errors, output = run_case(args.binary, flat, "lane")
+    (args.work / "lane.log").write_text(output)
+    if len(results) != 1 or results[0].group(2) != "PASS" or errors:
+        first = results[0].group(0) if results else f"no result line (exit {code})"
+        print(f"the lane's training on the model failed: {first} {errors[:1]}", file=sys.stderr)
+        return 1
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", output))
+    missing = [figure for figure in LANE_FIGURES if figure not in figures]
+    if missing:
+        print(f"the lane's training printed no {', '.join(missing)}", file=sys.stderr)
+        return 1
+
+    tap = figures[f"data_tap{LANE_BIT}"]
+    flat = flat_set(args, args.lane, EYE_SETTINGS | {"skew_ui": LANE_SKEWS}, "lane_eye")
+    rows, assertions = eye_table(args.eye_binary, flat, args.work / "lane_eye.log")
+    if rows is None:
+        return 2
+    row = [r for r in rows if r[0] == tap and r[1] == str(LANE_BIT)]
+    if len(row) != 1:
+        print(f"the eye run gave no row for tap {tap} of bit {LANE_BIT}", file=sys.stderr)
+        return 2
+    for figure in LANE_FIGURES[:-1]:
+        print(f"{figure} = {figures[figure]}")
+    print(f"data_tap = {tap}")
+    print(f"model_phase_ps = {row[0][2]}")
+    print(f"model_eye_mv = {row[0][3]}")
+    print(f"model_assertions = {assertions}")
+    return 1 if assertions else 0
 
 
 def run_blocks(args):
     if not args.binary.exists():
         print(f"missing {args.binary}", file=sys.stderr)
         return 2
-    values = with_pulses(args, args.blocks)
-    if values is None:
+    flat = flat_set(args, args.blocks, BLOCK_SETTINGS, "blocks")
+    if flat is None:
         return 2
-    values.update(BLOCK_SETTINGS)
-    args.work.mkdir(parents=True, exist_ok=True)
-    flat = args.work / "blocks.params"
-    flat.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     name, code, results, errors, output = run_case(args.binary, flat, "blocks")
     (args.work / "blocks.log").write_text(output)
     figures = {}
@@ -158,6 +223,8 @@ def main():
     parser.add_argument("--flatten", type=Path, help="only write this set with the pulses into --work")
     parser.add_argument("--blocks", type=Path, help="run the block characterisation's case on this set")
     parser.add_argument("--eye", type=Path, help="run the fixed-tap eye on this set")
+    parser.add_argument("--lane", type=Path, help="train on the lane's footing on this set, and its eye")
+    parser.add_argument("--eye-binary", type=Path)
     parser.add_argument("--pulses", type=Path, required=True)
     parser.add_argument("--work", type=Path, required=True)
     parser.add_argument("--jobs", type=int, default=3)
@@ -167,6 +234,8 @@ def main():
         return run_blocks(args)
     if args.eye:
         return run_eye(args)
+    if args.lane:
+        return run_lane(args)
     if args.flatten:
         values = read_set(args.flatten)
         values.update(read_set(args.pulses))

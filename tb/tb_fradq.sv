@@ -587,6 +587,24 @@ module tb_fradq;
       finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
     end
 
+    // Static training on the transistor lane's footing: the taps and codes that the lane decks use.
+    else if (case_name == "lane") begin
+      string gearbox = "";
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        read_gearbox(gearbox);
+        for (int b = 0; b < BITS; b++) $display("data_tap%0d = %0d", b, tap_of(b, tap_list()));
+        $display("train_us = %0.2f", train_us);
+        $display("drv_pd_code = %0d", drv_pd_code);
+        $display("drv_pu_code = %0d", drv_pu_code);
+        $display("vref_code = %0d", vref_code);
+        read_for(500);
+        check_reads(450);
+      end
+      finish_case($sformatf("train_us=%0.1f taps=%s gearbox=%s %s", train_us, tap_list(), gearbox, read_figures()));
+    end
+
     else begin
       $display("CASE %s FAIL unknown case", case_name);
       $finish;

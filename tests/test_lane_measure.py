@@ -242,41 +242,10 @@ def test_inner_eye_bad_input_raises(values, bits):
         lm.inner_eye(values, bits)
 
 
-def test_opening_takes_the_nearer_rail():
-    values, bits = [1.0, 0.2], [1, 0]
-    assert lm.opening(values, bits, 0.7) == pytest.approx(0.3)
-    assert lm.opening(values, bits, 0.4) == pytest.approx(0.2)
-
-
 def test_mid_level():
     assert lm.mid_level([1.0, 1.2, 0.2, 0.4, 1.1]) == pytest.approx(0.7)
     with pytest.raises(lm.MeasureError):
         lm.mid_level([0.5, 0.5])
-
-
-def test_choose_tap_ranks_by_worst_neighbour():
-    openings = [[0.0, 0.0] for _ in range(15)]
-    openings[6] = [0.30, 0.10]
-    openings[7] = [0.50, 0.20]  # best centre, but its neighbour 8 is poor
-    openings[8] = [0.05, 0.20]
-    openings[9] = [0.35, 0.20]
-    openings[10] = [0.35, 0.25]
-    openings[11] = [0.30, 0.10]
-    assert lm.choose_tap(openings) == (10, 0, pytest.approx(0.30))
-    openings[7] = [0.50, 0.05]
-    openings[8] = [0.05, 0.25]
-    openings[9] = [0.20, 0.35]
-    openings[10] = [0.25, 0.30]
-    openings[11] = [0.10, 0.10]
-    tap, code, worst = lm.choose_tap(openings)
-    assert (tap, code) == (9, 1) and worst == pytest.approx(0.25)
-
-
-def test_choose_tap_non_finite_raises():
-    openings = [[0.1] for _ in range(15)]
-    openings[5] = [math.nan]
-    with pytest.raises(lm.MeasureError):
-        lm.choose_tap(openings)
 
 
 def test_edge_tap_sides():
