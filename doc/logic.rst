@@ -2,7 +2,7 @@ Logic
 =====
 
 The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``fradq_logic`` at the top.
-It runs on CK125 (RCK/8) and CK250 (RCK/4).
+It runs on CK125 (RCK/8) and CK250 (RCK/4), except for the DLL detector's rise counter, which is clocked by ``dll_pd``.
 Everything that decides runs on CK125, and CK250 holds only the gearbox registers and the registers that drive the analog blocks, so every CK250 path is one flop to the next through at most a 2:1 mux.
 The register map is in the register note.
 
@@ -42,9 +42,12 @@ Blocks
    * - ``fradq_tx_gearbox``
      - both
      - 8:4 gearbox, ``tx_oe`` and ``odt_en``
+   * - ``fradq_pd_counter``
+     - ``dll_pd``
+     - 4-bit ripple counter of the detector's rising edges
    * - ``fradq_sync``, ``fradq_reset_sync``
      - either
-     - two-flop synchronisers for ``dll_pd``, ``dll_pd3``, ``zq_cmp`` and for the reset release
+     - two-flop synchronisers for ``dll_pd``, ``dll_pd3``, ``zq_cmp``, the rise counter's top bit and the reset release
 
 Clocks and reset
 ----------------
@@ -69,9 +72,7 @@ Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train
 #. DLL.
    ``dll_rst`` is held for 16 cycles, which pulls VCTRL to VDD.
    ``dll_force_slow`` then runs with ``cp_slow`` until the synchronised ``dll_pd`` reads 1 (early) on 8 samples in a row.
-   The loop is then closed with ``cp_acquire``, and lock is declared when ``dll_pd`` reverses ``lock_reversals`` times within one window of ``lock_window`` cycles, or 32 cycles after its first reversal, whichever comes first.
-   The second rule is needed because a loop that dithers on every RCK cycle is seen at the same phase by every CK125 sample and reads constant once it has crossed the lock point.
-   When that phase reads early, no reversal is seen at all, so lock relies on the RCK jitter to break the pattern, and with no jitter the start-up times out with ``dll_fail``.
+   The loop is then closed with ``cp_acquire``, and lock is declared when the top bit of the rise counter changes ``lock_reversals`` times within one window of ``lock_window`` cycles (see Lock detector).
    The pump drops to ``cp_track``, ``locked`` rises, and after 4 cycles ``dll_pd3`` must read 0 on 16 samples in a row.
    A time-out of ``dll_timeout`` x 64 cycles in either wait, or ``dll_pd3`` high, sets ``dll_fail``, clears ``locked`` and stops training.
 #. ZQ calibration.
@@ -98,6 +99,24 @@ Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train
 
 The edge loop is stopped from the eight-tap move to the end of training, so alignment and the eye scan run at the centre found by the mean.
 
+Lock detector
+~~~~~~~~~~~~~
+
+A bang-bang loop at lock dithers between early and late with a period of a few RCK cycles, and without RCK jitter it alternates on every cycle.
+A CK125 sample of ``dll_pd`` falls on the same RCK phase every time, so such a dither can read constant at CK125 and show no reversal at all.
+The reversals are therefore counted in the detector's own domain.
+
+``fradq_pd_counter`` is a 4-bit ripple counter clocked by the rising edges of ``dll_pd``, that is by every late-to-early reversal, and reset asynchronously by ``rst_n``.
+Its top bit changes once every eight rises and reaches the sequencer through the two-flop synchroniser on CK125.
+The sequencer counts the changes of that bit during acquisition and declares lock at ``lock_reversals`` changes within one window of ``lock_window`` cycles.
+``dll_pd`` comes from a flip-flop clocked by RCK, so it rises at most once every two RCK cycles and the top bit holds for at least 16 RCK cycles, two CK125 cycles.
+Every change is therefore sampled, whatever the dither period, including the period of two RCK cycles seen without jitter.
+
+The counter's phase at the start of acquisition is arbitrary, so the first change can follow a single rise.
+With the reset values (4 changes, ``lock_window`` = 32) a steady dither with a period of up to 8 RCK cycles gives at least 4 changes in every window, so lock follows by the end of the first full window.
+A slower dither needs a longer window, and without lock the acquisition ends at its time-out with ``dll_fail``.
+The counter is released from reset without regard to ``dll_pd``, which can cost one count and does no harm, because only changes of the top bit are used.
+
 Duration by design, in CK125 cycles of 8 ns:
 
 .. list-table::
@@ -113,7 +132,7 @@ Duration by design, in CK125 cycles of 8 ns:
      - 8 or more, set by the line
      - ``dll_timeout`` x 64 (1024)
    * - acquisition
-     - set by the loop, until ``lock_reversals`` reversals or 32 cycles after the first
+     - set by the loop, until ``lock_reversals`` changes of the counter's top bit in one window
      - ``dll_timeout`` x 64 (1024)
    * - tap-3 check
      - 20
@@ -265,7 +284,7 @@ Immediate assertions, inside ```ifndef SYNTHESIS``, run in Icarus and Verilator:
 Rules the logic keeps
 ---------------------
 
-- The DLL starts from its fastest setting, is forced slow until 8 early samples in a row, then closes the loop with the acquisition code and drops to the tracking code after lock, which needs at least one reversal of the detector.
+- The DLL starts from its fastest setting, is forced slow until 8 early samples in a row, then closes the loop with the acquisition code and drops to the tracking code after lock, which needs reversals of the detector counted at RCK rate.
   A time-out or a line outside 4/3 to 8/3 UI on the tap-3 detector sets ``dll_fail``.
 - ZQ calibration needs a high comparator at code 0 and a result inside the window, or it sets ``cal_fail`` and the driver keeps its reset code.
 - The edge loop runs first, from the reset taps, and the eight-tap move is decided on the 40 us mean, into 3 to 11.

@@ -151,8 +151,8 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - result
      - figures and misses
    * - ``dll_no_jitter``
-     - FAIL
-     - ``dll_fail`` at 8.4 us, the start-up timed out in acquisition (listed miss, see below)
+     - PASS
+     - locked, trained in 99.7 us, 503 words, no error
    * - ``dll_timeout``
      - PASS
      - ``dll_fail`` and ``train_fail`` at 8.4 us
@@ -197,7 +197,7 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - ``cal_fail``, driver at 34
 
 Every read case returned its words at the receive latency of five cycles.
-That run printed ``failures = 1``, ``cases = 15`` and ``reset_unknowns = 0``.
+That run printed ``failures = 0``, ``cases = 15`` and ``reset_unknowns = 0``.
 
 Causes found
 ------------
@@ -213,14 +213,13 @@ Causes found
   Training now ends with 256 cycles of tracking on the PRBS7 stream when ``track_en`` is set.
 - The PRBS checker accepted an all-zero stream, which satisfies its recurrence, so a VREF code at which the slicer reads only zeros counted as error-free in the eye scan (logic).
   The checker now flags a run of zeros longer than the sequence holds.
-
-``dll_no_jitter`` stays in as a listed miss.
-Without RCK jitter the locked loop dithers early and late on alternate RCK cycles, and a CK125 sample, eight cycles apart, lands on the same phase every time.
-In this run it read early throughout, so the detector never reversed and acquisition timed out.
-The lock rule that follows the first reversal helps only when that phase reads late, and the logic has no sample at an odd RCK phase that could see the dither (logic).
+- ``dll_no_jitter`` timed out in acquisition with ``dll_fail`` at 8.4 us (logic).
+  Without RCK jitter the locked loop dithers early and late on alternate RCK cycles, and a CK125 sample, eight cycles apart, lands on the same phase every time, so the sampled detector read early throughout and never reversed.
+  The logic now counts the detector's rises in a ripple counter clocked by ``dll_pd`` and declares lock on changes of its top bit (logic note, Lock detector, and the note on DLL lock detector aliasing).
 
 A planted bug, ``tests/faults/logic_votes_in_writes.patch``, lets tracking take votes from every word.
-Applied to a copy of the tree, it fails ``read_write_read`` alone, on taps that moved across the write and the read errors that follow.
+Applied to a copy of the tree with the lock detector above, it fails ``read_write_read`` alone (``failures = 1``, ``cases = 15``).
+The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 9, and 13 read bit errors followed.
 
 What was not run
 ----------------

@@ -148,7 +148,7 @@ Fields
      - 15:12
      - ``lock_reversals``
      - 4
-     - reversals of the sampled detector needed in one window to declare lock (lock also follows 32 cycles after the first reversal)
+     - changes of the detector rise counter's top bit (eight rises each) needed in one window to declare lock
    * - DLL_CFG
      - 23:16
      - ``lock_window``

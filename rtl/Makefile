@@ -1,7 +1,7 @@
 TOP     := fradq_logic
-SOURCES := fradq_sync.sv fradq_reset_sync.sv fradq_regs.sv fradq_zq_cal.sv fradq_sequencer.sv \
-           fradq_rx_gearbox.sv fradq_phase.sv fradq_prbs.sv fradq_eye.sv fradq_tx_gearbox.sv \
-           fradq_logic.sv
+SOURCES := fradq_sync.sv fradq_reset_sync.sv fradq_regs.sv fradq_zq_cal.sv fradq_pd_counter.sv \
+           fradq_sequencer.sv fradq_rx_gearbox.sv fradq_phase.sv fradq_prbs.sv fradq_eye.sv \
+           fradq_tx_gearbox.sv fradq_logic.sv
 BUILD   := ../build/rtl
 RESET_TB := ../tb/reset/reset_tb.sv
 

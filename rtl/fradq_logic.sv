@@ -53,14 +53,19 @@ module fradq_logic #(parameter int BITS = 8) (
   // RESETS AND SYNCHRONISERS
   logic rst125_n, rst250_n;
   logic pd_sync, pd3_sync, zq_above;
+  logic pd_count_msb, pd_count_sync;
 
   fradq_reset_sync u_reset125 (.clk(ck125), .rst_n, .rst_sync_n(rst125_n));
   fradq_reset_sync u_reset250 (.clk(ck250), .rst_n, .rst_sync_n(rst250_n));
 
-  fradq_sync #(.WIDTH(3)) u_sync (
+  // The counter's reset is released without regard to dll_pd, which can cost one count. Only
+  // changes of the top bit are used, so that does no harm.
+  fradq_pd_counter u_pd_counter (.pd(dll_pd), .rst_n, .msb(pd_count_msb));
+
+  fradq_sync #(.WIDTH(4)) u_sync (
     .clk(ck125), .rst_n(rst125_n),
-    .d({dll_pd, dll_pd3, zq_cmp}),
-    .q({pd_sync, pd3_sync, zq_above})
+    .d({dll_pd, dll_pd3, zq_cmp, pd_count_msb}),
+    .q({pd_sync, pd3_sync, zq_above, pd_count_sync})
   );
 
   // REGISTERS
@@ -106,7 +111,7 @@ module fradq_logic #(parameter int BITS = 8) (
 
   fradq_sequencer u_sequencer (
     .ck125, .rst125_n, .train_start, .track_en,
-    .dll_pd(pd_sync), .dll_pd3(pd3_sync),
+    .dll_pd(pd_sync), .dll_pd3(pd3_sync), .pd_count_msb(pd_count_sync),
     .cp_acquire, .cp_track, .cp_slow, .lock_reversals, .lock_window, .dll_timeout,
     .dll_rst, .dll_force_slow, .dll_cp_code, .locked, .dll_fail,
     .zq_start, .zq_busy,

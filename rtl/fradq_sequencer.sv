@@ -7,6 +7,7 @@ module fradq_sequencer (
   // DLL
   input  logic              dll_pd,           // synchronised
   input  logic              dll_pd3,          // synchronised
+  input  logic              pd_count_msb,     // synchronised top bit of the rise counter
   input  logic [3:0]        cp_acquire,
   input  logic [3:0]        cp_track,
   input  logic [3:0]        cp_slow,
@@ -85,7 +86,6 @@ module fradq_sequencer (
   // TIMINGS (CK125 cycles)
   localparam int DLL_RESET_CYCLES = 16;
   localparam int EARLY_RUN        = 8;
-  localparam int LOCK_SETTLE      = 32;   // acquisition cycles after the first reversal
   localparam int PD3_SKIP         = 4;
   localparam int PD3_SAMPLES      = 16;
   localparam int RX_WAIT          = 32;
@@ -113,16 +113,16 @@ module fradq_sequencer (
   logic [15:0] timer;
   logic [15:0] dll_limit;
   logic [3:0]  early_run;
-  logic        pd_last;
+  logic        msb_last;
+  logic        turned;
   logic [7:0]  window_count;
   logic [4:0]  reversals, reversals_needed;
-  logic        reversed;
-  logic [5:0]  settle_count;
   logic        fail_dll;
   logic [5:0]  release_count;
 
   assign dll_limit        = {2'd0, (dll_timeout == 8'd0 ? 8'd1 : dll_timeout), 6'd0};
   assign reversals_needed = lock_reversals == 4'd0 ? 5'd1 : {1'b0, lock_reversals};
+  assign turned           = pd_count_msb != msb_last;
 
   // SCAN COUNTERS
   logic [1:0] scan_step;
@@ -149,11 +149,10 @@ module fradq_sequencer (
       S_DLL_SLOW:
         if (dll_pd && early_run == 4'(EARLY_RUN - 1)) next = S_DLL_ACQUIRE;
         else if (timer >= dll_limit) fail_dll = 1'b1;
-      // A bang-bang loop that dithers every RCK cycle can read constant at CK125, so lock is
-      // also declared a fixed time after the first reversal.
+      // Reversals are counted on the rise counter's top bit, not on dll_pd, because a loop that
+      // dithers at RCK can read constant at CK125. Each change of the bit is eight rises.
       S_DLL_ACQUIRE:
-        if ((dll_pd != pd_last && reversals + 5'd1 >= reversals_needed)
-            || (reversed && settle_count == 6'(LOCK_SETTLE - 1))) next = S_DLL_CHECK;
+        if (turned && reversals + 5'd1 >= reversals_needed) next = S_DLL_CHECK;
         else if (timer >= dll_limit) fail_dll = 1'b1;
       S_DLL_CHECK:
         if (timer >= 16'(PD3_SKIP) && dll_pd3) fail_dll = 1'b1;
@@ -196,11 +195,9 @@ module fradq_sequencer (
       state        <= S_RESET;
       timer        <= '0;
       early_run    <= '0;
-      pd_last      <= 1'b0;
+      msb_last     <= 1'b0;
       window_count <= '0;
       reversals    <= '0;
-      reversed     <= 1'b0;
-      settle_count <= '0;
       release_count <= '0;
       locked       <= 1'b0;
       dll_fail     <= 1'b0;
@@ -211,31 +208,23 @@ module fradq_sequencer (
       vref_code    <= 6'd32;
       train_cycles <= '0;
     end else begin
-      state   <= next;
-      timer   <= next != state ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 16'd1);
-      pd_last <= dll_pd;
+      state    <= next;
+      timer    <= next != state ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 16'd1);
+      msb_last <= pd_count_msb;
 
       // forced slow: eight early samples in a row
       early_run <= state == S_DLL_SLOW && dll_pd ? early_run + 4'd1 : 4'd0;
 
-      // acquisition: reversals of the detector in a window
+      // acquisition: changes of the counter's top bit in a window
       if (state != S_DLL_ACQUIRE) begin
         window_count <= '0;
         reversals    <= '0;
       end else if (window_count == lock_window) begin
         window_count <= '0;
-        reversals    <= {4'd0, dll_pd != pd_last};
+        reversals    <= {4'd0, turned};
       end else begin
         window_count <= window_count + 8'd1;
-        if (dll_pd != pd_last) reversals <= reversals + 5'd1;
-      end
-
-      if (state != S_DLL_ACQUIRE) begin
-        reversed     <= 1'b0;
-        settle_count <= '0;
-      end else begin
-        if (dll_pd != pd_last) reversed <= 1'b1;
-        if (reversed) settle_count <= settle_count + 6'd1;
+        if (turned) reversals <= reversals + 5'd1;
       end
 
       if (next == S_DLL_CHECK) locked <= 1'b1;

@@ -7,8 +7,8 @@ MAKEFLAGS += --no-print-directory
 
 MODEL := $(ROOT)/model/fradq_params.sv $(filter-out $(ROOT)/model/fradq_params.sv,$(wildcard $(ROOT)/model/*.sv))
 RTL   := $(addprefix $(ROOT)/rtl/,fradq_sync.sv fradq_reset_sync.sv fradq_regs.sv fradq_zq_cal.sv \
-           fradq_sequencer.sv fradq_rx_gearbox.sv fradq_phase.sv fradq_prbs.sv fradq_eye.sv \
-           fradq_tx_gearbox.sv fradq_logic.sv)
+           fradq_pd_counter.sv fradq_sequencer.sv fradq_rx_gearbox.sv fradq_phase.sv fradq_prbs.sv \
+           fradq_eye.sv fradq_tx_gearbox.sv fradq_logic.sv)
 
 VERILATOR_FLAGS := --binary --timing --assert -O3 --x-assign fast --build-jobs $(JOBS) \
                    -Wno-fatal -Wno-lint -Wno-style
