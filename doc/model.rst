@@ -106,7 +106,9 @@ The edge slot of a data bit holds the last edge sample taken within the UI befor
 Word 0 is presented on the first ``ck250`` edge at least ``deser_capture_ps`` after its last sample plus ``sampler_c2q_ps``, and each later word on the next edge.
 
 Write path.
-A ``tx_data`` word taken on a ``ck250`` edge leaves bit 0 first, ``serialiser_load_ui`` RCK edges later, each bit ``tx_delay_ps`` after its edge (at its nominal time, without the RCK jitter).
+The serialiser takes the ``tx_data`` word that the logic launches on the ``ck250`` edge that follows RCK edge n.
+Bit 0 leaves first, on RCK edge n + ``serialiser_load_ui`` + ceil(``divider_delay_ps`` / UI), and each bit leaves ``tx_delay_ps`` after its edge (at its nominal time, without the RCK jitter).
+The circuit counts its load edges on ``ck1g``, which lags RCK at the pads by the clock receiver, and the model has only the whole pad-to-``ck250`` delay, so it rounds that delay up to whole UIs.
 The memory side samples each bit at the memory pad half a UI after its 50% crossing, against the middle of the write swing.
 
 ZQ.
@@ -265,13 +267,13 @@ The block characterisation of each corner will write the same names from its blo
      - driver pull-down impedance at codes 0 to 63 (64 values)
    * - ``tx_delay_ps``
      - ps
-     - RCK edge to the driver's edge at the pad
+     - ``ck1g`` edge to the driver's edge at the pad
    * - ``tx_edge_ps``
      - ps
      - edge of the slice's own driver at its pad
    * - ``serialiser_load_ui``
      - UI
-     - ``ck250`` edge to the first bit of its word (3 to 6)
+     - ``ck1g`` edges from the one that raises ``ck250`` to the load of that edge's word (3 to 6)
    * - ``zq_resistor_ohm``
      - ohm
      - outside resistor on the ZQ pad
