@@ -65,7 +65,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - In tracking mode a write of 400 ns or more feeds the slice's own driver edges to both samplers, and three updates move the tap to its limit before the next read.
      - major
      - Votes count only words marked as read data, after the receive latency, and the tap is held and partial votes cleared during writes, turnarounds and idle.
-     - The logic bench case ``read_write_read`` (tracking, a 480 ns write, then reads) keeps every data tap across the write with no read error. The planted bug ``tests/faults/logic_votes_in_writes.patch`` makes that case fail; it is not yet a ``[[fault]]`` entry (pending ``fault_logic``).
+     - The logic bench case ``read_write_read`` (tracking, a 480 ns write, then reads) keeps every data tap across the write with no read error. The planted bug ``tests/faults/logic_votes_in_writes.patch`` makes that case fail, and it is the ``[[fault]]`` entry ``logic_votes_in_writes`` on row ``logic_failures``.
    * - S2
      - Word alignment and the edge loop both start at tap 9, which at ss_hot with -0.25 UI skew lies on a bit boundary, so the trained tap can end a whole bit off and every word shifts.
      - major
@@ -111,7 +111,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
      - The padding cells were set from a guessed mux delay, which put the centre near tap 6.85.
      - major
      - The padding count is set from the centre tap that bench ``lane`` measures at tt with the built mux.
-     - Row ``centre_tap`` on bench ``blocks``, from the measured clock insertion, mux delay, sampler aperture, slaved step and data path at tt (8.62 in a pre-run). Bench ``lane`` prints its own scan's centre at every corner.
+     - Row ``centre_tap`` on bench ``blocks``, from the measured clock insertion, mux delay, sampler aperture, slaved step and data path at tt (8.62 in a pre-run). The lane samples at the tap that the logic trained on the model at each corner.
    * - R14
      - The lane's DLL run folded a lock at two periods into one and never looked at the tap-3 detector, and below about 0.76 V no clock passed the line at ff_cold.
      - major

@@ -1,8 +1,13 @@
 Lane decks and their cost
 =========================
 
-Bench ``lane`` runs five decks at each corner, all from one script (``bench/lane.py``) and all in
-the corner's own run folder.
+Bench ``lane`` runs at each corner from one script (``bench/lane.py``), in the corner's own run
+folder. It first makes the block runs of bench ``blocks`` (``model/characterise.py``) in a
+subfolder, writes the model's parameters from them, and runs the logic's static training on the
+model on the lane's footing (``make -C tb lane``): even bits skew-free with both neighbours 0.5 UI
+late, no wander, jitter or channel noise. Bit 2 stands for the lane's victim. Its trained data tap,
+the VREF code and the driver codes that the logic's ZQ calibration found go to the two transistor
+decks, which then run side by side.
 
 .. list-table::
    :header-rows: 1
@@ -11,18 +16,10 @@ the corner's own run folder.
      - holds
      - MOS devices
      - simulated
-   * - ``dll_startup``
-     - the dll bench's start-up deck: master DLL from reset to lock at the tracking code
-     - 296
-     - 300 ns
-   * - ``codes``
-     - VREF ladder, filter and two drivers, operating points at every code
-     - 449
-     - 64 operating points
-   * - ``scan``
-     - RCK path, the ck1g loads, padding and slaved line (VCTRL held by the DLL's filter capacitor), the data mux, the DQ pad with both samplers and VREF, the idle driver's legs, the channel
-     - 1108
-     - 148 ns
+   * - block runs
+     - the ten short decks of bench ``blocks``, the DLL start-up and the code sweep among them
+     - up to 1108
+     - about 6 minutes of wall time on two threads
    * - ``write``
      - RCK path, ck1g loads, dividers, serialiser, driver, the DQ pad with both samplers (clocks low) and VREF, the channel
      - 875
@@ -30,24 +27,26 @@ the corner's own run folder.
    * - ``read``
      - the whole read path: RCK path, DLL with its loop closed at the tracking code, padding and slaved line, both muxes, both samplers, VREF, both deserialisers, dividers, the idle driver's legs, the channel
      - 2529
-     - 186 ns
+     - 170 to 210 ns
 
-The DLL run and the code sweep run side by side, then the scan beside the write, then the read.
-The device counts come from the netlists as they stand.
+The device counts come from the netlists as they stand. The model's fixed-tap eye of bit 2 at the
+trained tap (``tb/model_eye.sv``, same footing, sixteen PRBS7 periods) is printed beside the
+lane's read eye as ``model_eye_mv``, and ``eye_model_error_pct`` is their difference over the
+lane's eye.
 
 Read run
 --------
 
-The read deck starts with both muxes at the reset taps (9 and 5), VCTRL at the DLL run's lock value
-and VREF with every ladder tap at its value from the code sweep.
+The read deck starts with both muxes at the reset taps (9 and 5), VCTRL and its pMOS bias at the
+DLL start-up's lock values and VREF with every ladder tap at its value from the code sweep.
 The deck powers up from zero, and the sampling clock runs steadily only after about 20 ns at tt
 and 23 ns at ss_hot (receiver bias, starving bias and the mux gates settle first), so the
 deserialisers and dividers leave reset at 28 ns.
-Three words from 38 ns on stand in for the logic's word alignment: the script finds the word
-latency and the edge slot on them, and stops when no latency matches all twelve bits.
-From 50 ns the enables then step both muxes one tap at a time to the taps that the eye scan chose
-(make, the break 4.5 ns later, the next make 8 ns after the last), and the next 32 words are
-compared bit by bit at that latency, with no search, the words taken while stepping among them.
+From 36 ns the enables step both muxes one tap at a time to the logic's taps (make, the break
+4.5 ns later, the next make 8 ns after the last).
+Three words taken 16 ns after the last break stand in for the logic's word alignment: the script
+finds the word latency and the edge slot on them, and stops when no latency matches all twelve
+bits. The next 32 words are compared bit by bit at that latency, with no search.
 Edge samples are compared where the data holds across their boundary.
 The run fails when the DLL did not lock, the tap-3 detector reads high, the master line is not
 within 30 ps of one period over the compared bits, or VREF is more than 5 mV off its code's value
