@@ -129,7 +129,7 @@ It trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits o
      - eye height at the data slicer input with the aggressors switching
 
 The eye heights are those of the model note's eye figures, taken at every data sample of the tracking run, and both eye figures are the worst bit's.
-The log also gives, for every bit, both eye heights and the range of its sampling instants from the bit centre.
+The log also gives, for every bit, both eye heights and the range of its sampling instants from the bit centre, and, once training is done, the scan's opening at each offset in codes with the chosen offset, the centre and the trained tap.
 The run takes about 80 CPU seconds after training.
 
 Its first run on ``nominal.params`` with the generated pulses printed no figure and exited non-zero, because training failed in the eye scan.
@@ -138,6 +138,7 @@ The same case run once outside the target on that file with the nominal set's sk
 
 On the block bench parameters of tt, after the model's swing and data path fixes, training finishes and the tracking run gives read errors, because the sampling instants spread over about 410 ps and reach the crosstalk peak 217 ps before the bit centre.
 The model-eye note gives that run bit by bit.
+The note "Eye-scan offset under tracking" gives three attempts at an offset choice that covers that spread, none of which is in the logic.
 
 Results
 -------

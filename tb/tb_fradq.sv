@@ -336,6 +336,21 @@ module tb_fradq;
     if (write_bit_errors > 0) miss($sformatf("%0d written bits wrong at the memory side", write_bit_errors));
   endtask
 
+  // SCAN RESULT
+  // The blocks case prints each bit's openings over the scanned offsets, lowest offset first.
+  bit show_scan;
+  initial show_scan = 0;
+
+  for (genvar g = 0; g < BITS; g++) begin : g_scan
+    always @(posedge train_done) if (show_scan) begin
+      automatic string widths = "";
+      foreach (u_logic.g_bit[g].u_eye.best_width[o])
+        widths = {widths, o > 0 ? " " : "", $sformatf("%0d", u_logic.g_bit[g].u_eye.best_width[o])};
+      $display("bit %0d: openings %s codes, offset %0d, centre %0d, trained tap %0d", g, widths,
+               u_logic.g_bit[g].chosen_offset, u_logic.g_bit[g].u_phase.centre, u_logic.g_bit[g].trained_tap);
+    end
+  end
+
   // CASES
   initial begin
     logic [31:0] value;
@@ -548,6 +563,7 @@ module tb_fradq;
     // The block characterisation's run: tracking with PRBS31 reads on every bit, model figures.
     else if (case_name == "blocks") begin
       real tap_sum = 0, eye = 1e9, ratio = 1e9;
+      show_scan = 1;
       set_tracking(1);
       wait_training(400);
       if (!train_done || train_fail) miss("training did not finish");
