@@ -197,6 +197,29 @@ this bench as met. The read errors come from the tracking run's spread of sampli
 reaches the crosstalk peak, and the model-eye note gives the cause bit by bit. The ss_hot and
 ff_cold corners were not run.
 
+At ss_hot the model's serialiser asserted eight times in the first CI runs, which stopped the bench
+there (model serialiser note). After that fix and the lock detector's reversal counter,
+``signoff sim signoff/fradq.toml blocks --corner ss_hot`` printed every figure (schematic blocks,
+model from them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+   * - ``drv_pd_ohm`` at the model's ZQ code
+     - 40.07 (code 45)
+   * - ``train_us``
+     - 102.83
+   * - ``track_errors`` of ``track_bits``
+     - 1775 of 8,000,192
+   * - ``xtalk_eye_ratio``
+     - -0.4658
+   * - ``dll_jitter_ps``
+     - 2.064
+   * - ``centre_tap``, ``vref_code``, ``data_tap_mean``
+     - 6.38, 35, 5.625
+
 Cost
 ----
 

@@ -22,7 +22,7 @@ make lane      # installs the Python packages, builds the cells and the channel,
 make test      # installs, builds and runs the tests of the project's own measurement code
 ```
 
-`make lane` takes about an hour of wall time at tt on this machine (five decks, at most two at once).
+`make lane` takes about an hour of wall time at tt on this machine (the block runs and the logic on the model, then the read and write decks side by side).
 `make lane`, `make dll` and `make muxdeser` run a bench of the sign-off at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), `make tx`, `make clocks`, `make mux15`, `make tapgate_tau`, `make deser` and `make dffq` run the longer block benches of `bench/long.toml`, and `make signoff` runs the sign-off as CI does.
 
 The logic has its own targets: `make -C rtl lint`, `make -C rtl synth` and `make -C rtl reset` (the Icarus reset test), and `make -C tb logic` runs the self-checking logic bench around the real-number model, as bench `logic` of the sign-off does.
@@ -42,7 +42,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 Every transistor figure below is from a schematic simulation with junction areas and estimated wire loads.
 Nothing is extracted yet, so the DLL line in every lane and DLL row is the schematic's, not the drawn line that the specification names for `prbs_read`, `prbs_write` and the DLL rows.
 "CI" means the figure comes from the whole `signoff run signoff/fradq.toml` of `.ci/run` on a clean clone of the commit before the one that carries this table (the two differ only in documents); "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
-The lane's taps, VREF code and driver code still come from the lane script's own eye scan and code sweep, and its word latency from its own alignment at the trained taps, which stand in for the logic's choices on the model.
+At each corner the lane first makes the block runs of bench blocks, trains the logic on the model with their parameters, and samples at the data tap, VREF code and driver codes that the logic found there. Its word latency and edge slot still come from the lane script's own alignment at the trained taps (pending `training_standin`).
 A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
 | figure | tt | ss_hot | ff_cold | run |
@@ -79,7 +79,7 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
 The read failures of the previous CI run (latency moved by a step at ss_hot, edge slot moved at ff_cold) had two causes, both in the lane bring-up note: the read deck started the delay cells' pMOS bias a supply's worth high, so the words at the reset tap were taken on a slow line, and the edge sample was retimed on the falling data clock, which races the edge sampler's next decision.
-Bench blocks stops at ss_hot on assertions of the model's serialiser, and the model's tracking run misses at tt and ff_cold because the eye scan does not cover the spread that tracking reaches (model eye note); both stand in `signoff/pending`.
+The model's tracking run misses at every corner because the eye scan's offset does not keep the tracking spread away from the crosstalk peak (model eye note); three attempts at the offset choice are in the eye-scan offset note, and the row stands in `signoff/pending`.
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
 The read eye at tt, at the trained tap with both aggressors switching, from the same CI run (plotted by `bench/lane_eye.py` from the run folder):
