@@ -41,7 +41,7 @@ Blocks
      - per bit: error-free VREF ranges of the eye scan and the choice of offset
    * - ``fradq_tx_gearbox``
      - both
-     - 8:4 gearbox, ``tx_oe`` and ``odt_en``
+     - 8:4 gearbox, ``tx_oe`` with the write preamble and postamble, ``odt_en``
    * - ``fradq_pd_counter``
      - ``dll_pd``
      - 4-bit ripple counter of the detector's rising edges
@@ -262,9 +262,29 @@ The window holds while the deserialiser's own delay stays between -0.37 and 1.87
 Training moves the taps by at most one UI, tracking by at most three taps, and neither changes the release, so the latency holds through the eight-tap move and tracking.
 
 The write latency is also fixed.
-A word written in cycle c (``wr_en`` sampled at the edge that ends it) leaves on ``tx_data`` with bits 0 to 3 from the CK250 edge in the middle of cycle c + 1 and bits 4 to 7 from the edge that starts cycle c + 2, so bit 0 reaches ``tx_data`` 12 UI after the start of cycle c.
-``tx_oe`` is high for those two CK250 cycles.
-``odt_en`` is high from the deserialiser release on, except from the first CK250 cycle of a write word until one CK125 cycle after the last.
+A word written in cycle c (``wr_en`` sampled at the edge that ends it) leaves on ``tx_data`` with bits 0 to 3 from the CK250 edge that starts cycle c + 2 and bits 4 to 7 from the edge in the middle of cycle c + 2, so bit 0 reaches ``tx_data`` 16 UI after the start of cycle c.
+
+The driver takes ``tx_oe`` straight from the logic, while the serialiser loads each word on the third ``ck1g`` edge after the one that raised its CK250 edge and sends its last bit until the seventh.
+``tx_oe`` is therefore launched ahead of the data and held after it, in whole CK250 cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - span
+     - CK250 cycles
+     - driver on, from the serialiser's timing
+   * - preamble, before the first half of the first word
+     - 1 (``PREAMBLE``)
+     - 7 UI less the ``ck1g`` to CK250 delay before the first bit
+   * - postamble, after the second half of the last word
+     - 2 (``POSTAMBLE``)
+     - 5 UI plus the ``ck1g`` to CK250 delay after the last bit
+
+A single word thus holds ``tx_oe`` for five CK250 cycles, and back-to-back words keep it high throughout.
+The postamble still leaves 4 UI if the load slips by one ``ck1g`` edge, which happens when the ``ck1g`` to CK250 delay and the setup of the serialiser's first phase flop exceed one UI. Bench ``blocks`` in the CI run (schematic) leaves 656.9 ps of the UI for that setup at tt and 544.5 ps at ss_hot.
+The preamble costs the extra CK250 cycle of write latency, because ``wr_en`` is seen no earlier than the CK125 edge that ends its cycle.
+The driver pulls low during the preamble and the postamble, because the idle word is all zeros.
+``odt_en`` is high from the deserialiser release on, and low on exactly the CK250 cycles in which ``tx_oe`` is high.
 
 With ``CTRL.prbs_gen`` set, write words carry each bit's generator (PRBS7, or PRBS31 with ``CTRL.prbs31``) in place of ``wr_data``, and the generator moves on by one word for every ``wr_en``.
 Each bit's generator starts from its own seed.
@@ -291,6 +311,7 @@ Rules the logic keeps
   Word alignment follows the move, and the eye scan comes last.
 - Tracking updates every 16 read words, moves one tap an update, and stays within three taps of the trained tap and within 0 to 14.
 - After training, votes count only from words marked as read data, after the receive latency, because during writes both samplers see the slice's own driver, whose edges have no set phase to the read data.
+- ``tx_oe`` rises one CK250 cycle before a write word's first half reaches ``tx_data`` and stays high for two cycles after its second half, and the termination is off while it is high.
 
 Cases owed to the logic bench
 -----------------------------
@@ -300,6 +321,7 @@ Cases owed to the logic bench
 - A random deserialiser release phase for each bit, with the memory side framing every bit alike and tracking across three taps, at constant latency.
 - Training under wander with a mode change at a trough, with single steps and no errors.
 - Read, then a write of at least 400 ns, then read again in tracking mode, with the tap unchanged across the write and no read errors.
+- A short write burst between reads, in which every written bit reaches the memory side and ``tx_oe`` covers the burst with its preamble and postamble and no more.
 - Skew of -0.25 UI at ss_hot, where tap 9 lies on a bit boundary, trained at several phases of the wander, with the same word alignment every time.
 
 Checks

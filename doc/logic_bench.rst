@@ -24,7 +24,9 @@ Read words are handed to the memory side two ``ck125`` cycles ahead, and ``rd_en
 Each lane sends its own PRBS7 (or PRBS31) stream as read data.
 The n-th word marked by ``rd_en`` must return as the n-th word with ``rd_valid``, and ``rd_valid`` must be high exactly five cycles after the mark (the receive latency in the logic note) throughout the case.
 The checker's counters (PRBS_ERR_b) are cleared after the first 16 words of each read burst and read back where a case says so.
-Written words are random and must appear, in order and complete, among the bits that the memory side captured.
+Written words are random unless a case gives its own.
+The testbench marks each one to the model at the write latency of the logic note (16 UI from the start of its ``wr_en`` cycle to the launch of bits 0 to 3), and the memory side captures the bits of marked words only, which must match the written words in order and in number.
+On every ``ck250`` edge ``tx_oe`` must be high exactly from one cycle before a word's first half to two cycles after its second half, and ``odt_en`` must be low wherever ``tx_oe`` is high.
 
 ``+trace`` prints every sequencer state change.
 
@@ -53,7 +55,11 @@ Cases
    * - ``read_write_read``
      - nominal
      - tracking mode, 500 words of reads, 60 words (480 ns) of writes, 500 words of reads
-     - data taps the same before and after the write, no read bit error, one latency, every written bit right at the memory side
+     - data taps the same before and after the write, no read bit error, one latency, every written bit right at the memory side, ``tx_oe`` and ``odt_en`` as above
+   * - ``write_burst``
+     - nominal
+     - static mode, 300 words of reads, a burst of six write words whose first and last are all zeros, 300 words of reads
+     - every written bit right at the memory side, ``tx_oe`` and ``odt_en`` as above and low again 16 cycles after the burst, no model assertion, no read bit error
    * - ``wander_alignment``
      - slow set, -0.25 UI skew on every bit, 0.25 UI wander at 100 kHz
      - tracking mode, trains from reset and again at 90, 180 and 270 degrees of the wander, 300 words of reads after each
@@ -169,6 +175,9 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
    * - ``read_write_read``
      - PASS
      - taps unchanged across the write, 0 write bit errors, 1006 words, no error
+   * - ``write_burst``
+     - PASS
+     - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``track_3_4``
      - PASS
      - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, no error
@@ -198,7 +207,7 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - ``cal_fail``, driver at 34
 
 Every read case returned its words at the receive latency of five cycles.
-That run printed ``failures = 0``, ``cases = 15`` and ``reset_unknowns = 0``.
+That run printed ``failures = 0``, ``cases = 16`` and ``reset_unknowns = 0``.
 
 Causes found
 ------------
@@ -217,10 +226,14 @@ Causes found
 - ``dll_no_jitter`` timed out in acquisition with ``dll_fail`` at 8.4 us (logic).
   Without RCK jitter the locked loop dithers early and late on alternate RCK cycles, and a CK125 sample, eight cycles apart, lands on the same phase every time, so the sampled detector read early throughout and never reversed.
   The logic now counts the detector's rises in a ripple counter clocked by ``dll_pd`` and declares lock on changes of its top bit (logic note, Lock detector, and the note on DLL lock detector aliasing).
+- The driver's enable dropped while the last write word was still leaving the serialiser (logic).
+  The model had carried ``tx_oe`` with its word, so no case could see it.
+  The model's driver now takes ``tx_oe`` when the logic launches it, and the logic holds it with a preamble and a postamble (note on the write enable).
 
 A planted bug, ``tests/faults/logic_votes_in_writes.patch``, lets tracking take votes from every word.
-Applied to a copy of the tree with the lock detector above, it fails ``read_write_read`` alone (``failures = 1``, ``cases = 15``).
-The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 9, and 13 read bit errors followed.
+Applied to a copy of the tree with the write preamble and postamble, it fails ``read_write_read`` alone (``failures = 1``, ``cases = 16``).
+The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 8, and 13 read bit errors followed.
+``write_burst`` passes with it, because that case reads in static mode.
 
 What was not run
 ----------------

@@ -6,7 +6,7 @@ It is SystemVerilog with real numbers, one block a file, and runs in Verilator 5
 ``fradq_model`` connects to the analog-side ports of ``fradq_logic`` and to a memory side that sends each bit's read data and captures writes.
 
 The model is cycle based.
-On every rising RCK edge the memory side sends its bits six UIs ahead, the serialiser sends the slice's write bits two UIs ahead, the DLL updates VCTRL and each tap mux works out the rising edges of its OR for that cycle.
+On every rising RCK edge the memory side sends its bits six UIs ahead, the serialiser sends the slice's write bits two UIs ahead to the slice's own pad, the write bit of two UIs back goes on to the line, the DLL updates VCTRL and each tap mux works out the rising edges of its OR for that cycle.
 On the falling RCK edge every sampler takes its sample at the instant that its mux found, so each voltage is evaluated at its own time from bits that are already known.
 
 Blocks
@@ -44,7 +44,7 @@ Blocks
    * - ``memory_side.sv``
      - read sources, skew, wander and data jitter, write capture
    * - ``fradq_model.sv``
-     - the top, which wires the blocks and holds the per-bit sampling
+     - the top, which wires the blocks and holds the driver's enable and the per-bit sampling
    * - ``pulses.py``
      - channel pulses from the channel generator, written at build time
 
@@ -109,7 +109,16 @@ Write path.
 The serialiser takes the ``tx_data`` word that the logic launches on the ``ck250`` edge that follows RCK edge n.
 Bit 0 leaves first, on RCK edge n + ``serialiser_load_ui`` + ceil(``divider_delay_ps`` / UI), and each bit leaves ``tx_delay_ps`` after its edge (at its nominal time, without the RCK jitter).
 The circuit counts its load edges on ``ck1g``, which lags RCK at the pads by the clock receiver, and the model has only the whole pad-to-``ck250`` delay, so it rounds that delay up to whole UIs.
-The memory side samples each bit at the memory pad half a UI after its 50% crossing, against the middle of the write swing.
+
+The driver's enable is ``tx_oe`` as the logic launches it, and it changes at the ``ck250`` edge itself, ``divider_delay_ps`` after its RCK edge plus that edge's jitter.
+It is not tied to any word of the serialiser.
+The enable's path to the pad is taken to be as long as a bit's, so a bit that leaves on RCK edge k is driven when the enable is on at k UI + 0.5 UI, and the driver pulls the line low for a zero only then.
+The line to the memory side gets each bit two UIs after its span has ended, once every enable change within it is known.
+The slice's own pad gets the bit two UIs ahead, for the read samplers, with the enable known at that time, so there it can trail ``tx_oe`` by up to three UIs.
+
+The testbench marks each write word by the RCK edge behind the ``ck250`` edge on which the logic is to launch its bits 0 to 3, from the write latency in the logic note.
+The memory side samples every bit of a marked word at the memory pad half a UI after its 50% crossing, against the middle of the write swing, whether the driver is on or not, so a bit sent with the driver off reads as one.
+Bits that are not marked, such as the idle zeros of the preamble and postamble, are not captured.
 
 ZQ.
 The replica is the driver's pull-down at one sixth of its width, 6 R_pd(code), against ``zq_resistor_ohm`` to VDD, and ``zq_cmp`` is 1 when the pad is above VDD/2 plus ``zq_offset_mv``.
@@ -140,6 +149,7 @@ Beyond those:
 - the deserialiser is released only at data tap 9 and edge tap 5, every word is complete before its capture edge, and words never pile up;
 - the data mux gives exactly one sampling edge a cycle while its deserialiser runs;
 - the channel receives bits in order and keeps enough transitions;
+- every bit of a marked write word leaves the serialiser with the driver's enable on over its whole span (k UI to k UI + 1 UI for RCK edge k);
 - the line's taps stay in order and VCTRL stays between its floor and VDD.
 
 A parameter error (missing, unknown, given twice, unparsed or out of range) stops the run.
@@ -336,4 +346,5 @@ What the model leaves out
 
 - Metastability of the tap gates and the deserialiser flops, and the timing of enable changes inside a cycle.
 - Write launch jitter, the pull-up legs (``drv_pu_code`` is not used) and the linearity of the pull-down between 0.4 VDD and VDD/2.
+- The delay of the driver's ``oe`` path apart from its data path. Because the model's bits leave up to one UI later than the circuit's, the enable check is stricter than the circuit at the end of a burst and up to one UI more lenient at its start.
 - The dependence of RCK jitter on the DLL's dither beyond the master line's own period.

@@ -32,7 +32,7 @@ module fradq_model (
   import fradq_params::*;
 
   localparam int LOOKAHEAD = 6;        // bits the memory side runs ahead of the RCK edge
-  localparam int CAPTURE_LAG = 4;      // UIs before a write bit is captured, so that its successors are sent
+  localparam int CAPTURE_LAG = 8;      // UIs before a write bit is captured, so that its successors are sent
 
   logic   rck;
   longint cycle, divided_cycle;
@@ -50,7 +50,7 @@ module fradq_model (
   pad u_pad (.odt_en, .drv_pd_code);
   zq u_zq (.rck, .zq_en, .zq_code, .zq_cmp);
   memory_side u_memory (.mem_train);
-  serialiser u_serialiser (.ck250, .cycle(divided_cycle), .tx_data, .tx_oe);
+  serialiser u_serialiser (.ck250, .cycle(divided_cycle), .tx_data);
 
   initial begin
     vdd = get("vdd_v");
@@ -82,38 +82,101 @@ module fradq_model (
                - u_pad.write_swing_v() * own_driver(lane, t);
   endfunction
 
+  // DRIVER ENABLE
+  // The driver takes tx_oe straight from the logic, so its enable changes on the ck250 edge that
+  // launches tx_oe and not with the serialiser's word. The oe path to the pad is taken to be as
+  // long as a bit's, so the enable is compared with a bit's span from its RCK edge.
+  real enable_time [$];
+  bit  enable_value [$];
+
+  initial begin
+    enable_time.push_back(0);
+    enable_value.push_back(0);
+  end
+
+  always @(posedge ck250) begin
+    automatic real launch_ps = $realtime;
+    #1;
+    if ($isunknown(tx_oe)) fail("driver", "tx_oe unknown");
+    else if (tx_oe !== enable_value[$]) begin
+      enable_time.push_back(launch_ps);
+      enable_value.push_back(tx_oe);
+    end
+  end
+
+  // The enable at t as far as the logic has launched it.
+  function automatic bit enable_at(real t);
+    bit on = enable_value[0];
+    foreach (enable_time[i]) if (enable_time[i] <= t) on = enable_value[i];
+    return on;
+  endfunction
+
+  // Whether the enable stays on from t to t + UI. Changes before t are dropped, so calls must
+  // come in time order.
+  function automatic bit enable_through(real t);
+    bit on;
+    while (enable_time.size() > 1 && enable_time[1] <= t) begin
+      void'(enable_time.pop_front());
+      void'(enable_value.pop_front());
+    end
+    on = enable_value[0];
+    foreach (enable_time[i]) if (enable_time[i] > t && enable_time[i] < t + UI && !enable_value[i]) on = 0;
+    return on;
+  endfunction
+
   // SOURCES, ON THE RISING RCK EDGE
-  // The memory side runs LOOKAHEAD bits ahead and the serialiser two, so that every bit that
-  // reaches a sampler before its instant is known when it samples. Write bits leave at their
+  // The memory side runs LOOKAHEAD bits ahead and the serialiser TX_AHEAD, so that every bit that
+  // reaches a sampler before its instant is known when it samples. The slice's own pad takes the
+  // enable known by then, which can trail tx_oe by up to three UIs. Only read samples near a
+  // write see that, and the logic uses none of them. The write bits go to the channel
+  // TX_BEHIND UIs late, once the enable over their whole span is known. They leave at their
   // nominal times, without the RCK jitter.
   localparam int TX_AHEAD = 2;
+  localparam int TX_BEHIND = 2;
 
-  bit  write_on [longint];
-  real write_start [longint];
+  logic [7:0] sent_lanes [longint];
+  bit         sent_written [longint];
+  bit         write_on [longint];
+  real        write_start [longint];
 
   always @(posedge rck) begin
     logic [7:0] lanes;
     automatic longint     m = cycle + LOOKAHEAD;
     automatic longint     n = cycle + TX_AHEAD;
+    automatic longint     k = cycle - TX_BEHIND;
     bit         on;
 
     lanes = u_memory.next_bits(m);
     for (int b = 0; b < 8; b++) u_channel.push(u_channel.READ, b, m, !lanes[b], u_memory.edge_ps(b, m));
 
-    on = u_serialiser.driven(n, lanes);
-    write_on[n] = on;
-    write_start[n] = real'(n) * UI + u_serialiser.delay_ps;
+    // own pad
+    sent_written[n] = u_serialiser.next_bits(n, lanes);
+    sent_lanes[n] = lanes;
+    on = enable_at((real'(n) + 0.5) * UI);
     for (int b = 0; b < 8; b++) begin
       own_start[b][1] = own_start[b][0];
       own_low[b][1] = own_low[b][0];
-      own_start[b][0] = write_start[n];
+      own_start[b][0] = real'(n) * UI + u_serialiser.delay_ps;
       own_low[b][0] = on && !lanes[b];
-      u_channel.push(u_channel.WRITE, b, n, on && !lanes[b], write_start[n]);
+    end
+
+    // line to the memory side
+    if (sent_lanes.exists(k)) begin
+      automatic bit held = enable_through(real'(k) * UI);
+      on = enable_at((real'(k) + 0.5) * UI);
+      if (sent_written[k] && !held)
+        fail("driver", $sformatf("bit %0d of a write word left the serialiser with the driver off", k));
+      write_on[k] = sent_written[k];
+      write_start[k] = real'(k) * UI + u_serialiser.delay_ps;
+      for (int b = 0; b < 8; b++) u_channel.push(u_channel.WRITE, b, k, on && !sent_lanes[k][b], write_start[k]);
+      sent_lanes.delete(k);
+      sent_written.delete(k);
     end
   end
 
   // WRITE CAPTURE, ON THE FALLING RCK EDGE
-  // The memory samples each written bit at its eye centre against the middle of the write swing.
+  // The memory samples each bit of a write word at its eye centre against the middle of the
+  // write swing, whether the driver is on or not.
   longint unsigned capture_state;
   initial capture_state = seed_for(7, 0);
 

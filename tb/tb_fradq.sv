@@ -5,6 +5,9 @@ module tb_fradq;
 
   localparam int BITS = 8;
   localparam int RECEIVE_LATENCY = 5;      // rd_en in cycle c, rd_valid in cycle c + 5
+  localparam int WRITE_LATENCY = 16;       // UI from the start of the wr_en cycle to the launch of bits 0 to 3
+  localparam int WRITE_PREAMBLE = 1;       // CK250 cycles of tx_oe before a write word's first half
+  localparam int WRITE_POSTAMBLE = 2;      // and after its second half
 
   // CONTRACT SIGNALS
   logic                 ck125, ck250, rst_n;
@@ -74,7 +77,8 @@ module tb_fradq;
 
   // CONTROLLER SIDE
   // Read words are handed to the memory side two cycles ahead and marked with rd_en in their
-  // own cycle. Each lane sends its own PRBS7 or PRBS31 stream.
+  // own cycle. Each lane sends its own PRBS7 or PRBS31 stream. Write words are random unless a
+  // case queues its own, and the memory side takes them at the write latency.
   bit          reading, writing, use_prbs31;
   longint      word_cycle;
   logic [63:0] planned [longint];
@@ -84,6 +88,7 @@ module tb_fradq;
   longint      read_words, read_bit_errors, latency_first, latency_changes;
   int          latency;
   logic [63:0] written [$];
+  logic [63:0] burst [$];
 
   function automatic logic [63:0] next_read_word();
     logic [63:0] word;
@@ -120,12 +125,40 @@ module tb_fradq;
       expected_cycle.push_back(word_cycle);
       planned.delete(word_cycle);
     end else rd_en <= 0;
-    if (writing) begin
-      automatic logic [63:0] word = {$urandom(), $urandom()};
+    if (writing || burst.size() > 0) begin
+      automatic logic [63:0] word = burst.size() > 0 ? burst.pop_front() : {$urandom(), $urandom()};
       wr_en <= 1;
       wr_data <= word;
       written.push_back(word);
+      u_model.u_serialiser.mark_write(8 * word_cycle + WRITE_LATENCY);
+      want_drive(8 * word_cycle + WRITE_LATENCY);
     end else wr_en <= 0;
+  end
+
+  // DRIVER ENABLE CHECK
+  // tx_oe must be high on exactly the ck250 edges from the preamble of a write word to its
+  // postamble, counted by the RCK edge behind each, and odt_en low on every one of them.
+  bit oe_wanted [longint];
+  int oe_edges, oe_wrong, odt_clashes;
+
+  initial begin
+    oe_edges = 0;
+    oe_wrong = 0;
+    odt_clashes = 0;
+  end
+
+  function automatic void want_drive(longint first_half);
+    for (longint n = first_half - 4 * WRITE_PREAMBLE; n <= first_half + 4 + 4 * WRITE_POSTAMBLE; n += 4)
+      oe_wanted[n] = 1;
+  endfunction
+
+  always @(posedge ck250) begin
+    automatic longint n = u_model.divided_cycle;
+    #1;
+    if (tx_oe === 1'b1) oe_edges++;
+    if ((tx_oe === 1'b1) != oe_wanted.exists(n)) oe_wrong++;
+    if (tx_oe === 1'b1 && odt_en !== 1'b0) odt_clashes++;
+    if (oe_wanted.exists(n)) oe_wanted.delete(n);
   end
 
   // READ CHECK
@@ -334,6 +367,8 @@ module tb_fradq;
           for (int b = 0; b < BITS; b++)
             if (u_model.u_memory.captured[w * 8 + j][b] != written[w][b * 8 + j]) write_bit_errors++;
     if (write_bit_errors > 0) miss($sformatf("%0d written bits wrong at the memory side", write_bit_errors));
+    if (oe_wrong > 0) miss($sformatf("tx_oe wrong on %0d ck250 edges", oe_wrong));
+    if (odt_clashes > 0) miss($sformatf("odt_en high with tx_oe on %0d ck250 edges", odt_clashes));
   endtask
 
   // SCAN RESULT
@@ -418,6 +453,27 @@ module tb_fradq;
       end
       finish_case($sformatf("taps_before=%s taps_after=%s written_words=%0d write_bit_errors=%0d %s",
                             taps_before, taps_after, written.size(), write_bit_errors, read_figures()));
+    end
+
+    // One burst between reads, whose first and last words are all zeros, because a pad left to
+    // the termination reads one and so shows every bit sent with the driver off.
+    else if (case_name == "write_burst") begin
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        read_for(300);
+        burst.push_back('0);
+        repeat (4) burst.push_back({$urandom(), $urandom()});
+        burst.push_back('0);
+        while (burst.size() > 0) @(posedge ck125);
+        repeat (16) @(posedge ck125);
+        if (tx_oe !== 1'b0) miss("driver still on 16 cycles after the burst");
+        read_for(300);
+        check_reads(580);
+        check_writes();
+      end
+      finish_case($sformatf("written_words=%0d write_bit_errors=%0d oe_edges=%0d oe_wrong=%0d odt_clashes=%0d %s",
+                            written.size(), write_bit_errors, oe_edges, oe_wrong, odt_clashes, read_figures()));
     end
 
     else if (case_name == "wander_alignment") begin

@@ -163,5 +163,7 @@ Open points
   simulated. The model carries ``tx_oe`` with its word and the logic bench cannot see it. The
   transistor decks do not cover it either, as the write deck of the lane holds ``oe`` high and bench
   ``tx`` drops ``oe`` after its checked words have left.
+  The logic now holds ``tx_oe`` with a preamble and a postamble, and the model's driver takes it
+  apart from the word (note on the write enable).
 - ``tx_delay_ps`` is an estimate of 476 ps at every corner, where bench ``tx`` gives 476, 595 and
   365 ps from ``ck1g`` to the pad (tt, ss_hot, ff_cold).
