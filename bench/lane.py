@@ -33,16 +33,18 @@ RESET_DATA_TAP = 9
 
 # TIMELINE
 DATA_START = 1 * NS
-# The read deck powers up from zero, and its sampling clock runs steadily only after about 20 ns
-# at tt and 23 ns at ss_hot, once the receiver, the starving bias and the mux gates have settled,
-# so the release of the dividers and deserialisers waits for it.
-RX_RESET_END = 28 * NS     # release at the reset taps
-# The pump stays at code 0 until then, because the detector sees no steady clock before it.
-PUMP_START = RX_RESET_END
+# The read deck powers up from zero. The master line runs from about 30 ns, and the muxes' outputs
+# run steadily only from about 37 ns at tt and 40 ns at ff_cold (receiver bias, starving bias and
+# the mux gates settle first). The deserialisers' release is launched on CK250 and taken on the
+# next falling edge of sck, so it must wait for a running sck, as the logic's release does after
+# lock; an earlier release is taken on sck's first edge, some CK250 cycles late, and leaves the
+# word clock where the capture on CK250 can fail.
+PUMP_START = 28 * NS       # the detector sees no steady clock before it
+RX_RESET_END = 48 * NS     # release at the reset taps
 # The steps to the trained taps start after the release. Words are aligned only at the trained
 # taps, as the logic does after its edge loop, because the reset tap can sit near a bit boundary
 # at the slow corner.
-FIRST_STEP = 36 * NS
+FIRST_STEP = 56 * NS
 ALIGN_WORDS = 3
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
 STEP_BREAK = 4.5 * NS
@@ -363,16 +365,20 @@ def align(run, vdd):
     latency = min(latencies, key=lambda value: lm.word_errors(words, bases, victim, value))
     edges, _ = captured_words(waves, vdd, run["settled"], ALIGN_WORDS, "rx_edge")
     shift = min(EDGE_SLOTS, key=lambda value: lm.edge_errors(edges, bases, victim, latency, value)[0])
-    errors = lm.word_errors(words, bases, victim, latency)
-    if errors:
-        raise LaneError(f"no word latency matches the alignment words ({errors} bits wrong at the best)")
-    return latency, shift
+    return latency, shift, lm.word_errors(words, bases, victim, latency)
 
 
 def read_figures(setup, run, vref_code_volts):
     waves, victim, vdd = run["waves"], run["victim"], setup.vdd
     time = waves["time"]
-    latency, shift = align(run, vdd)
+    sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), vdd / 2, +1)
+    before = sck[(sck > RX_RESET_END - 4 * UI) & (sck < RX_RESET_END + UI)]
+    if len(before) < 4 or np.diff(before).max() > 1.2 * UI:
+        raise LaneError("the data sampler's clock does not run steadily at the deserialisers' release")
+
+    # A latency that leaves bits wrong in the alignment words is kept, as the logic's alignment would
+    # keep its best, and the compared words then count the errors.
+    latency, shift, align_errors = align(run, vdd)
 
     words, bases = captured_words(waves, vdd, run["compare"], WORDS, "rx_data")
     errors = lm.word_errors(words, bases, victim, latency)
@@ -382,7 +388,6 @@ def read_figures(setup, run, vref_code_volts):
     # eye, energy and settled state over the bits taken at the trained taps
     dq = lm.column(waves, "v(dq)")
     delay, _ = bit_timing(time, dq, victim, run["settled"], run["stop"] - 2 * NS)
-    sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), vdd / 2, +1)
     instants = sck[(sck > run["settled"]) & (sck < run["stop"] - 4 * NS)]
     if len(instants) < 64:
         raise LaneError("too few bits at the trained taps")
@@ -409,7 +414,7 @@ def read_figures(setup, run, vref_code_volts):
     aggressors = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), run["compare"], stop)
                      for net in ("agg_a", "agg_b"))
     return {"errors": errors, "bits": WORDS * 4, "edge_errors": wrong_edges, "edge_bits": compared_edges,
-            "latency": latency, "edge_slot": shift,
+            "latency": latency, "edge_slot": shift, "align_errors": align_errors,
             "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
             "aggressor_edges": aggressors, "delay": delay, "first": int(bit_index(instants[:1], delay)[0]),
             "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12, "sample_phase_ps": sample_phase / 1e-12,
@@ -523,6 +528,7 @@ def run_lane(setup):
         "sample_phase_ps": read["sample_phase_ps"], "model_phase_ps": model["model_phase_ps"],
         "vctrl": bias[0], "vbp": bias[1], "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
         "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
+        "align_errors": read["align_errors"],
         "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],
         "vref_code": code, "model_train_us": model["train_us"],
         "drv_pd_code": pd_code, "drv_pd_ohm": codes["pd_ohm"][pd_code],

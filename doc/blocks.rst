@@ -114,4 +114,4 @@ Levels above
    * - ``build/channel/channel.spice``
      - ``chan3 an vn bn af vf bf ref`` (aggressor, victim, aggressor; near ends at the slice), ``chanck tn cn tf cf ref`` (RCK pair), written by ``channel/gen_channel.py``
    * - ``netlist/lane.spice``
-     - ``fradq_rck`` (RCK pads, receiver, buffer), ``fradq_taps`` (padding cells and slaved line), ``fradq_clock`` (with the DLL and dividers), ``fradq_dq`` (DQ pad, termination, VREF, samplers), ``fradq_idle_drv``, and the three deck levels ``fradq_read``, ``fradq_scan`` and ``fradq_write``
+     - ``fradq_rck`` (RCK pads, receiver, buffer), ``fradq_taps`` (padding cells and slaved line), ``fradq_clock`` (with the DLL and dividers), ``fradq_dq`` (DQ pad, termination, VREF, samplers), ``fradq_idle_drv``, and the two deck levels ``fradq_read`` and ``fradq_write``

@@ -35,7 +35,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - Far-end crosstalk of -22 dB over 6 dB of loss is a coupling near 50 ps, so two aggressors 0.5 UI off can take 320 to 460 mV of a 460 mV eye at the edge-centred tap.
      - blocker
      - The budget carries four times the computed crosstalk peak, and training scans the data tap's offset and VREF with the aggressors running.
-     - Bench ``channel`` prints ``coupling_ps`` (57.6) and ``xtalk_peak_mv`` (111.7 per aggressor) in CI. Bench ``lane`` row ``read_eye`` at ss_hot has not run yet (pending). The model's eye at each offset is not built yet (pending ``model_agreement``).
+     - Bench ``channel`` prints ``coupling_ps`` (57.6) and ``xtalk_peak_mv`` (111.7 per aggressor) in CI. Bench ``lane`` row ``read_eye`` at ss_hot has not run yet (pending). Bench ``lane`` prints the model's eye of the lane's bit at the tap that the logic trained on the model beside the transistor eye at the same tap and VREF code (row ``model_agreement`` at three corners).
    * - R5
      - Ending training or changing mode at a wander trough loads a tap 2 or 3 steps away and adds a pulse.
      - major
@@ -75,7 +75,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - The eye scan's tap offset spends timing margin that the budget has already used, tap quantisation under bang-bang votes is up to 125 ps rather than 62 ps, and the scan ranks height alone.
      - major
      - Rank each offset and VREF by the smallest opening across the budgeted timing error, and recompute the timing and tap-range budgets around the chosen offset.
-     - The lane script's own eye scan ranks by the smallest opening over a tap either side. The budget recomputation and the tracking row with aggressors are not built yet (pending ``review_s3``).
+     - The logic's eye scan ranks each offset and VREF code by the smallest opening over a tap either side, and bench ``lane`` samples at the logic's choice. The model's tracking row with aggressors misses, and three recorded attempts at an offset choice that covers the tracking spread are in the eye-scan offset note (pending ``tracking_errors``). The budget recomputation is not built (pending ``review_s3``).
 
 Second round
 ------------

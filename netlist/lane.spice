@@ -110,28 +110,6 @@ xdeser_d q_d sck_d ck250 rx_rst rx_data0 rx_data1 rx_data2 rx_data3 vddrx vss de
 xdeser_e q_e sck_d ck250 rx_rst rx_edge0 rx_edge1 rx_edge2 rx_edge3 vddrx vss deser4e
 .ends
 
-* EYE SCAN PATH
-* The read path less the DLL loop, the edge mux and the deserialisers, for the eye scan that stands
-* in for training. VCTRL is held by the DLL's own filter capacitor at its locked value.
-.subckt fradq_scan dq rck_t rck_c
-+ rx_sel_d0 rx_sel_d1 rx_sel_d2 rx_sel_d3 rx_sel_d4 rx_sel_d5 rx_sel_d6 rx_sel_d7
-+ rx_sel_d8 rx_sel_d9 rx_sel_d10 rx_sel_d11 rx_sel_d12 rx_sel_d13 rx_sel_d14
-+ odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 sck_d q_d vddrx vddtx vddq vss
-xrck rck_t rck_c ck1g vddrx vddq vss fradq_rck
-xload ck1g vctrl vbp vddrx vss fradq_ck1g_load
-xmaster ck1g master_out master_tap vctrl vbp vddrx vss dlycell
-xbias vctrl vbp vddrx vss dllbias
-xfilter vctrl vss dllcap
-xtaps ck1g vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddrx vss fradq_taps
-xmux_d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ rx_sel_d0 rx_sel_d1 rx_sel_d2 rx_sel_d3 rx_sel_d4 rx_sel_d5 rx_sel_d6 rx_sel_d7
-+ rx_sel_d8 rx_sel_d9 rx_sel_d10 rx_sel_d11 rx_sel_d12 rx_sel_d13 rx_sel_d14 sck_d vddrx vss mux15
-cw_sck_d sck_d vss 5f $ wire estimate
-xdq dq odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 sck_d vss q_d q_e
-+ vddrx vddq vss fradq_dq
-xdrv dq vddq vss fradq_idle_drv
-.ends
-
 * WRITE PATH
 * The serialiser and driver with every receive-side load on the pad. The samplers' clocks are
 * held low and the termination is off, as in a write. VCTRL of the ck1g loads is held by the

@@ -39,10 +39,11 @@ Read run
 
 The read deck starts with both muxes at the reset taps (9 and 5), VCTRL and its pMOS bias at the
 DLL start-up's lock values and VREF with every ladder tap at its value from the code sweep.
-The deck powers up from zero, and the sampling clock runs steadily only after about 20 ns at tt
-and 23 ns at ss_hot (receiver bias, starving bias and the mux gates settle first), so the
-deserialisers and dividers leave reset at 28 ns.
-From 36 ns the enables step both muxes one tap at a time to the logic's taps (make, the break
+The deck powers up from zero. The master line runs from about 30 ns, and the muxes' outputs run
+steadily only from about 37 ns at tt and 40 ns at ff_cold, so the deserialisers and dividers leave
+reset at 48 ns, with a running sampler clock (lane release note). The read fails when the data
+sampler's clock does not run steadily over the four UI before the release.
+From 56 ns the enables step both muxes one tap at a time to the logic's taps (make, the break
 4.5 ns later, the next make 8 ns after the last).
 Three words taken 16 ns after the last break stand in for the logic's word alignment: the script
 finds the word latency and the edge slot on them, and stops when no latency matches all twelve
