@@ -223,6 +223,46 @@ least two taps after the crosstalk peak over the whole tracking spread (an offse
 spread that tracking produces), or a tracking loop whose instants stay within one tap either side
 of the trained point. Both are changes to the logic and are not made here.
 
+Lane on the logic's codes
+-------------------------
+
+Bench ``lane`` now samples at the tap that the logic trained on the model for a skew-free bit with
+both neighbours 0.5 UI late, and prints the model's fixed-tap eye of that bit at the same tap and
+VREF code (``tb/model_eye.sv`` on the corner's measured parameters, 2032 samples) beside the
+transistor eye over its 144 bits. From the whole CI run of the commit before the one that carries
+this section (schematic lane, model from the same run's block decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tap
+     - transistor eye (mV), instant from the bit centre
+     - model eye (mV), instant
+     - error
+   * - tt
+     - 9
+     - 519.0 at +73.9 ps
+     - 550.2 at +42.6 ps
+     - 6.0 %
+   * - ss_hot
+     - 7
+     - 569.2 at +91.6 ps
+     - 556.7 at +76.7 ps
+     - 2.2 %
+   * - ff_cold
+     - 10
+     - 378.5 at +17.7 ps
+     - 511.1 at -8.2 ps
+     - 35.0 %
+
+The row ``model_agreement`` (at most 20 %) is met at tt and ss_hot and missed at ff_cold. There the
+model's eye against phase (288, 511 and 496 mV at taps 9, 10 and 11) peaks about one tap earlier
+than the transistor eye, which the CI run before it found at 516 mV at tap 11, one step of about
+125 ps later, where the lane's own eye scan had chosen to sample. Both instants are taken the same way at every corner, so the difference lies in the
+model's channel, pad or sampler at ff_cold, which has not been traced yet. The model's eye at the
+neighbouring taps was not compared with transistor runs there.
+
 What was not run
 ----------------
 
