@@ -25,7 +25,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - An analog word slip moves the per-bit word clock by whole UIs, so at some slip and tap the word update falls on the capture edge and tracking repeats or drops a word.
      - blocker
      - No slip. Each per-bit divider is released at tap 9 by a release launched on the common CK250, and word alignment moves to the logic's gearbox.
-     - Bench ``muxdeser`` row ``deser_word_errors`` steps the data tap over 0..14 under PRBS7. Bench ``muxdeser`` runs in CI at three corners. The logic bench case ``gearbox_random`` releases each bit's deserialiser at its own word phase on the model and tracks across at least three taps at one latency.
+     - Bench ``muxdeser`` row ``deser_word_errors`` steps the data tap over 0..14 under PRBS7. Bench ``muxdeser`` runs in CI at three corners. The logic bench case ``gearbox_random`` releases each bit's deserialiser at its own word phase on the model and tracks across at least three taps at one latency. Bench ``lane`` fails a read whose data sampler clock does not run steadily at the release, after a release taken on the clock's first edge left the capture failing at ff_cold (lane release note).
    * - R3
      - A binary tap select retimed on the mux output is caught mid-change for some tap and makes a runt or an extra sample, and an unused code can stop the clock.
      - blocker

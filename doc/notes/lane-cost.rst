@@ -95,10 +95,10 @@ We timed 20 ns of the write deck at tt, one thread each, on a machine running ei
 Figures
 -------
 
-ngspice's own analysis time a simulated nanosecond, one thread a deck, in the CI run of the commit
-before the one that carries this table (three lanes, bench blocks and the other benches side by
-side on eight cores). The read deck now runs 205 to 213 ns (alignment at the trained taps after a
-16 ns settle) and the scan 172 ns (its window starts at 40 ns).
+ngspice's own analysis time a simulated nanosecond, one thread a deck, in the whole CI run of
+commit dde6360 (three lanes, bench blocks and the other benches side by side on eight cores). The
+read deck there runs 220 to 233 ns (release at 48 ns, steps from 56 ns, alignment after a 16 ns
+settle) and the write deck 152 ns.
 
 .. list-table::
    :header-rows: 1
@@ -108,19 +108,16 @@ side on eight cores). The read deck now runs 205 to 213 ns (alignment at the tra
      - ss_hot
      - ff_cold
    * - read
-     - 12.5 s
-     - 11.6 s
-     - 16.1 s
-   * - scan
-     - 9.4 s
-     - 9.1 s
-     - 10.6 s
+     - 17.0 s
+     - 16.4 s
+     - 19.9 s
    * - write
-     - 8.0 s
-     - 7.7 s
-     - 9.8 s
+     - 11.7 s
+     - 11.6 s
+     - 12.9 s
 
-The read deck is the long pole: about 55 minutes of ngspice time at ff_cold in that run, after
-the DLL run, the code sweep and the scan beside the write. The spec check of the whole CI run took
-90 minutes of wall time, over the 75 minutes that the plan allows.
+The read deck is the long pole: the lane at ff_cold finished 89 minutes after the spec check
+began, after 9 to 14 minutes of block runs and the model at each corner, and the spec check took 89 minutes of
+wall time in all, over the 75 minutes that the plan allows. The decks ran 24 to 41 % slower a
+simulated nanosecond than in the CI run before; the cause was not measured.
 Every 1,000 devices cut from the read deck would save about 15 minutes of it.

@@ -41,7 +41,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 Every transistor figure below is from a schematic simulation with junction areas and estimated wire loads.
 Nothing is extracted yet, so the DLL line in every lane and DLL row is the schematic's, not the drawn line that the specification names for `prbs_read`, `prbs_write` and the DLL rows.
-"CI" means the figure comes from the whole `signoff run signoff/fradq.toml` of `.ci/run` on a clean clone of the commit before the one that carries this table (the two differ only in documents); "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
+"CI" means the figure comes from the whole `signoff run signoff/fradq.toml` of `.ci/run` on a clean clone of commit dde6360, the commit before the pending row for `model_agreement` at ff_cold was added. That run ended SIGNOFF FAIL on exactly that row (35.0 % at ff_cold, not yet in `signoff/pending` then); every other failure was listed, and the faults check passed 3 of 3. The commits after it change only `signoff/pending` and documents, and the whole CI has not been run again on them. "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
 At each corner the lane first makes the block runs of bench blocks, trains the logic on the model with their parameters, and samples at the data tap, VREF code and driver codes that the logic found there. Its word latency and edge slot still come from the lane script's own alignment at the trained taps (pending `training_standin`).
 A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
@@ -50,21 +50,20 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | PRBS7 read errors, 128 bits compared, aggressors switching (schematic DLL line) | 0 | 0 | 0 | CI, bench lane |
 | PRBS7 write errors, 128 bits compared, aggressors switching (schematic DLL line) | 0 | 0 | 0 | CI, bench lane |
 | edge samples wrong, of those compared where the data holds | 0 of 64 | 0 of 63 | 0 of 64 | CI, bench lane |
-| aggressor transitions during the compared read bits | 135 | 135 | 135 | CI, bench lane |
-| read eye at the data slicer input at the trained tap (mV) | 537 | 590 | 516 | CI, bench lane |
-| write eye at the memory pad (mV, stretch row) | 370 | 492 | 283 | CI, bench lane |
-| receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.3 | 10.2 | 12.6 | CI, bench lane |
-| trained data tap, edge tap and VREF code (the lane's own eye scan), word latency (UI) | 10, 6, 34, 12 | 8, 4, 29, 13 | 11, 7, 40, 14 | CI, bench lane |
-| centre tap of a skew-free bit from the lane's eye scan, three padding cells | 8.77 | 6.73 | 10.15 | CI, bench lane |
-| tap 9 to sampler clock through the data mux (ps) | 484 | 620 | 388 | CI, bench lane |
-| driver pull-down at the chosen code (ohm), pull-up on the same code (ohm) | 40.0, 58.9 (code 34) | 40.1, 53.1 (code 45) | 40.5, 65.0 (code 26) | CI, bench lane |
-| write aggressors after the victim's edges (ps, 500 intended) | 504 | 269 | 706 | CI, bench lane |
-| read, scan and write decks, ngspice seconds a simulated ns | 12.5, 9.4, 8.0 | 11.6, 9.1, 7.7 | 16.1, 10.6, 9.8 | CI, bench lane |
+| aggressor transitions during the compared bits | 135 | 135 | 135 | CI, bench lane |
+| read eye at the data slicer input at the logic's tap (mV) | 519 | 569 | 378 | CI, bench lane |
+| the model's eye of the same bit at the same tap (mV), difference (%) | 550, 6.0 | 557, 2.2 | 511, 35.0 (row missed) | CI, bench lane (model) |
+| write eye at the memory pad (mV, stretch row) | 370 | 492 | 295 | CI, bench lane |
+| receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.3 | 10.2 | 12.5 | CI, bench lane |
+| the logic's data tap, edge tap and VREF code on the model, word latency (UI) | 9, 5, 33, 12 | 7, 3, 31, 12 | 10, 6, 38, 12 | CI, bench lane (model, then schematic) |
+| driver pull-down and pull-up at the logic's ZQ code (ohm) | 40.0, 58.9 (code 34) | 40.1, 53.1 (code 45) | 39.0, 62.6 (code 27) | CI, bench lane and bench blocks |
+| write aggressors after the victim's edges (ps, 500 intended) | 504 | 269 | 708 | CI, bench lane |
+| read and write decks, ngspice seconds a simulated ns | 17.0, 11.7 | 16.4, 11.6 | 19.9, 12.9 | CI, bench lane |
 | centre tap from the measured clock insertion, mux delay, aperture, step and data path | 8.62 | 6.38 | 9.99 | CI, bench blocks (schematic) |
-| driver pull-down at the code that the logic's ZQ calibration found on the model (ohm) | 40.0 (code 34) | not printed (the model run stops) | 39.0 | CI, bench blocks (schematic at the model's code) |
-| training from reset, 8 bits, DLL and calibration included (us) | 101.8 | not printed | 100.5 | CI, bench blocks (model) |
-| PRBS31 tracking errors, 8.0e6 bits, wander, jitter, noise, skew, neighbours 0.5 UI off | 781 | not printed | 5261 | CI, bench blocks (model estimate) |
-| locked DLL jitter (ps rms, stretch row) | 3.1 | not printed | 4.5 | CI, bench blocks (model) |
+| training from reset, 8 bits, DLL and calibration included (us) | 101.8 | 102.8 | 100.5 | CI, bench blocks (model) |
+| PRBS31 tracking errors, 8.0e6 bits, wander, jitter, noise, skew, neighbours 0.5 UI off | 955 | 1775 | 4769 | CI, bench blocks (model estimate) |
+| eye with crosstalk over the quiet eye, worst bit under tracking (stretch row) | -0.15 | -0.47 | -0.24 | CI, bench blocks (model) |
+| locked DLL jitter (ps rms, stretch row) | 3.1 | 2.1 | 4.5 | CI, bench blocks (model) |
 | eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
 | tap 0 to tap 8 at the end of start-up (ps), locked, tap-3 detector | 1002.2, 1, 0 | 994.2, 1, 0 | 1006.6, 1, 0 | CI, bench dll |
 | duty cycle of master tap 0 at lock (%) | 48.9 | 48.6 | 48.8 | CI, bench dll |
@@ -75,12 +74,28 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | VREF source impedance, largest (kohm) | 5.9 | 7.3 | 4.8 | CI, bench vref |
 | channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
 | far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
-| logic bench: cases, failed cases, outputs unknown after reset | 15, 1 (dll_no_jitter), 0 | | | CI, bench logic (no corner) |
+| logic bench: cases, failed cases, outputs unknown after reset | 16, 0, 0 | | | CI, bench logic (no corner) |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The read failures of the previous CI run (latency moved by a step at ss_hot, edge slot moved at ff_cold) had two causes, both in the lane bring-up note: the read deck started the delay cells' pMOS bias a supply's worth high, so the words at the reset tap were taken on a slow line, and the edge sample was retimed on the falling data clock, which races the edge sampler's next decision.
+The first lane run on the logic's codes read wrong words at ff_cold: the read deck released the deserialisers before the sampler clock ran, so the release was taken on the clock's first edge more than two CK250 cycles late, and at the logic's tap 10 the capture on CK250 took words that had not fully formed. The deck now releases at 48 ns with the clock running (lane release note).
+At ff_cold the transistor eye at the logic's tap is 378 mV while the model gives 511 mV there; the model's eye peaks about one tap earlier than the transistor's at that corner, and the cause is not traced yet (model eye note, pending `model_agreement`).
 The model's tracking run misses at every corner because the eye scan's offset does not keep the tracking spread away from the crosstalk peak (model eye note); three attempts at the offset choice are in the eye-scan offset note, and the row stands in `signoff/pending`.
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
+
+In that run the spec check took 5322 s (89 minutes) and the faults check 826 s, about 105 minutes of wall time for `.ci/run` in all, over the 75 minutes that the plan allows. The benches share eight cores; each finished this long after the spec check began:
+
+| bench | runs | finished after (minutes) |
+| --- | --- | --- |
+| dll | 3 corners and 10 mismatch samples at tt | 9 to 34 |
+| slicer | 10 mismatch samples at tt | 24 to 32 |
+| logic | once | 35 |
+| blocks | 3 corners | 35 to 46 |
+| muxdeser | 3 corners | 41 to 42 |
+| vref | 3 corners | 42 to 43 |
+| channel | once | 43 |
+| lane | 3 corners | 73, 73 and 89 (tt, ss_hot, ff_cold) |
+
+The times are those of the last file written in each run folder, counted from the first.
 
 The read eye at tt, at the trained tap with both aggressors switching, from the same CI run (plotted by `bench/lane_eye.py` from the run folder):
 
