@@ -134,8 +134,9 @@ not found why.
 
 Attempt 3 also failed ``wander_alignment`` of the logic bench (342 read bit errors, the same latency
 and word alignment after all four trainings). It is the only bench case that trains with
-``track_en`` set, and it passes with the fixed-tap scan. Every other case passed except the known
-miss ``dll_no_jitter``.
+``track_en`` set, and it passes with the fixed-tap scan. Every other case passed except
+``dll_no_jitter``, which missed in every run then, before the lock detector's reversal counter was
+added.
 
 Open points
 -----------

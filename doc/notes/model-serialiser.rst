@@ -146,8 +146,8 @@ The read figures at ss_hot do not change, because the block case only reads. The
 at every corner come from the offset choice of the eye scan (model eye note), not from the
 serialiser.
 
-``make -C tb logic JOBS=1`` passes 14 of 15 cases. ``dll_no_jitter`` misses as before (DLL not
-locked), and ``read_write_read`` passes with 60 words written and 0 bits wrong at the memory side.
+``make -C tb logic JOBS=1``, run before the lock detector's reversal counter was added, passed 14 of
+15 cases. ``dll_no_jitter`` missed as before (DLL not locked), and ``read_write_read`` passed with 60 words written and 0 bits wrong at the memory side.
 ``make -C tb model`` gives 0 to 3 of 3884 PRBS7 bits wrong per bit at tap 9 and no model assertion,
 as before. ``make -C rtl lint`` is clean. The fixed-tap eye was not run, because it holds the write
 path idle, and no transistor deck was run, because no netlist changed.
