@@ -259,10 +259,53 @@ this section (schematic lane, model from the same run's block decks):
 The row ``model_agreement`` (at most 20 %) is met at tt and ss_hot and missed at ff_cold. There the
 model's eye against phase (288, 511 and 496 mV at taps 9, 10 and 11) peaks about one tap earlier
 than the transistor eye, which the CI run before it found at 516 mV at tap 11, one step of about
-125 ps later, where the lane's own eye scan had chosen to sample. Both instants are taken the same way at every corner, so the difference lies in the
-model's channel, pad or sampler at ff_cold, which has not been traced yet. The model's eye at the
-neighbouring taps was not compared with transistor runs there.
+125 ps later, where the lane's own eye scan had chosen to sample. Both instants are taken the same way at every corner.
 
+To see the whole curve, the CI run's read waves were sampled again at the data sampler's clock edges
+shifted in 50 ps steps, with the bit at each instant from the pad's crossings (transistor eye, mV,
+against the instant from the bit centre):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - about -130 ps
+     - about -30 ps
+     - about +70 ps
+     - about +170 ps
+     - about +270 ps
+     - largest
+   * - tt
+     - 122 at -126
+     - 365 at -26
+     - 519 at +74
+     - 565 at +174
+     - 453 at +274
+     - 565 at +174 ps
+   * - ss_hot
+     - 283 at -108
+     - 450 at -8
+     - 569 at +92
+     - 559 at +192
+     - 438 at +292
+     - 587 at +142 ps
+   * - ff_cold
+     - 146 at -132
+     - 278 at -32
+     - 454 at +68
+     - 514 at +168
+     - 408 at +268
+     - 514 at +168 ps
+
+The model's fixed-tap eye of the same bit peaks near the bit centre instead (550 mV at +43 ps at
+tt, 557 mV at +77 ps at ss_hot, 511 mV at -8 ps at ff_cold, falling to 440, 506 and 288 mV a tap
+earlier). The transistor eye therefore sits about 100 to 130 ps later against the bit centre than
+the model's at every corner, and its crosstalk dip lies near -130 to -210 ps rather than the
+model's -217 ps. The logic trains on the model, so it picks a tap about one step early for the
+transistors. At tt and ss_hot the transistor eye is still wide there, while at ff_cold the chosen
+instant lands on its steep side. The cause of the shift (the pad's and samplers' load on the
+victim's edges, which the model's pulses from the channel generator leave out, is the first
+candidate) has not been traced.
 What was not run
 ----------------
 
