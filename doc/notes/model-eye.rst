@@ -303,9 +303,10 @@ earlier). The transistor eye therefore sits about 100 to 130 ps later against th
 the model's at every corner, and its crosstalk dip lies near -130 to -210 ps rather than the
 model's -217 ps. The logic trains on the model, so it picks a tap about one step early for the
 transistors. At tt and ss_hot the transistor eye is still wide there, while at ff_cold the chosen
-instant lands on its steep side. The cause of the shift (the load of the pad, both samplers, the termination and the idle driver's legs on the
-victim's edges is the first candidate, because ``model/pulses.py`` puts a fixed 200 fF at each
-pad) has not been traced.
+instant lands on its steep side. The cause of the shift has not been traced. The first candidate is
+the load of the pad, both samplers, the termination and the idle driver's legs on the victim's
+edges, because ``model/pulses.py`` puts a fixed 200 fF at each pad.
+
 What was not run
 ----------------
 
