@@ -1,5 +1,10 @@
 slicer offset, kickback and clock-to-q at mid VREF code
 
+* At ff_cold the first Newton attempt of each operating point fails once the driver's legs are
+* on the pad, and gmin stepping then fails as well after hundreds of iterations. Source
+* stepping alone reaches the same point in a tenth of the time, so gmin stepping is skipped.
+.option gminsteps=0
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdl vddl 0 {vdd}
@@ -32,6 +37,21 @@ vodt odt 0 0
 xesd pad vdd vss padesd
 xterm pad odt vdd vss rterm
 cwpad pad vss 8f $ wire estimate
+
+* IDLE DRIVER
+* As in the lane's read path, every leg is off with its gate at the rail that its pre-driver
+* holds.
+xlegs_pd vss vss vss vss vss vss pad vdd vss drvpd
+xlegs_pu vdd vdd vdd vdd vdd vdd pad vdd vss drvpu
+cwdrv pad vss 15f $ wire estimate
+
+* A second idle driver follows the pad through its own 40 ohm, and its current gives the
+* driver's share of the pad capacitance at the pad's own bias.
+eshare sharesrc 0 pad 0 1
+rshare sharesrc sharepad 40
+xshare_pd vss vss vss vss vss vss sharepad vdd vss drvpd
+xshare_pu vdd vdd vdd vdd vdd vdd sharepad vdd vss drvpu
+cwshare sharepad vss 15f $ wire estimate
 
 * INPUT
 * Run 1 finds the threshold roughly on a fast ramp, run 2 crosses it slowly up and down, and
@@ -133,7 +153,9 @@ alter vodt dc = $&drive
 ac lin 1 500meg 500meg
 let padcur = (v(src) - v(pad)) / 40
 let pad_cap_ff = imag(padcur / v(pad)) / (2 * pi * 500e6) * 1e15
-print pad_cap_ff
+let sharecur = (v(sharesrc) - v(sharepad)) / 40
+let driver_cap_ff = imag(sharecur / v(sharepad)) / (2 * pi * 500e6) * 1e15
+print pad_cap_ff driver_cap_ff
 alter vodt dc = 0
 
 * RUN 1 COARSE RAMP

@@ -123,6 +123,19 @@ echo pd_ohm_used = $&pdnear_ohm
 alter vcodepd dc = $&pdnear
 alter vcodepu dc = $&punear
 
+* unit leg current at the write levels
+* The pull-down holds the low level and the pull-up starts every rise from it, so both are
+* taken with the pad at 0.4 VDD.
+let pdleg = abs(i(vpadz)[pdnear]) / pdnear * 1e3
+echo pd_leg_ma = $&pdleg
+set puleg_code = $&punear
+let lowlevel = 0.4*supply
+alter vpadu dc = $&lowlevel
+alter vcode dc = $&punear
+op
+let puleg = abs(i(vpadu)) / $puleg_code * 1e3
+echo pu_leg_ma = $&puleg
+
 * PATTERN
 tran 20p 64n
 
