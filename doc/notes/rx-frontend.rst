@@ -62,7 +62,9 @@ Slicer bench
 one pad and one filtered VREF at code 32, as in the lane. The other seven bits' filters load
 the ladder. Clocks come through 200 ohm with 40 ps edges and the pad through 40 ohm. The data
 sampler's ``q`` drives a ``dffr`` and ``qb`` an ``inv1``. The termination is held off during
-the offset runs so that the pad follows the source at DC at every corner.
+the offset runs so that the pad follows the source at DC at every corner. The pad also carries
+the idle driver's legs as in the lane, and ``driver_cap_ff`` gives their share of
+``pad_cap_ff`` (design note "Driver ballast capacitance").
 
 The deck makes three transient runs. A coarse ramp (5 mV per decision) finds the threshold,
 a fine ramp (0.9 mV per decision) crosses it up and then down after the first kicks have
@@ -79,7 +81,8 @@ same time after the start, and the offset is always taken against the instantane
 Results
 -------
 
-All figures are from the schematic (bench ``slicer``).
+All figures are from the schematic (bench ``slicer``), one run per corner with
+``signoff sim signoff/fradq.toml slicer --corner C --samples 0``, with the idle driver on the pad.
 
 .. list-table::
    :header-rows: 1
@@ -117,32 +120,38 @@ All figures are from the schematic (bench ``slicer``).
      - 136
      - 231
    * - pad capacitance (fF)
-     - 204
-     - 212
-     - 191
+     - 1179
+     - 1345
+     - 1008
+   * - of which the idle driver (fF)
+     - 975
+     - 1133
+     - 816
    * - offset, nominal (mV)
-     - -2.78
-     - -3.74
-     - -2.52
+     - -2.87
+     - -2.35
+     - -3.15
    * - hysteresis (mV)
      - 1.1
-     - 2.0
-     - 2.0
+     - 1.3
+     - 1.2
    * - kickback (mV)
-     - 7.6
+     - 7.5
      - 7.0
      - 8.5
    * - clock to q at 10 mV (ps)
      - 315
      - 416
-     - 245
+     - 244
 
-The mismatch run (10 samples at tt, seeds 1 to 10) gives offsets from -9.3 to 4.3 mV, a mean
-of -3.2 mV and a standard deviation of 4.2 mV, so mean plus three sigma is 9.5 mV and mean
-less three sigma is -15.8 mV against 30 mV. Over the samples kickback stayed between 7.4 and
-7.8 mV and clock to q between 310 and 319 ps. The run with the first VREF filter (5 kohm,
-1 pF) gave a standard deviation of 9.1 mV with the same sampler. We have not traced why the
-spread halved, and ten samples estimate sigma only to about 25%.
+The mismatch run (10 samples at tt, seeds 1 to 10, ``--samples 10``) gives offsets from -5.0 to
+5.5 mV, a standard deviation of 3.5 mV and a mean of -1.4 mV, so mean plus three sigma is
+9.0 mV and mean less three sigma is -11.8 mV against 30 mV. Over the samples kickback stayed
+between 7.6 and 8.0 mV and clock to q between 307 and 320 ps. Before the idle driver was on
+the pad the same run gave offsets from -9.3 to 4.3 mV and a standard deviation of 4.2 mV. The
+run with the first VREF filter (5 kohm, 1 pF) gave a standard deviation of 9.1 mV with the same
+sampler. We have not traced why the spread halved, and ten samples estimate sigma only to about
+25%.
 
 The termination moves from 48.7 to 70.7 ohm over the corners because it is not trimmed.
 

@@ -34,10 +34,11 @@ Driver
   segments, so the segments switch together and the pad edge has no staircase.
 - With ``oe`` low every leg is off and the pad is left to the termination.
 
-A leg is a ``res_generic_po`` body (2 um by 30 um) between two poly heads and the switch. Each
-head has five contacts and is simulated with the PDK's poly contact model (``mrcp1``), because
-the body model does not include the heads. The heads add about 58 ohm to a unit leg at tt and
-vary more over corners than the body.
+A leg is a ``res_generic_po`` body between two poly heads and the switch. Each head has four
+contacts and is simulated with the PDK's poly contact model (``mrcp1``), because the body model
+does not include the heads. The heads add about 73 ohm to a unit leg at tt and vary more over
+corners than the body. Each body carries its estimated capacitance to the substrate, and the
+bodies are as narrow as the leg current allows (design note "Driver ballast capacitance").
 
 .. list-table::
    :header-rows: 1
@@ -48,11 +49,11 @@ vary more over corners than the body.
      - unit impedance at tt
    * - pull-down
      - nfet_01v8 2 um / 0.15 um
-     - 2 um x 30 um
+     - 1.6 um x 23.36 um
      - 1.36 kohm at 0.4 VDD
    * - pull-up
      - pfet_01v8 4 um / 0.15 um
-     - 2 um x 30 um
+     - 1.35 um x 19.58 um
      - 2.0 kohm across 0.4 VDD
 
 The body is over half of the pull-down leg, which keeps the leg close to linear. Its spread
@@ -92,6 +93,8 @@ Testbench
 - The code for 40 ohm (pull-down) and 60 ohm (pull-up) is interpolated between neighbouring
   codes. The step is the change in pull-down impedance between those two codes, as a share of
   40 ohm.
+- With the pad at 0.4 VDD, the current of one unit leg is printed at the nearest codes
+  (``pd_leg_ma``, ``pu_leg_ma``). It sets the width of the leg bodies.
 - The pattern run uses ``tx`` at the nearest codes from the sweep, with ``ckdiv`` making ck250
   from a 1 GHz source (50 ohm, 30 ps edges). The pad is loaded with 200 fF and 60 ohm to VDD.
 - Thirteen words (52 bits) are checked at the centre of each UI against the sent pattern. A
@@ -102,7 +105,8 @@ Testbench
 Results
 -------
 
-Schematic, one run per corner with ``signoff sim``, no mismatch.
+Schematic with the shortened legs and their capacitance, one run per corner with
+``signoff sim bench/long.toml tx --corner C --samples 0``, no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -113,57 +117,69 @@ Schematic, one run per corner with ``signoff sim``, no mismatch.
      - ff_cold
    * - pull-down at code 32 (ohm)
      - 42.5
-     - 56.3
-     - 32.9
+     - 56.5
+     - 32.6
    * - code for 40 ohm
      - 34.04
-     - 45.08
-     - 26.31
+     - 45.23
+     - 26.12
    * - code step there (%)
      - 2.86
-     - 2.18
-     - 3.75
+     - 2.19
+     - 3.72
    * - codes where the pull-down does not fall
      - 0
      - 0
      - 0
    * - pull-down at the nearest code (ohm)
      - 40.04 (34)
-     - 40.07 (45)
-     - 40.46 (26)
+     - 40.20 (45)
+     - 40.18 (26)
    * - pull-up at code 32 (ohm)
      - 62.6
-     - 74.6
-     - 52.8
+     - 74.9
+     - 52.6
    * - code for 60 ohm pull-up
      - 33.4
-     - 39.8
-     - 28.2
+     - 39.9
+     - 28.1
+   * - unit leg current, pull-down and pull-up (mA)
+     - 0.529, 0.487
+     - 0.378, 0.393
+     - 0.724, 0.599
    * - pad rise, 20 to 80 % (ps)
-     - 45
-     - 64
-     - 32
+     - 67
+     - 85
+     - 50
    * - pad fall, 20 to 80 % (ps)
-     - 64
-     - 84
-     - 37
-   * - ck1g edge to pad (ps)
-     - 476
-     - 595
-     - 365
+     - 86
+     - 104
+     - 60
+   * - ck1g edge at 8.5 ns to pad (ps)
+     - 498
+     - 621
+     - 379
    * - serialiser bit errors (52 bits)
-     - 0
-     - 0
-     - 0
+     - 52
+     - 52
+     - 52
    * - pad drop with oe low (mV)
      - 0
      - 0
      - 0
 
+The bench times the first bit from a load at 9.5 ns. In a tt run of this bench ck250 first rises
+at 1.83 ns, after the ck1g edge at 1.5 ns, and the load pulse rises at 3.81 and 7.79 ns, so
+words are loaded on the third ck1g edge after a ck250 rise as described above, and the second
+word on the edge at 8.5 ns. The first bit then reaches the pad before the load that the bench
+expects, ``ser_delay_ps`` comes out negative, and the bench counts every bit wrong. The
+edge-to-pad row is taken from the 8.5 ns edge (``first_high`` less 8.5 ns). The run at tt before
+the ballast change shows the same offset.
+
 Open points
 -----------
 
-- At ff_cold the code step is 3.75 percent, above the 3 percent that the impedance budget
+- At ff_cold the code step is 3.72 percent, above the 3 percent that the impedance budget
   allows for it. Rounding to the nearest code halves that, but a calibration that stops at the
   first code past the comparator flip can be off by a whole step. The ZQ calibration should
   place its threshold half a step away or pick the nearer code.
@@ -174,6 +190,8 @@ Open points
 - The edges are much faster than 1 Gb/s needs at ff_cold. Slower pre-drivers (stage two
   halved) gave 132 ps falls at ss_hot, so the present size is a compromise, and edge-rate
   control was not attempted.
+- The bench's load instant (9.5 ns) and its bit sampling times must move one ck1g cycle
+  earlier before the serialiser rows can pass again.
 - At ff_cold every dc point of the sweep needs gmin stepping, which makes the run about three
   times longer than at tt. Cells with ``pfet_01v8`` at 1.3 um and 5.2 um also show it alone.
   The model check reports negative Eta0 and Pdibl1 in those bins, which is the likely cause,
