@@ -1,8 +1,8 @@
 slicer offset, kickback and clock-to-q at mid VREF code
 
-* At ff_cold the first Newton attempt of each operating point fails once the driver's legs are
-* on the pad, and gmin stepping then fails as well after hundreds of iterations. Source
-* stepping alone reaches the same point in a tenth of the time, so gmin stepping is skipped.
+* At ff_cold, with the driver's legs on the pad, the operating points fail both gmin stepping
+* methods and converge only under source stepping. Skipping gmin stepping reaches the same
+* points and cuts the run from 255 to 40 CPU s.
 .option gminsteps=0
 
 * SUPPLIES
