@@ -14,7 +14,7 @@ import characterise as ch  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 MODEL_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
-                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv"]
+                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -60,6 +60,9 @@ def block_figures(measured):
                                     aperture["aperture_ps"], data_path),
         "data_path_ps": data_path,
         "dq_channel_ps": measured["dq_channel_ps"],
+        "ladder_step_ps": measured["step"]["step_ps"],
+        "dq_swing_mv": 1e3 * measured["step"]["swing_v"],
+        "dq_xtalk_peak_mv": measured["step"]["xtalk_peak_mv"],
         "rck_channel_ps": clock["rck_channel_ps"],
         "clock_insertion_ps": clock["insertion_ps"],
         "slaved_step_ps": clock["step_ps"],
@@ -94,6 +97,9 @@ def model_figures_with_driver(measured, model):
     result = {"drv_pd_ohm": calibrated_impedance(measured["codes"]["pd_ohm"], code),
               "drv_pu_ohm": calibrated_impedance(measured["codes"]["pu_ohm"], code)}
     result.update(model)
+    # The model's delay runs from the start of the driver's ramp, the ladder's from its 50 % crossing.
+    result["model_step_ps"] = model["dq_delay_ps"] - ch.PULSE_EDGE_PS / 2
+    result["dq_delay_error_ps"] = abs(result["model_step_ps"] - measured["step"]["step_ps"])
     return finite(result)
 
 

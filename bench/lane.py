@@ -32,26 +32,23 @@ TAPS = 15
 RESET_DATA_TAP = 9
 
 # TIMELINE
+# The read deck starts settled: the supplies, VCTRL, its pMOS bias, VREF and the channel at their
+# values and every memory-end source high. RCK's first edge comes at 0.5 ns, and the master line,
+# the slaved line and both muxes run within 4 ns. The deserialisers' release is launched on CK250
+# and taken on the next falling edge of sck, so it must wait for a running sck, as the logic's
+# release does after lock.
 DATA_START = 1 * NS
-# The read deck powers up from zero. The master line runs from about 30 ns, and the muxes' outputs
-# run steadily only from about 37 ns at tt and 40 ns at ff_cold (receiver bias, starving bias and
-# the mux gates settle first). The deserialisers' release is launched on CK250 and taken on the
-# next falling edge of sck, so it must wait for a running sck, as the logic's release does after
-# lock; an earlier release is taken on sck's first edge, some CK250 cycles late, and leaves the
-# word clock where the capture on CK250 can fail.
-PUMP_START = 28 * NS       # the detector sees no steady clock before it
-RX_RESET_END = 48 * NS     # release at the reset taps
-# The steps to the trained taps start after the release. Words are aligned only at the trained
-# taps, as the logic does after its edge loop, because the reset tap can sit near a bit boundary
-# at the slow corner.
-FIRST_STEP = 56 * NS
+PUMP_START = 6 * NS        # the detector sees no steady clock before it
+RX_RESET_END = 10 * NS     # release at the reset taps
+FIRST_STEP = 18 * NS
 ALIGN_WORDS = 3
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
 STEP_BREAK = 4.5 * NS
-# A word leaves the deserialiser about 13 UI after its first bit is sampled, so the words read for
-# the alignment must wait that long after the last break as well as for the line to settle.
+# A word leaves the deserialiser about 13 UI after its first bit is sampled, so the words read
+# must wait that long after the last break as well as for the line to settle.
 SETTLE = 16 * NS
 WORDS = 32                 # 128 bits compared in each direction
+HALVES = 2                 # the read's compared words in two decks side by side
 WRITE_RESET_END = 10 * NS  # the write deck's dividers leave reset once its clock runs
 WRITE_START = 16 * NS
 WORD_LAUNCH = 1 * NS
@@ -75,13 +72,14 @@ class LaneError(Exception):
 
 
 class Setup:
-    def __init__(self, folder, vdd, includes, label, header, cells):
+    def __init__(self, folder, vdd, includes, label, header, cells, channel):
         self.folder = Path(folder)
         self.vdd = vdd
         self.includes = includes
         self.label = label
         self.header = header
         self.cells = cells
+        self.channel = channel
 
 
 # SIGNOFF SET-UP
@@ -106,7 +104,7 @@ def signoff_setup():
     includes = [f'.include "{header}"', f'.include "{cells}"']
     includes += [f'.include "{ROOT / level}"' for level in LEVELS]
     includes.append(f'.include "{channel / "channel.spice"}"')
-    return Setup(folder, vdd, includes, corner, header, cells)
+    return Setup(folder, vdd, includes, corner, header, cells, channel / "channel.spice")
 
 
 def run_logged(command, log):
@@ -147,7 +145,11 @@ def wave_fields(setup, name, vectors, charges=()):
 
 # STIMULUS
 
-def pwl(bits, start, vdd, edge=EDGE, period=UI):
+def pwl(bits, start, vdd, edge=EDGE, period=UI, idle=None):
+    """Bit i from start + i period; with idle given, the level before bit 0 is idle."""
+    if idle is not None:
+        bits = [idle] + list(bits)
+        start -= period
     points = [(0.0, vdd * bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
@@ -162,7 +164,8 @@ def clock_pwl(start, stop, vdd, invert=False, edge=EDGE):
     for _ in range(int(math.ceil(stop / UI)) + 2):
         bits += [1, 0]
     if invert:
-        bits = [1 - bit for bit in bits]
+        # The complement starts high too, so both lines and the channel sit at VDD until the first edge.
+        bits = [1] + [1 - bit for bit in bits[1:]]
     return pwl(bits, start - UI, vdd, edge, UI / 2)
 
 
@@ -243,14 +246,61 @@ def bias_values(bias):
     return {"VCTRL": f"{vctrl:.5f}", "VBP": f"{vbp:.5f}"}
 
 
-def data_sources(count, vdd):
-    """The memory end's victim and both aggressors, each its own PRBS, the aggressors half a UI off."""
-    victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
-    aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count, PRBS_AGGRESSOR_A[1])
-    aggressor_b = lm.prbs(PRBS_AGGRESSOR_B[0], count, PRBS_AGGRESSOR_B[1])
-    return [f"v_dq src_dq 0 {pwl(victim, DATA_START, vdd)}",
-            f"v_agg_a src_a 0 {pwl(aggressor_a, DATA_START + UI / 2, vdd)}",
-            f"v_agg_b src_b 0 {pwl(aggressor_b, DATA_START + UI / 2, vdd)}"]
+def data_sources(count, vdd, shift=0):
+    """The memory end's victim and both aggressors, each its own PRBS advanced by shift bits, the
+    aggressors half a UI off, every source high before its first bit."""
+    victim = lm.prbs(PRBS_VICTIM[0], count + shift, PRBS_VICTIM[1])[shift:]
+    aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count + shift, PRBS_AGGRESSOR_A[1])[shift:]
+    aggressor_b = lm.prbs(PRBS_AGGRESSOR_B[0], count + shift, PRBS_AGGRESSOR_B[1])[shift:]
+    return [f"v_dq src_dq 0 {pwl(victim, DATA_START, vdd, idle=1)}",
+            f"v_agg_a src_a 0 {pwl(aggressor_a, DATA_START + UI / 2, vdd, idle=1)}",
+            f"v_agg_b src_b 0 {pwl(aggressor_b, DATA_START + UI / 2, vdd, idle=1)}"], victim
+
+
+CHANNEL_ELEMENT = re.compile(r"^[rc]\S*\s+(\S+)\s+(\S+)", re.I)
+
+
+def channel_nodes(path):
+    """Inner nodes of each subcircuit of the channel file that a resistor or capacitor reaches. A node
+    between inductors alone has no entry of its own in the matrix, which KLU cannot add for a start
+    value, and it takes its value from the inductor currents at the first time point anyway."""
+    nodes, ports, name = {}, {}, None
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LaneError(f"cannot read the channel: {error}") from None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            ports[name], nodes[name] = words[2:], set()
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        elif name is not None:
+            found = CHANNEL_ELEMENT.match(line)
+            if found and words[0][0].lower() in "rc":
+                nodes[name].update(found.groups())
+    return {key: sorted(found - set(ports[key]) - {"0"}) for key, found in nodes.items()}
+
+
+def channel_start(setup, instances, outer):
+    """Start values at VDD for every node of the channel's instances and for the nets on their ports;
+    with every source and termination at VDD that is the channel's settled state."""
+    inner = channel_nodes(setup.channel)
+    lines = []
+    for instance, subcircuit in instances.items():
+        if subcircuit not in inner or not inner[subcircuit]:
+            raise LaneError(f"the channel has no subcircuit {subcircuit}")
+        lines += [f".ic v({instance}.{node})={setup.vdd:g}" for node in inner[subcircuit]]
+    lines += [f".ic v({net})={setup.vdd:g}" for net in outer]
+    return "\n".join(lines)
+
+
+READ_CHANNEL = {"xchan": "chan3", "xchanck": "chanck"}
+READ_CHANNEL_NETS = ["agg_a", "dq", "agg_b", "agg_a_far", "dq_far", "agg_b_far", "rck_t", "rck_c", "rck_t_far",
+                     "rck_c_far"]
 
 
 # READ
@@ -279,20 +329,20 @@ def enable_levels(path):
     return timeline
 
 
-def read_run(setup, bias, vref, vref_code, ladder, data_tap):
+def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
     """Release at the reset taps, single steps to the trained taps, words for the alignment, then the
-    compared words."""
+    compared words of one half of the read, the memory end's streams advanced by the half's bits."""
     data_path = tap_path(data_tap)
     edge_path = [lm.edge_tap(tap) for tap in data_path]
     steps = len(data_path) - 1
     settled = FIRST_STEP + max(steps - 1, 0) * STEP_PERIOD + (STEP_BREAK if steps else 0) + SETTLE
     compare = settled + ALIGN_WORDS * 4 * UI
-    stop = compare + (WORDS + 2) * 4 * UI
+    stop = compare + (WORDS // HALVES + 2) * 4 * UI
 
     count = int(stop / UI) + 8
-    victim = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
     vdd = setup.vdd
-    lines = rck_sources(stop, vdd) + data_sources(count, vdd)
+    sources, victim = data_sources(count, vdd, half * 4 * WORDS // HALVES)
+    lines = rck_sources(stop, vdd) + sources
     lines += control("rx_rst", [(0.0, 1), (RX_RESET_END, 0)], vdd)
     for prefix, path in (("sd", data_path), ("se", edge_path)):
         for tap, levels in enable_levels(path).items():
@@ -303,12 +353,15 @@ def read_run(setup, bias, vref, vref_code, ladder, data_tap):
     for net, level in settings:
         lines += static(net, level, vdd)
 
-    fields, path = wave_fields(setup, "read", read_vectors(), [("charge_rx", "vrx")])
-    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | start_values(bias, vref, ladder)
-    output = simulate(setup, "read", "lane_read.sp", fields)
+    name = f"read{half}"
+    fields, path = wave_fields(setup, name, read_vectors(), [("charge_rx", "vrx")])
+    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n", "VDD": f"{vdd:g}",
+               "CHANNEL_START": channel_start(setup, READ_CHANNEL, READ_CHANNEL_NETS)}
+    fields |= start_values(bias, vref, ladder)
+    output = simulate(setup, name, "lane_read.sp", fields)
     return {"waves": lm.read_wrdata(path), "victim": victim, "settled": settled, "compare": compare, "stop": stop,
             "data_tap": data_tap, "edge_tap": edge_path[-1], "vref_code": vref_code, "vref": vref,
-            "steps": steps, "analysis_s": analysis_seconds(output)}
+            "steps": steps, "analysis_s": analysis_seconds(output), "half": half}
 
 
 def analysis_seconds(output):
@@ -317,31 +370,6 @@ def analysis_seconds(output):
     if not found:
         raise LaneError("ngspice printed no analysis time")
     return float(found[-1])
-
-
-def bit_timing(time, value, victim, start, stop):
-    """Whole delay from the memory driver to the slicer input, found from the crossings and the bits."""
-    window = (time > start) & (time < stop)
-    level = lm.mid_level(value[window])
-    fraction = lm.phase(lm.crossings(time[window], value[window], level) - DATA_START)
-    best = None
-    for whole in range(6):
-        delay = whole * UI + fraction
-        first = int((start - DATA_START - delay) / UI) + 1
-        last = int((stop - DATA_START - delay) / UI) - 1
-        index = np.arange(first, last)
-        centres = DATA_START + delay + (index + 0.5) * UI
-        decided = lm.sample(time, value, centres) > level
-        errors = int(np.sum(decided != np.asarray(victim)[index].astype(bool)))
-        if best is None or errors < best[0]:
-            best = (errors, delay)
-    if best[0] > 0.2 * (last - first):
-        raise LaneError(f"the slicer input does not follow the bits sent ({best[0]} of {last - first} wrong)")
-    return best[1], level
-
-
-def bit_index(instants, delay):
-    return np.floor((np.asarray(instants) - DATA_START - delay) / UI).astype(int)
 
 
 def captured_words(waves, vdd, start, count, prefix):
@@ -368,7 +396,7 @@ def align(run, vdd):
     return latency, shift, lm.word_errors(words, bases, victim, latency)
 
 
-def read_figures(setup, run, vref_code_volts):
+def read_figures(setup, run, vref_code_volts, aperture, delay):
     waves, victim, vdd = run["waves"], run["victim"], setup.vdd
     time = waves["time"]
     sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), vdd / 2, +1)
@@ -380,21 +408,23 @@ def read_figures(setup, run, vref_code_volts):
     # keep its best, and the compared words then count the errors.
     latency, shift, align_errors = align(run, vdd)
 
-    words, bases = captured_words(waves, vdd, run["compare"], WORDS, "rx_data")
+    words, bases = captured_words(waves, vdd, run["compare"], WORDS // HALVES, "rx_data")
     errors = lm.word_errors(words, bases, victim, latency)
-    edges, _ = captured_words(waves, vdd, run["compare"], WORDS, "rx_edge")
+    edges, _ = captured_words(waves, vdd, run["compare"], WORDS // HALVES, "rx_edge")
     wrong_edges, compared_edges = lm.edge_errors(edges, bases, victim, latency, shift)
 
     # eye, energy and settled state over the bits taken at the trained taps
+    # Each decision is the data sampler clock's crossing plus the aperture, and each bit's centre half
+    # a UI after the 50 % crossing of a settled step at the slicer input, both from this corner's
+    # block runs. A step inside the PRBS never settles, because the line's skin loss leaves some
+    # percent of the swing after seven bits.
     dq = lm.column(waves, "v(dq)")
-    delay, _ = bit_timing(time, dq, victim, run["settled"], run["stop"] - 2 * NS)
-    instants = sck[(sck > run["settled"]) & (sck < run["stop"] - 4 * NS)]
-    if len(instants) < 64:
-        raise LaneError("too few bits at the trained taps")
-    bits = np.asarray(victim)[bit_index(instants, delay)]
-    sample_phase = lm.phase(instants - DATA_START - delay) - UI / 2
     vref_b = lm.column(waves, "v(xlane.xdq.vref_b)")
-    eye = lm.inner_eye(lm.sample(time, dq - vref_b, instants), bits)
+    clocks = sck[(sck > run["settled"]) & (sck < run["stop"] - 4 * NS)]
+    if len(clocks) < 64:
+        raise LaneError("too few bits at the trained taps")
+    decided = lm.decision_eye(time, dq, vref_b, clocks, aperture, victim, DATA_START, delay)
+    instants, eye, sample_phase = decided["instants"], decided["eye"], decided["instant"]
     # VREF as the mean over the first compared word, because each sampler decision kicks it for a moment
     first_bit = sck[sck > run["settled"]][0]
     vref_error = lm.mean_level(time, vref_b, first_bit - 2 * UI, first_bit + 2 * UI) - vref_code_volts
@@ -413,12 +443,29 @@ def read_figures(setup, run, vref_code_volts):
     power = lm.mean_power(time, lm.column(waves, "charge_rx"), vdd, start, stop)
     aggressors = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), run["compare"], stop)
                      for net in ("agg_a", "agg_b"))
-    return {"errors": errors, "bits": WORDS * 4, "edge_errors": wrong_edges, "edge_bits": compared_edges,
+    return {"errors": errors, "bits": 4 * WORDS // HALVES, "edge_errors": wrong_edges, "edge_bits": compared_edges,
             "latency": latency, "edge_slot": shift, "align_errors": align_errors,
             "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
-            "aggressor_edges": aggressors, "delay": delay, "first": int(bit_index(instants[:1], delay)[0]),
+            "aggressor_edges": aggressors, "delay": delay, "first": int(decided["index"][0]),
             "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12, "sample_phase_ps": sample_phase / 1e-12,
-            "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS)}
+            "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS), "half": run["half"]}
+
+
+def joined(parts):
+    """The halves of the read as one run: counts add, the eye is the smaller, and both halves must
+    have found the same word latency and edge slot."""
+    first = parts[0]
+    for part in parts[1:]:
+        if (part["latency"], part["edge_slot"]) != (first["latency"], first["edge_slot"]):
+            raise LaneError("the halves of the read align at different word latencies or edge slots")
+    read = dict(first)
+    for name in ("errors", "bits", "edge_errors", "edge_bits", "align_errors", "eye_bits", "aggressor_edges"):
+        read[name] = sum(part[name] for part in parts)
+    read["eye_mv"] = min(part["eye_mv"] for part in parts)
+    read["vref_error_mv"] = max((part["vref_error_mv"] for part in parts), key=abs)
+    for name in ("energy_pj", "sample_phase_ps", "master_ps", "seconds_per_ns"):
+        read[name] = float(np.mean([part[name] for part in parts]))
+    return read
 
 
 def aggressor_transitions(time, value, start, stop):
@@ -459,7 +506,7 @@ def write_run(setup, bias, pd_code, pu_code):
     vectors = ["v(dq_far)", "v(dq)", "v(ck250)", "v(agg_a_far)", "v(agg_b_far)"]
     vectors += [f"v(tx_data{bit})" for bit in range(4)]
     fields, path = wave_fields(setup, "write", vectors)
-    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n"} | bias_values(bias)
+    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n", "VDD": f"{setup.vdd:g}"} | bias_values(bias)
     output = simulate(setup, "write", "lane_write.sp", fields)
     return {"waves": lm.read_wrdata(path), "stop": stop, "analysis_s": analysis_seconds(output)}
 
@@ -506,14 +553,20 @@ def run_lane(setup):
     tap, code = int(model["data_tap"]), int(model["vref_code"])
     pd_code, pu_code = int(model["drv_pd_code"]), int(model["drv_pu_code"])
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        read_job = pool.submit(read_run, setup, bias, vref[code], code, ladder, tap)
+    aperture = measured["aperture"]["aperture_ps"] * 1e-12
+    with concurrent.futures.ThreadPoolExecutor(max_workers=HALVES + 1) as pool:
+        read_jobs = [pool.submit(read_run, setup, bias, vref[code], code, ladder, tap, half) for half in range(HALVES)]
         write_job = pool.submit(write_run, setup, bias, pd_code, pu_code)
-        final, written = read_job.result(), write_job.result()
-    read = read_figures(setup, final, vref[code])
+        finals, written = [job.result() for job in read_jobs], write_job.result()
+    delay = measured["step"]["step_ps"] * 1e-12
+    parts = [read_figures(setup, final, vref[code], aperture, delay) for final in finals]
+    read = joined(parts)
+    final = finals[0]
     write = write_figures(setup, written)
-    summary = {"corner": setup.label, "vdd": setup.vdd, "data_tap": final["data_tap"], "delay": read["delay"],
-               "first": read["first"], "bits": read["eye_bits"], "eye_mv": read["eye_mv"]}
+    summary = {"corner": setup.label, "vdd": setup.vdd, "data_tap": final["data_tap"], "eye_mv": read["eye_mv"],
+               "aperture": aperture,
+               "halves": [{"waves": f"read{part['half']}.txt", "delay": part["delay"], "first": part["first"],
+                           "bits": part["eye_bits"]} for part in parts]}
     (setup.folder / "read.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     # The model's eye of the lane's bit at the same tap, on the same footing

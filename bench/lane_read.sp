@@ -2,14 +2,14 @@ fradq lane read, PRBS7 from the memory end through the channel
 @INCLUDES@
 
 * SUPPLIES
-* The decks skip the operating point, which the whole lane reaches only by slow gmin stepping,
-* and power up from zero with every reset held. The receive supply is up from the start, because
-* the pMOS bias of the delay cells sits on a capacitor to it and would otherwise start a supply's
-* worth above its value and take about 70 ns at ss_hot to come down.
+* The deck starts from its settled state with the operating point skipped, because the whole lane
+* reaches it only by slow gmin stepping. The supplies, VCTRL and its pMOS bias, VREF and its ladder
+* and every node of the channel start at their values; the rest of the circuit settles within a
+* nanosecond or two of the first clock edges.
 vrx vddrx 0 {vdd}
-vtx vddtx 0 pwl(0 0 @RAMP@ {vdd})
-vq vddq 0 pwl(0 0 @RAMP@ {vdd})
-vbench vdd_bench 0 pwl(0 0 @RAMP@ {vdd})
+vtx vddtx 0 {vdd}
+vq vddq 0 {vdd}
+vbench vdd_bench 0 {vdd}
 
 * READ PATH
 xlane dq rck_t rck_c dll_rst dll_force_slow cp3 cp2 cp1 cp0 dll_pd dll_pd3
@@ -59,12 +59,12 @@ c_b_pad agg_b 0 200f
 @STIMULUS@
 
 * START VALUES
-* VCTRL and its pMOS bias start at the values that the DLL run of the same corner settled to,
-* VREF at its code's value from the code sweep, and every tap of the ladder at its own. The bias
-* node rises with the supply through its capacitor to VDD and takes about 70 ns at ss_hot to come
-* down on its own, and the ladder's poly capacitance tens of nanoseconds to charge from zero.
+* A supply left out of the start values would step from zero at the first time point and kick the
+* pMOS bias, which sits on a capacitor to the receive supply, far above its value.
+.ic v(vddrx)=@VDD@ v(vddq)=@VDD@ v(vdd_bench)=@VDD@
 .ic v(xlane.xclock.vctrl)=@VCTRL@ v(xlane.xclock.vbp)=@VBP@ v(xlane.xdq.vref)=@VREF@ v(xlane.xdq.vref_b)=@VREF@
 @LADDER@
+@CHANNEL_START@
 .tran 5p @STOP@ 0 50p uic
 
 .control

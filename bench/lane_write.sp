@@ -2,10 +2,9 @@ fradq lane write, PRBS7 from the serialiser to the memory end
 @INCLUDES@
 
 * SUPPLIES
-* The decks skip the operating point, which the whole lane reaches only by slow gmin stepping,
-* and power up from zero with every reset held. The receive supply is up from the start, because
-* the pMOS bias of the delay cells sits on a capacitor to it and would otherwise start a supply's
-* worth above its value and take about 70 ns at ss_hot to come down.
+* The deck skips the operating point, which the whole lane reaches only by slow gmin stepping, and
+* powers the write path up from zero with every reset held. The receive supply, VCTRL and its pMOS
+* bias start at their values.
 vrx vddrx 0 {vdd}
 vtx vddtx 0 pwl(0 0 @RAMP@ {vdd})
 vq vddq 0 pwl(0 0 @RAMP@ {vdd})
@@ -45,7 +44,9 @@ r_b_drv agg_b src_b 40
 * STIMULUS
 @STIMULUS@
 
-.ic v(xlane.vctrl)=@VCTRL@ v(xlane.vbp)=@VBP@
+* The receive supply starts at its value, because a supply left out of the start values steps from
+* zero at the first time point and kicks the pMOS bias, which sits on a capacitor to it.
+.ic v(vddrx)=@VDD@ v(xlane.vctrl)=@VCTRL@ v(xlane.vbp)=@VBP@
 .tran 5p @STOP@ 0 50p uic
 
 .control

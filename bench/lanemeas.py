@@ -204,6 +204,24 @@ def mid_level(values):
     return 0.5 * (high.mean() + low.mean())
 
 
+def decision_eye(time, value, reference, clock_edges, aperture, bits, start, delay):
+    """Eye, instant and bits at the sampler's decisions, each its clock crossing plus the aperture.
+
+    Bit i leaves the driver at start + i UI and its centre lies half a UI after the crossing of a
+    settled step, delay later. The bit of a decision is the one whose centre lies nearest, and the
+    instant is given against that centre."""
+    instants = np.asarray(clock_edges, dtype=float) + aperture
+    position = (instants - start - delay) / UI
+    index = np.floor(position).astype(int)
+    if index.size == 0 or index.min() < 0 or index.max() >= len(bits):
+        raise MeasureError("a decision falls outside the bits sent")
+    offsets = (position - index - 0.5) * UI
+    chosen = np.asarray(bits)[index]
+    eye = inner_eye(sample(time, np.asarray(value) - np.asarray(reference), instants), chosen)
+    return {"eye": eye, "instant": float(np.mean(offsets)), "spread": float(np.ptp(offsets)),
+            "index": index, "instants": instants}
+
+
 def edge_tap(data_tap):
     return data_tap - 4 if data_tap >= 4 else data_tap + 4
 

@@ -37,6 +37,10 @@ AC_HZ = 1e6
 RAMP_START_NS = 4.0
 RCK_SOURCE_NS = 0.54    # 50% of the first rising edge at the memory end
 PULSE_EDGE_PS = 80.0
+STEP_START_NS = 1.0     # start of the memory driver's ramp in the step runs
+PULSE_SPAN_NS = 32.0    # length of the written pulses, as the model's table holds them
+PULSE_GRID_PS = 10.0
+MEMORY_OHM = 40.0
 RAMP_TURN_NS = 56.0
 VREF_STEP_NS = 2.02
 VREF_STOP_NS = 150.0
@@ -606,8 +610,9 @@ def number_list(values):
     return " ".join(f"{value:.6g}" for value in values)
 
 
-def parameters(measured, setup, pulses_text):
+def parameters(measured, setup):
     """The model's parameter file: measured blocks, test settings, estimates and the pulses."""
+    pulses_text = measured["step"]["pulses"]
     data_path = victim_delay(pulses_text) - measured["clock"]["rck_channel_ps"]
     cells = measured["cells"]
     dll_run = measured["dll"]
@@ -634,6 +639,7 @@ def parameters(measured, setup, pulses_text):
         "data_offset_mv": number_list([offset] * 8),
         "edge_offset_mv": number_list([offset] * 8),
         "termination_ohm": f"{measured['slicer']['termination_ohm']:.2f}",
+        "channel_dc_ohm": f"{line_ohms(setup.vdd, measured['step']['swing_v'], measured['slicer']['termination_ohm']):.4g}",
         "vref_codes": number_list(range(64)),
         "vref_mv": number_list([1e3 * value for value in codes["vref"]]),
         "vref_tau_ns": f"{measured['slicer']['vref_tau_ns']:.3g}",
@@ -646,15 +652,80 @@ def parameters(measured, setup, pulses_text):
     return "\n".join(lines), lock_cell
 
 
-def write_pulses(setup):
-    path = setup.folder / "pulses.params"
-    log = setup.folder / "pulses.log"
-    with open(log, "w") as handle:
-        done = subprocess.run([sys.executable, str(ROOT / "model/pulses.py"), str(path)], stdout=handle,
-                              stderr=subprocess.STDOUT, cwd=ROOT)
-    if done.returncode or not path.is_file():
-        raise CharacteriseError(f"model/pulses.py failed, see {log}")
-    return path.read_text()
+def step_shares(time, value, start, high, low, grid, span):
+    """Share of the swing pulled low at the slice pad on a grid from the start of the driver's ramp."""
+    swing = high - low
+    if not swing > 0:
+        raise CharacteriseError(f"the step runs the wrong way (high {high:.4g} V, low {low:.4g} V)")
+    instants = start + np.arange(0.0, span + grid / 2, grid)
+    if instants[-1] > time[-1] or start < time[0]:
+        raise CharacteriseError("the step run is shorter than the pulse span")
+    return (high - np.interp(instants, time, value)) / swing
+
+
+def pulse_of(step, per_ui):
+    """Response to one UI from the step response: the step less itself one UI later."""
+    step = np.asarray(step, dtype=float)
+    if per_ui < 1 or step.size <= per_ui:
+        raise CharacteriseError("a pulse needs a step longer than one UI")
+    pulse = step.copy()
+    pulse[per_ui:] -= step[:-per_ui]
+    return pulse
+
+
+def step_delay(time, value, high, low, start):
+    """Time from the driver's 50 % crossing to the pad's first fall through half the swing."""
+    found = lm.crossings(time, value, (high + low) / 2, -1)
+    found = found[found > start]
+    if not found.size:
+        raise CharacteriseError("the pad never falls through half its swing")
+    return float(found[0] - start - PULSE_EDGE_PS * 1e-12 / 2)
+
+
+def run_dq_step(setup, channel):
+    """Victim and crosstalk steps of the written ladder at the slice pad, loaded as in the read deck,
+    and the model's pulses and line resistance from them."""
+    start = STEP_START_NS * 1e-9
+    edge = PULSE_EDGE_PS * 1e-12
+    wave = f"pwl(0 0 {start:.6e} 0 {start + edge:.6e} {-setup.vdd:.4g})"
+    stop = f"{STEP_START_NS + PULSE_SPAN_NS + 0.5:g}n"
+    runs = {}
+    for name, stepped in (("victim", "src_dq"), ("crosstalk", "src_a")):
+        still = [f"v_{net} {net} 0 dc {setup.vdd:g}" for net in ("src_dq", "src_a", "src_b") if net != stepped]
+        fields = setup.fields(CHANNEL=f'"{channel}"', STEPPED=stepped, WAVE=wave, STILL="\n".join(still),
+                              STOP=stop, WAVES=f"dq_{name}.txt", VDD=f"{setup.vdd:g}")
+        output = run_deck(setup, f"dq_{name}", deck_text(BLOCKS / "dq_step.sp", fields))
+        levels = printed_values(output, ["high", "low"], f"the {name} step deck")
+        table = waves(setup, f"dq_{name}.txt")
+        runs[name] = (column(table, "time"), column(table, "dq"), levels)
+
+    time, value, levels = runs["victim"]
+    high, low = levels["high"], levels["low"]
+    grid, span = PULSE_GRID_PS * 1e-12, PULSE_SPAN_NS * 1e-9
+    per_ui = int(round(UI_PS / PULSE_GRID_PS))
+    victim = pulse_of(step_shares(time, value, start, high, low, grid, span), per_ui)
+    # The crosstalk share is taken against the victim's own swing, as the model adds it.
+    xtime, xvalue, xlevels = runs["crosstalk"]
+    crosstalk = pulse_of(step_shares(xtime, xvalue, start, xlevels["high"], xlevels["high"] - (high - low), grid,
+                                     span), per_ui)
+    text = "\n".join([
+        "# victim and far-end crosstalk pulses from step runs of the written ladder into the slice pad",
+        f"pulse_step_ps = {PULSE_GRID_PS:g}",
+        f"pulse_victim = {number_list(victim)}",
+        f"pulse_xtalk = {number_list(crosstalk)}",
+        "",
+    ])
+    return {"pulses": text, "high_v": high, "low_v": low, "swing_v": high - low,
+            "step_ps": step_delay(time, value, high, low, start) / 1e-12,
+            "xtalk_peak_mv": 1e3 * float(np.max(np.abs(crosstalk))) * (high - low)}
+
+
+def line_ohms(vdd, swing, termination):
+    """Series resistance that gives the model's read swing, VDD R_term / (R_mem + R_line + R_term), the
+    measured swing."""
+    if not 0 < swing < vdd or termination <= 0:
+        raise CharacteriseError(f"no line resistance for a swing of {swing:.4g} V")
+    return vdd * termination / swing - termination - MEMORY_OHM
 
 
 def write_channel(setup):
@@ -673,10 +744,10 @@ def write_channel(setup):
 
 def characterise(setup):
     channel = write_channel(setup)
-    pulses_text = write_pulses(setup)
     measured = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         dll_job = pool.submit(run_dll, setup)
+        step_job = pool.submit(run_dq_step, setup, channel)
 
         def clock_branch():
             return run_clock(setup, dll_job.result()["vctrl_lock"], channel)
@@ -699,9 +770,10 @@ def characterise(setup):
         measured.update(blocks_job.result())
         measured["dll"] = dll_job.result()
         measured["clock"] = clock_job.result()
-    text, lock_cell = parameters(measured, setup, pulses_text)
+        measured["step"] = step_job.result()
+    text, lock_cell = parameters(measured, setup)
     measured["lock_cell_ps"] = lock_cell
-    measured["dq_channel_ps"] = victim_delay(pulses_text)
+    measured["dq_channel_ps"] = victim_delay(measured["step"]["pulses"])
     return measured, text
 
 

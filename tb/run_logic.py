@@ -48,7 +48,7 @@ LANE_BIT = 2
 LANE_FIGURES = ["train_us", "drv_pd_code", "drv_pu_code", "vref_code", f"data_tap{LANE_BIT}"]
 EYE_LINE = re.compile(r"^tap (\d+) bit (\d) phase_ps = (\S+) eye_mv = (\S+) quiet_mv = (\S+) samples = (\d+)$")
 BLOCK_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
-                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv"]
+                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps"]
 PULSES = ("channel_dc_ohm", "pulse_step_ps", "pulse_victim", "pulse_xtalk")
 
 

@@ -655,6 +655,7 @@ module tb_fradq;
         $display("xtalk_eye_ratio = %0.4f", ratio);
         $display("dll_jitter_ps = %0.3f", $sqrt(line_square / line_count - (line_sum / line_count) ** 2));
         $display("eye_mv = %0.1f", 1e3 * eye);
+        $display("dq_delay_ps = %0.2f", u_model.u_channel.delay_ps);
       end
       finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
     end

@@ -263,6 +263,7 @@ data_tap_mean = 9.1
 xtalk_eye_ratio = 0.81
 dll_jitter_ps = 3.2
 eye_mv = 402
+dq_delay_ps = 941.2
 """
 
 
@@ -285,3 +286,62 @@ def test_calibrated_impedance():
     for code in (0.0, 34.5, 64.0, -1.0):
         with pytest.raises(blocks.BlocksError):
             blocks.calibrated_impedance(table, code)
+
+
+# STEP RUNS OF THE LADDER
+
+def falling_step(delay, tau=100 * PS, high=1.8, low=0.75, start=1 * NS, stop=40 * NS, step=2 * PS):
+    """A pad that falls from high towards low by one pole, delay after the start of the driver's ramp."""
+    time = np.arange(0.0, stop, step)
+    value = high - (high - low) * (1 - np.exp(-np.clip(time - start - delay, 0, None) / tau))
+    return time, value
+
+
+def test_step_shares_and_pulse():
+    time, value = falling_step(500 * PS)
+    shares = ch.step_shares(time, value, 1 * NS, 1.8, 0.75, 10 * PS, 32 * NS)
+    assert shares.size == 3201
+    assert shares[0] == pytest.approx(0)
+    assert shares[-1] == pytest.approx(1, abs=1e-6)
+    assert shares[50 + 7] == pytest.approx(1 - math.exp(-0.7), abs=0.02)
+    pulse = ch.pulse_of(shares, 100)
+    # one UI later the pulse returns to zero, and its steps sum back to the step
+    assert pulse[-1] == pytest.approx(0, abs=1e-6)
+    assert np.allclose(pulse[:100], shares[:100])
+    assert pulse.max() == pytest.approx(shares[100], abs=0.01)
+    # a swapped swing or a short run fails
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_shares(time, value, 1 * NS, 0.75, 1.8, 10 * PS, 32 * NS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_shares(time, value, 1 * NS, 1.8, 0.75, 10 * PS, 50 * NS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.pulse_of(shares[:50], 100)
+
+
+def test_step_delay_from_the_driver_crossing():
+    # half swing is reached tau ln 2 after the fall starts; the driver crosses 50 % 40 ps into its ramp
+    time, value = falling_step(800 * PS)
+    found = ch.step_delay(time, value, 1.8, 0.75, 1 * NS)
+    assert found == pytest.approx((800 + 100 * math.log(2) - 40) * PS, abs=1 * PS)
+    # a step at twice the delay reads twice as late, not the same
+    later = ch.step_delay(*falling_step(1600 * PS), 1.8, 0.75, 1 * NS)
+    assert later - found == pytest.approx(800 * PS, abs=1 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_delay(time, np.full_like(value, 1.8), 1.8, 0.75, 1 * NS)
+
+
+def test_pulses_from_the_step_give_the_model_the_same_delay():
+    time, value = falling_step(800 * PS)
+    pulse = ch.pulse_of(ch.step_shares(time, value, 1 * NS, 1.8, 0.75, 10 * PS, 32 * NS), 100)
+    assert ch.victim_delay(pulses_text(pulse)) * PS == pytest.approx(ch.step_delay(time, value, 1.8, 0.75, 1 * NS),
+                                                                      abs=1 * PS)
+
+
+def test_line_ohms_gives_the_measured_swing():
+    # 40 ohm memory driver, 2 ohm line and 60 ohm termination swing 1.8 * 60 / 102
+    assert ch.line_ohms(1.8, 1.8 * 60 / 102, 60) == pytest.approx(2.0)
+    assert ch.line_ohms(1.8, 1.8 * 60 / 104, 60) == pytest.approx(4.0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.line_ohms(1.8, 0.0, 60)
+    with pytest.raises(ch.CharacteriseError):
+        ch.line_ohms(1.8, 1.9, 60)

@@ -296,3 +296,52 @@ def test_mean_power_window_outside_raises():
         lm.mean_power(time, np.zeros(2), 1.8, 0, 2e-9)
     with pytest.raises(lm.MeasureError):
         lm.mean_power(time, np.zeros(2), 1.8, 0.5e-9, 0.5e-9)
+
+
+# DECISIONS ON ONE FOOTING
+
+def rc_line(bits, start, delay, tau, step=2e-12):
+    """Ideal NRZ launched at start + i UI, delayed and filtered by one pole: crossings after a short run
+    come early, and a settled step crosses its midpoint tau ln 2 after its delayed launch."""
+    time = np.arange(0.0, start + (len(bits) + 2) * lm.UI, step)
+    value = np.zeros_like(time)
+    level = float(bits[0])
+    for k in range(1, len(time)):
+        index = int(math.floor((time[k] - start - delay) / lm.UI))
+        target = float(bits[min(max(index, 0), len(bits) - 1)])
+        level += (target - level) * (1 - math.exp(-step / tau))
+        value[k] = level
+    value[0] = value[1]
+    return time, value
+
+
+def test_decision_instant_takes_the_aperture_and_the_settled_centre():
+    bits = lm.prbs(7, 140)
+    start, delay, tau = 1e-9, 300e-12, 400e-12
+    time, value = rc_line(bits, start, delay, tau)
+    settled = delay + tau * math.log(2)     # midpoint crossing of a settled step of one pole
+    reference = np.full_like(value, 0.5)
+    # clocks 140 ps ahead of each centre, decisions 40 ps after them
+    clocks = start + settled + lm.UI / 2 - 140e-12 + lm.UI * np.arange(20, 120)
+    result = lm.decision_eye(time, value, reference, clocks, 40e-12, bits, start, settled)
+    assert result["instant"] == pytest.approx(-100e-12, abs=1e-12)
+    assert result["spread"] < 1e-12
+    assert list(result["index"][:3]) == [20, 21, 22]
+    assert 0.3 < result["eye"] < 1.0
+    without = lm.decision_eye(time, value, reference, clocks, 0.0, bits, start, settled)
+    assert without["instant"] == pytest.approx(-140e-12, abs=1e-12)
+    # a centre from every crossing comes early after short runs and moves the instant by over 10 ps
+    every = lm.phase(lm.crossings(time, value, 0.5) - start)
+    assert settled - every > 10e-12
+    shifted = lm.decision_eye(time, value, reference, clocks, 40e-12, bits, start, every)
+    assert abs(shifted["instant"] - result["instant"]) > 10e-12
+    # the eye of one pole closes towards the start of the bit
+    early = lm.decision_eye(time, value, reference, clocks - 300e-12, 40e-12, bits, start, settled)
+    assert early["eye"] < result["eye"]
+
+
+def test_decision_eye_outside_the_bits_raises():
+    bits = lm.prbs(7, 140)
+    time, value = rc_line(bits, 1e-9, 300e-12, 250e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.decision_eye(time, value, np.full_like(value, 0.5), np.array([0.2e-9]), 40e-12, bits, 1e-9, 0.5e-9)
