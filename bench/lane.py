@@ -41,7 +41,6 @@ DATA_START = 1 * NS
 PUMP_START = 6 * NS        # the detector sees no steady clock before it
 RX_RESET_END = 10 * NS     # release at the reset taps
 FIRST_STEP = 18 * NS
-ALIGN_WORDS = 3
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
 STEP_BREAK = 4.5 * NS
 # A word leaves the deserialiser about 13 UI after its first bit is sampled, so the words read
@@ -184,6 +183,16 @@ def control(name, level_at, vdd, resistance=200):
     return [f"v_{name} {name}_src 0 {wave}", f"r_{name} {name}_src {name} {resistance}"]
 
 
+CONTROL_SOURCE = re.compile(r"^v_(\w+) \1_src 0 pwl\(0\.000000e\+00 ([^\s)]+)")
+
+
+def control_start(lines):
+    """Start values of the logic inputs at their first level, so that no code sweeps through the decoders
+    while the nets charge from zero."""
+    found = [CONTROL_SOURCE.match(line) for line in lines]
+    return [f".ic v({match.group(1)})={match.group(2)}" for match in found if match]
+
+
 def static(name, level, vdd):
     return control(name, [(0.0, level)], vdd)
 
@@ -223,16 +232,19 @@ def train_on_model(setup):
         model = ch.printed_values(log.read_text(errors="replace"), MODEL_FIGURES, str(log))
     except ch.CharacteriseError as error:
         raise LaneError(str(error)) from None
-    for name in ("data_tap", "vref_code", "drv_pd_code", "drv_pu_code"):
+    for name in ("data_tap", "vref_code", "drv_pd_code", "drv_pu_code", "lane_latency_ui", "lane_edge_slot"):
         if model[name] != int(model[name]):
             raise LaneError(f"the model's {name} {model[name]:g} is not a code")
     if not 0 <= model["data_tap"] < TAPS:
         raise LaneError(f"the model's data tap {model['data_tap']:g} is not a tap")
+    if not MIN_LATENCY <= model["lane_latency_ui"] <= MAX_LATENCY or model["lane_edge_slot"] not in EDGE_SLOTS:
+        raise LaneError(f"the model's word latency {model['lane_latency_ui']:g} UI and edge slot "
+                        f"{model['lane_edge_slot']:g} lie outside the deck's reach")
     return measured, model
 
 
 MODEL_FIGURES = ["data_tap", "vref_code", "drv_pd_code", "drv_pu_code", "train_us", "model_eye_mv",
-                 "model_phase_ps"]
+                 "model_phase_ps", "lane_latency_ui", "lane_edge_slot"]
 
 
 def start_values(bias, vref, ladder):
@@ -330,13 +342,13 @@ def enable_levels(path):
 
 
 def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
-    """Release at the reset taps, single steps to the trained taps, words for the alignment, then the
-    compared words of one half of the read, the memory end's streams advanced by the half's bits."""
+    """Release at the reset taps, single steps to the trained taps, then the compared words of one half
+    of the read, the memory end's streams advanced by the half's bits."""
     data_path = tap_path(data_tap)
     edge_path = [lm.edge_tap(tap) for tap in data_path]
     steps = len(data_path) - 1
     settled = FIRST_STEP + max(steps - 1, 0) * STEP_PERIOD + (STEP_BREAK if steps else 0) + SETTLE
-    compare = settled + ALIGN_WORDS * 4 * UI
+    compare = settled
     stop = compare + (WORDS // HALVES + 2) * 4 * UI
 
     count = int(stop / UI) + 8
@@ -355,7 +367,7 @@ def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
 
     name = f"read{half}"
     fields, path = wave_fields(setup, name, read_vectors(), [("charge_rx", "vrx")])
-    fields |= {"STIMULUS": "\n".join(lines), "STOP": f"{stop / NS:g}n", "VDD": f"{vdd:g}",
+    fields |= {"STIMULUS": "\n".join(lines + control_start(lines)), "STOP": f"{stop / NS:g}n", "VDD": f"{vdd:g}",
                "CHANNEL_START": channel_start(setup, READ_CHANNEL, READ_CHANNEL_NETS)}
     fields |= start_values(bias, vref, ladder)
     output = simulate(setup, name, "lane_read.sp", fields)
@@ -385,18 +397,7 @@ def captured_words(waves, vdd, start, count, prefix):
     return words, np.floor((edges - DATA_START) / UI).astype(int)
 
 
-def align(run, vdd):
-    """Word latency and edge slot from the first words at the trained taps, as the logic's word alignment would find them."""
-    victim, waves = run["victim"], run["waves"]
-    words, bases = captured_words(waves, vdd, run["settled"], ALIGN_WORDS, "rx_data")
-    latencies = range(MIN_LATENCY, min(MAX_LATENCY, int(bases.min()) + min(EDGE_SLOTS) - 1) + 1)
-    latency = min(latencies, key=lambda value: lm.word_errors(words, bases, victim, value))
-    edges, _ = captured_words(waves, vdd, run["settled"], ALIGN_WORDS, "rx_edge")
-    shift = min(EDGE_SLOTS, key=lambda value: lm.edge_errors(edges, bases, victim, latency, value)[0])
-    return latency, shift, lm.word_errors(words, bases, victim, latency)
-
-
-def read_figures(setup, run, vref_code_volts, aperture, delay):
+def read_figures(setup, run, vref_code_volts, aperture, delay, latency, shift):
     waves, victim, vdd = run["waves"], run["victim"], setup.vdd
     time = waves["time"]
     sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), vdd / 2, +1)
@@ -404,10 +405,8 @@ def read_figures(setup, run, vref_code_volts, aperture, delay):
     if len(before) < 4 or np.diff(before).max() > 1.2 * UI:
         raise LaneError("the data sampler's clock does not run steadily at the deserialisers' release")
 
-    # A latency that leaves bits wrong in the alignment words is kept, as the logic's alignment would
-    # keep its best, and the compared words then count the errors.
-    latency, shift, align_errors = align(run, vdd)
-
+    # The words are compared at the word latency and edge slot that the logic's training found on
+    # the model, with no search.
     words, bases = captured_words(waves, vdd, run["compare"], WORDS // HALVES, "rx_data")
     errors = lm.word_errors(words, bases, victim, latency)
     edges, _ = captured_words(waves, vdd, run["compare"], WORDS // HALVES, "rx_edge")
@@ -444,7 +443,7 @@ def read_figures(setup, run, vref_code_volts, aperture, delay):
     aggressors = sum(aggressor_transitions(time, lm.column(waves, f"v({net})"), run["compare"], stop)
                      for net in ("agg_a", "agg_b"))
     return {"errors": errors, "bits": 4 * WORDS // HALVES, "edge_errors": wrong_edges, "edge_bits": compared_edges,
-            "latency": latency, "edge_slot": shift, "align_errors": align_errors,
+            "latency": latency, "edge_slot": shift,
             "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
             "aggressor_edges": aggressors, "delay": delay, "first": int(decided["index"][0]),
             "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12, "sample_phase_ps": sample_phase / 1e-12,
@@ -452,14 +451,9 @@ def read_figures(setup, run, vref_code_volts, aperture, delay):
 
 
 def joined(parts):
-    """The halves of the read as one run: counts add, the eye is the smaller, and both halves must
-    have found the same word latency and edge slot."""
-    first = parts[0]
-    for part in parts[1:]:
-        if (part["latency"], part["edge_slot"]) != (first["latency"], first["edge_slot"]):
-            raise LaneError("the halves of the read align at different word latencies or edge slots")
-    read = dict(first)
-    for name in ("errors", "bits", "edge_errors", "edge_bits", "align_errors", "eye_bits", "aggressor_edges"):
+    """The halves of the read as one run: counts add and the eye is the smaller."""
+    read = dict(parts[0])
+    for name in ("errors", "bits", "edge_errors", "edge_bits", "eye_bits", "aggressor_edges"):
         read[name] = sum(part[name] for part in parts)
     read["eye_mv"] = min(part["eye_mv"] for part in parts)
     read["vref_error_mv"] = max((part["vref_error_mv"] for part in parts), key=abs)
@@ -559,7 +553,8 @@ def run_lane(setup):
         write_job = pool.submit(write_run, setup, bias, pd_code, pu_code)
         finals, written = [job.result() for job in read_jobs], write_job.result()
     delay = measured["step"]["step_ps"] * 1e-12
-    parts = [read_figures(setup, final, vref[code], aperture, delay) for final in finals]
+    latency, shift = int(model["lane_latency_ui"]), int(model["lane_edge_slot"])
+    parts = [read_figures(setup, final, vref[code], aperture, delay, latency, shift) for final in finals]
     read = joined(parts)
     final = finals[0]
     write = write_figures(setup, written)
@@ -581,7 +576,6 @@ def run_lane(setup):
         "sample_phase_ps": read["sample_phase_ps"], "model_phase_ps": model["model_phase_ps"],
         "vctrl": bias[0], "vbp": bias[1], "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
         "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
-        "align_errors": read["align_errors"],
         "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],
         "vref_code": code, "model_train_us": model["train_us"],
         "drv_pd_code": pd_code, "drv_pd_ohm": codes["pd_ohm"][pd_code],

@@ -79,8 +79,6 @@ TEST_SETTINGS = {
 ESTIMATES = {
     "cell_mismatch_pct": ("2", "per-cell mismatch needs a mismatch run, which the dll bench carries"),
     "sampler_noise_mv": ("1", "ngspice's devices are silent in transient"),
-    "deser_release_ps": ("300", "no deserialiser release deck in this bench"),
-    "deser_capture_ps": ("900", "no deserialiser capture deck in this bench"),
     "tx_delay_ps": ("476", "no write path deck in this bench"),
     "tx_edge_ps": ("64", "no write path deck in this bench"),
     "serialiser_load_ui": ("3", "no write path deck in this bench"),
@@ -634,6 +632,9 @@ def parameters(measured, setup):
         "clock_insertion_ps": f"{measured['clock']['insertion_ps']:.1f}",
         "data_path_ps": f"{data_path:.1f}",
         "mux_delay_ps": f"{measured['clock']['mux_ps']:.1f}",
+        "rck_channel_ps": f"{measured['clock']['rck_channel_ps']:.1f}",
+        "deser_take_ps": f"{measured['deser']['take_ps']:.1f}",
+        "deser_capture_ps": f"{measured['deser']['capture_ps']:.1f}",
         "sampler_aperture_ps": f"{measured['aperture']['aperture_ps']:.1f}",
         "sampler_c2q_ps": f"{measured['aperture']['clk_to_q_ps']:.1f}",
         "data_offset_mv": number_list([offset] * 8),
@@ -680,6 +681,83 @@ def step_delay(time, value, high, low, start):
     if not found.size:
         raise CharacteriseError("the pad never falls through half its swing")
     return float(found[0] - start - PULSE_EDGE_PS * 1e-12 / 2)
+
+
+FLOP_OFFSETS_PS = [0, 30, 60, 90, 120, 150, 180, 210, 240, 270, 300, 330, 450]
+FLOP_EDGES_NS = (2.0, 3.0)
+FLOP_SLOWER = 1.1     # setup: the smallest offset at which clock to q is within 10 % of its value far from the edge
+
+
+def flop_setup(offsets, delays):
+    """Smallest data-to-clock offset at which clock to q stays within FLOP_SLOWER of the value at the
+    largest offset, and that value; a flop that never settles there fails."""
+    offsets = np.asarray(offsets, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if offsets.size < 3 or offsets.size != delays.size or np.any(np.diff(offsets) <= 0):
+        raise CharacteriseError("a setup needs three or more rising offsets with their delays")
+    settled = delays[-1]
+    if not math.isfinite(settled) or settled <= 0:
+        raise CharacteriseError("the flop does not take data far ahead of its clock")
+    good = np.isfinite(delays) & (delays <= FLOP_SLOWER * settled)
+    index = len(good) - 1
+    while index > 0 and good[index - 1]:
+        index -= 1
+    if index == 0:
+        raise CharacteriseError("the flop takes data at every offset, so its setup lies below the sweep")
+    return float(offsets[index]), float(settled)
+
+
+def run_flop_timing(setup):
+    """Setup and clock to q of dffrq and dffq for rising and falling data, as the deserialiser's
+    release and capture flops meet them."""
+    vdd = setup.vdd
+    lines, vectors = [], ["clk"]
+    first, second = (edge * 1e-9 for edge in FLOP_EDGES_NS)
+    for index, offset in enumerate(FLOP_OFFSETS_PS):
+        lead = offset * 1e-12
+        wave = (f"pwl(0 0 {first - lead - 20e-12:.5e} 0 {first - lead + 20e-12:.5e} {vdd:g} "
+                f"{second - lead - 20e-12:.5e} {vdd:g} {second - lead + 20e-12:.5e} 0)")
+        lines += [f"v_d{index} d{index}_src 0 {wave}", f"r_d{index} d{index}_src d{index} 200",
+                  f"xr{index} d{index} clk 0 qr{index} vdd 0 dffrq", f"xq{index} d{index} clk qq{index} vdd 0 dffq",
+                  f"xlr{index} qr{index} lr{index} vdd 0 inv1", f"xlq{index} qq{index} lq{index} vdd 0 inv1"]
+        vectors += [f"d{index}", f"qr{index}", f"qq{index}"]
+    fields = setup.fields(STAGGER="\n".join(lines), VECTORS=" ".join(vectors))
+    run_deck(setup, "flop_timing", deck_text(BLOCKS / "flop_timing.sp", fields))
+    table = waves(setup, "flop_timing.txt")
+    time = column(table, "time")
+    half = vdd / 2
+    edges = [rising(time, column(table, "clk"), half, edge - 0.3e-9, edge + 0.3e-9) for edge in (first, second)]
+    if any(found.size != 1 for found in edges):
+        raise CharacteriseError("the flop clock gives no single edge near each data edge")
+    result = {}
+    for kind in ("qr", "qq"):
+        for step, direction in ((0, +1), (1, -1)):
+            clock_edge = edges[step][0]
+            offsets, delays = [], []
+            for index in range(len(FLOP_OFFSETS_PS)):
+                data = lm.crossings(time, column(table, f"d{index}"), half, direction)
+                data = data[(data > clock_edge - 0.7e-9) & (data < clock_edge + 0.1e-9)]
+                out = lm.crossings(time, column(table, f"{kind}{index}"), half, direction)
+                out = out[(out > clock_edge - 0.05e-9) & (out < clock_edge + 0.8e-9)]
+                if data.size != 1:
+                    raise CharacteriseError(f"data edge {index} of the flop deck not found")
+                offsets.append(clock_edge - data[0])
+                delays.append(out[0] - clock_edge if out.size else math.inf)
+            order = np.argsort(offsets)
+            found, settled = flop_setup(np.asarray(offsets)[order] / 1e-12, np.asarray(delays)[order] / 1e-12)
+            name = {"qr": "dffrq", "qq": "dffq"}[kind] + ("_rise" if direction > 0 else "_fall")
+            result[f"{name}_setup_ps"], result[f"{name}_c2q_ps"] = found, settled
+    return result
+
+
+def deser_timing(flops):
+    """The model's release and capture thresholds from the flops: the launch flop's clock to q and the
+    take flop's setup; the counter's and the word flop's clock to q and the capture flop's setup."""
+    take = flops["dffrq_rise_c2q_ps"] + flops["dffrq_rise_setup_ps"]
+    word_c2q = max(flops["dffq_rise_c2q_ps"], flops["dffq_fall_c2q_ps"])
+    capture_setup = max(flops["dffq_rise_setup_ps"], flops["dffq_fall_setup_ps"])
+    capture = flops["dffrq_rise_c2q_ps"] + word_c2q + capture_setup
+    return {"take_ps": take, "capture_ps": capture}
 
 
 def run_dq_step(setup, channel):
@@ -757,13 +835,14 @@ def characterise(setup):
             slicer = run_slicer(setup, codes["vref"][VREF_STEP_CODE])
             slicer.update(run_vref_step(setup))
             aperture = run_aperture(setup)
+            flops = run_flop_timing(setup)
             vctrl = dll_job.result()["vctrl_lock"]
             pump = run_pump(setup, vctrl)
             pump.update(run_load(setup, vctrl))
             floor = run_floor(setup, vctrl)
             cells = run_cells(setup, cell_points(floor["floor_v"], vctrl, setup.vdd), vctrl)
             return {"codes": codes, "slicer": slicer, "aperture": aperture, "pump": pump, "floor": floor,
-                    "cells": cells}
+                    "cells": cells, "flops": flops, "deser": deser_timing(flops)}
 
         blocks_job = pool.submit(block_branch)
         clock_job = pool.submit(clock_branch)

@@ -244,6 +244,12 @@ module fradq_model (
     eye_samples[lane]++;
   endfunction
 
+  // The memory side's bit whose window at the slice pad holds instant t; with a half UI added, the bit
+  // after the nearest boundary.
+  function automatic longint bit_at(int lane, real t, real shift);
+    return longint'($floor((t - u_memory.offset_ps(lane, t)) / UI + shift));
+  endfunction
+
   // PER-BIT READ PATH
   // Samples are taken on the falling RCK edge from the mux edges found on the rising one.
   for (genvar b = 0; b < 8; b++) begin : bits
@@ -271,13 +277,14 @@ module fradq_model (
       for (int i = 0; i < edge_count && i < 2; i++) begin
         automatic real t = u_edge_sampler.instant_ps(edge_edges[i]);
         automatic real v = slice_pad_v(b, t) + u_channel.noise_v(noise_state);
-        u_deser.add_edge(t, u_edge_sampler.decide(v, vref_v));
+        u_deser.add_edge(t, u_edge_sampler.decide(v, vref_v), bit_at(b, t, 0.5));
       end
       if (data_count == 1) begin
         automatic real t = u_data_sampler.instant_ps(data_edges[0]);
         automatic real v = slice_pad_v(b, t) + u_channel.noise_v(noise_state);
         if (eye_on) add_eye(b, t);
-        u_deser.add_data(t, u_data_sampler.decide(v, vref_v), rx_sel_d[b * 15 +: 15], rx_sel_e[b * 15 +: 15]);
+        u_deser.add_data(t, u_data_sampler.decide(v, vref_v), bit_at(b, t, 0.0), rx_sel_d[b * 15 +: 15],
+                         rx_sel_e[b * 15 +: 15]);
       end else if (u_deser.released)
         fail($sformatf("data mux %0d", b), $sformatf("%0d sampling edges in one RCK cycle", data_count));
     end

@@ -34,7 +34,8 @@ EYE_SETTINGS = {
 }
 # SETTINGS OF THE LANE'S TRAINING
 # Even bits run skew-free with both neighbours 0.5 UI late, as the transistor lane's victim and
-# aggressors do, so bit 2 stands for the lane's victim.
+# aggressors do, so bit 2 stands for the lane's victim. Every deserialiser takes its release as
+# deser4 does, with no decisions dropped, so the word latency is the transistor lane's.
 LANE_SKEWS = "0 0.5 0 0.5 0 0.5 0 0.5"
 LANE_SETTINGS = {
     "seed": "1",
@@ -43,9 +44,11 @@ LANE_SETTINGS = {
     "wander_ui": "0",
     "skew_ui": LANE_SKEWS,
     "zq_pad": "0",
+    "deser_release_phase": "0 0 0 0 0 0 0 0",
 }
 LANE_BIT = 2
-LANE_FIGURES = ["train_us", "drv_pd_code", "drv_pu_code", "vref_code", f"data_tap{LANE_BIT}"]
+LANE_FIGURES = ["train_us", "drv_pd_code", "drv_pu_code", "vref_code", "lane_latency_ui", "lane_edge_slot",
+                f"data_tap{LANE_BIT}"]
 EYE_LINE = re.compile(r"^tap (\d+) bit (\d) phase_ps = (\S+) eye_mv = (\S+) quiet_mv = (\S+) samples = (\d+)$")
 BLOCK_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
                  "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps"]

@@ -672,6 +672,8 @@ module tb_fradq;
         $display("drv_pd_code = %0d", drv_pd_code);
         $display("drv_pu_code = %0d", drv_pu_code);
         $display("vref_code = %0d", vref_code);
+        $display("lane_latency_ui = %0d", u_model.bits[2].u_deser.lane_latency_ui());
+        $display("lane_edge_slot = %0d", u_model.bits[2].u_deser.word0_edge_shift);
         read_for(500);
         check_reads(450);
       end

@@ -345,3 +345,30 @@ def test_line_ohms_gives_the_measured_swing():
         ch.line_ohms(1.8, 0.0, 60)
     with pytest.raises(ch.CharacteriseError):
         ch.line_ohms(1.8, 1.9, 60)
+
+
+# DESERIALISER FLOPS
+
+def test_flop_setup_is_the_first_offset_near_the_settled_delay():
+    offsets = [0, 30, 60, 90, 120, 150, 450]
+    delays = [math.inf, 400, 260, 215, 205, 201, 200]
+    assert ch.flop_setup(offsets, delays) == (90.0, 200.0)
+    # twice the clock to q far from the edge moves the setup earlier, not the same
+    assert ch.flop_setup(offsets, [math.inf, 400, 260, 430, 410, 401, 400])[0] == 30.0
+    with pytest.raises(ch.CharacteriseError):
+        ch.flop_setup(offsets, [200] * 7)
+    with pytest.raises(ch.CharacteriseError):
+        ch.flop_setup(offsets, delays[:-1] + [math.inf])
+    with pytest.raises(ch.CharacteriseError):
+        ch.flop_setup(list(reversed(offsets)), delays)
+
+
+def test_deser_timing_adds_the_flops():
+    flops = {"dffrq_rise_c2q_ps": 210, "dffrq_rise_setup_ps": 120, "dffrq_fall_c2q_ps": 220,
+             "dffrq_fall_setup_ps": 100, "dffq_rise_c2q_ps": 190, "dffq_fall_c2q_ps": 185,
+             "dffq_rise_setup_ps": 90, "dffq_fall_setup_ps": 110}
+    timing = ch.deser_timing(flops)
+    assert timing["take_ps"] == pytest.approx(330)
+    assert timing["capture_ps"] == pytest.approx(210 + 190 + 110)
+    with pytest.raises(KeyError):
+        ch.deser_timing({})
