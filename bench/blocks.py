@@ -2,6 +2,7 @@
 
 import math
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -82,10 +83,27 @@ def block_figures(measured):
         "pump_boost_ua": measured["pump"]["boost_ua"],
         "filter_pf": measured["pump"]["filter_pf"],
         "slicer_offset_mv": measured["slicer"]["offset_mv"],
+        **offset_figures(measured["offsets"]),
+        "sampler_noise_mv": measured["noise"]["noise_mv"],
+        "sampler_integration_ps": measured["noise"]["integration_ps"],
+        "cell_mismatch_pct": measured["mismatch"]["pct"],
+        "tx_delay_ps": measured["write"]["delay_ps"],
+        "tx_edge_ps": measured["write"]["edge_ps"],
+        "serialiser_load_ui": measured["write"]["load_ui"],
         "termination_ohm": measured["slicer"]["termination_ohm"],
         "vref_tau_ns": measured["slicer"]["vref_tau_ns"],
         "vref_code32_mv": 1e3 * codes["vref"][32],
     })
+
+
+def offset_figures(offsets):
+    """Each sampler's offset and the spread of all sixteen."""
+    figures = {}
+    for kind in ("data", "edge"):
+        for bit, value in enumerate(offsets[f"{kind}_mv"]):
+            figures[f"{kind}_offset_{bit}_mv"] = value
+    figures["sampler_offset_sigma_mv"] = statistics.stdev(figures.values())
+    return figures
 
 
 def model_figures_with_driver(measured, model):

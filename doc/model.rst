@@ -72,7 +72,7 @@ Tap k of bit b lies at ``clock_insertion_ps`` plus the sum of k cells, each t_ce
 
 Tap mux.
 Each tap's gate is the enable as sampled on the previous RCK edge.
-A gated tap edge at tap time plus ``mux_delay_ps`` is a rising edge of the OR unless another gated tap (this cycle or the last) is high at that moment, high meaning within ``tap0_duty`` UI after its own edge.
+A gated tap edge at tap time plus the mux delay (``mux_delay_ps`` for the data mux, ``edge_mux_delay_ps`` for the edge mux) is a rising edge of the OR unless another gated tap (this cycle or the last) is high at that moment, high meaning within ``tap0_duty`` UI after its own edge.
 The data mux must give one rising edge a cycle once its deserialiser runs, and the edge mux may give two in the cycle in which it steps between taps 0 and 7.
 
 Sampler.
@@ -214,7 +214,10 @@ The block characterisation of each corner will write the same names from its blo
      - per-cell mismatch of the slaved lines
    * - ``mux_delay_ps``
      - ps
-     - tap to sampler clock through the mux
+     - tap to sampler clock through the data mux
+   * - ``edge_mux_delay_ps``
+     - ps
+     - tap to sampler clock through the edge mux
    * - ``sampler_aperture_ps``
      - ps
      - sampler clock edge to the effective sampling instant
@@ -277,10 +280,10 @@ The block characterisation of each corner will write the same names from its blo
      - driver pull-down impedance at codes 0 to 63 (64 values)
    * - ``tx_delay_ps``
      - ps
-     - ``ck1g`` edge to the driver's edge at the pad
+     - ``ck1g`` edge to the start of the driver's edge at the pad, taken as a linear ramp of ``tx_edge_ps`` through the pad's 50% crossing
    * - ``tx_edge_ps``
      - ps
-     - edge of the slice's own driver at its pad
+     - edge of the slice's own driver at its pad, as a linear ramp (20 to 80% over 0.6)
    * - ``serialiser_load_ui``
      - UI
      - ``ck1g`` edges from the one that raises ``ck250`` to the load of that edge's word (3 to 6)

@@ -44,6 +44,20 @@ VREF_STOP_NS = 150.0
 # VCTRL points of the cell table above the floor, in volts; VDD closes the table.
 CELL_POINTS_V = [0.0, 0.03, 0.07, 0.15, 0.3, 0.6]
 
+# MISMATCH, NOISE AND WRITE DECKS
+MISMATCH_SEED = 1
+OFFSET_SPAN_MV = 39        # either side of code 32's VREF, down first and then up
+OFFSET_STEP_MV = 3         # a clock cycle
+OFFSET_LEAD_NS = 4.0
+OFFSET_HOLD_NS = 2.0
+CELL_MISMATCH_NS = 4.0
+NOISE_LOWEST_HZ = 1e6
+PMOS_VTH = "@m.xfree.xmp1.msky130_fd_pr__pfet_01v8[vth]"
+WRITE_RELEASE_NS = 1.5
+WRITE_STOP_NS = 8.8
+WRITE_WORD = (1, 1, 0, 0)  # bit 0 first
+WRITE_TARGET_OHM = 40.0
+
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"could not find a valid modelname|unable to open|no such (vector|command)|"
                    r"too (few|many) parameters for subcircuit|unknown subckt|singular matrix", re.I | re.M)
@@ -73,13 +87,8 @@ TEST_SETTINGS = {
 # NOT MEASURED HERE
 # No block run of this bench gives these, so they are carried as estimates and printed as such.
 ESTIMATES = {
-    "cell_mismatch_pct": ("2", "per-cell mismatch needs a mismatch run, which the dll bench carries"),
-    "sampler_noise_mv": ("1", "ngspice's devices are silent in transient"),
     "deser_release_ps": ("300", "no deserialiser release deck in this bench"),
     "deser_capture_ps": ("900", "no deserialiser capture deck in this bench"),
-    "tx_delay_ps": ("476", "no write path deck in this bench"),
-    "tx_edge_ps": ("64", "no write path deck in this bench"),
-    "serialiser_load_ui": ("3", "no write path deck in this bench"),
     "zq_pad_pf": ("0.2", "the ZQ block is not built"),
     "zq_offset_mv": ("2", "the ZQ block is not built"),
 }
@@ -345,6 +354,135 @@ def interpolate(points, values, at):
     return float(np.interp(at, points, values))
 
 
+def ramp_threshold(table, vdd, turn, start, pad, ref, clock, decision):
+    """Mean threshold of one sampler over the two ramps on either side of turn, judged at its own clock
+    edges and read 0.9 ns after each."""
+    time = column(table, "time")
+    edges = rising(time, column(table, clock), vdd / 2, start)
+    edges = edges[edges < time[-1] - 1e-9]
+    inputs = lm.sample(time, column(table, pad) - column(table, ref), edges)
+    decided = lm.sample(time, column(table, decision), edges + 0.9e-9) > vdd / 2
+    first = edges < turn
+    return (threshold(inputs[first], decided[first]) + threshold(inputs[~first], decided[~first])) / 2
+
+
+def sampler_offsets(table, vdd, turn, start, bits=8):
+    """Offsets of each bit's data and edge sampler, each on its own pad and VREF filter."""
+    data, edge = [], []
+    for bit in range(bits):
+        try:
+            data.append(ramp_threshold(table, vdd, turn, start, f"pad{bit}", f"ref{bit}", f"clk{bit}", f"q{bit}"))
+            edge.append(ramp_threshold(table, vdd, turn, start, f"pad{bit}", f"ref{bit}", f"eclk{bit}", f"qe{bit}"))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"sampler of bit {bit}: {error}") from None
+    return data, edge
+
+
+def integration_time(table, vdd, vtp, ui=UI_PS * 1e-12):
+    """Time from the clock's crossing to the outputs' common mode falling by the pMOS threshold,
+    taken after the last clock edge that reaches it within half a UI."""
+    time = column(table, "time")
+    common = (column(table, "v(xfree.om)") + column(table, "v(xfree.op)")) / 2
+    edges = rising(time, column(table, "v(clk)"), vdd / 2)
+    ends = lm.crossings(time, common, vdd - vtp, -1)
+    found = []
+    for edge in edges:
+        after = ends[(ends > edge) & (ends < edge + ui / 2)]
+        if after.size:
+            found.append(after[0] - edge)
+    if not found:
+        raise CharacteriseError("the sampler's outputs never fall by the pMOS threshold after a clock edge")
+    return float(found[-1])
+
+
+def band_noise(frequency, density, low, high):
+    """rms of a noise density (per root hertz) from low to high, the power taken as a power law of
+    frequency between the swept points, as ngspice integrates it."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size:
+        raise CharacteriseError("a noise band needs a matched spectrum")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density <= 0) or \
+            not np.all(np.isfinite(density)):
+        raise CharacteriseError("the noise spectrum is not a rising sweep of positive densities")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise CharacteriseError(f"the sweep does not cover {low:.3g} to {high:.3g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    power = np.exp(np.interp(np.log(points), np.log(frequency), np.log(density ** 2)))
+    total = 0.0
+    for f1, f2, p1, p2 in zip(points[:-1], points[1:], power[:-1], power[1:]):
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(total)
+
+
+def cell_spread(table, vdd, start):
+    """Sigma over mean of the delays of cells 1 to 14 of one line, each the mean over the edges that
+    pass the whole line, in percent."""
+    time = column(table, "time")
+    taps = [rising(time, column(table, f"t{tap}"), vdd / 2) for tap in range(TAPS)]
+    delays = chained_steps(taps[0][taps[0] > start], taps[1:], 1e-9).mean(axis=0)
+    return float(100 * delays.std(ddof=1) / delays.mean()), float(delays.mean())
+
+
+def pad_edge(time, pad, start, ui):
+    """Delay from start to the 50% crossing of the pad's edge within the next UI, less half the edge,
+    and the edge as a linear ramp (20 to 80% over 0.6). The levels are the pad at start and one UI
+    later."""
+    before = float(np.interp(start, time, pad))
+    after = float(np.interp(start + ui, time, pad))
+    if abs(after - before) < 0.1:
+        raise CharacteriseError(f"the pad moves {1e3 * abs(after - before):.0f} mV in the UI after a ck1g edge")
+    direction = +1 if after > before else -1
+    instants = []
+    for share in (0.2, 0.5, 0.8):
+        found = lm.crossings(time, pad, before + share * (after - before), direction)
+        found = found[(found > start) & (found < start + ui)]
+        if not found.size:
+            raise CharacteriseError(f"the pad edge does not cross {share:.0%} within the UI")
+        instants.append(found[0])
+    ramp = (instants[2] - instants[0]) / 0.6
+    return instants[1] - ramp / 2 - start, ramp
+
+
+def write_figures(table, vdd, word=WRITE_WORD, ui=UI_PS * 1e-12):
+    """Serialiser load in ck1g edges from the edge that raises the first ck250 to the one that sends
+    bit 0, and the delay and edge from a ck1g edge to the pad for bit 0 (rising) and the first zero."""
+    if word[0] != 1 or 0 not in word:
+        raise CharacteriseError("the word must start with a one and hold a zero")
+    zero = list(word).index(0)
+    time = column(table, "time")
+    ck1g = rising(time, column(table, "ck1g"), vdd / 2)
+    ck250 = rising(time, column(table, "ck250"), vdd / 2)
+    serial = column(table, "tx_ser")
+    if not ck250.size:
+        raise CharacteriseError("ck250 never rises")
+    raising = np.nonzero(ck1g < ck250[0])[0]
+    if not raising.size:
+        raise CharacteriseError("no ck1g edge comes before the first ck250 edge")
+    rises = lm.crossings(time, serial, vdd / 2, +1)
+    rises = rises[rises > ck250[0]]
+    if not rises.size:
+        raise CharacteriseError("the serialiser never sends bit 0")
+    sending = np.nonzero(ck1g < rises[0])[0][-1]
+    falls = lm.crossings(time, serial, vdd / 2, -1)
+    falls = falls[falls > rises[0]]
+    if not falls.size or np.nonzero(ck1g < falls[0])[0][-1] != sending + zero:
+        raise CharacteriseError(f"bit {zero} does not leave on the ck1g edge {zero} after bit 0")
+    if sending + zero >= ck1g.size or ck1g[sending + zero] + ui > time[-1]:
+        raise CharacteriseError(f"the run ends inside the UI of bit {zero}")
+    rise_delay, rise_edge = pad_edge(time, column(table, "dq"), ck1g[sending], ui)
+    fall_delay, fall_edge = pad_edge(time, column(table, "dq"), ck1g[sending + zero], ui)
+    return {"load_ui": int(sending - raising[-1]),
+            "delay_ps": (rise_delay + fall_delay) / 2 / 1e-12, "edge_ps": (rise_edge + fall_edge) / 2 / 1e-12,
+            "rise_delay_ps": rise_delay / 1e-12, "fall_delay_ps": fall_delay / 1e-12,
+            "rise_edge_ps": rise_edge / 1e-12, "fall_edge_ps": fall_edge / 1e-12}
+
+
 # BLOCK RUNS
 
 def run_dll(setup):
@@ -510,6 +648,65 @@ def run_cells(setup, points, lock):
     return {"vctrl_v": points, "delay_ps": delays, "master_d8_ps": master}
 
 
+def offset_ramp():
+    """Ramp about code 32's VREF, down first and then up, its turning time and the run's stop in ns.
+    VREF falls by about 20 mV when the samplers start and recovers with its filter over some tens of
+    ns, so the ramp runs down first and reaches its lower end on both ramps after the recovery."""
+    span, run = OFFSET_SPAN_MV, 2 * OFFSET_SPAN_MV / OFFSET_STEP_MV
+    points = [(0, span), (OFFSET_LEAD_NS, span), (OFFSET_LEAD_NS + run, -span),
+              (OFFSET_LEAD_NS + OFFSET_HOLD_NS + run, -span), (OFFSET_LEAD_NS + OFFSET_HOLD_NS + 2 * run, span)]
+    wave = "pwl(" + " ".join(f"{time:g}n {level:g}m" for time, level in points) + ")"
+    return wave, (OFFSET_LEAD_NS + run + OFFSET_HOLD_NS / 2) * 1e-9, points[-1][0] + 2.0
+
+
+def run_sampler_offsets(setup, centre):
+    wave, turn, stop = offset_ramp()
+    fields = setup.fields(SEED=MISMATCH_SEED, CENTRE=f"{centre:.6f}", RAMP=wave, STOP=f"{stop:g}n")
+    run_deck(setup, "sampler_offsets", deck_text(BLOCKS / "sampler_offsets.sp", fields))
+    data, edge = sampler_offsets(waves(setup, "sampler_offsets.txt"), setup.vdd, turn, OFFSET_LEAD_NS * 1e-9)
+    return {"data_mv": [value / 1e-3 for value in data], "edge_mv": [value / 1e-3 for value in edge]}
+
+
+def run_sampler_noise(setup, centre):
+    text = deck_text(BLOCKS / "sampler_noise.sp", setup.fields(CENTRE=f"{centre:.6f}"))
+    output = run_deck(setup, "sampler_noise", text.replace("abs(PMOS_VTH)", f"abs({PMOS_VTH})"))
+    vtp = printed_values(output, ["pmos_threshold_v"], "the sampler noise deck")["pmos_threshold_v"]
+    integration = integration_time(waves(setup, "sampler_integration.txt"), setup.vdd, vtp)
+    spectrum = waves(setup, "sampler_noise.txt")
+    band = 1 / (2 * integration)
+    noise = band_noise(column(spectrum, "frequency"), column(spectrum, "inoise_spectrum"), NOISE_LOWEST_HZ, band)
+    return {"noise_mv": noise / 1e-3, "integration_ps": integration / 1e-12, "band_ghz": band / 1e9, "pmos_v": vtp}
+
+
+def run_cell_mismatch(setup, vctrl):
+    fields = setup.fields(SEED=MISMATCH_SEED, VCTRL=f"{vctrl:.6f}", STOP=f"{CELL_MISMATCH_NS:g}n")
+    run_deck(setup, "cell_mismatch", deck_text(BLOCKS / "cell_mismatch.sp", fields))
+    spread, mean = cell_spread(waves(setup, "cell_mismatch.txt"), setup.vdd, CELL_SETTLE_NS * 1e-9)
+    return {"pct": spread, "mean_ps": mean / 1e-12}
+
+
+def write_code(pd_ohm, target=WRITE_TARGET_OHM):
+    """Driver code whose pull-down lies nearest the target."""
+    finite = [(abs(value - target), code) for code, value in enumerate(pd_ohm) if math.isfinite(value)]
+    if not finite:
+        raise CharacteriseError("no driver code pulls down")
+    return min(finite)[1]
+
+
+def run_write(setup, vctrl, code, channel):
+    controls = []
+    for net, level in [("tx_oe", 1)] + [(f"tx_data{bit}", level) for bit, level in enumerate(WRITE_WORD)] + \
+            [(f"{kind}{bit}", (code >> bit) & 1) for kind in ("pd", "pu") for bit in range(6)]:
+        controls += [f"v_{net} {net}_src 0 {setup.vdd * level:g}", f"r_{net} {net}_src {net} 200"]
+    release = WRITE_RELEASE_NS
+    fields = setup.fields(VCTRL=f"{vctrl:.6f}", CHANNEL=f'"{channel}"', CONTROLS="\n".join(controls),
+                          RELEASE=f"{release:g}n", RELEASE_END=f"{release + 0.04:g}n", STOP=f"{WRITE_STOP_NS:g}n")
+    run_deck(setup, "write_path", deck_text(BLOCKS / "write_path.sp", fields))
+    figures = write_figures(waves(setup, "write_path.txt"), setup.vdd)
+    figures["code"] = code
+    return figures
+
+
 def run_clock(setup, vctrl, channel):
     fields = setup.fields(VCTRL=f"{vctrl:.6f}", CHANNEL=f'"{channel}"', STOP=f"{CLOCK_STOP_NS:g}n")
     run_deck(setup, "clock_path", deck_text(BLOCKS / "clock_path.sp", fields))
@@ -613,7 +810,6 @@ def parameters(measured, setup, pulses_text):
     dll_run = measured["dll"]
     codes = measured["codes"]
     lock_cell = interpolate(cells["vctrl_v"], cells["delay_ps"], dll_run["vctrl_lock"])
-    offset = measured["slicer"]["offset_mv"]
     pd_ohm = [value if math.isfinite(value) else 1e9 for value in codes["pd_ohm"]]
     values = {
         "vdd_v": f"{setup.vdd:g}",
@@ -629,15 +825,21 @@ def parameters(measured, setup, pulses_text):
         "clock_insertion_ps": f"{measured['clock']['insertion_ps']:.1f}",
         "data_path_ps": f"{data_path:.1f}",
         "mux_delay_ps": f"{measured['clock']['mux_ps']:.1f}",
+        "edge_mux_delay_ps": f"{measured['clock']['edge_mux_ps']:.1f}",
+        "cell_mismatch_pct": f"{measured['mismatch']['pct']:.3g}",
         "sampler_aperture_ps": f"{measured['aperture']['aperture_ps']:.1f}",
         "sampler_c2q_ps": f"{measured['aperture']['clk_to_q_ps']:.1f}",
-        "data_offset_mv": number_list([offset] * 8),
-        "edge_offset_mv": number_list([offset] * 8),
+        "sampler_noise_mv": f"{measured['noise']['noise_mv']:.3g}",
+        "data_offset_mv": number_list(measured["offsets"]["data_mv"]),
+        "edge_offset_mv": number_list(measured["offsets"]["edge_mv"]),
         "termination_ohm": f"{measured['slicer']['termination_ohm']:.2f}",
         "vref_codes": number_list(range(64)),
         "vref_mv": number_list([1e3 * value for value in codes["vref"]]),
         "vref_tau_ns": f"{measured['slicer']['vref_tau_ns']:.3g}",
         "drv_pd_ohm": number_list(pd_ohm),
+        "tx_delay_ps": f"{measured['write']['delay_ps']:.1f}",
+        "tx_edge_ps": f"{measured['write']['edge_ps']:.1f}",
+        "serialiser_load_ui": f"{measured['write']['load_ui']:d}",
     }
     values.update(TEST_SETTINGS)
     values.update({name: value for name, (value, _) in ESTIMATES.items()})
@@ -678,13 +880,28 @@ def characterise(setup):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         dll_job = pool.submit(run_dll, setup)
 
+        # The write deck runs in the clock branch, which is the shorter, at the driver code that
+        # the block branch's code sweep gives.
+        codes_job = concurrent.futures.Future()
+
         def clock_branch():
-            return run_clock(setup, dll_job.result()["vctrl_lock"], channel)
+            vctrl = dll_job.result()["vctrl_lock"]
+            clock = run_clock(setup, vctrl, channel)
+            mismatch = run_cell_mismatch(setup, vctrl)
+            write = run_write(setup, vctrl, write_code(codes_job.result()["pd_ohm"]), channel)
+            return clock, mismatch, write
 
         def block_branch():
-            codes = run_codes(setup)
+            try:
+                codes = run_codes(setup)
+            except BaseException as error:
+                codes_job.set_exception(error)
+                raise
+            codes_job.set_result(codes)
             slicer = run_slicer(setup, codes["vref"][VREF_STEP_CODE])
             slicer.update(run_vref_step(setup))
+            offsets = run_sampler_offsets(setup, codes["vref"][VREF_STEP_CODE])
+            noise = run_sampler_noise(setup, codes["vref"][VREF_STEP_CODE])
             aperture = run_aperture(setup)
             vctrl = dll_job.result()["vctrl_lock"]
             pump = run_pump(setup, vctrl)
@@ -692,13 +909,13 @@ def characterise(setup):
             floor = run_floor(setup, vctrl)
             cells = run_cells(setup, cell_points(floor["floor_v"], vctrl, setup.vdd), vctrl)
             return {"codes": codes, "slicer": slicer, "aperture": aperture, "pump": pump, "floor": floor,
-                    "cells": cells}
+                    "cells": cells, "offsets": offsets, "noise": noise}
 
         blocks_job = pool.submit(block_branch)
         clock_job = pool.submit(clock_branch)
         measured.update(blocks_job.result())
         measured["dll"] = dll_job.result()
-        measured["clock"] = clock_job.result()
+        measured["clock"], measured["mismatch"], measured["write"] = clock_job.result()
     text, lock_cell = parameters(measured, setup, pulses_text)
     measured["lock_cell_ps"] = lock_cell
     measured["dq_channel_ps"] = victim_delay(pulses_text)

@@ -19,9 +19,9 @@ module tap_mux #(parameter int BIT = 0, parameter bit EDGE = 0) (
   real         previous_taps [15];
 
   initial begin
-    mux_ps = get("mux_delay_ps");
+    mux_ps = get(EDGE ? "edge_mux_delay_ps" : "mux_delay_ps");
     high_ps = get("tap0_duty") * UI;
-    if (mux_ps < 0) stop("mux_delay_ps out of range");
+    if (mux_ps < 0) stop({NAME, " mux delay out of range"});
     gate = '0;
     gate_before = '0;
     previous_ps = 0;

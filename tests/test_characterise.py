@@ -285,3 +285,225 @@ def test_calibrated_impedance():
     for code in (0.0, 34.5, 64.0, -1.0):
         with pytest.raises(blocks.BlocksError):
             blocks.calibrated_impedance(table, code)
+
+
+# SAMPLER OFFSETS
+
+def offsets_table(data, edge):
+    """Eight pads on one ramp, down and then up at 3 mV a cycle; each sampler decides high above its
+    offset, the data samplers on edges at 0.2 ns and the edge samplers at 0.7 ns."""
+    time = np.arange(0, 60 * NS, 5 * PS)
+    ramp = np.interp(time, [0, 4 * NS, 30 * NS, 32 * NS, 58 * NS], [39e-3, 39e-3, -39e-3, -39e-3, 39e-3])
+    table = {"time": time}
+    for kind, phase, offsets in (("", 0.2 * NS, data), ("e", 0.7 * NS, edge)):
+        edges = phase + np.arange(61) * NS
+        for bit, offset in enumerate(offsets):
+            decision = np.zeros_like(time)
+            for index, edge_time in enumerate(edges[:-1]):
+                high = float(np.interp(edge_time, time, ramp)) > offset
+                decision[(time > edge_time + 0.2 * NS) & (time <= edges[index + 1] + 0.2 * NS)] = VDD * high
+            table[f"{kind}clk{bit}"] = clock(time, phase)
+            table[f"q{kind}{bit}"] = decision
+    for bit in range(8):
+        table[f"pad{bit}"] = 1.25 + ramp
+        table[f"ref{bit}"] = np.full_like(time, 1.25)
+    return table
+
+
+def test_sampler_offsets_each_sampler_its_own():
+    data = [-12e-3, 6e-3, 0.5e-3, -3e-3, 20e-3, -25e-3, 9e-3, 2e-3]
+    edge = [4e-3, -6e-3, 13e-3, -18e-3, 1e-3, 7e-3, -9e-3, 24e-3]
+    found_data, found_edge = ch.sampler_offsets(offsets_table(data, edge), VDD, 31 * NS, 4 * NS)
+    assert found_data == pytest.approx(data, abs=1.6e-3)
+    assert found_edge == pytest.approx(edge, abs=1.6e-3)
+
+
+def test_sampler_offset_outside_the_ramp_fails():
+    table = offsets_table([45e-3] + [0.0] * 7, [0.0] * 8)
+    with pytest.raises(ch.CharacteriseError, match="bit 0"):
+        ch.sampler_offsets(table, VDD, 31 * NS, 4 * NS)
+
+
+def test_sampler_offsets_without_an_edge_sampler_fail():
+    table = offsets_table([0.0] * 8, [0.0] * 8)
+    del table["qe3"]
+    with pytest.raises(ch.CharacteriseError, match="qe3"):
+        ch.sampler_offsets(table, VDD, 31 * NS, 4 * NS)
+
+
+def test_offset_ramp_turns_in_its_hold():
+    wave, turn, stop = ch.offset_ramp()
+    points = [float(word.rstrip("nm")) for word in wave[4:-1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[0] == -levels[2] == ch.OFFSET_SPAN_MV
+    assert times[2] * NS < turn < times[3] * NS
+    assert stop > times[-1]
+    assert (times[2] - times[1]) == pytest.approx(2 * ch.OFFSET_SPAN_MV / ch.OFFSET_STEP_MV)
+
+
+def test_offset_figures_give_each_sampler_and_the_spread():
+    figures = blocks.offset_figures({"data_mv": [1, -1] * 4, "edge_mv": [3, -3] * 4})
+    assert figures["data_offset_1_mv"] == -1 and figures["edge_offset_7_mv"] == -3
+    assert figures["sampler_offset_sigma_mv"] == pytest.approx(math.sqrt(80 / 15))
+
+
+# SAMPLER NOISE
+
+def integration_table(edge, ending, vtp=0.7):
+    """A clock edge at edge and outputs whose common mode falls linearly from VDD at the edge, through
+    VDD - vtp at ending, to VDD - 0.8 V."""
+    time = np.arange(0, 2.4 * NS, 1 * PS)
+    common = VDD - np.clip(vtp * (time - edge) / (ending - edge), 0, 0.8)
+    clk = np.clip((time - edge) / (40 * PS) + 0.5, 0, 1) * VDD
+    return {"time": time, "v(clk)": clk, "v(xfree.om)": common + 0.01, "v(xfree.op)": common - 0.01}
+
+
+def test_integration_time_from_the_clock_to_the_pmos_threshold():
+    assert ch.integration_time(integration_table(1.22 * NS, 1.32 * NS), VDD, 0.7) == pytest.approx(100 * PS, abs=1 * PS)
+    assert ch.integration_time(integration_table(1.22 * NS, 1.42 * NS), VDD, 0.7) == pytest.approx(200 * PS, abs=1 * PS)
+
+
+def test_integration_time_fails_when_the_outputs_stay_up():
+    table = integration_table(1.22 * NS, 1.32 * NS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.integration_time(table, VDD, 1.0)
+
+
+def test_band_noise_of_a_white_density():
+    frequency = np.logspace(6, 11, 101)
+    white = np.full_like(frequency, 15e-9)
+    assert ch.band_noise(frequency, white, 1e6, 5e9) == pytest.approx(15e-9 * math.sqrt(5e9 - 1e6), rel=1e-9)
+    assert ch.band_noise(frequency, 2 * white, 1e6, 5e9) == pytest.approx(2 * ch.band_noise(frequency, white, 1e6, 5e9))
+    assert ch.band_noise(frequency, white, 1e6, 1e10) == pytest.approx(
+        math.sqrt(2) * ch.band_noise(frequency, white, 1e6, 5e9), rel=1e-3)
+
+
+def test_band_noise_adds_flicker_below_the_band():
+    frequency = np.logspace(6, 11, 101)
+    flicker = 15e-9 * np.sqrt(1 + 1e8 / frequency)
+    white = ch.band_noise(frequency, np.full_like(frequency, 15e-9), 1e6, 5e9)
+    expected = math.sqrt(white ** 2 + (15e-9) ** 2 * 1e8 * math.log(5e9 / 1e6))
+    assert ch.band_noise(frequency, flicker, 1e6, 5e9) == pytest.approx(expected, rel=0.002)
+    pure = 15e-9 * np.sqrt(1e8 / frequency)
+    assert ch.band_noise(frequency, pure, 1e6, 5e9) == pytest.approx(15e-9 * math.sqrt(1e8 * math.log(5e3)), rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1e5, 5e9), (1e6, 2e11), (5e9, 1e6)])
+def test_band_noise_outside_the_sweep_fails(low, high):
+    frequency = np.logspace(6, 11, 101)
+    with pytest.raises(ch.CharacteriseError):
+        ch.band_noise(frequency, np.full_like(frequency, 15e-9), low, high)
+
+
+def test_band_noise_of_a_garbled_spectrum_fails():
+    frequency = np.logspace(6, 11, 101)
+    density = np.full_like(frequency, 15e-9)
+    density[40] = -1e-9
+    with pytest.raises(ch.CharacteriseError):
+        ch.band_noise(frequency, density, 1e6, 5e9)
+    density[40] = math.nan
+    with pytest.raises(ch.CharacteriseError):
+        ch.band_noise(frequency, density, 1e6, 5e9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.band_noise(frequency[::-1], density, 1e6, 5e9)
+
+
+# CELL MISMATCH
+
+def mismatched_line(delays, first=0.3 * NS, stop=4 * NS):
+    time = np.arange(0, stop, 1 * PS)
+    table = {"time": time}
+    offset = first
+    for tap in range(15):
+        if tap:
+            offset += delays[tap - 1]
+        table[f"t{tap}"] = clock(time, offset)
+    return table
+
+
+def test_cell_spread_is_sigma_over_mean_in_percent():
+    delays = np.array([120, 126, 114, 123, 117, 129, 111, 120, 126, 114, 123, 117, 129, 111]) * PS
+    spread, mean = ch.cell_spread(mismatched_line(delays), VDD, 0.2 * NS)
+    assert mean == pytest.approx(120 * PS, abs=0.2 * PS)
+    assert spread == pytest.approx(100 * np.std(delays, ddof=1) / np.mean(delays), rel=0.02)
+    doubled, _ = ch.cell_spread(mismatched_line(120 * PS + 2 * (delays - 120 * PS)), VDD, 0.2 * NS)
+    assert doubled == pytest.approx(2 * spread, rel=0.02)
+
+
+def test_cell_spread_of_a_stopped_line_fails():
+    table = mismatched_line(np.full(14, 120 * PS))
+    table["t9"] = np.zeros_like(table["time"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.cell_spread(table, VDD, 0.2 * NS)
+
+
+# WRITE PATH
+
+def write_table(delay, ramp, load=3, ui=1 * NS, word=(1, 1, 0, 0), low=0.7, high=1.8, stop=8.8 * NS):
+    """ck1g from 0.4 ns, ck250 raised 0.34 ns after the ck1g edge at 2.4 ns, the serialiser sending the
+    word from the load-th ck1g edge after that, 120 ps after each edge, and the pad ramping linearly
+    from delay after each ck1g edge over ramp."""
+    time = np.arange(0, stop, 1 * PS)
+    raising = 2.4 * NS
+    ck250 = np.where((time > raising + 0.34 * NS) & (time < raising + 2.34 * NS), VDD, 0.0)
+    bits = np.zeros_like(time)
+    pad = np.full_like(time, low)
+    for index, bit in enumerate(word):
+        edge = raising + (load + index) * ui
+        bits[time > edge + 120 * PS] = VDD * bit
+        previous = word[index - 1] if index else 0
+        if bit != previous:
+            start = edge + delay
+            share = np.clip((time - start) / ramp, 0, 1)
+            target = high if bit else low
+            pad = np.where(time > start, pad + (target - pad) * share, pad)
+    return {"time": time, "ck1g": clock(time, 0.4 * NS), "ck250": ck250, "tx_ser": bits, "dq": pad}
+
+
+def test_write_figures_known_delay_and_edge():
+    figures = ch.write_figures(write_table(450 * PS, 100 * PS), VDD)
+    assert figures["load_ui"] == 3
+    assert figures["delay_ps"] == pytest.approx(450, abs=1)
+    assert figures["edge_ps"] == pytest.approx(100, abs=2)
+    assert figures["rise_delay_ps"] == pytest.approx(figures["fall_delay_ps"], abs=1)
+    slow = ch.write_figures(write_table(450 * PS, 200 * PS), VDD)
+    assert slow["edge_ps"] == pytest.approx(200, abs=3)
+    assert slow["delay_ps"] == pytest.approx(450, abs=1)
+
+
+def test_write_figures_count_the_load_edges():
+    figures = ch.write_figures(write_table(300 * PS, 80 * PS, load=4, stop=9.8 * NS), VDD)
+    assert figures["load_ui"] == 4
+    assert figures["delay_ps"] == pytest.approx(300, abs=1)
+
+
+def test_write_figures_of_a_silent_pad_fail():
+    table = write_table(450 * PS, 100 * PS)
+    table["dq"] = np.full_like(table["time"], 0.7)
+    with pytest.raises(ch.CharacteriseError):
+        ch.write_figures(table, VDD)
+
+
+def test_write_figures_of_a_short_run_fail():
+    table = write_table(450 * PS, 100 * PS)
+    short = {name: values[table["time"] < 7.0 * NS] for name, values in table.items()}
+    with pytest.raises(ch.CharacteriseError):
+        ch.write_figures(short, VDD)
+
+
+def test_write_figures_need_the_serialiser():
+    table = write_table(450 * PS, 100 * PS)
+    table["tx_ser"] = np.zeros_like(table["time"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.write_figures(table, VDD)
+    del table["tx_ser"]
+    with pytest.raises(ch.CharacteriseError):
+        ch.write_figures(table, VDD)
+
+
+def test_write_code_nearest_the_target():
+    table = [math.inf] + [1360 / code for code in range(1, 64)]
+    assert ch.write_code(table) == 34
+    assert ch.write_code(table, 60) == 23
+    with pytest.raises(ch.CharacteriseError):
+        ch.write_code([math.inf] * 64)

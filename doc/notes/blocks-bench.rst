@@ -6,7 +6,8 @@ the read path, the DLL and the driver in short decks, writes the model's paramet
 corner from those runs, trains the logic on the model (``make -C tb blocks``) and prints the
 figures of both. ``model/characterise.py`` holds the decks' drivers and the measurements, and
 ``bench/blocks.py`` adds the model run and the figures. Every deck includes ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with KLU and one thread, and two decks run at a time.
+``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with one thread and with KLU (the noise deck with
+Sparse), and two decks run at a time.
 
 Decks
 -----
@@ -46,7 +47,19 @@ Decks
      - the cell table, and the master line at ``vctrl_lock`` as a check
    * - ``blocks/clock_path.sp``
      - RCK sources (40 ohm, 80 ps edges) through the channel's RCK pair, ``fradq_rck``, the DLL, the ck1g loads, the padding cells and slaved line, both muxes (data at tap 9, edge at tap 5) with samplers and deserialisers on their outputs, the dividers; VCTRL held at ``vctrl_lock``, 10 ns
-     - clock insertion, slaved step, mux delays, divider delay, the RCK channel delay
+     - clock insertion, slaved step, the data and edge mux delays, divider delay, the RCK channel delay
+   * - ``blocks/sampler_offsets.sp``
+     - sixteen samplers with mismatch: eight pads (ESD, termination held off) on one ramp through 40 ohm each, eight filters on the ladder at code 32, each bit's data and edge sampler on its own pad and filter, each q into a ``dffq``
+     - ``data_offset_mv`` and ``edge_offset_mv``, from a ramp of 39 mV either side of VREF, 3 mV a cycle, down and then up (sampler offset ramp note)
+   * - ``blocks/sampler_noise.sp``
+     - one sampler clocked through 200 ohm with its next stage, and one held in its integration phase for ``.noise``, with Sparse
+     - ``sampler_noise_mv``
+   * - ``blocks/cell_mismatch.sp``
+     - the circuit of the cell table with mismatch, VCTRL held at ``vctrl_lock``, 4 ns
+     - ``cell_mismatch_pct``
+   * - ``blocks/write_path.sp``
+     - RCK sources on the pads, ``fradq_rck``, the ck1g loads of the lane's write deck, ``ckdiv``, ``ser4``, ``drv`` at the code nearest 40 ohm, the pad's receive loads, the channel's three lines with 60 ohm and 200 fF at the memory end, the word 1100 taken on the first ``ck250`` edge, 8.8 ns
+     - ``serialiser_load_ui``, ``tx_delay_ps``, ``tx_edge_ps``
 
 The cell table runs from the floor to VDD at the floor, +30, +70, +150, +300 and +600 mV and at
 ``vctrl_lock``. Each point is a transient that starts from its own operating point, and each
@@ -63,9 +76,10 @@ Measured in the corner's own run:
 
 - ``vdd_v``, ``divider_delay_ps``, ``data_path_ps``, ``vctrl_floor_v``, ``pump_unit_ua``, ``pump_boost_ua``,
   ``filter_pf``, ``tap0_duty``, ``dll_pd_offset_ps``, ``cell_vctrl_v``, ``cell_delay_ps``,
-  ``clock_insertion_ps``, ``mux_delay_ps``, ``sampler_aperture_ps``, ``sampler_c2q_ps``,
-  ``data_offset_mv`` and ``edge_offset_mv`` (the nominal offset on all eight bits),
-  ``termination_ohm``, ``vref_codes``, ``vref_mv``, ``vref_tau_ns``, ``drv_pd_ohm``.
+  ``clock_insertion_ps``, ``mux_delay_ps``, ``edge_mux_delay_ps``, ``cell_mismatch_pct``,
+  ``sampler_aperture_ps``, ``sampler_c2q_ps``, ``sampler_noise_mv``, ``data_offset_mv`` and
+  ``edge_offset_mv`` (each sampler its own), ``termination_ohm``, ``vref_codes``, ``vref_mv``,
+  ``vref_tau_ns``, ``drv_pd_ohm``, ``tx_delay_ps``, ``tx_edge_ps``, ``serialiser_load_ui``.
 
 The unit current is the mean of the source and sink slopes over codes 1 to 15, fitted through
 zero. The boost is the extra sink with ``force_slow`` high and the detector reading late, taken at
@@ -80,11 +94,70 @@ resistor and pad state) come from the specification's tracking row and the read-
 and ``make -C tb blocks`` sets its own over them. The channel pulses come from
 ``model/pulses.py`` in the run folder.
 
-These are not measured here and carry the nominal set's values: ``cell_mismatch_pct`` (needs a
-mismatch run), ``sampler_noise_mv`` (ngspice's devices are silent in transient),
-``deser_release_ps``, ``deser_capture_ps``, ``tx_delay_ps``, ``tx_edge_ps``,
-``serialiser_load_ui`` (no deck for them yet), ``zq_pad_pf`` and ``zq_offset_mv`` (the ZQ block is
+These are not measured here and carry the nominal set's values: ``deser_release_ps`` and
+``deser_capture_ps`` (no deck for them yet), ``zq_pad_pf`` and ``zq_offset_mv`` (the ZQ block is
 not built). The bench names each on its error output at every run.
+
+Mismatch decks
+--------------
+
+The offset and cell mismatch decks set ``MC_MM_SWITCH=1`` after the header and give their own
+``.option seed=1`` ahead of it, because ngspice keeps the first seed that it reads. Every device
+instance takes its own draw, so the draws are fixed by the seed and the netlist, and any change to
+a deck's netlist draws a new set. The slicer deck stays at the nominal sampler and still prints
+``slicer_offset_mv``.
+
+Each sampler's threshold is the input (its pad less its own filtered VREF at its clock edge)
+midway between the last cycle decided low and the first decided high, on each of the two ramps,
+and its offset is the mean of the two. The model takes bit b's data sampler as
+``data_offset_mv[b]`` and its edge sampler as ``edge_offset_mv[b]``.
+
+The cell mismatch deck is the circuit of the cell table at ``vctrl_lock``, so each of cells 1 to
+14 of the slaved line is one draw. A cell's delay is the mean over the rising edges that pass the
+whole line after 1 ns (two in 4 ns), and ``cell_mismatch_pct`` is the sample standard deviation of
+the fourteen delays over their mean, which ``delay_line.sv`` takes as the sigma of each cell's
+scale factor. Each step from tap k-1 to tap k also carries the mismatch of the two tap buffers.
+Fourteen draws give the sigma to about 20% (one sigma).
+
+Sampler noise
+-------------
+
+The free sampler gives the integration time T, from its clock's VDD/2 crossing to the instant at
+which the common mode of its outputs has fallen by the threshold of the cross-coupled pMOS, read
+at reset from the operating point of ``xmp1``. There the pMOS start to regenerate. The held
+sampler has its clock high and both outputs held at VDD less half that threshold, so the input
+pair and the tail carry their integration currents, and ``.noise`` gives the input-referred
+density of the difference of the two held currents. Its inputs are ideal sources, because any
+source resistance would add noise of its own.
+
+A sampler that integrates its input current for T weights the noise by |sinc(pi f T)|^2, whose
+noise bandwidth is 1/(2T), so ``sampler_noise_mv`` is the input-referred density integrated from
+1 MHz to 1/(2T), with the power taken as a power law between the swept points. Slower noise acts
+as a drift of the offset. At tt a lower limit of 100 MHz gives 3% less, and ngspice's own total
+from 10 kHz gave 1% more.
+
+KLU breaks ``.noise``, and the header carries ``.option klu``. The deck sets ``.option sparse``
+after the header, and its log reads "Using SPARSE 1.3 as Direct Linear Solver" for all three
+analyses. With the header's KLU alone ngspice aborted the noise analysis.
+
+Write path
+----------
+
+``ser4`` loads on the third ``ck1g`` edge after the edge that raises ``ck250`` and sends bit 0 on
+that edge, each later bit on the next. ``serialiser_load_ui`` counts ``ck1g`` edges from the last
+one before the first ``ck250`` rise to the last one before the serialiser's output sends bit 0.
+For bit 0 (rising) and bit 2 (falling) the pad's levels are taken at the ``ck1g`` edge that sends
+the bit and one UI later. The edge is the 20 to 80% time over 0.6, the full length of a linear
+ramp of the same slope, and the delay runs from that ``ck1g`` edge to the ramp's start, so the
+model's ramp crosses 50% where the pad does. ``tx_delay_ps`` and ``tx_edge_ps`` are the means of
+the two edges. The driver runs at the code nearest 40 ohm in the same run's code sweep, with the
+pull-up at the same code.
+
+On the channel the pad steps to about VDD and then creeps on with the line's loss and the far
+end's reflection (to 1.95 V at tt), so the ramp fitted over the UI is longer than on a lumped
+load. With the lumped 60 ohm and 200 fF of bench ``tx`` in place of the channel, the deck gave a
+delay of 450.5 ps and an edge of 104.1 ps at tt, against 429.5 and 165.2 ps on the channel, and
+the 50% crossings moved by 3 ps (rising) and 16 ps (falling).
 
 Centre tap
 ----------
@@ -118,137 +191,247 @@ Findings
 - The model had DQ and RCK crossing the pads together, while the DQ channel is 133.8 ps slower
   than the RCK pair at tt. The bench now writes that difference as ``data_path_ps``, so the model's
   centre tap is the lane's.
+- A ``.option seed`` after the header's did not change the mismatch draws, because ngspice keeps
+  the first seed that it reads (it warns of several). The mismatch decks give theirs ahead of the
+  header.
+- The first offset ramp ran up first and missed two samplers' thresholds, because VREF drops by
+  about 20 mV when the samplers start (sampler offset ramp note).
+- A ``save`` line ahead of ``.noise`` left the noise analysis with no vectors ("no data saved for
+  Noise analysis"), so the noise deck saves everything.
+- The deck filler takes every at sign for a field, so the pMOS threshold's device parameter
+  (``@m.xfree.xmp1...[vth]``) is put into the noise deck after the fields are filled.
+- Outside a run folder, without its ``.spiceinit`` (``ng_nomodcheck``, ``ngbehavior=hsa``), ngspice
+  spent 46 s expanding the cell mismatch deck instead of 4 s. Every deck of this bench runs in the
+  run folder.
+- The write deck with the channel's RCK pair took 76 CPU s at tt and 28.5 s without it, with the
+  same figures within 0.5 ps, because the pair nearly doubled the Newton iterations (9,202 against 4,947).
 
 Results
 -------
 
-Figures from the schematic, ``signoff sim build/scratch-h6.toml blocks --corner tt --samples 0
---out build/signoff/h7-blocks-tt``, run folder ``build/signoff/h7-blocks-tt/spec/blocks/tt``. The
-block figures equal those of the earlier run in ``build/signoff/h6-blocks-tt``.
+Figures from the schematic, ``signoff sim signoff/fradq.toml blocks --corner CORNER --samples 0``
+at tt, ss_hot and ff_cold, one corner at a time. A second run at tt with the write deck moved to
+the clock branch gave the same figures (the noise to 0.01%).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
+     - ss_hot
+     - ff_cold
    * - ``vctrl_lock`` (V)
      - 0.8768
-   * - ``lock_d8_ps`` / ``master_d8_held_ps``
-     - 1002.2 / 989.4
-   * - ``cell_delay_lock_ps`` / ``slaved_step_ps``
-     - 123.6 / 124.0
-   * - ``clock_insertion_ps``
-     - 1022.5
-   * - ``mux_delay_ps`` (data, edge)
+     - 0.9111
+     - 0.8445
+   * - ``clock_insertion_ps``, ``slaved_step_ps``
+     - 1022.5, 124.0
+     - 1146.3, 123.7
+     - 942.1, 126.2
+   * - ``mux_delay_ps``, ``edge_mux_delay_ps``
      - 500.5, 479.3
-   * - ``ck1g_delay_ps``
-     - 386.2
-   * - ``sampler_aperture_ps`` / ``sampler_c2q_ps``
-     - 41.6 / 236.0
-   * - ``data_path_ps`` (DQ channel 857.7 less RCK pair 724.0)
-     - 133.8
+     - 641.4, 612.2
+     - 402.8, 386.6
    * - ``centre_tap``
      - 8.62
-   * - ``divider_delay_ps``
-     - 729.3
-   * - ``vctrl_floor``
-     - 0.805
-   * - ``pump_unit_ua`` (source, sink)
-     - 3.74 (4.14, 3.35)
-   * - ``pump_boost_ua``
-     - 91.4
-   * - ``filter_pf``
-     - 7.74
-   * - ``tap0_duty``
-     - 0.489
-   * - ``slicer_offset_mv``
-     - -2.9
-   * - ``termination_ohm``
-     - 59.7
-   * - ``vref_tau_ns``
-     - 20.9
+     - 6.38
+     - 9.99
+   * - ``sampler_aperture_ps``, ``sampler_c2q_ps``
+     - 41.6, 236.0
+     - 58.2, 313.4
+     - 26.0, 181.2
+   * - ``slicer_offset_mv`` (nominal sampler)
+     - -2.90
+     - -2.71
+     - -2.35
+   * - ``data_offset_mv``, bits 0 to 7
+     - -4.2 -7.3 1.9 -1.0 -7.3 -7.3 -10.3 -14.8
+     - -4.3 -7.1 1.8 -2.5 -5.6 -5.7 -8.9 -14.8
+     - -4.4 -5.9 1.8 -1.3 -5.9 -5.9 -9.0 -15.2
+   * - ``edge_offset_mv``, bits 0 to 7
+     - -2.7 1.8 -5.7 3.5 4.9 12.6 -5.9 -4.5
+     - -3.0 1.9 -4.1 3.3 6.4 12.6 -7.6 -4.4
+     - -3.0 3.2 -4.4 3.2 6.3 12.7 -7.6 -4.5
+   * - ``sampler_offset_sigma_mv`` (all sixteen)
+     - 6.66
+     - 6.57
+     - 6.67
+   * - ``sampler_noise_mv`` (``sampler_integration_ps``)
+     - 1.15 (96.5)
+     - 1.30 (126.1)
+     - 1.05 (69.7)
+   * - ``cell_mismatch_pct`` (mean cell in ps)
+     - 3.60 (121.5)
+     - 3.78 (122.0)
+     - 3.93 (122.3)
+   * - ``tx_delay_ps`` (rising, falling)
+     - 429.5 (407.7, 451.3)
+     - 545.9 (522.7, 569.0)
+     - 311.4 (295.5, 327.3)
+   * - ``tx_edge_ps`` (rising, falling)
+     - 165.2 (135.6, 194.8)
+     - 177.3 (152.3, 202.4)
+     - 138.7 (123.1, 154.3)
+   * - ``serialiser_load_ui``
+     - 3
+     - 3
+     - 3
+   * - write deck's driver code (ohm)
+     - 34 (40.04)
+     - 45 (40.07)
+     - 26 (40.46)
 
-The centre tap lies inside 8.5 to 9.5 at tt.
+The sixteen offsets change little from corner to corner, because every corner draws the same
+normal numbers for the same devices. Their spread (20 mV at 3 sigma) is less than the 25.7 mV that
+review finding R31 quotes from the slicer bench's mismatch samples, by about the scatter of a sigma
+taken from sixteen draws (18%). The pad's 50% crossing lies
+475.5 ps after ``ck1g`` on the rising bit at tt, where bench ``tx`` gave 476 ps on its lumped load.
+``centre_tap`` misses its row at ff_cold (9.99 against at most 9.5). It comes from the clock path
+deck alone, which did not change.
 
-The model then ran on these parameters under the tracking row's conditions (model figures):
+The model then ran on each corner's parameters under the tracking row's conditions. The baseline
+is the same block runs with the parameters that the bench wrote before (the nominal slicer offset
+on all sixteen samplers, the data mux delay on the edge mux, and the former estimates of cell
+mismatch, sampler noise and the write path), on the model as it stood before. At tt it is the
+bench's own run before the change, and at ss_hot and ff_cold it is ``make -C tb blocks`` on that
+model with the parameters of these runs rewritten that way.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - tt before
      - tt
-   * - ``drv_pd_code``, ``drv_pd_ohm`` (transistors at that code), ``drv_pu_ohm``
-     - 34, 40.04, 58.94
+     - ss_hot before
+     - ss_hot
+     - ff_cold before
+     - ff_cold
    * - ``train_us``
-     - 101.76
-   * - ``vref_code``, ``data_tap_mean``
-     - 34, 8.75
-   * - ``track_errors`` of ``track_bits``
-     - 781 of 8,000,192
-   * - ``eye_mv``
-     - -59.6
+     - 101.79
+     - 101.78
+     - 102.83
+     - 102.85
+     - 100.52
+     - 100.74
+   * - ``track_errors`` of 8,000,192
+     - 955
+     - 0
+     - 1775
+     - 8776
+     - 4769
+     - 2945
+   * - ``drv_pd_code`` (``drv_pd_ohm``)
+     - 34 (40.04)
+     - 34 (40.04)
+     - 45 (40.07)
+     - 45 (40.07)
+     - 27 (38.96)
+     - 27 (38.96)
+   * - ``vref_code``
+     - 33
+     - 33
+     - 35
+     - 28
+     - 52
+     - 51
+   * - ``data_tap_mean``
+     - 8.750
+     - 8.875
+     - 5.625
+     - 5.500
+     - 5.375
+     - 6.000
    * - ``xtalk_eye_ratio``
-     - -0.1743
+     - -0.1493
+     - 0.3383
+     - -0.4658
+     - -0.3609
+     - -0.2402
+     - -0.1589
+   * - ``eye_mv``
+     - -50.9
+     - 117.0
+     - -93.5
+     - -92.6
+     - -68.6
+     - -55.1
    * - ``dll_jitter_ps``
      - 3.136
-
-Signoff printed ``tracking_errors`` and ``crosstalk_eye_ratio`` as missed, and every other row of
-this bench as met. The read errors come from the tracking run's spread of sampling instants, which
-reaches the crosstalk peak, and the model-eye note gives the cause bit by bit. The ss_hot and
-ff_cold corners were not run.
-
-At ss_hot the model's serialiser asserted eight times in the first CI runs, which stopped the bench
-there (model serialiser note). After that fix and the lock detector's reversal counter,
-``signoff sim signoff/fradq.toml blocks --corner ss_hot`` printed every figure (schematic blocks,
-model from them):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - ss_hot
-   * - ``drv_pd_ohm`` at the model's ZQ code
-     - 40.07 (code 45)
-   * - ``train_us``
-     - 102.83
-   * - ``track_errors`` of ``track_bits``
-     - 1775 of 8,000,192
-   * - ``xtalk_eye_ratio``
-     - -0.4658
-   * - ``dll_jitter_ps``
+     - 3.136
      - 2.064
-   * - ``centre_tap``, ``vref_code``, ``data_tap_mean``
-     - 6.38, 35, 5.625
+     - 2.064
+     - 4.534
+     - 4.534
+
+The tracking errors move with the eye scan's choice of offset on single bits, not with a better
+or worse eye. At tt the baseline's only closed eye is bit 3's (-50.9 mV). Its scan ranked offset 0
+first, with a smallest opening of 37 codes over that offset and its neighbours against 35 at +1.
+With the measured offsets the opening at -1 fell from 37 to 28 codes, so +1 ranked first, and the
+bit's eye opened to 179 mV. The same parameters with the nominal offset on every sampler gave 426 errors, and
+with the data mux delay on the edge mux 0 errors, so at tt the change comes from the offsets. At
+ss_hot the common VREF code fell from 35 to 28. The new parameters with the nominal offsets gave
+8136 errors, and with the data mux delay on the edge mux training stopped unfinished at 100.8 us
+and the case failed, so there the edge mux delay and the offsets both move the scan. These cases were
+run with ``make -C tb blocks`` on this branch's model. The scan's sensitivity is the open point of
+the model-eye note and of the eye-scan offset note.
+
+``make -C tb logic JOBS=2`` passed all 16 cases (``failures = 0``) with ``edge_mux_delay_ps`` of
+499, 491 and 504 ps in the nominal, slow and fast sets, the data mux delay less the edge mux's lead
+measured at tt, ss_hot and ff_cold.
 
 Cost
 ----
 
-CPU seconds of each deck at tt in the run above, two decks at a time:
+CPU seconds of each deck at tt in the second run, two decks at a time:
 
 .. list-table::
    :header-rows: 1
 
    * - deck
      - CPU s
+     - simulated ns
    * - clock path
-     - 132.7
-   * - DLL start-up
-     - 98.8
+     - 151.2
+     - 10
    * - cell table
-     - 80.5
+     - 114.4
+     - 35 (seven points)
+   * - DLL start-up
+     - 86.8
+     - 300
    * - sampler aperture
-     - 55.0
+     - 57.9
+     - 133
+   * - sampler offsets
+     - 44.5
+     - 60
+   * - write path
+     - 25.0
+     - 8.8
    * - slicer offset
-     - 26.8
+     - 22.1
+     - 110
+   * - cell mismatch
+     - 17.4
+     - 4
    * - code sweep
-     - 21.6
+     - 15.4
+     - operating points
    * - VCTRL load
-     - 12.7
+     - 12.3
+     - AC
    * - VREF step, floor, pump
-     - 3.2
+     - 3.5
+     - 
+   * - sampler noise
+     - 0.7
+     - 2.4 and ``.noise``
    * - total
-     - 431.2
+     - 551.3
+     - 
 
-That is about 7.2 CPU minutes before the model run, which took about 2.5 CPU minutes more
-(training and 1e6 bits on every bit). The whole bench took 5.4 minutes of wall time and 8.6 CPU
-minutes on a busy machine. The clock path and the DLL start-up are the long decks.
+The four new decks take 87.6 CPU s at tt: 0.74 CPU s a simulated ns for the offsets, 2.8 for the
+write path and 4.4 for the cell mismatch deck, of which about 4 s is the expansion of its netlist.
+At ss_hot and ff_cold, in runs beside other work, they took 120.0 and 110.7 CPU s. The block runs
+took 284 s of wall time and the model run 79 s more. The clock branch (DLL start-up, clock path,
+cell mismatch, write path) and the block branch ended 10 s apart.

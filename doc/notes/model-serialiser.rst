@@ -165,5 +165,6 @@ Open points
   ``tx`` drops ``oe`` after its checked words have left.
   The logic now holds ``tx_oe`` with a preamble and a postamble, and the model's driver takes it
   apart from the word (note on the write enable).
-- ``tx_delay_ps`` is an estimate of 476 ps at every corner, where bench ``tx`` gives 476, 595 and
-  365 ps from ``ck1g`` to the pad (tt, ss_hot, ff_cold).
+- ``tx_delay_ps`` was an estimate of 476 ps at every corner, where bench ``tx`` gives 476, 595 and
+  365 ps from ``ck1g`` to the pad (tt, ss_hot, ff_cold). Bench ``blocks`` now measures it with
+  ``tx_edge_ps`` and ``serialiser_load_ui`` on the channel at each corner (block bench note).
