@@ -739,8 +739,25 @@ def clock_figures(table, vdd):
         "step_ps": float(steps.mean()) / 1e-12,
         "mux_ps": delay_after(taps[9][window], sck_d, 1e-9) / 1e-12,
         "edge_mux_ps": delay_after(taps[5][(taps[5] > start) & (taps[5] < stop)], sck_e, 1e-9) / 1e-12,
+        "sck_duty": high_time(sck_d, falling(time, column(table, "sck_d"), half), start, stop),
         "divider_ps": divided_delay(divided_starts, divided) / 1e-12,
     }
+
+
+def falling(time, value, level):
+    return lm.crossings(time, value, level, -1)
+
+
+def high_time(rises, falls, start, stop, period=UI_PS * 1e-12):
+    """Mean share of the period from each rising edge in the window to the next falling edge."""
+    shares = []
+    for edge in rises[(rises > start) & (rises < stop)]:
+        after = falls[falls > edge]
+        if after.size and after[0] - edge < period:
+            shares.append((after[0] - edge) / period)
+    if len(shares) < 2:
+        raise CharacteriseError("too few clock pulses for a duty cycle")
+    return float(np.mean(shares))
 
 
 def chain_ends(starts, chain):
@@ -829,6 +846,7 @@ def parameters(measured, setup):
         "data_path_ps": f"{data_path:.1f}",
         "mux_delay_ps": f"{measured['clock']['mux_ps']:.1f}",
         "rck_channel_ps": f"{measured['clock']['rck_channel_ps']:.1f}",
+        "sck_duty": f"{measured['clock']['sck_duty']:.4f}",
         "deser_take_ps": f"{measured['deser']['take_ps']:.1f}",
         "deser_capture_ps": f"{measured['deser']['capture_ps']:.1f}",
         "edge_mux_delay_ps": f"{measured['clock']['edge_mux_ps']:.1f}",
@@ -885,7 +903,7 @@ def step_delay(time, value, high, low, start):
     return float(found[0] - start - PULSE_EDGE_PS * 1e-12 / 2)
 
 
-FLOP_OFFSETS_PS = [0, 30, 60, 90, 120, 150, 180, 210, 240, 270, 300, 330, 450]
+FLOP_OFFSETS_PS = list(range(0, 241, 15)) + [300, 450]
 FLOP_EDGES_NS = (2.0, 3.0)
 FLOP_SLOWER = 1.1     # setup: the smallest offset at which clock to q is within 10 % of its value far from the edge
 
@@ -909,34 +927,52 @@ def flop_setup(offsets, delays):
     return float(offsets[index]), float(settled)
 
 
+def flop_boundary(offsets, delays):
+    """Data-to-clock offset at which the flop stops taking the data at all: midway between the
+    largest offset that it misses and the smallest that it takes."""
+    offsets = np.asarray(offsets, dtype=float)
+    taken = np.isfinite(np.asarray(delays, dtype=float))
+    if offsets.size != taken.size or np.any(np.diff(offsets) <= 0):
+        raise CharacteriseError("a boundary needs rising offsets with their delays")
+    if taken.all() or not taken.any() or not taken[-1]:
+        raise CharacteriseError("the offsets do not straddle the flop's boundary")
+    first = int(np.argmax(taken))
+    if not taken[first:].all():
+        raise CharacteriseError("the flop misses data after taking it at a shorter offset")
+    return float((offsets[first - 1] + offsets[first]) / 2)
+
+
 def run_flop_timing(setup):
     """Setup and clock to q of dffrq and dffq for rising and falling data, as the deserialiser's
     release and capture flops meet them."""
     vdd = setup.vdd
-    lines, vectors = [], ["clk"]
+    lines, vectors = [], []
     first, second = (edge * 1e-9 for edge in FLOP_EDGES_NS)
     for index, offset in enumerate(FLOP_OFFSETS_PS):
         lead = offset * 1e-12
         wave = (f"pwl(0 0 {first - lead - 20e-12:.5e} 0 {first - lead + 20e-12:.5e} {vdd:g} "
                 f"{second - lead - 20e-12:.5e} {vdd:g} {second - lead + 20e-12:.5e} 0)")
         lines += [f"v_d{index} d{index}_src 0 {wave}", f"r_d{index} d{index}_src d{index} 200",
-                  f"xr{index} d{index} clk 0 qr{index} vdd 0 dffrq", f"xq{index} d{index} clk qq{index} vdd 0 dffq",
+                  f"xc{index} clock_b clk{index} vdd 0 inv1",
+                  f"xr{index} d{index} clk{index} 0 qr{index} vdd 0 dffrq",
+                  f"xq{index} d{index} clk{index} qq{index} vdd 0 dffq",
                   f"xlr{index} qr{index} lr{index} vdd 0 inv1", f"xlq{index} qq{index} lq{index} vdd 0 inv1"]
-        vectors += [f"d{index}", f"qr{index}", f"qq{index}"]
+        vectors += [f"clk{index}", f"d{index}", f"qr{index}", f"qq{index}"]
     fields = setup.fields(STAGGER="\n".join(lines), VECTORS=" ".join(vectors))
     run_deck(setup, "flop_timing", deck_text(BLOCKS / "flop_timing.sp", fields))
     table = waves(setup, "flop_timing.txt")
     time = column(table, "time")
     half = vdd / 2
-    edges = [rising(time, column(table, "clk"), half, edge - 0.3e-9, edge + 0.3e-9) for edge in (first, second)]
-    if any(found.size != 1 for found in edges):
-        raise CharacteriseError("the flop clock gives no single edge near each data edge")
     result = {}
     for kind in ("qr", "qq"):
         for step, direction in ((0, +1), (1, -1)):
-            clock_edge = edges[step][0]
             offsets, delays = [], []
             for index in range(len(FLOP_OFFSETS_PS)):
+                edges = rising(time, column(table, f"clk{index}"), half, (first, second)[step] - 0.3e-9,
+                               (first, second)[step] + 0.3e-9)
+                if edges.size != 1:
+                    raise CharacteriseError(f"flop clock {index} gives no single edge near its data edge")
+                clock_edge = edges[0]
                 data = lm.crossings(time, column(table, f"d{index}"), half, direction)
                 data = data[(data > clock_edge - 0.7e-9) & (data < clock_edge + 0.1e-9)]
                 out = lm.crossings(time, column(table, f"{kind}{index}"), half, direction)
@@ -946,19 +982,23 @@ def run_flop_timing(setup):
                 offsets.append(clock_edge - data[0])
                 delays.append(out[0] - clock_edge if out.size else math.inf)
             order = np.argsort(offsets)
-            found, settled = flop_setup(np.asarray(offsets)[order] / 1e-12, np.asarray(delays)[order] / 1e-12)
+            ordered = (np.asarray(offsets)[order] / 1e-12, np.asarray(delays)[order] / 1e-12)
+            found, settled = flop_setup(*ordered)
             name = {"qr": "dffrq", "qq": "dffq"}[kind] + ("_rise" if direction > 0 else "_fall")
             result[f"{name}_setup_ps"], result[f"{name}_c2q_ps"] = found, settled
+            result[f"{name}_boundary_ps"] = flop_boundary(*ordered)
     return result
 
 
 def deser_timing(flops):
     """The model's release and capture thresholds from the flops: the launch flop's clock to q and the
-    take flop's setup; the counter's and the word flop's clock to q and the capture flop's setup."""
-    take = flops["dffrq_rise_c2q_ps"] + flops["dffrq_rise_setup_ps"]
+    take flop's boundary; the counter's and the word flop's clock to q and the capture flop's boundary.
+    The boundary, where a flop stops taking its data at all, decides which edge takes a change; the
+    setup, where its clock to q starts to grow, is a margin and is printed beside it."""
+    take = flops["dffrq_rise_c2q_ps"] + flops["dffrq_rise_boundary_ps"]
     word_c2q = max(flops["dffq_rise_c2q_ps"], flops["dffq_fall_c2q_ps"])
-    capture_setup = max(flops["dffq_rise_setup_ps"], flops["dffq_fall_setup_ps"])
-    capture = flops["dffrq_rise_c2q_ps"] + word_c2q + capture_setup
+    boundary = max(flops["dffq_rise_boundary_ps"], flops["dffq_fall_boundary_ps"])
+    capture = flops["dffrq_rise_c2q_ps"] + word_c2q + boundary
     return {"take_ps": take, "capture_ps": capture}
 
 

@@ -48,7 +48,7 @@ module deserialiser #(parameter int BIT = 0) (
     take_ps     = get("deser_take_ps");
     capture_ps  = get("deser_capture_ps");
     aperture_ps = get("sampler_aperture_ps");
-    duty        = get("tap0_duty");
+    duty        = get("sck_duty");
     channel_ps  = get("rck_channel_ps");
     divider_ps  = get("divider_delay_ps");
     begin
@@ -194,10 +194,11 @@ module deserialiser #(parameter int BIT = 0) (
   endfunction
 
   // Word latency as the transistor lane counts it: UI from the launch of word 0's first bit at the
-  // memory end, one RCK channel ahead of RCK edge m at the pad, to the CK250 edge that captures it.
+  // memory end, one RCK channel ahead of RCK edge m at the pad, to the CK250 edge at which the logic
+  // takes the word from the capture flops, one CK250 cycle after their own edge.
   function automatic int lane_latency_ui();
     if (word0_bit < 0) return -1;
-    return int'($floor((word0_capture_ps - (real'(word0_bit) * UI - channel_ps)) / UI));
+    return int'($floor((word0_capture_ps + 4 * UI - (real'(word0_bit) * UI - channel_ps)) / UI));
   endfunction
 
   // CAPTURE ON THE COMMON CK250

@@ -363,13 +363,21 @@ def test_flop_setup_is_the_first_offset_near_the_settled_delay():
         ch.flop_setup(list(reversed(offsets)), delays)
 
 
+def test_flop_boundary_between_missed_and_taken():
+    offsets = [0, 30, 60, 90, 120, 150, 450]
+    assert ch.flop_boundary(offsets, [math.inf, math.inf, 400, 260, 215, 201, 200]) == 45.0
+    assert ch.flop_boundary(offsets, [math.inf] * 4 + [215, 201, 200]) == 105.0
+    for delays in ([200] * 7, [math.inf] * 7, [math.inf, 300, math.inf, 250, 210, 205, 200]):
+        with pytest.raises(ch.CharacteriseError):
+            ch.flop_boundary(offsets, delays)
+
+
 def test_deser_timing_adds_the_flops():
-    flops = {"dffrq_rise_c2q_ps": 210, "dffrq_rise_setup_ps": 120, "dffrq_fall_c2q_ps": 220,
-             "dffrq_fall_setup_ps": 100, "dffq_rise_c2q_ps": 190, "dffq_fall_c2q_ps": 185,
-             "dffq_rise_setup_ps": 90, "dffq_fall_setup_ps": 110}
+    flops = {"dffrq_rise_c2q_ps": 210, "dffrq_rise_boundary_ps": 75, "dffq_rise_c2q_ps": 190,
+             "dffq_fall_c2q_ps": 185, "dffq_rise_boundary_ps": 60, "dffq_fall_boundary_ps": 80}
     timing = ch.deser_timing(flops)
-    assert timing["take_ps"] == pytest.approx(330)
-    assert timing["capture_ps"] == pytest.approx(210 + 190 + 110)
+    assert timing["take_ps"] == pytest.approx(285)
+    assert timing["capture_ps"] == pytest.approx(210 + 190 + 80)
     with pytest.raises(KeyError):
         ch.deser_timing({})
 
@@ -594,3 +602,19 @@ def test_write_code_nearest_the_target():
     assert ch.write_code(table, 60) == 23
     with pytest.raises(ch.CharacteriseError):
         ch.write_code([math.inf] * 64)
+
+
+def test_high_time_of_a_clock():
+    time = np.arange(0, 20 * NS, 1 * PS)
+    value = clock(time, 0.3 * NS)
+    rises = ch.rising(time, value, VDD / 2)
+    falls = ch.falling(time, value, VDD / 2)
+    assert ch.high_time(rises, falls, 2 * NS, 18 * NS) == pytest.approx(0.5, abs=0.005)
+    # a clock high for 40 % of its period, and an inverted one at 60 %
+    narrow = VDD * (((time - 0.3 * NS) % NS) < 0.4 * NS)
+    assert ch.high_time(ch.rising(time, narrow, VDD / 2), ch.falling(time, narrow, VDD / 2), 2 * NS,
+                        18 * NS) == pytest.approx(0.4, abs=0.005)
+    assert ch.high_time(ch.rising(time, VDD - narrow, VDD / 2), ch.falling(time, VDD - narrow, VDD / 2), 2 * NS,
+                        18 * NS) == pytest.approx(0.6, abs=0.005)
+    with pytest.raises(ch.CharacteriseError):
+        ch.high_time(rises, falls, 19 * NS, 20 * NS)

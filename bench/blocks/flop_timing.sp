@@ -6,12 +6,13 @@ setup and clock to q of the deserialiser's flops, data edges staggered against o
 vdd vdd 0 {vdd}
 
 * CLOCK
-* Rising edges near 1, 2 and 3 ns at the flops, driven through inv4 as ck250 and sck_b are. The
-* edge at 1 ns clears every flop before the staggered data arrives.
-vclock clock_src 0 pulse({vdd} 0 0.85n 40p 40p 460p 1n)
+* Rising edges near 1, 2 and 3 ns at the flops, each pair clocked by an inv1 of its own from a
+* common inv4, as sck_b clocks the take flop and the counter. The edge at 1 ns clears every flop
+* before the staggered data arrives.
+vclock clock_src 0 pulse(0 {vdd} 0.85n 40p 40p 460p 1n)
 rclock clock_src clock_in 200
-xclock clock_in clk vdd 0 inv4
-cw_clk clk 0 20f $ wire estimate
+xclock clock_in clock_b vdd 0 inv4
+cw_clock clock_b 0 20f $ wire estimate
 
 * STAGGERED FLOPS
 * Instance i sees its data rise ahead of the first clock edge and fall ahead of the second by the
