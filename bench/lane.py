@@ -39,17 +39,17 @@ RESET_DATA_TAP = 9
 # release does after lock.
 DATA_START = 1 * NS
 PUMP_START = 6 * NS        # the detector sees no steady clock before it
-RX_RESET_END = 10 * NS     # release at the reset taps
-FIRST_STEP = 18 * NS
+RX_RESET_END = 9 * NS      # release at the reset taps
+FIRST_STEP = 15 * NS
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
 STEP_BREAK = 4.5 * NS
 # A word leaves the deserialiser about 13 UI after its first bit is sampled, so the words read
 # must wait that long after the last break as well as for the line to settle.
-SETTLE = 16 * NS
+SETTLE = 14 * NS
 WORDS = 32                 # 128 bits compared in each direction
 HALVES = 2                 # the read's compared words in two decks side by side
-WRITE_RESET_END = 10 * NS  # the write deck's dividers leave reset once its clock runs
-WRITE_START = 16 * NS
+WRITE_RESET_END = 8 * NS   # the write deck's dividers leave reset once its clock runs
+WRITE_START = 14 * NS
 WORD_LAUNCH = 1 * NS
 AGGRESSOR_LAUNCH = DATA_START + 1.1 * NS    # victim launch at tt (RCK to ck1g, serialiser, driver) plus half a UI
 TRACK_CODE = 1
@@ -424,6 +424,8 @@ def read_figures(setup, run, vref_code_volts, aperture, delay, latency, shift):
         raise LaneError("too few bits at the trained taps")
     decided = lm.decision_eye(time, dq, vref_b, clocks, aperture, victim, DATA_START, delay)
     instants, eye, sample_phase = decided["instants"], decided["eye"], decided["instant"]
+    edge_clocks = lm.crossings(time, lm.column(waves, "v(xlane.sck_e)"), vdd / 2, +1)
+    edge_lead = lm.lead(clocks, edge_clocks, UI)
     # VREF as the mean over the first compared word, because each sampler decision kicks it for a moment
     first_bit = sck[sck > run["settled"]][0]
     vref_error = lm.mean_level(time, vref_b, first_bit - 2 * UI, first_bit + 2 * UI) - vref_code_volts
@@ -447,7 +449,16 @@ def read_figures(setup, run, vref_code_volts, aperture, delay, latency, shift):
             "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
             "aggressor_edges": aggressors, "delay": delay, "first": int(decided["index"][0]),
             "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12, "sample_phase_ps": sample_phase / 1e-12,
+            "edge_lead_ps": edge_lead / 1e-12,
             "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS), "half": run["half"]}
+
+
+def model_edge_lead(measured, data_tap):
+    """Time from the edge sampler's clock to the next data sampler clock in the model: four slaved
+    steps and the two muxes' own delays, wrapped into one UI where the edge tap runs four taps later."""
+    clock = measured["clock"]
+    lead = (data_tap - lm.edge_tap(data_tap)) * clock["step_ps"] + clock["mux_ps"] - clock["edge_mux_ps"]
+    return lead % (UI / 1e-12)
 
 
 def joined(parts):
@@ -457,7 +468,7 @@ def joined(parts):
         read[name] = sum(part[name] for part in parts)
     read["eye_mv"] = min(part["eye_mv"] for part in parts)
     read["vref_error_mv"] = max((part["vref_error_mv"] for part in parts), key=abs)
-    for name in ("energy_pj", "sample_phase_ps", "master_ps", "seconds_per_ns"):
+    for name in ("energy_pj", "sample_phase_ps", "master_ps", "edge_lead_ps", "seconds_per_ns"):
         read[name] = float(np.mean([part[name] for part in parts]))
     return read
 
@@ -478,7 +489,7 @@ def write_run(setup, bias, pd_code, pu_code):
     WORD_LAUNCH after the release plus m CK250 cycles; the serialiser loads it more than 2 ns later.
     The neighbours' drivers switch half a UI after the victim's launch as estimated at tt."""
     vdd = setup.vdd
-    stop = WRITE_START + (WORDS + 2) * 4 * UI
+    stop = WRITE_START + (WORDS + 1) * 4 * UI
     count = int(stop / UI) + 8
     words = lm.prbs(PRBS_VICTIM[0], count, PRBS_VICTIM[1])
     aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count, PRBS_AGGRESSOR_A[1])
@@ -574,6 +585,7 @@ def run_lane(setup):
         "read_eye_mv": read["eye_mv"], "rx_energy_pj": read["energy_pj"], "write_eye_mv": write["eye_mv"],
         "eye_model_error_pct": eye_error, "model_eye_mv": model["model_eye_mv"],
         "sample_phase_ps": read["sample_phase_ps"], "model_phase_ps": model["model_phase_ps"],
+        "edge_lead_ps": read["edge_lead_ps"], "model_edge_lead_ps": model_edge_lead(measured, final["data_tap"]),
         "vctrl": bias[0], "vbp": bias[1], "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
         "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
         "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],

@@ -222,6 +222,20 @@ def decision_eye(time, value, reference, clock_edges, aperture, bits, start, del
             "index": index, "instants": instants}
 
 
+def lead(later, earlier, period):
+    """Mean time from each edge of earlier to the next edge of later, for the edges of later that
+    have one within a period before them."""
+    later, earlier = np.asarray(later, dtype=float), np.asarray(earlier, dtype=float)
+    gaps = []
+    for edge in later:
+        before = earlier[(earlier <= edge) & (earlier > edge - period)]
+        if before.size:
+            gaps.append(edge - before[-1])
+    if not gaps:
+        raise MeasureError("no edge leads another within a period")
+    return float(np.mean(gaps))
+
+
 def edge_tap(data_tap):
     return data_tap - 4 if data_tap >= 4 else data_tap + 4
 

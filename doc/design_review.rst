@@ -20,7 +20,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - A line that is slower than 1 UI at its fastest setting reads "late" like one under 0.5 UI, so the forced-slow phase runs on and locks at 2 UI with 250 ps steps.
      - blocker
      - The cell's fast end is a hard target (at most 100 ps at ss_hot with real loads). A second flip-flop samples master tap 3 with tap 0 and flags a line between 4/3 and 8/3 UI.
-     - Bench ``dll`` prints ``d8_vdd_ui`` and the delay after start-up at every corner in CI (0.735 UI at ss_hot). Its start-up at ff_cold has not settled by the end of the run (pending ``dll_lock``). The logic bench case ``dll_timeout`` (a line of 1.28 to 1.44 UI over the whole VCTRL range on the model) ends in ``dll_fail`` and ``train_fail``.
+     - Bench ``dll`` prints ``d8_vdd_ui`` and the delay after start-up at every corner in CI (0.735 UI at ss_hot), and row ``dll_lock`` is met at tt, ss_hot and ff_cold on the schematic line. The logic bench case ``dll_timeout`` (a line of 1.28 to 1.44 UI over the whole VCTRL range on the model) ends in ``dll_fail`` and ``train_fail``.
    * - R2
      - An analog word slip moves the per-bit word clock by whole UIs, so at some slip and tap the word update falls on the capture edge and tracking repeats or drops a word.
      - blocker
@@ -30,12 +30,12 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - A binary tap select retimed on the mux output is caught mid-change for some tap and makes a runt or an extra sample, and an unused code can stop the clock.
      - blocker
      - One-hot selection in the mux's own clock domain, a latch clock gate per tap, make-before-break single steps through a two-flop synchroniser, reset to tap 9 (data) and tap 5 (edge).
-     - Bench ``muxdeser`` rows ``mux_edge_count`` and ``mux_steps``, so far only in a shortened run at tt and ss_hot (0 edge errors in 4 steps). The enable timing margin at ss_hot is open (pending ``mux_enable_margin``). The RTL assertion is not built yet (pending ``logic``).
+     - Bench ``muxdeser`` rows ``mux_edge_count``, ``mux_steps`` and ``deser_word_errors`` in CI at three corners. The enable's phase against each tap is covered under R33. The logic's assertion and the model's check every enable vector for one tap or two phase neighbours.
    * - R4
      - Far-end crosstalk of -22 dB over 6 dB of loss is a coupling near 50 ps, so two aggressors 0.5 UI off can take 320 to 460 mV of a 460 mV eye at the edge-centred tap.
      - blocker
      - The budget carries four times the computed crosstalk peak, and training scans the data tap's offset and VREF with the aggressors running.
-     - Bench ``channel`` prints ``coupling_ps`` (57.6) and ``xtalk_peak_mv`` (111.7 per aggressor) in CI. Bench ``lane`` row ``read_eye`` at ss_hot has not run yet (pending). Bench ``lane`` prints the model's eye of the lane's bit at the tap that the logic trained on the model beside the transistor eye at the same tap and VREF code (row ``model_agreement`` at three corners).
+     - Bench ``channel`` prints ``coupling_ps`` (57.6) and ``xtalk_peak_mv`` (111.7 per aggressor) in CI, and bench ``blocks`` the crosstalk peak of the written ladder into the slice pad at each corner (``dq_xtalk_peak_mv``). Bench ``lane`` row ``read_eye`` at ss_hot, with both aggressors 0.5 UI off, and row ``model_agreement`` at three corners, on the footing of R24.
    * - R5
      - Ending training or changing mode at a wander trough loads a tap 2 or 3 steps away and adds a pulse.
      - major
@@ -45,12 +45,12 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - Bang-bang centring on 125 ps taps cycles between two taps, and a 16 us training mean covers only 1.6 wander periods.
      - major
      - The edge loop holds when it reverses between neighbours, the trained tap is a mean over at least 40 us, and jitter is budgeted at 5.3 sigma.
-     - The logic bench case ``edge_between_taps`` puts every edge 10 ps past a tap on the model and checks that the edge tap stays on two neighbours with no read error. The tracking row on the model waits for bench ``blocks`` (pending ``tracking_errors``).
+     - The logic bench case ``edge_between_taps`` puts every edge 10 ps past a tap on the model and checks that the edge tap stays on two neighbours with no read error. Bench ``blocks`` runs the tracking row on the model at three corners in CI, where it still misses (pending ``tracking_errors``, covered further under R28 and R29).
    * - R7
      - Nine unslaved stages in the clock insertion drift the skew-free centre past the tap range at ss_hot.
      - major
      - At most six unslaved stages, padding from slaved cells, the edge sampler at tap k+4 below tap 4, and a tap-range budget.
-     - The lane's clock insertion holds four slaved padding cells and clkrx, ckbuf, the mux and the sampler as unslaved stages. The centre tap has not been measured yet, and the row ``centre_tap`` waits for bench ``blocks`` (pending).
+     - The lane's clock insertion holds three slaved padding cells and clkrx, ckbuf, the mux and the sampler as unslaved stages. Row ``centre_tap`` on bench ``blocks`` is met at tt in CI, and the figure is printed at ss_hot and ff_cold. The model trains with each corner's measured insertion, and the lane samples at the tap it found.
    * - R8
      - With the ZQ resistor open, code 1 flips the comparator at once and the driver is left near 1.4 kohm with no failure flag.
      - minor
@@ -60,7 +60,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - CI time was undercounted.
      - major, partly rejected
      - Runs, corners and samples are tabulated per bench, and faults are aimed at short benches.
-     - The whole sign-off run in CI. The count was still far too low: the transistor decks cost 25 to 40 CPU seconds per simulated ns rather than one, so the lane and muxdeser benches run outside CI for now (pending ``lane_bench_cost``), and the dll bench was split into a start-up deck and a slaved-step deck to fit.
+     - The whole sign-off run in CI, whose per-bench times the lane-cost note and the README give. The first count was far too low, because the transistor decks cost 25 to 40 CPU seconds a simulated ns before KLU rather than one. R10, R21 and R32 took the lane and muxdeser benches into CI.
    * - S1
      - In tracking mode a write of 400 ns or more feeds the slice's own driver edges to both samplers, and three updates move the tap to its limit before the next read.
      - major
@@ -111,11 +111,11 @@ The plan was then revised, and a reviewer who had no part in it read the revised
      - The padding cells were set from a guessed mux delay, which put the centre near tap 6.85.
      - major
      - The padding count is set from the centre tap that bench ``lane`` measures at tt with the built mux.
-     - Row ``centre_tap`` on bench ``blocks``, from the measured clock insertion, mux delay, sampler aperture, slaved step and data path at tt (8.62 in a pre-run). The lane samples at the tap that the logic trained on the model at each corner.
+     - Row ``centre_tap`` on bench ``blocks`` in CI, from the measured clock insertion, mux delay, sampler aperture, slaved step and the data path of the ladder's step run at tt. The lane samples at the tap that the logic trained on the model at each corner.
    * - R14
      - The lane's DLL run folded a lock at two periods into one and never looked at the tap-3 detector, and below about 0.76 V no clock passed the line at ff_cold.
      - major
-     - The lane runs the dll bench's start-up deck (tap 0 to tap 8 by chained crossings, ``locked`` and ``pd3_lock``) and stops unless the DLL locked with the tap-3 detector low. The lane decks start VCTRL and the delay cells' pMOS bias at the values that run settled to, with the receive supply up from the start (lane bring-up note). The read deck checks the master line by chained crossings and the tap-3 detector from the alignment words on. A VCTRL floor keeps a clock in the line at the locked corners, but not at two crossed corners (pending ``dll_floor_crossed``).
+     - The lane runs the dll bench's start-up deck (tap 0 to tap 8 by chained crossings, ``locked`` and ``pd3_lock``) and stops unless the DLL locked with the tap-3 detector low. The lane decks start the supplies, VCTRL and the delay cells' pMOS bias at their values (lane bring-up and lane-cost notes). The read deck checks the master line by chained crossings and the tap-3 detector over the compared bits. A VCTRL floor keeps a clock in the line at the locked corners, but not at two crossed corners (pending ``dll_floor_crossed``, covered further under R27).
      - Bench ``lane`` (its DLL run and the read deck's checks), bench ``dll``.
    * - R15
      - Bang-bang dither of 8 to 14 ps at the slaved taps.
@@ -136,7 +136,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
      - The driver code was an ideal pick with two pull-up targets.
      - minor
      - One target: the pull-down at 40 ohm, and the pull-up on the same code (near 60 ohm). The code comes from the logic's ZQ calibration on the model, whose replica is the measured driver table at six times the impedance.
-     - Rows ``driver_z_min`` and ``driver_z_max`` on bench ``blocks`` (the transistor pull-down at the code the logic found). At ss_hot the model run stops on its serialiser's assertions (pending).
+     - Rows ``driver_z_min`` and ``driver_z_max`` on bench ``blocks`` (the transistor pull-down at the code the logic found), met at three corners in CI. The ZQ replica and comparator on transistors are not built (pending ``zq``).
    * - R19
      - The edge tap jumps from 0 to 7 when the data tap crosses 4 to 3.
      - major
@@ -155,7 +155,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
    * - R22
      - A read deck that starts at the trained tap skips the release at tap 9.
      - major
-     - The read deck releases the deserialisers at the reset taps, steps both muxes to the trained taps one tap at a time, finds the word latency and edge slot on three words there as the logic's alignment would after its edge loop, and compares every later word at that latency without a search. Aligning at the reset tap failed at ss_hot, where tap 9 lies near a bit boundary (lane bring-up note).
+     - The read deck releases the deserialisers at the reset taps, steps both muxes to the trained taps one tap at a time, and compares every word at the word latency and edge slot that the logic's training on the model found, with no search (deserialiser model note). Aligning at the reset tap failed at ss_hot, where tap 9 lies near a bit boundary (lane bring-up note).
      - Bench ``lane`` rows ``prbs_read`` and ``read_bits`` at three corners.
    * - R23
      - An edge check at data transitions cannot fail.

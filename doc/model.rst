@@ -46,7 +46,7 @@ Blocks
    * - ``fradq_model.sv``
      - the top, which wires the blocks and holds the driver's enable and the per-bit sampling
    * - ``pulses.py``
-     - channel pulses from the channel generator, written at build time
+     - channel pulses from the channel generator for the logic bench's test sets, written at build time
 
 Equations
 ---------
@@ -99,11 +99,15 @@ VREF.
 The code's level is interpolated in ``vref_codes``, ``vref_mv``, and each bit's filtered VREF approaches it with the time constant ``vref_tau_ns``, updated once an RCK cycle.
 
 Deserialiser.
-The word phase is set when ``rx_rst`` has been low for ``deser_release_ps`` at a data sampling instant, and the enables must then sit at data tap 9 and edge tap 5.
-The bit's own ``deser_release_phase`` (0 to 3) samples are then dropped, which stands for the release landing at a different SCK_b edge of each bit.
-From there every four data samples form a word, index 0 the oldest, so a tap step never adds or drops a bit.
+The release follows ``deser4``.
+It is launched on the first ``ck250`` rising edge after ``rx_rst`` falls, and taken on the first falling edge of the data ``sck`` at least ``deser_take_ps`` after that edge, where the falling edge lies ``sck_duty`` UI after the rising one.
+The enables must then sit at data tap 9 and edge tap 5.
+The word clock rises on the falling edge one UI after the take, and word 0 holds the four decisions up to the one whose clock edge took the release, because the shift register already holds them.
+The bit's own ``deser_release_phase`` (0 to 3, a test setting) delays the word clock by that many decisions, so that a test can exercise other word phases; the lane's training sets it to 0.
+From there every four data decisions form a word, index 0 the oldest, so a tap step never adds or drops a bit.
 The edge slot of a data bit holds the last edge sample taken within the UI before that bit's sampling instant, which is the boundary just before it whether the edge tap lies four taps before or after the data tap.
-Word 0 is presented on the first ``ck250`` edge at least ``deser_capture_ps`` after its last sample plus ``sampler_c2q_ps``, and each later word on the next edge.
+Word 0 is captured on the first ``ck250`` edge at least ``deser_capture_ps`` after its word clock, and each later word on the next edge; a word whose clock comes after its capture edge is a model assertion.
+The lane's word latency is counted in UI from the launch of word 0's first bit at the memory end (``rck_channel_ps`` ahead of its RCK edge at the pads) to the ``ck250`` edge after the capture, at which the logic takes the word, and the edge slot is the edge sample's boundary against its data bit.
 
 Write path.
 The serialiser takes the ``tx_data`` word that the logic launches on the ``ck250`` edge that follows RCK edge n.
@@ -233,12 +237,18 @@ The block characterisation of each corner will write the same names from its blo
    * - ``edge_offset_mv``
      - mV
      - offset of each edge sampler (8 values)
-   * - ``deser_release_ps``
+   * - ``deser_take_ps``
      - ps
-     - ``rx_rst`` fall to the first sampling instant that counts
+     - least time from the launching ``ck250`` edge to the ``sck`` falling edge that takes the release
    * - ``deser_capture_ps``
      - ps
-     - least time from a word's last sample to its capture edge
+     - least time from the word clock to the capture edge
+   * - ``sck_duty``
+     - share of UI
+     - high time of the data sampler clock
+   * - ``rck_channel_ps``
+     - ps
+     - RCK's delay from the memory end to the slice pads
    * - ``deser_release_phase``
      - UI
      - samples dropped after the release, each bit (8 values, 0 to 3)
@@ -318,11 +328,13 @@ The block characterisation of each corner will write the same names from its blo
      - degrees
      - wander phase at time 0
 
-The block characterisation must supply every parameter above, ``data_path_ps`` included, except the seed, the generated ``channel_dc_ohm`` and pulses, and the memory-side settings (``skew_ui``, ``deser_release_phase``, ``prbs7_seed``, ``data_jitter_ps``, ``wander_*``, ``zq_pad``), which belong to the test.
+The block characterisation must supply every parameter above, ``data_path_ps``, ``channel_dc_ohm`` and the pulses included, except the seed and the memory-side settings (``skew_ui``, ``deser_release_phase``, ``prbs7_seed``, ``data_jitter_ps``, ``wander_*``, ``zq_pad``), which belong to the test.
 
 Channel pulses
 --------------
 
+Bench ``blocks`` and bench ``lane`` take the pulses from step runs of the written ladder into the corner's transistor pad (block bench note).
+The logic bench's test sets, which have no corner, take them from ``model/pulses.py``.
 ``model/pulses.py`` fits the channel with ``channel/ladder.py`` and solves the coupled line's admittance with the pads (200 fF at each end), a 40 ohm memory driver on every lane and 60 ohm to VDD at every slice end, for a 1000 ps pulse with 80 ps linear edges.
 The victim and crosstalk pulses at the victim's slice pad are normalised to the victim's DC gain and written at 10 ps spacing over 32 ns.
 The line's DC resistance follows from the same DC gain and is written as ``channel_dc_ohm``.

@@ -345,3 +345,13 @@ def test_decision_eye_outside_the_bits_raises():
     time, value = rc_line(bits, 1e-9, 300e-12, 250e-12)
     with pytest.raises(lm.MeasureError):
         lm.decision_eye(time, value, np.full_like(value, 0.5), np.array([0.2e-9]), 40e-12, bits, 1e-9, 0.5e-9)
+
+
+def test_lead_of_one_clock_over_another():
+    earlier = np.arange(20) * lm.UI + 100e-12
+    later = earlier + 520e-12
+    assert lm.lead(later, earlier, lm.UI) == pytest.approx(520e-12)
+    # swapped, the lead is the rest of the period
+    assert lm.lead(earlier[1:], later, lm.UI) == pytest.approx(480e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.lead(later[:1], earlier[5:], lm.UI)

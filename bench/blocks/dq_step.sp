@@ -47,6 +47,11 @@ v_step step_mid 0 dc {vdd}
 v_wave @STEPPED@ step_mid @WAVE@
 @STILL@
 
+* At ff_cold KLU fails every stepping method on the operating points, because the node between
+* each idle leg's poly body and its off switch floats but for leakage; a 1 Tohm shunt on every node
+* (under 2 pA) lets dynamic gmin stepping converge.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -57,6 +57,12 @@ Decks
    * - ``blocks/cell_mismatch.sp``
      - the circuit of the cell table with mismatch, VCTRL held at ``vctrl_lock``, 4 ns
      - ``cell_mismatch_pct``
+   * - ``blocks/dq_step.sp``
+     - the written channel's three lines, 40 ohm and 200 fF at the memory end, the slice pad with ESD, termination on, both samplers (clocks held low) and VREF, and the idle driver's legs; neighbours 60 ohm and 200 fF; a falling step of the victim, then of one aggressor, 80 ps edges, 33 ns each
+     - ``pulse_victim``, ``pulse_xtalk`` and ``channel_dc_ohm`` for the model; ``ladder_step_ps``, ``dq_swing_mv``, ``dq_xtalk_peak_mv``
+   * - ``blocks/flop_timing.sp``
+     - nineteen ``dffrq`` and ``dffq`` pairs, each on its own ``inv1`` clock from a common ``inv4``, data edges 0 to 450 ps ahead of the clock, rising then falling
+     - setup, capture boundary and clock to q of both flops; ``deser_take_ps`` and ``deser_capture_ps``
    * - ``blocks/write_path.sp``
      - RCK sources on the pads, ``fradq_rck``, the ck1g loads of the lane's write deck, ``ckdiv``, ``ser4``, ``drv`` at the code nearest 40 ohm, the pad's receive loads, the channel's three lines with 60 ohm and 200 fF at the memory end, the word 1100 taken on the first ``ck250`` edge, 8.8 ns
      - ``serialiser_load_ui``, ``tx_delay_ps``, ``tx_edge_ps``
@@ -74,9 +80,10 @@ Parameters
 
 Measured in the corner's own run:
 
-- ``vdd_v``, ``divider_delay_ps``, ``data_path_ps``, ``vctrl_floor_v``, ``pump_unit_ua``, ``pump_boost_ua``,
-  ``filter_pf``, ``tap0_duty``, ``dll_pd_offset_ps``, ``cell_vctrl_v``, ``cell_delay_ps``,
-  ``clock_insertion_ps``, ``mux_delay_ps``, ``edge_mux_delay_ps``, ``cell_mismatch_pct``,
+- ``vdd_v``, ``divider_delay_ps``, ``data_path_ps``, ``rck_channel_ps``, ``vctrl_floor_v``,
+  ``pump_unit_ua``, ``pump_boost_ua``, ``filter_pf``, ``tap0_duty``, ``sck_duty``, ``dll_pd_offset_ps``,
+  ``cell_vctrl_v``, ``cell_delay_ps``, ``clock_insertion_ps``, ``mux_delay_ps``, ``edge_mux_delay_ps``,
+  ``deser_take_ps``, ``deser_capture_ps``, ``cell_mismatch_pct``, ``channel_dc_ohm``, the pulses,
   ``sampler_aperture_ps``, ``sampler_c2q_ps``, ``sampler_noise_mv``, ``data_offset_mv`` and
   ``edge_offset_mv`` (each sampler its own), ``termination_ohm``, ``vref_codes``, ``vref_mv``,
   ``vref_tau_ns``, ``drv_pd_ohm``, ``tx_delay_ps``, ``tx_edge_ps``, ``serialiser_load_ui``.
@@ -91,12 +98,28 @@ own offset and the difference of master and slaved cells.
 
 The test's settings (seed, jitter, noise, wander, skew, word phases, PRBS seeds, memory side, ZQ
 resistor and pad state) come from the specification's tracking row and the read-timing budget,
-and ``make -C tb blocks`` sets its own over them. The channel pulses come from
-``model/pulses.py`` in the run folder.
+and ``make -C tb blocks`` sets its own over them.
 
-These are not measured here and carry the nominal set's values: ``deser_release_ps`` and
-``deser_capture_ps`` (no deck for them yet), ``zq_pad_pf`` and ``zq_offset_mv`` (the ZQ block is
-not built). The bench names each on its error output at every run.
+The channel pulses come from the step deck, not from the frequency-domain fit. The victim pulse
+is the falling step's share of the settled swing, less itself one UI later, sampled every 10 ps
+from the start of the driver's ramp for 32 ns, and the crosstalk pulse the same for the
+aggressor's step taken against the victim's swing. ``ladder_step_ps`` is the time from the
+driver's 50 % crossing to the pad's crossing of the midpoint of its two settled levels, and
+the model prints its own step delay from the pulses it was given (``dq_delay_ps``); row
+``dq_delay_agreement`` holds the two within 5 ps. ``channel_dc_ohm`` is the series resistance
+that gives the model's read swing, VDD R_term / (R_mem + R_line + R_term), the settled swing of the
+step run.
+
+The deserialiser's thresholds follow ``deser4``: the release is launched on CK250 by a ``dffrq``
+and taken on the falling ``sck`` edge by another, so ``deser_take_ps`` is the launch flop's clock
+to q plus the take flop's capture boundary. The word register follows the counter on ``sck_b``
+and the capture flops take it on CK250, so ``deser_capture_ps`` is the counter's clock to q, the
+word flop's and the capture flop's boundary. The boundary, the data-to-clock offset under which a
+flop stops taking its data, decides which edge takes a change; the setup, where clock to q has
+grown by 10 %, is printed beside it (deserialiser model note).
+
+``zq_pad_pf`` and ``zq_offset_mv`` are not measured here, because the ZQ block is not built, and
+carry the nominal set's values. The bench names each on its error output at every run.
 
 Mismatch decks
 --------------
