@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells channel testbench signoff test clean lane dll muxdeser mux15 tapgate_tau deser dffq clocks tx crossed
+.PHONY: all setup cells channel testbench signoff test clean lane dll muxdeser mux15 tapgate_tau mux_phase deser dffq clocks tx crossed
 
 all: cells channel testbench
 
@@ -39,7 +39,7 @@ testbench: setup
 # LONG BENCHES
 # Each runs one bench of bench/long.toml at one corner (CORNER=tt by default).
 CORNER ?= tt
-LONG := mux15 tapgate_tau deser dffq clocks tx
+LONG := mux15 tapgate_tau mux_phase deser dffq clocks tx
 
 $(LONG): setup all
 	signoff sim bench/long.toml $@ --corner $(CORNER) --samples 0
