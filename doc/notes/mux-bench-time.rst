@@ -56,5 +56,7 @@ Other benches
 
 Bench ``mux15`` holds two muxes, two samplers and the load stand-ins, 994 MOS devices for
 12 ns. It took 38 s at tt, 47 s at ss_hot and 39 s at ff_cold, about 3.5 CPU s a simulated ns.
-Bench ``tapgate_tau`` runs two sweeps of 49 and 26 tap gates for 3 ns each with tight
-tolerances, 75 s at ss_hot.
+Bench ``tapgate_tau`` runs the DLL's start-up deck and then, for each direction of the enable,
+sweeps of 29, 15 and 21 tap gates for 4.5 ns each with tight tolerances, each tap gate with its
+own launch flop, slaved cell and second tap gate. It took 24 minutes of wall time at ss_hot,
+of which ngspice spent 1,265 s in the six sweeps and 120 s in the start-up deck.

@@ -22,7 +22,7 @@ control, and one subcircuit serves as both the data and the edge mux.
      - taps of the slaved line, 1 GHz, 125 ps apart
    * - ``e0`` .. ``e14``
      - in
-     - tap enables from the logic (CK250, no phase relation to the taps)
+     - tap enables from the logic, launched on CK250 at a fixed phase to each tap
    * - ``out``
      - out
      - sampler clock (``sck_d`` or ``sck_e``)
@@ -158,19 +158,284 @@ netlist.
 Metastability
 -------------
 
-Bench ``tapgate_tau`` sweeps the enable edge of 49 tap gates over the sampling edge in 2.5 ps
-steps and then over the balance point in 0.1 ps steps, with tight tolerances
-(``reltol=1e-4``, ``chgtol=1e-16``, 1 ps steps). At ss_hot the time from the tap edge to the
-slave output follows 402 ps less 36.4 ps times the natural log of the distance from the balance
-point in ps, within 0.7 ps from 9 fs to 5 ps. The regeneration time constant is therefore
-36.4 ps.
-
+A change of an enable that meets its tap's rising edge can leave the sampling flop undecided.
 The gate latch closes about one UI after the sampling edge, so the slave must have crossed by
-about 950 ps. That misses for an enable change within about 0.3 as either side of the balance
-point, which is 5.9e-10 of the changes at a uniform phase. The logic changes an enable at most
-twice in a 128 ns tracking update, and a wander of 0.25 UI at 100 kHz needs on average about 1.6e6 changes
-a second. A mux then sees such an event about once in 18 minutes, and once in 110 s if it
-stepped at every update.
+about 950 ps. How often it has not depends on the flop's time constant and on where the changes
+land against the tap.
+
+Enable phase
+~~~~~~~~~~~~
+
+The enables are not random against the taps. CK250 comes from ck1g through the divider and every
+tap from ck1g through the padding cells and the slaved line, so at one corner every change of
+tap k's enable lands at one point of tap k's period, spread only by jitter. Taps k and k+8 share
+that point to within the line's error over eight cells, so there are eight phases 125 ps apart.
+A launch on CK250's falling edge would not move them, because that edge comes 2 UI after the
+rising one, 10 ps later than a whole number of UI at tt.
+
+Bench ``mux_phase`` measures the phases on the lane's clock path. The memory end's RCK drivers
+(40 ohm, 80 ps edges) reach ``fradq_clock`` through the channel's RCK pair, and fifteen
+``sky130_fd_sc_hd__dfrtp_1`` flops of the logic on CK250 toggle on every rising edge and drive
+the enables through 40 fF each (wire estimate, about 300 um). The data mux takes those enables,
+and the edge mux sits at tap 5 as the second load on every tap, with both samplers, the
+deserialisers' clock loads on ``sck_d`` and their CK250 flops on CK250. The flops are clocked by
+CK250 as it leaves the divider, without the logic's clock tree, which the flow has not built yet.
+Its insertion delay will move every arrival by the same amount. The DLL's pump is held and VCTRL
+is set so that the master line takes the start-up run's lock delay (tap mux phase bench note).
+For each tap and direction the bench prints the setup margin, from the enable's 50 % crossing
+at the tap gate's pin to the tap's next 50 % rising crossing there, and the hold margin from the
+edge before, over two changes each way from 18 ns.
+
+.. list-table:: Bench ``mux_phase``, schematic (``signoff sim bench/long.toml mux_phase --corner C --samples 0``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ck1g to CK250 rising (ps)
+     - 348.9
+     - 458.6
+     - 278.7
+   * - CK250 to enable rising / falling at the mux (ps)
+     - 546.9 / 390.5
+     - 715.9 / 556.9
+     - 462.6 / 284.6
+   * - master line held / start-up lock (ps)
+     - 1002.8 / 1002.2
+     - 993.7 / 994.2
+     - 1008.1 / 1006.6
+   * - slaved tap 0 to tap 8 (ps)
+     - 1002.6
+     - 993.7
+     - 1007.8
+
+From ff_cold to ss_hot the enable's path from ck1g grows by 433 ps rising and 452 ps falling,
+while the taps are slaved. Against tap 0 the rising enables move by 365 ps (hold margin 121 ps at
+ff_cold, 246 ps at tt, 485 ps at ss_hot) and the falling ones by 393 ps.
+
+Balance point and time constant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``tapgate_tau`` drives each tap gate's enable with the same flop and 40 fF and takes its
+tap from a slaved cell at the corner's lock with a second tap gate on it, as in the lane. It
+sweeps the launch over the tap edge in 10 ps steps on 29 tap gates and then across the balance
+point in 1 ps and 0.1 ps steps, for a rising and for a falling enable, with tight tolerances (``reltol=1e-4``,
+``chgtol=1e-16``, 1 ps steps). The time from the tap's 50 % crossing to the slave's follows
+``resolve_1ps`` less tau times the natural log of the enable's distance from the balance point
+in ps. The balance point is the enable's 50 % crossing at the pin less the tap's.
+
+.. list-table:: Bench ``tapgate_tau``, schematic (``signoff sim bench/long.toml tapgate_tau --corner C --samples 0``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tau, rising / falling enable (ps)
+     - 26.9 / 24.2
+     - 38.1 / 36.6
+     - 18.3 / 15.5
+   * - ``resolve_1ps``, rising / falling (ps)
+     - 303.8 / 291.1
+     - 453.1 / 425.4
+     - 210.8 / 205.0
+   * - balance point, rising / falling (ps)
+     - -95.4 / -59.2
+     - -157.4 / -89.9
+     - -42.2 / -40.9
+   * - fit rms, rising / falling (ps)
+     - 0.07 / 1.01
+     - 0.30 / 0.85
+     - 0.60 / 0.76
+
+The enable must cross 40 to 160 ps ahead of the tap to be taken. The logic's flop gives a slow
+edge (510 ps from 20 to 80 % rising at tt), and the master trails it because its minimum pass
+gate conducts weakly near mid-rail. With 100 ps enable edges the rising balance point lay 13.5 ps
+after the tap's crossing at tt.
+
+Margins and MTBF
+~~~~~~~~~~~~~~~~
+
+The margin of a phase is the distance from its enables' mean arrival to the nearer balance
+point. It is positive when the enable arrives ahead of the balance point of the edge that takes
+it, and negative when it arrives behind the balance point of the edge before. The arrival is
+taken as normal about its mean with the 11 ps rms of the DLL and RCK path in the read timing
+budget. A change is left unresolved when it falls within 2 exp((``resolve_1ps`` - 950 ps) / tau)
+of a balance point, so its chance is that window times the normal density at the margin.
+
+Tracking moves a tap at most once an update (16 CK125 cycles, 128 ns), and each step makes one
+enable and breaks another. With the specification's wander (0.25 UI peak at 100 kHz) a tap inside
+the swing is made and broken on the way up and again on the way down, four changes a period or
+4e5 a second. The most one tap can see is one change an update, 7.8e6 a second. The MTBF below
+is that of one mux tracking around a tap of the phase, half of its changes rising and half
+falling, from ``python3 bench/mux_mtbf.py`` on the two benches' outputs at the corner. Where taps
+k and k+8 differ, the worse is given.
+
+.. list-table:: tt, schematic (runs of ``mux_phase`` and ``tapgate_tau`` above)
+   :header-rows: 1
+
+   * - phase (taps)
+     - rising margin (ps)
+     - falling margin (ps)
+     - MTBF, wander (s)
+     - MTBF, every update (s)
+   * - 0 (0 and 8)
+     - -338.6
+     - -156.1
+     - above 1e30
+     - above 1e30
+   * - 1 (1 and 9)
+     - -223.1
+     - -33.4
+     - 4.7e9
+     - 2.4e8
+   * - 2 (2 and 10)
+     - -107.3
+     - 88.9
+     - 7.1e21
+     - 3.6e20
+   * - 3 (3 and 11)
+     - 19.0
+     - 214.9
+     - 8.4e6
+     - 4.3e5
+   * - 4 (4 and 12)
+     - 141.8
+     - 350.7
+     - above 1e30
+     - above 1e30
+   * - 5 (5 and 13)
+     - 269.5
+     - 475.5
+     - above 1e30
+     - above 1e30
+   * - 6 (6 and 14)
+     - 425.3
+     - -396.2
+     - above 1e30
+     - above 1e30
+   * - 7 (7)
+     - -455.3
+     - -274.6
+     - above 1e30
+     - above 1e30
+
+.. list-table:: ss_hot, schematic (runs of ``mux_phase`` and ``tapgate_tau`` above)
+   :header-rows: 1
+
+   * - phase (taps)
+     - rising margin (ps)
+     - falling margin (ps)
+     - MTBF, wander (s)
+     - MTBF, every update (s)
+   * - 0 (0 and 8)
+     - 351.0
+     - -434.1
+     - above 1e30
+     - above 1e30
+   * - 1 (1 and 9)
+     - 473.1
+     - -311.4
+     - above 1e30
+     - above 1e30
+   * - 2 (2 and 10)
+     - -411.5
+     - -194.0
+     - above 1e30
+     - above 1e30
+   * - 3 (3 and 11)
+     - -295.9
+     - -70.5
+     - 9.7e10
+     - 4.9e9
+   * - 4 (4 and 12)
+     - -181.2
+     - 48.6
+     - 2.0e6
+     - 1.0e5
+   * - 5 (5 and 13)
+     - -54.7
+     - 181.6
+     - 7.5e6
+     - 3.8e5
+   * - 6 (6 and 14)
+     - 61.1
+     - 309.9
+     - 1.6e8
+     - 8.2e6
+   * - 7 (7)
+     - 207.2
+     - 441.2
+     - above 1e30
+     - above 1e30
+
+.. list-table:: ff_cold, schematic (runs of ``mux_phase`` and ``tapgate_tau`` above)
+   :header-rows: 1
+
+   * - phase (taps)
+     - rising margin (ps)
+     - falling margin (ps)
+     - MTBF, wander (s)
+     - MTBF, every update (s)
+   * - 0 (0 and 8)
+     - -163.0
+     - 13.4
+     - 9.6e16
+     - 4.9e15
+   * - 1 (1 and 9)
+     - -36.3
+     - 147.0
+     - 5.1e15
+     - 2.6e14
+   * - 2 (2 and 10)
+     - 82.6
+     - 264.8
+     - 3.9e25
+     - 2.0e24
+   * - 3 (3 and 11)
+     - 204.3
+     - 397.6
+     - above 1e30
+     - above 1e30
+   * - 4 (4 and 12)
+     - 330.8
+     - -474.3
+     - above 1e30
+     - above 1e30
+   * - 5 (5 and 13)
+     - 495.4
+     - -341.5
+     - above 1e30
+     - above 1e30
+   * - 6 (6 and 14)
+     - -381.7
+     - -216.2
+     - above 1e30
+     - above 1e30
+   * - 7 (7)
+     - -272.5
+     - -104.0
+     - above 1e30
+     - above 1e30
+
+Every corner has a phase within 55 ps (5 sigma) of a balance point: the rising enables of taps 3
+and 11 at tt (19.0 ps), the falling enables of taps 4 and 12 at ss_hot (48.6 ps, with the rising
+ones of taps 5, 13, 6 and 14 at -54.7 and 61.1 ps), and the falling enables of taps 0 and 8 at
+ff_cold (13.4 ps). A mux that tracks around tap 3 or 11 at tt leaves a change unresolved about
+once in 97 days under the wander, and once in 5 days if it stepped at every update. Around tap 4
+or 12 at ss_hot that is once in 23 days and once in 28 hours. At ff_cold the time constant is
+16 to 18 ps and the event lies beyond any lifetime. A mux whose trained tap lies away from these
+phases changes their enables only at the ends of its swing, and sees far fewer events.
+
+These figures replace the earlier estimate, which took the enables as uniform over the tap's
+period and gave one unresolved change in 1.7e9, about one event in 18 minutes a mux.
+
+No choice of launch phase holds over process, supply and temperature. Eight phases 125 ps apart
+always leave one within 62.5 ps of the balance point, and the enables sweep 365 to 393 ps
+against the taps from ff_cold to ss_hot, so every phase in that range crosses the balance point
+at some condition between the corners. A fixed delay on chosen taps can be tuned to clear 55 ps
+at the three corners, but not between them, and the logic's clock tree will add its own sweep.
 
 An unresolved slave leaves the dynamic gate latch at a middle level for one high phase of its
 tap. Every change happens while a neighbour is enabled, and the neighbour's pulse overlaps the
@@ -185,6 +450,9 @@ the break of a step up) moved the rising edge by up to 117 ps at tt, and a level
 at the break of a step down) moved the falling edge by up to 134 ps, both smoothly with the
 level. An event therefore costs at most one sample taken up to about one tap from its place.
 
-A second flop stage in each tap gate (16 devices, 700 a mux) would give about two UI to resolve
-and put the event beyond any lifetime, and a partly dynamic one (12 devices, 640 a mux) about
-1.5 UI.
+The fix we propose is a second flop stage in each tap gate, clocked by the same local phases,
+between the slave and the gate latch. It gives the first stage one more UI to resolve before the
+second samples it, whatever the phase, which multiplies the MTBF by roughly exp(1000 ps / tau),
+about 3e11 at ss_hot (an estimate from the measured tau, not a run). It costs 16 devices a tap
+gate, 700 a mux, and delays every enable by one UI, which make before break absorbs. A partly
+dynamic stage (12 devices, 640 a mux) would give about 1.5 UI. The tap gate is not changed yet.

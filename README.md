@@ -23,7 +23,7 @@ make test      # installs, builds and runs the tests of the project's own measur
 ```
 
 `make lane` takes about an hour of wall time at tt on this machine (the block runs and the logic on the model, then the read and write decks side by side).
-`make lane`, `make dll` and `make muxdeser` run a bench of the sign-off at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), `make tx`, `make clocks`, `make mux15`, `make tapgate_tau`, `make deser` and `make dffq` run the longer block benches of `bench/long.toml`, and `make signoff` runs the sign-off as CI does.
+`make lane`, `make dll` and `make muxdeser` run a bench of the sign-off at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), `make tx`, `make clocks`, `make mux15`, `make tapgate_tau`, `make mux_phase`, `make deser` and `make dffq` run the longer block benches of `bench/long.toml`, and `make signoff` runs the sign-off as CI does.
 
 The logic has its own targets: `make -C rtl lint`, `make -C rtl synth` and `make -C rtl reset` (the Icarus reset test), and `make -C tb logic` runs the self-checking logic bench around the real-number model, as bench `logic` of the sign-off does.
 `make crossed BENCH=NAME CORNER=C` runs a block bench at one of the crossed corners of `bench/crossed.toml` (slow and cold, fast and hot at low supply, and passives against transistors).
