@@ -99,6 +99,10 @@ def main():
     steps = simulate(folder, "dll_steps", fields, STEP_FIGURES)
     require(steps, STEP_FIGURES, folder, "dll_steps")
 
+    # A mismatch sample feeds only the step rows, so it stops here; the floor rows hold at the corners.
+    if os.environ.get("SIGNOFF_SEED"):
+        return
+
     # FLOOR
     # Forced slow from the lock point, then the slaved line with VCTRL held where the floor stopped it.
     floor = simulate(folder, "dll_floor", fields, FLOOR_FIGURES, fatal=FLOOR_FATAL)

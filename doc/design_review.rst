@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification and the plan.
 They worked by reading and arithmetic.
 A second reading of the plan added cases S1 to S3.
+Two later rounds read the landed work: the first lane (R10 to R23), and the lane at three corners with the logic and the model (R24 to R34).
 Each finding below has its failing case, its severity, the fix and the test or run that covers it.
 A finding whose part is not built yet names its row in ``signoff/pending``.
 
@@ -162,3 +163,75 @@ The plan was then revised, and a reviewer who had no part in it read the revised
      - major
      - Edge samples are compared only where the data holds across the boundary, where they must equal the bit. The early and late counts at transitions against the model wait for the model.
      - Bench ``lane`` rows ``read_edge_errors`` and ``read_edge_bits`` at three corners. The row found the edge retime on the falling data clock failing at ff_cold; the retime now takes the delayed rising edge (deserialiser edge retime note).
+
+Third round
+-----------
+
+After the lane ran at three corners on the logic's codes, a circuit designer and a logic and model engineer who had no part in the work read the netlists, decks, lane script, RTL and model, and ran decks and model runs of their own.
+The clean-clone CI run and a reading of the tap mux note against the clocking added more.
+The model's one-tap shift and the tracking miss turned out to be faults of the project's own making.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - The lane and the model took the eye at different instants and from different bit centres: the lane without the sampler's aperture and with the centre from every crossing of the pad.
+     - blocker
+     - A decision is the sampler clock's crossing plus the aperture, and a bit's centre lies half a UI after the 50 % crossing of a settled step at the slicer input, on both sides. No crossing inside the PRBS is settled, because seven bits leave some 7 % of the swing on the line, so both take it from the ladder's step run (note "Model and lane on one footing").
+     - ``tests/test_lane_measure.py`` catches a missing aperture (40 ps) and a centre from every crossing (over 10 ps) on a line with known instants. Row ``model_agreement`` at three corners in CI; the pre-run gave 3.2, 3.5 and 9.2 %, with the instants within 9, 4 and 29 ps.
+   * - R25
+     - The model's DQ pulses and delay came from the frequency-domain fit with a fixed 200 fF pad and 60 ohm, not from the lane's ladder at the corner.
+     - major
+     - Bench ``blocks`` runs a falling step of the victim and of one aggressor through the written ladder into the corner's transistor pad (ESD, termination, samplers, idle driver with its ballast capacitance), and the model's pulses, delay and read swing come from it.
+     - Row ``dq_delay_agreement`` on bench ``blocks`` (the model's step delay against the ladder's within 5 ps) at three corners; 0.8, 0.6 and 1.0 ps in the pre-run.
+   * - R26
+     - 7,560 um2 of driver ballast poly on the pad carried no capacitance.
+     - major
+     - Each leg carries its poly-to-substrate capacitance from the kit's area and fringe figures, split at its ends, and the legs were narrowed to the width their write current needs. The pad still holds about 1.2 pF at tt, against some 440 fF without the poly's capacitance (driver ballast note).
+     - Bench ``slicer`` prints ``pad_cap_ff`` and ``driver_cap_ff`` in CI. Bench ``lane``'s read eye at ss_hot (row ``read_eye``), ``rx_energy`` at tt, and ``prbs_read`` and ``prbs_write`` at three corners run with the capacitance in, and the write eye (stretch) fell to 247 mV at ff_cold in the pre-run.
+   * - R27
+     - The DLL's VCTRL floor is set by a resistor and does not follow the line.
+     - major
+     - Not built yet.
+     - Pending ``dll_floor_crossed`` and ``dll_floor_mismatch``.
+   * - R28
+     - The eye scan picks the tracking offset with the taps frozen while the data wanders.
+     - blocker
+     - Not built yet.
+     - Pending ``review_r28`` and ``tracking_errors``.
+   * - R29
+     - The tracking data tap follows the edge loop's two-tap dither.
+     - major
+     - Not built yet.
+     - Pending ``review_r29``.
+   * - R30
+     - CK125 misses timing at the slow corner, and one reset net drives 3,779 flops.
+     - blocker
+     - Not built yet.
+     - Pending ``review_r30`` and the flow's rows.
+   * - R31
+     - All sixteen samplers shared one offset, and the edge mux took the data mux's delay; sampler noise, cell mismatch, the deserialiser's release and capture and the write path were estimates.
+     - major
+     - Bench ``blocks`` measures sixteen samplers with mismatch, the edge mux's own delay, sampler noise from a ``.noise`` run, cell mismatch, the write path, and the deserialiser's flops, and the model takes each from its corner. Only the ZQ figures remain estimates (block bench note).
+     - Bench ``blocks`` and the model's figures at three corners in CI. Bench ``lane`` prints the edge sampler clock's lead on the data's beside the model's (``edge_lead_ps``, ``model_edge_lead_ps``).
+   * - R32
+     - CI took 105 of its 120 minutes before the layout and the flow were added.
+     - blocker
+     - The read deck starts settled (supplies, bias, VREF, the channel and the logic inputs at their values) and runs its 128 bits in two decks side by side; the alignment words left with the search; the lane timeline was trimmed (lane-cost note).
+     - The per-bench times of the CI run in the lane-cost note and the README.
+   * - R33
+     - The tap mux's MTBF assumed a random enable phase, but CK250 and the taps both come from RCK.
+     - major
+     - Measured rather than assumed: at every corner one of the eight phases lies within 55 ps of the sampling flop's balance point (19.0, 48.6 and 13.4 ps at tt, ss_hot and ff_cold), for an MTBF of 97 and 23 days a mux at tt and ss_hot at the specification's wander. A launch at another phase cannot clear every condition between the corners, because the enables sweep 365 to 393 ps against the taps; a second flop stage in each tap gate is proposed and not built (tap mux note).
+     - Benches ``mux_phase`` and ``tapgate_tau`` at three corners (make targets, outside CI) and ``bench/mux_mtbf.py``. Pending ``mux_metastability``.
+   * - R34
+     - The model's DLL jitter is not the transistors'.
+     - major
+     - Not built yet.
+     - Pending ``review_r34`` and ``review_r15``.

@@ -80,7 +80,7 @@ TEST_SETTINGS = {
     "wander_khz": "100",
     "wander_phase_deg": "0",
     "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
-    "deser_release_phase": "1 0 2 0 3 3 3 3",
+    "deser_release_phase": "0 0 0 0 0 0 0 0",   # each word phase follows its own release, as deser4 takes it
     "prbs7_seed": "1 17 35 53 71 89 107 125",
     "memory_driver_ohm": "40",
     "memory_termination_ohm": "60",

@@ -19,7 +19,7 @@ BLOCK_SETTINGS = {
     "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
     "zq_pad": "0",
     "prbs7_seed": "1 17 35 53 71 89 107 125",
-    "deser_release_phase": "1 0 2 0 3 3 3 3",
+    "deser_release_phase": "0 0 0 0 0 0 0 0",   # each word phase follows its own release, as deser4 takes it
 }
 # SETTINGS OF THE FIXED-TAP EYE
 # The transistor lane's footing: neighbours 0.5 UI off, no jitter, wander or noise.

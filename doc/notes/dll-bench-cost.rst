@@ -197,3 +197,13 @@ closes at once and settles at half a period (``lock_d8_ps`` = 495.4, VCTRL at 1.
 steps came out at 60.8 to 61.1 ps, so ``dll_lock`` and ``tap_step_min`` failed and
 ``tap_step_max`` was met. Neither the floor nor the wider boost decides where that loop settles,
 because the inverted ``pd`` is high from the start.
+
+Mismatch samples
+----------------
+
+The ten mismatch samples feed only the step rows (``tap_step_min_mismatch`` and
+``tap_step_max_mismatch``). A sample run now stops after the slaved step deck and runs neither the
+floor deck nor the floor's step deck, which took about 150 of its 340 CPU s at tt
+(``signoff sim signoff/fradq.toml dll --corner tt``, 117 s start-up, 77 s steps, 68 s floor and
+81 s floor steps on a busy machine). The floor rows hold at the three corners, and the floor in the
+samples was last run for the DLL floor note.

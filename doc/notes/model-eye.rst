@@ -299,13 +299,16 @@ against the instant from the bit centre):
 
 The model's fixed-tap eye of the same bit peaks near the bit centre instead (550 mV at +43 ps at
 tt, 557 mV at +77 ps at ss_hot, 511 mV at -8 ps at ff_cold, falling to 440, 506 and 288 mV a tap
-earlier). The transistor eye therefore sits about 100 to 130 ps later against the bit centre than
-the model's at every corner, and its crosstalk dip lies near -130 to -210 ps rather than the
-model's -217 ps. The logic trains on the model, so it picks a tap about one step early for the
-transistors. At tt and ss_hot the transistor eye is still wide there, while at ff_cold the chosen
-instant lands on its steep side. The cause of the shift has not been traced. The first candidate is
-the load of the pad, both samplers, the termination and the idle driver's legs on the victim's
-edges, because ``model/pulses.py`` puts a fixed 200 fF at each pad.
+earlier). The transistor eye therefore sat about 100 to 130 ps later against the bit centre than
+the model's at every corner, and its crosstalk dip near -130 to -210 ps rather than the model's
+-217 ps. The logic trains on the model, so it picked a tap about one step early for the
+transistors. At tt and ss_hot the transistor eye was still wide there, while at ff_cold the chosen
+instant landed on its steep side.
+
+The shift was not in the circuit. The lane took its instants without the sampler's aperture and
+its bit centre from every crossing of the pad, and the model's pulses came from the fit with a
+200 fF pad. With both sides on one footing the instants agree within 9 ps at tt and ss_hot and
+29 ps at ff_cold, and the eyes within 3 to 9 % (note "Model and lane on one footing").
 
 What was not run
 ----------------
