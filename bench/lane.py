@@ -292,7 +292,7 @@ def channel_nodes(path):
             name = None
         elif name is not None:
             found = CHANNEL_ELEMENT.match(line)
-            if found and words[0][0].lower() in "rc":
+            if found:
                 nodes[name].update(found.groups())
     return {key: sorted(found - set(ports[key]) - {"0"}) for key, found in nodes.items()}
 

@@ -2,9 +2,11 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import characterise as ch  # noqa: E402
 
 TAPS = 15
 PHASES = 8
@@ -15,7 +17,6 @@ JITTER_PS = 11.0           # rms, DLL and RCK path of the read timing budget
 UPDATE_NS = 128.0          # one tracking update every 16 CK125 cycles
 WANDER_UI = 0.25           # peak
 WANDER_HZ = 100e3
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 DIRECTIONS = ("rise", "fall")
 PHASE_FIGURES = [f"{side}_{direction}_t{tap}_ps" for side in ("setup", "hold") for direction in DIRECTIONS
                  for tap in range(TAPS)]
@@ -34,23 +35,10 @@ def read_figures(path, names):
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise MtbfError(f"cannot read {path}: {error}") from None
-    found = {}
-    for name, value in PRINTED.findall(text):
-        if name in names:
-            if name in found:
-                raise MtbfError(f"{path} prints {name} twice")
-            found[name] = value
-    values = {}
-    for name in names:
-        if name not in found:
-            raise MtbfError(f"{path} prints no {name}")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise MtbfError(f"{path} prints {name} = {found[name]}, not a number") from None
-        if not math.isfinite(values[name]):
-            raise MtbfError(f"{path} prints {name} = {found[name]}")
-    return values
+    try:
+        return ch.printed_values(text, names, str(path))
+    except ch.CharacteriseError as error:
+        raise MtbfError(str(error)) from None
 
 
 def window_ps(resolve_1ps, tau_ps, latch_close_ps=LATCH_CLOSE_PS):

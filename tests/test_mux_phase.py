@@ -8,23 +8,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import lanemeas as lm  # noqa: E402
 import mux_mtbf as mt  # noqa: E402
 import mux_phase as mp  # noqa: E402
+from waveforms import NS, PS, VDD, clock  # noqa: E402
 
-PS = 1e-12
-NS = 1e-9
-VDD = 1.8
-
-
-def clock(time, delay, period=1 * NS, edge=40 * PS):
-    """A 50% clock whose rising 50% crossings fall at delay + n periods."""
-    phase = (time - delay) % period
-    rise = np.clip((phase + edge / 2) / edge, 0, 1)
-    fall = np.clip((phase - period / 2 + edge / 2) / edge, 0, 1)
-    wrapped = np.clip((phase - period + edge / 2) / edge, 0, 1)
-    return VDD * (rise - fall + wrapped)
 
 
 def toggle(time, first, period=4 * NS, edge=60 * PS):
