@@ -24,15 +24,17 @@ class BlocksError(Exception):
 
 
 def model_run(setup, params):
-    """The logic trained on the model with this corner's parameters; its figures, each printed once."""
+    """The logic trained on the model with this corner's parameters: its figures, each printed once,
+    and the reason when the run failed (None when it passed)."""
     log = setup.folder / "model.log"
     command = ["make", "-s", "-C", str(ROOT / "tb"), "blocks", f"PARAMS={params.resolve()}", "JOBS=1",
                f"WORK={(setup.folder / 'model').resolve()}"]
     with open(log, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
+    text = log.read_text(errors="replace")
     if done.returncode:
-        raise BlocksError(f"the model run failed (exit {done.returncode}), see {log}")
-    return model_figures(log.read_text(errors="replace"), str(log))
+        return driver_code(text, str(log)), f"the model run failed (exit {done.returncode}), see {log}"
+    return model_figures(text, str(log)), None
 
 
 def model_figures(text, source):
@@ -40,6 +42,14 @@ def model_figures(text, source):
         return ch.printed_values(text, MODEL_FIGURES, source, FIGURE)
     except ch.CharacteriseError as error:
         raise BlocksError(str(error)) from None
+
+
+def driver_code(text, source):
+    """The driver code alone, from a model run whose training failed after calibration; {} without it."""
+    try:
+        return ch.printed_values(text, ["drv_pd_code"], source, FIGURE)
+    except ch.CharacteriseError:
+        return {}
 
 
 def calibrated_impedance(pd_ohm, code):
@@ -116,11 +126,16 @@ def offset_figures(offsets):
     return figures
 
 
+def driver_figures(measured, model):
+    """Transistor driver impedances at the code that the model's calibration left."""
+    code = model["drv_pd_code"]
+    return finite({"drv_pd_ohm": calibrated_impedance(measured["codes"]["pd_ohm"], code),
+                   "drv_pu_ohm": calibrated_impedance(measured["codes"]["pu_ohm"], code)})
+
+
 def model_figures_with_driver(measured, model):
     """The model's figures and the transistor driver impedance at the code that its calibration found."""
-    code = model["drv_pd_code"]
-    result = {"drv_pd_ohm": calibrated_impedance(measured["codes"]["pd_ohm"], code),
-              "drv_pu_ohm": calibrated_impedance(measured["codes"]["pu_ohm"], code)}
+    result = driver_figures(measured, model)
     result.update(model)
     # The model's delay runs from the start of the driver's ramp, the ladder's from its 50 % crossing.
     result["model_step_ps"] = model["dq_delay_ps"] - ch.PULSE_EDGE_PS / 2
@@ -143,7 +158,10 @@ def report(figures):
 def main():
     try:
         setup = ch.signoff_setup()
-        measured, text = ch.characterise(setup)
+        measured, text, made = ch.characterise_once(setup, ch.run_store())
+        if made.resolve() != setup.folder.resolve():
+            print(f"blocks: the block runs of this corner were made in {made} for this sign-off run",
+                  file=sys.stderr)
         params = setup.folder / "blocks.params"
         params.write_text(text)
         for name, seconds in sorted(setup.cpu.items()):
@@ -152,7 +170,17 @@ def main():
         for name, (value, reason) in ch.ESTIMATES.items():
             print(f"blocks: {name} = {value} is an estimate ({reason})", file=sys.stderr)
         report(block_figures(measured))
-        report(model_figures_with_driver(measured, model_run(setup, params)))
+        model, failure = model_run(setup, params)
+        if failure is None:
+            report(model_figures_with_driver(measured, model))
+            return 0
+        # A failed training still leaves the driver at a code, which the driver rows judge; the
+        # model's other figures are not printed, and their rows fail as not measured.
+        if model:
+            report(driver_figures(measured, model))
+        print(f"blocks: {failure}; the model's figures are not printed"
+              + ("" if model else ", nor the driver's, for want of its code"), file=sys.stderr)
+        return 0
     except (ch.CharacteriseError, BlocksError, lm.MeasureError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1

@@ -215,9 +215,11 @@ def train_on_model(setup):
     blocks.folder.mkdir(parents=True, exist_ok=True)
     dll.spiceinit(blocks.folder)
     try:
-        measured, text = ch.characterise(blocks)
+        measured, text, made = ch.characterise_once(blocks, ch.run_store())
     except (ch.CharacteriseError, lm.MeasureError) as error:
         raise LaneError(f"block runs: {error}") from None
+    if made.resolve() != blocks.folder.resolve():
+        print(f"lane: the block runs of this corner were made in {made} for this sign-off run", file=sys.stderr)
     params = setup.folder / "model.params"
     params.write_text(text)
 

@@ -2,8 +2,11 @@
 
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import math
 import os
+import pickle
 import re
 import subprocess
 import sys
@@ -1063,55 +1066,115 @@ def write_channel(setup):
 # MAIN
 
 def characterise(setup):
+    """Every block run of one corner, in three branches side by side, and the model's parameters.
+    The branches are balanced on their CPU times at tt: the DLL start-up and the clock path; the
+    sampler's aperture and the flops, then the VCTRL pump, load, floor and cell table at lock; the
+    codes, the step runs of the ladder and the slicer's runs, then the cell mismatch and the write
+    path at lock."""
     channel = write_channel(setup)
     measured = {}
+    dll_job = concurrent.futures.Future()
+
+    def clock_branch():
+        try:
+            locked = run_dll(setup)
+        except BaseException as error:
+            dll_job.set_exception(error)
+            raise
+        dll_job.set_result(locked)
+        return run_clock(setup, locked["vctrl_lock"], channel)
+
+    def locked_branch():
+        aperture = run_aperture(setup)
+        flops = run_flop_timing(setup)
+        vctrl = dll_job.result()["vctrl_lock"]
+        pump = run_pump(setup, vctrl)
+        pump.update(run_load(setup, vctrl))
+        floor = run_floor(setup, vctrl)
+        cells = run_cells(setup, cell_points(floor["floor_v"], vctrl, setup.vdd), vctrl)
+        return {"aperture": aperture, "flops": flops, "deser": deser_timing(flops), "pump": pump,
+                "floor": floor, "cells": cells}
+
+    def slicer_branch():
+        codes = run_codes(setup)
+        step = run_dq_step(setup, channel)
+        slicer = run_slicer(setup, codes["vref"][VREF_STEP_CODE])
+        slicer.update(run_vref_step(setup))
+        offsets = run_sampler_offsets(setup, codes["vref"][VREF_STEP_CODE])
+        noise = run_sampler_noise(setup, codes["vref"][VREF_STEP_CODE])
+        vctrl = dll_job.result()["vctrl_lock"]
+        mismatch = run_cell_mismatch(setup, vctrl)
+        write = run_write(setup, vctrl, write_code(codes["pd_ohm"]), channel)
+        return {"codes": codes, "step": step, "slicer": slicer, "offsets": offsets, "noise": noise,
+                "mismatch": mismatch, "write": write}
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        dll_job = pool.submit(run_dll, setup)
-        step_job = pool.submit(run_dq_step, setup, channel)
-
-        # The write deck runs in the clock branch, which is the shorter, at the driver code that
-        # the block branch's code sweep gives.
-        codes_job = concurrent.futures.Future()
-
-        def clock_branch():
-            vctrl = dll_job.result()["vctrl_lock"]
-            clock = run_clock(setup, vctrl, channel)
-            mismatch = run_cell_mismatch(setup, vctrl)
-            write = run_write(setup, vctrl, write_code(codes_job.result()["pd_ohm"]), channel)
-            return clock, mismatch, write
-
-        def block_branch():
-            try:
-                codes = run_codes(setup)
-            except BaseException as error:
-                codes_job.set_exception(error)
-                raise
-            codes_job.set_result(codes)
-            slicer = run_slicer(setup, codes["vref"][VREF_STEP_CODE])
-            slicer.update(run_vref_step(setup))
-            offsets = run_sampler_offsets(setup, codes["vref"][VREF_STEP_CODE])
-            noise = run_sampler_noise(setup, codes["vref"][VREF_STEP_CODE])
-            aperture = run_aperture(setup)
-            flops = run_flop_timing(setup)
-            vctrl = dll_job.result()["vctrl_lock"]
-            pump = run_pump(setup, vctrl)
-            pump.update(run_load(setup, vctrl))
-            floor = run_floor(setup, vctrl)
-            cells = run_cells(setup, cell_points(floor["floor_v"], vctrl, setup.vdd), vctrl)
-            return {"codes": codes, "slicer": slicer, "aperture": aperture, "pump": pump, "floor": floor,
-                    "cells": cells, "offsets": offsets, "noise": noise, "flops": flops,
-                    "deser": deser_timing(flops)}
-
-        blocks_job = pool.submit(block_branch)
         clock_job = pool.submit(clock_branch)
-        measured.update(blocks_job.result())
+        locked_job = pool.submit(locked_branch)
+        slicer_job = pool.submit(slicer_branch)
+        measured["clock"] = clock_job.result()
+        measured.update(locked_job.result())
+        measured.update(slicer_job.result())
         measured["dll"] = dll_job.result()
-        measured["clock"], measured["mismatch"], measured["write"] = clock_job.result()
-        measured["step"] = step_job.result()
     text, lock_cell = parameters(measured, setup)
     measured["lock_cell_ps"] = lock_cell
     measured["dq_channel_ps"] = victim_delay(measured["step"]["pulses"])
     return measured, text
+
+
+# ONE SET OF BLOCK RUNS A CORNER
+
+SOURCES = ("bench", "channel", "model", "netlist")
+SOURCE_SUFFIXES = {".py", ".sp", ".spice", ".sv"}
+
+
+def run_key(setup):
+    """Digest of everything that the block runs read: the corner's header and cells without their
+    comment lines (each bench's copy names the bench), and the project's benches, channel, model
+    and netlists. Two benches with equal keys get equal block runs."""
+    digest = hashlib.sha256()
+    for path in (setup.header, setup.cells):
+        for line in Path(path).read_text(errors="replace").splitlines():
+            if not line.startswith("*"):
+                digest.update(line.encode() + b"\n")
+    digest.update(f"vdd={setup.vdd!r}".encode())
+    for folder in SOURCES:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and path.suffix in SOURCE_SUFFIXES and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def run_store():
+    """Folder for the block runs that the benches of one sign-off run share: beside the benches'
+    own folders, so that each sign-off run, which empties its folder first, makes them afresh."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "block_runs"
+    except (KeyError, IndexError):
+        raise CharacteriseError("signoff environment incomplete: no SIGNOFF_DIR") from None
+
+
+def characterise_once(setup, store):
+    """The block runs of one corner, made once for the benches of a sign-off run that need them
+    (bench blocks and bench lane): the first to come makes them while the others wait, and the
+    others read its figures. Returns the figures, the parameter text and the folder of the runs."""
+    store.mkdir(parents=True, exist_ok=True)
+    key = run_key(setup)
+    saved = store / f"{key}.pickle"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            with open(saved, "rb") as handle:
+                runs = pickle.load(handle)
+            setup.cpu.update(runs["cpu"])
+            return runs["measured"], runs["text"], Path(runs["folder"])
+        measured, text = characterise(setup)
+        part = saved.with_suffix(".part")
+        with open(part, "wb") as handle:
+            pickle.dump({"measured": measured, "text": text, "cpu": dict(setup.cpu),
+                         "folder": str(setup.folder.resolve())}, handle)
+        part.replace(saved)
+        return measured, text, setup.folder
 
 
 def main():

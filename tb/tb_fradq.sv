@@ -622,6 +622,8 @@ module tb_fradq;
       show_scan = 1;
       set_tracking(1);
       wait_training(400);
+      // The code that the driver holds is printed whether training finishes or not.
+      $display("drv_pd_code = %0d", drv_pd_code);
       if (!train_done || train_fail) miss("training did not finish");
       else begin
         for (int b = 0; b < BITS; b++) begin
@@ -649,7 +651,6 @@ module tb_fradq;
         $display("train_us = %0.2f", train_us);
         $display("track_errors = %0d", read_bit_errors);
         $display("track_bits = %0d", read_words * 64);
-        $display("drv_pd_code = %0d", drv_pd_code);
         $display("vref_code = %0d", vref_code);
         $display("data_tap_mean = %0.3f", tap_sum / BITS);
         $display("xtalk_eye_ratio = %0.4f", ratio);

@@ -279,6 +279,17 @@ def test_calibrated_impedance():
             blocks.calibrated_impedance(table, code)
 
 
+def test_driver_code_of_a_failed_training():
+    failed = "drv_pd_code = 34\nCASE blocks FAIL train_us=97.7 | training did not finish\n"
+    assert blocks.driver_code(failed, "log") == {"drv_pd_code": 34.0}
+    assert blocks.driver_code("CASE blocks FAIL no result\n", "log") == {}
+    assert blocks.driver_code("drv_pd_code = x\n", "log") == {}
+    measured = {"codes": {"pd_ohm": [math.inf] + [1360 / code for code in range(1, 64)],
+                          "pu_ohm": [math.inf] + [1700 / code for code in range(1, 64)]}}
+    figures = blocks.driver_figures(measured, {"drv_pd_code": 17.0})
+    assert figures == pytest.approx({"drv_pd_ohm": 80.0, "drv_pu_ohm": 100.0})
+
+
 # STEP RUNS OF THE LADDER
 
 def falling_step(delay, tau=100 * PS, high=1.8, low=0.75, start=1 * NS, stop=40 * NS, step=2 * PS):
@@ -609,3 +620,69 @@ def test_high_time_of_a_clock():
                         18 * NS) == pytest.approx(0.6, abs=0.005)
     with pytest.raises(ch.CharacteriseError):
         ch.high_time(rises, falls, 19 * NS, 20 * NS)
+
+
+# ONE SET OF BLOCK RUNS A CORNER
+
+def corner_files(folder, corner="tt", bench="lane"):
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    header.write_text(f"* {corner}\n.lib models {corner}\n.temp 27\n")
+    cells.write_text(f"* The cells of bench {bench}\n.subckt inv1 a y vdd vss\n.ends\n")
+    return ch.Setup(folder, VDD, header, cells)
+
+
+def counting_runs(monkeypatch, fails=False):
+    made = []
+
+    def fake(setup):
+        made.append(setup.folder)
+        if fails:
+            raise ch.CharacteriseError("dll_startup failed")
+        setup.cpu["dll_startup"] = 1.5
+        return {"figure": len(made)}, f"made = {len(made)}\n"
+
+    monkeypatch.setattr(ch, "characterise", fake)
+    return made
+
+
+def test_second_bench_of_a_corner_reads_the_first_ones_runs(tmp_path, monkeypatch):
+    made = counting_runs(monkeypatch)
+    lane = corner_files(tmp_path / "lane" / "tt" / "blocks", bench="lane")
+    block = corner_files(tmp_path / "blocks" / "tt", bench="blocks")
+    first = ch.characterise_once(lane, tmp_path / "store")
+    second = ch.characterise_once(block, tmp_path / "store")
+    assert made == [lane.folder]
+    assert first[:2] == second[:2] == ({"figure": 1}, "made = 1\n")
+    assert second[2] == lane.folder.resolve()
+    assert block.cpu == {"dll_startup": 1.5}
+
+
+def test_another_corner_or_netlist_makes_its_own_runs(tmp_path, monkeypatch):
+    made = counting_runs(monkeypatch)
+    tt = corner_files(tmp_path / "a", corner="tt")
+    ss = corner_files(tmp_path / "b", corner="ss")
+    ch.characterise_once(tt, tmp_path / "store")
+    ch.characterise_once(ss, tmp_path / "store")
+    patched = corner_files(tmp_path / "c", corner="tt")
+    patched.cells.write_text(patched.cells.read_text().replace("inv1 a y", "inv1 y a"))
+    ch.characterise_once(patched, tmp_path / "store")
+    assert made == [tt.folder, ss.folder, patched.folder]
+
+
+def test_failed_runs_are_not_kept(tmp_path, monkeypatch):
+    counting_runs(monkeypatch, fails=True)
+    setup = corner_files(tmp_path / "a")
+    with pytest.raises(ch.CharacteriseError):
+        ch.characterise_once(setup, tmp_path / "store")
+    made = counting_runs(monkeypatch)
+    assert ch.characterise_once(setup, tmp_path / "store")[1] == "made = 1\n"
+    assert made == [setup.folder]
+
+
+def test_run_store_needs_the_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_store()
+    monkeypatch.setenv("SIGNOFF_DIR", "/x/spec/blocks/tt")
+    assert ch.run_store() == Path("/x/spec/block_runs")

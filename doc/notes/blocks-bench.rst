@@ -7,7 +7,25 @@ corner from those runs, trains the logic on the model (``make -C tb blocks``) an
 figures of both. ``model/characterise.py`` holds the decks' drivers and the measurements, and
 ``bench/blocks.py`` adds the model run and the figures. Every deck includes ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with one thread and with KLU (the noise deck with
-Sparse), and two decks run at a time.
+Sparse), and three decks run at a time, in three branches balanced on their CPU times at tt: the
+DLL start-up and the clock path; the sampler's aperture and the flops, then the decks that need the
+locked VCTRL (pump, load, floor, cell table, cell mismatch, write path); the codes, the ladder's
+step runs and the slicer's decks.
+
+Bench ``lane`` needs the same block runs at the same corner. In one sign-off run the two benches
+share them (``characterise_once``): the first bench of a corner to reach them makes them in its own
+folder while the other waits on a lock, and the other reads their figures from a file in the
+sign-off run's folder (``block_runs``), named by a digest of the corner's header and cells and of
+every bench, channel, model and netlist source. The waiting bench prints where the runs were made.
+The sign-off empties its folder before each run, so every run makes them afresh; a fault's copy has
+its own folder and digest, so a planted fault's bench makes its own runs.
+
+When the logic's training on the model fails, the bench still prints the block figures and the
+driver's impedance at the code that the driver holds (``drv_pd_code`` is printed before the outcome
+of training), and prints none of the model's other figures, whose rows then fail as not measured.
+The reversed pull-down legs of the driver fault end that way: calibration stops by code 3, the
+driver stays at its reset code, the eye scan finds no error-free code, and ``driver_z_max`` reads
+80.1 ohm at tt (``signoff sim signoff/fradq.toml blocks --corner tt`` on a patched copy, 616 CPU s).
 
 Decks
 -----
