@@ -8,9 +8,9 @@ figures of both. ``model/characterise.py`` holds the decks' drivers and the meas
 ``bench/blocks.py`` adds the model run and the figures. Every deck includes ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with one thread and with KLU (the noise deck with
 Sparse), and three decks run at a time, in three branches balanced on their CPU times at tt: the
-DLL start-up and the clock path; the sampler's aperture and the flops, then the decks that need the
-locked VCTRL (pump, load, floor, cell table, cell mismatch, write path); the codes, the ladder's
-step runs and the slicer's decks.
+DLL start-up and the clock path; the sampler's aperture and the flops, then the pump, load, floor
+and cell table at the locked VCTRL; the codes, the ladder's step runs and the slicer's decks, then
+the cell mismatch and the write path at the locked VCTRL.
 
 Bench ``lane`` needs the same block runs at the same corner. In one sign-off run the two benches
 share them (``characterise_once``): the first bench of a corner to reach them makes them in its own
@@ -476,3 +476,14 @@ write path and 4.4 for the cell mismatch deck, of which about 4 s is the expansi
 At ss_hot and ff_cold, in runs beside other work, they took 120.0 and 110.7 CPU s. The block runs
 took 284 s of wall time and the model run 79 s more. The clock branch (DLL start-up, clock path,
 cell mismatch, write path) and the block branch ended 10 s apart.
+
+In the CI run of commit bb902e4 the block runs, made by bench lane with the other benches on the
+machine, took 944.6, 890.3 and 1193.3 CPU s at tt, ss_hot and ff_cold (the largest at tt: clock
+path 203.9, DLL start-up 176.5, cell table 149.4, sampler aperture 116.6, sampler offsets 74.7),
+and 9.2 to 13.8 minutes of wall time with the logic on the model. Alone at tt
+(``signoff sim signoff/fradq.toml blocks --corner tt``) in an earlier arrangement, which ran the
+cell mismatch and the write path at the end of the branch of the locked decks, they took 5.1
+minutes of wall time: the DLL start-up and the clock path ended at 4.8 minutes, that branch at 5.1,
+and the codes and slicer branch at 2.6; the model run took 1.4 minutes more. The cell mismatch and
+the write path then moved to the end of the codes and slicer branch; that arrangement was not
+timed alone.

@@ -18,9 +18,9 @@ decks, each with half of the compared words, and the write deck.
      - MOS devices
      - simulated
    * - block runs
-     - the short decks of bench ``blocks`` (block bench note), three at a time
+     - the short decks of bench ``blocks`` (block bench note), three at a time, made once a corner for both benches in a sign-off run
      - up to 2400
-     - about 6 minutes of wall time on an idle machine
+     - 5 to 6 minutes of wall time at tt with no other bench running
    * - ``write``
      - RCK path, ck1g loads, dividers, serialiser, driver, the DQ pad with both samplers (clocks low) and VREF, the channel
      - 875
@@ -112,39 +112,110 @@ Sign-off time
 
 The read deck used to power up from zero, release at 48 ns, align on three words and compare 32
 more, 220 to 233 ns in one deck. Starting settled, comparing at the model's latency and splitting
-the words over two decks brings each read deck to 101 to 117 ns. Three lanes side by side at tt,
-ss_hot and ff_cold (``signoff sim signoff/fradq.toml lane``, each corner its own command, with one
-other worker's simulations on the machine) took 37 to 54 minutes from start to figures.
+the words over two decks brings each read deck to 101 to 117 ns.
 
-In the whole sign-off of a clean clone of commit 9b6a6b0 (``signoff run signoff/fradq.toml``,
-eight cores, with up to four other simulations on the machine during its first 50 minutes), the spec check
-took 4817 s (80 minutes). The lane at tt reached its decks after 15 minutes of block runs and the
-model, and its read decks took 52 minutes at 30 s a simulated ns. That is far from the 60 minutes
-that the plan allows for the spec and faults checks together, and the whole sign-off is bound by
-the CPU that its simulations need, not by one chain.
+Bench ``blocks`` and bench ``lane`` once made the same block runs at each corner, about 16 CPU
+minutes a corner on a loaded machine, twice over. They now share one set a corner in a sign-off run
+(block bench note): in the run below each lane made them, and bench blocks, which the sign-off
+starts later, read them and ran only the logic on the model.
 
-.. list-table:: Analysis time of each bench's decks in that run, summed over its runs (ngspice's own times, which count the time a deck waited for a core)
+The whole ``.ci/run`` on a clean clone of commit bb902e4 (eight cores, nothing else running) took
+3405 s (57 minutes): the spec check 2424 s (40 minutes) and the faults check 754 s (13 minutes),
+so ``signoff run signoff/fradq.toml`` took 53.5 minutes from its first file (12:31:18) to its report
+(13:24:50); the rest is the set-up, the build and ``make test``. It ended SIGNOFF OPEN with every failed row pending, and 3 of 3 faults
+caught.
+
+.. list-table:: Each bench of the spec check, minutes from the check's start (first and last file written in its run folders)
    :header-rows: 1
 
    * - bench
      - runs
-     - deck seconds
+     - started, finished
+   * - lane
+     - 3 corners
+     - 0, then 33.0 (tt), 32.5 (ss_hot), 40.9 (ff_cold)
+   * - dll
+     - 3 corners and 10 mismatch samples at tt
+     - 0 to 15.1, finished 7.4 to 18.9
+   * - blocks
+     - 3 corners, block runs read from the lane's
+     - 16.2 to 18.8, finished 18.1 to 20.6
+   * - slicer
+     - 10 mismatch samples at tt
+     - 17.2 to 18.7, finished 17.8 to 19.4
+   * - logic
+     - once
+     - 18.9, finished 19.8
+   * - muxdeser
+     - 3 corners
+     - 19.1 to 19.8, finished 22.2 to 23.0
+   * - vref
+     - 3 corners
+     - 20.6 to 21.2, finished 21.2 to 22.2
+   * - channel
+     - once
+     - 21.3, finished 21.9
+
+.. list-table:: The lane's stages in that run, minutes
+   :header-rows: 1
+
+   * - stage
+     - tt
+     - ss_hot
+     - ff_cold
+   * - block runs and the logic on the model
+     - 11.2
+     - 9.5
+     - 14.0
+   * - read decks (101, 113.5 and 113.5 ns)
+     - 21.6, 21.8
+     - 22.7, 23.0
+     - 26.9, 26.8
+   * - write deck (146 ns)
+     - 16.6
+     - 16.5
+     - 18.0
+   * - ngspice seconds a simulated ns, read and write
+     - 12.3, 6.5
+     - 11.6, 6.5
+     - 13.8, 7.1
+
+.. list-table:: Analysis time of each bench's decks in the spec check, summed over its runs (ngspice's own times, which count the time a deck waited for a core)
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - deck seconds, commit bb902e4
+     - deck seconds, commit 9b6a6b0
    * - lane
      - 3
+     - 15,361 (block runs 4,179, read decks 8,236, write decks 2,946)
      - 31,845
    * - dll
      - 3 corners and 10 mismatch samples
+     - 5,059
      - 11,308
    * - blocks
      - 3
+     - 0 (read from the lane's)
      - 5,809
    * - muxdeser
      - 3
+     - 532
      - 1,686
    * - vref
      - 3
+     - 117
      - 282
 
-Since that run the mismatch samples of bench ``dll`` stop after the slaved steps, which are all
-their rows read, rather than also running the floor deck and the floor's step deck (about 150 of
-340 CPU s a sample at tt), and the read decks run with device bypass.
+The faults check ran the blocks bench on the driver fault at three corners (12.5 minutes, its own
+block runs, since a patched copy has its own folder and digest), the dll bench on the detector
+fault at three corners (9.6 minutes) and the logic bench on the logic fault (3.1 minutes), side by
+side.
+
+Once the lanes' block runs were done, from 14 minutes on, the machine ran the nine lane decks and
+the benches left; from 23 minutes on only the lane decks ran, so the spec check's end is set by the
+lane at ff_cold, whose block runs took longest and whose read decks are the slowest a ns. The
+earlier spec checks of 80 and 89 minutes made every block run twice, and the one of 80 minutes
+shared the machine with up to four other simulations; their read decks cost 17 to 30 s a
+simulated ns against 12 to 14 here.
