@@ -12,7 +12,9 @@ TAPS = 15
 PHASES = 8
 TAP_PS = 125.0
 UI_PS = 1000.0
-LATCH_CLOSE_PS = 950.0     # latest slave crossing that the gate latch still takes at a full level
+LATCH_CLOSE_PS = 950.0     # latest first-stage crossing that the next latch still takes at a full level
+STAGES = 2                 # flop stages in each tap gate ahead of its gate latch
+STAGE_PS = 1000.0          # time that each further stage adds for a first stage left unresolved
 JITTER_PS = 11.0           # rms, DLL and RCK path of the read timing budget
 UPDATE_NS = 128.0          # one tracking update every 16 CK125 cycles
 WANDER_UI = 0.25           # peak
@@ -41,11 +43,16 @@ def read_figures(path, names):
         raise MtbfError(str(error)) from None
 
 
-def window_ps(resolve_1ps, tau_ps, latch_close_ps=LATCH_CLOSE_PS):
-    """Width of the arrivals about the balance point that leave the slave unresolved when the gate latch closes."""
+def window_ps(resolve_1ps, tau_ps, latch_close_ps=LATCH_CLOSE_PS, stages=STAGES):
+    """Width of the arrivals about the balance point that leave the gate latch's input unresolved
+    when it closes. The first stage has until latch_close_ps; each further stage takes a level that
+    is still moving and gives it STAGE_PS more, at the first stage's time constant (an estimate:
+    a run cannot place an arrival close enough to the balance point to show it)."""
     if not tau_ps > 0:
         raise MtbfError(f"a time constant of {tau_ps} ps")
-    return 2 * math.exp((resolve_1ps - latch_close_ps) / tau_ps)
+    if stages < 1 or stages != int(stages):
+        raise MtbfError(f"{stages} flop stages")
+    return 2 * math.exp((resolve_1ps - latch_close_ps - (stages - 1) * STAGE_PS) / tau_ps)
 
 
 def balance_margins(setup_ps, hold_ps, balance_ps):
@@ -78,14 +85,14 @@ def update_changes(update_ns=UPDATE_NS):
     return 1e9 / update_ns
 
 
-def tap_rows(phase, tau, jitter_ps):
+def tap_rows(phase, tau, jitter_ps, stages=STAGES):
     """For each tap, the signed margins to the balance point and the chance per change, by direction."""
     rows = []
     for tap in range(TAPS):
         row = {"tap": tap}
         for direction in DIRECTIONS:
             resolve, constant, balance = (tau[name] for name in TAU_KEYS[direction])
-            window = window_ps(resolve, constant)
+            window = window_ps(resolve, constant, stages=stages)
             before, after = balance_margins(phase[f"setup_{direction}_t{tap}_ps"], phase[f"hold_{direction}_t{tap}_ps"],
                                             balance)
             row[direction] = {"before": before, "after": after,
@@ -121,11 +128,13 @@ def main():
     parser.add_argument("phase", type=Path, help="output of bench mux_phase at one corner")
     parser.add_argument("tau", type=Path, help="output of bench tapgate_tau at the same corner")
     parser.add_argument("--jitter-ps", type=float, default=JITTER_PS)
+    parser.add_argument("--stages", type=int, default=STAGES,
+                        help="flop stages in each tap gate (1 for the gate before its second stage)")
     args = parser.parse_args()
     try:
         phase = read_figures(args.phase, PHASE_FIGURES)
         tau = read_figures(args.tau, TAU_FIGURES)
-        rows = tap_rows(phase, tau, args.jitter_ps)
+        rows = tap_rows(phase, tau, args.jitter_ps, args.stages)
     except MtbfError as error:
         print(f"mux_mtbf: {error}", file=sys.stderr)
         return 1

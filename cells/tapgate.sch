@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 580 520 0 0 {name=l_MNSI_0 lab=slave}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l_MNSI_1 lab=slave_b}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l_MNSI_2 lab=vss}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l_MNSI_3 lab=vss}
-T {slave inverter, minimum, it has half a period to reach the gate} 640 565 0 0 0.15 0.15 {}
+T {slave inverter, minimum; an unresolved slave has a whole period before the second stage closes} 640 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=MPSI W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -190,7 +190,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l_MNE_0 lab=tap_b}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l_MNE_1 lab=enable}
-C {devices/lab_pin.sym} 620 810 0 0 {name=l_MNE_2 lab=slave_b}
+C {devices/lab_pin.sym} 620 810 0 0 {name=l_MNE_2 lab=s2_b}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l_MNE_3 lab=vss}
 T {gate latch, open while the tap is low. Dynamic, it holds only while the tap is high} 640 825 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=MPE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -198,7 +198,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l_MPE_0 lab=tap_d}
-C {devices/lab_pin.sym} 920 750 0 0 {name=l_MPE_1 lab=slave_b}
+C {devices/lab_pin.sym} 920 750 0 0 {name=l_MPE_1 lab=s2_b}
 C {devices/lab_pin.sym} 920 810 0 0 {name=l_MPE_2 lab=enable}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l_MPE_3 lab=vdd}
 T {gate latch p, minimum} 940 825 0 0 0.15 0.15 {}
@@ -238,6 +238,150 @@ C {devices/lab_pin.sym} 320 1010 0 0 {name=l_MPGb_1 lab=vdd}
 C {devices/lab_pin.sym} 320 1070 0 0 {name=l_MPGb_2 lab=gclk_b}
 C {devices/lab_pin.sym} 320 1040 0 0 {name=l_MPGb_3 lab=vdd}
 T {minimum, only holds a disabled gate high} 340 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MN2M W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l_MN2M_0 lab=tap_b}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l_MN2M_1 lab=m2}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l_MN2M_2 lab=slave_b}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l_MN2M_3 lab=vss}
+T {second stage: its pass gate opens while the tap is low, a period after the first stage took the enable} 40 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MP2M W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l_MP2M_0 lab=tap_d}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l_MP2M_1 lab=slave_b}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l_MP2M_2 lab=m2}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l_MP2M_3 lab=vdd}
+T {minimum, as the first stage's} 340 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MN2MI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l_MN2MI_0 lab=m2}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l_MN2MI_1 lab=m2_b}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l_MN2MI_2 lab=vss}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l_MN2MI_3 lab=vss}
+T {second master inverter, minimum} 640 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=MP2MI W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l_MP2MI_0 lab=m2}
+C {devices/lab_pin.sym} 920 1270 0 0 {name=l_MP2MI_1 lab=vdd}
+C {devices/lab_pin.sym} 920 1330 0 0 {name=l_MP2MI_2 lab=m2_b}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l_MP2MI_3 lab=vdd}
+T {p at 2x n} 940 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MN2MK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l_MN2MK_0 lab=m2_b}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l_MN2MK_1 lab=m2}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l_MN2MK_2 lab=m2_keep_n}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l_MN2MK_3 lab=vss}
+T {keeper at full strength, as the first stage's} 1240 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1300 0 0 {name=MN2MC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 1300 0 0 {name=l_MN2MC_0 lab=tap_d}
+C {devices/lab_pin.sym} 1520 1270 0 0 {name=l_MN2MC_1 lab=m2_keep_n}
+C {devices/lab_pin.sym} 1520 1330 0 0 {name=l_MN2MC_2 lab=vss}
+C {devices/lab_pin.sym} 1520 1300 0 0 {name=l_MN2MC_3 lab=vss}
+T {opens the keeper while the pass gate is open} 1540 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MP2MK W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l_MP2MK_0 lab=m2_b}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l_MP2MK_1 lab=m2_keep_p}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l_MP2MK_2 lab=m2}
+C {devices/lab_pin.sym} 20 1560 0 0 {name=l_MP2MK_3 lab=vdd}
+T {keeper p at 2x n} 40 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=MP2MC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l_MP2MC_0 lab=tap_b}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l_MP2MC_1 lab=vdd}
+C {devices/lab_pin.sym} 320 1590 0 0 {name=l_MP2MC_2 lab=m2_keep_p}
+C {devices/lab_pin.sym} 320 1560 0 0 {name=l_MP2MC_3 lab=vdd}
+T {clock device, p at 2x n} 340 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MN2S W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l_MN2S_0 lab=tap_d}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l_MN2S_1 lab=s2}
+C {devices/lab_pin.sym} 620 1590 0 0 {name=l_MN2S_2 lab=m2_b}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l_MN2S_3 lab=vss}
+T {second slave pass gate, open while the tap is high} 640 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1560 0 0 {name=MP2S W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l_MP2S_0 lab=tap_b}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l_MP2S_1 lab=m2_b}
+C {devices/lab_pin.sym} 920 1590 0 0 {name=l_MP2S_2 lab=s2}
+C {devices/lab_pin.sym} 920 1560 0 0 {name=l_MP2S_3 lab=vdd}
+T {second slave pass p, minimum} 940 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1560 0 0 {name=MN2SI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l_MN2SI_0 lab=s2}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l_MN2SI_1 lab=s2_b}
+C {devices/lab_pin.sym} 1220 1590 0 0 {name=l_MN2SI_2 lab=vss}
+C {devices/lab_pin.sym} 1220 1560 0 0 {name=l_MN2SI_3 lab=vss}
+T {second slave inverter, minimum, it has half a period to reach the gate} 1240 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1560 0 0 {name=MP2SI W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 1560 0 0 {name=l_MP2SI_0 lab=s2}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l_MP2SI_1 lab=vdd}
+C {devices/lab_pin.sym} 1520 1590 0 0 {name=l_MP2SI_2 lab=s2_b}
+C {devices/lab_pin.sym} 1520 1560 0 0 {name=l_MP2SI_3 lab=vdd}
+T {p at 2x n} 1540 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MN2SK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l_MN2SK_0 lab=s2_b}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l_MN2SK_1 lab=s2}
+C {devices/lab_pin.sym} 20 1850 0 0 {name=l_MN2SK_2 lab=s2_keep_n}
+C {devices/lab_pin.sym} 20 1820 0 0 {name=l_MN2SK_3 lab=vss}
+T {keeper at full strength} 40 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1820 0 0 {name=MN2SC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 1820 0 0 {name=l_MN2SC_0 lab=tap_b}
+C {devices/lab_pin.sym} 320 1790 0 0 {name=l_MN2SC_1 lab=s2_keep_n}
+C {devices/lab_pin.sym} 320 1850 0 0 {name=l_MN2SC_2 lab=vss}
+C {devices/lab_pin.sym} 320 1820 0 0 {name=l_MN2SC_3 lab=vss}
+T {opens the keeper while the pass gate is open} 340 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MP2SK W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 580 1820 0 0 {name=l_MP2SK_0 lab=s2_b}
+C {devices/lab_pin.sym} 620 1790 0 0 {name=l_MP2SK_1 lab=s2_keep_p}
+C {devices/lab_pin.sym} 620 1850 0 0 {name=l_MP2SK_2 lab=s2}
+C {devices/lab_pin.sym} 620 1820 0 0 {name=l_MP2SK_3 lab=vdd}
+T {keeper p at 2x n} 640 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1820 0 0 {name=MP2SC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 1820 0 0 {name=l_MP2SC_0 lab=tap_d}
+C {devices/lab_pin.sym} 920 1790 0 0 {name=l_MP2SC_1 lab=vdd}
+C {devices/lab_pin.sym} 920 1850 0 0 {name=l_MP2SC_2 lab=s2_keep_p}
+C {devices/lab_pin.sym} 920 1820 0 0 {name=l_MP2SC_3 lab=vdd}
+T {clock device, p at 2x n} 940 1865 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=tap}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -300 -120 0 0 {name=p3 lab=gclk_b}

@@ -14,7 +14,7 @@ module tap_mux #(parameter int BIT = 0, parameter bit EDGE = 0) (
   localparam string NAME = EDGE ? "edge" : "data";
 
   real         mux_ps, high_ps;
-  logic [14:0] gate, gate_before;
+  logic [14:0] sampled, gate, gate_before;
   real         previous_ps;
   real         previous_taps [15];
 
@@ -22,6 +22,7 @@ module tap_mux #(parameter int BIT = 0, parameter bit EDGE = 0) (
     mux_ps = get(EDGE ? "edge_mux_delay_ps" : "mux_delay_ps");
     high_ps = get("tap0_duty") * UI;
     if (mux_ps < 0) stop({NAME, " mux delay out of range"});
+    sampled = '0;
     gate = '0;
     gate_before = '0;
     previous_ps = 0;
@@ -47,8 +48,8 @@ module tap_mux #(parameter int BIT = 0, parameter bit EDGE = 0) (
 
   // OR OF THE GATED TAPS
   // A tap edge adds a rising edge only if no gated tap of this or the last cycle is high then.
-  // The gates are the enables sampled on the previous cycle, as each tap takes its own enable
-  // on its rising edge and passes it while low.
+  // The gates are the enables sampled two cycles before, as each tap takes its own enable on its
+  // rising edge, passes it through a second flop stage on the next, and gates with it while low.
   always @(posedge rck) begin
     real candidates [30];
     bit  mine [30];
@@ -88,7 +89,8 @@ module tap_mux #(parameter int BIT = 0, parameter bit EDGE = 0) (
     gate_before <= gate;
     previous_ps <= cycle_ps;
     previous_taps <= tap_ps;
-    gate <= sel;
+    gate <= sampled;
+    sampled <= sel;
     if (found > 2) fail($sformatf("%s mux %0d", NAME, BIT), "more than two edges in one cycle");
   end
 

@@ -96,10 +96,19 @@ def test_balance_margins_take_the_balance_point_with_its_sign():
 
 
 def test_window_follows_the_resolution_fit():
-    assert mt.window_ps(950.0, 36.4) == pytest.approx(2.0)
-    assert mt.window_ps(402.0, 36.4) == pytest.approx(2 * math.exp(-548 / 36.4))
+    assert mt.window_ps(950.0, 36.4, stages=1) == pytest.approx(2.0)
+    assert mt.window_ps(402.0, 36.4, stages=1) == pytest.approx(2 * math.exp(-548 / 36.4))
     with pytest.raises(mt.MtbfError):
         mt.window_ps(402.0, 0.0)
+
+
+def test_second_stage_gives_a_period_more():
+    one = mt.window_ps(402.0, 36.4, stages=1)
+    assert mt.window_ps(402.0, 36.4) == pytest.approx(one * math.exp(-1000 / 36.4))
+    assert mt.window_ps(402.0, 18.0, stages=2) == pytest.approx(2 * math.exp(-1548 / 18.0))
+    for stages in (0, 1.5):
+        with pytest.raises(mt.MtbfError):
+            mt.window_ps(402.0, 36.4, stages=stages)
 
 
 def test_chance_per_change_is_the_normal_density_times_the_window():
@@ -133,11 +142,11 @@ def test_phase_rows_find_the_phase_on_the_balance_point(tmp_path):
     phase = mt.read_figures(_write(tmp_path, "phase", figures_text(5.0)), mt.PHASE_FIGURES)
     tau = {"resolve_1ps": 402.0, "tau_ps": 36.4, "balance_rise_ps": -5.0,
            "resolve_fall_1ps": 402.0, "tau_fall_ps": 36.4, "balance_fall_ps": -5.0}
-    rows = mt.phase_rows(mt.tap_rows(phase, tau, 11.0), 4e5)
+    rows = mt.phase_rows(mt.tap_rows(phase, tau, 11.0, stages=1), 4e5)
     worst = min(rows, key=lambda row: row["mtbf_s"])
     assert worst["phase"] == 0 and worst["taps"] == [0, 8]
     assert worst["nearest_ps"] == pytest.approx(0.0)
-    chance = mt.window_ps(402.0, 36.4) / (11 * math.sqrt(2 * math.pi))
+    chance = mt.window_ps(402.0, 36.4, stages=1) / (11 * math.sqrt(2 * math.pi))
     assert worst["mtbf_s"] == pytest.approx(1 / (4e5 * chance), rel=1e-6)
     # the next phases lie a tap either side: ahead of tap 1's edge, behind tap 7's last edge
     assert rows[1]["nearest_ps"] == pytest.approx(125.0)

@@ -36,7 +36,10 @@ Each tap has its own ``tapgate`` leaf cell:
 - A master-slave flop takes ``en`` on the rising edge of its own tap. The master is open while
   the tap is low and the slave while it is high. Both keepers are clocked inverters at full
   strength, so a sample that meets the edge goes on resolving for close to one UI.
-- A gate latch, open while the tap is low, passes the flop output to a NAND with the tap.
+- A second master-slave flop of the same devices takes the first one's output on the tap's next
+  rising edge, so a first stage left unresolved has one more UI before the gate uses it (MTBF
+  below). It delays every enable change by one UI, which make before break absorbs.
+- A gate latch, open while the tap is low, passes the second flop's output to a NAND with the tap.
   It is clocked by the local phases, so it opens only after the NAND has seen its tap fall,
   and it closes after the rising edge but before the slave's next output arrives.
 - The gate latch is dynamic and holds only during the high phase of its tap (500 ps). If the
@@ -51,8 +54,8 @@ three inverter stages (``inv1``, ``inv4``, three ``inv4`` in parallel) drive ``o
 shares its first NAND with a tied-high input, so every tap passes one tap gate, four tree gates
 and the three output stages.
 
-A mux holds 460 MOS devices: 26 in each tap gate, 60 in the tree and 10 in the output stages.
-The register mux that it replaces held 1541.
+A mux holds 700 MOS devices: 42 in each tap gate, 60 in the tree and 10 in the output stages.
+Before the second flop stage it held 460, and the register mux that it replaced 1541.
 
 Delay and duty cycle
 --------------------
