@@ -27,7 +27,7 @@ decks, each with half of the compared words, and the write deck.
      - 146 ns
    * - ``read0``, ``read1``
      - the whole read path: RCK path, DLL with its loop closed at the tracking code, padding and slaved line, both muxes, both samplers, VREF, both deserialisers, dividers, the idle driver's legs, the channel
-     - 2529
+     - 3009
      - 101 ns at the reset tap, 8 ns more for each step to the trained tap
 
 The device counts come from the netlists as they stand. The model's fixed-tap eye of bit 2 at the
@@ -101,7 +101,8 @@ We timed 20 ns of the write deck at tt, one thread each, on a machine running ei
 * Every MOS device is evaluated at every iteration, so the tap mux without a register (460
   devices against 1,541), the lean deserialisers (286 and 304 against 547 and 578), the lean
   divider, and the idle driver's legs alone as the pad load (12 devices against 134) cut the read
-  deck to 2,529 devices.
+  deck to 2,529 devices. The second flop stage of the tap gates (tap mux note) has since added 240
+  devices to each mux, 3,009 in all; in a 20 ns trial at tt the deck took 10 % longer with it.
 * The cost of a deck a simulated nanosecond depends on what else runs. A read deck alone took
   about 11 s a simulated ns at tt, three lanes side by side 16 to 22 s, and the whole sign-off,
   with up to 16 simulations on eight cores, 30 s. The continuous device models hold about 0.8 MB

@@ -162,9 +162,10 @@ Metastability
 -------------
 
 A change of an enable that meets its tap's rising edge can leave the sampling flop undecided.
-The gate latch closes about one UI after the sampling edge, so the slave must have crossed by
-about 950 ps. How often it has not depends on the flop's time constant and on where the changes
-land against the tap.
+With one flop stage the gate latch closed about one UI after the sampling edge, so the slave had
+to cross by about 950 ps. How often it had not depends on the flop's time constant and on where
+the changes land against the tap. The figures of this section up to the second flop stage are
+those of the tap gate with one stage; the last part gives the gate as it now stands.
 
 Enable phase
 ~~~~~~~~~~~~
@@ -453,9 +454,82 @@ the break of a step up) moved the rising edge by up to 117 ps at tt, and a level
 at the break of a step down) moved the falling edge by up to 134 ps, both smoothly with the
 level. An event therefore costs at most one sample taken up to about one tap from its place.
 
-The fix we propose is a second flop stage in each tap gate, clocked by the same local phases,
-between the slave and the gate latch. It gives the first stage one more UI to resolve before the
-second samples it, whatever the phase, which multiplies the MTBF by roughly exp(1000 ps / tau),
-about 3e11 at ss_hot (an estimate from the measured tau, not a run). It costs 16 devices a tap
-gate, 700 a mux, and delays every enable by one UI, which make before break absorbs. A partly
-dynamic stage (12 devices, 640 a mux) would give about 1.5 UI. The tap gate is not changed yet.
+Second flop stage
+~~~~~~~~~~~~~~~~~
+
+The tap gate now holds a second master-slave flop of the same devices between the first flop
+and the gate latch, clocked by the same local phases. A first stage left unresolved at the next
+rising edge is taken by the second, which goes on resolving for one more UI before the gate
+latch uses it. The MTBF then rises by about exp(1000 ps / tau) in each direction, which
+``bench/mux_mtbf.py`` applies (``--stages 2``, its default): an estimate from the measured time
+constant, since no run can place an arrival close enough to the balance point to show it. The
+stage costs 16 devices a tap gate, 240 a mux, and delays every enable change by one UI, which make
+before break absorbs.
+
+The second stage loads the local phases ``tap_b`` and ``tap_d``, which now switch later, so the
+first flop's balance point and resolution time moved:
+
+.. list-table:: Bench ``tapgate_tau`` with the second stage, schematic (``signoff sim bench/long.toml tapgate_tau --corner C --samples 0``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tau, rising / falling enable (ps)
+     - 26.6 / 20.9
+     - 36.6 / 32.4
+     - 17.2 / 12.1
+   * - ``resolve_1ps``, rising / falling (ps)
+     - 347.3 / 330.6
+     - 511.3 / 475.1
+     - 240.3 / 238.0
+   * - balance point, rising / falling (ps)
+     - -68.4 / -50.6
+     - -114.7 / -78.5
+     - -28.4 / -34.4
+   * - fit rms, rising / falling (ps)
+     - 0.21 / 2.12
+     - 0.54 / 1.23
+     - 0.22 / 0.62
+
+Bench ``mux_phase`` on the new gate gave its margins at ss_hot and ff_cold. At tt it stopped on
+its own check that one tap's margins spread by no more than 5 ps over the window (tap 5 rising,
+6.0 ps), so there is no tt table for the new gate; that run is listed as pending. With the moved
+balance points, phase 5 lies 16 ps from the rising one at ss_hot, where one stage would give an
+MTBF of 32 s under the wander:
+
+.. list-table:: MTBF of one mux with the second stage, schematic (``bench/mux_mtbf.py`` on the runs of ``mux_phase`` and ``tapgate_tau`` with it)
+   :header-rows: 1
+
+   * - corner, worst phase (taps)
+     - rising margin (ps)
+     - falling margin (ps)
+     - MTBF, wander (s)
+     - MTBF, every update (s)
+     - the same with one stage, wander (s)
+   * - ss_hot, 5 (5 and 13)
+     - -16.0
+     - 200.8
+     - 2.3e13
+     - 1.2e12
+     - 32
+   * - ff_cold, 1 (1 and 9)
+     - -22.3
+     - 153.5
+     - 8.5e39
+     - 4.4e38
+     - 4.6e14
+
+Bench ``muxdeser`` with the new gate still meets its rows at three corners: no sampler clock edge
+added or lost, 20 single steps, no word error, with the same mux delays as before (525, 665 and
+425 ps at tt, ss_hot and ff_cold). In a 20 ns trial of the lane's read deck at tt, which holds two
+muxes, ngspice took 256 s against 232 s without the stage.
+
+A whole sign-off run with the new gate stopped at ff_cold: in the clock path block run, whose
+muxes hold their reset taps with the enables high from the start, the data mux passed its first
+sampler clock edges at 3.6 ns and then none until 8.7 ns, while tap 9 ran from 4.4 ns, so too few
+tap 9 edges inside the 4.5 to 9.5 ns window had a ``sck_d`` edge after them and the block runs
+failed (``too few edges follow their reference within the limit``). The stages start from the
+operating point's state, and at ff_cold the enable took several tap cycles to pass both. Not
+traced further; the gate is not in the lane yet.
