@@ -533,3 +533,12 @@ tap 9 edges inside the 4.5 to 9.5 ns window had a ``sck_d`` edge after them and 
 failed (``too few edges follow their reference within the limit``). The stages start from the
 operating point's state, and at ff_cold the enable took several tap cycles to pass both. Not
 traced further; the gate is not in the lane yet.
+
+A single tap gate at ff_cold with its enable high from the start and a 1 GHz tap from 4.4 ns
+(a design deck, not kept) shows the cause. The operating point leaves the first slave at the
+disabled level while the master holds the enable, and the second slave at mid-rail, which settles
+to enabled. The gate passes the first tap pulse, the second stage then passes the first slave's
+stale level, so the gate drops the second pulse, and from the third pulse on it passes every one.
+The loss comes from a start-up state that the operating point does not make consistent with the
+enables, not from the running gate; decks that hold tap gates need their flop states started at
+the enables' levels, or a longer lead-in, before the second stage can go in.
