@@ -271,45 +271,13 @@ def data_sources(count, vdd, shift=0):
             f"v_agg_b src_b 0 {pwl(aggressor_b, DATA_START + UI / 2, vdd, idle=1)}"], victim
 
 
-CHANNEL_ELEMENT = re.compile(r"^[rc]\S*\s+(\S+)\s+(\S+)", re.I)
-
-
-def channel_nodes(path):
-    """Inner nodes of each subcircuit of the channel file that a resistor or capacitor reaches. A node
-    between inductors alone has no entry of its own in the matrix, which KLU cannot add for a start
-    value, and it takes its value from the inductor currents at the first time point anyway."""
-    nodes, ports, name = {}, {}, None
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LaneError(f"cannot read the channel: {error}") from None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            ports[name], nodes[name] = words[2:], set()
-        elif words[0].lower().startswith(".ends"):
-            name = None
-        elif name is not None:
-            found = CHANNEL_ELEMENT.match(line)
-            if found:
-                nodes[name].update(found.groups())
-    return {key: sorted(found - set(ports[key]) - {"0"}) for key, found in nodes.items()}
-
-
 def channel_start(setup, instances, outer):
     """Start values at VDD for every node of the channel's instances and for the nets on their ports;
     with every source and termination at VDD that is the channel's settled state."""
-    inner = channel_nodes(setup.channel)
-    lines = []
-    for instance, subcircuit in instances.items():
-        if subcircuit not in inner or not inner[subcircuit]:
-            raise LaneError(f"the channel has no subcircuit {subcircuit}")
-        lines += [f".ic v({instance}.{node})={setup.vdd:g}" for node in inner[subcircuit]]
-    lines += [f".ic v({net})={setup.vdd:g}" for net in outer]
-    return "\n".join(lines)
+    try:
+        return "\n".join(decks.channel_start(setup.channel, instances, outer, setup.vdd))
+    except decks.DeckError as error:
+        raise LaneError(str(error)) from None
 
 
 READ_CHANNEL = {"xchan": "chan3", "xchanck": "chanck"}
@@ -370,7 +338,9 @@ def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
     name = f"read{half}"
     fields, path = wave_fields(setup, name, read_vectors(), [("charge_rx", "vrx")])
     fields |= {"STIMULUS": "\n".join(lines + control_start(lines)), "STOP": f"{stop / NS:g}n", "VDD": f"{vdd:g}",
-               "CHANNEL_START": channel_start(setup, READ_CHANNEL, READ_CHANNEL_NETS)}
+               "CHANNEL_START": channel_start(setup, READ_CHANNEL, READ_CHANNEL_NETS),
+               "MUX_START": "\n".join(decks.mux_start("xlane.xmux_d", [data_path[0]], vdd) +
+                                      decks.mux_start("xlane.xmux_e", [edge_path[0]], vdd))}
     fields |= start_values(bias, vref, ladder)
     output = simulate(setup, name, "lane_read.sp", fields)
     return {"waves": lm.read_wrdata(path), "victim": victim, "settled": settled, "compare": compare, "stop": stop,

@@ -65,6 +65,9 @@ c_b_pad agg_b 0 200f
 .ic v(xlane.xclock.vctrl)=@VCTRL@ v(xlane.xclock.vbp)=@VBP@ v(xlane.xdq.vref)=@VREF@ v(xlane.xdq.vref_b)=@VREF@
 @LADDER@
 @CHANNEL_START@
+* Every tap gate starts in the state that its enable's start level leaves (see bench/decks.py), so
+* the muxes pass their first taps' edges.
+@MUX_START@
 * Device bypass skips the devices whose terminals have not moved since the last iteration. It cut
 * the deck's time by 13 % and moved no clock edge by more than 5.4 ps in a 20 ns trial at tt
 * (lane-cost note).

@@ -10,8 +10,10 @@ vrx vddrx 0 {vdd}
 vq vddq 0 {vdd}
 
 * MEMORY END AND RCK PAIR
-* 40 ohm drivers with 80 ps edges and 200 fF of pad, through the channel's RCK pair.
-vsrc_t src_t 0 pulse(0 {vdd} 0.5n 80p 80p 420p 1n)
+* 40 ohm drivers with 80 ps edges and 200 fF of pad, through the channel's RCK pair. Both lines
+* start high, as in the lane's read deck, so that the channel starts settled at VDD; the first
+* differential rising edge comes at 0.5 ns.
+vsrc_t src_t 0 pulse({vdd} 0 1.0n 80p 80p 420p 1n)
 vsrc_c src_c 0 pulse({vdd} 0 0.5n 80p 80p 420p 1n)
 r_t_far rck_t_far src_t 40
 r_c_far rck_c_far src_c 40
@@ -142,8 +144,15 @@ xdeser_clock11 sck_d deser_clock11 vddrx 0 inv4
 xdeser_clock12 sck_d deser_clock12 vddrx 0 inv4
 xdeser_clock13 sck_d deser_clock13 vddrx 0 inv4
 
+* START VALUES
+* The deck starts from its settled state with the operating point skipped, as the clock path block
+* run does (clock path start note): the supplies, VCTRL, the DLL's pMOS bias and every channel node
+* at their values, every tap gate as its enable's start level leaves it.
+.ic v(vddrx)={vdd} v(vddq)={vdd}
+@CHANNEL_START@
+@MUX_START@
 .option trtol=1
-.tran 5p @STOP@ 0 10p
+.tran 5p @STOP@ 0 10p uic
 
 .control
 set num_threads=1

@@ -9,8 +9,10 @@ vrx vddrx 0 {vdd}
 vq vddq 0 {vdd}
 
 * MEMORY END AND RCK PAIR
-* 40 ohm drivers with 80 ps edges and 200 fF of pad, through the channel's RCK pair.
-vsrc_t src_t 0 pulse(0 {vdd} 0.5n 80p 80p 420p 1n)
+* 40 ohm drivers with 80 ps edges and 200 fF of pad, through the channel's RCK pair. Both lines
+* start high, as in the lane's read deck, so that the channel starts settled at VDD; the first
+* differential rising edge comes at 0.5 ns.
+vsrc_t src_t 0 pulse({vdd} 0 1.0n 80p 80p 420p 1n)
 vsrc_c src_c 0 pulse({vdd} 0 0.5n 80p 80p 420p 1n)
 r_t_far rck_t_far src_t 40
 r_c_far rck_c_far src_c 40
@@ -45,8 +47,14 @@ xload_pd3 dll_pd3 load_pd3 vddrx 0 inv1
 xload_250 ck250 load_250 vddrx 0 inv4
 xload_125 ck125 load_125 vddrx 0 inv4
 
+* START VALUES
+* The deck starts from its settled state with the operating point skipped, as the clock path block
+* run does (clock path start note): the supplies, VCTRL, the DLL's pMOS bias and every channel node
+* at their values.
+.ic v(vddrx)={vdd} v(vddq)={vdd}
+@CHANNEL_START@
 .option trtol=1
-.tran 5p @STOP@ 0 10p
+.tran 5p @STOP@ 0 10p uic
 
 .control
 set num_threads=1

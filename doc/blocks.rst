@@ -32,7 +32,7 @@ Leaf cells
      - rising-edge flip-flop, ``set`` high sets ``q``
    * - ``tapgate``
      - ``tap en gclk_b vdd vss``
-     - one tap of the mux: takes ``en`` on the rising edge of ``tap``, holds it through a latch open while ``tap`` is low, ``gclk_b`` is the gated tap inverted
+     - one tap of the mux: takes ``en`` on the rising edge of ``tap`` and again, through a second flop stage, on the next, holds it through a latch open while ``tap`` is low, ``gclk_b`` is the gated tap inverted
    * - ``dffq``
      - ``d clk q vdd vss``
      - lean rising-edge flip-flop without reset, for data

@@ -71,7 +71,7 @@ Slaved line.
 Tap k of bit b lies at ``clock_insertion_ps`` plus the sum of k cells, each t_cell (1 + m), with m a Gaussian mismatch of ``cell_mismatch_pct`` drawn once for every cell of every bit.
 
 Tap mux.
-Each tap's gate is the enable as sampled on the previous RCK edge.
+Each tap's gate is the enable as sampled two RCK edges before, as the tap gate's two flop stages take it.
 A gated tap edge at tap time plus the mux delay (``mux_delay_ps`` for the data mux, ``edge_mux_delay_ps`` for the edge mux) is a rising edge of the OR unless another gated tap (this cycle or the last) is high at that moment, high meaning within ``tap0_duty`` UI after its own edge.
 The data mux must give one rising edge a cycle once its deserialiser runs, and the edge mux may give two in the cycle in which it steps between taps 0 and 7.
 

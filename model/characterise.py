@@ -29,6 +29,8 @@ LEVELS = ["netlist/dll.spice", "netlist/line15.spice", "netlist/mux15.spice", "n
 
 UI_PS = 1000.0
 TAPS = 15
+CLOCK_DATA_TAP = 9         # the muxes' reset taps, which the clock path block run passes
+CLOCK_EDGE_TAP = 5
 MASTER_CELLS = 8
 PUMP_CODES = range(1, 16)
 VREF_STEP_CODE = 32
@@ -712,8 +714,15 @@ def run_write(setup, vctrl, code, channel):
     return figures
 
 
-def run_clock(setup, vctrl, channel):
-    fields = setup.fields(VCTRL=f"{vctrl:.6f}", CHANNEL=f'"{channel}"', STOP=f"{CLOCK_STOP_NS:g}n")
+def run_clock(setup, vctrl, vbp, channel):
+    mux = decks.mux_start("xmux_d", [CLOCK_DATA_TAP], setup.vdd) + decks.mux_start("xmux_e", [CLOCK_EDGE_TAP], setup.vdd)
+    try:
+        chan = decks.channel_start(channel, {"xchanck": "chanck"}, ["rck_t", "rck_c", "rck_t_far", "rck_c_far"],
+                                   setup.vdd)
+    except decks.DeckError as error:
+        raise CharacteriseError(str(error)) from None
+    fields = setup.fields(VCTRL=f"{vctrl:.6f}", VBP=f"{vbp:.6f}", CHANNEL=f'"{channel}"', STOP=f"{CLOCK_STOP_NS:g}n",
+                          MUX_START="\n".join(mux), CHANNEL_START="\n".join(chan))
     run_deck(setup, "clock_path", deck_text(BLOCKS / "clock_path.sp", fields))
     return clock_figures(waves(setup, "clock_path.txt"), setup.vdd)
 
@@ -1082,7 +1091,7 @@ def characterise(setup):
             dll_job.set_exception(error)
             raise
         dll_job.set_result(locked)
-        return run_clock(setup, locked["vctrl_lock"], channel)
+        return run_clock(setup, locked["vctrl_lock"], locked["vbp_lock"], channel)
 
     def locked_branch():
         aperture = run_aperture(setup)

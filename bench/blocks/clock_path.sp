@@ -9,8 +9,10 @@ vrx vddrx 0 {vdd}
 vq vddq 0 {vdd}
 
 * MEMORY END AND RCK PAIR
-* 40 ohm drivers with 80 ps edges and 200 fF of pad, through the channel's RCK pair.
-vsrc_t src_t 0 pulse(0 {vdd} 0.5n 80p 80p 420p 1n)
+* 40 ohm drivers with 80 ps edges and 200 fF of pad, through the channel's RCK pair. Both lines
+* start high, as in the lane's read deck, so that the channel starts settled at VDD; the first
+* differential rising edge comes at 0.5 ns.
+vsrc_t src_t 0 pulse({vdd} 0 1.0n 80p 80p 420p 1n)
 vsrc_c src_c 0 pulse({vdd} 0 0.5n 80p 80p 420p 1n)
 r_t_far rck_t_far src_t 40
 r_c_far rck_c_far src_c 40
@@ -37,12 +39,14 @@ xload250 ck250 load250 vddrx 0 inv4
 xload125 ck125 load125 vddrx 0 inv4
 
 * TAP MUXES
-* The data mux passes tap 9 and the edge mux tap 5, the reset taps.
+* The data mux passes tap 9 and the edge mux tap 5, the reset taps (CLOCK_DATA_TAP and CLOCK_EDGE_TAP
+* in model/characterise.py).
 vsel_on sel_on 0 {vdd}
 xmux_d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + 0 0 0 0 0 0 0 0 0 sel_on 0 0 0 0 0 sck_d vddrx 0 mux15
 xmux_e t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + 0 0 0 0 0 sel_on 0 0 0 0 0 0 0 0 0 sck_e vddrx 0 mux15
+@MUX_START@
 cw_sck_d sck_d 0 5f $ wire estimate
 cw_sck_e sck_e 0 5f $ wire estimate
 
@@ -55,8 +59,15 @@ xslicer_e dq vref sck_e q_e qb_e vddrx 0 sampler
 xdeser_d q_d sck_d ck250 rx_rst rx_data0 rx_data1 rx_data2 rx_data3 vddrx 0 deser4
 xdeser_e q_e sck_d ck250 rx_rst rx_edge0 rx_edge1 rx_edge2 rx_edge3 vddrx 0 deser4e
 
+* START VALUES
+* The deck starts from its settled state with the operating point skipped, which took ngspice
+* 160 s at ff_cold and could leave the tap gates' flops at either level (clock path notes). The
+* supplies, the DLL's pMOS bias and the channel start at their values, every tap gate as its
+* steady enable leaves it, and the rest settles within the first clock edges.
+.ic v(vddrx)={vdd} v(vddq)={vdd} v(vbp)=@VBP@
+@CHANNEL_START@
 .option trtol=1
-.tran 5p @STOP@ 0 10p
+.tran 5p @STOP@ 0 10p uic
 
 .control
 set num_threads=1

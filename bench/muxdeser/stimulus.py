@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
 import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import decks  # noqa: E402
 
 UI = 1000.0            # ps
 TAP = 125.0            # ps
@@ -92,6 +96,8 @@ def main():
     ]
     text += [enable_source(physical, changes[physical]) for physical in range(15)]
     text.append(data_source(end, delay_changes))
+    text.append("* every tap gate starts as its enable's start level leaves it")
+    text += decks.mux_start("xmux", [RESET_TAP], "{vdd}")
     path = pathlib.Path(__file__).with_name("stimulus.spice")
     path.write_text("\n".join(text) + "\n")
 

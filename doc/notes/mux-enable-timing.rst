@@ -526,19 +526,16 @@ added or lost, 20 single steps, no word error, with the same mux delays as befor
 425 ps at tt, ss_hot and ff_cold). In a 20 ns trial of the lane's read deck at tt, which holds two
 muxes, ngspice took 256 s against 232 s without the stage.
 
-A whole sign-off run with the new gate stopped at ff_cold: in the clock path block run, whose
-muxes hold their reset taps with the enables high from the start, the data mux passed its first
-sampler clock edges at 3.6 ns and then none until 8.7 ns, while tap 9 ran from 4.4 ns, so too few
-tap 9 edges inside the 4.5 to 9.5 ns window had a ``sck_d`` edge after them and the block runs
-failed (``too few edges follow their reference within the limit``). The stages start from the
-operating point's state, and at ff_cold the enable took several tap cycles to pass both. Not
-traced further; the gate is not in the lane yet.
-
-A single tap gate at ff_cold with its enable high from the start and a 1 GHz tap from 4.4 ns
-(a design deck, not kept) shows the cause. The operating point leaves the first slave at the
-disabled level while the master holds the enable, and the second slave at mid-rail, which settles
-to enabled. The gate passes the first tap pulse, the second stage then passes the first slave's
-stale level, so the gate drops the second pulse, and from the third pulse on it passes every one.
-The loss comes from a start-up state that the operating point does not make consistent with the
-enables, not from the running gate; decks that hold tap gates need their flop states started at
-the enables' levels, or a longer lead-in, before the second stage can go in.
+A first whole sign-off run with the new gate stopped at ff_cold in the clock path block run: the
+operating point had started every tap gate enabled, whatever its enable, and with two stages a
+gate takes two tap cycles to clear, which ran into the run's window. A single tap gate at ff_cold
+(a design deck, not kept) showed the other case: with its enable high, the operating point left
+the first slave at the disabled level and the second at mid-rail, so the gate dropped its second
+pulse. Every deck whose muxes pass taps from the start now starts each tap gate's storage nodes
+at the levels that its enable's start level leaves (``mux_start`` in ``bench/decks.py``): the
+clock path block run, which also skips its operating point now, the lane's read deck and bench
+``muxdeser`` (clock path start note). The decks that hold tap gates only as loads on the taps,
+with their enables tied low (the cell delay, cell mismatch and DLL step runs), keep the operating
+point's state; there a gate's output drives nothing, and a gate that starts enabled only loads its
+tap as a running one does until its flops clear. Bench ``mux15`` was not run
+again with the new gate: its delay and duty cycle table above is of the gate with one stage.
