@@ -36,7 +36,10 @@ Each tap has its own ``tapgate`` leaf cell:
 - A master-slave flop takes ``en`` on the rising edge of its own tap. The master is open while
   the tap is low and the slave while it is high. Both keepers are clocked inverters at full
   strength, so a sample that meets the edge goes on resolving for close to one UI.
-- A gate latch, open while the tap is low, passes the flop output to a NAND with the tap.
+- A second master-slave flop of the same devices takes the first one's output on the tap's next
+  rising edge, so a first stage left unresolved has one more UI before the gate uses it (MTBF
+  below). It delays every enable change by one UI, which make before break absorbs.
+- A gate latch, open while the tap is low, passes the second flop's output to a NAND with the tap.
   It is clocked by the local phases, so it opens only after the NAND has seen its tap fall,
   and it closes after the rising edge but before the slave's next output arrives.
 - The gate latch is dynamic and holds only during the high phase of its tap (500 ps). If the
@@ -51,8 +54,8 @@ three inverter stages (``inv1``, ``inv4``, three ``inv4`` in parallel) drive ``o
 shares its first NAND with a tied-high input, so every tap passes one tap gate, four tree gates
 and the three output stages.
 
-A mux holds 460 MOS devices: 26 in each tap gate, 60 in the tree and 10 in the output stages.
-The register mux that it replaces held 1541.
+A mux holds 700 MOS devices: 42 in each tap gate, 60 in the tree and 10 in the output stages.
+Before the second flop stage it held 460, and the register mux that it replaced 1541.
 
 Delay and duty cycle
 --------------------
@@ -159,9 +162,10 @@ Metastability
 -------------
 
 A change of an enable that meets its tap's rising edge can leave the sampling flop undecided.
-The gate latch closes about one UI after the sampling edge, so the slave must have crossed by
-about 950 ps. How often it has not depends on the flop's time constant and on where the changes
-land against the tap.
+With one flop stage the gate latch closed about one UI after the sampling edge, so the slave had
+to cross by about 950 ps. How often it had not depends on the flop's time constant and on where
+the changes land against the tap. The figures of this section up to the second flop stage are
+those of the tap gate with one stage; the last part gives the gate as it now stands.
 
 Enable phase
 ~~~~~~~~~~~~
@@ -450,9 +454,88 @@ the break of a step up) moved the rising edge by up to 117 ps at tt, and a level
 at the break of a step down) moved the falling edge by up to 134 ps, both smoothly with the
 level. An event therefore costs at most one sample taken up to about one tap from its place.
 
-The fix we propose is a second flop stage in each tap gate, clocked by the same local phases,
-between the slave and the gate latch. It gives the first stage one more UI to resolve before the
-second samples it, whatever the phase, which multiplies the MTBF by roughly exp(1000 ps / tau),
-about 3e11 at ss_hot (an estimate from the measured tau, not a run). It costs 16 devices a tap
-gate, 700 a mux, and delays every enable by one UI, which make before break absorbs. A partly
-dynamic stage (12 devices, 640 a mux) would give about 1.5 UI. The tap gate is not changed yet.
+Second flop stage
+~~~~~~~~~~~~~~~~~
+
+The tap gate now holds a second master-slave flop of the same devices between the first flop
+and the gate latch, clocked by the same local phases. A first stage left unresolved at the next
+rising edge is taken by the second, which goes on resolving for one more UI before the gate
+latch uses it. The MTBF then rises by about exp(1000 ps / tau) in each direction, which
+``bench/mux_mtbf.py`` applies (``--stages 2``, its default): an estimate from the measured time
+constant, since no run can place an arrival close enough to the balance point to show it. The
+stage costs 16 devices a tap gate, 240 a mux, and delays every enable change by one UI, which make
+before break absorbs.
+
+The second stage loads the local phases ``tap_b`` and ``tap_d``, which now switch later, so the
+first flop's balance point and resolution time moved:
+
+.. list-table:: Bench ``tapgate_tau`` with the second stage, schematic (``signoff sim bench/long.toml tapgate_tau --corner C --samples 0``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tau, rising / falling enable (ps)
+     - 26.6 / 20.9
+     - 36.6 / 32.4
+     - 17.2 / 12.1
+   * - ``resolve_1ps``, rising / falling (ps)
+     - 347.3 / 330.6
+     - 511.3 / 475.1
+     - 240.3 / 238.0
+   * - balance point, rising / falling (ps)
+     - -68.4 / -50.6
+     - -114.7 / -78.5
+     - -28.4 / -34.4
+   * - fit rms, rising / falling (ps)
+     - 0.21 / 2.12
+     - 0.54 / 1.23
+     - 0.22 / 0.62
+
+Bench ``mux_phase`` on the new gate gave its margins at ss_hot and ff_cold. At tt it stopped on
+its own check that one tap's margins spread by no more than 5 ps over the window (tap 5 rising,
+6.0 ps), so there is no tt table for the new gate; that run is listed as pending. With the moved
+balance points, phase 5 lies 16 ps from the rising one at ss_hot, where one stage would give an
+MTBF of 32 s under the wander:
+
+.. list-table:: MTBF of one mux with the second stage, schematic (``bench/mux_mtbf.py`` on the runs of ``mux_phase`` and ``tapgate_tau`` with it)
+   :header-rows: 1
+
+   * - corner, worst phase (taps)
+     - rising margin (ps)
+     - falling margin (ps)
+     - MTBF, wander (s)
+     - MTBF, every update (s)
+     - the same with one stage, wander (s)
+   * - ss_hot, 5 (5 and 13)
+     - -16.0
+     - 200.8
+     - 2.3e13
+     - 1.2e12
+     - 32
+   * - ff_cold, 1 (1 and 9)
+     - -22.3
+     - 153.5
+     - 8.5e39
+     - 4.4e38
+     - 4.6e14
+
+Bench ``muxdeser`` with the new gate still meets its rows at three corners: no sampler clock edge
+added or lost, 20 single steps, no word error, with the same mux delays as before (525, 665 and
+425 ps at tt, ss_hot and ff_cold). In a 20 ns trial of the lane's read deck at tt, which holds two
+muxes, ngspice took 256 s against 232 s without the stage.
+
+A first whole sign-off run with the new gate stopped at ff_cold in the clock path block run: the
+operating point had started every tap gate enabled, whatever its enable, and with two stages a
+gate takes two tap cycles to clear, which ran into the run's window. A single tap gate at ff_cold
+(a design deck, not kept) showed the other case: with its enable high, the operating point left
+the first slave at the disabled level and the second at mid-rail, so the gate dropped its second
+pulse. Every deck whose muxes pass taps from the start now starts each tap gate's storage nodes
+at the levels that its enable's start level leaves (``mux_start`` in ``bench/decks.py``): the
+clock path block run, which also skips its operating point now, the lane's read deck and bench
+``muxdeser`` (clock path start note). The decks that hold tap gates only as loads on the taps,
+with their enables tied low (the cell delay, cell mismatch and DLL step runs), keep the operating
+point's state; there a gate's output drives nothing, and a gate that starts enabled only loads its
+tap as a running one does until its flops clear. Bench ``mux15`` was not run
+again with the new gate: its delay and duty cycle table above is of the gate with one stage.
