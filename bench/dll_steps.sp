@@ -18,37 +18,38 @@ xdll ckin rst force_slow c3 c2 c1 c0 pd pd3 vctrl vbp vdd 0 dll
 Cwpd3 pd3 0 5f $ wire estimate
 
 * SLAVED LINE AND ITS TAP MUX LOADS
+* Each tap drives the load of a data and an edge tap gate, disabled (tap load note).
 xline lineck vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd 0 line15
-xgatedata0 t0 0 gdata0 vdd 0 tapgate
-xgateedge0 t0 0 gedge0 vdd 0 tapgate
-xgatedata1 t1 0 gdata1 vdd 0 tapgate
-xgateedge1 t1 0 gedge1 vdd 0 tapgate
-xgatedata2 t2 0 gdata2 vdd 0 tapgate
-xgateedge2 t2 0 gedge2 vdd 0 tapgate
-xgatedata3 t3 0 gdata3 vdd 0 tapgate
-xgateedge3 t3 0 gedge3 vdd 0 tapgate
-xgatedata4 t4 0 gdata4 vdd 0 tapgate
-xgateedge4 t4 0 gedge4 vdd 0 tapgate
-xgatedata5 t5 0 gdata5 vdd 0 tapgate
-xgateedge5 t5 0 gedge5 vdd 0 tapgate
-xgatedata6 t6 0 gdata6 vdd 0 tapgate
-xgateedge6 t6 0 gedge6 vdd 0 tapgate
-xgatedata7 t7 0 gdata7 vdd 0 tapgate
-xgateedge7 t7 0 gedge7 vdd 0 tapgate
-xgatedata8 t8 0 gdata8 vdd 0 tapgate
-xgateedge8 t8 0 gedge8 vdd 0 tapgate
-xgatedata9 t9 0 gdata9 vdd 0 tapgate
-xgateedge9 t9 0 gedge9 vdd 0 tapgate
-xgatedata10 t10 0 gdata10 vdd 0 tapgate
-xgateedge10 t10 0 gedge10 vdd 0 tapgate
-xgatedata11 t11 0 gdata11 vdd 0 tapgate
-xgateedge11 t11 0 gedge11 vdd 0 tapgate
-xgatedata12 t12 0 gdata12 vdd 0 tapgate
-xgateedge12 t12 0 gedge12 vdd 0 tapgate
-xgatedata13 t13 0 gdata13 vdd 0 tapgate
-xgateedge13 t13 0 gedge13 vdd 0 tapgate
-xgatedata14 t14 0 gdata14 vdd 0 tapgate
-xgateedge14 t14 0 gedge14 vdd 0 tapgate
+xgatedata0 t0 vdd 0 tapload
+xgateedge0 t0 vdd 0 tapload
+xgatedata1 t1 vdd 0 tapload
+xgateedge1 t1 vdd 0 tapload
+xgatedata2 t2 vdd 0 tapload
+xgateedge2 t2 vdd 0 tapload
+xgatedata3 t3 vdd 0 tapload
+xgateedge3 t3 vdd 0 tapload
+xgatedata4 t4 vdd 0 tapload
+xgateedge4 t4 vdd 0 tapload
+xgatedata5 t5 vdd 0 tapload
+xgateedge5 t5 vdd 0 tapload
+xgatedata6 t6 vdd 0 tapload
+xgateedge6 t6 vdd 0 tapload
+xgatedata7 t7 vdd 0 tapload
+xgateedge7 t7 vdd 0 tapload
+xgatedata8 t8 vdd 0 tapload
+xgateedge8 t8 vdd 0 tapload
+xgatedata9 t9 vdd 0 tapload
+xgateedge9 t9 vdd 0 tapload
+xgatedata10 t10 vdd 0 tapload
+xgateedge10 t10 vdd 0 tapload
+xgatedata11 t11 vdd 0 tapload
+xgateedge11 t11 vdd 0 tapload
+xgatedata12 t12 vdd 0 tapload
+xgateedge12 t12 vdd 0 tapload
+xgatedata13 t13 vdd 0 tapload
+xgateedge13 t13 vdd 0 tapload
+xgatedata14 t14 vdd 0 tapload
+xgateedge14 t14 vdd 0 tapload
 
 * TRACKING STATE
 * The sequencer has released reset and holds the tracking code (1). force_slow is low, or held

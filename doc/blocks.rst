@@ -33,6 +33,9 @@ Leaf cells
    * - ``tapgate``
      - ``tap en gclk_b vdd vss``
      - one tap of the mux: takes ``en`` on the rising edge of ``tap`` and again, through a second flop stage, on the next, holds it through a latch open while ``tap`` is low, ``gclk_b`` is the gated tap inverted
+   * - ``tapload``
+     - ``tap vdd vss``
+     - the load of a disabled ``tapgate`` on its tap, for decks that need the taps' load but no mux (tap load note)
    * - ``dffq``
      - ``d clk q vdd vss``
      - lean rising-edge flip-flop without reset, for data

@@ -73,3 +73,22 @@ def test_mux_start_enables_only_the_listed_taps():
     for tap, line in enumerate(lines):
         assert f"v(xlane.xmux_d.xg{tap}.enable)=" in line
         assert line.endswith("enable)={vdd}") == (tap == 9)
+
+
+def gate_widths(cell):
+    """Total width (um) of the n and p devices whose gates each clock net of the cell drives."""
+    text = (ROOT / f"cells/{cell}.sch").read_text()
+    found = re.findall(r"C \{sky130_fd_pr/(\w)fet_01v8\.sym\} [^{]*\{name=(\w+) W=([\d.]+) L=[\d.]+ nf=1 mult=(\d+)", text)
+    pins = {(name, int(pin)): label for name, pin, label in re.findall(r"name=l_(\w+)_(\d) lab=(\w+)", text)}
+    widths = {}
+    for kind, name, width, mult in found:
+        net = pins[(name, 0)]
+        if net in CLOCKS:
+            widths[(net, kind)] = round(widths.get((net, kind), 0.0) + float(width) * int(mult), 3)
+    return widths
+
+
+def test_tap_load_matches_the_tap_gate():
+    """The tap load stands for a disabled tap gate on the taps: every clock net drives the same device
+    widths in both cells."""
+    assert gate_widths("tapload") == gate_widths("tapgate")

@@ -18,37 +18,38 @@ xdll ckin 0 0 0 0 0 0 dll_pd dll_pd3 vctrl vbp vdd 0 dll
 xline ckin vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd 0 line15
 
 * TAP LOADS
-* Each tap drives a data and an edge tap gate, as in the lane.
-xgd0 t0 0 gd0 vdd 0 tapgate
-xge0 t0 0 ge0 vdd 0 tapgate
-xgd1 t1 0 gd1 vdd 0 tapgate
-xge1 t1 0 ge1 vdd 0 tapgate
-xgd2 t2 0 gd2 vdd 0 tapgate
-xge2 t2 0 ge2 vdd 0 tapgate
-xgd3 t3 0 gd3 vdd 0 tapgate
-xge3 t3 0 ge3 vdd 0 tapgate
-xgd4 t4 0 gd4 vdd 0 tapgate
-xge4 t4 0 ge4 vdd 0 tapgate
-xgd5 t5 0 gd5 vdd 0 tapgate
-xge5 t5 0 ge5 vdd 0 tapgate
-xgd6 t6 0 gd6 vdd 0 tapgate
-xge6 t6 0 ge6 vdd 0 tapgate
-xgd7 t7 0 gd7 vdd 0 tapgate
-xge7 t7 0 ge7 vdd 0 tapgate
-xgd8 t8 0 gd8 vdd 0 tapgate
-xge8 t8 0 ge8 vdd 0 tapgate
-xgd9 t9 0 gd9 vdd 0 tapgate
-xge9 t9 0 ge9 vdd 0 tapgate
-xgd10 t10 0 gd10 vdd 0 tapgate
-xge10 t10 0 ge10 vdd 0 tapgate
-xgd11 t11 0 gd11 vdd 0 tapgate
-xge11 t11 0 ge11 vdd 0 tapgate
-xgd12 t12 0 gd12 vdd 0 tapgate
-xge12 t12 0 ge12 vdd 0 tapgate
-xgd13 t13 0 gd13 vdd 0 tapgate
-xge13 t13 0 ge13 vdd 0 tapgate
-xgd14 t14 0 gd14 vdd 0 tapgate
-xge14 t14 0 ge14 vdd 0 tapgate
+* Each tap drives the load of a data and an edge tap gate, disabled, as in the lane (tap load
+* note).
+xgd0 t0 vdd 0 tapload
+xge0 t0 vdd 0 tapload
+xgd1 t1 vdd 0 tapload
+xge1 t1 vdd 0 tapload
+xgd2 t2 vdd 0 tapload
+xge2 t2 vdd 0 tapload
+xgd3 t3 vdd 0 tapload
+xge3 t3 vdd 0 tapload
+xgd4 t4 vdd 0 tapload
+xge4 t4 vdd 0 tapload
+xgd5 t5 vdd 0 tapload
+xge5 t5 vdd 0 tapload
+xgd6 t6 vdd 0 tapload
+xge6 t6 vdd 0 tapload
+xgd7 t7 vdd 0 tapload
+xge7 t7 vdd 0 tapload
+xgd8 t8 vdd 0 tapload
+xge8 t8 vdd 0 tapload
+xgd9 t9 vdd 0 tapload
+xge9 t9 vdd 0 tapload
+xgd10 t10 vdd 0 tapload
+xge10 t10 vdd 0 tapload
+xgd11 t11 vdd 0 tapload
+xge11 t11 vdd 0 tapload
+xgd12 t12 vdd 0 tapload
+xge12 t12 vdd 0 tapload
+xgd13 t13 vdd 0 tapload
+xge13 t13 vdd 0 tapload
+xgd14 t14 vdd 0 tapload
+xge14 t14 vdd 0 tapload
 
 .option trtol=1
 

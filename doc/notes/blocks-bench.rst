@@ -61,7 +61,7 @@ Decks
      - pump, filter, bias and start-up switch, forced slow at code 1 from ``vctrl_lock``, 150 ns
      - ``vctrl_floor_v``, the mean of the last 10 ns
    * - ``blocks/cell_delay.sp``
-     - the DLL and one slaved line with both tap gates on every tap, sharing the DLL's bias, VCTRL held by a source; a 5 ns run at each point
+     - the DLL and one slaved line with the load of both tap gates on every tap (``tapload``, tap load note), sharing the DLL's bias, VCTRL held by a source; a 5 ns run at each point
      - the cell table, and the master line at ``vctrl_lock`` as a check
    * - ``blocks/clock_path.sp``
      - RCK sources (40 ohm, 80 ps edges) through the channel's RCK pair, ``fradq_rck``, the DLL, the ck1g loads, the padding cells and slaved line, both muxes (data at tap 9, edge at tap 5) with samplers and deserialisers on their outputs, the dividers; VCTRL held at ``vctrl_lock``, 10 ns

@@ -14,9 +14,10 @@ Split bench
   sequencer stand-in as the full deck. It runs the full 300 ns and measures ``d8_vdd_ui``,
   ``lock_d8_ps``, ``vctrl_lock``, ``vctrl_drift_mv``, ``locked`` and ``lock_ns`` with the same
   windows and formulas.
-* ``dll_steps.sp`` holds the master DLL and one ``line15`` with two ``tapgate`` inputs on every
+* ``dll_steps.sp`` holds the master DLL and one ``line15`` with two ``tapload`` cells on every
   tap, the load of the data and the edge mux (before the mux lost its register, these were two
-  ``clkgate`` cells). Reset, ``force_slow`` and the code are held in the tracking state (code 1), and VCTRL
+  ``clkgate`` cells, and until the tap gate took its second flop stage two ``tapgate`` cells; tap
+  load note). Reset, ``force_slow`` and the code are held in the tracking state (code 1), and VCTRL
   starts by ``.ic`` at the ``vctrl_lock`` of the start-up deck. Both lines are clocked from
   0.5 ns, and the steps are averaged over the four edges after 12, 15, 18 and 21 ns of a 24 ns
   run, which mirrors the 12 ns that the full deck allows the line after its clock starts.
