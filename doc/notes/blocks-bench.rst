@@ -64,7 +64,7 @@ Decks
      - the DLL and one slaved line with both tap gates on every tap, sharing the DLL's bias, VCTRL held by a source; a 5 ns run at each point
      - the cell table, and the master line at ``vctrl_lock`` as a check
    * - ``blocks/clock_path.sp``
-     - RCK sources (40 ohm, 80 ps edges) through the channel's RCK pair, ``fradq_rck``, the DLL, the ck1g loads, the padding cells and slaved line, both muxes (data at tap 9, edge at tap 5) with samplers and deserialisers on their outputs, the dividers; VCTRL held at ``vctrl_lock``, 10 ns
+     - RCK sources (40 ohm, 80 ps edges) through the channel's RCK pair, ``fradq_rck``, the DLL, the ck1g loads, the padding cells and slaved line, both muxes (data at tap 9, edge at tap 5) with samplers and deserialisers on their outputs, the dividers; VCTRL held at ``vctrl_lock``, 10 ns from the settled state with the operating point skipped (clock path start note)
      - clock insertion, slaved step, the data and edge mux delays, divider delay, the RCK channel delay
    * - ``blocks/sampler_offsets.sp``
      - sixteen samplers with mismatch: eight pads (ESD, termination held off) on one ramp through 40 ohm each, eight filters on the ladder at code 32, each bit's data and edge sampler on its own pad and filter, each q into a ``dffq``

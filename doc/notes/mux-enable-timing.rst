@@ -493,33 +493,194 @@ first flop's balance point and resolution time moved:
      - 0.54 / 1.23
      - 0.22 / 0.62
 
-Bench ``mux_phase`` on the new gate gave its margins at ss_hot and ff_cold. At tt it stopped on
-its own check that one tap's margins spread by no more than 5 ps over the window (tap 5 rising,
-6.0 ps), so there is no tt table for the new gate; that run is listed as pending. With the moved
-balance points, phase 5 lies 16 ps from the rising one at ss_hot, where one stage would give an
-MTBF of 32 s under the wander:
+Bench ``mux_phase`` now starts from the settled state, as the clock path block run does (clock
+path start note), and its margins were taken on the new gate at tt and ff_cold that way. At
+ss_hot the settled run stopped on the bench's own check that one tap's margins spread by no more
+than 5 ps over its window (tap 13 rising 5.1 ps, tap 14 6.0 ps): with the pump held, VCTRL rose by
+0.27 mV over the window, likely as the DLL's pump and filter nodes, which the settled start
+leaves at 0 V, settle (not traced further). The ss_hot figures below are from the bench's earlier run on the same gate, which
+started from the operating point; that start instead stopped on the same check at tt (tap 5
+rising, 6.0 ps).
 
-.. list-table:: MTBF of one mux with the second stage, schematic (``bench/mux_mtbf.py`` on the runs of ``mux_phase`` and ``tapgate_tau`` with it)
+.. list-table:: Bench ``mux_phase`` with the second stage, schematic (``signoff sim bench/long.toml mux_phase --corner C --samples 0``; ss_hot from the operating point, tt and ff_cold settled)
    :header-rows: 1
 
-   * - corner, worst phase (taps)
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ck1g to CK250 rising (ps)
+     - 348.9
+     - 458.6
+     - 278.6
+   * - CK250 to enable rising / falling at the mux (ps)
+     - 544.6 / 390.1
+     - 716.4 / 556.2
+     - 460.4 / 284.7
+   * - master line held / start-up lock (ps)
+     - 1003.6 / 1002.2
+     - 993.7 / 994.2
+     - 1007.0 / 1006.6
+   * - slaved tap 0 to tap 8 (ps)
+     - 1003.3
+     - 993.7
+     - 1006.0
+
+The margins and MTBF a mux below come from ``python3 bench/mux_mtbf.py`` on these runs and those
+of ``tapgate_tau`` with the second stage, with ``--stages 1`` for the last column. A margin is
+measured on the gate as it stands, so the one-stage column shows what the new gate's moved balance
+points would give without the second stage, not the old gate.
+
+.. list-table:: tt, schematic, two flop stages
+   :header-rows: 1
+
+   * - phase (taps)
      - rising margin (ps)
      - falling margin (ps)
-     - MTBF, wander (s)
-     - MTBF, every update (s)
-     - the same with one stage, wander (s)
-   * - ss_hot, 5 (5 and 13)
+     - MTBF, wander, two stages (s)
+     - the same with one stage (s)
+   * - 0 (0 and 8)
+     - -311.3
+     - -147.1
+     - above 1e30
+     - above 1e30
+   * - 1 (1 and 9)
+     - -195.4
+     - -23.4
+     - above 1e30
+     - 5.3e9
+   * - 2 (2 and 10)
+     - -75.1
+     - 101.6
+     - above 1e30
+     - 6.3e15
+   * - 3 (3 and 11)
+     - 42.3
+     - 227.3
+     - 1.7e25
+     - 7.9e8
+   * - 4 (4 and 12)
+     - 165.7
+     - 360.2
+     - above 1e30
+     - above 1e30
+   * - 5 (5 and 13)
+     - 324.1
+     - 484.8
+     - above 1e30
+     - above 1e30
+   * - 6 (6 and 14)
+     - 453.4
+     - -386.7
+     - above 1e30
+     - above 1e30
+   * - 7 (7)
+     - -428.5
+     - -266.8
+     - above 1e30
+     - above 1e30
+
+.. list-table:: ss_hot, schematic, two flop stages
+   :header-rows: 1
+
+   * - phase (taps)
+     - rising margin (ps)
+     - falling margin (ps)
+     - MTBF, wander, two stages (s)
+     - the same with one stage (s)
+   * - 0 (0 and 8)
+     - 393.0
+     - -423.8
+     - above 1e30
+     - above 1e30
+   * - 1 (1 and 9)
+     - -485.2
+     - -302.5
+     - above 1e30
+     - above 1e30
+   * - 2 (2 and 10)
+     - -369.9
+     - -182.5
+     - above 1e30
+     - above 1e30
+   * - 3 (3 and 11)
+     - -253.6
+     - -58.8
+     - 6.3e21
+     - 2.5e8
+   * - 4 (4 and 12)
+     - -140.3
+     - 60.7
+     - 1.7e22
+     - 6.6e8
+   * - 5 (5 and 13)
      - -16.0
      - 200.8
      - 2.3e13
-     - 1.2e12
      - 32
-   * - ff_cold, 1 (1 and 9)
-     - -22.3
-     - 153.5
-     - 8.5e39
-     - 4.4e38
-     - 4.6e14
+   * - 6 (6 and 14)
+     - 101.3
+     - 321.4
+     - above 1e30
+     - 2.8e19
+   * - 7 (7)
+     - 266.2
+     - 452.8
+     - above 1e30
+     - above 1e30
+
+.. list-table:: ff_cold, schematic, two flop stages
+   :header-rows: 1
+
+   * - phase (taps)
+     - rising margin (ps)
+     - falling margin (ps)
+     - MTBF, wander, two stages (s)
+     - the same with one stage (s)
+   * - 0 (0 and 8)
+     - -150.1
+     - 19.9
+     - above 1e30
+     - 1e22
+   * - 1 (1 and 9)
+     - -25.4
+     - 151.5
+     - above 1e30
+     - 8.4e14
+   * - 2 (2 and 10)
+     - 92.2
+     - 272.5
+     - above 1e30
+     - 1e29
+   * - 3 (3 and 11)
+     - 212.6
+     - 403.8
+     - above 1e30
+     - above 1e30
+   * - 4 (4 and 12)
+     - 365.2
+     - -469.1
+     - above 1e30
+     - above 1e30
+   * - 5 (5 and 13)
+     - -496.9
+     - -340.9
+     - above 1e30
+     - above 1e30
+   * - 6 (6 and 14)
+     - -376.0
+     - -216.8
+     - above 1e30
+     - above 1e30
+   * - 7 (7)
+     - -262.2
+     - -99.9
+     - above 1e30
+     - above 1e30
+
+With the second stage the worst phase lies at 1.7e25 s at tt (taps 3 and 11, 42.3 ps from the
+balance point), 2.3e13 s at ss_hot (taps 5 and 13, 16.0 ps) and 1.6e40 s at ff_cold (taps 1 and
+9, 25.4 ps) under the specification's wander. With one stage the ss_hot phase would give 32 s.
 
 Bench ``muxdeser`` with the new gate still meets its rows at three corners: no sampler clock edge
 added or lost, 20 single steps, no word error, with the same mux delays as before (525, 665 and
