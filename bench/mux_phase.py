@@ -13,7 +13,6 @@ sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(ROOT / "model"))
 
 import characterise as ch  # noqa: E402
-import decks  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 TAPS = 15
@@ -26,7 +25,6 @@ TRIM_STOP = 26 * NS
 TRIM_STEP = 4e-3           # V of VCTRL between the two trim runs
 LOCK_TOLERANCE_PS = 3      # master line against the start-up run's lock
 MIN_ARRIVALS = 2           # of each direction a tap
-EDGE_TAP = 5               # the edge mux holds its reset tap
 SPREAD_PS = 5              # largest spread of one tap's margins over the window
 LOGIC_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MASTER = ["xclock.xdll.tap0", "xclock.xdll.tap8"]
@@ -139,20 +137,10 @@ def master_delay(waves, vdd, start, stop):
     return line_delay(time, *(lm.column(waves, name) for name in MASTER), vdd / 2, start, stop - UI) / PS
 
 
-def channel_start(setup, channel):
-    try:
-        lines = decks.channel_start(channel, {"xchanck": "chanck"}, ["rck_t", "rck_c", "rck_t_far", "rck_c_far"],
-                                    setup.vdd)
-    except decks.DeckError as error:
-        raise PhaseError(str(error)) from None
-    return "\n".join(lines)
-
-
 def trim_point(setup, channel, vctrl, vbp, name):
     """Master line delay (ps) and the settled pMOS bias of the clock path with VCTRL held at vctrl."""
     fields = setup.fields(CHANNEL=f'"{channel}"', VCTRL=f"{vctrl:.6f}", VBP=f"{vbp:.6f}",
-                          STOP=f"{TRIM_STOP / NS:g}n", SAVES=" ".join(BIAS + MASTER), WAVES=f"{name}.txt",
-                          CHANNEL_START=channel_start(setup, channel))
+                          STOP=f"{TRIM_STOP / NS:g}n", SAVES=" ".join(BIAS + MASTER), WAVES=f"{name}.txt")
     ch.run_deck(setup, name, ch.deck_text(BENCH / "mux_phase_trim.sp", fields))
     waves = lm.read_wrdata(setup.folder / f"{name}.txt")
     time = lm.column(waves, "time")
@@ -184,12 +172,9 @@ def run(setup):
         raise PhaseError(f"missing the kit's standard cells {logic}")
     vctrl, vbp, held = held_bias(setup, channel, locked)
 
-    # The enable flops start at 0 V with the operating point skipped, so every data mux enable starts low.
-    mux = decks.mux_start("xmux_d", [], setup.vdd) + decks.mux_start("xmux_e", [EDGE_TAP], setup.vdd)
     fields = setup.fields(CHANNEL=f'"{channel}"', LOGIC_CELLS=f'"{logic}"', VCTRL=f"{vctrl:.6f}",
                           VBP=f"{vbp:.6f}", STOP=f"{STOP / NS:g}n", SAVES=" ".join(vectors()),
-                          WAVES="mux_phase.txt", CHANNEL_START=channel_start(setup, channel),
-                          MUX_START="\n".join(mux))
+                          WAVES="mux_phase.txt")
     ch.run_deck(setup, "mux_phase", ch.deck_text(BENCH / "mux_phase.sp", fields))
     waves = lm.read_wrdata(setup.folder / "mux_phase.txt")
     values = figures(waves, setup.vdd, WINDOW_START, STOP - 1.5 * UI)

@@ -144,15 +144,12 @@ xdeser_clock11 sck_d deser_clock11 vddrx 0 inv4
 xdeser_clock12 sck_d deser_clock12 vddrx 0 inv4
 xdeser_clock13 sck_d deser_clock13 vddrx 0 inv4
 
-* START VALUES
-* The deck starts from its settled state with the operating point skipped, as the clock path block
-* run does (clock path start note): the supplies, VCTRL, the DLL's pMOS bias and every channel node
-* at their values, every tap gate as its enable's start level leaves it.
-.ic v(vddrx)={vdd} v(vddq)={vdd}
-@CHANNEL_START@
-@MUX_START@
+* START
+* The deck starts from its operating point with both RCK lines high, so that the channel, the
+* receiver and the DLL's pump and filter start settled at the state from which the first
+* differential edge comes at 0.5 ns, as in the lane's read deck.
 .option trtol=1
-.tran 5p @STOP@ 0 10p uic
+.tran 5p @STOP@ 0 10p
 
 .control
 set num_threads=1

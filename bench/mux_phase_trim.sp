@@ -47,14 +47,12 @@ xload_pd3 dll_pd3 load_pd3 vddrx 0 inv1
 xload_250 ck250 load_250 vddrx 0 inv4
 xload_125 ck125 load_125 vddrx 0 inv4
 
-* START VALUES
-* The deck starts from its settled state with the operating point skipped, as the clock path block
-* run does (clock path start note): the supplies, VCTRL, the DLL's pMOS bias and every channel node
-* at their values.
-.ic v(vddrx)={vdd} v(vddq)={vdd}
-@CHANNEL_START@
+* START
+* The deck starts from its operating point with both RCK lines high, so that the channel, the
+* receiver and the DLL's pump and filter start settled at the state from which the first
+* differential edge comes at 0.5 ns, as in the lane's read deck.
 .option trtol=1
-.tran 5p @STOP@ 0 10p uic
+.tran 5p @STOP@ 0 10p
 
 .control
 set num_threads=1

@@ -228,8 +228,8 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R33
      - The tap mux's MTBF assumed a random enable phase, but CK250 and the taps both come from RCK.
      - major
-     - Measured rather than assumed: with one flop stage, at every corner one of the eight phases lay within 55 ps of the sampling flop's balance point (19.0, 48.6 and 13.4 ps at tt, ss_hot and ff_cold), for an MTBF of 97 and 23 days a mux at tt and ss_hot at the specification's wander. A launch at another phase cannot clear every condition between the corners, because the enables sweep 365 to 393 ps against the taps. Each tap gate now has a second flop stage, which gives an unresolved first stage one more UI whatever the phase: 1.7e25 s, 2.3e13 s and 1.6e40 s a mux at tt, ss_hot and ff_cold under the wander, estimated from the measured time constants (one stage: 7.9e8 s, 32 s and 8.5e14 s, as the new stage's load moved the balance point). Every deck whose muxes pass taps from the start starts the tap gates' flops at their enables' levels (tap mux note, clock path start note).
-     - Benches ``mux_phase`` and ``tapgate_tau`` at three corners (make targets, outside CI), ``bench/mux_mtbf.py``, ``tests/test_decks.py`` for the start levels, and bench ``muxdeser`` and bench ``lane`` in CI with the new gate. Bench ``mux_phase`` at ss_hot with the settled start stopped on its own spread check, so that corner's figure is from its earlier run: pending ``mux_metastability``.
+     - Measured rather than assumed: with one flop stage, at every corner one of the eight phases lay within 55 ps of the sampling flop's balance point (19.0, 48.6 and 13.4 ps at tt, ss_hot and ff_cold), for an MTBF of 97 and 23 days a mux at tt and ss_hot at the specification's wander. A launch at another phase cannot clear every condition between the corners, because the enables sweep 365 to 393 ps against the taps. Each tap gate now has a second flop stage, which gives an unresolved first stage one more UI whatever the phase: 8.8e24 s, 2.3e13 s and 3.4e40 s a mux at tt, ss_hot and ff_cold under the wander, estimated from the measured time constants (one stage: 4.1e8 s, 31 s and 1.8e15 s, as the new stage's load moved the balance point). Every deck whose muxes pass taps from the start starts the tap gates' flops at their enables' levels (tap mux note, clock path start note).
+     - Benches ``mux_phase`` and ``tapgate_tau`` at three corners (make targets, outside CI), ``bench/mux_mtbf.py``, ``tests/test_decks.py`` for the start levels, and bench ``muxdeser`` and bench ``lane`` in CI with the new gate.
    * - R34
      - The model's DLL jitter is not the transistors'.
      - major

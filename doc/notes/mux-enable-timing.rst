@@ -493,16 +493,12 @@ first flop's balance point and resolution time moved:
      - 0.54 / 1.23
      - 0.22 / 0.62
 
-Bench ``mux_phase`` now starts from the settled state, as the clock path block run does (clock
-path start note), and its margins were taken on the new gate at tt and ff_cold that way. At
-ss_hot the settled run stopped on the bench's own check that one tap's margins spread by no more
-than 5 ps over its window (tap 13 rising 5.1 ps, tap 14 6.0 ps): with the pump held, VCTRL rose by
-0.27 mV over the window, likely as the DLL's pump and filter nodes, which the settled start
-leaves at 0 V, settle (not traced further). The ss_hot figures below are from the bench's earlier run on the same gate, which
-started from the operating point; that start instead stopped on the same check at tt (tap 5
-rising, 6.0 ps).
+Bench ``mux_phase`` now starts from its operating point with both RCK lines high, so that the
+channel, the receiver and the DLL's pump and filter start settled at the state from which the
+first differential edge comes (tap mux phase bench note), and its margins were taken on the new
+gate that way at three corners.
 
-.. list-table:: Bench ``mux_phase`` with the second stage, schematic (``signoff sim bench/long.toml mux_phase --corner C --samples 0``; ss_hot from the operating point, tt and ff_cold settled)
+.. list-table:: Bench ``mux_phase`` with the second stage, schematic (``signoff sim bench/long.toml mux_phase --corner C --samples 0``)
    :header-rows: 1
 
    * - figure
@@ -514,17 +510,17 @@ rising, 6.0 ps).
      - 458.6
      - 278.6
    * - CK250 to enable rising / falling at the mux (ps)
-     - 544.6 / 390.1
-     - 716.4 / 556.2
-     - 460.4 / 284.7
+     - 544.7 / 390.1
+     - 716.0 / 555.9
+     - 460.6 / 284.6
    * - master line held / start-up lock (ps)
-     - 1003.6 / 1002.2
-     - 993.7 / 994.2
-     - 1007.0 / 1006.6
+     - 1001.6 / 1002.2
+     - 994.3 / 994.2
+     - 1004.8 / 1006.6
    * - slaved tap 0 to tap 8 (ps)
-     - 1003.3
-     - 993.7
-     - 1006.0
+     - 1001.3
+     - 994.1
+     - 1003.9
 
 The margins and MTBF a mux below come from ``python3 bench/mux_mtbf.py`` on these runs and those
 of ``tapgate_tau`` with the second stage, with ``--stages 1`` for the last column. A margin is
@@ -540,43 +536,43 @@ points would give without the second stage, not the old gate.
      - MTBF, wander, two stages (s)
      - the same with one stage (s)
    * - 0 (0 and 8)
-     - -311.3
-     - -147.1
+     - -314.5
+     - -149.9
      - above 1e30
      - above 1e30
    * - 1 (1 and 9)
-     - -195.4
-     - -23.4
+     - -198.8
+     - -26.5
      - above 1e30
-     - 5.3e9
+     - 1e10
    * - 2 (2 and 10)
-     - -75.1
-     - 101.6
+     - -79.2
+     - 98.2
      - above 1e30
-     - 6.3e15
+     - 8.9e16
    * - 3 (3 and 11)
-     - 42.3
-     - 227.3
-     - 1.7e25
-     - 7.9e8
+     - 40.4
+     - 225.4
+     - 8.8e24
+     - 4.1e8
    * - 4 (4 and 12)
-     - 165.7
-     - 360.2
+     - 163.4
+     - 358.2
      - above 1e30
      - above 1e30
    * - 5 (5 and 13)
-     - 324.1
-     - 484.8
+     - 320.7
+     - 482.7
      - above 1e30
      - above 1e30
    * - 6 (6 and 14)
-     - 453.4
-     - -386.7
+     - 448.4
+     - -391.1
      - above 1e30
      - above 1e30
    * - 7 (7)
-     - -428.5
-     - -266.8
+     - -431.6
+     - -269.4
      - above 1e30
      - above 1e30
 
@@ -589,43 +585,43 @@ points would give without the second stage, not the old gate.
      - MTBF, wander, two stages (s)
      - the same with one stage (s)
    * - 0 (0 and 8)
-     - 393.0
-     - -423.8
+     - 393.9
+     - -423.3
      - above 1e30
      - above 1e30
    * - 1 (1 and 9)
-     - -485.2
-     - -302.5
+     - -484.6
+     - -302.0
      - above 1e30
      - above 1e30
    * - 2 (2 and 10)
-     - -369.9
-     - -182.5
+     - -369.6
+     - -182.2
      - above 1e30
      - above 1e30
    * - 3 (3 and 11)
-     - -253.6
-     - -58.8
-     - 6.3e21
-     - 2.5e8
+     - -252.8
+     - -58.3
+     - 5.1e21
+     - 2e8
    * - 4 (4 and 12)
-     - -140.3
-     - 60.7
-     - 1.7e22
-     - 6.6e8
+     - -141.4
+     - 61.8
+     - 2.9e22
+     - 1.1e9
    * - 5 (5 and 13)
-     - -16.0
-     - 200.8
+     - -15.9
+     - 203.3
      - 2.3e13
-     - 32
+     - 31
    * - 6 (6 and 14)
-     - 101.3
-     - 321.4
+     - 103.0
+     - 322.2
      - above 1e30
-     - 2.8e19
+     - 1.2e20
    * - 7 (7)
-     - 266.2
-     - 452.8
+     - 272.1
+     - 453.6
      - above 1e30
      - above 1e30
 
@@ -638,49 +634,49 @@ points would give without the second stage, not the old gate.
      - MTBF, wander, two stages (s)
      - the same with one stage (s)
    * - 0 (0 and 8)
-     - -150.1
-     - 19.9
+     - -151.1
+     - 18.7
      - above 1e30
-     - 1e22
+     - 8.7e21
    * - 1 (1 and 9)
-     - -25.4
-     - 151.5
+     - -28.9
+     - 148.3
      - above 1e30
-     - 8.4e14
+     - 1.8e15
    * - 2 (2 and 10)
-     - 92.2
-     - 272.5
+     - 90.7
+     - 270.7
      - above 1e30
-     - 1e29
+     - 3.3e28
    * - 3 (3 and 11)
-     - 212.6
-     - 403.8
+     - 210.6
+     - 401.8
      - above 1e30
      - above 1e30
    * - 4 (4 and 12)
-     - 365.2
-     - -469.1
+     - 360.8
+     - -471.1
      - above 1e30
      - above 1e30
    * - 5 (5 and 13)
-     - -496.9
-     - -340.9
+     - 498.6
+     - -344.8
      - above 1e30
      - above 1e30
    * - 6 (6 and 14)
-     - -376.0
-     - -216.8
+     - -380.2
+     - -220.8
      - above 1e30
      - above 1e30
    * - 7 (7)
-     - -262.2
-     - -99.9
+     - -264.9
+     - -102.5
      - above 1e30
      - above 1e30
 
-With the second stage the worst phase lies at 1.7e25 s at tt (taps 3 and 11, 42.3 ps from the
-balance point), 2.3e13 s at ss_hot (taps 5 and 13, 16.0 ps) and 1.6e40 s at ff_cold (taps 1 and
-9, 25.4 ps) under the specification's wander. With one stage the ss_hot phase would give 32 s.
+With the second stage the worst phase lies at 8.8e24 s at tt (taps 3 and 11, 40.4 ps from the
+balance point), 2.3e13 s at ss_hot (taps 5 and 13, 15.9 ps) and 3.4e40 s at ff_cold (taps 1 and
+9, 28.9 ps) under the specification's wander. With one stage the ss_hot phase would give 31 s.
 
 Bench ``muxdeser`` with the new gate still meets its rows at three corners: no sampler clock edge
 added or lost, 20 single steps, no word error, with the same mux delays as before (525, 665 and

@@ -41,21 +41,22 @@ recovers over about 15 ns, and the receiver's ck1g period is still 999.5 ps at 2
 delay from ck1g moved by 4 ps over the first 20 ns. The margins are taken from 18 ns to 34.5 ns,
 two changes each way, and the bench fails when one tap's margins spread by more than 5 ps.
 
-The settled start
------------------
+The start
+---------
 
 With the tap gate's second flop stage, the run from the operating point stopped at tt on the
-5 ps spread check (tap 5 rising, 6.0 ps). The operating point also started the RCK pair at its
-resting levels, from which its common level and the receiver's duty cycle settle for tens of ns
-(clock path start note). Both decks now start as the lane's read deck does: the operating point
-skipped, both RCK lines high until the first edge at 0.5 ns, the channel's nodes, the supplies,
-VCTRL and the pMOS bias at their values, and the tap gates at their enables' start levels. The
-window is unchanged. From that start the bench passed at tt and ff_cold, with the main deck's
-master line at 1003.6 and 1007.0 ps. At ss_hot it stopped on the same check (tap 13 rising,
-5.1 ps; tap 14, 6.0 ps): VCTRL rose by 0.27 mV over the window with the pump held, likely as the
-pump's and filter's inner nodes, which this start leaves at 0 V, settle (not traced further). That case stays listed (pending
-``mux_metastability``); the ss_hot figures of the tap mux note are from the run from the
-operating point.
+5 ps spread check (tap 5 rising, 6.0 ps). That operating point started the RCK pair at its resting
+levels, from which its common level and the receiver's duty cycle settle for tens of ns (clock path
+start note). A start as in the clock path block run, with the operating point skipped, passed at
+tt and ff_cold but stopped at ss_hot on the same check (tap 13 rising, 5.1 ps; tap 14, 6.0 ps):
+VCTRL rose by 0.27 mV over the window with the pump held, likely as the pump's and filter's inner
+nodes, which that start leaves at 0 V, settle (not traced further).
+
+Both decks now start from their operating point with both RCK lines high until the first
+differential edge at 0.5 ns, as the lane's read deck's sources do, so that the channel, the
+receiver and the DLL's pump and filter start settled together. The window is unchanged. The bench
+then passed at all three corners, with the main deck's master line at 1001.6, 994.3 and 1004.8 ps
+and VCTRL moving by 0.002 to 0.006 mV over the window.
 
 The sampling flops started in an arbitrary state
 ------------------------------------------------
