@@ -61,7 +61,7 @@ xdeser_e q_e sck_d ck250 rx_rst rx_edge0 rx_edge1 rx_edge2 rx_edge3 vddrx 0 dese
 
 * START VALUES
 * The deck starts from its settled state with the operating point skipped, which took ngspice
-* 160 s at ff_cold and could leave the tap gates' flops at either level (clock path notes). The
+* 160 s at ff_cold and could leave the tap gates' flops at either level (clock path start note). The
 * supplies, the DLL's pMOS bias and the channel start at their values, every tap gate as its
 * steady enable leaves it, and the rest settles within the first clock edges.
 .ic v(vddrx)={vdd} v(vddq)={vdd} v(vbp)=@VBP@
