@@ -106,6 +106,16 @@ def signoff_setup():
     return Setup(folder, vdd, includes, corner, header, cells, channel / "channel.spice")
 
 
+def live_includes(setup, name, live):
+    """The deck's includes with the tap mux of bench/decks.py live_mux for the taps in live."""
+    mux = setup.folder / f"{name}_mux15.spice"
+    mux.write_text(decks.live_mux(live))
+    whole = f'.include "{ROOT / "netlist/mux15.spice"}"'
+    if whole not in setup.includes:
+        raise LaneError("the read deck's includes hold no tap mux")
+    return [f'.include "{mux}"' if line == whole else line for line in setup.includes]
+
+
 def run_logged(command, log):
     with open(log, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=log.parent)
@@ -120,8 +130,8 @@ FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
                    r"too (few|many) parameters for subcircuit|unknown subckt", re.I | re.M)
 
 
-def simulate(setup, name, template, fields):
-    fields = {"INCLUDES": "\n".join(setup.includes), "RAMP": f"{SUPPLY_RAMP / NS:g}n", **fields}
+def simulate(setup, name, template, fields, includes=None):
+    fields = {"INCLUDES": "\n".join(includes or setup.includes), "RAMP": f"{SUPPLY_RAMP / NS:g}n", **fields}
     try:
         return decks.run(setup.folder, name, decks.fill(BENCH / template, fields), FATAL)
     except decks.DeckError as error:
@@ -316,6 +326,9 @@ def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
     of the read, the memory end's streams advanced by the half's bits."""
     data_path = tap_path(data_tap)
     edge_path = [lm.edge_tap(tap) for tap in data_path]
+    # Both muxes hold whole gates for every tap that either passes; the other taps' gates only hold
+    # their disabled state and stand as their load (bench/decks.py live_mux).
+    live = set(data_path) | set(edge_path)
     steps = len(data_path) - 1
     settled = FIRST_STEP + max(steps - 1, 0) * STEP_PERIOD + (STEP_BREAK if steps else 0) + SETTLE
     compare = settled
@@ -339,10 +352,10 @@ def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
     fields, path = wave_fields(setup, name, read_vectors(), [("charge_rx", "vrx")])
     fields |= {"STIMULUS": "\n".join(lines + control_start(lines)), "STOP": f"{stop / NS:g}n", "VDD": f"{vdd:g}",
                "CHANNEL_START": channel_start(setup, READ_CHANNEL, READ_CHANNEL_NETS),
-               "MUX_START": "\n".join(decks.mux_start("xlane.xmux_d", [data_path[0]], vdd) +
-                                      decks.mux_start("xlane.xmux_e", [edge_path[0]], vdd))}
+               "MUX_START": "\n".join(decks.mux_start("xlane.xmux_d", [data_path[0]], vdd, live=live) +
+                                      decks.mux_start("xlane.xmux_e", [edge_path[0]], vdd, live=live))}
     fields |= start_values(bias, vref, ladder)
-    output = simulate(setup, name, "lane_read.sp", fields)
+    output = simulate(setup, name, "lane_read.sp", fields, live_includes(setup, name, live))
     return {"waves": lm.read_wrdata(path), "victim": victim, "settled": settled, "compare": compare, "stop": stop,
             "data_tap": data_tap, "edge_tap": edge_path[-1], "vref_code": vref_code, "vref": vref,
             "steps": steps, "analysis_s": analysis_seconds(output), "half": half}

@@ -66,7 +66,8 @@ c_b_pad agg_b 0 200f
 @LADDER@
 @CHANNEL_START@
 * Every tap gate starts in the state that its enable's start level leaves (see bench/decks.py), so
-* the muxes pass their first taps' edges.
+* the muxes pass their first taps' edges. The tap mux included above is bench/decks.py live_mux's:
+* whole gates on every tap that either mux passes in this deck, the load cell on the rest.
 @MUX_START@
 * Device bypass skips the devices whose terminals have not moved since the last iteration. It cut
 * the deck's time by 13 % and moved no clock edge by more than 5.4 ps in a 20 ns trial at tt

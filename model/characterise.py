@@ -714,15 +714,27 @@ def run_write(setup, vctrl, code, channel):
     return figures
 
 
+def live_levels(setup, name, live):
+    """The LEVELS field with the tap mux of live_mux in place of the whole one: a deck whose muxes pass
+    only the taps in live holds the other taps' gates as their load."""
+    mux = setup.folder / f"{name}_mux15.spice"
+    mux.write_text(decks.live_mux(live))
+    return "\n.include ".join(f'"{mux}"' if level == "netlist/mux15.spice" else f'"{ROOT / level}"'
+                               for level in LEVELS)
+
+
 def run_clock(setup, vctrl, vbp, channel):
-    mux = decks.mux_start("xmux_d", [CLOCK_DATA_TAP], setup.vdd) + decks.mux_start("xmux_e", [CLOCK_EDGE_TAP], setup.vdd)
+    live = {CLOCK_DATA_TAP, CLOCK_EDGE_TAP}
+    mux = decks.mux_start("xmux_d", [CLOCK_DATA_TAP], setup.vdd, live=live) + \
+        decks.mux_start("xmux_e", [CLOCK_EDGE_TAP], setup.vdd, live=live)
     try:
         chan = decks.channel_start(channel, {"xchanck": "chanck"}, ["rck_t", "rck_c", "rck_t_far", "rck_c_far"],
                                    setup.vdd)
     except decks.DeckError as error:
         raise CharacteriseError(str(error)) from None
     fields = setup.fields(VCTRL=f"{vctrl:.6f}", VBP=f"{vbp:.6f}", CHANNEL=f'"{channel}"', STOP=f"{CLOCK_STOP_NS:g}n",
-                          MUX_START="\n".join(mux), CHANNEL_START="\n".join(chan))
+                          MUX_START="\n".join(mux), CHANNEL_START="\n".join(chan),
+                          LEVELS=live_levels(setup, "clock_path", live))
     run_deck(setup, "clock_path", deck_text(BLOCKS / "clock_path.sp", fields))
     return clock_figures(waves(setup, "clock_path.txt"), setup.vdd)
 

@@ -40,7 +40,8 @@ xload125 ck125 load125 vddrx 0 inv4
 
 * TAP MUXES
 * The data mux passes tap 9 and the edge mux tap 5, the reset taps (CLOCK_DATA_TAP and CLOCK_EDGE_TAP
-* in model/characterise.py).
+* in model/characterise.py). The mux15 that the deck includes is bench/decks.py live_mux's: whole gates
+* on taps 5 and 9, the load cell on the others, which only hold their disabled state (lane-cost note).
 vsel_on sel_on 0 {vdd}
 xmux_d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + 0 0 0 0 0 0 0 0 0 sel_on 0 0 0 0 0 sck_d vddrx 0 mux15

@@ -103,6 +103,18 @@ We timed 20 ns of the write deck at tt, one thread each, on a machine running ei
   divider, and the idle driver's legs alone as the pad load (12 devices against 134) cut the read
   deck to 2,529 devices. The second flop stage of the tap gates (tap mux note) has since added 240
   devices to each mux, 3,009 in all; in a 20 ns trial at tt the deck took 10 % longer with it.
+* A tap gate that its mux never passes in a deck only holds its disabled state. The read deck and
+  the clock path block run now hold a whole gate only on each tap that one of their muxes passes,
+  and the 15-device load cell with the gate's output at VDD on the rest (bench/decks.py
+  ``live_mux``, tap load note): 2,307 devices in the read deck at tap 9, 2,523 where the muxes step
+  two taps. In 20 ns trials of the read deck at tt from the CI run of commit 4b5febf, two decks at
+  a time, ngspice took 130 s against 170 s, ``sck_d`` moved by -1.0 ps on average and
+  ``sck_e`` by -0.9 ps (each edge within 3.2 ps, as close as two runs of one deck agree), master tap 8
+  by -0.2 ps and the pad by 4.5 mV at most. The clock path block run at tt took 112 s against 139 s,
+  and its mux delays moved by -1.0 and -0.9 ps, the insertion delay by 0.02 ps. The load gates'
+  outputs sit at VDD itself rather than behind the gate's minimum pull-up; we have not separated
+  that from the load cell's share of the picosecond. The model takes its mux delays from the same
+  cut deck, so the lane and the model stay on one footing.
 * The cost of a deck a simulated nanosecond depends on what else runs. A read deck alone took
   about 11 s a simulated ns at tt, three lanes side by side 16 to 22 s, and the whole sign-off,
   with up to 16 simulations on eight cores, 30 s. The continuous device models hold about 0.8 MB

@@ -28,8 +28,10 @@ A leaf cell ``tapload`` stands for a disabled tap gate as its tap sees it, in 15
 same local inverters and NAND, and, for every clocked device of the gate's flops and latch, a
 device of the same size on the same local phase whose channel sits at the level that a disabled
 gate holds there (several of one size and level as one device with ``mult``). The decks that
-need the taps' load but no mux take it in place of ``tapgate``; the read deck, the clock path
-block run and every mux bench keep the real gate. ``tests/test_decks.py`` checks that each of
+need the taps' load but no mux take it in place of ``tapgate``. The read deck and the clock path
+block run keep the real gate for every tap that one of their muxes passes and take the load cell
+for the rest (bench/decks.py ``live_mux``, lane-cost note); every mux bench keeps the real gate
+on all fifteen taps. ``tests/test_decks.py`` checks that each of
 ``tap``, ``tap_b`` and ``tap_d`` drives the same n and p widths in both cells, so a change of the
 gate that is not carried into the load fails the tests. It caught one p pass gate on ``tap_d``
 left out of the first version.
