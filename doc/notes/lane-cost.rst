@@ -26,8 +26,8 @@ decks, each with half of the compared words, and the write deck.
      - 875
      - 146 ns
    * - ``read0``, ``read1``
-     - the whole read path: RCK path, DLL with its loop closed at the tracking code, padding and slaved line, both muxes, both samplers, VREF, both deserialisers, dividers, the idle driver's legs, the channel
-     - 3009
+     - the whole read path: RCK path, DLL with its loop closed at the tracking code, padding and slaved line, both muxes (whole gates on the taps they pass, the load cell on the rest), both samplers, VREF, both deserialisers, dividers, the idle driver's legs, the channel
+     - 2307 at the reset taps, 2523 with two steps
      - 101 ns at the reset tap, 8 ns more for each step to the trained tap
 
 The device counts come from the netlists as they stand. The model's fixed-tap eye of bit 2 at the
@@ -132,58 +132,56 @@ minutes a corner on a loaded machine, twice over. They now share one set a corne
 (block bench note): in the run below each lane made them, and bench blocks, which the sign-off
 starts later, read them and ran only the logic on the model.
 
-The whole ``.ci/run`` on a clean clone of commit 4b5febf (eight cores, nothing else running) took
-3928 s (65 minutes): the spec check 2871 s (48 minutes) and the faults check 884 s (15 minutes), so
-``signoff run signoff/fradq.toml`` took 62.6 minutes from its first file (18:34:33) to its report
-(19:37:08), over the 60 minutes that it must stay under. It ended SIGNOFF OPEN with every failed
-row pending, 3 of 3 faults caught, and 166 tests passed. The run of commit bb902e4, before the tap
-gate's second flop stage, took 53.5 minutes (spec 2424 s, faults 754 s).
-
-A run of commit cacb7b7 between them, which had the second stage but not yet the tap load cell
-(tap load note), took 3156 s in its spec check, its lane at ff_cold ending at 52.6 minutes; its
-faults check was spoilt by a DLL step deck stopped from outside the run and is not counted.
+The whole ``.ci/run`` on a clean clone of commit 9bb79d4 (eight cores, nothing else running) took
+2425 s (40 minutes): the spec check 1794 s (30 minutes) and the faults check 501 s (8 minutes), so
+``signoff run signoff/fradq.toml`` took 38.2 minutes from its first file (21:35:16) to its report
+(22:13:30), under the 60 minutes that it must stay under. It ended SIGNOFF OPEN with every failed
+row pending, 3 of 3 faults caught, and 171 tests passed. The run of commit 4b5febf before it, whose
+read deck and clock path block run held a whole tap gate on every tap, took 62.6 minutes (spec
+2871 s, faults 884 s), and the run of commit bb902e4, before the tap gate's second flop stage,
+53.5 minutes (spec 2424 s, faults 754 s).
 
 .. list-table:: Each bench of the spec check, minutes from the check's start (first and last file written in its run folders)
    :header-rows: 1
 
    * - bench
      - runs
+     - started, finished: commit 9bb79d4
      - started, finished: commit 4b5febf
-     - started, finished: commit bb902e4
    * - lane
      - 3 corners
-     - 0, then 41.5 (tt), 40.7 (ss_hot), 47.8 (ff_cold)
-     - 0, then 33.0, 32.5, 40.9
+     - 0, then 24.2 (tt), 24.7 (ss_hot), 29.9 (ff_cold)
+     - 0, then 41.5, 40.7, 47.8
    * - dll
      - 3 corners and 10 mismatch samples at tt
+     - 0 to 6.9, finished 3.5 to 10.1
      - 0 to 12.5, finished 5.8 to 18.2
-     - 0 to 15.1, finished 7.4 to 18.9
    * - blocks
      - 3 corners, block runs read from the lane's
+     - 7.9 to 10.7, finished 9.7 to 12.7
      - 14.0 to 18.3, finished 16.9 to 21.3
-     - 16.2 to 18.8, finished 18.1 to 20.6
    * - slicer
      - 10 mismatch samples at tt
+     - 8.7 to 10.3, finished 9.4 to 11.1
      - 15.4 to 17.9, finished 16.5 to 18.9
-     - 17.2 to 18.7, finished 17.8 to 19.4
    * - logic
      - once
+     - 10.7, finished 11.7
      - 18.4, finished 19.8
-     - 18.9, finished 19.8
    * - muxdeser
      - 3 corners
+     - 10.9 to 11.7, finished 16.1 to 16.7
      - 18.7 to 19.8, finished 28.1 to 29.2
-     - 19.1 to 19.8, finished 22.2 to 23.0
    * - vref
      - 3 corners
+     - 12.3 to 13.1, finished 13.1 to 14.4
      - 21.1 to 22.9, finished 22.9 to 24.7
-     - 20.6 to 21.2, finished 21.2 to 22.2
    * - channel
      - once
+     - 13.6, finished 14.5
      - 23.0, finished 24.5
-     - 21.3, finished 21.9
 
-.. list-table:: The lane's stages in the run of commit 4b5febf, minutes (commit bb902e4 in brackets)
+.. list-table:: The lane's stages, minutes (commit 4b5febf in brackets)
    :header-rows: 1
 
    * - stage
@@ -191,65 +189,59 @@ faults check was spoilt by a DLL step deck stopped from outside the run and is n
      - ss_hot
      - ff_cold
    * - block runs and the logic on the model
-     - 10.7 (11.2)
-     - 9.1 (9.5)
-     - 11.8 (14.0)
+     - 5.6 (10.7)
+     - 4.9 (9.1)
+     - 6.1 (11.8)
    * - read decks (101, 113.5 and 113.5 ns)
-     - 29.9, 30.8 (21.6, 21.8)
-     - 31.5, 31.6 (22.7, 23.0)
-     - 36.0, 35.6 (26.9, 26.8)
+     - 18.4, 18.5 (29.9, 30.8)
+     - 19.8, 19.6 (31.5, 31.6)
+     - 23.1, 23.8 (36.0, 35.6)
    * - write deck (146 ns)
-     - 24.1 (16.6)
-     - 22.9 (16.5)
-     - 25.9 (18.0)
+     - 15.0 (24.1)
+     - 14.3 (22.9)
+     - 16.3 (25.9)
    * - ngspice seconds a simulated ns, read and write
-     - 17.8, 9.9 (12.3, 6.5)
-     - 16.5, 9.4 (11.6, 6.5)
-     - 18.6, 10.6 (13.8, 7.1)
+     - 10.9, 6.1 (17.8, 9.9)
+     - 10.4, 5.9 (16.5, 9.4)
+     - 12.3, 6.7 (18.6, 10.6)
 
 .. list-table:: Analysis time of each bench's decks in the spec check, summed over its runs (ngspice's own times, which count the time a deck waited for a core)
    :header-rows: 1
 
    * - bench
      - runs
+     - deck seconds, commit 9bb79d4
      - deck seconds, commit 4b5febf
-     - deck seconds, commit bb902e4
-     - deck seconds, commit 9b6a6b0
    * - lane
      - 3
+     - 11,942 (block runs 1,880, read decks 7,336, write decks 2,727)
      - 19,489 (block runs 3,565, read decks 11,573, write decks 4,351)
-     - 15,361 (block runs 4,179, read decks 8,236, write decks 2,946)
-     - 31,845
    * - dll
      - 3 corners and 10 mismatch samples
+     - 2,625
      - 4,692
-     - 5,059
-     - 11,308
    * - blocks
      - 3
      - 0 (read from the lane's)
      - 0 (read from the lane's)
-     - 5,809
    * - muxdeser
      - 3
+     - 910
      - 1,685
-     - 532
-     - 1,686
    * - vref
      - 3
+     - 148
      - 270
-     - 117
-     - 282
 
-In the run of commit 4b5febf the faults check ran the blocks bench on the driver fault at three
-corners (14.7 minutes, its own block runs, since a patched copy has its own folder and digest), the
-dll bench on the detector fault at three corners (9.4 minutes) and the logic bench on the logic
-fault (3.5 minutes), side by side (12.5, 9.6 and 3.1 minutes for commit bb902e4).
+In the run of commit 9bb79d4 the faults check ran the blocks bench on the driver fault at three
+corners (8.3 minutes, its own block runs, since a patched copy has its own folder and digest; the
+signoff tool gave each fault two benches at a time, so the third corner started when the second
+ended), the dll bench on the detector fault at three corners (5.9 minutes) and the logic bench on
+the logic fault (2.6 minutes), side by side (14.7, 9.4 and 3.5 minutes for commit 4b5febf).
 
-The spec check's end is set by the lane at ff_cold, whose block runs take longest and whose read
-decks are the longest and the slowest a ns. Against commit bb902e4 the
-lane's block runs ended sooner (the clock path run no longer spends 160 s at ff_cold in its
-operating point, clock path start note), but every read deck took about 45 % more seconds a
-simulated ns: the second flop stage added 480 devices to its 2,529, and the heavier muxdeser and
-read decks kept the eight cores full for longer. The read decks and the faults check's driver run
-are where the next minutes must come from.
+The read decks held 2,307 devices at tt and 2,523 at ss_hot and ff_cold, against 3,009, and
+took some 35 to 40 % fewer seconds a simulated ns. The 20 ns trial gave 23 %. The benches beside
+them ran shorter too (the lane's block runs ended about five minutes sooner at each corner, the dll
+bench eight minutes sooner), so fewer decks shared the cores and the memory; we have not separated
+the two effects. The spec check's end is still set by the lane at ff_cold, whose read decks are the
+longest and the slowest a ns.
