@@ -52,6 +52,15 @@ module dll (
     dll_pd3 = 0;
   end
 
+  // DETECTOR FAULTS
+  // Stimulus for the start-up failure cases, set by the testbench and off in every other run.
+  // Once the forced-slow phase has ended, the detector that drives both the pump and dll_pd
+  // reads early (1), late (2), or a square wave of fault_period RCK cycles (3).
+  int  detector_fault = 0;
+  int  fault_period = 32;
+  bit  slow_seen = 0;
+  int  fault_cycle = 0;
+
   // DETECTORS AND PUMP
   // dll_pd high means the line is early (tap 8 already high at the next tap 0 edge).
   real last_edge_ps = 0;
@@ -63,6 +72,20 @@ module dll (
     last_edge_ps = $realtime;
     delay = 8.0 * cell_delay(vctrl) + pd_offset_ps;
     early = high_at_next_edge(delay, period);
+
+    if (dll_rst) slow_seen = 0;
+    else if (dll_force_slow) slow_seen = 1;
+    else if (slow_seen)
+      case (detector_fault)
+        1: early = 1;
+        2: early = 0;
+        3: begin
+          early = fault_cycle < fault_period / 2;
+          fault_cycle = (fault_cycle + 1) % fault_period;
+        end
+        default: ;
+      endcase
+
     dll_pd  <= early;
     dll_pd3 <= high_at_next_edge(3.0 * cell_delay(vctrl), period);
 

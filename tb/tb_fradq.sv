@@ -75,6 +75,20 @@ module tb_fradq;
     psel <= 0; penable <= 0;
   endtask
 
+  // One transfer whose error answer is returned, not counted as a miss.
+  task automatic apb_transfer(logic write, logic [7:0] address, logic [31:0] value,
+                              output logic [31:0] data, output logic error);
+    @(posedge ck125);
+    psel <= 1; penable <= 0; pwrite <= write; paddr <= address; pwdata <= value;
+    @(posedge ck125);
+    penable <= 1;
+    @(posedge ck125);
+    while (!pready) @(posedge ck125);
+    data = prdata;
+    error = pslverr;
+    psel <= 0; penable <= 0; pwrite <= 0;
+  endtask
+
   // CONTROLLER SIDE
   // Read words are handed to the memory side two cycles ahead and marked with rd_en in their
   // own cycle. Each lane sends its own PRBS7 or PRBS31 stream. Write words are random unless a
@@ -221,6 +235,55 @@ module tb_fradq;
     $display("%0.3f us state %0d locked=%0d dll_fail=%0d cal_fail=%0d vctrl=%0.4f line=%0.1f zq_code=%0d taps=%s",
              $realtime * 1e-6, u_logic.state, locked, dll_fail, cal_fail, u_model.vctrl, u_model.line_ps,
              zq_code, tap_list());
+  end
+
+  // DLL START-UP
+  // Cycle counts are taken from values sampled at each ck125 edge, so a state's first cycle is
+  // the edge after the one that entered it.
+  longint    cycle, acquire_cycle, check_cycle, fail_cycle;
+  int        fail_from;
+  int        counter_changes;           // rise counter's top bit during acquisition
+  bit        locked_seen, zq_seen;
+  real       line_at_check;
+  logic [3:0] previous_state;
+  logic      count_top_last;
+  initial begin
+    cycle = 0;
+    acquire_cycle = -1;
+    check_cycle = -1;
+    fail_cycle = -1;
+    fail_from = -1;
+    locked_seen = 0;
+    zq_seen = 0;
+    counter_changes = 0;
+    previous_state = 0;
+    count_top_last = 0;
+  end
+
+  always @(posedge ck125) if (rst_n) begin
+    cycle++;
+    if (locked === 1'b1) locked_seen = 1;
+    if (zq_en === 1'b1) zq_seen = 1;
+    if (u_logic.state == 4'd3 && previous_state != 4'd3 && acquire_cycle < 0) acquire_cycle = cycle;
+    if (u_logic.state == 4'd4 && previous_state != 4'd4 && check_cycle < 0) begin
+      check_cycle = cycle;
+      line_at_check = u_model.line_ps;
+    end
+    if (u_logic.state == 4'd14 && previous_state != 4'd14 && fail_from < 0) fail_from = previous_state;
+    if (dll_fail === 1'b1 && fail_cycle < 0) fail_cycle = cycle;
+    if (u_logic.state == 4'd3 && u_logic.pd_count_sync != count_top_last) counter_changes++;
+    count_top_last = u_logic.pd_count_sync;
+    previous_state = u_logic.state;
+  end
+
+  // CONTROL PULSES
+  // CTRL.train_start and CTRL.prbs_clear read 0, so a write that reached them shows only here.
+  bit count_pulses;
+  int start_pulses, clear_pulses;
+  initial count_pulses = 0;
+  always @(posedge ck125) if (count_pulses) begin
+    if (u_logic.train_start === 1'b1) start_pulses++;
+    if (u_logic.prbs_clear === 1'b1) clear_pulses++;
   end
 
   // TAP HISTORY
@@ -614,6 +677,137 @@ module tb_fradq;
       end
       finish_case($sformatf("locked=%0d dll_fail=%0d train_us=%0.1f line_ps=%0.1f %s", locked, dll_fail, train_us,
                             u_model.line_ps, read_figures()));
+    end
+
+    // The detector misbehaves from the moment the loop closes, so acquisition must end at its
+    // time-out. The dither reverses every 16 RCK cycles, twice the longest period that the reset
+    // window accepts, so the counter's top bit changes at most three times in one window.
+    else if (case_name == "dll_stuck_early" || case_name == "dll_stuck_late" || case_name == "dll_slow_dither") begin
+      int limit;
+      u_model.u_dll.detector_fault = case_name == "dll_stuck_early" ? 1 : case_name == "dll_stuck_late" ? 2 : 3;
+      u_model.u_dll.fault_period = 16;
+      wait_training(400);
+      repeat (2) @(posedge ck125);               // let the monitor sample the failure
+      apb_read(8'h08, value);
+      limit = 64 * (value[31:24] == 8'd0 ? 1 : int'(value[31:24]));
+      if (!dll_fail) miss("dll_fail not set");
+      if (!train_fail) miss("train_fail not set");
+      if (locked_seen) miss("locked rose");
+      if (zq_seen) miss("ZQ calibration ran");
+      if (acquire_cycle < 0) miss("acquisition never began");
+      else if (fail_from != 3) miss($sformatf("training failed from state %0d, not from acquisition", fail_from));
+      else if (fail_cycle - acquire_cycle < limit || fail_cycle - acquire_cycle > limit + 3)
+        miss($sformatf("dll_fail rose %0d cycles into acquisition, time-out %0d", fail_cycle - acquire_cycle, limit));
+      if (case_name == "dll_slow_dither" ? counter_changes < 8 : counter_changes > 1)
+        miss($sformatf("rise counter's top bit changed %0d times in acquisition", counter_changes));
+      finish_case($sformatf("dll_fail=%0d train_fail=%0d locked_seen=%0d fail_from=%0d acquire_cycles=%0d timeout_cycles=%0d counter_changes=%0d after_us=%0.1f",
+                            dll_fail, train_fail, locked_seen, fail_from, fail_cycle - acquire_cycle, limit,
+                            counter_changes, train_us));
+    end
+
+    // A line too slow to lock at one period locks at two, where the tap-3 detector reads high.
+    else if (case_name == "dll_two_periods") begin
+      wait_training(400);
+      repeat (2) @(posedge ck125);
+      if (!dll_fail) miss("dll_fail not set");
+      if (!train_fail) miss("train_fail not set");
+      if (locked_seen) miss("locked rose with the line at two periods");
+      if (zq_seen) miss("ZQ calibration ran");
+      if (check_cycle < 0) miss("acquisition never ended, so the tap-3 check was not reached");
+      else begin
+        if (fail_from != 4) miss($sformatf("training failed from state %0d, not from the tap-3 check", fail_from));
+        if (fail_cycle < 0 || fail_cycle - check_cycle > 8)
+          miss($sformatf("dll_fail rose %0d cycles into the tap-3 check", fail_cycle - check_cycle));
+        if (line_at_check < 1.75 * UI || line_at_check > 2.25 * UI)
+          miss($sformatf("line at %0.0f ps when the check began, not near two periods", line_at_check));
+      end
+      finish_case($sformatf("dll_fail=%0d train_fail=%0d locked_seen=%0d fail_from=%0d check_cycles=%0d line_ps=%0.0f after_us=%0.1f",
+                            dll_fail, train_fail, locked_seen, fail_from, fail_cycle - check_cycle, line_at_check, train_us));
+    end
+
+    // Error accesses after static training, when every register holds still. Writes to
+    // addresses that alias a writable register under a partial decode carry values that would
+    // change it, and all-ones would also start a retrain through CTRL.train_start.
+    else if (case_name == "apb_errors") begin
+      logic [7:0]  mapped_addresses [$], error_addresses [$];
+      logic [31:0] snapshot [$], data;
+      logic        error;
+      int          errors_missing = 0, nonzero_reads = 0, changed = 0, accesses = 0;
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        control = 32'h2C;                          // checker on PRBS31, write words from the generator
+        apb_write(8'h00, control);
+        apb_write(8'h08, 32'h1428_521E);
+        apb_write(8'h0C, 32'h0009_3212);
+        apb_write(8'h14, 32'h2100_F547);
+        repeat (16) @(posedge ck125);
+
+        for (int a = 0; a <= 8'h18; a += 4) mapped_addresses.push_back(8'(a));
+        for (int a = 8'h20; a <= 8'h7C; a += 4) mapped_addresses.push_back(8'(a));
+        foreach (mapped_addresses[i]) begin
+          apb_read(mapped_addresses[i], data);
+          snapshot.push_back(data);
+        end
+        if (snapshot[0] != 32'h2C || snapshot[2] != 32'h1428_521E || snapshot[3] != 32'h0009_3212 || snapshot[5] != 32'h2100_F547)
+          miss("a writable register did not take its value");
+
+        // read-only, unmapped, misaligned
+        foreach (mapped_addresses[i])
+          if (!(mapped_addresses[i] inside {8'h00, 8'h08, 8'h0C, 8'h14})) error_addresses.push_back(mapped_addresses[i]);
+        error_addresses.push_back(8'h1C);
+        for (int a = 8'h80; a <= 8'hFC; a += 4) error_addresses.push_back(8'(a));
+        foreach (mapped_addresses[i])
+          for (int lane = 1; lane < 4; lane++) error_addresses.push_back(mapped_addresses[i] + 8'(lane));
+
+        clear_pulses = 0;
+        start_pulses = 0;
+        count_pulses = 1;
+        foreach (error_addresses[i]) begin
+          automatic int          slot = -1;
+          automatic logic [31:0] patterns [3];
+          foreach (mapped_addresses[m]) if (mapped_addresses[m] == {error_addresses[i][7:2], 2'b00}) slot = m;
+          patterns[0] = 32'hFFFF_FFFF;
+          patterns[1] = 32'h0000_0000;
+          patterns[2] = slot >= 0 ? ~snapshot[slot] : 32'h5A5A_A5A5;
+          foreach (patterns[k]) begin
+            apb_transfer(1, error_addresses[i], patterns[k], data, error);
+            accesses++;
+            if (error !== 1'b1) begin
+              errors_missing++;
+              if (errors_missing <= 4) miss($sformatf("write of 0x%08h to 0x%02h answered no pslverr", patterns[k], error_addresses[i]));
+            end
+          end
+          if (slot < 0 || error_addresses[i][1:0] != 2'b00) begin
+            apb_transfer(0, error_addresses[i], 32'h0, data, error);
+            accesses++;
+            if (error !== 1'b1) begin
+              errors_missing++;
+              if (errors_missing <= 4) miss($sformatf("read of 0x%02h answered no pslverr", error_addresses[i]));
+            end
+            if (data !== 32'h0) begin
+              nonzero_reads++;
+              if (nonzero_reads <= 4) miss($sformatf("read of 0x%02h returned 0x%08h", error_addresses[i], data));
+            end
+          end
+        end
+        repeat (16) @(posedge ck125);
+        count_pulses = 0;
+
+        foreach (mapped_addresses[i]) begin
+          apb_read(mapped_addresses[i], data);
+          if (data !== snapshot[i]) begin
+            changed++;
+            if (changed <= 4) miss($sformatf("0x%02h read 0x%08h, 0x%08h before", mapped_addresses[i], data, snapshot[i]));
+          end
+        end
+        if (start_pulses > 0) miss($sformatf("train_start pulsed %0d times", start_pulses));
+        if (clear_pulses > 0) miss($sformatf("prbs_clear pulsed %0d times", clear_pulses));
+        if (errors_missing > 4) miss($sformatf("%0d error accesses in all answered no pslverr", errors_missing));
+        if (changed > 4) miss($sformatf("%0d registers changed in all", changed));
+      end
+      finish_case($sformatf("error_accesses=%0d errors_missing=%0d nonzero_reads=%0d registers=%0d changed=%0d start_pulses=%0d clear_pulses=%0d",
+                            accesses, errors_missing, nonzero_reads, mapped_addresses.size(), changed, start_pulses, clear_pulses));
     end
 
     // The block characterisation's run: tracking with PRBS31 reads on every bit, model figures.
