@@ -72,9 +72,9 @@ Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train
 #. DLL.
    ``dll_rst`` is held for 16 cycles, which pulls VCTRL to VDD.
    ``dll_force_slow`` then runs with ``cp_slow`` until the synchronised ``dll_pd`` reads 1 (early) on 8 samples in a row.
-   The loop is then closed with ``cp_acquire``, and lock is declared when the top bit of the rise counter changes ``lock_reversals`` times within one window of ``lock_window`` cycles (see Lock detector).
-   The pump drops to ``cp_track``, ``locked`` rises, and after 4 cycles ``dll_pd3`` must read 0 on 16 samples in a row.
-   A time-out of ``dll_timeout`` x 64 cycles in either wait, or ``dll_pd3`` high, sets ``dll_fail``, clears ``locked`` and stops training.
+   The loop is then closed with ``cp_acquire``, and acquisition ends when the top bit of the rise counter changes ``lock_reversals`` times within one window of ``lock_window`` cycles (see Lock detector).
+   The pump drops to ``cp_track``, and after 4 cycles ``dll_pd3`` must read 0 on 16 samples in a row before ``locked`` rises.
+   A time-out of ``dll_timeout`` x 64 cycles in either wait, or ``dll_pd3`` high, sets ``dll_fail`` and stops training, and ``locked`` stays low.
 #. ZQ calibration.
    ``zq_en`` is high while it runs.
    Each code is held ``zq_settle`` cycles plus two for the synchroniser before ``zq_cmp`` is read.
@@ -108,13 +108,13 @@ The reversals are therefore counted in the detector's own domain.
 
 ``fradq_pd_counter`` is a 4-bit ripple counter clocked by the rising edges of ``dll_pd``, that is by every late-to-early reversal, and reset asynchronously by ``rst_n``.
 Its top bit changes once every eight rises and reaches the sequencer through the two-flop synchroniser on CK125.
-The sequencer counts the changes of that bit during acquisition and declares lock at ``lock_reversals`` changes within one window of ``lock_window`` cycles.
+The sequencer counts the changes of that bit during acquisition and ends it at ``lock_reversals`` changes within one window of ``lock_window`` cycles.
 ``dll_pd`` comes from a flip-flop clocked by RCK, so it rises at most once every two RCK cycles and the top bit holds for at least 16 RCK cycles, two CK125 cycles.
 Every change is therefore sampled, whatever the dither period, including the period of two RCK cycles seen without jitter.
 
 The counter's phase at the start of acquisition is arbitrary, so the first change can follow a single rise.
-With the reset values (4 changes, ``lock_window`` = 32) a steady dither with a period of up to 8 RCK cycles gives at least 4 changes in every window, so lock follows by the end of the first full window.
-A slower dither needs a longer window, and without lock the acquisition ends at its time-out with ``dll_fail``.
+With the reset values (4 changes, ``lock_window`` = 32) a steady dither with a period of up to 8 RCK cycles gives at least 4 changes in every window, so acquisition ends by the end of the first full window.
+A slower dither needs a longer window, and otherwise the acquisition ends at its time-out with ``dll_fail``.
 The counter is released from reset without regard to ``dll_pd``, which can cost one count and does no harm, because only changes of the top bit are used.
 
 Duration by design, in CK125 cycles of 8 ns:

@@ -84,8 +84,31 @@ Cases
      - nominal, no RCK jitter
      - trains from reset, then 500 words of reads
      - ``locked`` set, training done, no read bit error
+   * - ``dll_stuck_early``, ``dll_stuck_late``
+     - nominal, the detector reads early or late from the end of the forced-slow phase
+     - trains from reset
+     - ``dll_fail`` and ``train_fail`` set from acquisition, 1 to 4 cycles after its time-out (``dll_timeout`` x 64 cycles as DLL_CFG reads), ``locked`` never high, no ZQ calibration, the rise counter's top bit changed at most once
+   * - ``dll_slow_dither``
+     - nominal, the detector a square wave of 16 RCK cycles from the end of the forced-slow phase
+     - trains from reset
+     - as ``dll_stuck_early``, with at least 8 changes of the rise counter's top bit in acquisition
+   * - ``dll_two_periods``
+     - every cell twice as slow as nominal, so eight cells take 1.12 to 3.2 UI over the VCTRL range
+     - trains from reset
+     - ``dll_fail`` and ``train_fail`` set from the tap-3 check within 8 cycles of its start, the master line within 2 UI plus or minus 0.25 UI when the check starts, ``locked`` never high, no ZQ calibration
+   * - ``apb_errors``
+     - nominal
+     - static training, then CTRL, DLL_CFG, ZQ_CFG and TRAIN_CFG written to values off their reset values, then writes of all ones, all zeros and the complement of the register at the aligned address to every read-only address, every unmapped address (0x1C, 0x80 to 0xFC) and every misaligned address of a mapped register, and reads of the unmapped and misaligned ones
+     - every such access answers ``pslverr``, every such read returns 0, all 31 registers read back as before the accesses, and ``train_start`` and ``prbs_clear`` never pulse
 
 The nominal case prints the training time from reset to ``train_done``.
+
+The detector faults of the DLL cases are set by the testbench in the DLL model (model note, DLL), and every other case runs with them off.
+A stuck detector drives the pump as well as ``dll_pd``, so VCTRL runs to the floor or to VDD while the logic waits.
+The dither of ``dll_slow_dither`` changes the rise counter's top bit every 16 cycles, twice the longest period that the reset lock window accepts, so no window sees more than three changes.
+The first cycle of a DLL wait and the rise of ``dll_fail`` are taken from values sampled at the ``ck125`` edges, so a failure at the time-out of 1024 cycles reads 1025 cycles into the wait.
+``apb_errors`` uses write values that would change a writable register if a partial decode aliased an error address onto it, and all ones would start a retrain through ``CTRL.train_start``.
+Because ``train_start`` and ``prbs_clear`` read 0, the case watches both outputs of the register block while the error accesses run.
 
 The release phases of ``gearbox_random`` were drawn once from 0 to 3 with Python's ``random.seed(1)``, and they hold every phase.
 The case earlier gave each lane its own framing at the memory side (word phases 5 2 7 0 3 6 1 4), which no fixed latency can meet, because the logic finds only the latency modulo 8 UI.
@@ -149,7 +172,7 @@ The note "Eye-scan offset under tracking" gives three attempts at an offset choi
 Results
 -------
 
-Last full run of ``make -C tb logic`` (logic and model as they stand in the working tree, model figures):
+Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in the working tree, model figures):
 
 .. list-table::
    :header-rows: 1
@@ -157,27 +180,39 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
    * - case
      - result
      - figures and misses
+   * - ``apb_errors``
+     - PASS
+     - 585 error accesses, every one answered ``pslverr``, error reads all 0, 31 registers unchanged, no ``train_start`` or ``prbs_clear`` pulse
    * - ``dll_no_jitter``
      - PASS
      - locked, trained in 99.7 us, 503 words, no error
+   * - ``dll_slow_dither``
+     - PASS
+     - ``dll_fail`` and ``train_fail`` from acquisition 1025 cycles into it (time-out 1024), 63 changes of the counter's top bit, ``locked`` never high, stopped at 8.4 us
+   * - ``dll_stuck_early``
+     - PASS
+     - ``dll_fail`` and ``train_fail`` from acquisition 1025 cycles into it (time-out 1024), no change of the counter's top bit, ``locked`` never high, stopped at 8.4 us
+   * - ``dll_stuck_late``
+     - PASS
+     - as ``dll_stuck_early``
    * - ``dll_timeout``
      - PASS
      - ``dll_fail`` and ``train_fail`` at 8.4 us
+   * - ``dll_two_periods``
+     - PASS
+     - line at 1991 ps when the tap-3 check began, ``dll_fail`` and ``train_fail`` 5 cycles into it at 0.5 us, ``locked`` never high
    * - ``edge_between_taps``
      - PASS
      - edge taps held on 4/5 for every bit, 2503 words, no error
    * - ``gearbox_random``
      - PASS
-     - gearbox offsets 2 3 5 3 4 4 4 4 (analog latency 5 to 8 UI), data taps spread over six taps on every bit, 3003 words, no error
+     - gearbox offsets 3 4 2 4 5 5 5 5, data taps spread over five or six taps on every bit, 3003 words, no error
    * - ``mode_change``
      - PASS
-     - data taps 7 7 6 7 5 6 5 7 at the trough walked to 9 9 8 9 8 9 8 9, 2416 words, no error
+     - data taps 7 7 6 7 6 7 6 7 at the trough walked to 9 9 8 9 8 9 8 9, 2416 words, no error
    * - ``read_write_read``
      - PASS
      - taps unchanged across the write, 0 write bit errors, 1006 words, no error
-   * - ``write_burst``
-     - PASS
-     - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``track_3_4``
      - PASS
      - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, no error
@@ -192,7 +227,10 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - trained in 101.1 us, 2003 words, no error
    * - ``wander_alignment``
      - PASS
-     - gearbox offset 3 on every bit after all four trainings, 1212 words, no error
+     - gearbox offset 4 on every bit after all four trainings, 1212 words, no error
+   * - ``write_burst``
+     - PASS
+     - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``zq_open_high``
      - PASS
      - ``cal_fail``, driver at 34 (calibration stopped at code 1)
@@ -207,7 +245,8 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - ``cal_fail``, driver at 34
 
 Every read case returned its words at the receive latency of five cycles.
-That run printed ``failures = 0``, ``cases = 16`` and ``reset_unknowns = 0``.
+That run printed ``failures = 0``, ``cases = 21`` and ``reset_unknowns = 0``.
+The 16 cases that ran before the start-up and register cases were added printed the same lines on the logic before the change of ``locked`` (previous run of the same command).
 
 Causes found
 ------------
@@ -229,6 +268,8 @@ Causes found
 - The driver's enable dropped while the last write word was still leaving the serialiser (logic).
   The model had carried ``tx_oe`` with its word, so no case could see it.
   The model's driver now takes ``tx_oe`` when the logic launches it, and the logic holds it with a preamble and a postamble (note on the write enable).
+- ``dll_two_periods`` failed because ``locked`` rose on entry to the tap-3 check and stayed high for 5 cycles before the check set ``dll_fail`` (logic).
+  Lock is now declared only after the tap-3 detector has read low on 16 samples (note on the DLL lock declared before the tap-3 check).
 
 A planted bug, ``tests/faults/logic_votes_in_writes.patch``, lets tracking take votes from every word.
 Applied to a copy of the tree with the write preamble and postamble, it fails ``read_write_read`` alone (``failures = 1``, ``cases = 16``).

@@ -66,6 +66,8 @@ VCTRL is held between ``vctrl_floor_v`` and VDD, and ``dll_rst`` sets it to VDD.
 t_cell(VCTRL) is interpolated in the table ``cell_vctrl_v``, ``cell_delay_ps``.
 Both detectors are registered on every RCK rising edge, as the flip-flop of the transistor detector is.
 Because the detector sees the period jitter, its output dithers at lock as the silicon does. Without jitter a loop that updates every RCK cycle alternates early and late every cycle, which a CK125 sampler cannot see as reversals, so the logic counts the rises of ``dll_pd`` in a ripple counter clocked by ``dll_pd`` (logic note, Lock detector).
+For the logic bench's start-up failure cases the testbench can set a detector fault (``detector_fault`` and ``fault_period`` in ``dll``, not parameters of a set).
+From the end of the forced-slow phase until the next ``dll_rst`` the detector then reads early, late, or a square wave of ``fault_period`` RCK cycles, and the pump follows it as it follows the transistor detector.
 
 Slaved line.
 Tap k of bit b lies at ``clock_insertion_ps`` plus the sum of k cells, each t_cell (1 + m), with m a Gaussian mismatch of ``cell_mismatch_pct`` drawn once for every cell of every bit.

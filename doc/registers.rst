@@ -5,6 +5,7 @@ The register block sits on CK125 behind an APB-style port.
 Registers are 32 bits wide at byte addresses, and ``pready`` is always 1, so every transfer completes in its access phase.
 A write to a read-only or unmapped address answers ``pslverr`` = 1 and changes nothing.
 A read of an unmapped address returns 0 with ``pslverr`` = 1.
+An address that is not a multiple of four is unmapped, for reads and writes alike, so a misaligned access never reaches the register at the aligned address.
 Bits not listed read 0 and ignore writes.
 
 Map
@@ -103,7 +104,7 @@ Fields
      - 0
      - ``locked``
      - 0
-     - DLL locked, tracking code applied
+     - DLL locked, tap-3 check passed, tracking code applied
    * - STATUS
      - 1
      - ``dll_fail``

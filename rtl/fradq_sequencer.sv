@@ -227,7 +227,9 @@ module fradq_sequencer (
         if (turned) reversals <= reversals + 5'd1;
       end
 
-      if (next == S_DLL_CHECK) locked <= 1'b1;
+      // Lock is declared only once the tap-3 detector has read low, so a line locked at two
+      // periods never shows locked.
+      if (state == S_DLL_CHECK && next == S_ZQ) locked <= 1'b1;
       if (fail_dll) begin
         dll_fail <= 1'b1;
         locked   <= 1'b0;
