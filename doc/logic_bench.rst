@@ -87,7 +87,7 @@ Cases
    * - ``dll_stuck_early``, ``dll_stuck_late``
      - nominal, the detector reads early or late from the end of the forced-slow phase
      - trains from reset
-     - ``dll_fail`` and ``train_fail`` set from acquisition, 1 to 4 cycles after its time-out (``dll_timeout`` x 64 cycles as DLL_CFG reads), ``locked`` never high, no ZQ calibration, the rise counter's top bit changed at most once
+     - ``dll_fail`` and ``train_fail`` set from acquisition, between its time-out (``dll_timeout`` x 64 cycles as DLL_CFG reads) and 3 cycles later, ``locked`` never high, no ZQ calibration, the rise counter's top bit changed at most once
    * - ``dll_slow_dither``
      - nominal, the detector a square wave of 16 RCK cycles from the end of the forced-slow phase
      - trains from reset
@@ -276,8 +276,28 @@ Applied to a copy of the tree with the write preamble and postamble, it fails ``
 The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 8, and 13 read bit errors followed.
 ``write_burst`` passes with it, because that case reads in static mode.
 
+Three more bugs were planted in copies of the tree, not kept, and each built testbench ran the cases named below alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - planted bug
+     - case
+     - result
+   * - register decode ignores the byte lane (``paddr[1:0]``)
+     - ``apb_errors``
+     - FAIL: 129 error accesses without ``pslverr``, 69 error reads not 0, 13 registers changed, ``train_start`` and ``prbs_clear`` each pulsed 6 times
+   * - register decode ignores ``paddr[7]``
+     - ``apb_errors``
+     - FAIL: 19 error accesses without ``pslverr``, 7 error reads not 0, 13 registers changed, ``train_start`` pulsed twice and ``prbs_clear`` once
+   * - acquisition ends on the first change of the counter's top bit, whatever ``lock_reversals`` says
+     - ``dll_slow_dither``, ``dll_stuck_early``
+     - ``dll_slow_dither`` FAIL: ``locked`` rose, training ran on through ZQ calibration, no ``dll_fail``; ``dll_stuck_early`` PASS, because a stuck detector gives no change at all
+
 What was not run
 ----------------
 
 - The tracking row's 1e6-bit PRBS31 run under the row's conditions, because training fails there (see the block bench run).
 - Cases with mismatch drawn from a characterised spread; the sets use fixed offsets.
+- The DLL start-up failure cases on the slow and fast sets, and any of them on the transistor DLL, where the detector faults do not exist.
+- APB transfers with ``psel`` dropped between the setup and access phases, or with ``paddr`` or ``pwrite`` changing between them.
