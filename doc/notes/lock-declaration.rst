@@ -29,6 +29,7 @@ Results
 After the fix ``make -C tb logic JOBS=2`` gave ``failures = 0``, ``cases = 21`` and ``reset_unknowns = 0``.
 ``dll_two_periods`` passed with ``dll_fail`` 5 cycles into the tap-3 check and ``locked`` never high, and ``dll_no_jitter`` still locked and trained in 99.7 us.
 Every case that trains gave the same figures as before the change, because ``locked`` steers nothing but the STATUS register.
+``make -C rtl lint`` is clean, and ``make -C rtl synth`` gives 25595 cells without a latch, against 25547 for the logic before the change.
 
 What was not run
 ----------------
