@@ -246,7 +246,7 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
 
 Every read case returned its words at the receive latency of five cycles.
 That run printed ``failures = 0``, ``cases = 21`` and ``reset_unknowns = 0``.
-The 16 cases that ran before the start-up and register cases were added printed the same lines on the logic before the change of ``locked`` (previous run of the same command).
+The 16 cases that ran before the start-up and register cases were added printed the same lines on the logic before the change of ``locked`` (the same command with the testbench built in a separate folder).
 
 Causes found
 ------------
