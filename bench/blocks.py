@@ -32,6 +32,10 @@ def model_run(setup, params):
     with open(log, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
     text = log.read_text(errors="replace")
+    # The tracking run's settings are the model's assumptions, and each wander phase is shown.
+    for line in text.splitlines():
+        if line.startswith(("blocks model: ", "wander phase ")):
+            print(line, file=sys.stderr, flush=True)
     if done.returncode:
         return driver_code(text, str(log)), f"the model run failed (exit {done.returncode}), see {log}"
     return model_figures(text, str(log)), None

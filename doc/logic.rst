@@ -92,12 +92,13 @@ Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train
    - Word alignment follows with ``mem_train`` = 2.
      After 64 cycles for the memory side to switch, each bit looks for the gearbox offset at which the word equals 8'h17, and keeps it after 16 matching words in a row.
      All bits must align within 1024 cycles.
-   - The eye scan runs with ``mem_train`` = 1 and the PRBS7 checker (see below).
+   - The eye scan runs with ``mem_train`` = 1, the PRBS7 checker and the edge loop running (see below).
      The trained data tap is the centre plus the chosen offset, clamped to 0..14.
 #. Static or tracking mode by ``CTRL.track_en``, and ``train_done`` rises.
    In tracking mode the loop first runs for 256 cycles on the PRBS7 stream, taking votes from every word, because by the end of the scan the wander can have carried the edge two taps from the trained mean and the first read words may come at once.
 
-The edge loop is stopped from the eight-tap move to the end of training, so alignment and the eye scan run at the centre found by the mean.
+The edge loop is stopped from the eight-tap move to the end of word alignment, so alignment runs at the centre found by the mean.
+It runs again in the eye scan, so that every offset is judged at the sampling instants that tracking will give it, and not at one phase of the wander.
 
 Lock detector
 ~~~~~~~~~~~~~
@@ -156,7 +157,7 @@ Duration by design, in CK125 cycles of 8 ns:
      - about 82
      - 1088
    * - eye scan
-     - 6625 with ``scan_settle`` = 4 and ``scan_words`` = 16
+     - about 9,500 with ``scan_settle`` = 4 and ``scan_words`` = 16
      - 512 a tap step
    * - steps to the trained taps, or tracking on PRBS7 with ``track_en``
      - up to 18, or 256
@@ -169,9 +170,10 @@ The worst path without a failure (ZQ to code 63, DLL waits of 100 cycles each, `
 Phase selection
 ---------------
 
-Each bit holds an edge position E and a data tap.
+Each bit holds an edge position E, an anchor A and a data tap.
 The edge mux is set to E when E >= 0, and to E + 8 (the trailing boundary, one UI later) when E < 0, so every data tap 0..14 can be used.
-The data tap is E + 4 + offset, where the offset is 0 during the edge loop, the scan offset during the eye scan, and the chosen offset afterwards.
+The anchor is E, except while the loop holds between two taps (see Votes and updates).
+The data tap is A + 4 + offset, where the offset is 0 during the edge loop, the scan offset during the eye scan, and the chosen offset afterwards.
 
 Targets and taps
 ~~~~~~~~~~~~~~~~
@@ -189,19 +191,19 @@ The sequencer sets one tap mode for all bits, and each bit computes its own targ
      - 9
    * - edge loop (training)
      - loop position, -4..10
-     - E + 4
+     - A + 4
    * - centre
      - centre - 4
      - centre
    * - eye scan
-     - centre - 4
-     - centre + scan offset, clamped to 0..14
+     - loop position, centre - 7..centre - 1
+     - A + 4 + scan offset, held within the centre plus or minus 3 and within 0..14
    * - trained (static)
      - centre - 4
      - trained tap
    * - tracking
      - loop position
-     - E + 4 + chosen offset, held within the trained tap plus or minus 3 and within 0..14
+     - A + 4 + chosen offset, held within the trained tap plus or minus 3 and within 0..14
 
 The edge loop stops at the ends of its range, so in tracking the data tap never leaves the trained tap plus or minus 3.
 
@@ -217,22 +219,33 @@ Votes and updates
 Votes come from the aligned words.
 Where the data changes across a boundary (bit j-1 differs from bit j, bit -1 taken from the previous word), an edge sample equal to the new bit is a late vote (step down) and one equal to the old bit an early vote (step up).
 An update takes the votes of 16 words.
-After every step the votes of the next 10 cycles are discarded, because the new taps take that long to reach the aligned words.
+After every step the votes of the next 7 cycles are discarded (``SETTLE``), because the new taps take that long to reach the aligned words.
+For a step up the old tap clocks for the last time on the 13th RCK edge after the CK125 edge that sets the pair, because the enable is dropped at the next CK125 edge, copied by CK250 four UI later and passed through the tap gate's two flop stages.
+Its decision is captured by the CK250 edge 28 UI after the step at the latest, reaches the history at the CK125 edge at 40 UI and the aligned word at 56 UI, so the first word counted, at 64 UI, holds only new-tap samples.
+At a scan point a word that the PRBS checker flags clears the window as well, because a wrong data bit gives a wrong vote.
 In tracking mode only words marked as read data count, except in the 256 cycles that end training.
 Any other word clears the partial window, so the tap holds through writes, turnarounds and idle.
 
 An update moves one tap when early and late votes differ by more than ``dead_band``.
 When the requested direction reverses the last move, the loop holds at whichever of the two taps had the smaller vote margin.
 While held, votes pointing away from the pair move at once, and votes toward the other tap move only after ``hold_limit`` updates in a row, so a wandering edge is still followed.
+With a static edge the votes of a held loop always point at the other tap of the pair, because the jitter is far below a tap, so the loop steps across the pair and back.
+The anchor is therefore set to the tap at which the loop holds when the pair forms, and stays there while E stays in the pair, so the data tap does not follow these steps.
+When E leaves the pair, the anchor follows E again until the next hold.
 A bit counts as held for the training sequence after a reversal, at the end of its range, or after a balanced update with at least 16 votes.
 
 Eye scan
 ~~~~~~~~
 
-The scan steps the offset from -2 to +2 and, at each offset, every VREF code, upward for even offsets and downward for odd ones, so VREF moves one code at a time.
+The scan runs with the edge loop running, so each bit's data tap is its anchor plus 4 plus the offset under scan, and each opening is measured with the sampling instants spread as tracking spreads them.
+The offset steps from -2 to +2, and each offset is scanned in two halves, from the middle code (``vref_start``) up to 63 and from one code below the middle down to 0, so VREF moves one code at a time within a half.
 At each code ``scan_settle`` cycles pass before ``scan_words`` words are checked.
 The scan's point markers are delayed by 7 cycles, so each point counts the error flags of words sampled at its own code and tap.
-For each bit and offset the widest run of error-free codes is kept, and its width is the opening at that offset.
+
+Outside the eye every word is wrong, the votes are cleared and the loop cannot follow the wander, so after a half it can be off the edge.
+Every half therefore starts with 256 cycles at the middle code and offset 0, in which the loop votes without the checker's clear and finds the edge again, and the scan ends with the same 256 cycles before tracking starts.
+For each bit and offset only the error-free run from the first code of each half counts, and the two runs join at the middle, because an error-free code further out cannot be told from one that the loop reached off its edge.
+The joined width is the opening at that offset.
 Each bit chooses the offset in -1..+1 whose smallest opening over itself and its two neighbours is largest, with ties going to 0 and then to -1.
 Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.
 Training fails when a bit's chosen offset has no error-free code or the ranges do not overlap.

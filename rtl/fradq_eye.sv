@@ -17,27 +17,28 @@ module fradq_eye (
 );
 
   // RUNS OF ERROR-FREE CODES
+  // Each offset comes in two halves, from the middle code up and from just below it down, and only
+  // the error-free run from each half's first code counts. The two runs join at the middle.
   logic [6:0] best_width [5];
   logic [5:0] best_low [5];
-  logic [6:0] run_width, run_new, candidate_width;
-  logic [5:0] run_first, first_new, candidate_low;
-  logic       point_error, point_ok;
+  logic [6:0] run_width, run_new, up_width;
+  logic [5:0] run_first, first_new, up_first;
+  logic       run_live, half_start, point_error, point_ok, half_end;
 
-  assign point_ok  = !(point_error || word_error);
-  assign run_new   = point_ok ? run_width + 7'd1 : 7'd0;
-  assign first_new = point_ok && run_width == 7'd0 ? code : run_first;
-
-  always_comb begin
-    candidate_width = point_ok ? run_new : run_width;
-    candidate_low   = descending ? 6'(first_new - 6'(candidate_width) + 6'd1) : first_new;
-    if (!point_ok) candidate_low = descending ? 6'(run_first - 6'(run_width) + 6'd1) : run_first;
-  end
+  assign point_ok  = !(point_error || word_error) && (run_live || half_start);
+  assign run_new   = point_ok ? run_width + 7'd1 : run_width;
+  assign first_new = half_start ? code : run_first;
+  assign half_end  = code == (descending ? 6'd0 : 6'd63);
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
       point_error <= 1'b0;
       run_width   <= '0;
       run_first   <= '0;
+      run_live    <= 1'b0;
+      half_start  <= 1'b1;
+      up_width    <= '0;
+      up_first    <= '0;
       for (int o = 0; o < 5; o++) begin
         best_width[o] <= '0;
         best_low[o]   <= '0;
@@ -46,22 +47,32 @@ module fradq_eye (
       point_error <= 1'b0;
       run_width   <= '0;
       run_first   <= '0;
+      run_live    <= 1'b0;
+      half_start  <= 1'b1;
+      up_width    <= '0;
+      up_first    <= '0;
       for (int o = 0; o < 5; o++) begin
         best_width[o] <= '0;
         best_low[o]   <= '0;
       end
     end else if (point_last) begin
       point_error <= 1'b0;
-      if (candidate_width > best_width[offset_index]) begin
-        best_width[offset_index] <= candidate_width;
-        best_low[offset_index]   <= candidate_low;
-      end
-      if (code == (descending ? 6'd0 : 6'd63)) begin
-        run_width <= '0;
-        run_first <= '0;
+      if (half_end) begin
+        run_width  <= '0;
+        run_live   <= 1'b0;
+        half_start <= 1'b1;
+        if (!descending) begin
+          up_width <= run_new;
+          up_first <= first_new;
+        end else begin
+          best_width[offset_index] <= up_width + run_new;
+          best_low[offset_index]   <= run_new != 7'd0 ? 6'(first_new - 6'(run_new) + 6'd1) : up_first;
+        end
       end else begin
-        run_width <= run_new;
-        run_first <= first_new;
+        run_width  <= run_new;
+        run_first  <= first_new;
+        run_live   <= point_ok;
+        half_start <= 1'b0;
       end
     end else if (count_en && word_error) begin
       point_error <= 1'b1;

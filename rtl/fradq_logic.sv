@@ -101,7 +101,7 @@ module fradq_logic #(parameter int BITS = 8) (
   logic [2:0]        tap_mode;
   logic              mean_clear, mean_run, divide_start, align_en;
   logic              rx_rst_125, odt_on;
-  logic              scan_active, scan_clear, latch_trained, catch_up;
+  logic              scan_active, scan_clear, scan_points, latch_trained, catch_up;
   logic signed [2:0] scan_offset;
   logic              tag_count, tag_last, tag_descending;
   logic [5:0]        tag_code;
@@ -119,7 +119,7 @@ module fradq_logic #(parameter int BITS = 8) (
     .tap_mode, .mean_clear, .mean_run, .divide_start, .align_en,
     .mem_train, .rx_rst(rx_rst_125), .odt_on,
     .scan_settle, .scan_words, .vref_start, .eye_fail, .eye_vref,
-    .scan_active, .scan_clear, .scan_offset,
+    .scan_active, .scan_clear, .scan_points, .scan_offset,
     .tag_count, .tag_last, .tag_code, .tag_offset, .tag_descending,
     .latch_trained, .catch_up, .vref_code(vref_125),
     .train_done, .train_fail, .state, .train_cycles
@@ -169,6 +169,7 @@ module fradq_logic #(parameter int BITS = 8) (
       .mode(tap_mode),
       .data_word, .edge_word, .data_before,
       .word_ok(tap_mode == MODE_TRACK && !catch_up ? read_word : 1'b1),
+      .word_error(word_error && scan_points),
       .dead_band, .hold_limit,
       .mean_clear, .mean_run, .divide_start,
       .scan_offset, .chosen_offset, .latch_trained,

@@ -10,6 +10,7 @@ module fradq_phase (
   input  logic [7:0]        edge_word,
   input  logic              data_before,
   input  logic              word_ok,
+  input  logic              word_error,     // checker flag at the scan's points, same word as the votes
   input  logic [3:0]        dead_band,
   input  logic [3:0]        hold_limit,
   // training mean
@@ -39,7 +40,14 @@ module fradq_phase (
 
   localparam int RESET_DATA = 9;
   localparam int RESET_EDGE = 5;
-  localparam int SETTLE     = 10;   // CK125 cycles from a tap change to its first vote
+  // CK125 cycles from a tap change to its first vote. For a step up the old tap last clocks on
+  // RCK edge 13 after the CK125 edge that sets the pair: the enable drops at CK125 edge 8, the
+  // CK250 copy at edge 12 and the tap gate's two flops at RCK edges 13 and 14. That decision, first
+  // of its deserialiser word, is captured by CK250 edge 28 at the latest (word complete at 16,
+  // up to 5 UI of clock path and sck, capture up to 4.5 UI later), enters the history at edge 40
+  // and the aligned word at edge 56. The first vote counted comes from the word SETTLE + 1 CK125
+  // cycles after the step, 64 UI for SETTLE = 7.
+  localparam int SETTLE     = 7;
   localparam int WINDOW     = 16;   // words a vote window
   localparam int MIN_VOTES  = 16;   // a balanced window with fewer votes does not count as a hold
   localparam int MEAN_CYCLES = 5120;
@@ -69,7 +77,7 @@ module fradq_phase (
   endfunction
 
   logic loop_on;
-  assign loop_on = mode == MODE_LOOP || mode == MODE_TRACK;
+  assign loop_on = mode == MODE_LOOP || mode == MODE_SCAN || mode == MODE_TRACK;
 
   // TRAINING MEAN AND CENTRE
   // The sum of the edge-centred data tap over MEAN_CYCLES is divided by repeated subtraction.
@@ -126,27 +134,34 @@ module fradq_phase (
     if (mode == MODE_TRACK) begin
       edge_low  = track_low - 6'sd4 - 6'(chosen_offset);
       edge_high = track_high - 6'sd4 - 6'(chosen_offset);
+    end else if (mode == MODE_SCAN) begin
+      edge_low  = $signed({2'd0, centre}) - 6'sd7;
+      edge_high = $signed({2'd0, centre}) - 6'sd1;
     end else begin
       edge_low  = -6'sd4;
       edge_high = 6'sd10;
     end
 
   // TAP GOALS
-  logic signed [5:0] edge_goal, data_goal;
+  // The data tap follows the anchor, which stays on one tap of a hold pair (see EDGE LOOP).
+  logic signed [5:0] edge_goal, data_goal, anchor;
 
   always_comb
     case (mode)
       MODE_LOOP: begin
         edge_goal = edge_pos;
-        data_goal = edge_pos + 6'sd4;
+        data_goal = anchor + 6'sd4;
       end
       MODE_CENTRE: begin
         edge_goal = $signed({2'd0, centre}) - 6'sd4;
         data_goal = $signed({2'd0, centre});
       end
+      // The scan keeps the data tap within three taps of the centre, because further from the
+      // release tap the deserialiser's capture edge can come before a late word is complete.
       MODE_SCAN: begin
-        edge_goal = $signed({2'd0, centre}) - 6'sd4;
-        data_goal = clamp($signed({2'd0, centre}) + 6'(scan_offset), 6'sd0, 6'sd14);
+        edge_goal = edge_pos;
+        data_goal = clamp(clamp(anchor + 6'sd4 + 6'(scan_offset), $signed({2'd0, centre}) - 6'sd3,
+                                $signed({2'd0, centre}) + 6'sd3), 6'sd0, 6'sd14);
       end
       MODE_TRAINED: begin
         edge_goal = $signed({2'd0, centre}) - 6'sd4;
@@ -154,7 +169,7 @@ module fradq_phase (
       end
       MODE_TRACK: begin
         edge_goal = edge_pos;
-        data_goal = clamp(edge_pos + 6'sd4 + 6'(chosen_offset), track_low, track_high);
+        data_goal = clamp(anchor + 6'sd4 + 6'(chosen_offset), track_low, track_high);
       end
       default: begin
         edge_goal = 6'(RESET_EDGE);
@@ -261,7 +276,8 @@ module fradq_phase (
 
   // VOTE WINDOW
   // Any word that cannot vote clears the partial window, so the tap holds through writes,
-  // idle and the settling after a step.
+  // idle and the settling after a step. A word that the checker flags at a scan point clears it
+  // too, because wrong data bits give wrong votes.
   logic [7:0] early_sum, late_sum, early_total, late_total;
   logic [4:0] words;
   logic       update;
@@ -276,7 +292,7 @@ module fradq_phase (
       update      <= 1'b0;
     end else begin
       update <= 1'b0;
-      if (!word_counts || moving) begin
+      if (!word_counts || moving || word_error) begin
         early_sum <= '0;
         late_sum  <= '0;
         words     <= '0;
@@ -298,6 +314,11 @@ module fradq_phase (
   // A reversal between two neighbouring taps holds the loop at whichever of the two had the
   // weaker votes, because 125 ps taps cannot resolve the edge further. Votes pointing away from
   // the pair move at once, and votes towards the other tap move only after hold_limit updates.
+  // A held loop's votes point at the other tap of its pair, so it steps there and back. The
+  // anchor, which the data tap follows, therefore stays on the tap held at when the pair was
+  // formed, and follows the loop again once the loop leaves the pair.
+  logic              pair_on;
+  logic signed [5:0] pair_anchor, pair_other;
   logic signed [8:0] difference;
   logic [7:0]        margin, last_margin;
   logic [8:0]        votes;
@@ -320,7 +341,11 @@ module fradq_phase (
   endfunction
 
   logic signed [5:0] step_pos;
-  logic              may_step;
+  logic              may_step, same_pair;
+
+  assign anchor    = pair_on && (edge_pos == pair_anchor || edge_pos == pair_other) ? pair_anchor : edge_pos;
+  assign same_pair = pair_on && (edge_pos == pair_anchor || edge_pos == pair_other)
+                             && (step_pos == pair_anchor || step_pos == pair_other);
 
   always_comb begin
     may_step = request == DIR_UP ? up_ok : request == DIR_DOWN ? down_ok : 1'b0;
@@ -336,6 +361,9 @@ module fradq_phase (
       hold_toward <= DIR_NONE;
       hold_count  <= '0;
       held        <= 1'b0;
+      pair_on     <= 1'b0;
+      pair_anchor <= 6'(RESET_EDGE);
+      pair_other  <= 6'(RESET_EDGE);
     end else if (!loop_on) begin
       edge_pos    <= edge_goal;
       last_dir    <= DIR_NONE;
@@ -344,7 +372,9 @@ module fradq_phase (
       hold_toward <= DIR_NONE;
       hold_count  <= '0;
       held        <= 1'b0;
+      pair_on     <= 1'b0;
     end else begin
+      if (pair_on && edge_pos != pair_anchor && edge_pos != pair_other) pair_on <= 1'b0;
       if (update) begin
         if (request == DIR_NONE) begin
           hold_count <= '0;
@@ -360,6 +390,11 @@ module fradq_phase (
             hold       <= 1'b1;
             held       <= 1'b1;
             hold_count <= '0;
+            if (!same_pair) begin
+              pair_on     <= 1'b1;
+              pair_anchor <= margin > last_margin ? step_pos : edge_pos;
+              pair_other  <= margin > last_margin ? edge_pos : step_pos;
+            end
             if (margin > last_margin) begin
               edge_pos    <= step_pos;
               last_dir    <= request;

@@ -42,6 +42,7 @@ module fradq_sequencer (
   input  logic [5:0]        eye_vref,
   output logic              scan_active,
   output logic              scan_clear,
+  output logic              scan_points,      // VREF away from the middle code, words judged
   output logic signed [2:0] scan_offset,
   output logic              tag_count,
   output logic              tag_last,
@@ -97,6 +98,7 @@ module fradq_sequencer (
   localparam int STEP_TIMEOUT     = 512;
   localparam int SCAN_LEAD        = 128;
   localparam int SCAN_GAP         = 16;
+  localparam int SCAN_REACQUIRE   = 256;   // edge loop at the middle code and offset 0 before a half
   localparam int TAG_DELAY        = 7;    // scan point to the checker's error flag of its words
   localparam int CATCH_CYCLES     = 256;
 
@@ -127,15 +129,20 @@ module fradq_sequencer (
   // SCAN COUNTERS
   logic [1:0] scan_step;
   logic [2:0] offset_index;
-  logic [5:0] code_index, scan_code;
+  logic       half;                       // 0 from the middle code up, 1 from below it down
+  logic [5:0] code_index, scan_code, middle;
   logic [5:0] point_phase, point_cycles;
-  logic       point_done, scan_finished;
+  logic       point_done, half_done, scan_finished, reacquire;
   logic [9:0] scan_timer;
 
+  assign middle        = vref_start == 6'd0 ? 6'd1 : vref_start;
   assign point_cycles  = 6'(scan_settle) + (scan_words == 5'd0 ? 6'd1 : 6'(scan_words));
-  assign scan_code     = offset_index[0] ? 6'd63 - code_index : code_index;
+  assign scan_code     = half ? middle - 6'd1 - code_index : middle + code_index;
   assign point_done    = scan_step == SCAN_POINT && point_phase == point_cycles - 6'd1;
-  assign scan_finished = scan_step == SCAN_DRAIN && scan_timer >= 10'(TAG_DELAY + 4);
+  assign half_done     = scan_code == (half ? 6'd0 : 6'd63);
+  assign scan_finished = scan_step == SCAN_DRAIN && scan_timer >= 10'(SCAN_REACQUIRE);
+  assign reacquire     = scan_step == SCAN_LEAD_IN || scan_step == SCAN_DRAIN
+                      || (scan_step == SCAN_STEP && scan_timer < 10'(SCAN_REACQUIRE));
 
   // NEXT STATE
   always_comb begin
@@ -243,7 +250,7 @@ module fradq_sequencer (
       if (state == S_SCAN) begin
         if (scan_finished) begin
           if (!eye_fail) vref_code <= eye_vref;
-        end else if (scan_step != SCAN_DRAIN) vref_code <= scan_code;
+        end else vref_code <= scan_step == SCAN_DRAIN ? middle : scan_code;
       end else if (state < S_SCAN || state == S_RETURN) vref_code <= vref_start;
 
       if (state == S_RETURN || state == S_RESET) train_cycles <= '0;
@@ -261,20 +268,24 @@ module fradq_sequencer (
     end
 
   // EYE SCAN
-  // Offsets run from -2 to +2, the codes up for even offsets and down for odd ones, so VREF
-  // moves one code at a time except at the start.
+  // Offsets run from -2 to +2. Each offset is scanned in two halves, from the middle code up to 63
+  // and from just below the middle down to 0, and each half starts with the edge loop at offset 0
+  // for SCAN_REACQUIRE cycles. The loop cannot vote at codes outside the eye, so it can lose the
+  // edge to the wander there, and every half must start in the eye with the loop on the edge.
   // The scan timer restarts at every change of step.
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
       scan_step    <= SCAN_LEAD_IN;
       scan_timer   <= '0;
       offset_index <= '0;
+      half         <= 1'b0;
       code_index   <= '0;
       point_phase  <= '0;
     end else if (state != S_SCAN) begin
       scan_step    <= SCAN_LEAD_IN;
       scan_timer   <= '0;
       offset_index <= '0;
+      half         <= 1'b0;
       code_index   <= '0;
       point_phase  <= '0;
     end else begin
@@ -286,7 +297,7 @@ module fradq_sequencer (
             scan_timer <= '0;
           end
         SCAN_STEP:
-          if (scan_timer >= 10'(SCAN_GAP) && all_idle) begin
+          if (scan_timer >= 10'(SCAN_REACQUIRE + SCAN_GAP) && all_idle) begin
             scan_step   <= SCAN_POINT;
             scan_timer  <= '0;
             point_phase <= '0;
@@ -294,12 +305,13 @@ module fradq_sequencer (
         SCAN_POINT:
           if (point_done) begin
             point_phase <= '0;
-            if (code_index != 6'd63) code_index <= code_index + 6'd1;
+            if (!half_done) code_index <= code_index + 6'd1;
             else begin
-              scan_step  <= offset_index == 3'd4 ? SCAN_DRAIN : SCAN_STEP;
+              scan_step  <= half && offset_index == 3'd4 ? SCAN_DRAIN : SCAN_STEP;
               scan_timer <= '0;
-              if (offset_index != 3'd4) begin
-                offset_index <= offset_index + 3'd1;
+              if (!half || offset_index != 3'd4) begin
+                half         <= !half;
+                offset_index <= half ? offset_index + 3'd1 : offset_index;
                 code_index   <= '0;
               end
             end
@@ -328,7 +340,7 @@ module fradq_sequencer (
       count_line      <= {count_line[TAG_DELAY-2:0],
                           state == S_SCAN && scan_step == SCAN_POINT && point_phase >= 6'(scan_settle)};
       last_line       <= {last_line[TAG_DELAY-2:0], state == S_SCAN && point_done};
-      descending_line <= {descending_line[TAG_DELAY-2:0], offset_index[0]};
+      descending_line <= {descending_line[TAG_DELAY-2:0], half};
       code_line[0]    <= scan_code;
       offset_line[0]  <= offset_index;
       for (int i = 1; i < TAG_DELAY; i++) begin
@@ -342,8 +354,9 @@ module fradq_sequencer (
   assign tag_descending = descending_line[TAG_DELAY-1];
   assign tag_code       = code_line[TAG_DELAY-1];
   assign tag_offset     = offset_line[TAG_DELAY-1];
-  assign scan_offset    = 3'(offset_index) - 3'sd2;
+  assign scan_offset    = reacquire ? 3'sd0 : 3'(offset_index) - 3'sd2;
   assign scan_active    = state == S_SCAN;
+  assign scan_points    = state == S_SCAN && scan_step == SCAN_POINT;
   assign scan_clear     = state != S_SCAN && next == S_SCAN;
   assign latch_trained  = state == S_SCAN && scan_finished && !eye_fail;
 

@@ -38,10 +38,13 @@ logic: $(BUILD)/bench/tb_fradq $(BUILD)/pulses.params
 	  --pulses $(BUILD)/pulses.params --work $(BUILD)/cases --jobs $(JOBS)
 
 # BLOCK CHARACTERISATION RUN
+# The four wander phases run side by side, one process each.
+PHASE_JOBS ?= 4
+
 blocks: $(BUILD)/bench/tb_fradq $(BUILD)/pulses.params
 	@test -n "$(PARAMS)" || { echo "blocks: give PARAMS=/abs/path/params.txt"; exit 2; }
 	@$(PYTHON) run_logic.py --blocks $(PARAMS) --binary $(BUILD)/bench/tb_fradq \
-	  --pulses $(BUILD)/pulses.params --work $(or $(WORK),$(BUILD)/blocks)
+	  --pulses $(BUILD)/pulses.params --work $(or $(WORK),$(BUILD)/blocks) --jobs $(PHASE_JOBS)
 
 # OPEN-LOOP MODEL CHECK
 $(BUILD)/check/model_check: $(MODEL) model_check.sv

@@ -9,13 +9,15 @@ RESULT = re.compile(r"^CASE (\S+) (PASS|FAIL)\b(.*)$")
 
 # SETTINGS OF THE BLOCK RUN
 # Neighbours alternate between -0.25 and +0.25 UI, so every victim's aggressors run 0.5 UI from it.
+# The run is repeated from reset at each wander phase, because the phase at which training meets
+# the wander decides the scan's choice.
 BLOCK_SETTINGS = {
     "seed": "1",
     "noise_mv": "5",
     "data_jitter_ps": "10",
     "wander_ui": "0.25",
     "wander_khz": "100",
-    "wander_phase_deg": "0",
+    "wander_phase_deg": "0 90 180 270",
     "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
     "zq_pad": "0",
     "prbs7_seed": "1 17 35 53 71 89 107 125",
@@ -52,6 +54,17 @@ LANE_FIGURES = ["train_us", "drv_pd_code", "drv_pu_code", "vref_code", "lane_lat
 EYE_LINE = re.compile(r"^tap (\d+) bit (\d) phase_ps = (\S+) eye_mv = (\S+) quiet_mv = (\S+) samples = (\d+)$")
 BLOCK_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
                  "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps"]
+# Figures taken at their worst over the phases; the rest come from the phase with the most errors.
+WORST_HIGH = ("train_us", "track_errors", "dll_jitter_ps")
+WORST_LOW = ("track_bits", "xtalk_eye_ratio", "eye_mv")
+BLOCK_ASSUMPTIONS = {
+    "noise_mv": "sampler input noise, rms",
+    "data_jitter_ps": "memory side's data jitter, rms",
+    "wander_ui": "wander common to the byte, amplitude",
+    "wander_khz": "wander frequency",
+    "wander_phase_deg": "wander phase at reset release, one run from reset each",
+    "skew_ui": "static skew of each bit",
+}
 PULSES = ("channel_dc_ohm", "pulse_step_ps", "pulse_victim", "pulse_xtalk")
 
 
@@ -185,37 +198,87 @@ def run_lane(args):
     return 1 if assertions else 0
 
 
-def run_blocks(args):
-    if not args.binary.exists():
-        print(f"missing {args.binary}", file=sys.stderr)
-        return 2
-    flat = flat_set(args, args.blocks, BLOCK_SETTINGS, "blocks")
+def worst_phase(runs):
+    """The block figures over all phases: the worst of each figure in WORST_HIGH and WORST_LOW, the
+    others from the phase with the most errors (the lowest eye ratio among equals)."""
+    if not runs:
+        raise ValueError("no phase gave figures")
+    for phase, figures in runs.items():
+        missing = [name for name in BLOCK_FIGURES if name not in figures]
+        if missing:
+            raise ValueError(f"phase {phase} printed no {', '.join(missing)}")
+        for name in BLOCK_FIGURES:
+            try:
+                value = float(figures[name])
+            except ValueError:
+                raise ValueError(f"phase {phase} printed {name} = {figures[name]}, not a number") from None
+            if value != value or value in (float("inf"), float("-inf")):
+                raise ValueError(f"phase {phase} printed {name} = {figures[name]}, not finite")
+    number = {phase: {name: float(value) for name, value in figures.items()} for phase, figures in runs.items()}
+    worst = max(number, key=lambda phase: (number[phase]["track_errors"], -number[phase]["xtalk_eye_ratio"]))
+    result = dict(runs[worst])
+    for name in WORST_HIGH:
+        result[name] = runs[max(number, key=lambda phase: number[phase][name])][name]
+    for name in WORST_LOW:
+        result[name] = runs[min(number, key=lambda phase: number[phase][name])][name]
+    return worst, result
+
+
+def block_phase(args, phase):
+    """One tracking run from reset at one wander phase: its figures, and the reason when it failed."""
+    flat = flat_set(args, args.blocks, BLOCK_SETTINGS | {"wander_phase_deg": phase}, f"blocks_{phase}")
     if flat is None:
-        return 2
+        return {}, "no parameter set"
     name, code, results, errors, output = run_case(args.binary, flat, "blocks")
-    (args.work / "blocks.log").write_text(output)
+    log = args.work / f"blocks_{phase}.log"
+    log.write_text(output)
     figures = {}
     for line in output.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line)
         if match and match.group(1) in BLOCK_FIGURES:
             figures[match.group(1)] = match.group(2)
-    for figure in BLOCK_FIGURES:
-        if figure in figures:
-            print(f"{figure} = {figures[figure]}")
-    sys.stdout.flush()
     if len(results) != 1:
-        print(f"the block run gave no result line (exit {code}), see {args.work / 'blocks.log'}", file=sys.stderr)
-        return 2
+        return figures, f"no result line (exit {code}), see {log}"
     if "training did not finish" in results[0].group(3):
-        print(f"training failed: {results[0].group(0)}", file=sys.stderr)
-        return 1
+        return figures, f"training failed: {results[0].group(0)}"
     if errors or "model assertions" in results[0].group(3):
-        print(f"the block run raised errors: {results[0].group(0)} {errors[:1]}", file=sys.stderr)
+        return figures, f"errors: {results[0].group(0)} {errors[:1]}"
+    return figures, None
+
+
+def run_blocks(args):
+    if not args.binary.exists():
+        print(f"missing {args.binary}", file=sys.stderr)
+        return 2
+    phases = BLOCK_SETTINGS["wander_phase_deg"].split()
+    for name, reason in BLOCK_ASSUMPTIONS.items():
+        print(f"blocks model: {name} = {BLOCK_SETTINGS[name]} is an estimate ({reason})", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        outcomes = dict(zip(phases, pool.map(lambda phase: block_phase(args, phase), phases)))
+    for phase, (figures, failure) in outcomes.items():
+        shown = ", ".join(f"{name} {figures[name]}" for name in ("track_errors", "xtalk_eye_ratio", "vref_code")
+                          if name in figures)
+        print(f"wander phase {phase} deg: {shown or 'no figures'}{'' if failure is None else ', ' + failure}",
+              file=sys.stderr)
+    failed = {phase: failure for phase, (figures, failure) in outcomes.items() if failure is not None}
+
+    # The driver code comes from calibration ahead of the scan, so it is printed even when training fails.
+    codes = {figures["drv_pd_code"] for figures, failure in outcomes.values() if "drv_pd_code" in figures}
+    if failed:
+        if len(codes) == 1:
+            print(f"drv_pd_code = {codes.pop()}")
+        sys.stdout.flush()
+        for phase, failure in failed.items():
+            print(f"the block run at wander phase {phase} deg failed: {failure}", file=sys.stderr)
         return 1
-    missing = [figure for figure in BLOCK_FIGURES if figure not in figures]
-    if missing:
-        print(f"the block run printed no {', '.join(missing)}", file=sys.stderr)
+    try:
+        worst, figures = worst_phase({phase: figures for phase, (figures, failure) in outcomes.items()})
+    except ValueError as error:
+        print(f"the block run {error}", file=sys.stderr)
         return 1
+    for figure in BLOCK_FIGURES:
+        print(f"{figure} = {figures[figure]}")
+    print(f"wander phase with the most errors: {worst} deg", file=sys.stderr)
     return 0
 
 
@@ -230,7 +293,7 @@ def main():
     parser.add_argument("--eye-binary", type=Path)
     parser.add_argument("--pulses", type=Path, required=True)
     parser.add_argument("--work", type=Path, required=True)
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=3, help="cases, or wander phases of --blocks, run at once")
     args = parser.parse_args()
 
     if args.blocks:

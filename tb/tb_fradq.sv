@@ -604,6 +604,43 @@ module tb_fradq;
       finish_case($sformatf("gearbox=%s data_taps=%s %s", offsets, data_seen, read_figures()));
     end
 
+    // The loop holds a pair of taps around a static edge, and the data tap must stay on one tap.
+    else if (case_name == "static_edge") begin
+      string data_seen = "", edge_seen = "";
+      set_tracking(1);
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        clear_taps_seen();
+        read_for(3000);
+        check_reads(2900);
+        for (int b = 0; b < BITS; b++) begin
+          automatic int taps = 0;
+          for (int k = 0; k < 15; k++) taps += int'(data_taps_seen[b][k]);
+          data_seen = {data_seen, b > 0 ? "," : "", taps_seen(b, 1)};
+          edge_seen = {edge_seen, b > 0 ? "," : "", taps_seen(b, 0)};
+          if (taps != 1) miss($sformatf("bit %0d data tap changed after training (%s)", b, taps_seen(b, 1)));
+        end
+      end
+      finish_case($sformatf("data_taps=%s edge_taps=%s %s", data_seen, edge_seen, read_figures()));
+    end
+
+    // Tracking with PRBS31 reads, trained from reset at the wander phase that the case sets.
+    else if (case_name.substr(0, 11) == "xtalk_wander") begin
+      set_tracking(1);
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        use_prbs31 = 1;
+        control = 32'h2 | 32'h4 | 32'h8;           // tracking, checker on PRBS31
+        apb_write(8'h00, control);
+        read_for(20000);
+        check_reads(19900);
+        check_prbs_counters();
+      end
+      finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
+    end
+
     else if (case_name == "dll_no_jitter") begin
       wait_training(400);
       if (!locked || dll_fail) miss("DLL not locked");

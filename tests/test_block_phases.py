@@ -1,0 +1,64 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+
+import run_logic as rl  # noqa: E402
+
+
+def figures(errors, ratio, bits=1000192, train=101.5, eye=120.0, jitter=3.2, vref=30):
+    return {"train_us": str(train), "track_errors": str(errors), "track_bits": str(bits), "drv_pd_code": "34",
+            "vref_code": str(vref), "data_tap_mean": "9.000", "xtalk_eye_ratio": str(ratio),
+            "dll_jitter_ps": str(jitter), "eye_mv": str(eye), "dq_delay_ps": "857.70"}
+
+
+def test_worst_phase_takes_each_figure_at_its_worst():
+    runs = {"0": figures(0, 0.41, train=101.0, eye=130.0, jitter=3.1, vref=31),
+            "90": figures(12, 0.52, bits=1000064, train=102.0, eye=90.0, vref=27),
+            "180": figures(3, 0.20, train=103.5, eye=140.0, jitter=3.4, vref=33),
+            "270": figures(0, 0.60, train=100.0, eye=150.0, vref=30)}
+    worst, result = rl.worst_phase(runs)
+    assert worst == "90"
+    assert result["track_errors"] == "12"          # the most, not the sum of 15
+    assert result["xtalk_eye_ratio"] == "0.2"       # the lowest, from another phase
+    assert result["track_bits"] == "1000064"
+    assert result["train_us"] == "103.5"
+    assert result["eye_mv"] == "90.0"
+    assert result["dll_jitter_ps"] == "3.4"
+    assert result["vref_code"] == "27"              # from the phase with the most errors
+
+
+def test_equal_errors_go_to_the_lower_ratio():
+    worst, result = rl.worst_phase({"0": figures(0, 0.5), "90": figures(0, -0.1), "180": figures(0, 0.3)})
+    assert worst == "90"
+    assert result["xtalk_eye_ratio"] == "-0.1"
+
+
+def test_a_missing_figure_fails():
+    runs = {"0": figures(0, 0.5), "90": figures(0, 0.5)}
+    del runs["90"]["xtalk_eye_ratio"]
+    with pytest.raises(ValueError, match="phase 90 printed no xtalk_eye_ratio"):
+        rl.worst_phase(runs)
+
+
+def test_a_garbled_figure_fails():
+    runs = {"0": figures(0, 0.5), "90": figures(0, 0.5)}
+    runs["0"]["track_errors"] = "12x"
+    with pytest.raises(ValueError, match="not a number"):
+        rl.worst_phase(runs)
+    runs["0"]["track_errors"] = "nan"
+    with pytest.raises(ValueError, match="not finite"):
+        rl.worst_phase(runs)
+
+
+def test_no_phase_fails():
+    with pytest.raises(ValueError):
+        rl.worst_phase({})
+
+
+def test_the_block_run_covers_four_phases():
+    assert rl.BLOCK_SETTINGS["wander_phase_deg"].split() == ["0", "90", "180", "270"]
+    assert set(rl.BLOCK_ASSUMPTIONS) <= set(rl.BLOCK_SETTINGS)
