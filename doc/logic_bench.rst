@@ -84,6 +84,14 @@ Cases
      - nominal, no RCK jitter
      - trains from reset, then 500 words of reads
      - ``locked`` set, training done, no read bit error
+   * - ``static_edge``
+     - nominal, every edge 30 ps after tap 5's instant, no cell mismatch, no wander
+     - tracking mode, 3000 words of reads
+     - no data tap changes after ``train_done`` (the loop holds a pair of edge taps), no read bit error
+   * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
+     - nominal, skews alternating -0.25 and +0.25 UI so both neighbours of every bit run 0.5 UI from it, 0.25 UI wander at 100 kHz starting at the phase in the name
+     - tracking mode, trains from reset, 20,000 words of PRBS31 reads
+     - training done, no read bit error, PRBS_ERR all zero
 
 The nominal case prints the training time from reset to ``train_done``.
 
@@ -106,11 +114,16 @@ It adds the channel pulses written by ``make -C tb pulses`` unless the file alre
 ``WORK`` names the folder for the flattened set and the log (``build/logic/blocks`` unless given), and the block bench points it into its own run folder.
 The settings of the test are always set by the target and replace any in the file:
 
-- ``seed`` 1, ``noise_mv`` 5, ``data_jitter_ps`` 10, ``wander_ui`` 0.25 at ``wander_khz`` 100;
+- ``seed`` 1, ``noise_mv`` 5, ``data_jitter_ps`` 10, ``wander_ui`` 0.25 at ``wander_khz`` 100, ``wander_phase_deg`` 0, 90, 180 and 270 (one run each);
 - ``skew_ui`` alternating -0.25 and +0.25 UI, so every victim's neighbours run 0.5 UI from it and carry their own PRBS31;
 - ``zq_pad`` 0, the PRBS7 seeds of the nominal set and the deserialiser release phases of ``gearbox_random``.
 
-It trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits on every bit), then prints these model figures and exits non-zero when training fails, the model or the logic raises an assertion, or a line cannot be printed:
+At each of the four wander phases it trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits on every bit).
+The four runs go side by side, one process each (``PHASE_JOBS``, 4 unless given), because the phase at which training meets the wander decides what the eye scan sees, and one phase alone can pass where another fails.
+Each run takes about 75 CPU seconds.
+The target prints the settings of the test on stderr as estimates of the model, and one line a phase with its errors, eye ratio and VREF code.
+It then prints these model figures and exits non-zero when training fails at any phase, the model or the logic raises an assertion, or a line cannot be printed.
+``track_errors``, ``train_us`` and ``dll_jitter_ps`` are the highest over the phases, ``track_bits``, ``xtalk_eye_ratio`` and ``eye_mv`` the lowest, and the others come from the phase with the most errors:
 
 .. list-table::
    :header-rows: 1

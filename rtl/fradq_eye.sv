@@ -79,19 +79,20 @@ module fradq_eye (
     end
 
   // CHOICE
-  // Each candidate offset is ranked by its smallest opening over itself and its neighbours.
-  // Ties go to 0, then to -1.
-  function automatic logic [6:0] smallest(input logic [6:0] a, input logic [6:0] b, input logic [6:0] c);
-    logic [6:0] ab;
-    ab = a < b ? a : b;
-    smallest = ab < c ? ab : c;
+  // Each candidate offset is ranked by the smaller opening of itself and its earlier neighbour.
+  // Ties go to 0, then to -1. The scan runs under the edge loop, so every opening already holds
+  // the loop's dither and tracking error, and a later neighbour would count the late side twice.
+  // The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a
+  // point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
+  function automatic logic [6:0] smaller(input logic [6:0] a, input logic [6:0] b);
+    smaller = a < b ? a : b;
   endfunction
 
   logic [6:0] rank_minus, rank_zero, rank_plus;
 
-  assign rank_minus = smallest(best_width[0], best_width[1], best_width[2]);
-  assign rank_zero  = smallest(best_width[1], best_width[2], best_width[3]);
-  assign rank_plus  = smallest(best_width[2], best_width[3], best_width[4]);
+  assign rank_minus = smaller(best_width[0], best_width[1]);
+  assign rank_zero  = smaller(best_width[1], best_width[2]);
+  assign rank_plus  = smaller(best_width[2], best_width[3]);
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
