@@ -203,13 +203,13 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R28
      - The eye scan picks the tracking offset with the taps frozen while the data wanders.
      - blocker
-     - Not built yet.
-     - Pending ``review_r28`` and ``tracking_errors``.
+     - The scan runs under the edge loop, from the middle code outward in two halves for each offset, with the loop found again at offset 0 before each half, and a checker error at a scan point clears the vote window. Each offset is ranked by its own opening and its earlier neighbour's (tracking attempts note).
+     - Bench ``blocks`` runs the tracking row at four wander phases from reset and prints the worst. On the model with the last CI run's parameters it gave 0 errors at every phase at tt and ss_hot, and 4,618 errors and a failed training at ff_cold. Logic bench cases ``xtalk_wander_0`` to ``xtalk_wander_270``. Pending ``review_r28`` and ``tracking_errors``.
    * - R29
      - The tracking data tap follows the edge loop's two-tap dither.
      - major
-     - Not built yet.
-     - Pending ``review_r29``.
+     - The data tap follows an anchor that stays on the tap held at when a hold pair forms, until the loop leaves the pair, and ``SETTLE`` is 7 cycles from the enable and capture pipeline (logic note, Votes and updates).
+     - Logic bench case ``static_edge``, an edge 30 ps past a tap, in which no data tap may change after training. Pending ``review_r29``.
    * - R30
      - CK125 misses timing at the slow corner, and one reset net drives 3,779 flops.
      - blocker

@@ -163,8 +163,8 @@ Duration by design, in CK125 cycles of 8 ns:
      - up to 18, or 256
      - 512
 
-With a DLL that locks within 100 cycles and a ZQ result near code 34 this comes to about 12,450 cycles, 99.6 us, and 2 us more with ``track_en``.
-The worst path without a failure (ZQ to code 63, DLL waits of 100 cycles each, ``track_en``) stays under 105 us.
+With a DLL that locks within 100 cycles and a ZQ result near code 34 this comes to about 15,350 cycles, 123 us, and 2 us more with ``track_en`` (logic bench ``train_nominal``, 122.7 us).
+By the same count the worst path without a failure (ZQ to code 63, DLL waits of 100 cycles each, ``track_en``) stays under 129 us.
 ``TRAIN_TIME`` gives the cycles of the last training.
 
 Phase selection
@@ -246,7 +246,9 @@ Outside the eye every word is wrong, the votes are cleared and the loop cannot f
 Every half therefore starts with 256 cycles at the middle code and offset 0, in which the loop votes without the checker's clear and finds the edge again, and the scan ends with the same 256 cycles before tracking starts.
 For each bit and offset only the error-free run from the first code of each half counts, and the two runs join at the middle, because an error-free code further out cannot be told from one that the loop reached off its edge.
 The joined width is the opening at that offset.
-Each bit chooses the offset in -1..+1 whose smallest opening over itself and its two neighbours is largest, with ties going to 0 and then to -1.
+Each bit chooses the offset in -1..+1 whose smaller opening of itself and its earlier neighbour (one offset lower) is largest, with ties going to 0 and then to -1.
+The later neighbour is left out, because under the running loop every opening already holds the loop's dither and tracking error, and its late side would be counted twice.
+The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
 Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.
 Training fails when a bit's chosen offset has no error-free code or the ranges do not overlap.
 

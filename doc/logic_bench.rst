@@ -149,15 +149,35 @@ It then prints these model figures and exits non-zero when training fails at any
 
 The eye heights are those of the model note's eye figures, taken at every data sample of the tracking run, and both eye figures are the worst bit's.
 The log also gives, for every bit, both eye heights and the range of its sampling instants from the bit centre, and, once training is done, the scan's opening at each offset in codes with the chosen offset, the centre and the trained tap.
-The run takes about 80 CPU seconds after training.
+On the block bench parameters of the last CI run at each corner (``tb/run_logic.py --blocks``, model), with the logic of this note and three phases at a time:
 
-Its first run on ``nominal.params`` with the generated pulses printed no figure and exited non-zero, because training failed in the eye scan.
-With the skews alternating between -0.25 and +0.25 UI, the error-free VREF ranges of the offsets that the bits chose did not overlap, so no common code exists and ``train_fail`` was set.
-The same case run once outside the target on that file with the nominal set's skews in place of the alternating ones trained and gave ``track_errors = 0`` over 8000192 bits, ``eye_mv = 135.4``, ``xtalk_eye_ratio = 0.3873`` and ``dll_jitter_ps = 3.223``, but those skews put the aggressors at most 0.2 UI from each victim and are not the tracking row's conditions.
+.. list-table::
+   :header-rows: 1
 
-On the block bench parameters of tt, after the model's swing and data path fixes, training finishes and the tracking run gives read errors, because the sampling instants spread over about 410 ps and reach the crosstalk peak 217 ps before the bit centre.
-The model-eye note gives that run bit by bit.
-The note "Eye-scan offset under tracking" gives three attempts at an offset choice that covers that spread, none of which is in the logic.
+   * - corner
+     - ``track_errors`` at 0, 90, 180, 270 degrees
+     - ``xtalk_eye_ratio``, worst phase
+     - ``eye_mv``, worst phase
+     - ``train_us``, longest
+   * - tt
+     - 0, 0, 0, 0
+     - 0.2716
+     - 70.2
+     - 127.78
+   * - ss_hot
+     - 0, 0, 0, 0
+     - 0.4636
+     - 152.9
+     - 126.53
+   * - ff_cold
+     - 4618, training failed, 0, 0
+     - -0.2199 (of the three that trained)
+     - -58.5 (of the three that trained)
+     - 127.92
+
+Every phase compared 8,000,192 bits.
+At ff_cold the target printed only ``drv_pd_code`` and exited non-zero, because training failed at 90 degrees with no common VREF code.
+The tracking attempts note gives these runs bit by bit, with the earlier versions of the scan, and the frozen-tap scan at tt for comparison (540, 3608, training failed and 4848 errors).
 
 Results
 -------
@@ -172,7 +192,7 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - figures and misses
    * - ``dll_no_jitter``
      - PASS
-     - locked, trained in 99.7 us, 503 words, no error
+     - locked, trained in 122.7 us, 503 words, no error
    * - ``dll_timeout``
      - PASS
      - ``dll_fail`` and ``train_fail`` at 8.4 us
@@ -181,13 +201,16 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - edge taps held on 4/5 for every bit, 2503 words, no error
    * - ``gearbox_random``
      - PASS
-     - gearbox offsets 2 3 5 3 4 4 4 4 (analog latency 5 to 8 UI), data taps spread over six taps on every bit, 3003 words, no error
+     - gearbox offsets 3 4 2 4 5 5 5 5, data taps spread over five or six taps on every bit, 3003 words, no error
    * - ``mode_change``
      - PASS
-     - data taps 7 7 6 7 5 6 5 7 at the trough walked to 9 9 8 9 8 9 8 9, 2416 words, no error
+     - data taps 7 7 7 8 7 7 6 8 at the trough walked to 8 9 8 9 9 9 8 9, 2416 words, no error
    * - ``read_write_read``
      - PASS
      - taps unchanged across the write, 0 write bit errors, 1006 words, no error
+   * - ``static_edge``
+     - PASS
+     - one data tap a bit after training (10 on seven bits, 9 on bit 2), edge taps held on 4/5, 3003 words, no error
    * - ``write_burst``
      - PASS
      - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
@@ -196,16 +219,19 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, no error
    * - ``train_fast``
      - PASS
-     - trained in 99.0 us, 2003 words, no error
+     - trained in 122.0 us, 2003 words, no error
    * - ``train_nominal``
      - PASS
-     - trained in 99.7 us, 2003 words, no error
+     - trained in 122.7 us, 2003 words, no error
    * - ``train_slow``
      - PASS
-     - trained in 101.1 us, 2003 words, no error
+     - trained in 124.1 us, 2003 words, no error
    * - ``wander_alignment``
      - PASS
-     - gearbox offset 3 on every bit after all four trainings, 1212 words, no error
+     - gearbox offset 4 on every bit after all four trainings, 1212 words, no error
+   * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
+     - PASS
+     - trained in 125.3, 125.3, 127.0 and 125.9 us, 20003 PRBS31 words each, no error
    * - ``zq_open_high``
      - PASS
      - ``cal_fail``, driver at 34 (calibration stopped at code 1)
@@ -220,7 +246,8 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
      - ``cal_fail``, driver at 34
 
 Every read case returned its words at the receive latency of five cycles.
-That run printed ``failures = 0``, ``cases = 16`` and ``reset_unknowns = 0``.
+That run printed ``failures = 0``, ``cases = 21`` and ``reset_unknowns = 0``.
+The eye scan under the running loop added about 23 us to every training.
 
 Causes found
 ------------
@@ -251,5 +278,5 @@ The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 8, an
 What was not run
 ----------------
 
-- The tracking row's 1e6-bit PRBS31 run under the row's conditions, because training fails there (see the block bench run).
+- The tracking run at four phases with any other seed, wander amplitude or frequency.
 - Cases with mismatch drawn from a characterised spread; the sets use fixed offsets.

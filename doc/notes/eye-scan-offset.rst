@@ -152,3 +152,11 @@ What was not run
 - Attempts 1 and 2 at the corners marked not run.
 - The fixed-tap eye (``make -C tb eye``) at ff_cold and ss_hot.
 - Any setting of the test other than the block bench's own, and any other seed.
+
+Later change
+------------
+
+The logic now scans under the running edge loop at every training, with each offset scanned in two
+halves from the middle code and a reacquisition of the loop before each half, and ranks each offset
+by its own opening and its earlier neighbour's. The notes "Edge loop lost in the eye scan" and
+"Tracking under wander: attempts" give the versions tried and their figures at four wander phases.

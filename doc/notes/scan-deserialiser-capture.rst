@@ -10,8 +10,8 @@ cadence is fixed at the release on tap 9, so a decision that late completes its 
 CK250 edge that takes it. In the circuit that is a setup failure of the capture flops.
 
 A limit of four taps either side of the centre still gave 55 such assertions at 101.3 us. The scan
-now holds the data tap within three taps of the centre, and the case no longer raises assertions
-in the scan (logic bench run below). The old scan, with its taps frozen at the centre plus or minus
+now holds the data tap within three taps of the centre, and the case passed without an assertion
+in the last logic bench run (logic bench note, Results). The old scan, with its taps frozen at the centre plus or minus
 two, never came near this limit.
 
 Each case run costs about 0.04 CPU seconds a simulated microsecond on the Verilator model

@@ -38,5 +38,5 @@ A short reacquisition
 With 96 cycles at the middle code, about four updates of the loop, a loop that the wander had
 carried three taps away was not back on its edge when the next half began. At 0 degrees bit 1
 measured 0, 8, 3, 10 and 3 codes at offsets -2 to +2, no common VREF code was left and training
-failed. With 256 cycles every bit trained at every phase, and the scan takes about 23 us longer
-than the frozen-tap scan.
+failed. With 256 cycles training finished at every phase at tt and ss_hot, and the scan takes about
+23 us longer than the frozen-tap scan. At ff_cold one phase still fails (tracking attempts note).

@@ -80,7 +80,7 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | logic bench: cases, failed cases, outputs unknown after reset | 16, 0, 0 | | | CI, bench logic (no corner) |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The model's tracking run misses at every corner because the eye scan picks its offset with the taps frozen while the data wanders, and the tracking data tap follows the edge loop's dither (design review R28 and R29, not built yet); three attempts at the offset choice are in the eye-scan offset note, and the row stands in `signoff/pending`.
+The model's tracking run scans the eye under the running edge loop and runs at four wander phases. On the last CI run's parameters it was clean at tt and ss_hot and missed at ff_cold (design review R28 and R29, tracking attempts note), and the row stands in `signoff/pending`.
 The full-range VREF step misses its 15 ns (vref-decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
