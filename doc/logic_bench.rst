@@ -248,6 +248,7 @@ Last full run of ``make -C tb logic`` (logic and model as they stand in the work
 Every read case returned its words at the receive latency of five cycles.
 That run printed ``failures = 0``, ``cases = 21`` and ``reset_unknowns = 0``.
 The eye scan under the running loop added about 23 us to every training.
+The same testbench built on the logic before the data tap's anchor fails ``static_edge``, with every bit's data tap on 8/9 after training and no read error.
 
 Causes found
 ------------
