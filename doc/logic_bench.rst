@@ -100,6 +100,14 @@ Cases
      - nominal
      - static training, then CTRL, DLL_CFG, ZQ_CFG and TRAIN_CFG written to values off their reset values, then writes of all ones, all zeros and the complement of the register at the aligned address to every read-only address, every unmapped address (0x1C, 0x80 to 0xFC) and every misaligned address of a mapped register, and reads of the unmapped and misaligned ones
      - every such access answers ``pslverr``, every such read returns 0, all 31 registers read back as before the accesses, and ``train_start`` and ``prbs_clear`` never pulse
+   * - ``static_edge``
+     - nominal, every edge 30 ps after tap 5's instant, no cell mismatch, no wander
+     - tracking mode, 3000 words of reads
+     - no data tap changes after ``train_done`` (the loop holds a pair of edge taps), no read bit error
+   * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
+     - nominal, skews alternating -0.25 and +0.25 UI so both neighbours of every bit run 0.5 UI from it, 0.25 UI wander at 100 kHz starting at the phase in the name
+     - tracking mode, trains from reset, 20,000 words of PRBS31 reads
+     - training done, no read bit error, PRBS_ERR all zero
 
 The nominal case prints the training time from reset to ``train_done``.
 
@@ -129,11 +137,16 @@ It adds the channel pulses written by ``make -C tb pulses`` unless the file alre
 ``WORK`` names the folder for the flattened set and the log (``build/logic/blocks`` unless given), and the block bench points it into its own run folder.
 The settings of the test are always set by the target and replace any in the file:
 
-- ``seed`` 1, ``noise_mv`` 5, ``data_jitter_ps`` 10, ``wander_ui`` 0.25 at ``wander_khz`` 100;
+- ``seed`` 1, ``noise_mv`` 5, ``data_jitter_ps`` 10, ``wander_ui`` 0.25 at ``wander_khz`` 100, ``wander_phase_deg`` 0, 90, 180 and 270 (one run each);
 - ``skew_ui`` alternating -0.25 and +0.25 UI, so every victim's neighbours run 0.5 UI from it and carry their own PRBS31;
 - ``zq_pad`` 0, the PRBS7 seeds of the nominal set and the deserialiser release phases of ``gearbox_random``.
 
-It trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits on every bit), then prints these model figures and exits non-zero when training fails, the model or the logic raises an assertion, or a line cannot be printed:
+At each of the four wander phases it trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits on every bit).
+The four runs go side by side, one process each (``PHASE_JOBS``, 4 unless given), because the phase at which training meets the wander decides what the eye scan sees, and one phase alone can pass where another fails.
+Each run takes about 75 CPU seconds.
+The target prints the settings of the test on stderr as estimates of the model, and one line a phase with its errors, eye ratio and VREF code.
+It then prints these model figures and exits non-zero when training fails at any phase, the model or the logic raises an assertion, or a line cannot be printed.
+``track_errors``, ``train_us`` and ``dll_jitter_ps`` are the highest over the phases, ``track_bits``, ``xtalk_eye_ratio`` and ``eye_mv`` the lowest, and the others come from the phase with the most errors:
 
 .. list-table::
    :header-rows: 1
@@ -159,15 +172,35 @@ It trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits o
 
 The eye heights are those of the model note's eye figures, taken at every data sample of the tracking run, and both eye figures are the worst bit's.
 The log also gives, for every bit, both eye heights and the range of its sampling instants from the bit centre, and, once training is done, the scan's opening at each offset in codes with the chosen offset, the centre and the trained tap.
-The run takes about 80 CPU seconds after training.
+On the block bench parameters of the last CI run at each corner (``tb/run_logic.py --blocks``, model), with the logic of this note and three phases at a time:
 
-Its first run on ``nominal.params`` with the generated pulses printed no figure and exited non-zero, because training failed in the eye scan.
-With the skews alternating between -0.25 and +0.25 UI, the error-free VREF ranges of the offsets that the bits chose did not overlap, so no common code exists and ``train_fail`` was set.
-The same case run once outside the target on that file with the nominal set's skews in place of the alternating ones trained and gave ``track_errors = 0`` over 8000192 bits, ``eye_mv = 135.4``, ``xtalk_eye_ratio = 0.3873`` and ``dll_jitter_ps = 3.223``, but those skews put the aggressors at most 0.2 UI from each victim and are not the tracking row's conditions.
+.. list-table::
+   :header-rows: 1
 
-On the block bench parameters of tt, after the model's swing and data path fixes, training finishes and the tracking run gives read errors, because the sampling instants spread over about 410 ps and reach the crosstalk peak 217 ps before the bit centre.
-The model-eye note gives that run bit by bit.
-The note "Eye-scan offset under tracking" gives three attempts at an offset choice that covers that spread, none of which is in the logic.
+   * - corner
+     - ``track_errors`` at 0, 90, 180, 270 degrees
+     - ``xtalk_eye_ratio``, worst phase
+     - ``eye_mv``, worst phase
+     - ``train_us``, longest
+   * - tt
+     - 0, 0, 0, 0
+     - 0.2716
+     - 70.2
+     - 127.78
+   * - ss_hot
+     - 0, 0, 0, 0
+     - 0.4636
+     - 152.9
+     - 126.53
+   * - ff_cold
+     - 4618, training failed, 0, 0
+     - -0.2199 (of the three that trained)
+     - -58.5 (of the three that trained)
+     - 127.92
+
+Every phase compared 8,000,192 bits.
+At ff_cold the target printed only ``drv_pd_code`` and exited non-zero, because training failed at 90 degrees with no common VREF code.
+The tracking attempts note gives these runs bit by bit, with the earlier versions of the scan, and the frozen-tap scan at tt for comparison (540, 3608, training failed and 4848 errors).
 
 Results
 -------
@@ -195,6 +228,7 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
    * - ``dll_stuck_late``
      - PASS
      - as ``dll_stuck_early``
+     - locked, trained in 122.7 us, 503 words, no error
    * - ``dll_timeout``
      - PASS
      - ``dll_fail`` and ``train_fail`` at 8.4 us
@@ -213,24 +247,37 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
    * - ``read_write_read``
      - PASS
      - taps unchanged across the write, 0 write bit errors, 1006 words, no error
+     - data taps 7 7 7 8 7 7 6 8 at the trough walked to 8 9 8 9 9 9 8 9, 2416 words, no error
+   * - ``read_write_read``
+     - PASS
+     - taps unchanged across the write, 0 write bit errors, 1006 words, no error
+   * - ``static_edge``
+     - PASS
+     - one data tap a bit after training (10 on seven bits, 9 on bit 2), edge taps held on 4/5, 3003 words, no error
+   * - ``write_burst``
+     - PASS
+     - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``track_3_4``
      - PASS
      - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, no error
    * - ``train_fast``
      - PASS
-     - trained in 99.0 us, 2003 words, no error
+     - trained in 122.0 us, 2003 words, no error
    * - ``train_nominal``
      - PASS
-     - trained in 99.7 us, 2003 words, no error
+     - trained in 122.7 us, 2003 words, no error
    * - ``train_slow``
      - PASS
-     - trained in 101.1 us, 2003 words, no error
+     - trained in 124.1 us, 2003 words, no error
    * - ``wander_alignment``
      - PASS
      - gearbox offset 4 on every bit after all four trainings, 1212 words, no error
    * - ``write_burst``
      - PASS
      - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
+   * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
+     - PASS
+     - trained in 125.3, 125.3, 127.0 and 125.9 us, 20003 PRBS31 words each, no error
    * - ``zq_open_high``
      - PASS
      - ``cal_fail``, driver at 34 (calibration stopped at code 1)
@@ -247,6 +294,8 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
 Every read case returned its words at the receive latency of five cycles.
 That run printed ``failures = 0``, ``cases = 21`` and ``reset_unknowns = 0``.
 The 16 cases that ran before the start-up and register cases were added printed the same lines on the logic before the change of ``locked`` (the same command with the testbench built in a separate folder).
+The eye scan under the running loop added about 23 us to every training.
+The same testbench built on the logic before the data tap's anchor fails ``static_edge``, with every bit's data tap on 8/9 after training and no read error.
 
 Causes found
 ------------
@@ -297,7 +346,7 @@ Three more bugs were planted in copies of the tree, not kept, and each built tes
 What was not run
 ----------------
 
-- The tracking row's 1e6-bit PRBS31 run under the row's conditions, because training fails there (see the block bench run).
+- The tracking run at four phases with any other seed, wander amplitude or frequency.
 - Cases with mismatch drawn from a characterised spread; the sets use fixed offsets.
 - The DLL start-up failure cases on the slow and fast sets, and any of them on the transistor DLL, where the detector faults do not exist.
 - APB transfers with ``psel`` dropped between the setup and access phases, or with ``paddr`` or ``pwrite`` changing between them.

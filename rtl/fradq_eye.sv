@@ -17,27 +17,28 @@ module fradq_eye (
 );
 
   // RUNS OF ERROR-FREE CODES
+  // Each offset comes in two halves, from the middle code up and from just below it down, and only
+  // the error-free run from each half's first code counts. The two runs join at the middle.
   logic [6:0] best_width [5];
   logic [5:0] best_low [5];
-  logic [6:0] run_width, run_new, candidate_width;
-  logic [5:0] run_first, first_new, candidate_low;
-  logic       point_error, point_ok;
+  logic [6:0] run_width, run_new, up_width;
+  logic [5:0] run_first, first_new, up_first;
+  logic       run_live, half_start, point_error, point_ok, half_end;
 
-  assign point_ok  = !(point_error || word_error);
-  assign run_new   = point_ok ? run_width + 7'd1 : 7'd0;
-  assign first_new = point_ok && run_width == 7'd0 ? code : run_first;
-
-  always_comb begin
-    candidate_width = point_ok ? run_new : run_width;
-    candidate_low   = descending ? 6'(first_new - 6'(candidate_width) + 6'd1) : first_new;
-    if (!point_ok) candidate_low = descending ? 6'(run_first - 6'(run_width) + 6'd1) : run_first;
-  end
+  assign point_ok  = !(point_error || word_error) && (run_live || half_start);
+  assign run_new   = point_ok ? run_width + 7'd1 : run_width;
+  assign first_new = half_start ? code : run_first;
+  assign half_end  = code == (descending ? 6'd0 : 6'd63);
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
       point_error <= 1'b0;
       run_width   <= '0;
       run_first   <= '0;
+      run_live    <= 1'b0;
+      half_start  <= 1'b1;
+      up_width    <= '0;
+      up_first    <= '0;
       for (int o = 0; o < 5; o++) begin
         best_width[o] <= '0;
         best_low[o]   <= '0;
@@ -46,41 +47,52 @@ module fradq_eye (
       point_error <= 1'b0;
       run_width   <= '0;
       run_first   <= '0;
+      run_live    <= 1'b0;
+      half_start  <= 1'b1;
+      up_width    <= '0;
+      up_first    <= '0;
       for (int o = 0; o < 5; o++) begin
         best_width[o] <= '0;
         best_low[o]   <= '0;
       end
     end else if (point_last) begin
       point_error <= 1'b0;
-      if (candidate_width > best_width[offset_index]) begin
-        best_width[offset_index] <= candidate_width;
-        best_low[offset_index]   <= candidate_low;
-      end
-      if (code == (descending ? 6'd0 : 6'd63)) begin
-        run_width <= '0;
-        run_first <= '0;
+      if (half_end) begin
+        run_width  <= '0;
+        run_live   <= 1'b0;
+        half_start <= 1'b1;
+        if (!descending) begin
+          up_width <= run_new;
+          up_first <= first_new;
+        end else begin
+          best_width[offset_index] <= up_width + run_new;
+          best_low[offset_index]   <= run_new != 7'd0 ? 6'(first_new - 6'(run_new) + 6'd1) : up_first;
+        end
       end else begin
-        run_width <= run_new;
-        run_first <= first_new;
+        run_width  <= run_new;
+        run_first  <= first_new;
+        run_live   <= point_ok;
+        half_start <= 1'b0;
       end
     end else if (count_en && word_error) begin
       point_error <= 1'b1;
     end
 
   // CHOICE
-  // Each candidate offset is ranked by its smallest opening over itself and its neighbours.
-  // Ties go to 0, then to -1.
-  function automatic logic [6:0] smallest(input logic [6:0] a, input logic [6:0] b, input logic [6:0] c);
-    logic [6:0] ab;
-    ab = a < b ? a : b;
-    smallest = ab < c ? ab : c;
+  // Each candidate offset is ranked by the smaller opening of itself and its earlier neighbour.
+  // Ties go to 0, then to -1. The scan runs under the edge loop, so every opening already holds
+  // the loop's dither and tracking error, and a later neighbour would count the late side twice.
+  // The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a
+  // point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
+  function automatic logic [6:0] smaller(input logic [6:0] a, input logic [6:0] b);
+    smaller = a < b ? a : b;
   endfunction
 
   logic [6:0] rank_minus, rank_zero, rank_plus;
 
-  assign rank_minus = smallest(best_width[0], best_width[1], best_width[2]);
-  assign rank_zero  = smallest(best_width[1], best_width[2], best_width[3]);
-  assign rank_plus  = smallest(best_width[2], best_width[3], best_width[4]);
+  assign rank_minus = smaller(best_width[0], best_width[1]);
+  assign rank_zero  = smaller(best_width[1], best_width[2]);
+  assign rank_plus  = smaller(best_width[2], best_width[3]);
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
