@@ -204,16 +204,16 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
      - The eye scan picks the tracking offset with the taps frozen while the data wanders.
      - blocker
      - The scan runs under the edge loop, from the middle code outward in two halves for each offset, with the loop found again at offset 0 before each half, and a checker error at a scan point clears the vote window. Each offset is ranked by its own opening and its earlier neighbour's (tracking attempts note).
-     - Bench ``blocks`` runs the tracking row at four wander phases from reset and prints the worst. On the model with the last CI run's parameters it gave 0 errors at every phase at tt and ss_hot, and 4,618 errors and a failed training at ff_cold. Logic bench cases ``xtalk_wander_0`` to ``xtalk_wander_270``. Pending ``review_r28`` and ``tracking_errors``.
+     - Bench ``blocks`` runs the tracking row at four wander phases from reset and prints the worst. On the model with the last CI run's parameters it gave 0 errors at every phase at tt and ss_hot, and 4,618 errors and a failed training at ff_cold. Logic bench cases ``xtalk_wander_0`` to ``xtalk_wander_270``. Pending ``tracking_errors``, ``tracking_bits`` and ``training_time`` for ff_cold.
    * - R29
      - The tracking data tap follows the edge loop's two-tap dither.
      - major
      - The data tap follows an anchor that stays on the tap held at when a hold pair forms, until the loop leaves the pair, and ``SETTLE`` is 7 cycles from the enable and capture pipeline (logic note, Votes and updates).
-     - Logic bench case ``static_edge``, an edge 30 ps past a tap, in which no data tap may change after training. Pending ``review_r29``.
+     - Logic bench case ``static_edge``, an edge 30 ps past a tap, in which no data tap may change after training; the logic before the anchor fails it.
    * - R30
      - CK125 misses timing at the slow corner, and one reset net drives 3,779 flops.
      - blocker
-     - Not built yet.
+     - Not in the logic yet. A trial on the tracking logic registered the reductions across the bits, the sequencer's controls and the tap goals, staged the reset tree and added a timing check to ``make -C rtl synth``. It closed timing at both corners, but tracking got worse and three logic bench cases failed, for a cause not yet found, so it was not kept.
      - Pending ``review_r30`` and the flow's rows.
    * - R31
      - All sixteen samplers shared one offset, and the edge mux took the data mux's delay; sampler noise, cell mismatch, the deserialiser's release and capture and the write path were estimates.

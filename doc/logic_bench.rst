@@ -205,7 +205,7 @@ The tracking attempts note gives these runs bit by bit, with the earlier version
 Results
 -------
 
-Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in the working tree, model figures):
+Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan under the running loop and the data tap's anchor, model figures):
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,7 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
      - 585 error accesses, every one answered ``pslverr``, error reads all 0, 31 registers unchanged, no ``train_start`` or ``prbs_clear`` pulse
    * - ``dll_no_jitter``
      - PASS
-     - locked, trained in 99.7 us, 503 words, no error
+     - locked, trained in 122.7 us, 503 words, no error
    * - ``dll_slow_dither``
      - PASS
      - ``dll_fail`` and ``train_fail`` from acquisition 1025 cycles into it (time-out 1024), 63 changes of the counter's top bit, ``locked`` never high, stopped at 8.4 us
@@ -228,7 +228,6 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
    * - ``dll_stuck_late``
      - PASS
      - as ``dll_stuck_early``
-     - locked, trained in 122.7 us, 503 words, no error
    * - ``dll_timeout``
      - PASS
      - ``dll_fail`` and ``train_fail`` at 8.4 us
@@ -243,10 +242,6 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
      - gearbox offsets 3 4 2 4 5 5 5 5, data taps spread over five or six taps on every bit, 3003 words, no error
    * - ``mode_change``
      - PASS
-     - data taps 7 7 6 7 6 7 6 7 at the trough walked to 9 9 8 9 8 9 8 9, 2416 words, no error
-   * - ``read_write_read``
-     - PASS
-     - taps unchanged across the write, 0 write bit errors, 1006 words, no error
      - data taps 7 7 7 8 7 7 6 8 at the trough walked to 8 9 8 9 9 9 8 9, 2416 words, no error
    * - ``read_write_read``
      - PASS
@@ -254,9 +249,6 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
    * - ``static_edge``
      - PASS
      - one data tap a bit after training (10 on seven bits, 9 on bit 2), edge taps held on 4/5, 3003 words, no error
-   * - ``write_burst``
-     - PASS
-     - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``track_3_4``
      - PASS
      - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, no error
@@ -292,8 +284,7 @@ Last full run of ``make -C tb logic JOBS=2`` (logic and model as they stand in t
      - ``cal_fail``, driver at 34
 
 Every read case returned its words at the receive latency of five cycles.
-That run printed ``failures = 0``, ``cases = 21`` and ``reset_unknowns = 0``.
-The 16 cases that ran before the start-up and register cases were added printed the same lines on the logic before the change of ``locked`` (the same command with the testbench built in a separate folder).
+That run printed ``failures = 0``, ``cases = 26`` and ``reset_unknowns = 0``.
 The eye scan under the running loop added about 23 us to every training.
 The same testbench built on the logic before the data tap's anchor fails ``static_edge``, with every bit's data tap on 8/9 after training and no read error.
 

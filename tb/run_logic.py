@@ -225,25 +225,31 @@ def worst_phase(runs):
 
 
 def block_phase(args, phase):
-    """One tracking run from reset at one wander phase: its figures, and the reason when it failed."""
+    """One tracking run from reset at one wander phase: its figures, whether it trained, and the
+    reason when the run failed."""
     flat = flat_set(args, args.blocks, BLOCK_SETTINGS | {"wander_phase_deg": phase}, f"blocks_{phase}")
     if flat is None:
-        return {}, "no parameter set"
+        return {}, False, "no parameter set"
     name, code, results, errors, output = run_case(args.binary, flat, "blocks")
     log = args.work / f"blocks_{phase}.log"
     log.write_text(output)
+    return phase_outcome(output, results, errors, code, log)
+
+
+def phase_outcome(output, results, errors, code, log):
+    """A phase that did not train prints every figure at a value that fails its row, so it is no
+    failure of the run. A crash, a missing result line, an error or a model assertion is one."""
     figures = {}
     for line in output.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line)
         if match and match.group(1) in BLOCK_FIGURES:
             figures[match.group(1)] = match.group(2)
     if len(results) != 1:
-        return figures, f"no result line (exit {code}), see {log}"
-    if "training did not finish" in results[0].group(3):
-        return figures, f"training failed: {results[0].group(0)}"
+        return figures, False, f"no result line (exit {code}), see {log}"
+    trained = "training did not finish" not in results[0].group(3)
     if errors or "model assertions" in results[0].group(3):
-        return figures, f"errors: {results[0].group(0)} {errors[:1]}"
-    return figures, None
+        return figures, trained, f"errors: {results[0].group(0)} {errors[:1]}"
+    return figures, trained, None
 
 
 def run_blocks(args):
@@ -255,15 +261,16 @@ def run_blocks(args):
         print(f"blocks model: {name} = {BLOCK_SETTINGS[name]} is an estimate ({reason})", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         outcomes = dict(zip(phases, pool.map(lambda phase: block_phase(args, phase), phases)))
-    for phase, (figures, failure) in outcomes.items():
+    for phase, (figures, trained, failure) in outcomes.items():
         shown = ", ".join(f"{name} {figures[name]}" for name in ("track_errors", "xtalk_eye_ratio", "vref_code")
                           if name in figures)
-        print(f"wander phase {phase} deg: {shown or 'no figures'}{'' if failure is None else ', ' + failure}",
-              file=sys.stderr)
-    failed = {phase: failure for phase, (figures, failure) in outcomes.items() if failure is not None}
+        untrained = "" if trained else ", training failed"
+        print(f"wander phase {phase} deg: {shown or 'no figures'}{untrained}"
+              f"{'' if failure is None else ', ' + failure}", file=sys.stderr)
+    failed = {phase: failure for phase, (figures, trained, failure) in outcomes.items() if failure is not None}
 
-    # The driver code comes from calibration ahead of the scan, so it is printed even when training fails.
-    codes = {figures["drv_pd_code"] for figures, failure in outcomes.values() if "drv_pd_code" in figures}
+    # The driver code comes from calibration ahead of the scan, so it is printed even when a run fails.
+    codes = {figures["drv_pd_code"] for figures, trained, failure in outcomes.values() if "drv_pd_code" in figures}
     if failed:
         if len(codes) == 1:
             print(f"drv_pd_code = {codes.pop()}")
@@ -272,7 +279,7 @@ def run_blocks(args):
             print(f"the block run at wander phase {phase} deg failed: {failure}", file=sys.stderr)
         return 1
     try:
-        worst, figures = worst_phase({phase: figures for phase, (figures, failure) in outcomes.items()})
+        worst, figures = worst_phase({phase: figures for phase, (figures, trained, failure) in outcomes.items()})
     except ValueError as error:
         print(f"the block run {error}", file=sys.stderr)
         return 1

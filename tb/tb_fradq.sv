@@ -399,6 +399,8 @@ module tb_fradq;
   // MASTER LINE
   // The line is sampled on every RCK edge, because a dither of one RCK cycle aliases at CK125.
   localparam int TRACK_WORDS = 125000;   // 1e6 bits a bit
+  localparam int TRAIN_WAIT_US = 400;
+  localparam int JITTER_CYCLES = 10000;
   bit  line_on;
   real line_sum, line_square;
   longint line_count;
@@ -849,18 +851,32 @@ module tb_fradq;
 
     // The block characterisation's run: tracking with PRBS31 reads on every bit, model figures.
     else if (case_name == "blocks") begin
-      real tap_sum = 0, eye = 1e9, ratio = 1e9;
+      real tap_sum = 0, eye = 1e9, ratio = 1e9, shown_us;
+      longint errors, bits;
       show_scan = 1;
       set_tracking(1);
-      wait_training(400);
+      wait_training(TRAIN_WAIT_US);
       // The code that the driver holds is printed whether training finishes or not.
       $display("drv_pd_code = %0d", drv_pd_code);
-      if (!train_done || train_fail) miss("training did not finish");
-      else begin
-        for (int b = 0; b < BITS; b++) begin
-          apb_read(8'h20 + 8'(4 * b), value);
-          tap_sum += value[11:8];
-        end
+      for (int b = 0; b < BITS; b++) begin
+        apb_read(8'h20 + 8'(4 * b), value);
+        tap_sum += value[11:8];
+      end
+
+      // A phase that does not train still prints every figure. Nothing is read, so no bit is
+      // compared, every bit of the planned run counts as wrong, the training time is the bench's
+      // whole wait and both eye figures are 0. The line's jitter is measured without reads.
+      if (!train_done || train_fail) begin
+        miss("training did not finish");
+        line_on = 1;
+        repeat (JITTER_CYCLES) @(posedge ck125);
+        line_on = 0;
+        shown_us = TRAIN_WAIT_US;
+        errors   = longint'(TRACK_WORDS) * 64;
+        bits     = 0;
+        eye      = 0;
+        ratio    = 0;
+      end else begin
         use_prbs31 = 1;
         u_model.clear_eye();
         u_model.eye_on = 1;
@@ -876,19 +892,26 @@ module tb_fradq;
           $display("bit %0d: eye %0.1f mV, quiet %0.1f mV, sampled %0.0f to %0.0f ps from the bit centre", b,
                    1e3 * height, 1e3 * quiet, u_model.phase_low[b], u_model.phase_high[b]);
           if (height < eye) eye = height;
-          if (quiet <= 0) miss($sformatf("bit %0d has no quiet eye", b));
-          else if (height / quiet < ratio) ratio = height / quiet;
+          // A bit without a quiet eye has no ratio, and counts as 0 so that the worst stays low.
+          if (quiet <= 0) begin
+            miss($sformatf("bit %0d has no quiet eye", b));
+            if (ratio > 0) ratio = 0;
+          end else if (height / quiet < ratio) ratio = height / quiet;
         end
-        $display("train_us = %0.2f", train_us);
-        $display("track_errors = %0d", read_bit_errors);
-        $display("track_bits = %0d", read_words * 64);
-        $display("vref_code = %0d", vref_code);
-        $display("data_tap_mean = %0.3f", tap_sum / BITS);
-        $display("xtalk_eye_ratio = %0.4f", ratio);
-        $display("dll_jitter_ps = %0.3f", $sqrt(line_square / line_count - (line_sum / line_count) ** 2));
-        $display("eye_mv = %0.1f", 1e3 * eye);
-        $display("dq_delay_ps = %0.2f", u_model.u_channel.delay_ps);
+        shown_us = train_us;
+        errors   = read_bit_errors;
+        bits     = longint'(read_words) * 64;
       end
+
+      $display("train_us = %0.2f", shown_us);
+      $display("track_errors = %0d", errors);
+      $display("track_bits = %0d", bits);
+      $display("vref_code = %0d", vref_code);
+      $display("data_tap_mean = %0.3f", tap_sum / BITS);
+      $display("xtalk_eye_ratio = %0.4f", ratio);
+      $display("dll_jitter_ps = %0.3f", $sqrt(line_square / line_count - (line_sum / line_count) ** 2));
+      $display("eye_mv = %0.1f", 1e3 * eye);
+      $display("dq_delay_ps = %0.2f", u_model.u_channel.delay_ps);
       finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
     end
 

@@ -62,3 +62,47 @@ def test_no_phase_fails():
 def test_the_block_run_covers_four_phases():
     assert rl.BLOCK_SETTINGS["wander_phase_deg"].split() == ["0", "90", "180", "270"]
     assert set(rl.BLOCK_ASSUMPTIONS) <= set(rl.BLOCK_SETTINGS)
+
+
+def outcome(lines, errors=()):
+    output = "\n".join(lines)
+    results = [m for m in (rl.RESULT.match(line) for line in lines) if m]
+    return rl.phase_outcome(output, results, list(errors), 0, "blocks_90.log")
+
+
+UNTRAINED = ["drv_pd_code = 34", "train_us = 400.00", "track_errors = 8000000", "track_bits = 0",
+             "vref_code = 32", "data_tap_mean = 9.125", "xtalk_eye_ratio = 0.0000", "dll_jitter_ps = 3.100",
+             "eye_mv = 0.0", "dq_delay_ps = 940.49",
+             "CASE blocks FAIL train_us=123.4 taps=9,12,8,12,9,13,9,13 read_words=0 | training did not finish"]
+
+
+def test_an_untrained_phase_gives_failing_figures_and_no_run_failure():
+    printed, trained, failure = outcome(UNTRAINED)
+    assert not trained
+    assert failure is None
+    assert set(printed) == set(rl.BLOCK_FIGURES)
+    worst, result = rl.worst_phase({"0": figures(0, 0.41), "90": printed})
+    assert worst == "90"
+    assert result["track_errors"] == "8000000"
+    assert result["track_bits"] == "0"
+    assert result["train_us"] == "400.00"
+    assert result["xtalk_eye_ratio"] == "0.0000"
+
+
+def test_an_untrained_phase_with_assertions_fails():
+    lines = UNTRAINED[:-1] + [UNTRAINED[-1] + "; 16 model assertions"]
+    printed, trained, failure = outcome(lines)
+    assert not trained
+    assert failure.startswith("errors:")
+
+
+def test_a_phase_without_a_result_line_fails():
+    printed, trained, failure = outcome(UNTRAINED[:-1])
+    assert failure.startswith("no result line")
+
+
+def test_an_untrained_phase_missing_a_figure_fails_the_worst():
+    lines = [line for line in UNTRAINED if not line.startswith("track_bits")]
+    printed, trained, failure = outcome(lines)
+    with pytest.raises(ValueError, match="phase 90 printed no track_bits"):
+        rl.worst_phase({"0": figures(0, 0.41), "90": printed})
