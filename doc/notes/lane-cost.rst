@@ -245,3 +245,13 @@ them ran shorter too (the lane's block runs ended about five minutes sooner at e
 bench eight minutes sooner), so fewer decks shared the cores and the memory; we have not separated
 the two effects. The spec check's end is still set by the lane at ff_cold, whose read decks are the
 longest and the slowest a ns.
+
+The CI run of commit 640ba63, in which bench blocks runs the tracking at four wander phases side by
+side and the logic bench runs 26 cases, took 2897 s in all: the spec check 2149 s and the faults
+check 563 s, so ``signoff run`` took 45.2 minutes. For its first 33 minutes the logic bench of a
+copy with the logic fault planted ran beside it at the lowest priority, two processes at a time, so
+it is not a run on an otherwise idle machine. The lane at ff_cold ended at 35.8 minutes, its read
+decks at 15.2 ngspice seconds a simulated ns against 12.3 in the run of commit 9bb79d4; bench
+blocks ended at 15.8 minutes against 12.7, and the blocks bench on the driver fault took 9.3
+minutes against 8.3.
+

@@ -22,7 +22,7 @@ make lane      # installs the Python packages, builds the cells and the channel,
 make test      # installs, builds and runs the tests of the project's own measurement code
 ```
 
-`make lane` runs the block runs and the logic on the model, then the two read decks and the write deck side by side; in the CI run below the lane at tt took 24 minutes with the other benches on the same eight cores.
+`make lane` runs the block runs and the logic on the model, then the two read decks and the write deck side by side; in the CI run below the lane at tt took 29 minutes with the other benches on the same eight cores.
 `make lane`, `make dll` and `make muxdeser` run a bench of the sign-off at `CORNER=tt` (or `CORNER=ss_hot`, `CORNER=ff_cold`), `make tx`, `make clocks`, `make mux15`, `make tapgate_tau`, `make mux_phase`, `make deser` and `make dffq` run the longer block benches of `bench/long.toml`, and `make signoff` runs the sign-off as CI does.
 
 The logic has its own targets: `make -C rtl lint`, `make -C rtl synth` and `make -C rtl reset` (the Icarus reset test), and `make -C tb logic` runs the self-checking logic bench around the real-number model, as bench `logic` of the sign-off does.
@@ -41,7 +41,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 Every transistor figure below is from a schematic simulation with junction areas and estimated wire loads.
 Nothing is extracted yet, so the DLL line in every lane and DLL row is the schematic's, not the drawn line that the specification names for `prbs_read`, `prbs_write` and the DLL rows.
-"CI" means the figure comes from the whole `.ci/run` on a clean clone of commit 9bb79d4, which ended SIGNOFF OPEN (spec 40 of 48 items passed, every failed row in `signoff/pending`; faults 3 of 3 caught) and passed `make test` (171 tests). The commits after it change documents, `signoff/pending` and the eye plot only. "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
+"CI" means the figure comes from the whole `.ci/run` on a clean clone of commit 640ba63, which ended SIGNOFF OPEN (spec 38 of 48 items passed, every failed row in `signoff/pending`; faults 3 of 3 caught) and passed `make test` (181 tests). The commits after it change documents only. The read eye plot is from the run of commit 9bb79d4, whose lane figures were the same. "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
 At each corner the lane makes the block runs of bench blocks (or reads them when bench blocks made them first in the same sign-off run), trains the logic on the model with their parameters on the lane's footing, and samples at the data tap, VREF code and driver codes that the logic found there. It compares its words at the word latency and edge slot of the logic's deserialiser on the model, with no search. Its eye is taken at each decision instant (the sampler clock's crossing plus the aperture of the corner's block run) against the bit centre from the step run of the written ladder, and the model's eye on the same footing (model footing note).
 A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
@@ -59,13 +59,13 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | the logic's data tap, edge tap and VREF code on the model, word latency (UI) and edge slot | 9, 5, 35, 12, 0 | 7, 3, 30, 12, 0 | 11, 7, 39, 12, 0 | CI, bench lane (model, then schematic) |
 | driver pull-down and pull-up at the logic's ZQ code (ohm) | 40.0, 58.9 (code 34) | 39.3, 52.1 (code 46) | 38.7, 62.3 (code 27) | CI, bench lane and bench blocks |
 | write aggressors after the victim's edges (ps, 500 intended) | 474 | 248 | 686 | CI, bench lane |
-| read and write decks, ngspice seconds a simulated ns | 10.9, 6.1 | 10.4, 5.9 | 12.3, 6.7 | CI, bench lane |
+| read and write decks, ngspice seconds a simulated ns | 13.6, 8.5 | 13.0, 7.6 | 15.2, 9.2 | CI, bench lane |
 | DQ step delay of the written ladder at the slicer, the model's, difference (ps, at most 5) | 901.3, 900.5, 0.8 | 904.3, 903.7, 0.6 | 898.9, 898.0, 0.9 | CI, bench blocks (schematic step run, model) |
 | centre tap from the measured clock insertion, mux delay, aperture, step and data path | 9.06 | 6.68 | 10.86 | CI, bench blocks (schematic) |
 | data sampler clock high time (% of the UI), from the settled start (clock path start note) | 45.8 | 44.0 | 48.0 | CI, bench blocks (schematic) |
-| training from reset, 8 bits, DLL and calibration included (us) | 101.8 | 102.9 | 101.3 | CI, bench blocks (model) |
-| PRBS31 tracking errors, 8.0e6 bits, wander, jitter, noise, skew, neighbours 0.5 UI off | 540 | 468 | 3022 | CI, bench blocks (model estimate) |
-| eye with crosstalk over the quiet eye, worst bit under tracking (stretch row) | -0.12 | -0.21 | -0.23 | CI, bench blocks (model) |
+| training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.8 | 126.5 | 400 (90 degrees did not train; the others at most 127.9) | CI, bench blocks (model) |
+| PRBS31 tracking errors, 8.0e6 bits a phase, four wander phases, jitter, noise, skew, neighbours 0.5 UI off | 0 | 0 | 4618 at 0 degrees, 90 degrees did not train (printed as 8000000), 0 and 0 | CI, bench blocks (model estimate) |
+| eye with crosstalk over the quiet eye, worst bit and phase under tracking (stretch row) | 0.27 | 0.46 | -0.22 | CI, bench blocks (model) |
 | locked DLL jitter (ps rms, stretch row) | 3.1 | 2.1 | 4.5 | CI, bench blocks (model) |
 | eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
 | tap 0 to tap 8 at the end of start-up (ps), locked, tap-3 detector | 1002.2, 1, 0 | 994.2, 1, 0 | 1006.6, 1, 0 | CI, bench dll |
@@ -77,30 +77,30 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | VREF source impedance, largest (kohm) | 5.9 | 7.3 | 4.8 | CI, bench vref |
 | channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
 | far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
-| logic bench: cases, failed cases, outputs unknown after reset | 16, 0, 0 | | | CI, bench logic (no corner) |
+| logic bench: cases, failed cases, outputs unknown after reset | 26, 0, 0 | | | CI, bench logic (no corner) |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
 The model's tracking run scans the eye under the running edge loop and runs at four wander phases. On the last CI run's parameters it was clean at tt and ss_hot and missed at ff_cold (design review R28 and R29, tracking attempts note), and the row stands in `signoff/pending`.
 The full-range VREF step misses its 15 ns (vref-decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
-In that run `.ci/run` took 2425 s (40 minutes) on eight cores with nothing else running: the spec check 1794 s, the faults check 501 s, so `signoff run signoff/fradq.toml` took 38.2 minutes from its first file to its report, under the 60 minutes that it must stay under (lane-cost note). The run before it (commit 4b5febf) took 62.6 minutes; the read deck and the clock path block run now hold whole tap gates only on the taps that their muxes pass (tap load note). Bench lane and bench blocks share one set of block runs a corner there (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
+In that run `.ci/run` took 2897 s (48 minutes) on eight cores: the spec check 2149 s, the faults check 563 s, so `signoff run signoff/fradq.toml` took 45.2 minutes from its first file to its report, under the 60 minutes that it must stay under (lane-cost note). For its first 33 minutes the logic bench of a copy with the logic fault planted ran beside it at the lowest priority, two processes at a time. Against the run of commit 9bb79d4 (38.2 minutes, nothing else running) bench blocks runs the tracking at four wander phases side by side and the logic bench runs 26 cases. Bench lane and bench blocks share one set of block runs a corner (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
 
 | bench | runs | finished after (minutes) |
 | --- | --- | --- |
-| dll | 3 corners and 10 mismatch samples at tt | 3.5 to 10.1 |
-| blocks | 3 corners, block runs read from the lane's | 9.7 to 12.7 |
-| slicer | 10 mismatch samples at tt | 9.4 to 11.1 |
-| logic | once | 11.7 |
-| muxdeser | 3 corners | 16.1 to 16.7 |
-| vref | 3 corners | 13.1 to 14.4 |
-| channel | once | 14.5 |
-| lane | 3 corners | 24.2, 24.7 and 29.9 (tt, ss_hot, ff_cold) |
+| dll | 3 corners and 10 mismatch samples at tt | 3.4 to 12.0 |
+| blocks | 3 corners, block runs read from the lane's, four wander phases each | 12.1 to 15.8 |
+| slicer | 10 mismatch samples at tt | 10.8 to 12.8 |
+| logic | once, 26 cases | 15.2 |
+| muxdeser | 3 corners | 20.1 to 21.8 |
+| vref | 3 corners | 16.7 to 18.2 |
+| channel | once | 18.1 |
+| lane | 3 corners | 29.2, 30.4 and 35.8 (tt, ss_hot, ff_cold) |
 
-In the faults check the blocks bench on the driver fault took 8.3 minutes at three corners, the dll bench on the detector fault 5.9 and the logic bench on the logic fault 2.6, side by side.
+In the faults check the blocks bench on the driver fault took 9.3 minutes at three corners, the dll bench on the detector fault 6.3 and the logic bench on the logic fault 3.5, side by side.
 The times are those of the last file written in each run folder, counted from the first file of the check.
 
-The read eye at tt, at the trained tap with both aggressors switching, from the same CI run (plotted by `bench/lane_eye.py` from the run folder):
+The read eye at tt, at the trained tap with both aggressors switching, from the CI run of commit 9bb79d4 (plotted by `bench/lane_eye.py` from the run folder):
 
 ![read eye at tt](doc/read_eye_tt.png)
 
