@@ -223,7 +223,7 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R32
      - CI took 105 of its 120 minutes before the layout and the flow were added.
      - blocker
-     - The read deck starts settled (supplies, bias, VREF, the channel and the logic inputs at their values) and runs its 128 bits in two decks side by side; the alignment words left with the search; the lane timeline was trimmed; bench blocks and bench lane share one set of block runs a corner in a sign-off run, and those runs go in three branches balanced on their CPU times (lane-cost and block bench notes). In the CI run of commit bb902e4, with eight cores and nothing else running, ``signoff run`` took 53.5 minutes (spec 40, faults 13) and the whole ``.ci/run`` 57, before the layout and the flow. The tap gates' second flop stage (R33) then took it to 62.6 minutes (spec 48, faults 15, CI run of commit 4b5febf), after the clock path block run dropped its operating point and the DLL and cell decks took a 15-device tap load in place of the 42-device gate (clock path start and tap load notes); over the 60. The read deck and the clock path block run then took whole tap gates only on the taps that their muxes pass and the tap load cell on the rest (2,307 to 2,523 devices in the read deck against 3,009; lane-cost note): in the CI run of commit 9bb79d4 ``signoff run`` took 38.2 minutes (spec 30, faults 8) and the whole ``.ci/run`` 40, before the layout and the flow.
+     - The read deck starts settled (supplies, bias, VREF, the channel and the logic inputs at their values) and runs its 128 bits in two decks side by side; the alignment words left with the search; the lane timeline was trimmed; bench blocks and bench lane share one set of block runs a corner in a sign-off run, and those runs go in three branches balanced on their CPU times (lane-cost and block bench notes). In the CI run of commit bb902e4, with eight cores and nothing else running, ``signoff run`` took 53.5 minutes (spec 40, faults 13) and the whole ``.ci/run`` 57, before the layout and the flow. The tap gates' second flop stage (R33) then took it to 62.6 minutes (spec 48, faults 15, CI run of commit 4b5febf), after the clock path block run dropped its operating point and the DLL and cell decks took a 15-device tap load in place of the 42-device gate (clock path start and tap load notes); over the 60. The read deck and the clock path block run then took whole tap gates only on the taps that their muxes pass and the tap load cell on the rest (2,307 to 2,523 devices in the read deck against 3,009; lane-cost note): in the CI run of commit 9bb79d4 ``signoff run`` took 38.2 minutes (spec 30, faults 8) and the whole ``.ci/run`` 40, before the layout and the flow. With the tracking run at four wander phases and 26 logic bench cases it took 45.2 minutes in the CI run of commit 640ba63 (spec 36, faults 9, with a low-priority job beside it for half the run).
      - The per-bench times of the CI run in the lane-cost note and the README.
    * - R33
      - The tap mux's MTBF assumed a random enable phase, but CK250 and the taps both come from RCK.
