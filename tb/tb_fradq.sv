@@ -396,6 +396,16 @@ module tb_fradq;
     if (total > 0) miss($sformatf("PRBS_ERR counters hold %0d errors", total));
   endtask
 
+  // PRBS31 READS UNDER TRACKING
+  task automatic read_prbs31(int words);
+    use_prbs31 = 1;
+    control = 32'h2 | 32'h4 | 32'h8;           // tracking, checker on PRBS31
+    apb_write(8'h00, control);
+    read_for(words);
+    check_reads(words - 100);
+    check_prbs_counters();
+  endtask
+
   // MASTER LINE
   // The line is sampled on every RCK edge, because a dither of one RCK cycle aliases at CK125.
   localparam int TRACK_WORDS = 125000;   // 1e6 bits a bit
@@ -630,12 +640,7 @@ module tb_fradq;
       else begin
         set_tracking(1);
         clear_taps_seen();
-        use_prbs31 = 1;
-        control = 32'h2 | 32'h4 | 32'h8;           // tracking, checker on PRBS31
-        apb_write(8'h00, control);
-        read_for(3000);
-        check_reads(2900);
-        check_prbs_counters();
+        read_prbs31(3000);
         for (int b = 0; b < BITS; b++) begin
           data_seen = {data_seen, b > 0 ? "," : "", taps_seen(b, 1)};
           edge_seen = {edge_seen, b > 0 ? "," : "", taps_seen(b, 0)};
@@ -696,12 +701,7 @@ module tb_fradq;
       wait_training(400);
       if (!train_done || train_fail) miss("training did not finish");
       else begin
-        use_prbs31 = 1;
-        control = 32'h2 | 32'h4 | 32'h8;           // tracking, checker on PRBS31
-        apb_write(8'h00, control);
-        read_for(20000);
-        check_reads(19900);
-        check_prbs_counters();
+        read_prbs31(20000);
       end
       finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
     end
