@@ -199,7 +199,7 @@ On the block bench parameters of the last CI run at each corner (``tb/run_logic.
      - 127.92
 
 Every phase compared 8,000,192 bits.
-At ff_cold the target printed only ``drv_pd_code`` and exited non-zero, because training failed at 90 degrees with no common VREF code.
+At ff_cold training failed at 90 degrees with no common VREF code. A phase that does not train prints every figure at a value that fails its row (``train_us = 400``, the bench's whole wait, ``track_errors = 8000000``, every planned bit counted wrong, ``track_bits = 0`` and both eye figures 0), so at ff_cold the target printed ``train_us = 400``, ``track_errors = 8000000``, ``track_bits = 0``, ``xtalk_eye_ratio = -0.2199`` and ``eye_mv = -58.5`` and exited 0, in the run above and in the CI run of commit 640ba63.
 The tracking attempts note gives these runs bit by bit, with the earlier versions of the scan, and the frozen-tap scan at tt for comparison (540, 3608, training failed and 4848 errors).
 
 Results
