@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 import characterise as ch  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
-MODEL_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
-                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps"]
+MODEL_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "vref_edge_code",
+                 "data_tap_mean", "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps", "lost_halves"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 

@@ -15,6 +15,7 @@ module fradq_model (
   input  logic         rx_rst,
   input  logic         odt_en,
   input  logic [5:0]   vref_code,
+  input  logic [5:0]   vref_edge_code,
   output logic [31:0]  rx_data,
   output logic [31:0]  rx_edge,
   // write path
@@ -244,6 +245,47 @@ module fradq_model (
     eye_samples[lane]++;
   endfunction
 
+  // SCAN TRACE
+  // While trace_on is set, each data sample's instant less its bit centre is followed across the
+  // bit boundaries without wrapping, so a range beyond half a UI shows a boundary crossed.
+  bit  trace_on;
+  bit  trace_started [8];
+  real trace_low [8], trace_high [8], trace_last [8], trace_phase [8];
+
+  initial begin
+    trace_on = 0;
+    clear_trace();
+  end
+
+  function automatic void clear_trace();
+    for (int b = 0; b < 8; b++) begin
+      trace_started[b] = 0;
+      trace_low[b] = 1e9;
+      trace_high[b] = -1e9;
+    end
+  endfunction
+
+  function automatic void add_trace(int lane, real t);
+    real from_start = t - u_memory.offset_ps(lane, t);
+    real phase = from_start - UI * ($floor(from_start / UI) + 0.5);
+    real change;
+    if (!trace_started[lane]) begin
+      trace_started[lane] = 1;
+      trace_phase[lane] = phase;
+    end else begin
+      change = phase - trace_last[lane];
+      trace_phase[lane] += change - UI * $floor(change / UI + 0.5);
+    end
+    trace_last[lane] = phase;
+    if (trace_phase[lane] < trace_low[lane]) trace_low[lane] = trace_phase[lane];
+    if (trace_phase[lane] > trace_high[lane]) trace_high[lane] = trace_phase[lane];
+  endfunction
+
+  // DATA SAMPLER FAULT
+  // A testbench sets data_wrong to invert every data decision while it is set.
+  bit data_wrong;
+  initial data_wrong = 0;
+
   // The memory side's bit whose window at the slice pad holds instant t; with a half UI added, the bit
   // after the nearest boundary.
   function automatic longint bit_at(int lane, real t, real shift);
@@ -254,7 +296,7 @@ module fradq_model (
   // Samples are taken on the falling RCK edge from the mux edges found on the rising one.
   for (genvar b = 0; b < 8; b++) begin : bits
     real             tap_ps [15];
-    real             vref_v;
+    real             vref_v, vref_edge_v;
     int              data_count, edge_count;
     real             data_edges [2];
     real             edge_edges [2];
@@ -265,7 +307,7 @@ module fradq_model (
                                              .tap_ps, .count(data_count), .edge_ps(data_edges));
     tap_mux #(.BIT(b), .EDGE(1)) u_edge_mux (.rck, .ck250, .sel(rx_sel_e[b * 15 +: 15]), .cycle_ps,
                                              .tap_ps, .count(edge_count), .edge_ps(edge_edges));
-    vref #(.BIT(b)) u_vref (.rck, .vref_code, .vref_v);
+    vref #(.BIT(b)) u_vref (.rck, .vref_code, .vref_edge_code, .vref_v, .vref_edge_v);
     sampler #(.BIT(b), .EDGE(0)) u_data_sampler ();
     sampler #(.BIT(b), .EDGE(1)) u_edge_sampler ();
     deserialiser #(.BIT(b)) u_deser (.ck250, .rx_rst, .cycle(divided_cycle), .data_word(rx_data[b * 4 +: 4]),
@@ -277,13 +319,14 @@ module fradq_model (
       for (int i = 0; i < edge_count && i < 2; i++) begin
         automatic real t = u_edge_sampler.instant_ps(edge_edges[i]);
         automatic real v = slice_pad_v(b, t) + u_channel.noise_v(noise_state);
-        u_deser.add_edge(t, u_edge_sampler.decide(v, vref_v), bit_at(b, t, 0.5));
+        u_deser.add_edge(t, u_edge_sampler.decide(v, vref_edge_v), bit_at(b, t, 0.5));
       end
       if (data_count == 1) begin
         automatic real t = u_data_sampler.instant_ps(data_edges[0]);
         automatic real v = slice_pad_v(b, t) + u_channel.noise_v(noise_state);
         if (eye_on) add_eye(b, t);
-        u_deser.add_data(t, u_data_sampler.decide(v, vref_v), bit_at(b, t, 0.0), rx_sel_d[b * 15 +: 15],
+        if (trace_on) add_trace(b, t);
+        u_deser.add_data(t, u_data_sampler.decide(v, vref_v) ^ data_wrong, bit_at(b, t, 0.0), rx_sel_d[b * 15 +: 15],
                          rx_sel_e[b * 15 +: 15]);
       end else if (u_deser.released)
         fail($sformatf("data mux %0d", b), $sformatf("%0d sampling edges in one RCK cycle", data_count));

@@ -13,7 +13,8 @@ module memory_side (
   logic [7:0]      read_bits [longint];          // lanes by bit index at the pad
   logic [7:0]      sent [256];                   // last bits sent, by index modulo 256
   longint          sent_index [256];
-  longint unsigned state;
+  longint unsigned state, pattern_state;
+  bit              no_pattern;                   // set by a testbench: random bits in place of PRBS7
   logic [7:0]      captured [$];                 // write bits as received, lanes by bit
   int              capture_errors;
 
@@ -34,6 +35,8 @@ module memory_side (
       if (seeds[b] != $rtoi(seeds[b]) || prbs7[b] == 0 || seeds[b] > 127) stop("prbs7_seed must be 1 to 127");
     end
     state = seed_for(5, 0);
+    pattern_state = seed_for(5, 1);
+    no_pattern = 0;
     foreach (sent_index[i]) sent_index[i] = -1;
     capture_errors = 0;
   end
@@ -55,7 +58,7 @@ module memory_side (
     for (int b = 0; b < 8; b++)
       case (mem_train)
         2'd1: begin
-          lanes[b] = prbs7[b][6];
+          lanes[b] = no_pattern ? uniform(pattern_state) < 0.5 : prbs7[b][6];
           prbs7[b] = {prbs7[b][5:0], prbs7[b][6] ^ prbs7[b][5]};
         end
         2'd2: lanes[b] = ALIGNMENT_WORD[(m % 8 + 8) % 8];

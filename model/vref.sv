@@ -1,9 +1,11 @@
-// VREF ladder by code and one bit's first-order filter.
+// VREF ladder by code and one bit's first-order filters, data and edge sampler.
 `timescale 1ps/1fs
 module vref #(parameter int BIT = 0) (
   input  logic       rck,
   input  logic [5:0] vref_code,
-  output real        vref_v
+  input  logic [5:0] vref_edge_code,
+  output real        vref_v,
+  output real        vref_edge_v
 );
   import fradq_params::*;
 
@@ -25,11 +27,16 @@ module vref #(parameter int BIT = 0) (
     if (tau_ns <= 0) stop("vref_tau_ns must be positive");
     keep = $exp(-UI * 1e-3 / tau_ns);
     vref_v = level_v(vref_code === 'x ? 6'd32 : vref_code);
+    vref_edge_v = level_v(vref_edge_code === 'x ? 6'd32 : vref_edge_code);
   end
 
+  // Both filters update in one process. A second instance changed the model's figures through
+  // the channel's dependence on the order of its callers.
   always @(posedge rck) begin
     if ($isunknown(vref_code)) fail($sformatf("vref %0d", BIT), "code unknown");
     else vref_v <= level_v(vref_code) + (vref_v - level_v(vref_code)) * keep;
+    if ($isunknown(vref_edge_code)) fail($sformatf("edge vref %0d", BIT), "code unknown");
+    else vref_edge_v <= level_v(vref_edge_code) + (vref_edge_v - level_v(vref_edge_code)) * keep;
   end
 
 endmodule

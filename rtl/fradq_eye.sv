@@ -80,7 +80,8 @@ module fradq_eye (
 
   // CHOICE
   // Each candidate offset is ranked by the smaller opening of itself and its earlier neighbour.
-  // Ties go to 0, then to -1. The scan runs under the edge loop, so every opening already holds
+  // Equal ranks go to the larger opening of the offset itself, where tracking will sample, and
+  // full ties to 0, then to -1. The scan runs under the edge loop, so every opening already holds
   // the loop's dither and tracking error, and a later neighbour would count the late side twice.
   // The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a
   // point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
@@ -88,11 +89,15 @@ module fradq_eye (
     smaller = a < b ? a : b;
   endfunction
 
-  logic [6:0] rank_minus, rank_zero, rank_plus;
+  logic [6:0]  rank_minus, rank_zero, rank_plus;
+  logic [13:0] key_minus, key_zero, key_plus;
 
   assign rank_minus = smaller(best_width[0], best_width[1]);
   assign rank_zero  = smaller(best_width[1], best_width[2]);
   assign rank_plus  = smaller(best_width[2], best_width[3]);
+  assign key_minus  = {rank_minus, best_width[1]};
+  assign key_zero   = {rank_zero, best_width[2]};
+  assign key_plus   = {rank_plus, best_width[3]};
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
@@ -101,13 +106,13 @@ module fradq_eye (
       vref_width    <= '0;
       opening       <= '0;
       no_eye        <= 1'b1;
-    end else if (rank_minus > rank_zero && rank_minus >= rank_plus) begin
+    end else if (key_minus > key_zero && key_minus >= key_plus) begin
       chosen_offset <= -3'sd1;
       vref_low      <= best_low[1];
       vref_width    <= best_width[1];
       opening       <= rank_minus;
       no_eye        <= best_width[1] == 7'd0;
-    end else if (rank_plus > rank_zero && rank_plus > rank_minus) begin
+    end else if (key_plus > key_zero && key_plus > key_minus) begin
       chosen_offset <= 3'sd1;
       vref_low      <= best_low[3];
       vref_width    <= best_width[3];

@@ -28,6 +28,7 @@ module fradq_logic #(parameter int BITS = 8) (
   output logic                 rx_rst,
   output logic                 odt_en,
   output logic [5:0]           vref_code,
+  output logic [5:0]           vref_edge_code,
   input  logic [BITS*4-1:0]    rx_data,
   input  logic [BITS*4-1:0]    rx_edge,
   // write path
@@ -77,7 +78,8 @@ module fradq_logic #(parameter int BITS = 8) (
   logic [4:0]  scan_words;
   logic [3:0]  state;
   logic [23:0] train_cycles;
-  logic [5:0]  zq_result, drv_code, vref_125;
+  logic [5:0]  zq_result, drv_code, vref_125, vref_edge_125;
+  logic        ref_fail;
   logic [BITS*20-1:0] tap_info;
   logic [BITS*24-1:0] prbs_errors;
   logic [BITS*23-1:0] eye_info;
@@ -89,7 +91,7 @@ module fradq_logic #(parameter int BITS = 8) (
     .cp_acquire, .cp_track, .cp_slow, .lock_reversals, .lock_window, .dll_timeout,
     .zq_low, .zq_high, .zq_settle,
     .dead_band, .hold_limit, .scan_settle, .scan_words, .vref_start,
-    .status({train_done, train_fail, cal_fail, dll_fail, locked}),
+    .status({ref_fail, train_done, train_fail, cal_fail, dll_fail, locked}),
     .state, .zq_result,
     .drv_pd_code(drv_code), .drv_pu_code(drv_code), .vref_code(vref_125),
     .train_cycles, .tap_info, .prbs_errors, .eye_info
@@ -97,11 +99,12 @@ module fradq_logic #(parameter int BITS = 8) (
 
   // SEQUENCER
   logic              zq_start, zq_busy;
-  logic              all_idle, all_held, all_aligned;
+  logic              all_idle, all_held, all_aligned, all_ref_locked;
+  logic              ref_search;
   logic [2:0]        tap_mode;
   logic              mean_clear, mean_run, divide_start, align_en;
   logic              rx_rst_125, odt_on;
-  logic              scan_active, scan_clear, scan_points, latch_trained, catch_up;
+  logic              scan_active, scan_clear, latch_trained, catch_up;
   logic signed [2:0] scan_offset;
   logic              tag_count, tag_last, tag_descending;
   logic [5:0]        tag_code;
@@ -115,14 +118,14 @@ module fradq_logic #(parameter int BITS = 8) (
     .cp_acquire, .cp_track, .cp_slow, .lock_reversals, .lock_window, .dll_timeout,
     .dll_rst, .dll_force_slow, .dll_cp_code, .locked, .dll_fail,
     .zq_start, .zq_busy,
-    .all_idle, .all_held, .all_aligned,
+    .all_idle, .all_held, .all_aligned, .all_ref_locked,
     .tap_mode, .mean_clear, .mean_run, .divide_start, .align_en,
     .mem_train, .rx_rst(rx_rst_125), .odt_on,
     .scan_settle, .scan_words, .vref_start, .eye_fail, .eye_vref,
-    .scan_active, .scan_clear, .scan_points, .scan_offset,
+    .scan_active, .scan_clear, .scan_offset,
     .tag_count, .tag_last, .tag_code, .tag_offset, .tag_descending,
-    .latch_trained, .catch_up, .vref_code(vref_125),
-    .train_done, .train_fail, .state, .train_cycles
+    .latch_trained, .catch_up, .ref_search, .vref_code(vref_125), .vref_edge_code(vref_edge_125),
+    .train_done, .train_fail, .ref_fail, .state, .train_cycles
   );
 
   // ZQ CALIBRATION
@@ -144,7 +147,7 @@ module fradq_logic #(parameter int BITS = 8) (
   assign read_word = read_line[READ_DELAY-1];
 
   // PER BIT
-  logic [BITS-1:0] idle, held, aligned, no_eye;
+  logic [BITS-1:0] idle, held, aligned, no_eye, ref_locked;
   logic [BITS*8-1:0] data_words, tx_words;
   logic [5:0]  vref_low   [BITS];
   logic [6:0]  vref_width [BITS];
@@ -169,11 +172,11 @@ module fradq_logic #(parameter int BITS = 8) (
       .mode(tap_mode),
       .data_word, .edge_word, .data_before,
       .word_ok(tap_mode == MODE_TRACK && !catch_up ? read_word : 1'b1),
-      .word_error(word_error && scan_points),
+      .ref_search,
       .dead_band, .hold_limit,
       .mean_clear, .mean_run, .divide_start,
       .scan_offset, .chosen_offset, .latch_trained,
-      .held(held[b]), .idle(idle[b]),
+      .held(held[b]), .idle(idle[b]), .ref_locked(ref_locked[b]),
       .data_tap, .edge_tap, .trained_tap,
       .sel_data(rx_sel_d[b*15 +: 15]), .sel_edge(rx_sel_e[b*15 +: 15])
     );
@@ -203,6 +206,10 @@ module fradq_logic #(parameter int BITS = 8) (
   assign all_idle    = &idle;
   assign all_held    = &held;
   assign all_aligned = &aligned;
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) all_ref_locked <= 1'b0;
+    else all_ref_locked <= &ref_locked;
 
   // COMMON VREF
   // One code serves every bit, so it is the middle of the codes that are error-free on all of them.
@@ -242,15 +249,17 @@ module fradq_logic #(parameter int BITS = 8) (
   // CK250 OUTPUTS
   always_ff @(posedge ck250 or negedge rst250_n)
     if (!rst250_n) begin
-      rx_rst      <= 1'b1;
-      vref_code   <= 6'd32;
-      drv_pd_code <= 6'd34;
-      drv_pu_code <= 6'd34;
+      rx_rst         <= 1'b1;
+      vref_code      <= 6'd32;
+      vref_edge_code <= 6'd32;
+      drv_pd_code    <= 6'd34;
+      drv_pu_code    <= 6'd34;
     end else begin
-      rx_rst      <= rx_rst_125;
-      vref_code   <= vref_125;
-      drv_pd_code <= drv_code;
-      drv_pu_code <= drv_code;
+      rx_rst         <= rx_rst_125;
+      vref_code      <= vref_125;
+      vref_edge_code <= vref_edge_125;
+      drv_pd_code    <= drv_code;
+      drv_pu_code    <= drv_code;
     end
 
 `ifndef SYNTHESIS

@@ -10,7 +10,7 @@ module fradq_phase (
   input  logic [7:0]        edge_word,
   input  logic              data_before,
   input  logic              word_ok,
-  input  logic              word_error,     // checker flag at the scan's points, same word as the votes
+  input  logic              ref_search,     // scan lead-in: the PRBS7 reference locks on the data
   input  logic [3:0]        dead_band,
   input  logic [3:0]        hold_limit,
   // training mean
@@ -24,6 +24,7 @@ module fradq_phase (
   // status
   output logic              held,
   output logic              idle,
+  output logic              ref_locked,
   output logic [3:0]        data_tap,
   output logic [3:0]        edge_tap,
   output logic [3:0]        trained_tap,
@@ -254,14 +255,59 @@ module fradq_phase (
 
   assign idle = !moving && blank == 4'd0;
 
+  // PRBS7 REFERENCE
+  // In the eye scan the data sampler is wrong at many points, so the votes take their bits from a
+  // reference instead. It loads the received bits in the scan's lead-in, at the middle code and
+  // offset 0, until REF_CLEAN words in a row follow the sequence, and then runs free. An all-zero
+  // history follows the recurrence too, so it never counts as clean.
+  localparam int REF_CLEAN = 4;
+
+  logic [6:0]  ref_hist;                // last seven bits, index 6 newest
+  logic [14:0] ref_stream;
+  logic [7:0]  ref_word;
+  logic [2:0]  ref_clean;
+  logic        ref_match;
+
+  always_comb begin
+    ref_stream = {8'd0, ref_hist};
+    for (int i = 0; i < 8; i++) ref_stream[7 + i] = ref_stream[1 + i] ^ ref_stream[i];
+  end
+
+  assign ref_word  = ref_stream[14:7];
+  assign ref_match = ref_hist != 7'd0 && data_word == ref_word;
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      ref_hist   <= '0;
+      ref_clean  <= '0;
+      ref_locked <= 1'b0;
+    end else if (mode != MODE_SCAN) begin
+      ref_hist   <= data_word[7:1];
+      ref_clean  <= '0;
+      ref_locked <= 1'b0;
+    end else if (ref_locked) begin
+      ref_hist <= ref_word[7:1];
+    end else begin
+      ref_hist <= data_word[7:1];
+      if (ref_search && ref_match) begin
+        ref_clean <= ref_clean + 3'd1;
+        if (ref_clean == 3'(REF_CLEAN - 1)) ref_locked <= 1'b1;
+      end else
+        ref_clean <= '0;
+    end
+
   // VOTES
   // A transition whose edge sample equals the new bit is late (step down), the old bit early.
-  logic [7:0] prior, transition;
+  logic [7:0] vote_bits, prior, transition;
+  logic       vote_before, from_reference;
   logic [3:0] early_word, late_word;
   logic       word_counts;
 
-  assign prior     = {data_word[6:0], data_before};
-  assign transition = prior ^ data_word;
+  assign from_reference = mode == MODE_SCAN && ref_locked;
+  assign vote_bits      = from_reference ? ref_word : data_word;
+  assign vote_before    = from_reference ? ref_hist[6] : data_before;
+  assign prior          = {vote_bits[6:0], vote_before};
+  assign transition     = prior ^ vote_bits;
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
@@ -269,15 +315,15 @@ module fradq_phase (
       late_word   <= '0;
       word_counts <= 1'b0;
     end else begin
-      early_word  <= ones(transition & (edge_word ^ data_word));
-      late_word   <= ones(transition & ~(edge_word ^ data_word));
+      early_word  <= ones(transition & (edge_word ^ vote_bits));
+      late_word   <= ones(transition & ~(edge_word ^ vote_bits));
       word_counts <= loop_on && word_ok && blank == 4'd0 && !moving;
     end
 
   // VOTE WINDOW
   // Any word that cannot vote clears the partial window, so the tap holds through writes,
-  // idle and the settling after a step. A word that the checker flags at a scan point clears it
-  // too, because wrong data bits give wrong votes.
+  // idle and the settling after a step. Words that the checker flags in the scan still vote,
+  // because their votes come from the reference.
   logic [7:0] early_sum, late_sum, early_total, late_total;
   logic [4:0] words;
   logic       update;
@@ -292,7 +338,7 @@ module fradq_phase (
       update      <= 1'b0;
     end else begin
       update <= 1'b0;
-      if (!word_counts || moving || word_error) begin
+      if (!word_counts || moving) begin
         early_sum <= '0;
         late_sum  <= '0;
         words     <= '0;

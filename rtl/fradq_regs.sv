@@ -37,7 +37,7 @@ module fradq_regs #(
   output logic [4:0]         scan_words,
   output logic [5:0]         vref_start,
   // read-only
-  input  logic [4:0]         status,
+  input  logic [5:0]         status,
   input  logic [3:0]         state,
   input  logic [5:0]         zq_result,
   input  logic [5:0]         drv_pd_code,
@@ -91,7 +91,7 @@ module fradq_regs #(
           writable   = 1'b1;
         end
         ADDR_STATUS:
-          read_value = {20'd0, state, 3'd0, status};
+          read_value = {20'd0, state, 2'd0, status};
         ADDR_DLL_CFG: begin
           read_value = {dll_timeout, lock_window, lock_reversals, cp_slow, cp_track, cp_acquire};
           writable   = 1'b1;

@@ -26,6 +26,7 @@ module fradq_sequencer (
   input  logic              all_idle,
   input  logic              all_held,
   input  logic              all_aligned,
+  input  logic              all_ref_locked,   // registered
   output logic [2:0]        tap_mode,
   output logic              mean_clear,
   output logic              mean_run,
@@ -42,7 +43,6 @@ module fradq_sequencer (
   input  logic [5:0]        eye_vref,
   output logic              scan_active,
   output logic              scan_clear,
-  output logic              scan_points,      // VREF away from the middle code, words judged
   output logic signed [2:0] scan_offset,
   output logic              tag_count,
   output logic              tag_last,
@@ -51,10 +51,13 @@ module fradq_sequencer (
   output logic              tag_descending,
   output logic              latch_trained,
   output logic              catch_up,         // tracking votes on the training stream
+  output logic              ref_search,
   output logic [5:0]        vref_code,
+  output logic [5:0]        vref_edge_code,
   // status
   output logic              train_done,
   output logic              train_fail,
+  output logic              ref_fail,
   output logic [3:0]        state,
   output logic [23:0]       train_cycles
 );
@@ -119,7 +122,7 @@ module fradq_sequencer (
   logic        turned;
   logic [7:0]  window_count;
   logic [4:0]  reversals, reversals_needed;
-  logic        fail_dll;
+  logic        fail_dll, fail_ref;
   logic [5:0]  release_count;
 
   assign dll_limit        = {2'd0, (dll_timeout == 8'd0 ? 8'd1 : dll_timeout), 6'd0};
@@ -148,6 +151,7 @@ module fradq_sequencer (
   always_comb begin
     next     = state;
     fail_dll = 1'b0;
+    fail_ref = 1'b0;
     case (state)
       S_RESET:
         next = S_DLL_RESET;
@@ -180,8 +184,10 @@ module fradq_sequencer (
       S_ALIGN:
         if (all_aligned) next = S_SCAN;
         else if (timer >= 16'(MEM_SETTLE + ALIGN_TIMEOUT)) next = S_FAIL;
+      // Every bit's PRBS7 reference must have locked by the end of the lead-in.
       S_SCAN:
-        if (scan_step == SCAN_STEP && scan_timer >= 10'(STEP_TIMEOUT)) next = S_FAIL;
+        if (scan_step == SCAN_LEAD_IN && scan_timer == 10'(SCAN_LEAD - 1) && !all_ref_locked) fail_ref = 1'b1;
+        else if (scan_step == SCAN_STEP && scan_timer >= 10'(STEP_TIMEOUT)) next = S_FAIL;
         else if (scan_finished) next = eye_fail ? S_FAIL : S_FINISH;
       // Tracking first follows the edge on the training stream, because the wander can have
       // moved the edge up to two taps from the trained mean and read words may not come at once.
@@ -192,7 +198,7 @@ module fradq_sequencer (
         if (timer >= 16'd2 && all_idle) next = S_DLL_RESET;
       default: ;
     endcase
-    if (fail_dll) next = S_FAIL;
+    if (fail_dll || fail_ref) next = S_FAIL;
     if (train_start) next = S_RETURN;
   end
 
@@ -210,9 +216,11 @@ module fradq_sequencer (
       dll_fail     <= 1'b0;
       train_done   <= 1'b0;
       train_fail   <= 1'b0;
+      ref_fail     <= 1'b0;
       rx_rst       <= 1'b1;
       odt_on       <= 1'b0;
       vref_code    <= 6'd32;
+      vref_edge_code <= 6'd32;
       train_cycles <= '0;
     end else begin
       state    <= next;
@@ -248,12 +256,17 @@ module fradq_sequencer (
 
       if (next == S_DONE) train_done <= 1'b1;
       if (next == S_FAIL) train_fail <= 1'b1;
+      if (fail_ref) ref_fail <= 1'b1;
 
       if (state == S_SCAN) begin
         if (scan_finished) begin
           if (!eye_fail) vref_code <= eye_vref;
         end else vref_code <= scan_step == SCAN_DRAIN ? middle : scan_code;
       end else if (state < S_SCAN || state == S_RETURN) vref_code <= vref_start;
+
+      // The edge sampler stays at the lead-in's code from the scan on, at the transitions' crossing.
+      if (state == S_SCAN && scan_step == SCAN_LEAD_IN) vref_edge_code <= middle;
+      else if (state < S_SCAN || state == S_RETURN) vref_edge_code <= vref_start;
 
       if (state == S_RETURN || state == S_RESET) train_cycles <= '0;
       else if (state != S_DONE && state != S_FAIL && train_cycles != 24'hFF_FFFF)
@@ -264,6 +277,7 @@ module fradq_sequencer (
         dll_fail   <= 1'b0;
         train_done <= 1'b0;
         train_fail <= 1'b0;
+        ref_fail   <= 1'b0;
         odt_on     <= 1'b0;
       end
       if (state == S_RETURN && next == S_DLL_RESET) rx_rst <= 1'b1;
@@ -358,7 +372,7 @@ module fradq_sequencer (
   assign tag_offset     = offset_line[TAG_DELAY-1];
   assign scan_offset    = reacquire ? 3'sd0 : 3'(offset_index) - 3'sd2;
   assign scan_active    = state == S_SCAN;
-  assign scan_points    = state == S_SCAN && scan_step == SCAN_POINT;
+  assign ref_search     = state == S_SCAN && scan_step == SCAN_LEAD_IN;
   assign scan_clear     = state != S_SCAN && next == S_SCAN;
   assign latch_trained  = state == S_SCAN && scan_finished && !eye_fail;
 

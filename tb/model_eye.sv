@@ -10,7 +10,7 @@ module model_eye;
   logic         dll_rst = 1, dll_force_slow = 0, rx_rst = 1, odt_en = 1, tx_oe = 0, zq_en = 0;
   logic [3:0]   dll_cp_code = 4'd1;
   logic [119:0] rx_sel_d, rx_sel_e;
-  logic [5:0]   vref_code = 6'd32, drv_pd_code = 6'd34, drv_pu_code = 6'd34, zq_code = 6'd0;
+  logic [5:0]   vref_code = 6'd32, vref_edge_code = 6'd32, drv_pd_code = 6'd34, drv_pu_code = 6'd34, zq_code = 6'd0;
   logic [31:0]  rx_data, rx_edge, tx_data = '0;
   logic [1:0]   mem_train = 2'd1;
 

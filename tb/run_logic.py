@@ -49,14 +49,16 @@ LANE_SETTINGS = {
     "deser_release_phase": "0 0 0 0 0 0 0 0",
 }
 LANE_BIT = 2
-LANE_FIGURES = ["train_us", "drv_pd_code", "drv_pu_code", "vref_code", "lane_latency_ui", "lane_edge_slot",
-                f"data_tap{LANE_BIT}"]
+LANE_FIGURES = ["train_us", "drv_pd_code", "drv_pu_code", "vref_code", "vref_edge_code", "lane_latency_ui",
+                "lane_edge_slot", f"data_tap{LANE_BIT}"]
 EYE_LINE = re.compile(r"^tap (\d+) bit (\d) phase_ps = (\S+) eye_mv = (\S+) quiet_mv = (\S+) samples = (\d+)$")
-BLOCK_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "data_tap_mean",
-                 "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps"]
-# Figures taken at their worst over the phases; the rest come from the phase with the most errors.
+BLOCK_FIGURES = ["train_us", "track_errors", "track_bits", "drv_pd_code", "vref_code", "vref_edge_code",
+                 "data_tap_mean", "xtalk_eye_ratio", "dll_jitter_ps", "eye_mv", "dq_delay_ps", "lost_halves"]
+# Figures taken at their worst over the phases, or summed over them; the rest come from the phase
+# with the most errors.
 WORST_HIGH = ("train_us", "track_errors", "dll_jitter_ps")
 WORST_LOW = ("track_bits", "xtalk_eye_ratio", "eye_mv")
+SUMMED = ("lost_halves",)
 BLOCK_ASSUMPTIONS = {
     "noise_mv": "sampler input noise, rms",
     "data_jitter_ps": "memory side's data jitter, rms",
@@ -200,7 +202,8 @@ def run_lane(args):
 
 def worst_phase(runs):
     """The block figures over all phases: the worst of each figure in WORST_HIGH and WORST_LOW, the
-    others from the phase with the most errors (the lowest eye ratio among equals)."""
+    total of each in SUMMED, the others from the phase with the most errors (the lowest eye ratio
+    among equals)."""
     if not runs:
         raise ValueError("no phase gave figures")
     for phase, figures in runs.items():
@@ -221,6 +224,8 @@ def worst_phase(runs):
         result[name] = runs[max(number, key=lambda phase: number[phase][name])][name]
     for name in WORST_LOW:
         result[name] = runs[min(number, key=lambda phase: number[phase][name])][name]
+    for name in SUMMED:
+        result[name] = f"{sum(number[phase][name] for phase in number):g}"
     return worst, result
 
 
@@ -262,8 +267,8 @@ def run_blocks(args):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         outcomes = dict(zip(phases, pool.map(lambda phase: block_phase(args, phase), phases)))
     for phase, (figures, trained, failure) in outcomes.items():
-        shown = ", ".join(f"{name} {figures[name]}" for name in ("track_errors", "xtalk_eye_ratio", "vref_code")
-                          if name in figures)
+        shown = ", ".join(f"{name} {figures[name]}" for name in ("track_errors", "xtalk_eye_ratio", "vref_code",
+                                                                  "lost_halves", "train_us") if name in figures)
         untrained = "" if trained else ", training failed"
         print(f"wander phase {phase} deg: {shown or 'no figures'}{untrained}"
               f"{'' if failure is None else ', ' + failure}", file=sys.stderr)

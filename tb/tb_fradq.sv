@@ -22,7 +22,7 @@ module tb_fradq;
   logic [3:0]           dll_cp_code;
   logic [BITS*15-1:0]   rx_sel_d, rx_sel_e;
   logic                 rx_rst, odt_en, tx_oe, zq_en, zq_cmp;
-  logic [5:0]           vref_code, drv_pd_code, drv_pu_code, zq_code;
+  logic [5:0]           vref_code, vref_edge_code, drv_pd_code, drv_pu_code, zq_code;
   logic [BITS*4-1:0]    rx_data, rx_edge, tx_data;
   logic                 locked, dll_fail, cal_fail, train_fail, train_done;
 
@@ -30,7 +30,7 @@ module tb_fradq;
 
   fradq_model u_model (
     .ck125, .ck250, .dll_rst, .dll_force_slow, .dll_cp_code, .dll_pd, .dll_pd3,
-    .rx_sel_d, .rx_sel_e, .rx_rst, .odt_en, .vref_code, .rx_data, .rx_edge,
+    .rx_sel_d, .rx_sel_e, .rx_rst, .odt_en, .vref_code, .vref_edge_code, .rx_data, .rx_edge,
     .tx_data, .tx_oe, .drv_pd_code, .drv_pu_code, .zq_en, .zq_code, .zq_cmp, .mem_train
   );
 
@@ -240,7 +240,7 @@ module tb_fradq;
   // DLL START-UP
   // Cycle counts are taken from values sampled at each ck125 edge, so a state's first cycle is
   // the edge after the one that entered it.
-  longint    cycle, acquire_cycle, check_cycle, fail_cycle;
+  longint    cycle, acquire_cycle, check_cycle, fail_cycle, fail_cycle_any;
   int        fail_from;
   int        counter_changes;           // rise counter's top bit during acquisition
   bit        locked_seen, zq_seen;
@@ -252,6 +252,7 @@ module tb_fradq;
     acquire_cycle = -1;
     check_cycle = -1;
     fail_cycle = -1;
+    fail_cycle_any = -1;
     fail_from = -1;
     locked_seen = 0;
     zq_seen = 0;
@@ -269,7 +270,10 @@ module tb_fradq;
       check_cycle = cycle;
       line_at_check = u_model.line_ps;
     end
-    if (u_logic.state == 4'd14 && previous_state != 4'd14 && fail_from < 0) fail_from = previous_state;
+    if (u_logic.state == 4'd14 && previous_state != 4'd14 && fail_from < 0) begin
+      fail_from = previous_state;
+      fail_cycle_any = cycle;
+    end
     if (dll_fail === 1'b1 && fail_cycle < 0) fail_cycle = cycle;
     if (u_logic.state == 4'd3 && u_logic.pd_count_sync != count_top_last) counter_changes++;
     count_top_last = u_logic.pd_count_sync;
@@ -389,11 +393,13 @@ module tb_fradq;
   task automatic check_prbs_counters();
     logic [31:0] value;
     int          total = 0;
+    string       by_bit = "";
     for (int b = 0; b < BITS; b++) begin
       apb_read(8'h40 + 8'(4 * b), value);
       total += value;
+      by_bit = {by_bit, b > 0 ? "," : "", $sformatf("%0d", value)};
     end
-    if (total > 0) miss($sformatf("PRBS_ERR counters hold %0d errors", total));
+    if (total > 0) miss($sformatf("PRBS_ERR counters hold %0d errors (%s by bit)", total, by_bit));
   endtask
 
   // PRBS31 READS UNDER TRACKING
@@ -448,8 +454,9 @@ module tb_fradq;
 
   // SCAN RESULT
   // The blocks case prints each bit's openings over the scanned offsets, lowest offset first.
+  // +scan prints them, and the scan trace below, in any case.
   bit show_scan;
-  initial show_scan = 0;
+  initial show_scan = $test$plusargs("scan");
 
   for (genvar g = 0; g < BITS; g++) begin : g_scan
     always @(posedge train_done) if (show_scan) begin
@@ -459,6 +466,102 @@ module tb_fradq;
       $display("bit %0d: openings %s codes, offset %0d, centre %0d, trained tap %0d", g, widths,
                u_logic.g_bit[g].chosen_offset, u_logic.g_bit[g].u_phase.centre, u_logic.g_bit[g].trained_tap);
     end
+  end
+
+  // SCAN TRACE
+  // In every half of the eye scan each bit's edge position is followed here and its data instants
+  // in the model. A half is lost when the instants cross a bit boundary while the edge position
+  // moves one tap or less, which is a loop that no longer follows the wander.
+  localparam int SCAN_HALVES = 10;
+  localparam logic [3:0] STATE_SCAN = 4'd11;
+  localparam logic [1:0] SCAN_POINT = 2'd2;
+
+  bit                show_trace, in_half;
+  int                halves_traced, lost_halves, half_offset;
+  int                lost_at_offset [5];
+  bit                half_down;
+  logic signed [5:0] edge_now [BITS];
+  int                edge_low [BITS], edge_high [BITS];
+
+  for (genvar g = 0; g < BITS; g++) begin : g_trace
+    assign edge_now[g] = u_logic.g_bit[g].u_phase.edge_pos;
+  end
+
+  initial begin
+    show_trace = $test$plusargs("scan");
+    in_half = 0;
+    halves_traced = 0;
+    lost_halves = 0;
+    foreach (lost_at_offset[o]) lost_at_offset[o] = 0;
+  end
+
+  function automatic void end_half();
+    for (int b = 0; b < BITS; b++) begin
+      automatic real low = u_model.trace_low[b], high = u_model.trace_high[b];
+      automatic bit  sampled = u_model.trace_started[b];
+      automatic bit  lost = !sampled || ((low < -0.5 * UI || high >= 0.5 * UI) && edge_high[b] - edge_low[b] <= 1);
+      if (lost) begin
+        lost_halves++;
+        lost_at_offset[half_offset]++;
+      end
+      if (show_trace)
+        $display("scan bit %0d offset %0d %s: edge %0d to %0d, data %0.0f to %0.0f ps from the bit centre%s", b,
+                 half_offset - 2, half_down ? "down" : "up", edge_low[b], edge_high[b], sampled ? low : 0,
+                 sampled ? high : 0, lost ? ", lost" : "");
+    end
+    halves_traced++;
+  endfunction
+
+  always @(posedge ck125) begin
+    automatic bit now_in = u_logic.state == STATE_SCAN && u_logic.u_sequencer.scan_step == SCAN_POINT;
+    if (now_in && !in_half) begin
+      u_model.clear_trace();
+      u_model.trace_on = 1;
+      half_offset = int'(u_logic.u_sequencer.offset_index);
+      half_down = u_logic.u_sequencer.half;
+      for (int b = 0; b < BITS; b++) begin
+        edge_low[b] = edge_now[b];
+        edge_high[b] = edge_now[b];
+      end
+    end
+    if (now_in)
+      for (int b = 0; b < BITS; b++) begin
+        if (edge_now[b] < edge_low[b]) edge_low[b] = edge_now[b];
+        if (edge_now[b] > edge_high[b]) edge_high[b] = edge_now[b];
+      end
+    if (!now_in && in_half) begin
+      u_model.trace_on = 0;
+      end_half();
+    end
+    in_half = now_in;
+  end
+
+  // Halves that were not traced count as lost, so an untrained run never shows none.
+  function automatic int lost_figure(bit trained);
+    return trained ? lost_halves + BITS * (SCAN_HALVES - halves_traced) : BITS * SCAN_HALVES;
+  endfunction
+
+  // SCAN FAULTS
+  // Cases invert the data sampler at chosen scan points (one offset, or codes outside a range for
+  // each offset), or let the memory side send random bits from the scan on. The code is taken at
+  // the model's port, so that a point's first inverted words fall in its settling cycles.
+  int  wrong_offset;
+  bit  limit_codes, pattern_fault;
+  int  code_low [5], code_high [5];
+
+  initial begin
+    wrong_offset = -1;
+    limit_codes = 0;
+    pattern_fault = 0;
+  end
+
+  always @(posedge ck125) begin
+    automatic bit point = u_logic.state == STATE_SCAN && u_logic.u_sequencer.scan_step == SCAN_POINT;
+    automatic int index = int'(u_logic.u_sequencer.offset_index);
+    automatic int code = int'(vref_code);
+    u_model.data_wrong = point && (index == wrong_offset
+                                   || (limit_codes && (code < code_low[index] || code > code_high[index])));
+    if (pattern_fault && u_logic.state == STATE_SCAN) u_model.u_memory.no_pattern = 1;
   end
 
   // CASES
@@ -849,11 +952,88 @@ module tb_fradq;
                             accesses, errors_missing, nonzero_reads, mapped_addresses.size(), changed, start_pulses, clear_pulses));
     end
 
+    // The data sampler is wrong at every point of offset +1, the offset that the nominal set chooses,
+    // under wander. The loop votes from the PRBS7 reference and must keep its edge through it.
+    else if (case_name == "scan_wrong_offset") begin
+      string offsets = "";
+      wrong_offset = 3;
+      show_trace = 1;
+      set_tracking(1);
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      if (halves_traced != SCAN_HALVES) miss($sformatf("%0d scan halves traced, not %0d", halves_traced, SCAN_HALVES));
+      if (lost_halves > 0)
+        miss($sformatf("%0d halves lost, %0d of them at the wrong offset", lost_halves, lost_at_offset[wrong_offset]));
+      for (int b = 0; b < BITS; b++) begin
+        apb_read(8'h20 + 8'(4 * b), value);
+        offsets = {offsets, b > 0 ? "," : "", $sformatf("%0d", $signed(value[19:16]))};
+        if ($signed(value[19:16]) == 1) miss($sformatf("bit %0d chose the offset whose points were all wrong", b));
+      end
+      if (train_done && !train_fail) begin
+        read_for(2000);
+        check_reads(1900);
+      end
+      finish_case($sformatf("lost_halves=%0d lost_at_wrong_offset=%0d offsets=%s train_us=%0.1f %s", lost_halves,
+                            lost_at_offset[wrong_offset], offsets, train_us, read_figures()));
+    end
+
+    // Error-free codes limited by offset to 6 at -2, -1, 0 and +2 and 12 at +1: offsets 0 and +1
+    // both rank 6, and +1 must win on its own opening.
+    else if (case_name == "scan_rank_tie") begin
+      string offsets = "", widths = "", openings = "";
+      int    wrong = 0;
+      limit_codes = 1;
+      foreach (code_low[o]) begin
+        code_low[o] = o == 3 ? 27 : 30;
+        code_high[o] = o == 3 ? 38 : 35;
+      end
+      wait_training(400);
+      if (!train_done || train_fail) miss("training did not finish");
+      for (int b = 0; b < BITS; b++) begin
+        apb_read(8'h20 + 8'(4 * b), value);
+        offsets = {offsets, b > 0 ? "," : "", $sformatf("%0d", $signed(value[19:16]))};
+        if ($signed(value[19:16]) != 1) wrong++;
+        apb_read(8'h60 + 8'(4 * b), value);
+        widths = {widths, b > 0 ? "," : "", $sformatf("%0d", value[14:8])};
+        openings = {openings, b > 0 ? "," : "", $sformatf("%0d", value[22:16])};
+        if (value[14:8] != 7'd12 || value[22:16] != 7'd6)
+          miss($sformatf("bit %0d width %0d and opening %0d, not 12 and 6", b, value[14:8], value[22:16]));
+      end
+      if (wrong > 0) miss($sformatf("%0d bits did not choose +1", wrong));
+      finish_case($sformatf("offsets=%s widths=%s openings=%s vref_code=%0d train_us=%0.1f", offsets, widths, openings,
+                            vref_code, train_us));
+    end
+
+    // The memory side sends random bits from the scan on, so no bit's PRBS7 reference can lock.
+    else if (case_name == "ref_no_lock") begin
+      longint scan_cycle = -1;
+      pattern_fault = 1;
+      while (!train_done && !train_fail && $realtime - reset_release_ps < 400e6) begin
+        @(posedge ck125);
+        if (u_logic.state == STATE_SCAN && scan_cycle < 0) scan_cycle = cycle;
+      end
+      train_us = ($realtime - reset_release_ps) * 1e-6;
+      repeat (2) @(posedge ck125);
+      apb_read(8'h04, value);
+      if (!train_fail) miss("train_fail not set");
+      if (train_done) miss("train_done set");
+      if (!value[5]) miss("STATUS.ref_fail not set");
+      if (value[3] !== 1'b1) miss("STATUS.train_fail not set");
+      if (dll_fail || cal_fail) miss("dll_fail or cal_fail set");
+      if (fail_from != STATE_SCAN) miss($sformatf("training failed from state %0d, not from the scan", fail_from));
+      else if (scan_cycle < 0 || fail_cycle_any - scan_cycle < 126 || fail_cycle_any - scan_cycle > 131)
+        miss($sformatf("training failed %0d cycles into the scan, not at the end of its lead-in", fail_cycle_any - scan_cycle));
+      if (halves_traced > 0) miss($sformatf("%0d scan halves ran", halves_traced));
+      finish_case($sformatf("status=0x%02h train_fail=%0d fail_from=%0d scan_cycles=%0d after_us=%0.1f", value[7:0],
+                            train_fail, fail_from, fail_cycle_any - scan_cycle, train_us));
+    end
+
     // The block characterisation's run: tracking with PRBS31 reads on every bit, model figures.
     else if (case_name == "blocks") begin
       real tap_sum = 0, eye = 1e9, ratio = 1e9, shown_us;
       longint errors, bits;
       show_scan = 1;
+      show_trace = 1;
       set_tracking(1);
       wait_training(TRAIN_WAIT_US);
       // The code that the driver holds is printed whether training finishes or not.
@@ -907,11 +1087,13 @@ module tb_fradq;
       $display("track_errors = %0d", errors);
       $display("track_bits = %0d", bits);
       $display("vref_code = %0d", vref_code);
+      $display("vref_edge_code = %0d", vref_edge_code);
       $display("data_tap_mean = %0.3f", tap_sum / BITS);
       $display("xtalk_eye_ratio = %0.4f", ratio);
       $display("dll_jitter_ps = %0.3f", $sqrt(line_square / line_count - (line_sum / line_count) ** 2));
       $display("eye_mv = %0.1f", 1e3 * eye);
       $display("dq_delay_ps = %0.2f", u_model.u_channel.delay_ps);
+      $display("lost_halves = %0d", lost_figure(train_done && !train_fail));
       finish_case($sformatf("train_us=%0.1f taps=%s %s", train_us, tap_list(), read_figures()));
     end
 
@@ -927,6 +1109,7 @@ module tb_fradq;
         $display("drv_pd_code = %0d", drv_pd_code);
         $display("drv_pu_code = %0d", drv_pu_code);
         $display("vref_code = %0d", vref_code);
+        $display("vref_edge_code = %0d", vref_edge_code);
         $display("lane_latency_ui = %0d", u_model.bits[2].u_deser.lane_latency_ui());
         $display("lane_edge_slot = %0d", u_model.bits[2].u_deser.word0_edge_shift);
         read_for(500);

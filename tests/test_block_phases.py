@@ -9,10 +9,10 @@ sys.path.insert(0, str(ROOT / "tb"))
 import run_logic as rl  # noqa: E402
 
 
-def figures(errors, ratio, bits=1000192, train=101.5, eye=120.0, jitter=3.2, vref=30):
+def figures(errors, ratio, bits=1000192, train=101.5, eye=120.0, jitter=3.2, vref=30, lost=0):
     return {"train_us": str(train), "track_errors": str(errors), "track_bits": str(bits), "drv_pd_code": "34",
-            "vref_code": str(vref), "data_tap_mean": "9.000", "xtalk_eye_ratio": str(ratio),
-            "dll_jitter_ps": str(jitter), "eye_mv": str(eye), "dq_delay_ps": "857.70"}
+            "vref_code": str(vref), "vref_edge_code": "32", "data_tap_mean": "9.000", "xtalk_eye_ratio": str(ratio),
+            "dll_jitter_ps": str(jitter), "eye_mv": str(eye), "dq_delay_ps": "857.70", "lost_halves": str(lost)}
 
 
 def test_worst_phase_takes_each_figure_at_its_worst():
@@ -29,6 +29,14 @@ def test_worst_phase_takes_each_figure_at_its_worst():
     assert result["eye_mv"] == "90.0"
     assert result["dll_jitter_ps"] == "3.4"
     assert result["vref_code"] == "27"              # from the phase with the most errors
+
+
+def test_lost_halves_are_summed_over_the_phases():
+    runs = {"0": figures(0, 0.4, lost=2), "90": figures(5, 0.4), "180": figures(0, 0.4, lost=3),
+            "270": figures(0, 0.4)}
+    worst, result = rl.worst_phase(runs)
+    assert worst == "90"
+    assert result["lost_halves"] == "5"
 
 
 def test_equal_errors_go_to_the_lower_ratio():
@@ -71,8 +79,8 @@ def outcome(lines, errors=()):
 
 
 UNTRAINED = ["drv_pd_code = 34", "train_us = 400.00", "track_errors = 8000000", "track_bits = 0",
-             "vref_code = 32", "data_tap_mean = 9.125", "xtalk_eye_ratio = 0.0000", "dll_jitter_ps = 3.100",
-             "eye_mv = 0.0", "dq_delay_ps = 940.49",
+             "vref_code = 32", "vref_edge_code = 32", "data_tap_mean = 9.125", "xtalk_eye_ratio = 0.0000",
+             "dll_jitter_ps = 3.100", "eye_mv = 0.0", "dq_delay_ps = 940.49", "lost_halves = 80",
              "CASE blocks FAIL train_us=123.4 taps=9,12,8,12,9,13,9,13 read_words=0 | training did not finish"]
 
 
@@ -87,6 +95,7 @@ def test_an_untrained_phase_gives_failing_figures_and_no_run_failure():
     assert result["track_bits"] == "0"
     assert result["train_us"] == "400.00"
     assert result["xtalk_eye_ratio"] == "0.0000"
+    assert result["lost_halves"] == "80"
 
 
 def test_an_untrained_phase_with_assertions_fails():

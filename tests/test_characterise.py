@@ -250,11 +250,13 @@ track_errors = 0
 track_bits = 8000000
 drv_pd_code = 34
 vref_code = 33
+vref_edge_code = 32
 data_tap_mean = 9.1
 xtalk_eye_ratio = 0.81
 dll_jitter_ps = 3.2
 eye_mv = 402
 dq_delay_ps = 941.2
+lost_halves = 0
 """
 
 

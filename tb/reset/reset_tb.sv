@@ -37,7 +37,7 @@ module reset_tb;
   logic [3:0]          dll_cp_code;
   logic [BITS*15-1:0]  rx_sel_d, rx_sel_e;
   logic                rx_rst, odt_en;
-  logic [5:0]          vref_code;
+  logic [5:0]          vref_code, vref_edge_code;
   logic [BITS*4-1:0]   tx_data;
   logic                tx_oe;
   logic [5:0]          drv_pd_code, drv_pu_code;
@@ -48,13 +48,13 @@ module reset_tb;
   fradq_logic #(.BITS(BITS)) dut (.*);
 
   // UNKNOWN BITS
-  localparam int WIDTH = 32 + 2 + BITS*8 + 1 + 2 + 2 + 4 + 2*BITS*15 + 2 + 6 + BITS*4 + 1 + 12 + 1 + 6 + 5;
+  localparam int WIDTH = 32 + 2 + BITS*8 + 1 + 2 + 2 + 4 + 2*BITS*15 + 2 + 6 + 6 + BITS*4 + 1 + 12 + 1 + 6 + 5;
 
   logic [WIDTH-1:0] outputs, unknown_ever;
   int               checks = 0;
 
   assign outputs = {prdata, pready, pslverr, rd_data, rd_valid, mem_train, dll_rst, dll_force_slow,
-                    dll_cp_code, rx_sel_d, rx_sel_e, rx_rst, odt_en, vref_code, tx_data, tx_oe,
+                    dll_cp_code, rx_sel_d, rx_sel_e, rx_rst, odt_en, vref_code, vref_edge_code, tx_data, tx_oe,
                     drv_pd_code, drv_pu_code, zq_en, zq_code,
                     locked, dll_fail, cal_fail, train_fail, train_done};
 
