@@ -32,7 +32,7 @@ Blocks
      - per bit: 4:8 gearbox for data and edge words, word alignment
    * - ``fradq_phase``
      - both
-     - per bit: votes, edge loop, training mean, tap targets, steppers, one-hot enables
+     - per bit: PRBS7 reference, votes, edge loop, training mean, tap targets, steppers, one-hot enables
    * - ``fradq_prbs``
      - CK125
      - per bit: PRBS7/PRBS31 generator, self-synchronising checker, error counter
@@ -93,6 +93,7 @@ Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train
      After 64 cycles for the memory side to switch, each bit looks for the gearbox offset at which the word equals 8'h17, and keeps it after 16 matching words in a row.
      All bits must align within 1024 cycles.
    - The eye scan runs with ``mem_train`` = 1, the PRBS7 checker and the edge loop running (see below).
+     Every bit's PRBS7 reference must lock within the scan's 128-cycle lead-in, or training stops with ``ref_fail``.
      The trained data tap is the centre plus the chosen offset, clamped to 0..14.
 #. Static or tracking mode by ``CTRL.track_en``, and ``train_done`` rises.
    In tracking mode the loop first runs for 256 cycles on the PRBS7 stream, taking votes from every word, because by the end of the scan the wander can have carried the edge two taps from the trained mean and the first read words may come at once.
@@ -222,7 +223,7 @@ An update takes the votes of 16 words.
 After every step the votes of the next 7 cycles are discarded (``SETTLE``), because the new taps take that long to reach the aligned words.
 For a step up the old tap clocks for the last time on the 13th RCK edge after the CK125 edge that sets the pair, because the enable is dropped at the next CK125 edge, copied by CK250 four UI later and passed through the tap gate's two flop stages.
 Its decision is captured by the CK250 edge 28 UI after the step at the latest, reaches the history at the CK125 edge at 40 UI and the aligned word at 56 UI, so the first word counted, at 64 UI, holds only new-tap samples.
-At a scan point a word that the PRBS checker flags clears the window as well, because a wrong data bit gives a wrong vote.
+In the eye scan the bits come from the PRBS7 reference rather than the data sampler (see Eye scan), so words that the checker flags still vote.
 In tracking mode only words marked as read data count, except in the 256 cycles that end training.
 Any other word clears the partial window, so the tap holds through writes, turnarounds and idle.
 
@@ -242,11 +243,23 @@ The offset steps from -2 to +2, and each offset is scanned in two halves, from t
 At each code ``scan_settle`` cycles pass before ``scan_words`` words are checked.
 The scan's point markers are delayed by 7 cycles, so each point counts the error flags of words sampled at its own code and tap.
 
-Outside the eye every word is wrong, the votes are cleared and the loop cannot follow the wander, so after a half it can be off the edge.
-Every half therefore starts with 256 cycles at the middle code and offset 0, in which the loop votes without the checker's clear and finds the edge again, and the scan ends with the same 256 cycles before tracking starts.
+The data sampler is wrong at many points of the scan, so during the scan the loop takes its transitions and its old and new bits from a PRBS7 reference of its own.
+In the scan's 128-cycle lead-in, at the middle code and offset 0, the reference loads the received bits until four words in a row follow the PRBS7 recurrence, and from then on it runs free.
+An all-zero history never counts, because it follows the recurrence too.
+At the end of the lead-in every bit's reference must have locked, otherwise training stops in ``FAIL`` with ``ref_fail`` and ``train_fail``.
+A loop that cleared its votes on every flagged word went blind at the far codes of an offset and lost the edge under the 100 kHz wander, which moves it up to 1.3 taps a microsecond (design review, R35).
+
+The edge sampler has its own code, ``vref_edge_code``, which equals ``vref_code`` until the scan and stays at the lead-in's code from the scan on, in tracking too.
+The data slicer's VREF moves to far codes in the scan, and an edge sampler on the same threshold would leave the transitions' crossing and give the loop no votes.
+The trained common code can also lie low in the eye (27 in one trial at ff_cold), where the edge sampler would lose the edge in tracking.
+
+Every half still starts with 256 cycles at the middle code and offset 0, and the scan ends with the same 256 cycles before tracking starts.
+A trial without them saved 17 to 23 us of training but gave errors at ff_cold, whose cause was not found (design review, R35).
+
 For each bit and offset only the error-free run from the first code of each half counts, and the two runs join at the middle, because an error-free code further out cannot be told from one that the loop reached off its edge.
 The joined width is the opening at that offset.
-Each bit chooses the offset in -1..+1 whose smaller opening of itself and its earlier neighbour (one offset lower) is largest, with ties going to 0 and then to -1.
+Each bit chooses the offset in -1..+1 whose smaller opening of itself and its earlier neighbour (one offset lower) is largest.
+Equal ranks go to the offset with the larger opening of its own, where tracking will sample, and full ties to 0 and then to -1 (design review, R36).
 The later neighbour is left out, because under the running loop every opening already holds the loop's dither and tracking error, and its late side would be counted twice.
 The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
 Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.

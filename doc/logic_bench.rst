@@ -28,7 +28,7 @@ Written words are random unless a case gives its own.
 The testbench marks each one to the model at the write latency of the logic note (16 UI from the start of its ``wr_en`` cycle to the launch of bits 0 to 3), and the memory side captures the bits of marked words only, which must match the written words in order and in number.
 On every ``ck250`` edge ``tx_oe`` must be high exactly from one cycle before a word's first half to two cycles after its second half, and ``odt_en`` must be low wherever ``tx_oe`` is high.
 
-``+trace`` prints every sequencer state change.
+``+trace`` prints every sequencer state change, and ``+scan`` prints the eye scan's openings and its trace (below) in any case.
 
 Cases
 -----
@@ -108,6 +108,18 @@ Cases
      - nominal, skews alternating -0.25 and +0.25 UI so both neighbours of every bit run 0.5 UI from it, 0.25 UI wander at 100 kHz starting at the phase in the name
      - tracking mode, trains from reset, 20,000 words of PRBS31 reads
      - training done, no read bit error, PRBS_ERR all zero
+   * - ``scan_wrong_offset``
+     - nominal, 0.25 UI wander at 100 kHz from 90 degrees, every data decision inverted at every point of offset +1
+     - tracking mode, trains from reset, 2000 words of reads
+     - training done, ten scan halves traced and none lost, no bit chose +1, no read bit error
+   * - ``scan_rank_tie``
+     - nominal, data decisions inverted outside codes 30 to 35 at offsets -2, -1, 0 and +2 and outside 27 to 38 at +1
+     - static training from reset
+     - every bit chose +1 (offsets 0 and +1 both rank 6 codes), with a width of 12 codes and an opening of 6
+   * - ``ref_no_lock``
+     - nominal, the memory side sends random bits in place of PRBS7 from the eye scan on
+     - trains from reset
+     - ``train_fail`` and ``STATUS.ref_fail`` set, ``train_done``, ``dll_fail`` and ``cal_fail`` clear, failed from the scan 126 to 131 cycles after it began (the end of its lead-in), no scan half run
 
 The nominal case prints the training time from reset to ``train_done``.
 
@@ -117,6 +129,13 @@ The dither of ``dll_slow_dither`` changes the rise counter's top bit every 16 cy
 The first cycle of a DLL wait and the rise of ``dll_fail`` are taken from values sampled at the ``ck125`` edges, so a failure at the time-out of 1024 cycles reads 1025 cycles into the wait.
 ``apb_errors`` uses write values that would change a writable register if a partial decode aliased an error address onto it, and all ones would start a retrain through ``CTRL.train_start``.
 Because ``train_start`` and ``prbs_clear`` read 0, the case watches both outputs of the register block while the error accesses run.
+
+The scan faults are set by the testbench in the model at the sequencer's scan points: ``data_wrong`` inverts every data decision, and the memory side's ``no_pattern`` replaces its PRBS7 stream with random bits.
+The code of a point is taken at the model's ``vref_code`` port, so the first inverted words of a point fall in its ``scan_settle`` cycles, as a real code change does.
+
+Every case traces the eye scan.
+In each half the testbench follows every bit's edge position and the model follows its data sampling instants less the bit centre, unwrapped across the bit boundaries.
+A half is lost when the instants cross a bit boundary while the edge position moves one tap or less, because a loop that follows the 0.25 UI wander moves three to four taps in a half of about 10 us.
 
 The release phases of ``gearbox_random`` were drawn once from 0 to 3 with Python's ``random.seed(1)``, and they hold every phase.
 The case earlier gave each lane its own framing at the memory side (word phases 5 2 7 0 3 6 1 4), which no fixed latency can meet, because the logic finds only the latency modulo 8 UI.
@@ -144,9 +163,9 @@ The settings of the test are always set by the target and replace any in the fil
 At each of the four wander phases it trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits on every bit).
 The four runs go side by side, one process each (``PHASE_JOBS``, 4 unless given), because the phase at which training meets the wander decides what the eye scan sees, and one phase alone can pass where another fails.
 Each run takes about 75 CPU seconds.
-The target prints the settings of the test on stderr as estimates of the model, and one line a phase with its errors, eye ratio and VREF code.
+The target prints the settings of the test on stderr as estimates of the model, and one line a phase with its errors, eye ratio, VREF code, lost halves and training time.
 It then prints these model figures and exits non-zero when training fails at any phase, the model or the logic raises an assertion, or a line cannot be printed.
-``track_errors``, ``train_us`` and ``dll_jitter_ps`` are the highest over the phases, ``track_bits``, ``xtalk_eye_ratio`` and ``eye_mv`` the lowest, and the others come from the phase with the most errors:
+``track_errors``, ``train_us`` and ``dll_jitter_ps`` are the highest over the phases, ``track_bits``, ``xtalk_eye_ratio`` and ``eye_mv`` the lowest, ``lost_halves`` the total, and the others come from the phase with the most errors:
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +180,8 @@ It then prints these model figures and exits non-zero when training fails at any
      - driver code found by the logic's ZQ calibration
    * - ``vref_code``
      - common VREF code chosen by the eye scan
+   * - ``vref_edge_code``
+     - the edge sampler's VREF code
    * - ``data_tap_mean``
      - mean trained data tap over the bits
    * - ``xtalk_eye_ratio``
@@ -169,43 +190,49 @@ It then prints these model figures and exits non-zero when training fails at any
      - rms of the master line's tap-8 phase over the tracking run
    * - ``eye_mv``
      - eye height at the data slicer input with the aggressors switching
+   * - ``lost_halves``
+     - eye scan halves in which a bit's loop lost its edge, over all bits and phases (80 for a phase that does not train)
 
 The eye heights are those of the model note's eye figures, taken at every data sample of the tracking run, and both eye figures are the worst bit's.
-The log also gives, for every bit, both eye heights and the range of its sampling instants from the bit centre, and, once training is done, the scan's opening at each offset in codes with the chosen offset, the centre and the trained tap.
-On the block bench parameters of the last CI run at each corner (``tb/run_logic.py --blocks``, model), with the logic of this note and three phases at a time:
+The log also gives a line for every bit and scan half, with the range of the edge position in taps and of the data sampling instants from the bit centre, and for every bit both eye heights and the range of its sampling instants from the bit centre, and, once training is done, the scan's opening at each offset in codes with the chosen offset, the centre and the trained tap.
+On the block parameters of single-bench sign-off runs of bench blocks at each corner on commit bfaaad4 (``make -C tb blocks``, model), with the logic of this note and four phases side by side:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - ``track_errors`` at 0, 90, 180, 270 degrees
+     - ``lost_halves``
      - ``xtalk_eye_ratio``, worst phase
      - ``eye_mv``, worst phase
      - ``train_us``, longest
    * - tt
      - 0, 0, 0, 0
-     - 0.2716
-     - 70.2
-     - 127.78
+     - 0
+     - 0.3777
+     - 96.6
+     - 127.71
    * - ss_hot
      - 0, 0, 0, 0
-     - 0.4636
-     - 152.9
-     - 126.53
+     - 0
+     - 0.5569
+     - 148.3
+     - 126.44
    * - ff_cold
-     - 4618, training failed, 0, 0
-     - -0.2199 (of the three that trained)
-     - -58.5 (of the three that trained)
-     - 127.92
+     - 0, 0, 0, 0
+     - 0
+     - 0.2501
+     - 45.7
+     - 127.93
 
-Every phase compared 8,000,192 bits.
-At ff_cold training failed at 90 degrees with no common VREF code. A phase that does not train prints every figure at a value that fails its row (``train_us = 400``, the bench's whole wait, ``track_errors = 8000000``, every planned bit counted wrong, ``track_bits = 0`` and both eye figures 0), so at ff_cold the target printed ``train_us = 400``, ``track_errors = 8000000``, ``track_bits = 0``, ``xtalk_eye_ratio = -0.2199`` and ``eye_mv = -58.5`` and exited 0, in the run above and in the CI run of commit 640ba63.
-The tracking attempts note gives these runs bit by bit, with the earlier versions of the scan, and the frozen-tap scan at tt for comparison (540, 3608, training failed and 4848 errors).
+Every phase compared 8,000,192 bits, every bit chose offset +1, and ``vref_edge_code`` was 32.
+A phase that does not train prints every figure at a value that fails its row (``train_us = 400``, the bench's whole wait, ``track_errors = 8000000``, every planned bit counted wrong, ``track_bits = 0``, both eye figures 0 and ``lost_halves = 80``, every half of every bit) and exits 0, as at ff_cold in the CI run of commit 640ba63.
+The tracking attempts note gives the earlier versions of the scan, and the frozen-tap scan at tt for comparison (540, 3608, training failed and 4848 errors).
 
 Results
 -------
 
-Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan under the running loop and the data tap's anchor, model figures):
+Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan's votes from the PRBS7 reference, model figures):
 
 .. list-table::
    :header-rows: 1
@@ -242,16 +269,25 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan under 
      - gearbox offsets 3 4 2 4 5 5 5 5, data taps spread over five or six taps on every bit, 3003 words, no error
    * - ``mode_change``
      - PASS
-     - data taps 7 7 7 8 7 7 6 8 at the trough walked to 8 9 8 9 9 9 8 9, 2416 words, no error
+     - data taps 8 7 8 8 7 7 7 9 at the trough walked to 9 9 9 9 9 9 9 10, 2416 words, no error
    * - ``read_write_read``
      - PASS
      - taps unchanged across the write, 0 write bit errors, 1006 words, no error
+   * - ``ref_no_lock``
+     - PASS
+     - ``train_fail`` and ``STATUS.ref_fail`` from the scan 129 cycles after it began, at 47.5 us, no scan half run
+   * - ``scan_rank_tie``
+     - PASS
+     - every bit chose +1 with a width of 12 codes and an opening of 6, VREF code 32
+   * - ``scan_wrong_offset``
+     - PASS
+     - no half lost, every bit chose 0, 2003 words, no error
    * - ``static_edge``
      - PASS
      - one data tap a bit after training (10 on seven bits, 9 on bit 2), edge taps held on 4/5, 3003 words, no error
    * - ``track_3_4``
-     - PASS
-     - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, no error
+     - FAIL (listed miss)
+     - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, 9 read bit errors, PRBS_ERR 15 on bit 3 and 12 on bit 5, the two bits that chose +1 (tracking attempts note)
    * - ``train_fast``
      - PASS
      - trained in 122.0 us, 2003 words, no error
@@ -260,7 +296,7 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan under 
      - trained in 122.7 us, 2003 words, no error
    * - ``train_slow``
      - PASS
-     - trained in 124.1 us, 2003 words, no error
+     - trained in 124.2 us, 2003 words, no error
    * - ``wander_alignment``
      - PASS
      - gearbox offset 4 on every bit after all four trainings, 1212 words, no error
@@ -269,7 +305,7 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan under 
      - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
      - PASS
-     - trained in 125.3, 125.3, 127.0 and 125.9 us, 20003 PRBS31 words each, no error
+     - trained in 125.1, 125.2, 126.9 and 126.0 us, 20003 PRBS31 words each, no error
    * - ``zq_open_high``
      - PASS
      - ``cal_fail``, driver at 34 (calibration stopped at code 1)
@@ -284,9 +320,10 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan under 
      - ``cal_fail``, driver at 34
 
 Every read case returned its words at the receive latency of five cycles.
-That run printed ``failures = 0``, ``cases = 26`` and ``reset_unknowns = 0``.
+That run printed ``failures = 1``, ``cases = 29`` and ``reset_unknowns = 0``.
 The eye scan under the running loop added about 23 us to every training.
 The same testbench built on the logic before the data tap's anchor fails ``static_edge``, with every bit's data tap on 8/9 after training and no read error.
+Built on the logic before the PRBS7 reference (its edge sampler on the scanned code), it fails all three scan cases: ``scan_wrong_offset`` lost 15 halves, 6 of them at +1, ``scan_rank_tie`` took 0 on every bit, and ``ref_no_lock`` ran the whole scan and failed 9517 cycles into it without ``ref_fail``.
 
 Causes found
 ------------

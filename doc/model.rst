@@ -32,7 +32,7 @@ Blocks
    * - ``deserialiser.sv``
      - one bit's 1:4 deserialiser for data and edge samples
    * - ``vref.sv``
-     - VREF ladder by code and one bit's filter
+     - VREF ladder by code and one bit's filters, data and edge sampler
    * - ``channel.sv``
      - victim and far-end crosstalk steps of eight lanes, both directions
    * - ``pad.sv``
@@ -80,6 +80,9 @@ The data mux must give one rising edge a cycle once its deserialiser runs, and t
 Sampler.
 The sampling instant is the mux edge plus ``sampler_aperture_ps``.
 The decision is v_pad - v_ref - offset + n > 0, where n is Gaussian with ``sampler_noise_mv`` rms and the channel noise (``noise_mv``) is added to v_pad.
+The data sampler takes v_ref from ``vref_code`` and the edge sampler from ``vref_edge_code``.
+For the logic bench's scan cases the testbench can invert every data decision (``data_wrong``) and let the memory side send random bits in place of its PRBS7 training stream (``no_pattern`` in ``memory_side``), neither a parameter of a set.
+While ``trace_on`` is set, the model follows each bit's data sampling instants less the bit centre without wrapping at the bit boundaries, for the testbench's scan trace.
 
 Channel.
 The victim step s_v and the crosstalk step s_x are sums of the generated pulses over whole UIs.
@@ -99,6 +102,7 @@ The write swing at the memory pad is VDD R_mt / (R_pd(code) + R_line + R_mt), wi
 
 VREF.
 The code's level is interpolated in ``vref_codes``, ``vref_mv``, and each bit's filtered VREF approaches it with the time constant ``vref_tau_ns``, updated once an RCK cycle.
+The edge sampler's VREF comes from ``vref_edge_code`` through a filter of its own with the same table and time constant, updated in the same process as the data VREF, because a second instance changed the model's figures through the channel's dependence on the order of its callers (design review, R38).
 
 Deserialiser.
 The release follows ``deser4``.

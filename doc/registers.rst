@@ -126,6 +126,11 @@ Fields
      - 0
      - training finished, static or tracking mode running
    * - STATUS
+     - 5
+     - ``ref_fail``
+     - 0
+     - a bit's PRBS7 reference did not lock in the eye scan's lead-in, training stopped
+   * - STATUS
      - 11:8
      - ``state``
      - 0
@@ -269,7 +274,10 @@ Fields
      - 22:16
      - ``opening``
      - 0
-     - smallest width over the chosen offset and its two neighbours
+     - rank of the chosen offset, the smaller width of itself and its earlier neighbour
+
+The edge sampler's VREF code, port ``vref_edge_code``, has no register of its own.
+It follows ``CODES.vref_code`` until the eye scan, and from the scan on it holds the scan's middle code, which is ``TRAIN_CFG.vref_start`` (1 when that is 0).
 
 Sequencer states
 ----------------

@@ -4,11 +4,11 @@ Tracking under wander: attempts
 The tracking row (bench ``blocks``, ``tracking_errors`` max 0 over at least 1e6 PRBS31 bits a bit)
 is judged at four wander phases, each a run from reset, with the worst printed. The eye scan with
 frozen taps passed or failed by the phase at which training met the wander (R28), and the tracking
-data tap followed the edge loop's dither (R29). We tried three versions of the scan under the
+data tap followed the edge loop's dither (R29). We tried four versions of the scan under the
 running loop, and the logic note's phase selection and eye scan sections describe the one kept.
 
-Every figure is from the model, ``tb/run_logic.py --blocks`` on the block bench parameters of the
-last CI run at each corner (8,000,192 bits a phase), three phases at a time. The frozen-tap row
+Every figure of the first table is from the model, ``tb/run_logic.py --blocks`` on the block bench
+parameters of the last CI run at each corner (8,000,192 bits a phase), three phases at a time. The frozen-tap row
 comes from the testbench binary of the earlier logic, run directly on the same flattened sets.
 Errors are given at 0, 90, 180 and 270 degrees, and the ratio is the lowest ``xtalk_eye_ratio`` of
 the phases that trained.
@@ -44,7 +44,7 @@ the phases that trained.
      - -0.144
      - not run
      - not run
-   * - 3: as 2, each offset ranked by its own opening and its earlier neighbour's (kept)
+   * - 3: as 2, each offset ranked by its own opening and its earlier neighbour's
      - 0, 0, 0, 0
      - 0.272
      - 0, 0, 0, 0
@@ -52,10 +52,9 @@ the phases that trained.
      - 4618, training failed, 0, 0
      - -0.220
 
-All three keep the data tap on the hold pair's anchor and cut ``SETTLE`` to 7 cycles. Training took
+All three, and attempt 4, keep the data tap on the hold pair's anchor and cut ``SETTLE`` to 7 cycles. Training took
 at most 113.1 us at tt in attempt 1, and 127.8 us at tt, 126.5 us at ss_hot and 127.9 us at ff_cold
-in attempts 2 and 3, against the row's 150 us. The row still misses at ff_cold, so attempt 3 is the
-best of the three and the one in the logic.
+in attempts 2 and 3, against the row's 150 us.
 
 In attempt 2 the bits that lost chose offset 0. They sampled from about -320 to +150 ps of the bit
 centre under tracking and met the crosstalk peak, with eyes of -58 to -69 mV at tt 180 degrees,
@@ -69,26 +68,62 @@ running loop's spread is already inside every opening, and all bits at both corn
 The rule rests on the eye scan note's open point: the edge-centred tap lies about 90 ps before the
 bit centre on this channel, and the crosstalk peak lies on the early side, which the earlier
 neighbour covers. A channel whose crosstalk peaks after the bit centre would need the later
-neighbour instead, and no such case has been run.
+neighbour instead, and the logic bench case ``track_3_4`` is one (below).
 
-The miss at ff_cold
--------------------
+The miss at ff_cold and attempt 4
+---------------------------------
 
-At ff_cold every bit measured no opening at offset -2 at every phase, so the loop was blind through
-both halves of that offset. At 0 degrees bits 0 and 1 then measured 4 and 2 codes at offset 0
-against 47 and 14 at +1, and 28 and 2 at -1. Both ranks tied and the tie went to 0. Those two bits
-sampled from about -360 to +170 ps under tracking, bit 1's eye closed (-58.5 mV) and the run gave
-4,618 errors, while the six bits at +1 sampled from about -230 to +305 ps with open eyes. At
-90 degrees training failed with no common VREF code. An offset-0 opening far below those of both
-its neighbours is what a loop off its edge gives, so we read these as the loop losing the edge in
-the offset-0 halves despite the 256 cycles of reacquisition, but this was not traced. A longer
-reacquisition would take the training past about 145 us, too close to the row's 150 us to try.
+At ff_cold attempt 3 gave 4,618 errors at 0 degrees, where bits 0 and 1 tied offsets 0 and +1
+and took 0, and failed at 90 degrees with no common VREF code. The design review (R35) traced the
+cause: the loop took its votes from the data sampler under
+scan and cleared its window on every flagged word, so at the far codes of an offset it stood
+still while the wander carried the edge away, and the edge sampler on the scanned VREF left the
+crossing.
+
+Attempt 4 (kept) votes through the scan from a per-bit PRBS7 reference locked in the scan's
+lead-in, keeps voting on flagged words, holds the edge sampler at the lead-in's code, and breaks
+equal ranks by the offset's own opening (R36). It keeps the reacquisition periods. Runs:
+``make -C tb blocks`` on the block parameters of single-bench sign-off runs of bench blocks at
+each corner on commit bfaaad4 (model, four phases side by side, 8,000,192 bits a phase, ratio
+the lowest ``xtalk_eye_ratio``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - errors at 0, 90, 180, 270 degrees
+     - lost halves
+     - training, us
+     - ratio
+   * - tt
+     - 0, 0, 0, 0
+     - 0
+     - 125.10 to 127.71
+     - 0.378
+   * - ss_hot
+     - 0, 0, 0, 0
+     - 0
+     - 125.97 to 126.44
+     - 0.557
+   * - ff_cold
+     - 0, 0, 0, 0
+     - 0
+     - 124.34 to 127.93
+     - 0.250
+
+Every bit chose offset +1 in all twelve runs. The logic bench case ``track_3_4`` now fails: its
+eight bits share one skew, so the aggressors switch with the victim and their crosstalk closes
+the eye on the late side. Bits 3 and 5 measured +1 one to three codes wider than 0, took +1, and
+under tracking sampled up to 308 ps after the bit centre, where the eye closed to -163 mV
+(``+case=blocks`` on that case's set, 83 errors in 8.0e6 bits). The scan's PRBS7 points never
+met the patterns that close it, and the earlier-neighbour rank, chosen for crosstalk that peaks
+before the centre, does not look at the late side. The earlier logic took 0 on every bit of that
+case, by one to three codes.
 
 What was not run
 ----------------
 
 - Attempts 1 and 2 at ff_cold, and attempt 1 at ss_hot, because attempt 2 and then 3 had replaced
   them.
-- A trace of the loop at ff_cold through the scan.
 - The frozen-tap scan at four phases at ss_hot and ff_cold.
 - Other seeds, wander amplitudes and frequencies.
