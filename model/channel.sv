@@ -4,7 +4,8 @@ module channel;
   import fradq_params::*;
 
   localparam int TABLE = 8192;                     // longest step table
-  localparam int EDGES = 64;                       // transitions kept a lane and direction
+  localparam int EDGES = 80;                       // transitions kept a lane and direction
+  localparam real LOOKBACK = 10 * UI;              // furthest a caller asks before the present
   localparam int READ = 0, WRITE = 1;
 
   real    sample_ps, span_ps, noise_mv, delay_ps;
@@ -13,6 +14,8 @@ module channel;
   real    crosstalk_step [TABLE];
 
   // Each lane keeps its transitions (time and direction) and the settled level before them.
+  // A transition settles once it is older than the span before the earliest instant that any
+  // caller can still ask, so the sum at an instant does not depend on the order of the callers.
   real    edge_time [2][8][EDGES];
   real    edge_sign [2][8][EDGES];                 // +1 pulled low, -1 released
   int     oldest [2][8], count [2][8];
@@ -52,7 +55,7 @@ module channel;
     step_of(victim_pulse, 1);
     step_of(crosstalk_pulse, 0);
     span_ps = sample_ps * (table_size - 1);
-    if (span_ps < 4 * UI || span_ps > (EDGES - 16) * UI) stop("pulses must span 4 UI to 48 UI");
+    if (span_ps < 4 * UI || span_ps > 48 * UI) stop("pulses must span 4 UI to 48 UI");
     delay_ps = 0;
     for (int k = 1; k < table_size; k++)
       if (victim_step[k - 1] < 0.5 && victim_step[k] >= 0.5) begin
@@ -85,6 +88,7 @@ module channel;
     if (m != newest[direction][lane] + 1 && newest[direction][lane] >= 0)
       fail("channel", $sformatf("lane %0d bit %0d pushed out of order", lane, m));
     newest[direction][lane] = m;
+    settle(direction, lane);
     if (pulled_low == last_low[direction][lane]) return;
     last_low[direction][lane] = pulled_low;
     if (count[direction][lane] == EDGES) begin
@@ -99,22 +103,30 @@ module channel;
     end
   endfunction
 
-  // Share of the swing pulled low at the far pad, victim and crosstalk steps summed over
-  // transitions. Transitions older than the span settle into the lane's level.
-  function automatic real lane_share(int direction, int lane, real t, bit crosstalk);
-    real share;
-    while (count[direction][lane] > 0
-           && t - edge_time[direction][lane][oldest[direction][lane]] >= span_ps) begin
+  function automatic void settle(int direction, int lane);
+    real horizon = $realtime - LOOKBACK - span_ps;
+    while (count[direction][lane] > 0 && edge_time[direction][lane][oldest[direction][lane]] <= horizon) begin
       settled[direction][lane] += edge_sign[direction][lane][oldest[direction][lane]];
       oldest[direction][lane] = (oldest[direction][lane] + 1) % EDGES;
       count[direction][lane]--;
     end
-    share = crosstalk ? 0.0 : settled[direction][lane];
+  endfunction
+
+  // Share of the swing pulled low at the far pad, victim and crosstalk steps summed over
+  // transitions. A transition older than the span adds its whole step to the victim and none to
+  // a neighbour, as a settled one does. The older ones come first and their sum stays whole, so
+  // the figure is the same to the last bit whether they have settled yet or not.
+  function automatic real lane_share(int direction, int lane, real t, bit crosstalk);
+    real share = crosstalk ? 0.0 : settled[direction][lane];
+    if (t < $realtime - LOOKBACK)
+      fail("channel", $sformatf("lane %0d asked for %0.1f ps, further back than the look-back", lane, t));
     for (int n = 0; n < count[direction][lane]; n++) begin
       int  i = (oldest[direction][lane] + n) % EDGES;
       real tau = t - edge_time[direction][lane][i];
       if (tau <= 0) break;
-      share += edge_sign[direction][lane][i] * lookup(crosstalk, tau);
+      if (tau >= span_ps) begin
+        if (!crosstalk) share += edge_sign[direction][lane][i];
+      end else share += edge_sign[direction][lane][i] * lookup(crosstalk, tau);
     end
     return share;
   endfunction
