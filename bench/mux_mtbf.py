@@ -16,6 +16,7 @@ LATCH_CLOSE_PS = 950.0     # latest first-stage crossing that the next latch sti
 STAGES = 2                 # flop stages in each tap gate ahead of its gate latch
 STAGE_PS = 1000.0          # time that each further stage adds for a first stage left unresolved
 JITTER_PS = 11.0           # rms, DLL and RCK path of the read timing budget
+LANE_MUXES = 16            # a data and an edge mux for each of the eight bits
 UPDATE_NS = 128.0          # one tracking update every 16 CK125 cycles
 WANDER_UI = 0.25           # peak
 WANDER_HZ = 100e3
@@ -123,6 +124,14 @@ def phase_rows(rows, changes_per_second):
     return result
 
 
+def lane_mtbf(mux_mtbf_s, muxes=LANE_MUXES):
+    """MTBF of a lane whose muxes each track around the worst phase: the bound, since a lane's muxes
+    spread over the phases with their bits' skews and the edge muxes sit four taps from their data muxes."""
+    if muxes < 1 or muxes != int(muxes):
+        raise MtbfError(f"{muxes} muxes in a lane")
+    return mux_mtbf_s / muxes
+
+
 def main():
     parser = argparse.ArgumentParser(description="margins of the tap mux enables to the balance point, and the MTBF")
     parser.add_argument("phase", type=Path, help="output of bench mux_phase at one corner")
@@ -151,6 +160,9 @@ def main():
     print(f"worst_phase = {worst}")
     print(f"mtbf_wander_s = {wander[worst]['mtbf_s']:.4g}")
     print(f"mtbf_most_s = {most[worst]['mtbf_s']:.4g}")
+    print(f"mtbf_lane_wander_s = {lane_mtbf(wander[worst]['mtbf_s']):.4g}")
+    print(f"mtbf_lane_most_s = {lane_mtbf(most[worst]['mtbf_s']):.4g}")
+    print(f"jitter_ps = {args.jitter_ps:g}")
     return 0
 
 

@@ -153,6 +153,16 @@ def test_phase_rows_find_the_phase_on_the_balance_point(tmp_path):
     assert rows[7]["nearest_ps"] == pytest.approx(-125.0)
 
 
+def test_lane_mtbf_counts_sixteen_muxes_on_the_worst_phase():
+    assert mt.LANE_MUXES == 16
+    assert mt.lane_mtbf(2.3e13) == pytest.approx(2.3e13 / 16)
+    assert mt.lane_mtbf(math.inf) == math.inf
+    assert mt.lane_mtbf(8.0, muxes=2) == pytest.approx(4.0)
+    for muxes in (0, 2.5):
+        with pytest.raises(mt.MtbfError):
+            mt.lane_mtbf(8.0, muxes=muxes)
+
+
 def test_signed_margin_takes_the_nearer_balance_point():
     assert mt.signed_margin(30.0, 970.0) == 30.0
     assert mt.signed_margin(-10.0, 1010.0) == -10.0

@@ -678,6 +678,37 @@ With the second stage the worst phase lies at 8.8e24 s at tt (taps 3 and 11, 40.
 balance point), 2.3e13 s at ss_hot (taps 5 and 13, 15.9 ps) and 3.4e40 s at ff_cold (taps 1 and
 9, 28.9 ps) under the specification's wander. With one stage the ss_hot phase would give 31 s.
 
+A lane holds sixteen muxes, a data and an edge mux for each bit. Its MTBF is at least a mux's over
+sixteen, the case in which every mux tracks around the worst phase (``mtbf_lane_wander_s`` and
+``mtbf_lane_most_s`` of ``bench/mux_mtbf.py``). That bound is loose, because an edge mux sits four
+taps from its data mux and the bits' skews spread the data taps over the phases. The figures below
+follow from the tables above and take the jitter as the read timing budget's 11 ps rms of the DLL
+and RCK path. Bench ``lane`` does not yet print the sampler clock's measured phase rms (design
+review, R34), so no measured jitter stands in for it.
+
+.. list-table:: MTBF with two flop stages, schematic, 11 ps rms assumed (s)
+   :header-rows: 1
+
+   * - corner (worst taps, margin)
+     - a mux, wander
+     - a lane, wander
+     - a lane, every update
+   * - tt (3 and 11, 40.4 ps)
+     - 8.8e24
+     - 5.5e23
+     - 2.8e22
+   * - ss_hot (5 and 13, -15.9 ps)
+     - 2.3e13
+     - 1.4e12
+     - 7.4e10
+   * - ff_cold (1 and 9, -28.9 ps)
+     - 3.4e40
+     - 2.1e39
+     - 1.1e38
+
+The lane's worst case, ss_hot with every mux stepping at every update, comes to one unresolved
+change in about 2,300 years.
+
 Bench ``muxdeser`` with the new gate still meets its rows at three corners: no sampler clock edge
 added or lost, 20 single steps, no word error, with the same mux delays as before (525, 665 and
 425 ps at tt, ss_hot and ff_cold). In a 20 ns trial of the lane's read deck at tt, which holds two
