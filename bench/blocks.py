@@ -78,6 +78,7 @@ def block_figures(measured):
         "ladder_step_ps": measured["step"]["step_ps"],
         "dq_swing_mv": 1e3 * measured["step"]["swing_v"],
         "dq_xtalk_peak_mv": measured["step"]["xtalk_peak_mv"],
+        "pin_cap_ff": measured["step"]["pin_cap_ff"],
         "rck_channel_ps": clock["rck_channel_ps"],
         "clock_insertion_ps": clock["insertion_ps"],
         "slaved_step_ps": clock["step_ps"],

@@ -1064,6 +1064,16 @@ def run_dq_step(setup, channel):
             "xtalk_peak_mv": 1e3 * float(np.max(np.abs(crosstalk))) * (high - low)}
 
 
+def run_pin_cap(setup):
+    """Capacitance of the slice pad as the step runs load it, at 500 MHz."""
+    output = run_deck(setup, "pin_cap", deck_text(BLOCKS / "pin_cap.sp", setup.fields()))
+    values = printed_values(output, ["pin_cap_ff"], "the pin capacitance deck")
+    for name, value in values.items():
+        if not value > 0:
+            raise CharacteriseError(f"the pin capacitance deck gave {name} = {value:g}")
+    return values
+
+
 def line_ohms(vdd, swing, termination):
     """Series resistance that gives the model's read swing, VDD R_term / (R_mem + R_line + R_term), the
     measured swing."""
@@ -1119,6 +1129,7 @@ def characterise(setup):
     def slicer_branch():
         codes = run_codes(setup)
         step = run_dq_step(setup, channel)
+        step.update(run_pin_cap(setup))
         slicer = run_slicer(setup, codes["vref"][VREF_STEP_CODE])
         slicer.update(run_vref_step(setup))
         offsets = run_sampler_offsets(setup, codes["vref"][VREF_STEP_CODE])

@@ -191,7 +191,8 @@ Open points
   used here and lasts only while the line charges, to build the ballast from ``res_high_po``
   (319.8 ohm per square against 48.2, with its substrate capacitance in the kit's model), or to
   put less of the leg in poly at some cost in linearity.
-- The model's DQ pulses still assume a 200 fF pad, against 1.0 to 1.35 pF of transistor pad.
+- Bench ``blocks`` prints the pad so loaded as ``pin_cap_ff`` at every corner (1180.6 fF at tt), and
+  the model's pulses come from the step run into it.
 - The serialiser check of the tx bench fails at every corner, before and after this change
   (52 of 52 bits), because the bench expects the second word's load one ck1g cycle later than
   it happens (design note "Write path", section Results).
