@@ -79,6 +79,7 @@ def block_figures(measured):
         "dq_swing_mv": 1e3 * measured["step"]["swing_v"],
         "dq_xtalk_peak_mv": measured["step"]["xtalk_peak_mv"],
         "pin_cap_ff": measured["step"]["pin_cap_ff"],
+        "neighbour_cap_ff": measured["step"]["neighbour_cap_ff"],
         "rck_channel_ps": clock["rck_channel_ps"],
         "clock_insertion_ps": clock["insertion_ps"],
         "slaved_step_ps": clock["step_ps"],

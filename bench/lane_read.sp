@@ -50,10 +50,9 @@ r_t_far rck_t_far src_t 40
 r_c_far rck_c_far src_c 40
 
 * NEIGHBOUR SLICES
-r_a_term agg_a vdd_bench 60
-r_b_term agg_b vdd_bench 60
-c_a_pad agg_a 0 200f
-c_b_pad agg_b 0 200f
+* Each neighbour's pad is loaded as this slice's is, termination on.
+xpad_a agg_a odt_en vddq 0 fradq_pad_load
+xpad_b agg_b odt_en vddq 0 fradq_pad_load
 
 * STIMULUS
 @STIMULUS@

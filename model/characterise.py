@@ -1065,9 +1065,9 @@ def run_dq_step(setup, channel):
 
 
 def run_pin_cap(setup):
-    """Capacitance of the slice pad as the step runs load it, at 500 MHz."""
+    """Capacitance of the slice pad as the step runs load it, and of a neighbour's pad load, at 500 MHz."""
     output = run_deck(setup, "pin_cap", deck_text(BLOCKS / "pin_cap.sp", setup.fields()))
-    values = printed_values(output, ["pin_cap_ff"], "the pin capacitance deck")
+    values = printed_values(output, ["pin_cap_ff", "neighbour_cap_ff"], "the pin capacitance deck")
     for name, value in values.items():
         if not value > 0:
             raise CharacteriseError(f"the pin capacitance deck gave {name} = {value:g}")

@@ -135,3 +135,14 @@ xdrv tx_ser tx_oe drv_pd_code5 drv_pd_code4 drv_pd_code3 drv_pd_code2 drv_pd_cod
 + drv_pu_code5 drv_pu_code4 drv_pu_code3 drv_pu_code2 drv_pu_code1 drv_pu_code0 dq vddq vss drv
 xdq dq vss vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vss vss q_d q_e vddrx vddq vss fradq_dq
 .ends
+
+* NEIGHBOUR PAD
+* A neighbouring slice's pad as the channel sees it during a read: ESD, termination, the idle
+* driver's legs and the wire estimates of the slice's own pad. Its samplers' input gates (about 9 fF)
+* are left out, so the neighbour needs no VREF or sampler clock.
+.subckt fradq_pad_load pad odt_en vddq vss
+xesd pad vddq vss padesd
+xterm pad odt_en vddq vss rterm
+cw_dq pad vss 10f $ wire estimate
+xdrv pad vddq vss fradq_idle_drv
+.ends

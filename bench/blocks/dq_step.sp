@@ -29,10 +29,9 @@ xload_e q_e load_e vddrx 0 inv1
 xchan agg_a dq agg_b agg_a_far dq_far agg_b_far 0 chan3
 
 * NEIGHBOUR SLICES
-r_a_term agg_a vddq 60
-r_b_term agg_b vddq 60
-c_a_pad agg_a 0 200f
-c_b_pad agg_b 0 200f
+* Each neighbour's pad is loaded as the slice pad is, termination on.
+xpad_a agg_a odt vddq 0 fradq_pad_load
+xpad_b agg_b odt vddq 0 fradq_pad_load
 
 * MEMORY END
 * 40 ohm drivers with 80 ps edges and 200 fF of pad. The stepping driver is a DC source in

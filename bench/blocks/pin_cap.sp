@@ -1,4 +1,4 @@
-slice pad capacitance at 500 MHz with the termination on
+slice pad and neighbour pad capacitance at 500 MHz with the termination on
 .include @HEADER@
 .include @CELLS@
 .include @LEVELS@
@@ -24,11 +24,15 @@ xdrv pad vddq 0 fradq_idle_drv
 xload_d q_d load_d vddrx 0 inv1
 xload_e q_e load_e vddrx 0 inv1
 
+* NEIGHBOUR PAD
+xneighbour npad odt vddq 0 fradq_pad_load
+
 * SOURCE
-* The pad is held through 40 ohm from code 32's VREF level, as the slicer bench holds its pad,
+* Each pad is held through 40 ohm from code 32's VREF level, as the slicer bench holds its pad,
 * which puts it near the middle of the read swing.
 vcentre centre 0 dc {0.7024*vdd} ac 1
 rsrc centre pad 40
+rsrc_n centre npad 40
 
 * The idle legs' inner nodes float but for leakage, as in the step runs.
 .option rshunt=1e12
@@ -37,7 +41,8 @@ rsrc centre pad 40
 set num_threads=1
 ac lin 1 500meg 500meg
 let pin_cap_ff = imag((v(centre) - v(pad)) / 40 / v(pad)) / (2 * pi * 500e6) * 1e15
-print pin_cap_ff
+let neighbour_cap_ff = imag((v(centre) - v(npad)) / 40 / v(npad)) / (2 * pi * 500e6) * 1e15
+print pin_cap_ff neighbour_cap_ff
 rusage all
 .endc
 .end

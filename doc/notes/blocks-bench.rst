@@ -76,11 +76,11 @@ Decks
      - the circuit of the cell table with mismatch, VCTRL held at ``vctrl_lock``, 4 ns
      - ``cell_mismatch_pct``
    * - ``blocks/dq_step.sp``
-     - the written channel's three lines, 40 ohm and 200 fF at the memory end, the slice pad with ESD, termination on, both samplers (clocks held low) and VREF, and the idle driver's legs; neighbours 60 ohm and 200 fF; a falling step of the victim, then of one aggressor, 80 ps edges, 33 ns each
+     - the written channel's three lines, 40 ohm and 200 fF at the memory end, the slice pad with ESD, termination on, both samplers (clocks held low) and VREF, and the idle driver's legs; each neighbour's pad loaded the same way but for its samplers (``fradq_pad_load``); a falling step of the victim, then of one aggressor, 80 ps edges, 33 ns each
      - ``pulse_victim``, ``pulse_xtalk`` and ``channel_dc_ohm`` for the model; ``ladder_step_ps``, ``dq_swing_mv``, ``dq_xtalk_peak_mv``
    * - ``blocks/pin_cap.sp``
-     - the slice pad loaded as in the step deck, held through 40 ohm at code 32's VREF level, AC at 500 MHz
-     - ``pin_cap_ff``, the slice's pin capacitance
+     - the slice pad loaded as in the step deck and one ``fradq_pad_load``, each held through 40 ohm at code 32's VREF level, AC at 500 MHz
+     - ``pin_cap_ff``, the slice's pin capacitance, and ``neighbour_cap_ff``
    * - ``blocks/flop_timing.sp``
      - nineteen ``dffrq`` and ``dffq`` pairs, each on its own ``inv1`` clock from a common ``inv4``, data edges 0 to 450 ps ahead of the clock, rising then falling
      - setup, capture boundary and clock to q of both flops; ``deser_take_ps`` and ``deser_capture_ps``

@@ -192,7 +192,7 @@ Open points
   (319.8 ohm per square against 48.2, with its substrate capacitance in the kit's model), or to
   put less of the leg in poly at some cost in linearity.
 - Bench ``blocks`` prints the pad so loaded as ``pin_cap_ff`` at every corner (1180.6 fF at tt), and
-  the model's pulses come from the step run into it.
+  the model's pulses come from the step run into it, with the neighbours' pads loaded the same way.
 - The serialiser check of the tx bench fails at every corner, before and after this change
   (52 of 52 bits), because the bench expects the second word's load one ck1g cycle later than
   it happens (design note "Write path", section Results).

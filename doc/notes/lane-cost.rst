@@ -115,6 +115,12 @@ We timed 20 ns of the write deck at tt, one thread each, on a machine running ei
   outputs sit at VDD itself rather than behind the gate's minimum pull-up; we have not separated
   that from the load cell's share of the picosecond. The model takes its mux delays from the same
   cut deck, so the lane and the model stay on one footing.
+* Each neighbour's pad (``fradq_pad_load``: ESD, termination on and the idle driver's legs, in
+  place of 60 ohm and 200 fF) adds 15 MOS devices, 2 diodes and 13 poly resistors to the read
+  deck, which held 2,381 MOS devices at tap 9 against 2,351 before (counted from the deck with
+  every subcircuit expanded). In 20 ns trials of the read deck at tap 9 at tt, on the block runs
+  of commit bfaaad4, the two versions side by side, ngspice took 207.4 s with the pads against
+  211.4 s (13,410 against 13,188 iterations), and the slice's pad moved by 3.2 mV at most.
 * The cost of a deck a simulated nanosecond depends on what else runs. A read deck alone took
   about 11 s a simulated ns at tt, three lanes side by side 16 to 22 s, and the whole sign-off,
   with up to 16 simulations on eight cores, 30 s. The continuous device models hold about 0.8 MB

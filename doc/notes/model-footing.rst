@@ -39,8 +39,9 @@ The written ladder into the real pad
 ------------------------------------
 
 The step deck loads the slice end with ESD, the termination, both samplers (clocks held low) with
-VREF, and the idle driver's legs with their ballast capacitance (driver ballast note), and the
-neighbours with 60 ohm and 200 fF. Figures at tt (bench ``blocks``, schematic):
+VREF, and the idle driver's legs with their ballast capacitance (driver ballast note). Each
+neighbour's pad is loaded the same way but for its samplers (``fradq_pad_load``), as in the read
+deck. Up to commit bfaaad4 they were 60 ohm and 200 fF. Figures at tt (bench ``blocks``, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +58,9 @@ neighbours with 60 ohm and 200 fF. Figures at tt (bench ``blocks``, schematic):
    * - ladder into the transistor pad with the ballast capacitance
      - 901.3
      - 101.8
+   * - the same, neighbours loaded as the slice pad
+     - 902.1
+     - 103.6
 
 The pad with the idle driver holds about 1.2 pF at tt, so the step reaches the slicer 44 ps later
 than the fit had it, and its crosstalk is a little smaller. The model takes all of it from the
