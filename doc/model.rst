@@ -102,7 +102,7 @@ The write swing at the memory pad is VDD R_mt / (R_pd(code) + R_line + R_mt), wi
 
 VREF.
 The code's level is interpolated in ``vref_codes``, ``vref_mv``, and each bit's filtered VREF approaches it with the time constant ``vref_tau_ns``, updated once an RCK cycle.
-The edge sampler's VREF comes from ``vref_edge_code`` through a filter of its own with the same table and time constant, updated in the same process as the data VREF, because a second instance changed the model's figures through the channel's dependence on the order of its callers (design review, R38).
+The edge sampler's VREF comes from ``vref_edge_code`` through a filter of its own with the same table and time constant, updated in the same process as the data VREF.
 
 Deserialiser.
 The release follows ``deser4``.

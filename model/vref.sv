@@ -30,8 +30,6 @@ module vref #(parameter int BIT = 0) (
     vref_edge_v = level_v(vref_edge_code === 'x ? 6'd32 : vref_edge_code);
   end
 
-  // Both filters update in one process. A second instance changed the model's figures through
-  // the channel's dependence on the order of its callers.
   always @(posedge rck) begin
     if ($isunknown(vref_code)) fail($sformatf("vref %0d", BIT), "code unknown");
     else vref_v <= level_v(vref_code) + (vref_v - level_v(vref_code)) * keep;

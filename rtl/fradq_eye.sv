@@ -85,19 +85,30 @@ module fradq_eye (
   // the loop's dither and tracking error, and a later neighbour would count the late side twice.
   // The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a
   // point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
+  // The rank does not see a closed offset on the late side, so an offset whose own opening is
+  // under half the widest of the three is never chosen while one at least that wide exists.
   function automatic logic [6:0] smaller(input logic [6:0] a, input logic [6:0] b);
     smaller = a < b ? a : b;
   endfunction
 
-  logic [6:0]  rank_minus, rank_zero, rank_plus;
-  logic [13:0] key_minus, key_zero, key_plus;
+  function automatic logic [6:0] larger(input logic [6:0] a, input logic [6:0] b);
+    larger = a > b ? a : b;
+  endfunction
+
+  logic [6:0]  rank_minus, rank_zero, rank_plus, widest;
+  logic        wide_minus, wide_zero, wide_plus;
+  logic [14:0] key_minus, key_zero, key_plus;
 
   assign rank_minus = smaller(best_width[0], best_width[1]);
   assign rank_zero  = smaller(best_width[1], best_width[2]);
   assign rank_plus  = smaller(best_width[2], best_width[3]);
-  assign key_minus  = {rank_minus, best_width[1]};
-  assign key_zero   = {rank_zero, best_width[2]};
-  assign key_plus   = {rank_plus, best_width[3]};
+  assign widest     = larger(best_width[1], larger(best_width[2], best_width[3]));
+  assign wide_minus = {best_width[1], 1'b0} >= {1'b0, widest};
+  assign wide_zero  = {best_width[2], 1'b0} >= {1'b0, widest};
+  assign wide_plus  = {best_width[3], 1'b0} >= {1'b0, widest};
+  assign key_minus  = {wide_minus, rank_minus, best_width[1]};
+  assign key_zero   = {wide_zero, rank_zero, best_width[2]};
+  assign key_plus   = {wide_plus, rank_plus, best_width[3]};
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
