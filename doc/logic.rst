@@ -260,6 +260,7 @@ For each bit and offset only the error-free run from the first code of each half
 The joined width is the opening at that offset.
 Each bit chooses the offset in -1..+1 whose smaller opening of itself and its earlier neighbour (one offset lower) is largest.
 Equal ranks go to the offset with the larger opening of its own, where tracking will sample, and full ties to 0 and then to -1 (design review, R36).
+An offset whose own opening is under half the widest of the three is not chosen, because the rank does not see a closed offset on its late side (in logic bench case ``xtalk_wander_0`` bit 4 opened 5, 3, 0, 52 and 35 codes from -2 to +2, and the rank alone took -1).
 The later neighbour is left out, because under the running loop every opening already holds the loop's dither and tracking error, and its late side would be counted twice.
 The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
 Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.

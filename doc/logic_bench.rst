@@ -195,7 +195,7 @@ It then prints these model figures and exits non-zero when training fails at any
 
 The eye heights are those of the model note's eye figures, taken at every data sample of the tracking run, and both eye figures are the worst bit's.
 The log also gives a line for every bit and scan half, with the range of the edge position in taps and of the data sampling instants from the bit centre, and for every bit both eye heights and the range of its sampling instants from the bit centre, and, once training is done, the scan's opening at each offset in codes with the chosen offset, the centre and the trained tap.
-On the block parameters of single-bench sign-off runs of bench blocks at each corner on commit bfaaad4 (``make -C tb blocks``, model), with the logic of this note and four phases side by side:
+On the block parameters of single-bench sign-off runs of bench blocks at each corner on commit bfaaad4 (``make -C tb blocks``, model), with the logic and model of this note and four phases side by side:
 
 .. list-table::
    :header-rows: 1
@@ -209,20 +209,20 @@ On the block parameters of single-bench sign-off runs of bench blocks at each co
    * - tt
      - 0, 0, 0, 0
      - 0
-     - 0.3777
-     - 96.6
-     - 127.71
+     - 0.3390
+     - 85.3
+     - 127.70
    * - ss_hot
      - 0, 0, 0, 0
      - 0
-     - 0.5569
-     - 148.3
+     - 0.6032
+     - 161.0
      - 126.44
    * - ff_cold
      - 0, 0, 0, 0
      - 0
-     - 0.2501
-     - 45.7
+     - 0.2338
+     - 38.2
      - 127.93
 
 Every phase compared 8,000,192 bits, every bit chose offset +1, and ``vref_edge_code`` was 32.
@@ -296,7 +296,7 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan's vote
      - trained in 122.7 us, 2003 words, no error
    * - ``train_slow``
      - PASS
-     - trained in 124.2 us, 2003 words, no error
+     - trained in 124.1 us, 2003 words, no error
    * - ``wander_alignment``
      - PASS
      - gearbox offset 4 on every bit after all four trainings, 1212 words, no error
@@ -305,7 +305,7 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan's vote
      - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
      - PASS
-     - trained in 125.1, 125.2, 126.9 and 126.0 us, 20003 PRBS31 words each, no error
+     - trained in 125.0, 125.2, 126.9 and 126.0 us, 20003 PRBS31 words each, no error
    * - ``zq_open_high``
      - PASS
      - ``cal_fail``, driver at 34 (calibration stopped at code 1)
@@ -323,13 +323,16 @@ Every read case returned its words at the receive latency of five cycles.
 That run printed ``failures = 1``, ``cases = 29`` and ``reset_unknowns = 0``.
 The eye scan under the running loop added about 23 us to every training.
 The same testbench built on the logic before the data tap's anchor fails ``static_edge``, with every bit's data tap on 8/9 after training and no read error.
-Built on the logic before the PRBS7 reference (its edge sampler on the scanned code), it fails all three scan cases: ``scan_wrong_offset`` lost 15 halves, 6 of them at +1, ``scan_rank_tie`` took 0 on every bit, and ``ref_no_lock`` ran the whole scan and failed 9517 cycles into it without ``ref_fail``.
+Built on the logic before the PRBS7 reference (its edge sampler on the scanned code) and the model before the channel merge, it fails all three scan cases: ``scan_wrong_offset`` lost 15 halves, 6 of them at +1, ``scan_rank_tie`` took 0 on every bit, and ``ref_no_lock`` ran the whole scan and failed 9517 cycles into it without ``ref_fail``.
 
 Causes found
 ------------
 
 - Every read case returned the word marked one cycle later, because the mark pipeline was one cycle longer than the path from the pin to the aligned word (logic).
   The receive latency is now defined against the memory side's framing, and the gearbox window is placed over the range of the analog latency (logic note, Latencies).
+- After the channel's sum was made independent of the order of its callers (design review, R38), ``xtalk_wander_0`` failed with 334 read bit errors, all on bit 4 (logic).
+  That bit opened 5, 3, 0, 52 and 35 codes at offsets -2 to +2, and the earlier-neighbour rank took -1 (rank 3, own opening 3) over +1 (rank 0, own opening 52).
+  An offset whose own opening is under half the widest of the three is no longer chosen (logic note, Eye scan).
 - ``gearbox_random`` gave each lane its own framing at the memory side, which no logic can meet at one latency (testbench).
 - ``mode_change`` failed only in its static stretches and in the first updates after a change at a trough (testbench).
   Static mode holds the trained tap, which is the mean over the wander, so at a trough of a 0.25 UI wander the slicer samples about two taps from the centre and the worst PRBS7 pattern failed once a period (errors every 127 bits).

@@ -82,10 +82,13 @@ crossing.
 
 Attempt 4 (kept) votes through the scan from a per-bit PRBS7 reference locked in the scan's
 lead-in, keeps voting on flagged words, holds the edge sampler at the lead-in's code, and breaks
-equal ranks by the offset's own opening (R36). It keeps the reacquisition periods. Runs:
+equal ranks by the offset's own opening (R36). It keeps the reacquisition periods. After the
+channel's sum was made independent of the order of its callers (R38), the rank also drops an
+offset whose own opening is under half the widest of the three, because in logic bench case
+``xtalk_wander_0`` bit 4 (5, 3, 0, 52 and 35 codes from -2 to +2) took -1 on rank 3. Runs:
 ``make -C tb blocks`` on the block parameters of single-bench sign-off runs of bench blocks at
 each corner on commit bfaaad4 (model, four phases side by side, 8,000,192 bits a phase, ratio
-the lowest ``xtalk_eye_ratio``).
+the lowest ``xtalk_eye_ratio``), on the merged channel and with the guard.
 
 .. list-table::
    :header-rows: 1
@@ -98,24 +101,25 @@ the lowest ``xtalk_eye_ratio``).
    * - tt
      - 0, 0, 0, 0
      - 0
-     - 125.10 to 127.71
-     - 0.378
+     - 125.10 to 127.70
+     - 0.339
    * - ss_hot
      - 0, 0, 0, 0
      - 0
      - 125.97 to 126.44
-     - 0.557
+     - 0.603
    * - ff_cold
      - 0, 0, 0, 0
      - 0
      - 124.34 to 127.93
-     - 0.250
+     - 0.234
 
-Every bit chose offset +1 in all twelve runs. The logic bench case ``track_3_4`` now fails: its
+Every bit chose offset +1 in all twelve runs. Before the channel merge and the guard the errors,
+lost halves and training times were the same, and the ratios 0.378, 0.557 and 0.250. The logic bench case ``track_3_4`` now fails: its
 eight bits share one skew, so the aggressors switch with the victim and their crosstalk closes
 the eye on the late side. Bits 3 and 5 measured +1 one to three codes wider than 0, took +1, and
 under tracking sampled up to 308 ps after the bit centre, where the eye closed to -163 mV
-(``+case=blocks`` on that case's set, 83 errors in 8.0e6 bits). The scan's PRBS7 points never
+(``+case=blocks`` on that case's set before the channel merge, 83 errors in 8.0e6 bits). The scan's PRBS7 points never
 met the patterns that close it, and the earlier-neighbour rank, chosen for crosstalk that peaks
 before the centre, does not look at the late side. The earlier logic took 0 on every bit of that
 case, by one to three codes.

@@ -80,7 +80,7 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | logic bench: cases, failed cases, outputs unknown after reset | 26, 0, 0 | | | CI, bench logic (no corner) |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The model's tracking run scans the eye under the running edge loop and runs at four wander phases. On the last CI run's parameters it was clean at tt and ss_hot and missed at ff_cold (design review R28 and R29, tracking attempts note), and the row stands in `signoff/pending`.
+The model's tracking run scans the eye under the running edge loop and runs at four wander phases. On the last CI run's parameters it was clean at tt and ss_hot and missed at ff_cold (design review R28 and R29). Since then the loop votes through the scan from a PRBS7 reference and the edge sampler has its own VREF code (design review R35 and R36); on the model, with the block parameters of single-bench runs of bench blocks on commit bfaaad4, it gave no error and no lost scan half at the three corners and four phases (tracking attempts note), which the table will show after the next CI run. The logic bench case track_3_4 fails since (pending `logic_failures`).
 The full-range VREF step misses its 15 ns (vref-decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
