@@ -4,9 +4,12 @@ module channel;
   import fradq_params::*;
 
   localparam int TABLE = 8192;                     // longest step table
-  localparam int EDGES = 80;                       // transitions kept a lane and direction
-  localparam real LOOKBACK = 10 * UI;              // furthest a caller asks before the present
+  localparam int EDGES = 128;                      // transitions kept a lane and direction
   localparam int READ = 0, WRITE = 1;
+
+  // Furthest a caller asks before the present: a read sample trails its falling RCK edge by
+  // under 2 UI, a write capture by under 9 UI.
+  localparam real LOOKBACK [2] = '{3 * UI, 10 * UI};
 
   real    sample_ps, span_ps, noise_mv, delay_ps;
   int     table_size;
@@ -104,7 +107,7 @@ module channel;
   endfunction
 
   function automatic void settle(int direction, int lane);
-    real horizon = $realtime - LOOKBACK - span_ps;
+    real horizon = $realtime - LOOKBACK[direction] - span_ps;
     while (count[direction][lane] > 0 && edge_time[direction][lane][oldest[direction][lane]] <= horizon) begin
       settled[direction][lane] += edge_sign[direction][lane][oldest[direction][lane]];
       oldest[direction][lane] = (oldest[direction][lane] + 1) % EDGES;
@@ -118,7 +121,7 @@ module channel;
   // the figure is the same to the last bit whether they have settled yet or not.
   function automatic real lane_share(int direction, int lane, real t, bit crosstalk);
     real share = crosstalk ? 0.0 : settled[direction][lane];
-    if (t < $realtime - LOOKBACK)
+    if (t < $realtime - LOOKBACK[direction])
       fail("channel", $sformatf("lane %0d asked for %0.1f ps, further back than the look-back", lane, t));
     for (int n = 0; n < count[direction][lane]; n++) begin
       int  i = (oldest[direction][lane] + n) % EDGES;
