@@ -237,6 +237,26 @@ module tb_fradq;
              zq_code, tap_list());
   end
 
+  // CHANNEL ORDER
+  // +ask_ahead asks the channel for every read sample of the coming falling RCK edge ahead of
+  // the samplers, latest instant first. The channel is a function of time alone, so no figure of
+  // a case may change.
+  bit ask_ahead;
+  initial ask_ahead = $test$plusargs("ask_ahead");
+
+  for (genvar g = 0; g < BITS; g++) begin : g_ask
+    always @(posedge u_model.rck) if (ask_ahead) begin
+      automatic real instants [$];
+      #1;
+      if (u_model.bits[g].data_count == 1)
+        instants.push_back(u_model.bits[g].u_data_sampler.instant_ps(u_model.bits[g].data_edges[0]));
+      for (int i = 0; i < u_model.bits[g].edge_count && i < 2; i++)
+        instants.push_back(u_model.bits[g].u_edge_sampler.instant_ps(u_model.bits[g].edge_edges[i]));
+      instants.rsort();
+      foreach (instants[i]) void'(u_model.slice_pad_v(g, instants[i]));
+    end
+  end
+
   // DLL START-UP
   // Cycle counts are taken from values sampled at each ck125 edge, so a state's first cycle is
   // the edge after the one that entered it.
