@@ -23,6 +23,7 @@ module channel;
   real    edge_sign [2][8][EDGES];                 // +1 pulled low, -1 released
   int     oldest [2][8], count [2][8];
   real    settled [2][8];
+  real    folded [2][8];                           // time of the last settled transition
   bit     last_low [2][8];
   longint newest [2][8];
 
@@ -71,6 +72,7 @@ module channel;
       oldest[d][b] = 0;
       count[d][b] = 0;
       settled[d][b] = 0;
+      folded[d][b] = -1e30;
       last_low[d][b] = 0;
     end
   end
@@ -110,6 +112,7 @@ module channel;
     real horizon = $realtime - LOOKBACK[direction] - span_ps;
     while (count[direction][lane] > 0 && edge_time[direction][lane][oldest[direction][lane]] <= horizon) begin
       settled[direction][lane] += edge_sign[direction][lane][oldest[direction][lane]];
+      folded[direction][lane] = edge_time[direction][lane][oldest[direction][lane]];
       oldest[direction][lane] = (oldest[direction][lane] + 1) % EDGES;
       count[direction][lane]--;
     end
@@ -121,8 +124,7 @@ module channel;
   // the figure is the same to the last bit whether they have settled yet or not.
   function automatic real lane_share(int direction, int lane, real t, bit crosstalk);
     real share = crosstalk ? 0.0 : settled[direction][lane];
-    if (t < $realtime - LOOKBACK[direction])
-      fail("channel", $sformatf("lane %0d asked for %0.1f ps, further back than the look-back", lane, t));
+    if (t - folded[direction][lane] < span_ps) fail("channel", "asked further back than the look-back");
     for (int n = 0; n < count[direction][lane]; n++) begin
       int  i = (oldest[direction][lane] + n) % EDGES;
       real tau = t - edge_time[direction][lane][i];

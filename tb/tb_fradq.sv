@@ -241,12 +241,10 @@ module tb_fradq;
   // +ask_ahead asks the channel for every read sample of the coming falling RCK edge ahead of
   // the samplers, latest instant first. The channel is a function of time alone, so no figure of
   // a case may change.
-  bit ask_ahead;
-  initial ask_ahead = $test$plusargs("ask_ahead");
-
   for (genvar g = 0; g < BITS; g++) begin : g_ask
-    always @(posedge u_model.rck) if (ask_ahead) begin
+    initial if ($test$plusargs("ask_ahead")) forever begin
       automatic real instants [$];
+      @(posedge u_model.rck);
       #1;
       if (u_model.bits[g].data_count == 1)
         instants.push_back(u_model.bits[g].u_data_sampler.instant_ps(u_model.bits[g].data_edges[0]));
