@@ -91,7 +91,10 @@ with d_i = +1 for a transition to low and -1 for one to high, and L_b the lane's
 A read transition's origin t_i lies ``delay`` before its 50% crossing at the pad, where the delay is the victim step's half-swing time.
 The pad voltage is v = VDD - V_swing,read u_b - V_swing,write w_b, where w_b is the slice's own driver ramped over ``tx_edge_ps`` while it writes.
 The pulses are normalised to the DC gain of the line with both ends, so u_b settles at exactly 0 or 1.
-The pulses hold about 98% of their area in their 32 ns span, because of the channel's skin loss, so the missing tail is added to the victim step as a straight ramp and a transition older than the span counts as settled.
+The pulses hold about 98% of their area in their 32 ns span, because of the channel's skin loss, so the missing tail is added to the victim step as a straight ramp and a transition older than the span counts as settled, with its whole step on its own lane and none on a neighbour.
+The samplers of all eight bits ask the channel in the simulator's order of processes, not in time order, so u_b(t) must be a function of t alone.
+A transition is therefore folded into L_b only once it is older than the span before the earliest instant that a caller can still ask, which is the present less 3 UI for read samples and less 10 UI for write captures.
+Until then it adds exactly what L_b would, so the figure does not depend on when it is folded in.
 
 Pad.
 The read swing is VDD R_term / (R_mem + R_line + R_term) with ODT on, and VDD with ODT off, where R_line is the line's DC resistance (``channel_dc_ohm``).
@@ -154,7 +157,7 @@ Beyond those:
 - each mux enable vector holds one tap or two phase neighbours (taps 0 and 7 count as neighbours for the edge mux), every change is a single step, and a pair is seen on at least one ``ck250`` cycle;
 - the deserialiser is released only at data tap 9 and edge tap 5, every word is complete before its capture edge, and words never pile up;
 - the data mux gives exactly one sampling edge a cycle while its deserialiser runs;
-- the channel receives bits in order and keeps enough transitions;
+- the channel receives bits in order, keeps enough transitions and is never asked for an instant further back than its look-back;
 - every bit of a marked write word leaves the serialiser with the driver's enable on over its whole span (k UI to k UI + 1 UI for RCK edge k);
 - the line's taps stay in order and VCTRL stays between its floor and VDD.
 
