@@ -21,7 +21,7 @@ import lanemeas as lm  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 LEVELS = ["netlist/dll.spice", "netlist/line15.spice", "netlist/mux15.spice", "netlist/deser4.spice",
-          "netlist/ckdiv.spice", "netlist/tx.spice", "netlist/lane.spice"]
+          "netlist/ckdiv.spice", "netlist/tx.spice", "netlist/vref.spice", "netlist/lane.spice"]
 
 UI = 1e-9
 NS = 1e-9
@@ -30,9 +30,10 @@ SUPPLY_RAMP = 2e-9
 CONTROL_EDGE = 40e-12
 TAPS = 15
 RESET_DATA_TAP = 9
+VREF_CODES = 64
 
 # TIMELINE
-# The read deck starts settled: the supplies, VCTRL, its pMOS bias, VREF and the channel at their
+# The read deck starts settled: the supplies, VCTRL, its pMOS bias, both VREFs and the channel at their
 # values and every memory-end source high. RCK's first edge comes at 0.5 ns, and the master line,
 # the slaved line and both muxes run within 4 ns. The deserialisers' release is launched on CK250
 # and taken on the next falling edge of sck, so it must wait for a running sck, as the logic's
@@ -220,7 +221,7 @@ def rck_sources(stop, vdd):
 
 def train_on_model(setup):
     """Block runs of this corner, the model's parameters from them, and the logic trained on the model
-    on the lane's footing: the data tap, VREF code and driver codes that the lane decks use."""
+    on the lane's footing: the data tap, VREF codes and driver codes that the lane decks use."""
     blocks = ch.Setup(setup.folder / "blocks", setup.vdd, setup.header, setup.cells)
     blocks.folder.mkdir(parents=True, exist_ok=True)
     dll.spiceinit(blocks.folder)
@@ -244,9 +245,13 @@ def train_on_model(setup):
         model = ch.printed_values(log.read_text(errors="replace"), MODEL_FIGURES, str(log))
     except ch.CharacteriseError as error:
         raise LaneError(str(error)) from None
-    for name in ("data_tap", "vref_code", "drv_pd_code", "drv_pu_code", "lane_latency_ui", "lane_edge_slot"):
+    for name in ("data_tap", "vref_code", "vref_edge_code", "drv_pd_code", "drv_pu_code", "lane_latency_ui",
+                 "lane_edge_slot"):
         if model[name] != int(model[name]):
             raise LaneError(f"the model's {name} {model[name]:g} is not a code")
+    for name in ("vref_code", "vref_edge_code"):
+        if not 0 <= model[name] < VREF_CODES:
+            raise LaneError(f"the model's {name} {model[name]:g} is not a VREF code")
     if not 0 <= model["data_tap"] < TAPS:
         raise LaneError(f"the model's data tap {model['data_tap']:g} is not a tap")
     if not MIN_LATENCY <= model["lane_latency_ui"] <= MAX_LATENCY or model["lane_edge_slot"] not in EDGE_SLOTS:
@@ -255,14 +260,38 @@ def train_on_model(setup):
     return measured, model
 
 
-MODEL_FIGURES = ["data_tap", "vref_code", "drv_pd_code", "drv_pu_code", "train_us", "model_eye_mv",
+MODEL_FIGURES = ["data_tap", "vref_code", "vref_edge_code", "drv_pd_code", "drv_pu_code", "train_us", "model_eye_mv",
                  "model_phase_ps", "lane_latency_ui", "lane_edge_slot"]
 
 
-def start_values(bias, vref, ladder):
-    """Fields that start VCTRL, its pMOS bias, VREF and every tap of the VREF ladder at their settled values."""
-    taps = [f".ic v(xlane.xdq.xladder.k[{tap}])={value:.5f}" for tap, value in enumerate(ladder)]
-    return bias_values(bias) | {"VREF": f"{vref:.5f}", "LADDER": "\n".join(taps)}
+# nodes of fradq_dq's VREF network in bench/lane_vref.sp's printout
+VREF_NODE = re.compile(r"^((?:xvref|xfilter|xfilter_e)\.\S+|vref|vref_b|vref_e|vref_e_b)\s*=\s*(\S+)\s*$", re.M)
+
+
+def vref_start(setup, code, edge_code):
+    """.ic lines that start every node of the read deck's VREF network at its operating point at the two
+    codes, and the filtered data and edge VREF there."""
+    table = setup.folder / "vref_start.txt"
+    table.unlink(missing_ok=True)
+    codes = code_bits("vref_code", code, 6) + code_bits("vref_edge_code", edge_code, 6)
+    lines = [f"v_{net} {net} 0 {setup.vdd * level:g}" for net, level in codes]
+    simulate(setup, "vref_start", "lane_vref.sp", {"CODES": "\n".join(lines), "TABLE": table.name})
+    try:
+        found = VREF_NODE.findall(table.read_text())
+    except OSError as error:
+        raise LaneError(f"the VREF operating point wrote no table: {error}") from None
+    values = {}
+    for node, text in found:
+        try:
+            values[node] = float(text)
+        except ValueError:
+            raise LaneError(f"the VREF operating point printed {node} = {text}") from None
+        if not math.isfinite(values[node]):
+            raise LaneError(f"the VREF operating point printed {node} = {text}")
+    if not {"vref_b", "vref_e_b"} <= set(values) or len([node for node in values if ".k[" in node]) != VREF_CODES:
+        raise LaneError("the VREF operating point printed no filtered VREFs or not every ladder tap")
+    lines = [f".ic v(xlane.xdq.{node})={value:.6f}" for node, value in sorted(values.items())]
+    return "\n".join(lines), values["vref_b"], values["vref_e_b"]
 
 
 def bias_values(bias):
@@ -298,8 +327,8 @@ READ_CHANNEL_NETS = ["agg_a", "dq", "agg_b", "agg_a_far", "dq_far", "agg_b_far",
 # READ
 
 def read_vectors():
-    vectors = ["v(dq)", "v(xlane.xdq.vref_b)", "v(xlane.sck_d)", "v(xlane.sck_e)", "v(ck250)", "v(agg_a)", "v(agg_b)",
-               "v(dll_pd3)"]
+    vectors = ["v(dq)", "v(xlane.xdq.vref_b)", "v(xlane.xdq.vref_e_b)", "v(xlane.sck_d)", "v(xlane.sck_e)",
+               "v(ck250)", "v(agg_a)", "v(agg_b)", "v(dll_pd3)"]
     vectors += [f"v(rx_data{bit})" for bit in range(4)] + [f"v(rx_edge{bit})" for bit in range(4)]
     vectors += [f"v(xlane.xclock.xdll.tap{tap})" for tap in range(9)]
     return vectors
@@ -321,7 +350,7 @@ def enable_levels(path):
     return timeline
 
 
-def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
+def read_run(setup, bias, start, vref_code, vref_edge_code, data_tap, half=0):
     """Release at the reset taps, single steps to the trained taps, then the compared words of one half
     of the read, the memory end's streams advanced by the half's bits."""
     data_path = tap_path(data_tap)
@@ -345,6 +374,7 @@ def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
     for net, level in code_bits("cp", TRACK_CODE, 4):
         lines += control(net, [(0.0, 0), (PUMP_START, level)], vdd)
     settings = [("odt_en", 1), ("dll_rst", 0), ("dll_force_slow", 0)] + code_bits("vr", vref_code, 6)
+    settings += code_bits("ve", vref_edge_code, 6)
     for net, level in settings:
         lines += static(net, level, vdd)
 
@@ -354,10 +384,10 @@ def read_run(setup, bias, vref, vref_code, ladder, data_tap, half=0):
                "CHANNEL_START": channel_start(setup, READ_CHANNEL, READ_CHANNEL_NETS),
                "MUX_START": "\n".join(decks.mux_start("xlane.xmux_d", [data_path[0]], vdd, live=live) +
                                       decks.mux_start("xlane.xmux_e", [edge_path[0]], vdd, live=live))}
-    fields |= start_values(bias, vref, ladder)
+    fields |= bias_values(bias) | {"VREF_START": start}
     output = simulate(setup, name, "lane_read.sp", fields, live_includes(setup, name, live))
     return {"waves": lm.read_wrdata(path), "victim": victim, "settled": settled, "compare": compare, "stop": stop,
-            "data_tap": data_tap, "edge_tap": edge_path[-1], "vref_code": vref_code, "vref": vref,
+            "data_tap": data_tap, "edge_tap": edge_path[-1], "vref_code": vref_code, "vref_edge_code": vref_edge_code,
             "steps": steps, "analysis_s": analysis_seconds(output), "half": half}
 
 
@@ -382,7 +412,7 @@ def captured_words(waves, vdd, start, count, prefix):
     return words, np.floor((edges - DATA_START) / UI).astype(int)
 
 
-def read_figures(setup, run, vref_code_volts, aperture, delay, latency, shift):
+def read_figures(setup, run, vref_code_volts, vref_edge_code_volts, aperture, delay, latency, shift):
     waves, victim, vdd = run["waves"], run["victim"], setup.vdd
     time = waves["time"]
     sck = lm.crossings(time, lm.column(waves, "v(xlane.sck_d)"), vdd / 2, +1)
@@ -411,11 +441,16 @@ def read_figures(setup, run, vref_code_volts, aperture, delay, latency, shift):
     instants, eye, sample_phase = decided["instants"], decided["eye"], decided["instant"]
     edge_clocks = lm.crossings(time, lm.column(waves, "v(xlane.sck_e)"), vdd / 2, +1)
     edge_lead = lm.lead(clocks, edge_clocks, UI)
-    # VREF as the mean over the first compared word, because each sampler decision kicks it for a moment
+    # each VREF as the mean over the first compared word, because each sampler decision kicks it for a moment
     first_bit = sck[sck > run["settled"]][0]
     vref_error = lm.mean_level(time, vref_b, first_bit - 2 * UI, first_bit + 2 * UI) - vref_code_volts
     if abs(vref_error) > VREF_WINDOW:
         raise LaneError(f"VREF is {1e3 * vref_error:.1f} mV off its code's value at the first compared bit")
+    vref_e_b = lm.column(waves, "v(xlane.xdq.vref_e_b)")
+    vref_edge_error = lm.mean_level(time, vref_e_b, first_bit - 2 * UI, first_bit + 2 * UI) - vref_edge_code_volts
+    if abs(vref_edge_error) > VREF_WINDOW:
+        raise LaneError(f"the edge VREF is {1e3 * vref_edge_error:.1f} mV off its code's value at the first "
+                        "compared bit")
 
     start, stop = instants[0], instants[-1]
     master = lm.chained_delay(time, [lm.column(waves, f"v(xlane.xclock.xdll.tap{tap})") for tap in range(9)],
@@ -433,7 +468,8 @@ def read_figures(setup, run, vref_code_volts, aperture, delay, latency, shift):
             "latency": latency, "edge_slot": shift,
             "eye_mv": 1e3 * eye, "eye_bits": len(instants), "energy_pj": lm.energy_per_bit_pj(power),
             "aggressor_edges": aggressors, "delay": delay, "first": int(decided["index"][0]),
-            "vref_error_mv": 1e3 * vref_error, "master_ps": master / 1e-12, "sample_phase_ps": sample_phase / 1e-12,
+            "vref_error_mv": 1e3 * vref_error, "vref_edge_error_mv": 1e3 * vref_edge_error,
+            "master_ps": master / 1e-12, "sample_phase_ps": sample_phase / 1e-12,
             "edge_lead_ps": edge_lead / 1e-12,
             "seconds_per_ns": run["analysis_s"] / (run["stop"] / NS), "half": run["half"]}
 
@@ -452,7 +488,8 @@ def joined(parts):
     for name in ("errors", "bits", "edge_errors", "edge_bits", "eye_bits", "aggressor_edges"):
         read[name] = sum(part[name] for part in parts)
     read["eye_mv"] = min(part["eye_mv"] for part in parts)
-    read["vref_error_mv"] = max((part["vref_error_mv"] for part in parts), key=abs)
+    for name in ("vref_error_mv", "vref_edge_error_mv"):
+        read[name] = max((part[name] for part in parts), key=abs)
     for name in ("energy_pj", "sample_phase_ps", "master_ps", "edge_lead_ps", "seconds_per_ns"):
         read[name] = float(np.mean([part[name] for part in parts]))
     return read
@@ -538,19 +575,25 @@ def write_figures(setup, run):
 def run_lane(setup):
     measured, model = train_on_model(setup)
     locked, codes = measured["dll"], measured["codes"]
-    vref, ladder = codes["vref"], codes["ladder"]
+    vref = codes["vref"]
     bias = (locked["vctrl_lock"], locked["vbp_lock"])
-    tap, code = int(model["data_tap"]), int(model["vref_code"])
+    tap, code, edge_code = int(model["data_tap"]), int(model["vref_code"]), int(model["vref_edge_code"])
     pd_code, pu_code = int(model["drv_pd_code"]), int(model["drv_pu_code"])
 
     aperture = measured["aperture"]["aperture_ps"] * 1e-12
+    start, vref_b, vref_e_b = vref_start(setup, code, edge_code)
+    for name, value, level in (("VREF", vref_b, vref[code]), ("edge VREF", vref_e_b, vref[edge_code])):
+        if abs(value - level) > VREF_WINDOW:
+            raise LaneError(f"the {name} network's operating point lies {1e3 * (value - level):.1f} mV off its "
+                            "code's value")
     with concurrent.futures.ThreadPoolExecutor(max_workers=HALVES + 1) as pool:
-        read_jobs = [pool.submit(read_run, setup, bias, vref[code], code, ladder, tap, half) for half in range(HALVES)]
+        read_jobs = [pool.submit(read_run, setup, bias, start, code, edge_code, tap, half) for half in range(HALVES)]
         write_job = pool.submit(write_run, setup, bias, pd_code, pu_code)
         finals, written = [job.result() for job in read_jobs], write_job.result()
     delay = measured["step"]["step_ps"] * 1e-12
     latency, shift = int(model["lane_latency_ui"]), int(model["lane_edge_slot"])
-    parts = [read_figures(setup, final, vref[code], aperture, delay, latency, shift) for final in finals]
+    parts = [read_figures(setup, final, vref[code], vref[edge_code], aperture, delay, latency, shift)
+             for final in finals]
     read = joined(parts)
     final = finals[0]
     write = write_figures(setup, written)
@@ -572,9 +615,10 @@ def run_lane(setup):
         "sample_phase_ps": read["sample_phase_ps"], "model_phase_ps": model["model_phase_ps"],
         "edge_lead_ps": read["edge_lead_ps"], "model_edge_lead_ps": model_edge_lead(measured, final["data_tap"]),
         "vctrl": bias[0], "vbp": bias[1], "lock_d8_ps": locked["lock_d8_ps"], "master_d8_ps": read["master_ps"],
-        "vref_error_mv": read["vref_error_mv"], "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
+        "vref_error_mv": read["vref_error_mv"], "vref_edge_error_mv": read["vref_edge_error_mv"],
+        "latency_ui": read["latency"], "edge_slot": read["edge_slot"],
         "data_tap": final["data_tap"], "edge_tap": final["edge_tap"], "steps": final["steps"],
-        "vref_code": code, "model_train_us": model["train_us"],
+        "vref_code": code, "vref_edge_code": edge_code, "model_train_us": model["train_us"],
         "drv_pd_code": pd_code, "drv_pd_ohm": codes["pd_ohm"][pd_code],
         "drv_pu_code": pu_code, "drv_pu_ohm": codes["pu_ohm"][pu_code],
         "write_skew_a_ps": write["aggressor_skew_ps"][0], "write_skew_b_ps": write["aggressor_skew_ps"][1],

@@ -6,7 +6,7 @@ vrx vddrx 0 {vdd}
 vq vddq 0 {vdd}
 
 * VREF LADDER
-xladder c5 c4 c3 c2 c1 c0 vref vddrx 0 vrefladder
+xladder c5 c4 c3 c2 c1 c0 vref vddrx 0 fradq_vref
 xfilter vref vref_b vddrx 0 vreffilt
 vc5 c5 0 0
 vc4 c4 0 0

@@ -3,7 +3,7 @@ fradq lane read, PRBS7 from the memory end through the channel
 
 * SUPPLIES
 * The deck starts from its settled state with the operating point skipped, because the whole lane
-* reaches it only by slow gmin stepping. The supplies, VCTRL and its pMOS bias, VREF and its ladder
+* reaches it only by slow gmin stepping. The supplies, VCTRL and its pMOS bias, both VREF networks
 * and every node of the channel start at their values; the rest of the circuit settles within a
 * nanosecond or two of the first clock edges.
 vrx vddrx 0 {vdd}
@@ -15,7 +15,7 @@ vbench vdd_bench 0 {vdd}
 xlane dq rck_t rck_c dll_rst dll_force_slow cp3 cp2 cp1 cp0 dll_pd dll_pd3
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14
-+ rx_rst odt_en vr5 vr4 vr3 vr2 vr1 vr0
++ rx_rst odt_en vr5 vr4 vr3 vr2 vr1 vr0 ve5 ve4 ve3 ve2 ve1 ve0
 + rx_data3 rx_data2 rx_data1 rx_data0 rx_edge3 rx_edge2 rx_edge1 rx_edge0
 + ck250 ck125 vddrx vddtx vddq 0 fradq_read
 
@@ -62,8 +62,11 @@ c_b_pad agg_b 0 200f
 * A supply left out of the start values would step from zero at the first time point and kick the
 * pMOS bias, which sits on a capacitor to the receive supply, far above its value.
 .ic v(vddrx)=@VDD@ v(vddq)=@VDD@ v(vdd_bench)=@VDD@
-.ic v(xlane.xclock.vctrl)=@VCTRL@ v(xlane.xclock.vbp)=@VBP@ v(xlane.xdq.vref)=@VREF@ v(xlane.xdq.vref_b)=@VREF@
-@LADDER@
+.ic v(xlane.xclock.vctrl)=@VCTRL@ v(xlane.xclock.vbp)=@VBP@
+* Every node of both VREFs (ladder, decoders, wires and filters) starts at its operating point at the
+* deck's two codes (bench/lane_vref.sp). With the taps and filters alone set, the decoders' group
+* nodes and predecoder lines start at 0 V and the filters empty into them.
+@VREF_START@
 @CHANNEL_START@
 * Every tap gate starts in the state that its enable's start level leaves (see bench/decks.py), so
 * the muxes pass their first taps' edges. The tap mux included above is bench/decks.py live_mux's:

@@ -1,4 +1,5 @@
 slicer offset, kickback and clock-to-q at mid VREF code
+.include ../netlist/vref.spice
 
 * At ff_cold, with the driver's legs on the pad, the operating points fail both gmin stepping
 * methods and converge only under source stepping. Skipping gmin stepping reaches the same
@@ -17,7 +18,7 @@ vc3 c3 0 0
 vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
-xladder c5 c4 c3 c2 c1 c0 vtap vddl vss vrefladder
+xladder c5 c4 c3 c2 c1 c0 vtap vddl vss fradq_vref
 cwtap vtap vss 10f $ wire estimate
 xfilter vtap ref vdd vss vreffilt
 

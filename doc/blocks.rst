@@ -52,11 +52,14 @@ Leaf cells
      - ``pad en vdd vss``
      - 60 ohm res_generic_po termination to VDD, on while ``en`` is high
    * - ``vrefladder``
-     - ``c5 c4 c3 c2 c1 c0 vref vdd vss``
-     - res_high_po ladder and its code mux
+     - ``k[63] .. k[0] vdd vss``
+     - res_high_po VREF ladder, its 64 taps as ports
+   * - ``vrefdec``
+     - ``c5 c4 c3 c2 c1 c0 k[63] .. k[0] vref vdd vss``
+     - VREF decoder, connects tap ``k[code]`` to ``vref``; the data and the edge code each have one
    * - ``vreffilt``
      - ``in out vdd vss``
-     - per-bit VREF filter
+     - per-bit VREF filter, one for each sampler
    * - ``sampler``
      - ``in ref clk q qb vdd vss``
      - StrongARM sampler with its output latch, decides on the rising edge of ``clk``
@@ -114,7 +117,9 @@ Levels above
      - ``ckdiv ck1g rst ck250 ck125``
    * - ``netlist/tx.spice``
      - ``ser4 ck1g ck250 d0 d1 d2 d3 rst out``, ``drv din oe p5 .. p0 u5 .. u0 pad``, ``tx``
+   * - ``netlist/vref.spice``
+     - ``fradq_vref c5 .. c0 vref`` (ladder and one decoder, for the benches of one VREF), ``fradq_vref_pair c5 .. c0 e5 .. e0 vref vref_e`` (ladder, data decoder and edge decoder)
    * - ``build/channel/channel.spice``
      - ``chan3 an vn bn af vf bf ref`` (aggressor, victim, aggressor; near ends at the slice), ``chanck tn cn tf cf ref`` (RCK pair), written by ``channel/gen_channel.py``
    * - ``netlist/lane.spice``
-     - ``fradq_rck`` (RCK pads, receiver, buffer), ``fradq_taps`` (padding cells and slaved line), ``fradq_clock`` (with the DLL and dividers), ``fradq_dq`` (DQ pad, termination, VREF, samplers), ``fradq_idle_drv``, and the two deck levels ``fradq_read`` and ``fradq_write``
+     - ``fradq_rck`` (RCK pads, receiver, buffer), ``fradq_taps`` (padding cells and slaved line), ``fradq_clock`` (with the DLL and dividers), ``fradq_dq`` (DQ pad, termination, both VREFs with their filters, samplers), ``fradq_idle_drv``, and the two deck levels ``fradq_read`` and ``fradq_write``

@@ -25,7 +25,7 @@ import dll  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 LEVELS = ["netlist/dll.spice", "netlist/line15.spice", "netlist/mux15.spice", "netlist/deser4.spice",
-          "netlist/ckdiv.spice", "netlist/tx.spice", "netlist/lane.spice"]
+          "netlist/ckdiv.spice", "netlist/tx.spice", "netlist/vref.spice", "netlist/lane.spice"]
 
 UI_PS = 1000.0
 TAPS = 15
@@ -71,7 +71,6 @@ FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
                    r"could not find a valid modelname|unable to open|no such (vector|command)|"
                    r"too (few|many) parameters for subcircuit|unknown subckt|singular matrix", re.I | re.M)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
-LADDER_TAP = re.compile(r"^(xladder\.k\[\d+\])\s*=\s*(\S+)\s*$", re.M)
 
 # TEST SETTINGS
 # The memory side, the random sources and the figures that ngspice's silent devices cannot give
@@ -374,12 +373,13 @@ def ramp_threshold(table, vdd, turn, start, pad, ref, clock, decision):
 
 
 def sampler_offsets(table, vdd, turn, start, bits=8):
-    """Offsets of each bit's data and edge sampler, each on its own pad and VREF filter."""
+    """Offsets of each bit's data and edge sampler, each bit on its own pad and each sampler on its own VREF
+    filter."""
     data, edge = [], []
     for bit in range(bits):
         try:
             data.append(ramp_threshold(table, vdd, turn, start, f"pad{bit}", f"ref{bit}", f"clk{bit}", f"q{bit}"))
-            edge.append(ramp_threshold(table, vdd, turn, start, f"pad{bit}", f"ref{bit}", f"eclk{bit}", f"qe{bit}"))
+            edge.append(ramp_threshold(table, vdd, turn, start, f"pad{bit}", f"ref_e{bit}", f"eclk{bit}", f"qe{bit}"))
         except CharacteriseError as error:
             raise CharacteriseError(f"sampler of bit {bit}: {error}") from None
     return data, edge
@@ -516,10 +516,7 @@ def run_dll(setup):
 def run_codes(setup):
     table = setup.folder / "codes.txt"
     table.unlink(missing_ok=True)
-    # The ladder's taps go to a file of their own, because 'print all' repeats the last code's values.
-    ladder_table = setup.folder / "ladder.txt"
-    ladder_table.unlink(missing_ok=True)
-    sweep = decks.code_sweep(table.name, setup.vdd) + [f"print all > {ladder_table.name}", "rusage all"]
+    sweep = decks.code_sweep(table.name, setup.vdd) + ["rusage all"]
     includes = [f'.include "{setup.header}"', f'.include "{setup.cells}"']
     includes += [f'.include "{ROOT / level}"' for level in LEVELS]
     run_deck(setup, "codes", deck_text(BENCH / "lane_codes.sp",
@@ -533,13 +530,7 @@ def run_codes(setup):
     vref = [values[f"vref{code}"] for code in range(64)]
     down = [values[f"down{code}"] for code in range(64)]
     up = [values[f"up{code}"] for code in range(64)]
-    try:
-        taps = ladder_table.read_text()
-    except OSError as error:
-        raise CharacteriseError(f"the code sweep wrote no ladder taps: {error}") from None
-    found = printed_values(taps, [f"xladder.k[{tap}]" for tap in range(64)], "the code sweep's ladder taps", LADDER_TAP)
-    ladder = [found[f"xladder.k[{tap}]"] for tap in range(64)]
-    return {"vref": vref, "ladder": ladder, "pd_ohm": pull_down_ohms(down, setup.vdd),
+    return {"vref": vref, "pd_ohm": pull_down_ohms(down, setup.vdd),
             "pu_ohm": pull_up_ohms(up, setup.vdd)}
 
 

@@ -52,21 +52,26 @@ xckdiv ck1g rx_rst ck250 ck125 vddrx vss ckdiv
 .ends
 
 * DQ PAD AND ITS RECEIVE BLOCKS
-* ESD, termination and both samplers with VREF. The driver is added by the level above.
-.subckt fradq_dq dq odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 sck_d sck_e q_d q_e
-+ vddrx vddq vss
+* ESD, termination and both samplers, each with its own VREF. The driver is added by the level above.
+.subckt fradq_dq dq odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ vref_edge_code5 vref_edge_code4 vref_edge_code3 vref_edge_code2 vref_edge_code1 vref_edge_code0
++ sck_d sck_e q_d q_e vddrx vddq vss
 xesd_dq dq vddq vss padesd
 xterm_dq dq odt_en vddq vss rterm
 cw_dq dq vss 10f $ wire estimate
 
 * VREF
-xladder vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref vddrx vss vrefladder
+xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ vref_edge_code5 vref_edge_code4 vref_edge_code3 vref_edge_code2 vref_edge_code1 vref_edge_code0
++ vref vref_e vddrx vss fradq_vref_pair
 cw_vref vref vss 10f $ wire estimate
+cw_vref_e vref_e vss 10f $ wire estimate
 xfilter vref vref_b vddrx vss vreffilt
+xfilter_e vref_e vref_e_b vddrx vss vreffilt
 
 * SAMPLERS
 xslicer_d dq vref_b sck_d q_d qb_d vddrx vss sampler
-xslicer_e dq vref_b sck_e q_e qb_e vddrx vss sampler
+xslicer_e dq vref_e_b sck_e q_e qb_e vddrx vss sampler
 .ends
 
 * IDLE DRIVER
@@ -87,12 +92,14 @@ cw_pad dq vss 15f $ wire estimate
 + rx_sel_e0 rx_sel_e1 rx_sel_e2 rx_sel_e3 rx_sel_e4 rx_sel_e5 rx_sel_e6 rx_sel_e7
 + rx_sel_e8 rx_sel_e9 rx_sel_e10 rx_sel_e11 rx_sel_e12 rx_sel_e13 rx_sel_e14
 + rx_rst odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ vref_edge_code5 vref_edge_code4 vref_edge_code3 vref_edge_code2 vref_edge_code1 vref_edge_code0
 + rx_data3 rx_data2 rx_data1 rx_data0 rx_edge3 rx_edge2 rx_edge1 rx_edge0
 + ck250 ck125 vddrx vddtx vddq vss
 xclock rck_t rck_c dll_rst dll_force_slow dll_cp_code3 dll_cp_code2 dll_cp_code1 dll_cp_code0 dll_pd dll_pd3 rx_rst
 + ck1g t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 ck250 ck125 vddrx vddq vss fradq_clock
-xdq dq odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 sck_d sck_e q_d q_e
-+ vddrx vddq vss fradq_dq
+xdq dq odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ vref_edge_code5 vref_edge_code4 vref_edge_code3 vref_edge_code2 vref_edge_code1 vref_edge_code0
++ sck_d sck_e q_d q_e vddrx vddq vss fradq_dq
 xdrv dq vddq vss fradq_idle_drv
 
 * TAP MUXES
@@ -113,7 +120,7 @@ xdeser_e q_e sck_d ck250 rx_rst rx_edge0 rx_edge1 rx_edge2 rx_edge3 vddrx vss de
 * WRITE PATH
 * The serialiser and driver with every receive-side load on the pad. The samplers' clocks are
 * held low and the termination is off, as in a write. VCTRL of the ck1g loads is held by the
-* DLL's own filter capacitor.
+* DLL's own filter capacitor. Both VREF decoders take the write's one code.
 .subckt fradq_write dq rck_t rck_c rx_rst
 + tx_data3 tx_data2 tx_data1 tx_data0 tx_oe drv_pd_code5 drv_pd_code4 drv_pd_code3 drv_pd_code2 drv_pd_code1 drv_pd_code0
 + drv_pu_code5 drv_pu_code4 drv_pu_code3 drv_pu_code2 drv_pu_code1 drv_pu_code0
@@ -133,5 +140,6 @@ cw_ser tx_ser vss 5f $ wire estimate
 * DRIVER AND PAD
 xdrv tx_ser tx_oe drv_pd_code5 drv_pd_code4 drv_pd_code3 drv_pd_code2 drv_pd_code1 drv_pd_code0
 + drv_pu_code5 drv_pu_code4 drv_pu_code3 drv_pu_code2 drv_pu_code1 drv_pu_code0 dq vddq vss drv
-xdq dq vss vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vss vss q_d q_e vddrx vddq vss fradq_dq
+xdq dq vss vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vss vss q_d q_e vddrx vddq vss fradq_dq
 .ends

@@ -386,24 +386,28 @@ def test_deser_timing_adds_the_flops():
 
 # SAMPLER OFFSETS
 
+EDGE_REF = 5e-3
+
 def offsets_table(data, edge):
     """Eight pads on one ramp, down and then up at 3 mV a cycle; each sampler decides high above its
-    offset, the data samplers on edges at 0.2 ns and the edge samplers at 0.7 ns."""
+    offset, the data samplers on edges at 0.2 ns and the edge samplers at 0.7 ns. The edge samplers'
+    filters sit 5 mV above the data samplers'."""
     time = np.arange(0, 60 * NS, 5 * PS)
     ramp = np.interp(time, [0, 4 * NS, 30 * NS, 32 * NS, 58 * NS], [39e-3, 39e-3, -39e-3, -39e-3, 39e-3])
     table = {"time": time}
-    for kind, phase, offsets in (("", 0.2 * NS, data), ("e", 0.7 * NS, edge)):
+    for kind, phase, offsets, level in (("", 0.2 * NS, data, 0.0), ("e", 0.7 * NS, edge, EDGE_REF)):
         edges = phase + np.arange(61) * NS
         for bit, offset in enumerate(offsets):
             decision = np.zeros_like(time)
             for index, edge_time in enumerate(edges[:-1]):
-                high = float(np.interp(edge_time, time, ramp)) > offset
+                high = float(np.interp(edge_time, time, ramp)) > offset + level
                 decision[(time > edge_time + 0.2 * NS) & (time <= edges[index + 1] + 0.2 * NS)] = VDD * high
             table[f"{kind}clk{bit}"] = clock(time, phase)
             table[f"q{kind}{bit}"] = decision
     for bit in range(8):
         table[f"pad{bit}"] = 1.25 + ramp
         table[f"ref{bit}"] = np.full_like(time, 1.25)
+        table[f"ref_e{bit}"] = np.full_like(time, 1.25 + EDGE_REF)
     return table
 
 

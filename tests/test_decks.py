@@ -145,3 +145,168 @@ def test_live_mux_refuses_a_mux_it_does_not_know(tmp_path):
 def test_mux_start_of_a_live_mux_names_only_its_gates():
     lines = decks.mux_start("xmux_d", [9], "{vdd}", live={5, 9})
     assert [line.split(".")[2] for line in lines] == ["xg5", "xg9"]
+
+
+# PORTS OF THE LEVELS AND LEAVES
+
+def bus_names(name):
+    found = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
+    if not found:
+        return [name]
+    base, first, last = found.group(1), int(found.group(2)), int(found.group(3))
+    step = -1 if first > last else 1
+    return [f"{base}[{index}]" for index in range(first, last + step, step)]
+
+
+def leaf_ports():
+    """Ports of every leaf cell in the order of its symbol's pins, buses taken apart."""
+    ports = {}
+    for symbol in (ROOT / "cells").glob("*.sym"):
+        pins = re.findall(r"^B 5 [^{]*\{name=(\S+) dir=\w+\}", symbol.read_text(), re.M)
+        ports[symbol.stem] = [part for pin in pins for part in bus_names(pin)]
+    return ports
+
+
+def spice_statements(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.split("$")[0])
+    return [line.split() for line in lines]
+
+
+def level_ports():
+    ports = {}
+    for path in (ROOT / "netlist").glob("*.spice"):
+        for words in spice_statements(path.read_text()):
+            if words[0].lower() == ".subckt":
+                ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def test_every_instance_of_the_vref_and_receive_levels_has_their_ports():
+    ports = leaf_ports() | level_ports()
+    checked = {"vrefladder", "vrefdec", "vreffilt", "fradq_vref", "fradq_vref_pair", "fradq_dq", "fradq_read",
+               "fradq_write"}
+    decks_read = list((ROOT / "netlist").glob("*.spice")) + list((ROOT / "bench").rglob("*.sp"))
+    seen = set()
+    for path in decks_read:
+        for words in spice_statements(path.read_text()):
+            if words[0][0] in "xX" and words[-1] in checked:
+                nodes = [word for word in words[1:-1] if "=" not in word]
+                assert len(nodes) == len(ports[words[-1]]), f"{path.name}: {words[0]} of {words[-1]}"
+                seen.add(words[-1])
+    assert seen == checked
+
+
+def test_the_vref_pair_shares_one_ladder():
+    statements = {}
+    text = (ROOT / "netlist/vref.spice").read_text()
+    name = None
+    for words in spice_statements(text):
+        if words[0] == ".subckt":
+            name = words[1]
+            statements[name] = []
+        elif name and words[0][0] == "x":
+            statements[name].append(words)
+    pair = statements["fradq_vref_pair"]
+    taps = bus_names("k[63:0]")
+    assert [words[-1] for words in pair] == ["vrefladder", "vrefdec", "vrefdec"]
+    assert pair[0][1:65] == taps
+    assert pair[1][7:71] == taps and pair[2][7:71] == taps
+    assert pair[1][71] == "vref" and pair[2][71] == "vref_e"
+
+
+# READ DECK START VALUES
+
+def lane_module():
+    sys.path.insert(0, str(ROOT / "model"))
+    import lane
+    return lane
+
+
+def section(text, title):
+    """Statements from the comment line title to the next capitalised comment or the end of the subcircuit."""
+    lines = text.splitlines()
+    start = lines.index(f"* {title}") + 1
+    body = []
+    for line in lines[start:]:
+        if re.fullmatch(r"\* [A-Z ]+", line) or line.startswith(".ends") or line.startswith(".control"):
+            break
+        body.append(line)
+    return [words for words in spice_statements("\n".join(body))]
+
+
+def test_vref_start_deck_holds_the_vref_network_of_fradq_dq():
+    dq = (ROOT / "netlist/lane.spice").read_text()
+    dq = dq[dq.index(".subckt fradq_dq"):]
+    network = section(dq, "VREF")
+    assert [words[0] for words in network] == ["xvref", "cw_vref", "cw_vref_e", "xfilter", "xfilter_e"]
+    assert network == section((ROOT / "bench/lane_vref.sp").read_text(), "VREF")
+
+
+def fake_setup(tmp_path, lane):
+    return lane.Setup(tmp_path, 1.8, ["* includes"], "tt", tmp_path / "header", tmp_path / "cells", tmp_path / "ch")
+
+
+def test_vref_start_sets_every_node_of_the_network(tmp_path, monkeypatch):
+    lane = lane_module()
+    printed = [f"xvref.k[{tap}] = {0.99 + 0.0086 * tap:.6e}" for tap in range(64)]
+    printed += ["vref = 1.264e+00", "vref_b = 1.2642e+00", "vref_e = 1.221e+00", "vref_e_b = 1.2213e+00",
+                "xvref.xdecoder.g[3] = 1.264e+00", "xvref.xdecoder_e.s[7] = 1.8e+00", "vref_code5 = 1.8e+00",
+                "vrx#branch = -9.8e-05"]
+    decks_seen = []
+
+    def simulate(setup, name, template, fields, includes=None):
+        decks_seen.append((template, fields["CODES"]))
+        (setup.folder / fields["TABLE"]).write_text("\n".join(printed) + "\n")
+        return ""
+
+    monkeypatch.setattr(lane, "simulate", simulate)
+    start, vref_b, vref_e_b = lane.vref_start(fake_setup(tmp_path, lane), 32, 27)
+    assert (vref_b, vref_e_b) == (1.2642, 1.2213)
+    assert decks_seen[0][0] == "lane_vref.sp"
+    assert "v_vref_code5 vref_code5 0 1.8" in decks_seen[0][1] and "v_vref_edge_code0 vref_edge_code0 0 1.8" in decks_seen[0][1]
+    assert "v_vref_edge_code2 vref_edge_code2 0 0" in decks_seen[0][1]
+    lines = start.splitlines()
+    assert ".ic v(xlane.xdq.xvref.k[63])=1.531800" in lines
+    assert ".ic v(xlane.xdq.vref_e_b)=1.221300" in lines and ".ic v(xlane.xdq.xvref.xdecoder.g[3])=1.264000" in lines
+    assert not any("vref_code5" in line or "branch" in line for line in lines)
+    assert len(lines) == 64 + 6
+
+    others = ["INCLUDES", "STIMULUS", "STOP", "VDD", "VCTRL", "VBP", "CHANNEL_START", "MUX_START", "SAVES",
+              "CHARGES", "VECTORS", "WAVES"]
+    text = decks.fill(ROOT / "bench/lane_read.sp", {"VREF_START": start} | {name: "x" for name in others})
+    assert "ve5 ve4 ve3 ve2 ve1 ve0" in text and ".ic v(xlane.xdq.vref_b)=1.264200" in text
+
+
+def test_vref_start_without_the_edge_vref_fails(tmp_path, monkeypatch):
+    lane = lane_module()
+
+    def simulate(setup, name, template, fields, includes=None):
+        taps = [f"xvref.k[{tap}] = 1.0" for tap in range(64)]
+        (setup.folder / fields["TABLE"]).write_text("\n".join(taps + ["vref_b = 1.26"]) + "\n")
+        return ""
+
+    monkeypatch.setattr(lane, "simulate", simulate)
+    try:
+        lane.vref_start(fake_setup(tmp_path, lane), 32, 32)
+    except lane.LaneError as error:
+        assert "filtered VREFs" in str(error)
+    else:
+        raise AssertionError("a VREF start without the edge VREF was taken")
+
+
+def test_lane_needs_the_models_edge_code():
+    lane = lane_module()
+    log = "\n".join(f"{name} = 9" for name in lane.MODEL_FIGURES) + "\n"
+    assert lane.ch.printed_values(log, lane.MODEL_FIGURES, "log")["vref_edge_code"] == 9
+    without = log.replace("vref_edge_code = 9\n", "")
+    try:
+        lane.ch.printed_values(without, lane.MODEL_FIGURES, "log")
+    except lane.ch.CharacteriseError as error:
+        assert "vref_edge_code" in str(error)
+    else:
+        raise AssertionError("the lane took a model log without the edge code")

@@ -9,8 +9,8 @@ vrx vddrx 0 {vdd}
 vq vddq 0 {vdd}
 
 * SLICE PAD
-* ESD, termination on, VREF at code 32, both samplers with their clocks held low, and the idle
-* driver's legs, as the read deck loads the pad.
+* ESD, termination on, both VREFs at code 32, both samplers with their clocks held low, and the
+* idle driver's legs, as the read deck loads the pad.
 vodt odt 0 {vdd}
 vc5 vr5 0 {vdd}
 vc4 vr4 0 0
@@ -20,7 +20,7 @@ vc1 vr1 0 0
 vc0 vr0 0 0
 rsck_d sck_d 0 200
 rsck_e sck_e 0 200
-xdq dq odt vr5 vr4 vr3 vr2 vr1 vr0 sck_d sck_e q_d q_e vddrx vddq 0 fradq_dq
+xdq dq odt vr5 vr4 vr3 vr2 vr1 vr0 vr5 vr4 vr3 vr2 vr1 vr0 sck_d sck_e q_d q_e vddrx vddq 0 fradq_dq
 xdrv dq vddq 0 fradq_idle_drv
 xload_d q_d load_d vddrx 0 inv1
 xload_e q_e load_e vddrx 0 inv1

@@ -1,6 +1,7 @@
 data slicer offset on a slow ramp against VREF at code 32
 .include @HEADER@
 .include @CELLS@
+.include @LEVELS@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ vc3 c3 0 0
 vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
-xladder c5 c4 c3 c2 c1 c0 vtap vdd vss vrefladder
+xladder c5 c4 c3 c2 c1 c0 vtap vdd vss fradq_vref
 cwtap vtap vss 10f $ wire estimate
 xfilter vtap ref vdd vss vreffilt
 xfilter1 vtap ref1 vdd vss vreffilt

@@ -1,10 +1,12 @@
 VREF ladder and decoder
 =======================
 
-``vrefladder`` divides VDD with a res_high_po ladder and connects one of its 64 taps to
-``vref`` through two native nMOS switches in series. ``vreffilt`` then filters VREF for each
-bit before it reaches that bit's two samplers. The source impedance at ``vref`` is at most
-7.3 kohm, and a single-code step settles to within 1 mV in 13 ns or less at every corner.
+``vrefladder`` divides VDD with a res_high_po ladder, and ``vrefdec`` connects one of its 64
+taps to ``vref`` through two native nMOS switches in series. ``vreffilt`` then filters VREF for
+each sampler. The data code and the edge code each have a decoder on the one ladder (edge VREF
+note), and ``fradq_vref`` in ``netlist/vref.spice`` joins the ladder and one decoder for the
+benches that hold one VREF. The source impedance at ``vref`` is at most 7.3 kohm, and a
+single-code step settles to within 1 mV in 13 ns or less at every corner.
 
 Ports
 -----
@@ -17,18 +19,26 @@ Ports
      - direction
      - function
    * - ``vrefladder``
+     - ``k[63]`` .. ``k[0]``
+     - inout
+     - ladder taps, ``k[0]`` the lowest
+   * - ``vrefdec``
      - ``c5`` .. ``c0``
      - in
      - VREF code, ``c5`` the most significant bit
-   * - ``vrefladder``
+   * - ``vrefdec``
+     - ``k[63]`` .. ``k[0]``
+     - in
+     - ladder taps
+   * - ``vrefdec``
      - ``vref``
      - out
      - selected tap
    * - ``vreffilt``
      - ``in``, ``out``
      - in, out
-     - shared VREF in, one bit's filtered VREF out
-   * - both
+     - shared VREF in, one sampler's filtered VREF out
+   * - all three
      - ``vdd``, ``vss``
      - supply
      - receive supply and ground
@@ -109,15 +119,18 @@ settling budget is taken by the ladder.
 VREF bench
 ----------
 
-``bench/vref.sp`` holds the ladder, 10 fF of wire, one ``vreffilt`` as in the lane netlist,
-and the data and edge samplers on ``vref_b`` with their clocks held low, so that no kickback
-disturbs the steps. The code pins are driven through 1 kohm with 100 ps edges.
+``bench/vref.sp`` holds the ladder with both decoders, 10 fF of wire and one ``vreffilt`` on
+each decoder as in the lane netlist, and the data and edge samplers on their filtered VREFs with
+their clocks held low, so that no kickback disturbs the steps. The code pins are driven through
+1 kohm with 100 ps edges. The edge code's figures are in the edge VREF note.
 
 * An operating point at every code gives the levels and the step.
 * An AC current into ``vref`` at 1 kHz gives the source impedance at codes 0, 1, 31, 32, 62
   and 63.
-* A 362 ns transient steps the code 31, 32, 0, 63, 0, 1, 0. The settling time of a step is
-  the last time after it at which ``vref_b`` is more than 1 mV from the new code's level.
+* A 724 ns transient steps the data code 31, 32, 0, 63, 0, 1, 0 with the edge code at 31, and
+  then the edge code through the same codes with the data code at 0. The settling time of a
+  step is the last time after it at which the filtered VREF is more than 1 mV from the new
+  code's level.
 
 .. list-table:: Figures of the VREF bench
    :header-rows: 1
@@ -142,7 +155,8 @@ disturbs the steps. The code pins are driven through 1 kohm with 100 ps edges.
 Results
 -------
 
-All figures are from the schematic (bench ``vref``, one run a corner).
+All figures are from the schematic (bench ``vref``, one run a corner), with one decoder on the
+ladder. The second decoder's effect on them is in the edge VREF note.
 
 .. list-table::
    :header-rows: 1
@@ -229,12 +243,10 @@ The slicer bench, run at the three corners with this ladder and filter, gave the
 Cost
 ----
 
-``vrefladder`` holds 180 MOS devices (72 switches, 96 in the predecoders, 12 in the code
-inverters), 65 resistors and 9 wire estimates, against 74 MOS devices in the tree it replaces.
-``vreffilt`` holds one MOS device and one resistor. The 106 added devices are about 2% of the
-read deck. In the VREF bench at tt, ngspice (one thread) spent 38.7 s on the 362 ns
-transient, or 0.11 CPU s a simulated ns (43,085 iterations), and 45 s on the whole deck with
-its operating points. The ss_hot and ff_cold transients took 36.4 s and 36.9 s.
+``vrefdec`` holds 180 MOS devices (72 switches, 96 in the predecoders, 12 in the code
+inverters) and 9 wire estimates, and ``vrefladder`` 65 resistors, against 74 MOS devices in the
+tree they replace. ``vreffilt`` holds one MOS device and one resistor. With one decoder, the VREF
+bench at tt spent 38.7 s (one thread) on a 362 ns transient, or 0.11 CPU s a simulated ns.
 
 Open points
 -----------

@@ -7,8 +7,9 @@ The receive path uses StrongARM samplers against a programmable VREF, and the wr
 ```
  DQ pad ──┬── RTERM 60R to VDD (odt_en)
  (ESD)    ├── SAMPLER data (StrongARM vs VREF) ── DESER4 ──┐
-          └── SAMPLER edge (StrongARM vs VREF) ── DESER4 ──┤── rx_data, rx_edge (CK250)
- VREF ladder (vref_code) ── filter per bit                 │
+          └── SAMPLER edge (StrongARM vs VREFE) ─ DESER4 ──┤── rx_data, rx_edge (CK250)
+ VREF ladder ─┬─ decoder (vref_code) ── filter per bit ── VREF
+              └─ decoder (vref_edge_code) ── filter per bit ── VREFE
  RCK pads ── CLKRX ── CKBUF ──┬── DLL: front cell + 8 cells, BBPD, CP + DAC, filter ── VCTRL
                               └── 3 padding cells, line15: 15 slaved taps ── MUX15 data / MUX15 edge
                                   (one-hot enables rx_sel_d, rx_sel_e from the logic)
@@ -42,7 +43,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 Every transistor figure below is from a schematic simulation with junction areas and estimated wire loads.
 Nothing is extracted yet, so the DLL line in every lane and DLL row is the schematic's, not the drawn line that the specification names for `prbs_read`, `prbs_write` and the DLL rows.
 "CI" means the figure comes from the whole `.ci/run` on a clean clone of commit 640ba63, which ended SIGNOFF OPEN (spec 38 of 48 items passed, every failed row in `signoff/pending`; faults 3 of 3 caught) and passed `make test` (181 tests). The commits after it change documents, and fold two testbench cases' PRBS31 reads into one task, after which `make -C tb logic` printed every case line unchanged. The read eye plot is from the run of commit 9bb79d4, whose lane figures were the same. "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
-At each corner the lane makes the block runs of bench blocks (or reads them when bench blocks made them first in the same sign-off run), trains the logic on the model with their parameters on the lane's footing, and samples at the data tap, VREF code and driver codes that the logic found there. It compares its words at the word latency and edge slot of the logic's deserialiser on the model, with no search. Its eye is taken at each decision instant (the sampler clock's crossing plus the aperture of the corner's block run) against the bit centre from the step run of the written ladder, and the model's eye on the same footing (model footing note).
+At each corner the lane makes the block runs of bench blocks (or reads them when bench blocks made them first in the same sign-off run), trains the logic on the model with their parameters on the lane's footing, and samples at the data tap, data and edge VREF codes and driver codes that the logic found there. It compares its words at the word latency and edge slot of the logic's deserialiser on the model, with no search. Its eye is taken at each decision instant (the sampler clock's crossing plus the aperture of the corner's block run) against the bit centre from the step run of the written ladder, and the model's eye on the same footing (model footing note).
 A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
 | figure | tt | ss_hot | ff_cold | run |
