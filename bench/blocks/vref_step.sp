@@ -9,14 +9,16 @@ vss vss 0 0
 
 * LADDER AND FILTERS
 * The eight bits' filters of a byte lane load the data decoder, which steps from code 31 to 32 at
-* 2 ns. The edge decoder holds code 32 with the eight bits' edge filters, as in a byte lane.
+* 2 ns. The edge decoder holds code 0 with the eight bits' edge filters. Edge filters at or near the
+* step's codes supply part of its charge, so code 0, far from the step, gives the slowest step of
+* the codes tried (edge VREF note).
 vc5 c5 0 pwl(0 0 2n 0 2.04n {vdd})
 vc4 c4 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 vc3 c3 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 vc2 c2 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 vc1 c1 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 vc0 c0 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
-ve5 e5 0 {vdd}
+ve5 e5 0 0
 ve4 e4 0 0
 ve3 e3 0 0
 ve2 e2 0 0
