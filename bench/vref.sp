@@ -221,7 +221,8 @@ print settle_edge_lsb_ns settle_edge_full_ns
 
 * CROSSTALK OF THE SHARED LADDER
 * The largest move of each VREF while the other code steps: over every step, over the 32-code step
-* from 32 to 0, and over the one-code steps.
+* from 32 to 0, and over the one-code steps; and the edge VREF's return to within 1 mV after the
+* data code's 32-code step and after its full-range steps.
 let held = (time ge 0) * (time lt 362n)
 let moved = abs(v(vref_e_b) - level_e[31]) * 1000
 let edge_disturb_mv = vecmax(moved * held)
@@ -233,6 +234,12 @@ let data_disturb_mv = vecmax(moved * held)
 let data_disturb_half_mv = vecmax(moved * (time ge 404n) * (time lt 484n))
 let data_disturb_lsb_mv = vecmax(moved * ((time ge 362n) * (time lt 404n) + (time ge 644n)))
 print edge_disturb_mv edge_disturb_half_mv edge_disturb_lsb_mv data_disturb_mv data_disturb_half_mv data_disturb_lsb_mv
+let late = abs(v(vref_e_b) - level_e[31]) gt 1m
+let edge_recover_half_ns = vecmax(late * (time ge 42n) * (time lt 122n) * (time - 42n)) * 1e9
+let full_steps[0] = vecmax(late * (time ge 122n) * (time lt 202n) * (time - 122n)) * 1e9
+let full_steps[1] = vecmax(late * (time ge 202n) * (time lt 282n) * (time - 202n)) * 1e9
+let edge_recover_full_ns = vecmax(full_steps)
+print edge_recover_half_ns edge_recover_full_ns
 rusage all
 .endc
 

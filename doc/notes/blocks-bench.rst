@@ -46,7 +46,7 @@ Decks
      - data and edge samplers on the pad (termination off) against VREF at code 32, eight filters on the ladder, next stages
      - slicer offset from a ramp of 25 mV either side, 1 mV a cycle, up and then down; the termination at a 0.4 VDD pad
    * - ``blocks/vref_step.sp``
-     - ladder with eight filters, code 31 to 32 at 2 ns, 150 ns
+     - ladder with the data decoder and eight filters, code 31 to 32 at 2 ns, and the edge decoder at code 0 with eight filters, 150 ns
      - ``vref_tau_ns``, the time to 63% of the step at a bit's filter output
    * - ``blocks/sampler_aperture.sp``
      - the aperture deck of the sampler-aperture note, unchanged
@@ -67,7 +67,7 @@ Decks
      - RCK sources (40 ohm, 80 ps edges) through the channel's RCK pair, ``fradq_rck``, the DLL, the ck1g loads, the padding cells and slaved line, both muxes (data at tap 9, edge at tap 5) with samplers and deserialisers on their outputs, the dividers; VCTRL held at ``vctrl_lock``, 10 ns from the settled state with the operating point skipped (clock path start note)
      - clock insertion, slaved step, the data and edge mux delays, divider delay, the RCK channel delay
    * - ``blocks/sampler_offsets.sp``
-     - sixteen samplers with mismatch: eight pads (ESD, termination held off) on one ramp through 40 ohm each, eight filters on the ladder at code 32, each bit's data and edge sampler on its own pad and filter, each q into a ``dffq``
+     - sixteen samplers with mismatch: eight pads (ESD, termination held off) on one ramp through 40 ohm each, both decoders at code 32 with eight data and eight edge filters, each bit on its own pad and each sampler on its own filter, each q into a ``dffq``
      - ``data_offset_mv`` and ``edge_offset_mv``, from a ramp of 39 mV either side of VREF, 3 mV a cycle, down and then up (sampler offset ramp note)
    * - ``blocks/sampler_noise.sp``
      - one sampler clocked through 200 ohm with its next stage, and one held in its integration phase for ``.noise``, with Sparse
@@ -224,7 +224,8 @@ Findings
   the same line sharing the DLL's bias, and the tolerances do not explain it (110.6 ps in a tight
   run). The cell table is therefore taken beside the DLL.
 - VREF settles with a 20.9 ns time constant after a one-code step at tt, four times the 5 ns of
-  the nominal set.
+  the nominal set. With the edge decoder and its filters on the ladder it is 16.9 ns (edge VREF
+  note).
 - RCK at the pads to ``ck250`` takes 729 ps at tt (385 ps to ck1g). The model took the divided
   edges inside the half period after each RCK edge and stopped on a parameter error above 500 ps.
   Its dividers now run apart from RCK and accept 0 to 3 UI from the crossing at the pads, which is

@@ -259,13 +259,11 @@ Open points
 * The nominal slicer offset moved from -1.5 mV to -2.8 mV at tt, and from -0.1 mV to -2.5 mV
   at ff_cold, because the sampler's own kick is larger on the smaller capacitor at the moment
   of decision. The ten-sample mismatch run at tt is in ``rx-frontend``.
-* The lane's read deck starts with ``uic`` and sets only ``vref`` and ``vref_b``. The ladder
-  taps, group nodes and predecoder lines then start at 0 V, and the filter capacitor empties
-  into them. In a copy of the VREF bench at code 32 with that start, ``vref_b`` fell by 458 mV
-  at 1.7 ns and was still 16 mV low at 22 ns and 0.7 mV low at 40 ns at tt, and 37 mV and
-  3.2 mV low at ss_hot. Initial conditions on every node of the ladder and filter left 16 mV
-  at 2 ns and 0.8 mV at 20 ns at tt, the rest coming from the samplers' own start. A deck that
-  compares bits before about 40 ns should start the VREF network from its operating point.
+* A start that sets only the ladder taps and the filtered VREF leaves the decoder's group nodes
+  and predecoder lines at 0 V, and the filter empties into them. With one decoder, in a copy of
+  this bench at tt, VREF was 0.8 mV low at 20 ns; with two decoders in the read deck it was 26 mV
+  low at 16 to 20 ns. The read deck therefore starts every node of the VREF networks at their
+  operating point (edge VREF note).
 * The figures hold for one ladder for each bit, as in the lane netlist. The slicer bench loads
   one ladder with eight filters, as in a byte lane. A ladder shared that way would carry eight
   filter capacitors and settle about eight times more slowly.
