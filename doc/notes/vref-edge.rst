@@ -18,7 +18,7 @@ joins them as ``fradq_vref`` (one decoder, for the benches that hold one VREF) a
 The edge decoder and filter are the data ones. The edge VREF needs the same range, step, source
 impedance and one-code settling, and its filter carries one sampler's kickback, as the data
 filter does. The decoders draw no DC current, so every code gives both VREFs the same level
-(0.2 nV apart in the operating points of bench ``vref``).
+(to within 1 pV in the operating points of bench ``vref``).
 
 .. list-table:: Ports added
    :header-rows: 1
