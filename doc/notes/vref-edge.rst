@@ -126,7 +126,9 @@ The logic trained on the model chose data tap 9 and data code 35, so the two dec
 different taps. Both
 read decks gave 0 errors in 128 bits and 0 edge errors in 64 compared edge samples, with a
 527 mV eye, VREF 1.4 mV and the edge VREF 1.5 mV off their codes' values at the first compared
-bit, and every row of bench lane met at tt.
+bit, and every row of bench lane met at tt. A trial build with the logic and testbench that
+print the edge code gave the same codes (``vref_edge_code = 32`` from the logic) and the same
+figures.
 
 Block runs
 ----------
