@@ -124,6 +124,16 @@ met the patterns that close it, and the earlier-neighbour rank, chosen for cross
 before the centre, does not look at the late side. The earlier logic took 0 on every bit of that
 case, by one to three codes.
 
+Two ranks that look at the late side were tried against the logic bench, on the logic of attempt 4
+with the channel merged (``make -C tb logic``, 29 cases, model). Ranking each offset by the
+smallest opening of itself and both neighbours, with equal ranks to the larger own opening, passed
+``track_3_4`` and failed ``xtalk_wander_180`` with 47 read bit errors on bits 2, 3 and 5. The same
+rank with the guard above gave the same 47 errors. Neither was kept, so ``track_3_4`` stays a listed
+miss (``logic_failures`` in ``signoff/pending``). The scan's points of 16 PRBS7 words cannot tell
+crosstalk that peaks before the bit centre from crosstalk that peaks after it. Points of 32 words
+would add about 41 us (five offsets of 64 codes at 8 ns a word) and take the training, now 124 to
+128 us, past its 150 us.
+
 What was not run
 ----------------
 
