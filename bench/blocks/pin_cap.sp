@@ -8,7 +8,7 @@ vrx vddrx 0 {vdd}
 vq vddq 0 {vdd}
 
 * SLICE PAD
-* Loaded as in the step runs of the ladder: ESD, termination on, VREF at code 32, both samplers
+* Loaded as in the step runs of the ladder: ESD, termination on, both VREFs at code 32, both samplers
 * with their clocks held low, and the idle driver's legs.
 vodt odt 0 {vdd}
 vc5 vr5 0 {vdd}
@@ -19,7 +19,7 @@ vc1 vr1 0 0
 vc0 vr0 0 0
 rsck_d sck_d 0 200
 rsck_e sck_e 0 200
-xdq pad odt vr5 vr4 vr3 vr2 vr1 vr0 sck_d sck_e q_d q_e vddrx vddq 0 fradq_dq
+xdq pad odt vr5 vr4 vr3 vr2 vr1 vr0 vr5 vr4 vr3 vr2 vr1 vr0 sck_d sck_e q_d q_e vddrx vddq 0 fradq_dq
 xdrv pad vddq 0 fradq_idle_drv
 xload_d q_d load_d vddrx 0 inv1
 xload_e q_e load_e vddrx 0 inv1
