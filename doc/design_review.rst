@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification and the plan.
 They worked by reading and arithmetic.
 A second reading of the plan added cases S1 to S3.
-Two later rounds read the landed work: the first lane (R10 to R23), and the lane at three corners with the logic and the model (R24 to R34).
+Three later rounds read the landed work: the first lane (R10 to R23), the lane at three corners with the logic and the model (R24 to R34), and tracking under wander on the landed footing (R35 to R38).
 Each finding below has its failing case, its severity, the fix and the test or run that covers it.
 A finding whose part is not built yet names its row in ``signoff/pending``.
 
@@ -235,3 +235,23 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
      - major
      - Not built yet.
      - Pending ``review_r34`` and ``review_r15``.
+   * - R35
+     - During the eye scan the edge loop took its votes from the data sampler under scan and cleared its window on every flagged word, and the edge sampler compared against the scanned VREF, so at the far codes of an offset the loop stood still and the 100 kHz wander carried the edge away (training failed at ff_cold 90 degrees, 4,618 errors at 0 degrees; tt and ss_hot lost the loop too and passed by luck).
+     - blocker
+     - During the scan each bit's loop takes its transitions and its old and new bits from a PRBS7 reference that locks on the training stream in the scan's lead-in and then runs free, and it votes through checker errors; a reference that never locks ends the training with ``ref_fail``. The edge sampler has its own VREF, a second decoder on the ladder and a filter per bit, held at the lead-in's code (``vref_edge_code``). The reacquisition periods stay (logic note, edge VREF note).
+     - Bench ``blocks`` traces every scan half of the tracking run and prints the halves in which the loop lost its edge (row ``scan_lost_halves``, at most 0 at three corners and four wander phases), beside ``tracking_errors``. Logic bench cases ``scan_wrong_offset`` (the data sampler wrong at every point of one offset) and ``ref_no_lock``. Bench ``vref`` rows ``vref_edge_source`` and ``vref_edge_settle_step``; bench ``lane`` checks the edge VREF's level and reads with the logic's edge code.
+   * - R36
+     - Equal ranks went to offset 0 even where its own opening was the smallest (ff_cold 0 degrees, bit 1: 0, 2, 2, 14 and 32 codes), so the eye under tracking closed.
+     - major
+     - Offset -1 or +1 replaces 0 when its rank is more than four codes above 0's, or when its rank is at most four below and its own opening more than four codes wider; an offset whose own opening is under half the widest of the three is never chosen while one at least that wide exists. The margin keeps 0 where openings differ by a scan's resolution, as in logic bench case ``track_3_4``, whose neighbours switch with the bit and close the eye after its centre (tracking attempts note).
+     - Logic bench cases ``scan_rank_tie`` (tied ranks whose own openings differ by six codes), ``track_3_4`` and ``xtalk_wander_0`` to ``xtalk_wander_270``; the tracking run at three corners.
+   * - R37
+     - Lesser points: the neighbours' pads were 60 ohm and 200 fF against the slice's 1,178 fF pad; the pin capacitance was not reported; the written pad stays above VDD for about a nanosecond after each rise; the tap mux MTBF was given per mux, not per lane.
+     - minor
+     - The neighbours in the step run and the read deck carry the slice pad's own load (``fradq_pad_load``), and the model takes its crosstalk pulse from that step run. Bench ``blocks`` prints ``pin_cap_ff``. The write pad's plateau is traced at three corners to the skin sections' internal inductance of the written ladder; no refit that keeps the loss and the far-end crosstalk removes it (write pad above VDD note). ``bench/mux_mtbf.py`` gives the MTBF for a lane of sixteen muxes, on the budget's 11 ps rms of jitter.
+     - Bench ``blocks`` (``pin_cap_ff``, ``dq_xtalk_peak_mv``) and bench ``lane`` in CI; pending ``write_pad_overshoot`` and ``review_r34``; ``tests/test_mux_phase.py``.
+   * - R38
+     - The model's channel pruned a lane's old edges by the calling sampler's own time, so the figures depended on the simulator's order of callers (ff_cold 0 degrees gave 1,733 or 4,618 errors by that order alone).
+     - major
+     - Transitions fold into a lane's settled level only once they are older than the pulse span before the earliest instant any caller can still ask, so the sum at an instant is a pure function of that instant (note on the channel sum and the order of its callers).
+     - ``tests/test_channel_order.py`` runs the block run's case at 90 degrees with the channel asked in two orders and requires identical lines; it fails on the channel before the fix.
