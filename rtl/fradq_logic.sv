@@ -51,12 +51,20 @@ module fradq_logic #(parameter int BITS = 8) (
   localparam int READ_DELAY = 4;
 
   // RESETS AND SYNCHRONISERS
-  logic rst125_n, rst250_n;
+  // Each domain's synchroniser drives one stage of leaf flops, a leaf for each block and bit, so
+  // no reset net reaches more than a few hundred flops and every leaf releases on the same edge.
+  logic rst125_root_n, rst250_root_n;
+  logic rst125_n, rst250_n, regs_rst_n, sequencer_rst_n;
   logic pd_sync, pd3_sync, zq_above;
   logic pd_count_msb, pd_count_sync;
 
-  fradq_reset_sync u_reset125 (.clk(ck125), .rst_n, .rst_sync_n(rst125_n));
-  fradq_reset_sync u_reset250 (.clk(ck250), .rst_n, .rst_sync_n(rst250_n));
+  fradq_reset_sync u_reset125 (.clk(ck125), .rst_n, .rst_sync_n(rst125_root_n));
+  fradq_reset_sync u_reset250 (.clk(ck250), .rst_n, .rst_sync_n(rst250_root_n));
+
+  fradq_reset_stage #(.WIDTH(3)) u_stage125 (
+    .clk(ck125), .rst_n, .parent_n(rst125_root_n), .stage_n({rst125_n, regs_rst_n, sequencer_rst_n})
+  );
+  fradq_reset_stage u_stage250 (.clk(ck250), .rst_n, .parent_n(rst250_root_n), .stage_n(rst250_n));
 
   // The counter's reset is released without regard to dll_pd, which can cost one count. Only
   // changes of the top bit are used, so that does no harm.
@@ -83,7 +91,7 @@ module fradq_logic #(parameter int BITS = 8) (
   logic [BITS*23-1:0] eye_info;
 
   fradq_regs #(.BITS(BITS)) u_regs (
-    .ck125, .rst125_n,
+    .ck125, .rst125_n(regs_rst_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .train_start, .track_en, .prbs_en, .prbs31, .prbs_clear, .prbs_gen,
     .cp_acquire, .cp_track, .cp_slow, .lock_reversals, .lock_window, .dll_timeout,
@@ -110,7 +118,7 @@ module fradq_logic #(parameter int BITS = 8) (
   logic [5:0]        eye_vref;
 
   fradq_sequencer u_sequencer (
-    .ck125, .rst125_n, .train_start, .track_en,
+    .ck125, .rst125_n(sequencer_rst_n), .train_start, .track_en,
     .dll_pd(pd_sync), .dll_pd3(pd3_sync), .pd_count_msb(pd_count_sync),
     .cp_acquire, .cp_track, .cp_slow, .lock_reversals, .lock_window, .dll_timeout,
     .dll_rst, .dll_force_slow, .dll_cp_code, .locked, .dll_fail,
@@ -127,7 +135,7 @@ module fradq_logic #(parameter int BITS = 8) (
 
   // ZQ CALIBRATION
   fradq_zq_cal u_zq (
-    .ck125, .rst125_n, .start(zq_start), .above(zq_above),
+    .ck125, .rst125_n(sequencer_rst_n), .start(zq_start), .above(zq_above),
     .window_low(zq_low), .window_high(zq_high), .settle(zq_settle),
     .zq_en, .zq_code, .result(zq_result), .drv_code, .busy(zq_busy), .cal_fail
   );
@@ -156,16 +164,23 @@ module fradq_logic #(parameter int BITS = 8) (
     logic [3:0]        data_tap, edge_tap, trained_tap;
     logic signed [2:0] chosen_offset;
     logic [6:0]        opening;
+    logic              gearbox_rst_n, phase_rst_n, prbs_rst_n, eye_rst_n, bit250_rst_n;
+
+    fradq_reset_stage #(.WIDTH(4)) u_stage125 (
+      .clk(ck125), .rst_n, .parent_n(rst125_root_n),
+      .stage_n({gearbox_rst_n, phase_rst_n, prbs_rst_n, eye_rst_n})
+    );
+    fradq_reset_stage u_stage250 (.clk(ck250), .rst_n, .parent_n(rst250_root_n), .stage_n(bit250_rst_n));
 
     fradq_rx_gearbox u_gearbox (
-      .ck125, .ck250, .rst125_n, .rst250_n,
+      .ck125, .ck250, .rst125_n(gearbox_rst_n), .rst250_n(bit250_rst_n),
       .rx_data(rx_data[b*4 +: 4]), .rx_edge(rx_edge[b*4 +: 4]),
       .align_en, .data_word, .edge_word, .data_before,
       .offset, .aligned(aligned[b])
     );
 
     fradq_phase u_phase (
-      .ck125, .ck250, .rst125_n, .rst250_n,
+      .ck125, .ck250, .rst125_n(phase_rst_n), .rst250_n(bit250_rst_n),
       .mode(tap_mode),
       .data_word, .edge_word, .data_before,
       .word_ok(tap_mode == MODE_TRACK && !catch_up ? read_word : 1'b1),
@@ -179,7 +194,7 @@ module fradq_logic #(parameter int BITS = 8) (
     );
 
     fradq_prbs #(.BIT(b)) u_prbs (
-      .ck125, .rst125_n,
+      .ck125, .rst125_n(prbs_rst_n),
       .rx_word(data_word), .rx_prbs31(prbs31 && !scan_active),
       .count_en(prbs_en && read_word), .clear(prbs_clear),
       .word_error, .errors(prbs_errors[b*24 +: 24]),
@@ -187,7 +202,7 @@ module fradq_logic #(parameter int BITS = 8) (
     );
 
     fradq_eye u_eye (
-      .ck125, .rst125_n,
+      .ck125, .rst125_n(eye_rst_n),
       .scan_clear, .count_en(tag_count), .point_last(tag_last),
       .code(tag_code), .offset_index(tag_offset), .descending(tag_descending),
       .word_error,
@@ -206,20 +221,52 @@ module fradq_logic #(parameter int BITS = 8) (
 
   // COMMON VREF
   // One code serves every bit, so it is the middle of the codes that are error-free on all of them.
-  logic [6:0] common_low, common_high, code_high;
+  // The bounds are reduced through a tree with a register at every level, and registered again
+  // before they reach the sequencer. The scan's drain waits far longer than these cycles.
+  localparam int LEVELS = $clog2(BITS);
 
-  always_comb begin
-    common_low  = '0;
-    common_high = 7'd63;
-    eye_fail    = 1'b0;
-    for (int b = 0; b < BITS; b++) begin
-      code_high = 7'(vref_low[b]) + vref_width[b] - 7'd1;
-      if (7'(vref_low[b]) > common_low) common_low = 7'(vref_low[b]);
-      if (code_high < common_high) common_high = code_high;
-      if (no_eye[b]) eye_fail = 1'b1;
+  logic [LEVELS:0][BITS-1:0][6:0] tree_low, tree_high;
+  logic [LEVELS:0][BITS-1:0]      tree_no_eye;
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      tree_low[0]    <= '0;
+      tree_high[0]   <= '0;
+      tree_no_eye[0] <= '1;
+      eye_vref       <= 6'd32;
+      eye_fail       <= 1'b1;
+    end else begin
+      for (int b = 0; b < BITS; b++) begin
+        tree_low[0][b]  <= 7'(vref_low[b]);
+        tree_high[0][b] <= 7'(vref_low[b]) + vref_width[b] - 7'd1;
+      end
+      tree_no_eye[0] <= no_eye;
+      eye_vref       <= 6'((tree_low[LEVELS][0] + tree_high[LEVELS][0]) >> 1);
+      eye_fail       <= tree_no_eye[LEVELS][0] || tree_high[LEVELS][0] < tree_low[LEVELS][0];
     end
-    if (common_high < common_low) eye_fail = 1'b1;
-    eye_vref = 6'((common_low + common_high) >> 1);
+
+  for (genvar level = 0; level < LEVELS; level++) begin : g_level
+    for (genvar b = 0; b < BITS; b++) begin : g_node
+      localparam int OTHER = b + (1 << level);
+      localparam bit PAIR  = b % (2 << level) == 0 && OTHER < BITS;
+
+      always_ff @(posedge ck125 or negedge rst125_n)
+        if (!rst125_n) begin
+          tree_low[level + 1][b]    <= '0;
+          tree_high[level + 1][b]   <= '0;
+          tree_no_eye[level + 1][b] <= 1'b1;
+        end else if (PAIR) begin
+          tree_low[level + 1][b]    <= tree_low[level][OTHER % BITS] > tree_low[level][b]
+                                     ? tree_low[level][OTHER % BITS] : tree_low[level][b];
+          tree_high[level + 1][b]   <= tree_high[level][OTHER % BITS] < tree_high[level][b]
+                                     ? tree_high[level][OTHER % BITS] : tree_high[level][b];
+          tree_no_eye[level + 1][b] <= tree_no_eye[level][OTHER % BITS] || tree_no_eye[level][b];
+        end else begin
+          tree_low[level + 1][b]    <= tree_low[level][b];
+          tree_high[level + 1][b]   <= tree_high[level][b];
+          tree_no_eye[level + 1][b] <= tree_no_eye[level][b];
+        end
+    end
   end
 
   // RECEIVE OUTPUT

@@ -85,7 +85,8 @@ module fradq_phase (
   logic [17:0] remainder;
   logic [3:0]  quotient;
   logic        dividing;
-  logic [3:0]  centre;                  // edge-centred data tap after the eight-tap move
+  logic [3:0]  centre, centre_new;      // edge-centred data tap after the eight-tap move
+  logic signed [5:0] scan_low, scan_high;
   logic signed [5:0] edge_pos;          // edge loop position, edge tap plus 4 is the data tap
 
   always_ff @(posedge ck125 or negedge rst125_n)
@@ -99,6 +100,8 @@ module fradq_phase (
       quotient  <= '0;
       dividing  <= 1'b0;
       centre    <= 4'(RESET_DATA);
+      scan_low  <= 6'(RESET_DATA - 3);
+      scan_high <= 6'(RESET_DATA + 3);
     end else if (divide_start) begin
       remainder <= {1'b0, mean_sum} + 18'(MEAN_CYCLES / 2);
       quotient  <= '0;
@@ -108,12 +111,15 @@ module fradq_phase (
         remainder <= remainder - 18'(MEAN_CYCLES);
         quotient  <= quotient + 4'd1;
       end else begin
-        dividing <= 1'b0;
-        if (mean_sum < 17'(3 * MEAN_CYCLES)) centre <= quotient + 4'd8;
-        else if (mean_sum >= 17'(11 * MEAN_CYCLES)) centre <= quotient - 4'd8;
-        else centre <= quotient;
+        dividing  <= 1'b0;
+        centre    <= centre_new;
+        scan_low  <= clamp($signed({2'd0, centre_new}) - 6'sd3, 6'sd0, 6'sd14);
+        scan_high <= clamp($signed({2'd0, centre_new}) + 6'sd3, 6'sd0, 6'sd14);
       end
     end
+
+  assign centre_new = mean_sum < 17'(3 * MEAN_CYCLES) ? quotient + 4'd8
+                    : mean_sum >= 17'(11 * MEAN_CYCLES) ? quotient - 4'd8 : quotient;
 
   // TRAINED TAP AND TRACKING RANGE
   logic [3:0]        trained_goal;
@@ -122,11 +128,15 @@ module fradq_phase (
   assign trained_goal = 4'(clamp($signed({2'd0, centre}) + 6'(chosen_offset), 6'sd0, 6'sd14));
 
   always_ff @(posedge ck125 or negedge rst125_n)
-    if (!rst125_n) trained_tap <= '0;
-    else if (latch_trained) trained_tap <= trained_goal;
-
-  assign track_low  = clamp($signed({2'd0, trained_tap}) - 6'sd3, 6'sd0, 6'sd14);
-  assign track_high = clamp($signed({2'd0, trained_tap}) + 6'sd3, 6'sd0, 6'sd14);
+    if (!rst125_n) begin
+      trained_tap <= '0;
+      track_low   <= 6'sd0;
+      track_high  <= 6'sd3;
+    end else if (latch_trained) begin
+      trained_tap <= trained_goal;
+      track_low   <= clamp($signed({2'd0, trained_goal}) - 6'sd3, 6'sd0, 6'sd14);
+      track_high  <= clamp($signed({2'd0, trained_goal}) + 6'sd3, 6'sd0, 6'sd14);
+    end
 
   logic signed [5:0] edge_low, edge_high;
 
@@ -143,43 +153,77 @@ module fradq_phase (
     end
 
   // TAP GOALS
-  // The data tap follows the anchor, which stays on one tap of a hold pair (see EDGE LOOP).
-  logic signed [5:0] edge_goal, data_goal, anchor;
+  // The data tap follows the anchor, which stays on one tap of a hold pair (see EDGE LOOP). The
+  // goals are registered, so the steppers start one cycle after the loop or the mode moves.
+  // The scan keeps the data tap within three taps of the centre, because further from the
+  // release tap the deserialiser's capture edge can come before a late word is complete.
+  logic signed [5:0] edge_goal, data_goal, edge_goal_d, data_goal_d, anchor;
+  logic signed [5:0] follow_low, follow_high, follow;
+  logic signed [2:0] follow_offset;
+
+  always_comb
+    case (mode)
+      MODE_SCAN: begin
+        follow_offset = scan_offset;
+        follow_low    = scan_low;
+        follow_high   = scan_high;
+      end
+      MODE_TRACK: begin
+        follow_offset = chosen_offset;
+        follow_low    = track_low;
+        follow_high   = track_high;
+      end
+      default: begin
+        follow_offset = 3'sd0;
+        follow_low    = 6'sd0;
+        follow_high   = 6'sd14;
+      end
+    endcase
+
+  assign follow = clamp(anchor + 6'sd4 + 6'(follow_offset), follow_low, follow_high);
 
   always_comb
     case (mode)
       MODE_LOOP: begin
-        edge_goal = edge_pos;
-        data_goal = anchor + 6'sd4;
+        edge_goal_d = edge_pos;
+        data_goal_d = follow;
       end
       MODE_CENTRE: begin
-        edge_goal = $signed({2'd0, centre}) - 6'sd4;
-        data_goal = $signed({2'd0, centre});
+        edge_goal_d = $signed({2'd0, centre}) - 6'sd4;
+        data_goal_d = $signed({2'd0, centre});
       end
-      // The scan keeps the data tap within three taps of the centre, because further from the
-      // release tap the deserialiser's capture edge can come before a late word is complete.
       MODE_SCAN: begin
-        edge_goal = edge_pos;
-        data_goal = clamp(clamp(anchor + 6'sd4 + 6'(scan_offset), $signed({2'd0, centre}) - 6'sd3,
-                                $signed({2'd0, centre}) + 6'sd3), 6'sd0, 6'sd14);
+        edge_goal_d = edge_pos;
+        data_goal_d = follow;
       end
       MODE_TRAINED: begin
-        edge_goal = $signed({2'd0, centre}) - 6'sd4;
-        data_goal = $signed({2'd0, trained_tap});
+        edge_goal_d = $signed({2'd0, centre}) - 6'sd4;
+        data_goal_d = $signed({2'd0, trained_tap});
       end
       MODE_TRACK: begin
-        edge_goal = edge_pos;
-        data_goal = clamp(anchor + 6'sd4 + 6'(chosen_offset), track_low, track_high);
+        edge_goal_d = edge_pos;
+        data_goal_d = follow;
       end
       default: begin
-        edge_goal = 6'(RESET_EDGE);
-        data_goal = 6'(RESET_DATA);
+        edge_goal_d = 6'(RESET_EDGE);
+        data_goal_d = 6'(RESET_DATA);
       end
     endcase
 
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      edge_goal <= 6'(RESET_EDGE);
+      data_goal <= 6'(RESET_DATA);
+    end else begin
+      edge_goal <= edge_goal_d;
+      data_goal <= data_goal_d;
+    end
+
   // STEPPERS
   // A step enables the neighbour for one CK125 cycle before the old tap is cleared, so both
-  // are held for two CK250 cycles.
+  // are held for two CK250 cycles. The deserialiser takes each data bit's edge sample from the
+  // UI before it, so no step may leave the data tap eight taps or more past the edge position.
+  // The goals are a cycle old when the loop turns, so the steppers check that themselves.
   logic [3:0]        data_cur, data_next;
   logic signed [5:0] edge_cur, edge_next;
   logic              data_step, edge_step;
@@ -187,23 +231,36 @@ module fradq_phase (
   logic signed [5:0] edge_cur_d, edge_next_d;
   logic              data_step_d, edge_step_d;
   logic [14:0]       sel_data_125, sel_edge_125;
+  logic signed [5:0] data_pos, data_top, edge_bottom;
 
   always_comb begin
+    data_pos    = $signed({2'd0, data_cur});
+    edge_bottom = edge_step && edge_next < edge_cur ? edge_next : edge_cur;
+
     data_cur_d  = data_cur;
     data_next_d = data_next;
     data_step_d = 1'b0;
     if (data_step) data_cur_d = data_next;
-    else if ($signed({2'd0, data_cur}) != data_goal) begin
-      data_next_d = $signed({2'd0, data_cur}) < data_goal ? data_cur + 4'd1 : data_cur - 4'd1;
+    else if (data_pos > data_goal) begin
+      data_next_d = data_cur - 4'd1;
+      data_step_d = 1'b1;
+    end else if (data_pos < data_goal && data_pos + 6'sd1 - edge_bottom <= 6'sd7) begin
+      data_next_d = data_cur + 4'd1;
       data_step_d = 1'b1;
     end
+
+    // the highest data tap enabled in the coming cycle, counting a step up that may start
+    data_top = (data_step ? data_next > data_cur : data_pos < data_goal) ? data_pos + 6'sd1 : data_pos;
 
     edge_cur_d  = edge_cur;
     edge_next_d = edge_next;
     edge_step_d = 1'b0;
     if (edge_step) edge_cur_d = edge_next;
-    else if (edge_cur != edge_goal) begin
-      edge_next_d = edge_cur < edge_goal ? edge_cur + 6'sd1 : edge_cur - 6'sd1;
+    else if (edge_cur < edge_goal) begin
+      edge_next_d = edge_cur + 6'sd1;
+      edge_step_d = 1'b1;
+    end else if (edge_cur > edge_goal && data_top - edge_cur + 6'sd1 <= 6'sd7) begin
+      edge_next_d = edge_cur - 6'sd1;
       edge_step_d = 1'b1;
     end
   end
@@ -247,12 +304,16 @@ module fradq_phase (
 
   assign moving = data_step || edge_step || $signed({2'd0, data_cur}) != data_goal || edge_cur != edge_goal;
 
+  // idle is registered, so it shows a new goal two cycles after the edge that set it
   always_ff @(posedge ck125 or negedge rst125_n)
-    if (!rst125_n) blank <= 4'(SETTLE);
-    else if (moving) blank <= 4'(SETTLE);
-    else if (blank != 4'd0) blank <= blank - 4'd1;
-
-  assign idle = !moving && blank == 4'd0;
+    if (!rst125_n) begin
+      blank <= 4'(SETTLE);
+      idle  <= 1'b0;
+    end else begin
+      if (moving) blank <= 4'(SETTLE);
+      else if (blank != 4'd0) blank <= blank - 4'd1;
+      idle <= !moving && blank == 4'd0;
+    end
 
   // VOTES
   // A transition whose edge sample equals the new bit is late (step down), the old bit early.
@@ -323,15 +384,29 @@ module fradq_phase (
   logic [7:0]        margin, last_margin;
   logic [8:0]        votes;
   logic [1:0]        request, last_dir, hold_toward;
-  logic              hold;
+  logic              hold, enough, decide;
   logic [3:0]        hold_count, hold_needed;
   logic              up_ok, down_ok;
 
+  // The totals are weighed in the cycle after the update and acted on in the next. The window
+  // that follows gathers at most three words before a step clears it, so no vote is lost.
   assign difference  = $signed({1'b0, early_total}) - $signed({1'b0, late_total});
-  assign margin      = difference < 0 ? 8'(-difference) : 8'(difference);
   assign votes       = {1'b0, early_total} + {1'b0, late_total};
-  assign request     = difference > $signed({5'd0, dead_band}) ? DIR_UP
-                     : -difference > $signed({5'd0, dead_band}) ? DIR_DOWN : DIR_NONE;
+
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      decide  <= 1'b0;
+      request <= DIR_NONE;
+      margin  <= '0;
+      enough  <= 1'b0;
+    end else begin
+      decide  <= update;
+      request <= difference > $signed({5'd0, dead_band}) ? DIR_UP
+               : -difference > $signed({5'd0, dead_band}) ? DIR_DOWN : DIR_NONE;
+      margin  <= difference < 0 ? 8'(-difference) : 8'(difference);
+      enough  <= votes >= 9'(MIN_VOTES);
+    end
+
   assign up_ok       = edge_pos < edge_high;
   assign down_ok     = edge_pos > edge_low;
   assign hold_needed = hold_limit == 4'd0 ? 4'd1 : hold_limit;
@@ -365,7 +440,7 @@ module fradq_phase (
       pair_anchor <= 6'(RESET_EDGE);
       pair_other  <= 6'(RESET_EDGE);
     end else if (!loop_on) begin
-      edge_pos    <= edge_goal;
+      edge_pos    <= edge_goal_d;
       last_dir    <= DIR_NONE;
       last_margin <= '0;
       hold        <= 1'b0;
@@ -375,10 +450,10 @@ module fradq_phase (
       pair_on     <= 1'b0;
     end else begin
       if (pair_on && edge_pos != pair_anchor && edge_pos != pair_other) pair_on <= 1'b0;
-      if (update) begin
+      if (decide) begin
         if (request == DIR_NONE) begin
           hold_count <= '0;
-          if (votes >= 9'(MIN_VOTES)) held <= 1'b1;
+          if (enough) held <= 1'b1;
         end else if (!may_step && (!hold || request != hold_toward)) begin
           held <= 1'b1;
         end else if (!hold) begin

@@ -92,12 +92,18 @@ module fradq_sequencer (
   localparam int RX_WAIT          = 32;
   localparam int EDGE_TIMEOUT     = 2048;
   localparam int MEAN_CYCLES      = 5120;
+  // The divider loads its remainder on the edge that enters S_MOVE, subtracts once a cycle for
+  // a quotient of up to 14 and writes the centre one cycle later, 15 edges in, so the centre
+  // mode waits for 20.
   localparam int DIVIDE_CYCLES    = 20;
+  // Edges from a change of tap mode or trained tap to the first cycle whose all_idle shows it:
+  // the goal register, then the idle register.
+  localparam int IDLE_DELAY       = 2;
   localparam int MEM_SETTLE       = 64;
   localparam int ALIGN_TIMEOUT    = 1024;
   localparam int STEP_TIMEOUT     = 512;
   localparam int SCAN_LEAD        = 128;
-  localparam int SCAN_GAP         = 16;
+  localparam int SCAN_GAP         = 16;   // at least IDLE_DELAY after the offset under scan is set
   localparam int SCAN_REACQUIRE   = 256;   // edge loop at the middle code and offset 0 before a half
   localparam int TAG_DELAY        = 7;    // scan point to the checker's error flag of its words
   localparam int CATCH_CYCLES     = 256;
@@ -112,7 +118,7 @@ module fradq_sequencer (
   localparam logic [1:0] SCAN_DRAIN   = 2'd3;
 
   logic [3:0]  next;
-  logic [15:0] timer;
+  logic [15:0] timer, timer_next;
   logic [15:0] dll_limit;
   logic [3:0]  early_run;
   logic        msb_last;
@@ -122,9 +128,9 @@ module fradq_sequencer (
   logic        fail_dll;
   logic [5:0]  release_count;
 
-  assign dll_limit        = {2'd0, (dll_timeout == 8'd0 ? 8'd1 : dll_timeout), 6'd0};
   assign reversals_needed = lock_reversals == 4'd0 ? 5'd1 : {1'b0, lock_reversals};
   assign turned           = pd_count_msb != msb_last;
+  assign timer_next       = next != state ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 16'd1);
 
   // SCAN COUNTERS
   logic [1:0] scan_step;
@@ -175,7 +181,7 @@ module fradq_sequencer (
       S_MEAN:
         if (timer == 16'(MEAN_CYCLES)) next = S_MOVE;
       S_MOVE:
-        if (timer >= 16'(DIVIDE_CYCLES + 4) && all_idle) next = S_ALIGN;
+        if (timer >= 16'(DIVIDE_CYCLES + IDLE_DELAY) && all_idle) next = S_ALIGN;
         else if (timer >= 16'(STEP_TIMEOUT)) next = S_FAIL;
       S_ALIGN:
         if (all_aligned) next = S_SCAN;
@@ -186,10 +192,10 @@ module fradq_sequencer (
       // Tracking first follows the edge on the training stream, because the wander can have
       // moved the edge up to two taps from the trained mean and read words may not come at once.
       S_FINISH:
-        if (track_en ? timer >= 16'(CATCH_CYCLES) : timer >= 16'd2 && all_idle) next = S_DONE;
+        if (track_en ? timer >= 16'(CATCH_CYCLES) : timer >= 16'(IDLE_DELAY) && all_idle) next = S_DONE;
         else if (timer >= 16'(STEP_TIMEOUT)) next = S_FAIL;
       S_RETURN:
-        if (timer >= 16'd2 && all_idle) next = S_DLL_RESET;
+        if (timer >= 16'(IDLE_DELAY) && all_idle) next = S_DLL_RESET;
       default: ;
     endcase
     if (fail_dll) next = S_FAIL;
@@ -201,6 +207,7 @@ module fradq_sequencer (
     if (!rst125_n) begin
       state        <= S_RESET;
       timer        <= '0;
+      dll_limit    <= 16'd1024;
       early_run    <= '0;
       msb_last     <= 1'b0;
       window_count <= '0;
@@ -216,7 +223,8 @@ module fradq_sequencer (
       train_cycles <= '0;
     end else begin
       state    <= next;
-      timer    <= next != state ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 16'd1);
+      timer    <= timer_next;
+      dll_limit <= {2'd0, (dll_timeout == 8'd0 ? 8'd1 : dll_timeout), 6'd0};
       msb_last <= pd_count_msb;
 
       // forced slow: eight early samples in a row
@@ -359,8 +367,6 @@ module fradq_sequencer (
   assign scan_offset    = reacquire ? 3'sd0 : 3'(offset_index) - 3'sd2;
   assign scan_active    = state == S_SCAN;
   assign scan_points    = state == S_SCAN && scan_step == SCAN_POINT;
-  assign scan_clear     = state != S_SCAN && next == S_SCAN;
-  assign latch_trained  = state == S_SCAN && scan_finished && !eye_fail;
 
   // PER-STATE OUTPUTS
   always_ff @(posedge ck125 or negedge rst125_n)
@@ -387,21 +393,37 @@ module fradq_sequencer (
       endcase
     end
 
-  always_comb begin
-    mean_clear   = state == S_EDGE;
-    mean_run     = state == S_MEAN && timer < 16'(MEAN_CYCLES);
-    divide_start = state == S_MEAN && next == S_MOVE;
-    align_en     = state == S_ALIGN && timer >= 16'(MEM_SETTLE);
-    catch_up     = state == S_FINISH && track_en;
-    case (state)
-      S_EDGE, S_MEAN:   tap_mode = MODE_LOOP;
-      S_MOVE:           tap_mode = timer < 16'(DIVIDE_CYCLES) ? MODE_LOOP : MODE_CENTRE;
-      S_ALIGN:          tap_mode = MODE_CENTRE;
-      S_SCAN:           tap_mode = MODE_SCAN;
-      S_FINISH:         tap_mode = track_en ? MODE_TRACK : MODE_TRAINED;
-      S_DONE:           tap_mode = track_en ? MODE_TRACK : MODE_TRAINED;
-      default:          tap_mode = MODE_RESET;
-    endcase
-  end
+  // CONTROLS TO THE BITS
+  // Registered from the coming state and timer, so each changes on the edge on which a decode of
+  // the state would have changed it. scan_clear comes one cycle into the scan, long before the
+  // first point, and latch_trained in the last cycle of the scan, as the state leaves it.
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      tap_mode      <= MODE_RESET;
+      mean_clear    <= 1'b0;
+      mean_run      <= 1'b0;
+      divide_start  <= 1'b0;
+      align_en      <= 1'b0;
+      catch_up      <= 1'b0;
+      scan_clear    <= 1'b0;
+      latch_trained <= 1'b0;
+    end else begin
+      mean_clear    <= next == S_EDGE;
+      mean_run      <= next == S_MEAN && timer_next < 16'(MEAN_CYCLES);
+      divide_start  <= next == S_MEAN && timer_next == 16'(MEAN_CYCLES);
+      align_en      <= next == S_ALIGN && timer_next >= 16'(MEM_SETTLE);
+      catch_up      <= next == S_FINISH && track_en;
+      scan_clear    <= next == S_SCAN && state != S_SCAN;
+      latch_trained <= state == S_SCAN && scan_step == SCAN_DRAIN
+                    && scan_timer == 10'(SCAN_REACQUIRE - 1) && !eye_fail;
+      case (next)
+        S_EDGE, S_MEAN:   tap_mode <= MODE_LOOP;
+        S_MOVE:           tap_mode <= timer_next < 16'(DIVIDE_CYCLES) ? MODE_LOOP : MODE_CENTRE;
+        S_ALIGN:          tap_mode <= MODE_CENTRE;
+        S_SCAN:           tap_mode <= MODE_SCAN;
+        S_FINISH, S_DONE: tap_mode <= track_en ? MODE_TRACK : MODE_TRAINED;
+        default:          tap_mode <= MODE_RESET;
+      endcase
+    end
 
 endmodule

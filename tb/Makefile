@@ -6,7 +6,7 @@ JOBS   ?= 3
 MAKEFLAGS += --no-print-directory
 
 MODEL := $(ROOT)/model/fradq_params.sv $(filter-out $(ROOT)/model/fradq_params.sv,$(wildcard $(ROOT)/model/*.sv))
-RTL   := $(addprefix $(ROOT)/rtl/,fradq_sync.sv fradq_reset_sync.sv fradq_regs.sv fradq_zq_cal.sv \
+RTL   := $(addprefix $(ROOT)/rtl/,fradq_sync.sv fradq_reset_sync.sv fradq_reset_stage.sv fradq_regs.sv fradq_zq_cal.sv \
            fradq_pd_counter.sv fradq_sequencer.sv fradq_rx_gearbox.sv fradq_phase.sv fradq_prbs.sv \
            fradq_eye.sv fradq_tx_gearbox.sv fradq_logic.sv)
 
