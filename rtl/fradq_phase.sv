@@ -231,11 +231,15 @@ module fradq_phase (
   logic signed [5:0] edge_cur_d, edge_next_d;
   logic              data_step_d, edge_step_d;
   logic [14:0]       sel_data_125, sel_edge_125;
-  logic signed [5:0] data_pos, data_top, edge_bottom;
+  logic signed [5:0] data_pos, gap;
+  logic              edge_falling, data_rising;
 
   always_comb begin
-    data_pos    = $signed({2'd0, data_cur});
-    edge_bottom = edge_step && edge_next < edge_cur ? edge_next : edge_cur;
+    data_pos     = $signed({2'd0, data_cur});
+    gap          = data_pos - edge_cur;
+    edge_falling = edge_step && edge_next < edge_cur;
+    // a data step up under way, or one that may start in this cycle
+    data_rising  = data_step ? data_next > data_cur : data_pos < data_goal;
 
     data_cur_d  = data_cur;
     data_next_d = data_next;
@@ -244,13 +248,10 @@ module fradq_phase (
     else if (data_pos > data_goal) begin
       data_next_d = data_cur - 4'd1;
       data_step_d = 1'b1;
-    end else if (data_pos < data_goal && data_pos + 6'sd1 - edge_bottom <= 6'sd7) begin
+    end else if (data_pos < data_goal && gap < (edge_falling ? 6'sd6 : 6'sd7)) begin
       data_next_d = data_cur + 4'd1;
       data_step_d = 1'b1;
     end
-
-    // the highest data tap enabled in the coming cycle, counting a step up that may start
-    data_top = (data_step ? data_next > data_cur : data_pos < data_goal) ? data_pos + 6'sd1 : data_pos;
 
     edge_cur_d  = edge_cur;
     edge_next_d = edge_next;
@@ -259,7 +260,7 @@ module fradq_phase (
     else if (edge_cur < edge_goal) begin
       edge_next_d = edge_cur + 6'sd1;
       edge_step_d = 1'b1;
-    end else if (edge_cur > edge_goal && data_top - edge_cur + 6'sd1 <= 6'sd7) begin
+    end else if (edge_cur > edge_goal && gap < (data_rising ? 6'sd6 : 6'sd7)) begin
       edge_next_d = edge_cur - 6'sd1;
       edge_step_d = 1'b1;
     end
