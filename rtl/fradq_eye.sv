@@ -89,15 +89,19 @@ module fradq_eye (
     smaller = a < b ? a : b;
   endfunction
 
-  logic [6:0]  rank_minus, rank_zero, rank_plus;
+  // The keys are registered, so the choice follows the openings two cycles after a half ends.
   logic [13:0] key_minus, key_zero, key_plus;
 
-  assign rank_minus = smaller(best_width[0], best_width[1]);
-  assign rank_zero  = smaller(best_width[1], best_width[2]);
-  assign rank_plus  = smaller(best_width[2], best_width[3]);
-  assign key_minus  = {rank_minus, best_width[1]};
-  assign key_zero   = {rank_zero, best_width[2]};
-  assign key_plus   = {rank_plus, best_width[3]};
+  always_ff @(posedge ck125 or negedge rst125_n)
+    if (!rst125_n) begin
+      key_minus <= '0;
+      key_zero  <= '0;
+      key_plus  <= '0;
+    end else begin
+      key_minus <= {smaller(best_width[0], best_width[1]), best_width[1]};
+      key_zero  <= {smaller(best_width[1], best_width[2]), best_width[2]};
+      key_plus  <= {smaller(best_width[2], best_width[3]), best_width[3]};
+    end
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
@@ -110,19 +114,19 @@ module fradq_eye (
       chosen_offset <= -3'sd1;
       vref_low      <= best_low[1];
       vref_width    <= best_width[1];
-      opening       <= rank_minus;
+      opening       <= key_minus[13:7];
       no_eye        <= best_width[1] == 7'd0;
     end else if (key_plus > key_zero && key_plus > key_minus) begin
       chosen_offset <= 3'sd1;
       vref_low      <= best_low[3];
       vref_width    <= best_width[3];
-      opening       <= rank_plus;
+      opening       <= key_plus[13:7];
       no_eye        <= best_width[3] == 7'd0;
     end else begin
       chosen_offset <= 3'sd0;
       vref_low      <= best_low[2];
       vref_width    <= best_width[2];
-      opening       <= rank_zero;
+      opening       <= key_zero[13:7];
       no_eye        <= best_width[2] == 7'd0;
     end
 

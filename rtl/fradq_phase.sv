@@ -47,7 +47,8 @@ module fradq_phase (
   // of its deserialiser word, is captured by CK250 edge 28 at the latest (word complete at 16,
   // up to 5 UI of clock path and sck, capture up to 4.5 UI later), enters the history at edge 40
   // and the aligned word at edge 56. The first vote counted comes from the word SETTLE + 1 CK125
-  // cycles after the step, 64 UI for SETTLE = 7.
+  // cycles after the step, 64 UI for SETTLE = 7. The goal register acts before the edge that sets
+  // the pair and the count starts from that edge, so the registered goals leave it unchanged.
   localparam int SETTLE     = 7;
   localparam int WINDOW     = 16;   // words a vote window
   localparam int MIN_VOTES  = 16;   // a balanced window with fewer votes does not count as a hold

@@ -108,7 +108,11 @@ module fradq_sequencer (
   localparam int SCAN_LEAD        = 128;
   localparam int SCAN_GAP         = 16;   // at least IDLE_DELAY after the offset under scan is set
   localparam int SCAN_REACQUIRE   = 256;   // edge loop at the middle code and offset 0 before a half
-  localparam int TAG_DELAY        = 7;    // scan point to the checker's error flag of its words
+  // A point's code reaches the CK250 VREF register 12 UI after the point's first edge, and the
+  // checker flags a word in the fifth cycle after the one in which its bits left the pin (read
+  // latency contract), so the first word counted left the pin 8 x scan_settle + 4 UI after the
+  // code changed. No register added for timing lies on either path.
+  localparam int TAG_DELAY        = 7;
   localparam int CATCH_CYCLES     = 256;
 
   localparam logic [1:0] TRAIN_DATA  = 2'd0;
