@@ -91,10 +91,18 @@ module fradq_phase (
   logic signed [5:0] scan_low, scan_high;
   logic signed [5:0] edge_pos;          // edge loop position, edge tap plus 4 is the data tap
 
+  // Each cycle adds the data tap of the edge position one cycle earlier.
+  logic [3:0] mean_tap;
+
   always_ff @(posedge ck125 or negedge rst125_n)
-    if (!rst125_n) mean_sum <= '0;
-    else if (mean_clear) mean_sum <= '0;
-    else if (mean_run) mean_sum <= mean_sum + 17'(edge_pos + 6'sd4);
+    if (!rst125_n) begin
+      mean_tap <= '0;
+      mean_sum <= '0;
+    end else begin
+      mean_tap <= 4'(edge_pos + 6'sd4);
+      if (mean_clear) mean_sum <= '0;
+      else if (mean_run) mean_sum <= mean_sum + 17'(mean_tap);
+    end
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
@@ -233,12 +241,11 @@ module fradq_phase (
   logic signed [5:0] edge_cur_d, edge_next_d;
   logic              data_step_d, edge_step_d;
   logic [14:0]       sel_data_125, sel_edge_125;
-  logic signed [5:0] data_pos, gap;
+  logic signed [5:0] data_pos, gap;                  // data_cur less edge_cur, kept by the steps
   logic              edge_falling, data_rising;
 
   always_comb begin
     data_pos     = $signed({2'd0, data_cur});
-    gap          = data_pos - edge_cur;
     edge_falling = edge_step && edge_next < edge_cur;
     // a data step up under way, or one that may start in this cycle
     data_rising  = data_step ? data_next > data_cur : data_pos < data_goal;
@@ -276,6 +283,7 @@ module fradq_phase (
       edge_cur     <= 6'(RESET_EDGE);
       edge_next    <= 6'(RESET_EDGE);
       edge_step    <= 1'b0;
+      gap          <= 6'(RESET_DATA - RESET_EDGE);
       sel_data_125 <= onehot(4'(RESET_DATA));
       sel_edge_125 <= onehot(4'(RESET_EDGE));
     end else begin
@@ -285,6 +293,8 @@ module fradq_phase (
       edge_cur     <= edge_cur_d;
       edge_next    <= edge_next_d;
       edge_step    <= edge_step_d;
+      gap          <= gap + (data_step ? (data_next > data_cur ? 6'sd1 : -6'sd1) : 6'sd0)
+                          - (edge_step ? (edge_next > edge_cur ? 6'sd1 : -6'sd1) : 6'sd0);
       sel_data_125 <= onehot(data_cur_d) | (data_step_d ? onehot(data_next_d) : 15'd0);
       sel_edge_125 <= onehot(edge_mux(edge_cur_d)) | (edge_step_d ? onehot(edge_mux(edge_next_d)) : 15'd0);
     end
@@ -428,31 +438,34 @@ module fradq_phase (
   // formed, and follows the loop again once the loop leaves the pair.
   logic              pair_on;
   logic signed [5:0] pair_anchor, pair_other;
-  logic signed [8:0] difference;
-  logic [7:0]        margin, last_margin;
-  logic [8:0]        votes;
+  logic [7:0]        lead, margin, last_margin;
   logic [1:0]        request, last_dir, hold_toward;
-  logic              hold, enough, decide;
+  logic              hold, enough, early_ahead, weighed, decide, stronger;
   logic [3:0]        hold_count, hold_needed;
   logic              up_ok, down_ok;
 
-  // The totals are weighed in the cycle after the update and acted on in the next. The window
-  // that follows gathers at most three words before a step clears it, so no vote is lost.
-  assign difference  = $signed({1'b0, early_total}) - $signed({1'b0, late_total});
-  assign votes       = {1'b0, early_total} + {1'b0, late_total};
-
+  // The totals are weighed over the two cycles after the update and acted on in the third. The
+  // totals hold until the next update, and the window that follows gathers at most four words
+  // before a step clears it, so no vote is lost.
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
-      decide  <= 1'b0;
-      request <= DIR_NONE;
-      margin  <= '0;
-      enough  <= 1'b0;
+      weighed     <= 1'b0;
+      early_ahead <= 1'b0;
+      lead        <= '0;
+      enough      <= 1'b0;
+      decide      <= 1'b0;
+      request     <= DIR_NONE;
+      margin      <= '0;
+      stronger    <= 1'b0;
     end else begin
-      decide  <= update;
-      request <= difference > $signed({5'd0, dead_band}) ? DIR_UP
-               : -difference > $signed({5'd0, dead_band}) ? DIR_DOWN : DIR_NONE;
-      margin  <= difference < 0 ? 8'(-difference) : 8'(difference);
-      enough  <= votes >= 9'(MIN_VOTES);
+      weighed     <= update;
+      early_ahead <= early_total >= late_total;
+      lead        <= early_total >= late_total ? early_total - late_total : late_total - early_total;
+      enough      <= {1'b0, early_total} + {1'b0, late_total} >= 9'(MIN_VOTES);
+      decide      <= weighed;
+      request     <= lead <= {4'd0, dead_band} ? DIR_NONE : early_ahead ? DIR_UP : DIR_DOWN;
+      margin      <= lead;
+      stronger    <= lead > last_margin;
     end
 
   assign up_ok       = edge_pos < edge_high;
@@ -515,10 +528,10 @@ module fradq_phase (
             hold_count <= '0;
             if (!same_pair) begin
               pair_on     <= 1'b1;
-              pair_anchor <= margin > last_margin ? step_pos : edge_pos;
-              pair_other  <= margin > last_margin ? edge_pos : step_pos;
+              pair_anchor <= stronger ? step_pos : edge_pos;
+              pair_other  <= stronger ? edge_pos : step_pos;
             end
-            if (margin > last_margin) begin
+            if (stronger) begin
               edge_pos    <= step_pos;
               last_dir    <= request;
               hold_toward <= opposite(request);
@@ -588,6 +601,7 @@ module fradq_phase (
     if (rst125_n) begin
       assert (data_goal >= 0 && data_goal <= 14) else $error("data tap goal %0d out of range", data_goal);
       assert (edge_goal >= -8 && edge_goal <= 14) else $error("edge goal %0d out of range", edge_goal);
+      assert (gap == $signed({2'd0, data_cur}) - edge_cur) else $error("tap gap %0d lost its taps", gap);
     end
 `endif
 

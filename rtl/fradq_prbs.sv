@@ -28,9 +28,9 @@ module fradq_prbs #(
   // Stream index 31 + i holds word bit i, and indices below hold the 31 bits before it.
   logic [30:0] rx_hist;
   logic [38:0] rx_stream;
-  logic [7:0]  error_bits;
+  logic [7:0]  error_bits, error_held;
   logic [3:0]  error_count;
-  logic        counted;
+  logic        count_held, counted;
 
   assign rx_stream = {rx_word, rx_hist};
 
@@ -42,17 +42,22 @@ module fradq_prbs #(
                                                       : rx_stream[25 + i] ^ rx_stream[24 + i]))
                     || (rx_prbs31 ? rx_stream[i + 1 +: 31] == '0 : rx_stream[25 + i +: 7] == '0);
 
+  // The count of a word's errors comes a cycle after word_error, and its enable with it.
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
       rx_hist     <= '0;
+      error_held  <= '0;
       error_count <= '0;
       word_error  <= 1'b0;
+      count_held  <= 1'b0;
       counted     <= 1'b0;
     end else begin
       rx_hist     <= rx_stream[38:8];
-      error_count <= ones(error_bits);
+      error_held  <= error_bits;
+      error_count <= ones(error_held);
       word_error  <= |error_bits;
-      counted     <= count_en;
+      count_held  <= count_en;
+      counted     <= count_held;
     end
 
   // ERROR COUNTER

@@ -106,7 +106,7 @@ module fradq_sequencer (
   localparam int ALIGN_TIMEOUT    = 1024;
   localparam int STEP_TIMEOUT     = 512;
   localparam int SCAN_LEAD        = 128;
-  localparam int SCAN_GAP         = 16;   // at least IDLE_DELAY after the offset under scan is set
+  localparam int SCAN_GAP         = 16;   // at least IDLE_DELAY + 1 after the offset under scan is set
   localparam int SCAN_REACQUIRE   = 256;   // edge loop at the middle code and offset 0 before a half
   // A point's code reaches the CK250 VREF register 12 UI after the point's first edge, and the
   // checker flags a word in the fifth cycle after the one in which its bits left the pin (read
@@ -382,7 +382,6 @@ module fradq_sequencer (
   assign tag_descending = descending_line[TAG_DELAY-1];
   assign tag_code       = code_line[TAG_DELAY-1];
   assign tag_offset     = offset_line[TAG_DELAY-1];
-  assign scan_offset    = reacquire ? 3'sd0 : 3'(offset_index) - 3'sd2;
   assign scan_active    = state == S_SCAN;
   assign ref_search     = state == S_SCAN && scan_step == SCAN_LEAD_IN;
 
@@ -415,6 +414,7 @@ module fradq_sequencer (
   // Registered from the coming state and timer, so each changes on the edge on which a decode of
   // the state would have changed it. scan_clear comes one cycle into the scan, long before the
   // first point, and latch_trained in the last cycle of the scan, as the state leaves it.
+  // scan_offset follows the scan counters a cycle late, inside SCAN_GAP.
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
       tap_mode      <= MODE_RESET;
@@ -425,6 +425,7 @@ module fradq_sequencer (
       catch_up      <= 1'b0;
       scan_clear    <= 1'b0;
       latch_trained <= 1'b0;
+      scan_offset   <= 3'sd0;
     end else begin
       mean_clear    <= next == S_EDGE;
       mean_run      <= next == S_MEAN && timer_next < 16'(MEAN_CYCLES);
@@ -432,6 +433,7 @@ module fradq_sequencer (
       align_en      <= next == S_ALIGN && timer_next >= 16'(MEM_SETTLE);
       catch_up      <= next == S_FINISH && track_en;
       scan_clear    <= next == S_SCAN && state != S_SCAN;
+      scan_offset   <= reacquire ? 3'sd0 : 3'(offset_index) - 3'sd2;
       latch_trained <= state == S_SCAN && scan_step == SCAN_DRAIN
                     && scan_timer == 10'(SCAN_REACQUIRE - 1) && !eye_fail;
       case (next)

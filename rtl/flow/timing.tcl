@@ -19,7 +19,7 @@ source $platform/setRC.tcl
 set_dont_use [list sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 sky130_fd_sc_hd__lpflow_*]
 buffer_ports -inputs -outputs
 repair_design -pre_placement
-repair_timing -setup -skip_last_gasp
+repair_timing -setup -setup_margin 0.2
 repair_timing -hold -hold_margin 0.05
 write_verilog $build/repaired.v
 
