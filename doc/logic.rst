@@ -263,6 +263,7 @@ Equal ranks go to the offset with the larger opening of its own, where tracking 
 An offset whose own opening is under half the widest of the three is not chosen, because the rank does not see a closed offset on its late side (in logic bench case ``xtalk_wander_0`` bit 4 opened 5, 3, 0, 52 and 35 codes from -2 to +2, and the rank alone took -1).
 The later neighbour is left out, because under the running loop every opening already holds the loop's dither and tracking error, and its late side would be counted twice.
 The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
+Where the neighbours switch with the victim, the crosstalk closes the eye after the bit centre instead, and this rule can take +1 there (logic bench case ``track_3_4`` fails, tracking attempts note).
 Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.
 Training fails when a bit's chosen offset has no error-free code or the ranges do not overlap.
 
