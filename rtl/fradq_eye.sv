@@ -91,21 +91,22 @@ module fradq_eye (
     smaller = a < b ? a : b;
   endfunction
 
-  function automatic logic [6:0] larger(input logic [6:0] a, input logic [6:0] b);
-    larger = a > b ? a : b;
+  // Twice an opening is at least the widest of the three when it is at least each of the other
+  // two, so the guard needs no maximum ahead of its comparisons.
+  function automatic logic half_wide(input logic [6:0] own, input logic [6:0] a, input logic [6:0] b);
+    half_wide = {own, 1'b0} >= {1'b0, a} && {own, 1'b0} >= {1'b0, b};
   endfunction
 
-  logic [6:0]  rank_minus, rank_zero, rank_plus, widest;
+  logic [6:0]  rank_minus, rank_zero, rank_plus;
   logic        wide_minus, wide_zero, wide_plus;
   logic [14:0] key_minus, key_zero, key_plus;
 
   assign rank_minus = smaller(best_width[0], best_width[1]);
   assign rank_zero  = smaller(best_width[1], best_width[2]);
   assign rank_plus  = smaller(best_width[2], best_width[3]);
-  assign widest     = larger(best_width[1], larger(best_width[2], best_width[3]));
-  assign wide_minus = {best_width[1], 1'b0} >= {1'b0, widest};
-  assign wide_zero  = {best_width[2], 1'b0} >= {1'b0, widest};
-  assign wide_plus  = {best_width[3], 1'b0} >= {1'b0, widest};
+  assign wide_minus = half_wide(best_width[1], best_width[2], best_width[3]);
+  assign wide_zero  = half_wide(best_width[2], best_width[1], best_width[3]);
+  assign wide_plus  = half_wide(best_width[3], best_width[1], best_width[2]);
 
   // The keys are registered, so the choice follows the openings two cycles after a half ends.
   always_ff @(posedge ck125 or negedge rst125_n)

@@ -33,7 +33,8 @@ def main(log_path):
             failed = True
             continue
         print(f"{name} = {figures[name]}")
-        if name in NAMES and value < 0:
+        # a slack printed as -0.000 is negative too
+        if name in NAMES and (value < 0 or figures[name].startswith("-")):
             print(f"synth: {name} is negative")
             failed = True
     return 1 if failed else 0
