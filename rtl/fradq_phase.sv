@@ -397,9 +397,12 @@ module fradq_phase (
   // Any word that cannot vote clears the partial window, so the tap holds through writes,
   // idle and the settling after a step. Words that the checker flags in the scan still vote,
   // because their votes come from the reference.
-  logic [7:0] early_sum, late_sum, early_total, late_total;
-  logic [4:0] words;
-  logic       update;
+  logic [7:0]        early_sum, late_sum, early_total, late_total;
+  logic signed [8:0] lead_word, lead_sum, lead_total;   // early less late votes
+  logic [4:0]        words;
+  logic              update;
+
+  assign lead_word = $signed({5'd0, early_word}) - $signed({5'd0, late_word});
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
@@ -408,23 +411,29 @@ module fradq_phase (
       words       <= '0;
       early_total <= '0;
       late_total  <= '0;
+      lead_sum    <= '0;
+      lead_total  <= '0;
       update      <= 1'b0;
     end else begin
       update <= 1'b0;
       if (!word_counts || moving) begin
         early_sum <= '0;
         late_sum  <= '0;
+        lead_sum  <= '0;
         words     <= '0;
       end else if (words == 5'(WINDOW - 1)) begin
         early_total <= early_sum + {4'd0, early_word};
         late_total  <= late_sum + {4'd0, late_word};
+        lead_total  <= lead_sum + lead_word;
         update      <= 1'b1;
         early_sum   <= '0;
         late_sum    <= '0;
+        lead_sum    <= '0;
         words       <= '0;
       end else begin
         early_sum <= early_sum + {4'd0, early_word};
         late_sum  <= late_sum + {4'd0, late_word};
+        lead_sum  <= lead_sum + lead_word;
         words     <= words + 5'd1;
       end
     end
@@ -438,34 +447,30 @@ module fradq_phase (
   // formed, and follows the loop again once the loop leaves the pair.
   logic              pair_on;
   logic signed [5:0] pair_anchor, pair_other;
-  logic [7:0]        lead, margin, last_margin;
+  logic [7:0]        margin, last_margin;
   logic [1:0]        request, last_dir, hold_toward;
-  logic              hold, enough, early_ahead, weighed, decide, stronger;
+  logic              hold, enough, decide, stronger;
   logic [3:0]        hold_count, hold_needed;
   logic              up_ok, down_ok;
 
-  // The totals are weighed over the two cycles after the update and acted on in the third. The
-  // totals hold until the next update, and the window that follows gathers at most four words
-  // before a step clears it, so no vote is lost.
+  // The totals are weighed in the cycle after the update and acted on in the next, with the
+  // window's lead of early over late votes summed word by word. The totals hold until the next
+  // update, and the window that follows gathers at most three words before a step clears it,
+  // so no vote is lost.
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
-      weighed     <= 1'b0;
-      early_ahead <= 1'b0;
-      lead        <= '0;
-      enough      <= 1'b0;
-      decide      <= 1'b0;
-      request     <= DIR_NONE;
-      margin      <= '0;
-      stronger    <= 1'b0;
+      decide   <= 1'b0;
+      request  <= DIR_NONE;
+      margin   <= '0;
+      stronger <= 1'b0;
+      enough   <= 1'b0;
     end else begin
-      weighed     <= update;
-      early_ahead <= early_total >= late_total;
-      lead        <= early_total >= late_total ? early_total - late_total : late_total - early_total;
-      enough      <= {1'b0, early_total} + {1'b0, late_total} >= 9'(MIN_VOTES);
-      decide      <= weighed;
-      request     <= lead <= {4'd0, dead_band} ? DIR_NONE : early_ahead ? DIR_UP : DIR_DOWN;
-      margin      <= lead;
-      stronger    <= lead > last_margin;
+      decide   <= update;
+      request  <= lead_total > $signed({5'd0, dead_band}) ? DIR_UP
+                : lead_total < -$signed({5'd0, dead_band}) ? DIR_DOWN : DIR_NONE;
+      margin   <= lead_total < 0 ? 8'(-lead_total) : 8'(lead_total);
+      stronger <= lead_total > $signed({1'b0, last_margin}) || lead_total < -$signed({1'b0, last_margin});
+      enough   <= {1'b0, early_total} + {1'b0, late_total} >= 9'(MIN_VOTES);
     end
 
   assign up_ok       = edge_pos < edge_high;
