@@ -213,8 +213,8 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R30
      - CK125 misses timing at the slow corner, and one reset net drives 3,779 flops.
      - blocker
-     - Not in the logic yet. A trial on the tracking logic registered the reductions across the bits, the sequencer's controls and the tap goals, staged the reset tree and added a timing check to ``make -C rtl synth``. It closed timing at both corners, but tracking got worse and three logic bench cases failed, for a cause not yet found, so it was not kept.
-     - Pending ``review_r30`` and the flow's rows.
+     - The reductions across the bits, the sequencer's controls, the tap targets and the loop's decision are registered, the reset reaches its flops through a stage of leaf flops, and every count that assumes a pipeline depth is derived again (logic note, Timing). The steppers keep the data tap within seven taps of the edge position, which the registered targets otherwise broke (logic timing trial note).
+     - ``make -C rtl synth``, a timing check without wires at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate; the logic bench and bench ``blocks``' tracking run on the model; later the flow's rows.
    * - R31
      - All sixteen samplers shared one offset, and the edge mux took the data mux's delay; sampler noise, cell mismatch, the deserialiser's release and capture and the write path were estimates.
      - major

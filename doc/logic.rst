@@ -48,6 +48,9 @@ Blocks
    * - ``fradq_sync``, ``fradq_reset_sync``
      - either
      - two-flop synchronisers for ``dll_pd``, ``dll_pd3``, ``zq_cmp``, the rise counter's top bit and the reset release
+   * - ``fradq_reset_stage``
+     - either
+     - leaf flops of the reset tree
 
 Clocks and reset
 ----------------
@@ -60,6 +63,8 @@ In simulation both clocks must rise in the same time step from one process.
 A CK125 made from CK250 by a nonblocking assignment rises one delta later, so its flops take the new values of the CK250 flops and every word moves by four bits.
 
 ``rst_n`` clears every flop at once and is released through a two-flop synchroniser in each domain.
+Each synchroniser drives one stage of leaf flops, one for each block and bit, which also assert with ``rst_n`` and release one edge after the synchroniser, so every flop of a domain is released on the same edge and no reset net reaches more than a few hundred flops.
+Yosys would merge the leaves, because they share their input, so the synthesis script marks them to be kept.
 Every flop has an asynchronous reset, so no output is unknown after reset.
 
 Training
@@ -164,7 +169,7 @@ Duration by design, in CK125 cycles of 8 ns:
      - up to 18, or 256
      - 512
 
-With a DLL that locks within 100 cycles and a ZQ result near code 34 this comes to about 15,350 cycles, 123 us, and 2 us more with ``track_en`` (logic bench ``train_nominal``, 122.7 us).
+With a DLL that locks within 100 cycles and a ZQ result near code 34 this comes to about 15,350 cycles, 123 us, and 2 us more with ``track_en`` (logic bench ``train_nominal``, 122.8 us).
 By the same count the worst path without a failure (ZQ to code 63, DLL waits of 100 cycles each, ``track_en``) stays under 129 us.
 ``TRAIN_TIME`` gives the cycles of the last training.
 
@@ -208,8 +213,12 @@ The sequencer sets one tap mode for all bits, and each bit computes its own targ
 
 The edge loop stops at the ends of its range, so in tracking the data tap never leaves the trained tap plus or minus 3.
 
+The targets are registered, so the steppers follow the loop and the mode one cycle later.
 A stepper for each mux walks its tap toward the target one tap at a time.
 A step sets the neighbour's enable for one CK125 cycle with the old one still set, then clears the old one, so both are held for two CK250 cycles.
+The deserialiser takes each data bit's edge sample from the UI before it, so no step may leave the data tap eight taps or more past E.
+The targets keep the data tap at most seven taps past E, but when the loop turns while the data tap walks toward a target that is a cycle old, the data tap can take one more step the old way as E steps the new way.
+The steppers therefore hold any step that would widen the distance past seven taps until the other mux has caught up.
 In E the neighbour is E plus or minus 1, which makes the edge mux step between taps 0 and 7 directly.
 The one-hot vectors are registered on CK125 and copied by a CK250 register, so they change only on the CK250 edges between coincident edges.
 Every change of target goes through these steppers, including the end of training, a change of mode and a retrain.
@@ -228,6 +237,7 @@ In tracking mode only words marked as read data count, except in the 256 cycles 
 Any other word clears the partial window, so the tap holds through writes, turnarounds and idle.
 
 An update moves one tap when early and late votes differ by more than ``dead_band``.
+The lead of early over late votes is summed word by word and weighed in one registered stage, so the move comes two cycles after the window's last word, and the next window gathers at most three words before the step clears it.
 When the requested direction reverses the last move, the loop holds at whichever of the two taps had the smaller vote margin.
 While held, votes pointing away from the pair move at once, and votes toward the other tap move only after ``hold_limit`` updates in a row, so a wandering edge is still followed.
 With a static edge the votes of a held loop always point at the other tap of the pair, because the jitter is far below a tap, so the loop steps across the pair and back.
@@ -354,7 +364,59 @@ Cases owed to the logic bench
 - A short write burst between reads, in which every written bit reaches the memory side and ``tx_oe`` covers the burst with its preamble and postamble and no more.
 - Skew of -0.25 UI at ss_hot, where tap 9 lies on a bit boundary, trained at several phases of the wander, with the same word alignment every time.
 
+Timing
+------
+
+The logic meets timing on CK125 and CK250 at the slow and fast corners with a 5 % derate (design review, R30).
+For that the reductions across the eight bits, the sequencer's controls and the paths of each bit's loop are registered:
+
+- The common VREF takes each bit's bounds into registers, reduces them through a tree with a register at every level and registers ``eye_vref`` and ``eye_fail`` again, five cycles in all, well inside the scan's 256-cycle drain.
+  Each bit's offset choice compares keys taken from registers.
+- The sequencer registers the tap mode, ``mean_clear``, ``mean_run``, ``divide_start``, ``align_en`` and ``catch_up`` from the coming state and timer, so they change on the same edges as a decode of the state would.
+  ``scan_clear`` comes one cycle into the scan, ``latch_trained`` in the scan's last cycle, ``scan_offset`` one cycle after the scan counters, and the DLL time-out limit from a register.
+- Each bit registers its targets and ``idle``, so ``all_idle`` shows a new target two edges after the tap mode changes (``IDLE_DELAY``), and the waits for the taps in ``S_MOVE``, ``S_FINISH`` and ``S_RETURN`` count from there.
+  The loop weighs its votes in a registered stage (see Votes and updates), and the checker's error count and the training mean's term each come one cycle later.
+
+``SETTLE``, ``TAG_DELAY`` and ``DIVIDE_CYCLES`` keep their values, because no added register lies on their paths, and the source gives each derivation beside the count.
+
+On the model the registered logic passes the same logic bench cases as before and tracks without error at tt and ss_hot, but at ff_cold the tracking run gives a few errors, because the two added cycles between a vote window and its step widen the spread of the sampling instants where the eye is smallest (logic bench note, logic timing trial note).
+
+``make -C rtl synth`` checks the timing without wires until the layout flow exists.
+Yosys maps the logic onto sky130_fd_sc_hd with the ss_100C_1v60 Liberty, and OpenROAD, with the ss_100C_1v60 and ff_n40C_1v95 Liberty loaded as two corners, buffers the ports, repairs slew, capacitance and fan-out, and repairs setup to a 0.2 ns margin and hold to 0.05 ns.
+OpenSTA then reports the worst slack of each clock and of the reset's recovery and removal at each corner.
+Nothing is placed, so each net carries its pin loads and the Liberty's wire load model, and the clocks are ideal with 0.1 ns of uncertainty.
+The constraints in ``rtl/flow/fradq.sdc`` set CK125 at 8 ns and CK250 at 4 ns with coincident rising edges, leave a quarter of the period outside the logic at every port, and make ``rst_n``, ``dll_pd``, ``dll_pd3`` and ``zq_cmp`` false paths, because each passes a synchroniser.
+The rise counter clocked by ``dll_pd`` is not timed.
+The check fails on a tool error, a latch, a missing figure or a negative slack.
+
+Worst slack in ns from ``make -C rtl synth`` on commit 94ab48c (netlist without wires, 33,321 cells and 5,857 flops after repair, 1 minute 35 seconds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - CK125 setup
+     - 0.201
+     - 3.595
+   * - CK125 hold
+     - 0.548
+     - 0.095
+   * - CK250 setup
+     - 1.011
+     - 2.453
+   * - CK250 hold
+     - 0.548
+     - 0.095
+   * - reset recovery
+     - 1.807
+     - 3.135
+   * - reset removal
+     - 0.283
+     - 0.057
+
 Checks
 ------
 
-``make -C rtl lint`` runs Verilator's lint with every warning on, ``make -C rtl synth`` runs Yosys through ``read_slang`` and fails on an error or a latch, and ``make -C rtl reset`` runs the Icarus reset test in ``tb/reset``, which prints ``reset_unknowns`` (output bits found x or z at eight points from reset assertion to 1000 cycles after release).
+``make -C rtl lint`` runs Verilator's lint with every warning on, ``make -C rtl synth`` runs the timing check below, and ``make -C rtl reset`` runs the Icarus reset test in ``tb/reset``, which prints ``reset_unknowns`` (output bits found x or z at eight points from reset assertion to 1000 cycles after release).

@@ -195,7 +195,7 @@ It then prints these model figures and exits non-zero when training fails at any
 
 The eye heights are those of the model note's eye figures, taken at every data sample of the tracking run, and both eye figures are the worst bit's.
 The log also gives a line for every bit and scan half, with the range of the edge position in taps and of the data sampling instants from the bit centre, and for every bit both eye heights and the range of its sampling instants from the bit centre, and, once training is done, the scan's opening at each offset in codes with the chosen offset, the centre and the trained tap.
-On the block parameters of single-bench sign-off runs of bench blocks at each corner on commit bfaaad4 (``make -C tb blocks``, model), with the logic and model of this note and four phases side by side:
+On the block parameters of single-bench sign-off runs of bench blocks at each corner on commit bfaaad4 (``make -C tb blocks``, model), with the logic of commit 94ab48c and four phases side by side:
 
 .. list-table::
    :header-rows: 1
@@ -209,22 +209,24 @@ On the block parameters of single-bench sign-off runs of bench blocks at each co
    * - tt
      - 0, 0, 0, 0
      - 0
-     - 0.3390
-     - 85.3
-     - 127.70
+     - 0.2822
+     - 59.4
+     - 127.15
    * - ss_hot
      - 0, 0, 0, 0
      - 0
-     - 0.6032
-     - 161.0
-     - 126.44
+     - 0.5768
+     - 130.8
+     - 126.55
    * - ff_cold
-     - 0, 0, 0, 0
+     - 4, 2, 2, 1
      - 0
-     - 0.2338
-     - 38.2
-     - 127.93
+     - 0.1860
+     - 29.6
+     - 128.36
 
+The same runs with the logic before the registers that close its timing (design review, R30) gave no error at any corner and phase, with worst eye ratios of 0.3390, 0.6032 and 0.2338 and worst eyes of 85.3, 161.0 and 38.2 mV at tt, ss_hot and ff_cold.
+The registers add two cycles between a window's last word and its step, which widens the spread of the sampling instants, and ff_cold, where the eye is smallest, misses with a few errors at every phase; its common VREF codes came out at 41 to 47 against 42 to 44 before (logic timing trial note, pending ``tracking_errors``).
 Every phase compared 8,000,192 bits, every bit chose offset +1, and ``vref_edge_code`` was 32.
 A phase that does not train prints every figure at a value that fails its row (``train_us = 400``, the bench's whole wait, ``track_errors = 8000000``, every planned bit counted wrong, ``track_bits = 0``, both eye figures 0 and ``lost_halves = 80``, every half of every bit) and exits 0, as at ff_cold in the CI run of commit 640ba63.
 The tracking attempts note gives the earlier versions of the scan, and the frozen-tap scan at tt for comparison (540, 3608, training failed and 4848 errors).
@@ -232,7 +234,7 @@ The tracking attempts note gives the earlier versions of the scan, and the froze
 Results
 -------
 
-Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan's votes from the PRBS7 reference, model figures):
+Last full run of ``make -C tb logic`` on commit 94ab48c (the logic with the eye scan's votes from the PRBS7 reference and the registers that close its timing, model figures):
 
 .. list-table::
    :header-rows: 1
@@ -269,13 +271,13 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan's vote
      - gearbox offsets 3 4 2 4 5 5 5 5, data taps spread over five or six taps on every bit, 3003 words, no error
    * - ``mode_change``
      - PASS
-     - data taps 8 7 8 8 7 7 7 9 at the trough walked to 9 9 9 9 9 9 9 10, 2416 words, no error
+     - data taps 8 7 8 8 7 7 7 8 at the trough walked to 9 on every bit, 2416 words, no error
    * - ``read_write_read``
      - PASS
      - taps unchanged across the write, 0 write bit errors, 1006 words, no error
    * - ``ref_no_lock``
      - PASS
-     - ``train_fail`` and ``STATUS.ref_fail`` from the scan 129 cycles after it began, at 47.5 us, no scan half run
+     - ``train_fail`` and ``STATUS.ref_fail`` from the scan 129 cycles after it began, at 47.6 us, no scan half run
    * - ``scan_rank_tie``
      - PASS
      - every bit chose +1 with a width of 12 codes and an opening of 6, VREF code 32
@@ -287,16 +289,16 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan's vote
      - one data tap a bit after training (10 on seven bits, 9 on bit 2), edge taps held on 4/5, 3003 words, no error
    * - ``track_3_4``
      - FAIL (listed miss)
-     - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, 9 read bit errors, PRBS_ERR 15 on bit 3 and 12 on bit 5, the two bits that chose +1 (tracking attempts note)
+     - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, 15 read bit errors, PRBS_ERR 24 on bit 1, 3 on bit 2, 6 on bit 4 and 12 on bit 5 (before the timing registers 9 read bit errors, PRBS_ERR 15 on bit 3 and 12 on bit 5, the two bits that chose +1, tracking attempts note)
    * - ``train_fast``
      - PASS
      - trained in 122.0 us, 2003 words, no error
    * - ``train_nominal``
      - PASS
-     - trained in 122.7 us, 2003 words, no error
+     - trained in 122.8 us, 2003 words, no error
    * - ``train_slow``
      - PASS
-     - trained in 124.1 us, 2003 words, no error
+     - trained in 124.4 us, 2003 words, no error
    * - ``wander_alignment``
      - PASS
      - gearbox offset 4 on every bit after all four trainings, 1212 words, no error
@@ -305,7 +307,7 @@ Last full run of ``make -C tb logic JOBS=4`` (the logic with the eye scan's vote
      - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
    * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
      - PASS
-     - trained in 125.0, 125.2, 126.9 and 126.0 us, 20003 PRBS31 words each, no error
+     - trained in 125.0, 125.3, 125.2 and 125.7 us, 20003 PRBS31 words each, no error
    * - ``zq_open_high``
      - PASS
      - ``cal_fail``, driver at 34 (calibration stopped at code 1)
@@ -333,6 +335,9 @@ Causes found
 - After the channel's sum was made independent of the order of its callers (design review, R38), ``xtalk_wander_0`` failed with 334 read bit errors, all on bit 4 (logic).
   That bit opened 5, 3, 0, 52 and 35 codes at offsets -2 to +2, and the earlier-neighbour rank took -1 (rank 3, own opening 3) over +1 (rank 0, own opening 52).
   An offset whose own opening is under half the widest of the three is no longer chosen (logic note, Eye scan).
+- With the tap targets registered for timing, ``gearbox_random`` and ``mode_change`` stopped on the model's assertion that a data bit had no edge sample in the UI before it (logic).
+  The data tap took one more step toward a target a cycle old while the loop turned, and sat eight taps past the edge position.
+  The steppers now hold any step that would do that (logic timing trial note).
 - ``gearbox_random`` gave each lane its own framing at the memory side, which no logic can meet at one latency (testbench).
 - ``mode_change`` failed only in its static stretches and in the first updates after a change at a trough (testbench).
   Static mode holds the trained tap, which is the mean over the wander, so at a trough of a 0.25 UI wander the slicer samples about two taps from the centre and the worst PRBS7 pattern failed once a period (errors every 127 bits).

@@ -78,9 +78,10 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
 | far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
 | logic bench: cases, failed cases, outputs unknown after reset | 26, 0, 0 | | | CI, bench logic (no corner) |
+| logic without wires, worst slack: CK125 setup, hold of both clocks, reset recovery, reset removal (ns) | | 0.201, 0.548, 1.807, 0.283 (ss_100C_1v60) | 3.595, 0.095, 3.135, 0.057 (ff_n40C_1v95) | `make -C rtl synth` on commit 94ab48c (not in CI) |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The model's tracking run scans the eye under the running edge loop and runs at four wander phases. On the last CI run's parameters it was clean at tt and ss_hot and missed at ff_cold (design review R28 and R29). Since then the loop votes through the scan from a PRBS7 reference and the edge sampler has its own VREF code (design review R35 and R36); on the model, with the block parameters of single-bench runs of bench blocks on commit bfaaad4, it gave no error and no lost scan half at the three corners and four phases (tracking attempts note), which the table will show after the next CI run. The logic bench case track_3_4 fails since (pending `logic_failures`).
+The model's tracking run scans the eye under the running edge loop and runs at four wander phases. On the last CI run's parameters it was clean at tt and ss_hot and missed at ff_cold (design review R28 and R29). Since then the loop votes through the scan from a PRBS7 reference and the edge sampler has its own VREF code (design review R35 and R36); on the model, with the block parameters of single-bench runs of bench blocks on commit bfaaad4, it gave no error and no lost scan half at the three corners and four phases (tracking attempts note), which the table will show after the next CI run. The logic bench case track_3_4 fails since (pending `logic_failures`). The logic then took the registers that close its timing (design review R30, logic note, Timing), and on the same parameters the tracking run stayed clean at tt and ss_hot but gave 4, 2, 2 and 1 errors at ff_cold (pending `tracking_errors` and `review_r30`).
 The full-range VREF step misses its 15 ns (vref-decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
