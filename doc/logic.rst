@@ -379,7 +379,8 @@ For that the reductions across the eight bits, the sequencer's controls and the 
 
 ``SETTLE``, ``TAG_DELAY`` and ``DIVIDE_CYCLES`` keep their values, because no added register lies on their paths, and the source gives each derivation beside the count.
 
-On the model the registered logic passes the same logic bench cases as before and tracks without error at tt and ss_hot, but at ff_cold, where the eye is smallest, the tracking run gives a few errors. The two added cycles between a vote window and its step widen the spread of the sampling instants (logic bench note, logic timing trial note).
+On the model the registered logic passes the same logic bench cases as before and tracks without error at tt and ss_hot, but at ff_cold, where the eye is smallest, the tracking run gives a few errors.
+The two added cycles between a vote window and its step widen the spread of the sampling instants (logic bench note, logic timing trial note).
 
 ``make -C rtl synth`` checks the timing without wires until the layout flow exists.
 Yosys maps the logic onto sky130_fd_sc_hd with the ss_100C_1v60 Liberty, and OpenROAD, with the ss_100C_1v60 and ff_n40C_1v95 Liberty loaded as two corners, buffers the ports, repairs slew, capacitance and fan-out, and repairs setup to a 0.2 ns margin and hold to 0.05 ns.
