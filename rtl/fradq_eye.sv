@@ -80,13 +80,18 @@ module fradq_eye (
 
   // CHOICE
   // Each candidate offset is ranked by the smaller opening of itself and its earlier neighbour.
-  // Equal ranks go to the larger opening of the offset itself, where tracking will sample, and
-  // full ties to 0, then to -1. The scan runs under the edge loop, so every opening already holds
-  // the loop's dither and tracking error, and a later neighbour would count the late side twice.
-  // The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a
-  // point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
-  // The rank does not see a closed offset on the late side, so an offset whose own opening is
-  // under half the widest of the three is never chosen while one at least that wide exists.
+  // The scan runs under the edge loop, so every opening already holds the loop's dither and
+  // tracking error, and a later neighbour would count the late side twice. The earlier neighbour
+  // stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words
+  // meets its worst patterns far less often than a long read does.
+  // Offset -1 or +1 replaces 0 only when it is clearly better: its rank is more than MARGIN codes
+  // above 0's, or its rank is no more than MARGIN below and its own opening more than MARGIN above.
+  // Openings a few codes apart are within the scan's resolution, and a bit whose neighbours
+  // switch with it closes on the late side, where the rank does not look. An offset whose own
+  // opening is under half the widest of the three is never chosen while one at least that wide
+  // exists. Between two clear offsets the higher rank wins, then the larger own opening, then -1.
+  localparam int MARGIN = 4;
+
   function automatic logic [6:0] smaller(input logic [6:0] a, input logic [6:0] b);
     smaller = a < b ? a : b;
   endfunction
@@ -97,9 +102,19 @@ module fradq_eye (
     half_wide = {own, 1'b0} >= {1'b0, a} && {own, 1'b0} >= {1'b0, b};
   endfunction
 
-  logic [6:0]  rank_minus, rank_zero, rank_plus;
-  logic        wide_minus, wide_zero, wide_plus;
-  logic [14:0] key_minus, key_zero, key_plus;
+  // An offset's rank and own opening against offset 0's.
+  function automatic logic clearly_better(input logic [6:0] rank, input logic [6:0] own,
+                                          input logic [6:0] rank_centre, input logic [6:0] own_centre);
+    clearly_better = {1'b0, rank} > {1'b0, rank_centre} + 8'(MARGIN)
+                  || ({1'b0, rank} + 8'(MARGIN) >= {1'b0, rank_centre}
+                      && {1'b0, own} > {1'b0, own_centre} + 8'(MARGIN));
+  endfunction
+
+  logic [6:0] rank_minus, rank_zero, rank_plus;
+  logic       wide_minus, wide_zero, wide_plus;
+  logic [6:0] rank_minus_q, rank_zero_q, rank_plus_q;
+  logic       wide_minus_q, wide_zero_q, wide_plus_q;
+  logic       clear_minus, clear_plus, minus_first;
 
   assign rank_minus = smaller(best_width[0], best_width[1]);
   assign rank_zero  = smaller(best_width[1], best_width[2]);
@@ -108,17 +123,30 @@ module fradq_eye (
   assign wide_zero  = half_wide(best_width[2], best_width[1], best_width[3]);
   assign wide_plus  = half_wide(best_width[3], best_width[1], best_width[2]);
 
-  // The keys are registered, so the choice follows the openings two cycles after a half ends.
+  // The ranks and guards are registered, so the choice follows the openings two cycles after a
+  // half ends.
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
-      key_minus <= '0;
-      key_zero  <= '0;
-      key_plus  <= '0;
+      rank_minus_q <= '0;
+      rank_zero_q  <= '0;
+      rank_plus_q  <= '0;
+      wide_minus_q <= 1'b0;
+      wide_zero_q  <= 1'b0;
+      wide_plus_q  <= 1'b0;
     end else begin
-      key_minus <= {wide_minus, rank_minus, best_width[1]};
-      key_zero  <= {wide_zero, rank_zero, best_width[2]};
-      key_plus  <= {wide_plus, rank_plus, best_width[3]};
+      rank_minus_q <= rank_minus;
+      rank_zero_q  <= rank_zero;
+      rank_plus_q  <= rank_plus;
+      wide_minus_q <= wide_minus;
+      wide_zero_q  <= wide_zero;
+      wide_plus_q  <= wide_plus;
     end
+
+  assign clear_minus = wide_minus_q && (!wide_zero_q
+                       || clearly_better(rank_minus_q, best_width[1], rank_zero_q, best_width[2]));
+  assign clear_plus  = wide_plus_q && (!wide_zero_q
+                       || clearly_better(rank_plus_q, best_width[3], rank_zero_q, best_width[2]));
+  assign minus_first = {rank_minus_q, best_width[1]} >= {rank_plus_q, best_width[3]};
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
@@ -127,23 +155,23 @@ module fradq_eye (
       vref_width    <= '0;
       opening       <= '0;
       no_eye        <= 1'b1;
-    end else if (key_minus > key_zero && key_minus >= key_plus) begin
+    end else if (clear_minus && (!clear_plus || minus_first)) begin
       chosen_offset <= -3'sd1;
       vref_low      <= best_low[1];
       vref_width    <= best_width[1];
-      opening       <= key_minus[13:7];
+      opening       <= rank_minus_q;
       no_eye        <= best_width[1] == 7'd0;
-    end else if (key_plus > key_zero && key_plus > key_minus) begin
+    end else if (clear_plus) begin
       chosen_offset <= 3'sd1;
       vref_low      <= best_low[3];
       vref_width    <= best_width[3];
-      opening       <= key_plus[13:7];
+      opening       <= rank_plus_q;
       no_eye        <= best_width[3] == 7'd0;
     end else begin
       chosen_offset <= 3'sd0;
       vref_low      <= best_low[2];
       vref_width    <= best_width[2];
-      opening       <= key_zero[13:7];
+      opening       <= rank_zero_q;
       no_eye        <= best_width[2] == 7'd0;
     end
 
