@@ -268,12 +268,14 @@ A trial without them saved 17 to 23 us of training but gave errors at ff_cold, w
 
 For each bit and offset only the error-free run from the first code of each half counts, and the two runs join at the middle, because an error-free code further out cannot be told from one that the loop reached off its edge.
 The joined width is the opening at that offset.
-Each bit chooses the offset in -1..+1 whose smaller opening of itself and its earlier neighbour (one offset lower) is largest.
-Equal ranks go to the offset with the larger opening of its own, where tracking will sample, and full ties to 0 and then to -1 (design review, R36).
+Each offset in -1..+1 is ranked by the smaller opening of itself and its earlier neighbour (one offset lower).
+Offset 0 stays unless -1 or +1 is clearly better: its rank is more than four codes above 0's, or its rank is at most four codes below and its own opening more than four codes wider (design review, R36).
+Openings a few codes apart lie within what a point of 16 PRBS7 words can resolve, and in logic bench case ``track_3_4``, whose neighbours switch with the victim, +1 measured one to three codes wider than 0 and then closed under tracking.
+Between two clear offsets the higher rank wins, then the larger own opening, then -1.
 An offset whose own opening is under half the widest of the three is not chosen, because the rank does not see a closed offset on its late side (in logic bench case ``xtalk_wander_0`` bit 4 opened 5, 3, 0, 52 and 35 codes from -2 to +2, and the rank alone took -1).
 The later neighbour is left out, because under the running loop every opening already holds the loop's dither and tracking error, and its late side would be counted twice.
 The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
-Where the neighbours switch with the victim, the crosstalk closes the eye after the bit centre instead, and this rule can take +1 there (logic bench case ``track_3_4`` fails, tracking attempts note).
+Where the neighbours switch with the victim, the crosstalk closes the eye after the bit centre instead, and the rule can still take +1 there (logic bench case ``track_3_4`` fails on one bit, tracking attempts note).
 Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.
 Training fails when a bit's chosen offset has no error-free code or the ranges do not overlap.
 
@@ -390,7 +392,7 @@ The constraints in ``rtl/flow/fradq.sdc`` set CK125 at 8 ns and CK250 at 4 ns wi
 The rise counter clocked by ``dll_pd`` is not timed.
 The check fails on a tool error, a latch, a missing figure or a negative slack.
 
-Worst slack in ns from ``make -C rtl synth`` on commit 94ab48c (netlist without wires, 33,321 cells and 5,857 flops after repair, 1 minute 35 seconds):
+Worst slack in ns from ``make -C rtl synth`` on commit eb30333 (netlist without wires, 34,019 cells and 5,689 flops after repair):
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +401,7 @@ Worst slack in ns from ``make -C rtl synth`` on commit 94ab48c (netlist without 
      - ss_100C_1v60
      - ff_n40C_1v95
    * - CK125 setup
-     - 0.201
+     - 0.215
      - 3.595
    * - CK125 hold
      - 0.548
