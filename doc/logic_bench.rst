@@ -234,7 +234,9 @@ The tracking attempts note gives the earlier versions of the scan, and the froze
 Results
 -------
 
-Last full run of ``make -C tb logic`` on commit 94ab48c (the logic with the eye scan's votes from the PRBS7 reference and the registers that close its timing, model figures):
+Last full run of ``make -C tb logic`` on commit eb30333 (the eye choice with its four-code margin, on the registered logic): 28 of 29 cases passed, ``reset_unknowns`` was 0, and ``track_3_4`` failed with 8 read bit errors, PRBS_ERR 24 on bit 1 alone. The figures in the table below are those of the run on commit 94ab48c, before the margin; the later run's figures of the other cases were not compared with them one by one.
+
+Run on commit 94ab48c (the logic with the eye scan's votes from the PRBS7 reference and the registers that close its timing, model figures):
 
 .. list-table::
    :header-rows: 1
