@@ -4,7 +4,7 @@ Tracking under wander: attempts
 The tracking row (bench ``blocks``, ``tracking_errors`` max 0 over at least 1e6 PRBS31 bits a bit)
 is judged at four wander phases, each a run from reset, with the worst printed. The eye scan with
 frozen taps passed or failed by the phase at which training met the wander (R28), and the tracking
-data tap followed the edge loop's dither (R29). We tried four versions of the scan under the
+data tap followed the edge loop's dither (R29). We tried five versions of the scan under the
 running loop, and the logic note's phase selection and eye scan sections describe the one kept.
 
 Every figure of the first table is from the model, ``tb/run_logic.py --blocks`` on the block bench
@@ -80,7 +80,7 @@ scan and cleared its window on every flagged word, so at the far codes of an off
 still while the wander carried the edge away, and the edge sampler on the scanned VREF left the
 crossing.
 
-Attempt 4 (kept) votes through the scan from a per-bit PRBS7 reference locked in the scan's
+Attempt 4 votes through the scan from a per-bit PRBS7 reference locked in the scan's
 lead-in, keeps voting on flagged words, holds the edge sampler at the lead-in's code, and breaks
 equal ranks by the offset's own opening (R36). It keeps the reacquisition periods. After the
 channel's sum was made independent of the order of its callers (R38), the rank also drops an
@@ -124,15 +124,52 @@ met the patterns that close it, and the earlier-neighbour rank, chosen for cross
 before the centre, does not look at the late side. The earlier logic took 0 on every bit of that
 case, by one to three codes.
 
-Two ranks that look at the late side were tried against the logic bench, on the logic of attempt 4
-with the channel merged (``make -C tb logic``, 29 cases, model). Ranking each offset by the
-smallest opening of itself and both neighbours, with equal ranks to the larger own opening, passed
-``track_3_4`` and failed ``xtalk_wander_180`` with 47 read bit errors on bits 2, 3 and 5. The same
-rank with the guard above gave the same 47 errors. Neither was kept, so ``track_3_4`` stays a listed
-miss (``logic_failures`` in ``signoff/pending``). The scan's points of 16 PRBS7 words cannot tell
-crosstalk that peaks before the bit centre from crosstalk that peaks after it. Points of 32 words
-would add about 41 us (five offsets of 64 codes at 8 ns a word) and take the training, now 124 to
-128 us, past its 150 us.
+Three more ranks were tried against the logic bench, on the logic of attempt 4 with the channel
+merged (``make -C tb logic``, 29 cases, model):
+
+- The smallest opening of the offset and both neighbours, equal ranks to the larger own opening:
+  ``track_3_4`` passed and ``xtalk_wander_180`` failed with 47 read bit errors on bits 2, 3 and 5.
+- The same with the guard above: the same 47 errors.
+- Attempt 5 (kept): the earlier-neighbour rank and the guard, with -1 or +1 taking over from 0
+  only when its rank is more than four codes above 0's, or its rank at most four below and its own
+  opening more than four codes wider. Every case passed, and on the block parameters of the
+  neighbour pad load runs (model) the tracking run gave the same choices as attempt 4: 0 errors
+  at every phase at tt, and 0, 0, 0 and 1 at ff_cold.
+
+The registers that close the logic's timing (logic timing trial note) then moved the figures. On
+the registered logic with attempt 5 (commit eb30333), ``track_3_4`` fails on bit 1 alone with 8
+read bit errors, and single-bench runs of bench blocks at each corner, block parameters made in
+the same run, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - errors at 0, 90, 180, 270 degrees
+     - lost halves
+     - training, us
+     - ratio
+   * - tt
+     - 0, 0, 0, 0
+     - 0
+     - 124.97 to 127.19
+     - 0.331
+   * - ss_hot
+     - 0, 0, 0, 0
+     - 0
+     - 125.99 to 126.66
+     - 0.506
+   * - ff_cold
+     - 8, 2781, 2, 9
+     - 0
+     - 124.32 to 128.00
+     - 0.060
+
+No half lost its edge, so the loop's fault of R35 is gone. At ff_cold 90 degrees the common VREF
+code came out at 28, against 45 to 47 at the other phases, and the worst bit's eye under tracking
+was 11.9 mV. The scan's points of 16 PRBS7 words cannot tell crosstalk that peaks before the bit
+centre from crosstalk that peaks after it. Points of 32 words would add about 41 us (five offsets
+of 64 codes at 8 ns a word) and take the training, now 124 to 128 us, past its 150 us.
 
 What was not run
 ----------------
