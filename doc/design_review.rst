@@ -243,7 +243,7 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R36
      - Equal ranks went to offset 0 even where its own opening was the smallest (ff_cold 0 degrees, bit 1: 0, 2, 2, 14 and 32 codes), so the eye under tracking closed.
      - major
-     - Offset -1 or +1 replaces 0 when its rank is more than four codes above 0's, or when its rank is at most four below and its own opening more than four codes wider; an offset whose own opening is under half the widest of the three is never chosen while one at least that wide exists. The margin keeps 0 where openings differ by a scan's resolution; it was added for logic bench case ``track_3_4``, whose neighbours switch with the bit and close the eye after its centre, and which still fails on one bit with the registered logic (pending ``logic_failures``, tracking attempts note).
+     - Offset -1 or +1 replaces 0 when its rank is more than four codes above 0's, or when its rank is at most four below and its own opening more than four codes wider; an offset whose own opening is under half the widest of the three is never chosen while one at least that wide exists. The margin keeps 0 where openings differ by a scan's resolution; it was added for logic bench case ``track_3_4``, whose neighbours switch with the bit and close the eye after its centre, and which still fails on one bit with the registered logic (pending ``logic_failures``, tracking attempts note). Its cause lies in the scan's pattern, not in the rank: each point is one period of the per-bit PRBS7, whose lanes are shifts of one sequence, so the late-side crosstalk patterns never occur in the scan, and a failing +1 and a clean 0 measure within 0 to 8 codes of each other (tracking attempts note, the scan's pattern); with it ``logic_failures`` fails, so the logic fault on that row is pending too.
      - Logic bench cases ``scan_rank_tie`` (tied ranks whose own openings differ by six codes), ``track_3_4`` and ``xtalk_wander_0`` to ``xtalk_wander_270``; the tracking run at three corners.
    * - R37
      - Lesser points: the neighbours' pads were 60 ohm and 200 fF against the slice's 1,178 fF pad; the pin capacitance was not reported; the written pad stays above VDD for about a nanosecond after each rise; the tap mux MTBF was given per mux, not per lane.

@@ -168,8 +168,24 @@ the same run, gave:
 No half lost its edge, so the loop's fault of R35 is gone. At ff_cold 90 degrees the common VREF
 code came out at 28, against 45 to 47 at the other phases, and the worst bit's eye under tracking
 was 11.9 mV. The scan's points of 16 PRBS7 words cannot tell crosstalk that peaks before the bit
-centre from crosstalk that peaks after it. Points of 32 words would add about 41 us (five offsets
-of 64 codes at 8 ns a word) and take the training, now 124 to 128 us, past its 150 us.
+centre from crosstalk that peaks after it.
+
+The scan's pattern
+------------------
+
+A scan point is 16 words, 128 bits, one period of the memory side's PRBS7, and each lane's stream
+is the same sequence shifted (the seeds 1, 17, 35, 53, 71, 89, 107 and 125 put bits 0 to 7 at
+shifts 0, 28, 19, 74, 20, 34, 75 and 49). So every point of a bit meets the same 127 joint
+patterns of the victim and its two neighbours, and longer points would only repeat them. On
+``track_3_4``'s set, ``+case=blocks`` on the registered logic (model, phase 0) measured bit 1 at
+10, 45, 51, 51 and 9 codes for offsets -2 to +2; it took +1, where PRBS31 tracking gave an eye of
+-149 mV against 216 mV quiet and 242 errors in 8.0e6 bits. The same run with three other seed
+sets (1 to 8; 1 100 50 25 12 70 90 33; the default reversed) took +1 on one, three and no bits,
+and every bit that took +1 failed the same way (eyes -109 to -173 mV), while in the four runs the bits at 0 held
+249 to 343 mV. The openings of a failing +1 and a clean 0 differ by 0 to 8 codes, about what
+the margin separates, so no rank of these openings can tell them apart; the scan needs a pattern
+that holds more joint patterns of a bit and its neighbours than one PRBS7 period does. That is
+not built (pending ``logic_failures``).
 
 What was not run
 ----------------
