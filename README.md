@@ -42,7 +42,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 Every transistor figure below is from a schematic simulation with junction areas and estimated wire loads.
 Nothing is extracted yet, so the DLL line in every lane and DLL row is the schematic's, not the drawn line that the specification names for `prbs_read`, `prbs_write` and the DLL rows.
-"CI" means the figure comes from the whole `.ci/run` on a clean clone of commit 640ba63, which ended SIGNOFF OPEN (spec 38 of 48 items passed, every failed row in `signoff/pending`; faults 3 of 3 caught) and passed `make test` (181 tests). The commits after it change documents, and fold two testbench cases' PRBS31 reads into one task, after which `make -C tb logic` printed every case line unchanged. The read eye plot is from the run of commit 9bb79d4, whose lane figures were the same. "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
+"CI" means the figure comes from the whole `.ci/run` on a clean clone of commit 0567689, which ended SIGNOFF OPEN (spec 42 of 51 items passed, every failed row in `signoff/pending`; faults 2 of 3 caught, the third, on `logic_failures`, pending because that row already fails on one case) and passed `make -C rtl synth` and `make test` (190 tests). The read eye plot is from the run of commit 9bb79d4, whose lane figures were within 2% of these. "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
 At each corner the lane makes the block runs of bench blocks (or reads them when bench blocks made them first in the same sign-off run), trains the logic on the model with their parameters on the lane's footing, and samples at the data tap, data and edge VREF codes and driver codes that the logic found there. It compares its words at the word latency and edge slot of the logic's deserialiser on the model, with no search. Its eye is taken at each decision instant (the sampler clock's crossing plus the aperture of the corner's block run) against the bit centre from the step run of the written ladder, and the model's eye on the same footing (model footing note).
 A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
@@ -52,21 +52,24 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | PRBS7 write errors, 128 bits compared, aggressors switching (schematic DLL line) | 0 | 0 | 0 | CI, bench lane |
 | edge samples wrong, of those compared where the data holds | 0 of 64 | 0 of 63 | 0 of 64 | CI, bench lane |
 | aggressor transitions during the compared bits | 135 | 134 | 134 | CI, bench lane |
-| read eye at the data slicer input at the logic's tap, at the decision instants (mV) | 523 | 558 | 512 | CI, bench lane |
-| the model's eye of the same bit at the same tap (mV), difference (%, at most 20) | 495, 5.3 | 542, 2.9 | 488, 4.7 | CI, bench lane (model) |
-| decision instant from the bit centre, lane and model (ps) | -14, -30 | 27, 14 | 54, 33 | CI, bench lane |
-| write eye at the memory pad (mV, stretch row) | 362 | 483 | 288 | CI, bench lane |
+| read eye at the data slicer input at the logic's tap, at the decision instants (mV) | 521 | 567 | 513 | CI, bench lane |
+| the model's eye of the same bit at the same tap (mV), difference (%, at most 20) | 493, 5.4 | 546, 3.7 | 479, 6.6 | CI, bench lane (model) |
+| decision instant from the bit centre, lane and model (ps) | -12, -31 | 26, 13 | 53, 33 | CI, bench lane |
+| write eye at the memory pad (mV, stretch row) | 361 | 483 | 285 | CI, bench lane |
 | receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.7 | 10.6 | 13.1 | CI, bench lane |
-| the logic's data tap, edge tap and VREF code on the model, word latency (UI) and edge slot | 9, 5, 35, 12, 0 | 7, 3, 30, 12, 0 | 11, 7, 39, 12, 0 | CI, bench lane (model, then schematic) |
+| the logic's data tap, edge tap, data and edge VREF codes on the model, word latency (UI) and edge slot | 9, 5, 33, 32, 12, 0 | 7, 3, 28, 32, 12, 0 | 11, 7, 38, 32, 12, 0 | CI, bench lane (model, then schematic) |
 | driver pull-down and pull-up at the logic's ZQ code (ohm) | 40.0, 58.9 (code 34) | 39.3, 52.1 (code 46) | 38.7, 62.3 (code 27) | CI, bench lane and bench blocks |
-| write aggressors after the victim's edges (ps, 500 intended) | 474 | 248 | 686 | CI, bench lane |
-| read and write decks, ngspice seconds a simulated ns | 13.6, 8.5 | 13.0, 7.6 | 15.2, 9.2 | CI, bench lane |
-| DQ step delay of the written ladder at the slicer, the model's, difference (ps, at most 5) | 901.3, 900.5, 0.8 | 904.3, 903.7, 0.6 | 898.9, 898.0, 0.9 | CI, bench blocks (schematic step run, model) |
-| centre tap from the measured clock insertion, mux delay, aperture, step and data path | 9.06 | 6.68 | 10.86 | CI, bench blocks (schematic) |
-| data sampler clock high time (% of the UI), from the settled start (clock path start note) | 45.8 | 44.0 | 48.0 | CI, bench blocks (schematic) |
-| training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.8 | 126.5 | 400 (90 degrees did not train; the others at most 127.9) | CI, bench blocks (model) |
-| PRBS31 tracking errors, 8.0e6 bits a phase, four wander phases, jitter, noise, skew, neighbours 0.5 UI off | 0 | 0 | 4618 at 0 degrees, 90 degrees did not train (printed as 8000000), 0 and 0 | CI, bench blocks (model estimate) |
-| eye with crosstalk over the quiet eye, worst bit and phase under tracking (stretch row) | 0.27 | 0.46 | -0.22 | CI, bench blocks (model) |
+| write aggressors after the victim's edges (ps, 500 intended) | 474 | 248 | 685 | CI, bench lane |
+| read and write decks, ngspice seconds a simulated ns | 13.4, 8.3 | 12.7, 8.1 | 14.1, 9.0 | CI, bench lane |
+| DQ step delay of the written ladder at the slicer and its difference from the model's (ps, at most 5) | 941.3, 0.8 | 944.9, 0.6 | 938.5, 0.9 | CI, bench blocks (schematic step run, model) |
+| centre tap from the measured clock insertion, mux delay, aperture, step and data path | 9.07 | 6.70 | 10.87 | CI, bench blocks (schematic) |
+| data sampler clock high time (% of the UI), from the settled start (clock path start note) | 45.8 | 43.9 | 47.9 | CI, bench blocks (schematic) |
+| training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.2 | 126.7 | 128.0 | CI, bench blocks (model) |
+| PRBS31 tracking errors, 8.0e6 bits a phase, at 0, 90, 180 and 270 degrees of wander, with jitter, noise, skew, neighbours 0.5 UI off | 0, 0, 0, 0 | 0, 0, 0, 0 | 8, 2781, 2, 9 | CI, bench blocks (model estimate) |
+| eye with crosstalk over the quiet eye, worst bit and phase under tracking (stretch row) | 0.33 | 0.51 | 0.06 | CI, bench blocks (model) |
+| eye scan halves in which the loop lost its edge, all bits and phases | 0 | 0 | 0 | CI, bench blocks (model) |
+| pin capacitance at the DQ pad (fF) | 1181 | 1348 | 1009 | CI, bench blocks (schematic) |
+| crosstalk pulse peak at the victim's slicer, one aggressor (mV) | 103.6 | 104.1 | 102.3 | CI, bench blocks (schematic step run) |
 | locked DLL jitter (ps rms, stretch row) | 3.1 | 2.1 | 4.5 | CI, bench blocks (model) |
 | eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
 | tap 0 to tap 8 at the end of start-up (ps), locked, tap-3 detector | 1002.2, 1, 0 | 994.2, 1, 0 | 1006.6, 1, 0 | CI, bench dll |
@@ -74,32 +77,32 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | slaved step, smallest and largest (ps) | 125.1, 125.6 | 125.2, 125.8 | 125.3, 125.9 | CI, bench dll |
 | VCTRL floor (V), tap 0 to tap 8 held there (ps) | 0.806, 1520 | 0.797, 1618 | 0.799, 1395 | CI, bench dll |
 | tap mux stepping: sampler clock edges added or lost, single steps, word errors | 0, 20, 0 | 0, 20, 0 | 0, 20, 0 | CI, bench muxdeser |
-| VREF full-range step, settling to 1 mV (ns) | 32.2 | 39.1 | 26.1 | CI, bench vref |
-| VREF source impedance, largest (kohm) | 5.9 | 7.3 | 4.8 | CI, bench vref |
+| VREF full-range step, settling to 1 mV (ns) | 43.5 | 52.2 | 35.7 | CI, bench vref |
+| VREF and edge VREF source impedance, largest (kohm); one-code step settling of each (ns) | 5.9; 11.3, 12.4 | 7.3; 12.9, 14.0 | 4.8; 9.7, 10.8 | CI, bench vref |
 | channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
 | far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
-| logic bench: cases, failed cases, outputs unknown after reset | 26, 0, 0 | | | CI, bench logic (no corner) |
-| logic without wires, worst slack: CK125 setup, hold of both clocks, reset recovery, reset removal (ns) | | 0.201, 0.548, 1.807, 0.283 (ss_100C_1v60) | 3.595, 0.095, 3.135, 0.057 (ff_n40C_1v95) | `make -C rtl synth` on commit 94ab48c (not in CI) |
+| logic bench: cases, failed cases (track_3_4), outputs unknown after reset | 29, 1, 0 | | | CI, bench logic (no corner) |
+| logic without wires, worst slack: CK125 setup, hold of both clocks, reset recovery, reset removal (ns); cells, flops | 34,019, 5,689 | 0.215, 0.548, 1.807, 0.283 (ss_100C_1v60) | 3.595, 0.095, 3.135, 0.057 (ff_n40C_1v95) | CI, `make -C rtl synth` |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The model's tracking run scans the eye under the running edge loop and runs at four wander phases. On the last CI run's parameters it was clean at tt and ss_hot and missed at ff_cold (design review R28 and R29). Since then the loop votes through the scan from a PRBS7 reference and the edge sampler has its own VREF code (design review R35 and R36); on the model, with the block parameters of single-bench runs of bench blocks on commit bfaaad4, it gave no error and no lost scan half at the three corners and four phases (tracking attempts note), which the table will show after the next CI run. The logic bench case track_3_4 fails since (pending `logic_failures`). The logic then took the registers that close its timing (design review R30, logic note, Timing), and on the same parameters the tracking run stayed clean at tt and ss_hot but gave 4, 2, 2 and 1 errors at ff_cold (pending `tracking_errors` and `review_r30`).
+The model's tracking run scans the eye under the running edge loop, which votes through the scan from a per-bit PRBS7 reference while the edge sampler keeps its own VREF code (design review R35 and R36), on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, where at 90 degrees the common VREF code came out at 28 against 45 to 47 at the other phases (pending `tracking_errors`, tracking attempts note). The logic bench case track_3_4 fails on one bit: each point of the eye scan is one period of the memory side's PRBS7, whose lanes are shifts of one sequence, so a scan never meets the late-side crosstalk of neighbours that switch with the victim (pending `logic_failures`, and the logic fault on that row; tracking attempts note, the scan's pattern).
 The full-range VREF step misses its 15 ns (vref-decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
-In that run `.ci/run` took 2897 s (48 minutes) on eight cores: the spec check 2149 s, the faults check 563 s, so `signoff run signoff/fradq.toml` took 45.2 minutes from its first file to its report, under the 60 minutes that it must stay under (lane-cost note). For its first 33 minutes the logic bench of a copy with the logic fault planted ran beside it at the lowest priority, two processes at a time. Against the run of commit 9bb79d4 (38.2 minutes, nothing else running) bench blocks runs the tracking at four wander phases side by side and the logic bench runs 26 cases. Bench lane and bench blocks share one set of block runs a corner (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
+In that run `.ci/run` took 2958 s (49 minutes) on eight cores with nothing else running: the spec check 2029 s and the faults check 586 s, so `signoff run signoff/fradq.toml` took 43.6 minutes, under the 60 minutes that it must stay under (lane-cost note); the logic's timing check and the tests took the rest. Bench lane and bench blocks share one set of block runs a corner (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
 
 | bench | runs | finished after (minutes) |
 | --- | --- | --- |
-| dll | 3 corners and 10 mismatch samples at tt | 3.4 to 12.0 |
-| blocks | 3 corners, block runs read from the lane's, four wander phases each | 12.1 to 15.8 |
-| slicer | 10 mismatch samples at tt | 10.8 to 12.8 |
-| logic | once, 26 cases | 15.2 |
-| muxdeser | 3 corners | 20.1 to 21.8 |
-| vref | 3 corners | 16.7 to 18.2 |
-| channel | once | 18.1 |
-| lane | 3 corners | 29.2, 30.4 and 35.8 (tt, ss_hot, ff_cold) |
+| dll | 3 corners and 10 mismatch samples at tt | 3.0 to 12.4 |
+| blocks | 3 corners, four wander phases each | 13.0 to 17.4 |
+| slicer | 10 mismatch samples at tt | 11.0 to 13.4 |
+| logic | once, 29 cases | 16.7 |
+| muxdeser | 3 corners | 20.5 to 22.8 |
+| vref | 3 corners | 20.6 to 24.2 |
+| channel | once | 21.3 |
+| lane | 3 corners | 29.2, 30.2 and 33.8 (tt, ss_hot, ff_cold) |
 
-In the faults check the blocks bench on the driver fault took 9.3 minutes at three corners, the dll bench on the detector fault 6.3 and the logic bench on the logic fault 3.5, side by side.
+In the faults check the blocks bench on the driver fault took 9.7 minutes at three corners, the dll bench on the detector fault 6.2 and the logic bench on the logic fault 4.3, side by side.
 The times are those of the last file written in each run folder, counted from the first file of the check.
 
 The read eye at tt, at the trained tap with both aggressors switching, from the CI run of commit 9bb79d4 (plotted by `bench/lane_eye.py` from the run folder):
