@@ -181,8 +181,8 @@ patterns of the victim and its two neighbours, and longer points would only repe
 10, 45, 51, 51 and 9 codes for offsets -2 to +2; it took +1, where PRBS31 tracking gave an eye of
 -149 mV against 216 mV quiet and 242 errors in 8.0e6 bits. The same run with three other seed
 sets (1 to 8; 1 100 50 25 12 70 90 33; the default reversed) took +1 on one, three and no bits,
-and every bit that took +1 failed the same way (eyes -109 to -173 mV), while in the four runs the bits at 0 held
-249 to 343 mV. The openings of a failing +1 and a clean 0 differ by 0 to 8 codes, about what
+and every bit that took +1 failed the same way (eyes -109 to -173 mV), while in the four runs
+the bits at 0 held 249 to 343 mV. The own openings of a failing +1 and a clean 0 differ by 0 to 8 codes, about what
 the margin separates, so no rank of these openings can tell them apart; the scan needs a pattern
 that holds more joint patterns of a bit and its neighbours than one PRBS7 period does. That is
 not built (pending ``logic_failures``).

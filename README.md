@@ -61,7 +61,7 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | driver pull-down and pull-up at the logic's ZQ code (ohm) | 40.0, 58.9 (code 34) | 39.3, 52.1 (code 46) | 38.7, 62.3 (code 27) | CI, bench lane and bench blocks |
 | write aggressors after the victim's edges (ps, 500 intended) | 474 | 248 | 685 | CI, bench lane |
 | read and write decks, ngspice seconds a simulated ns | 13.4, 8.3 | 12.7, 8.1 | 14.1, 9.0 | CI, bench lane |
-| DQ step delay of the written ladder at the slicer and its difference from the model's (ps, at most 5) | 941.3, 0.8 | 944.9, 0.6 | 938.5, 0.9 | CI, bench blocks (schematic step run, model) |
+| DQ step delay of the written ladder at the slicer, the model's, difference (ps, at most 5) | 902.1, 901.3, 0.8 | 905.5, 904.9, 0.6 | 899.5, 898.5, 0.9 | CI, bench blocks (schematic step run, model) |
 | centre tap from the measured clock insertion, mux delay, aperture, step and data path | 9.07 | 6.70 | 10.87 | CI, bench blocks (schematic) |
 | data sampler clock high time (% of the UI), from the settled start (clock path start note) | 45.8 | 43.9 | 47.9 | CI, bench blocks (schematic) |
 | training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.2 | 126.7 | 128.0 | CI, bench blocks (model) |
