@@ -479,12 +479,9 @@ module tb_fradq;
   for (genvar g = 0; g < BITS; g++) begin : g_scan
     always @(posedge train_done) if (show_scan) begin
       automatic string widths = "";
-      automatic string lows = "";
-      foreach (u_logic.g_bit[g].u_eye.best_width[o]) begin
+      foreach (u_logic.g_bit[g].u_eye.best_width[o])
         widths = {widths, o > 0 ? " " : "", $sformatf("%0d", u_logic.g_bit[g].u_eye.best_width[o])};
-        lows = {lows, o > 0 ? " " : "", $sformatf("%0d", u_logic.g_bit[g].u_eye.best_low[o])};
-      end
-      $display("bit %0d: openings %s codes from %s, offset %0d, centre %0d, trained tap %0d", g, widths, lows,
+      $display("bit %0d: openings %s codes, offset %0d, centre %0d, trained tap %0d", g, widths,
                u_logic.g_bit[g].chosen_offset, u_logic.g_bit[g].u_phase.centre, u_logic.g_bit[g].trained_tap);
     end
   end
@@ -974,7 +971,7 @@ module tb_fradq;
     end
 
     // The data sampler is wrong at every point of offset +1, the offset that the nominal set chooses,
-    // under wander. The loop votes from the PRBS31 reference and must keep its edge through it.
+    // under wander. The loop votes from the PRBS7 reference and must keep its edge through it.
     else if (case_name == "scan_wrong_offset") begin
       string offsets = "";
       wrong_offset = 3;
@@ -1025,7 +1022,7 @@ module tb_fradq;
                             vref_code, train_us));
     end
 
-    // The memory side sends random bits from the scan on, so no bit's PRBS31 reference can lock.
+    // The memory side sends random bits from the scan on, so no bit's PRBS7 reference can lock.
     else if (case_name == "ref_no_lock") begin
       longint scan_cycle = -1;
       pattern_fault = 1;

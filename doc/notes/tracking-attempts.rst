@@ -5,7 +5,7 @@ The tracking row (bench ``blocks``, ``tracking_errors`` max 0 over at least 1e6 
 is judged at four wander phases, each a run from reset, with the worst printed. The eye scan with
 frozen taps passed or failed by the phase at which training met the wander (R28), and the tracking
 data tap followed the edge loop's dither (R29), so the scan now runs under the running loop. The
-logic note's eye scan section describes the version kept.
+logic note's eye scan section describes the version kept, attempt 5.
 
 Every figure below is from the model: ``make -C tb blocks`` (or ``tb/run_logic.py --blocks``) on
 the block parameters of a sign-off run of bench blocks at each corner, 8,000,192 bits a phase.
@@ -42,11 +42,11 @@ Errors are given at 0, 90, 180 and 270 degrees.
      - 0, 0, 0, 0
      - 0, 0, 0, 0
      - 8, 2781, 2, 9
-   * - 6: as 5, scan on a PRBS31 per lane
+   * - 6: as 5, scan on a PRBS31 per lane (not landed)
      - 0, 0, 0, 0
      - 0, 0, 0, 0
      - 5, 2690, 3, 5
-   * - 7: as 6, common VREF at the mean of the range centres (kept)
+   * - 7: as 6, common VREF at the mean of the range centres (not landed)
      - 0, 0, 0, 0
      - 0, 0, 0, 0
      - 1, 9, 0, 0
@@ -78,8 +78,8 @@ bit that took +1 failed the same way, while its opening was within 0 to 8 codes 
 other ranks (both neighbours, with and without the guard) passed ``track_3_4`` and failed
 ``xtalk_wander_180`` with 47 read bit errors, so no rank of those openings could separate them.
 
-Attempt 6 gives the scan a PRBS31 on each lane from its own seed (``mem_train`` 3), checked by the
-PRBS31 checker, with the loop's reference on PRBS31 too. ``track_3_4`` passes, and every other
+Attempt 6 gave the scan a PRBS31 on each lane from its own seed (``mem_train`` 3), checked by the
+PRBS31 checker, with the loop's reference on PRBS31 too. ``track_3_4`` passed, and every other
 logic bench case passed except ``xtalk_wander_90``, with 1 read bit error on bit 6.
 
 The common VREF
@@ -88,9 +88,20 @@ The common VREF
 With PRBS31 a point can fail on a rare pattern well inside the eye. At ff_cold 90 degrees in
 attempt 6 bit 5's run at +1 stopped at the middle code, its range was codes 19 to 31 against
 widths of 31 to 46 codes on the other bits, and the middle of the intersection (25 to 31) put the code at 28,
-where bits 1 and 2 closed to 38 and 20 mV under tracking (2,690 errors). Attempt 7 takes the mean
+where bits 1 and 2 closed to 38 and 20 mV under tracking (2,690 errors). Attempt 7 took the mean
 of the eight range centres instead: code 40 there and 43, 42 and 44 at the other phases, against
-46, 45 and 47 before. Every logic bench case passes with it.
+46, 45 and 47 before. Every logic bench case passed with it, and the logic fault broke
+``read_write_read`` alone. ``make -C rtl synth`` met every slack once the sequencer's controls took
+their bounds on the present timer (CK125 setup +0.070 ns slow, 34,907 cells, 6,020 flops).
+
+Attempt 7 was not landed. In the CI run of its commit (fef21db, SIGNOFF FAIL) every row it aims at
+held (tracking as in the table, the three faults caught), but the lane trained at ss_hot to data
+code 30 instead of 28 and stopped on its own check of the edge VREF at the first compared bit:
+5.3 mV off its code's value against a 5 mV window. The same read deck run to 46 ns instead of
+113.5 ns gave -0.2 mV there (+0.7 mV with device bypass off), so the edge VREF at that instant moves by
+several millivolts with the simulator's time steps (vref edge note). The check is not eased, and
+the logic stays at attempt 5 until the read deck's accuracy setting is chosen (pending
+``transient_accuracy``).
 
 The eye is thin at the nominal set too. ``+case=blocks`` on ``xtalk_wander_90``'s set (8.0e6
 bits, phase 90) gave 2 errors with the logic of commit 59d0686 and with attempt 7, and 3 with

@@ -120,15 +120,13 @@ the first compared bit. With the operating-point start both stayed within 11 mV 
 nanosecond and within 2.3 mV (the mean kickback) from 16 ns. The lane checks the edge VREF at
 the first compared bit in the same 5 mV window as VREF.
 
-Until the testbench prints the logic's edge code, the lane was run at tt in a scratch copy that
-set ``vref_edge_code`` to 32 by hand (run vref-lane-tt, schematic, block runs of the same run).
-The logic trained on the model chose data tap 9 and data code 35, so the two decoders sat on
-different taps. Both
-read decks gave 0 errors in 128 bits and 0 edge errors in 64 compared edge samples, with a
-527 mV eye, VREF 1.4 mV and the edge VREF 1.5 mV off their codes' values at the first compared
-bit, and every row of bench lane met at tt. A trial build with the logic and testbench that
-print the edge code gave the same codes (``vref_edge_code = 32`` from the logic) and the same
-figures.
+The check has little margin at ss_hot. In the CI run of commit fef21db (a logic not landed,
+tracking attempts note) the lane trained there to data code 30 and edge code 32, and the second
+read deck's edge VREF was 5.3 mV off at the first compared bit, while its VREFs sat 2 to 4 mV above
+their codes' values over the compared bits. The same deck stopped at 46 ns instead of 113.5 ns gave
+-0.2 mV at that bit (+0.7 mV with device bypass off), so a few millivolts of the figure follow the
+simulator's time steps, likely through the edge sampler's slow decisions at the crossing. The
+default tolerances of every deck are not checked yet (pending ``transient_accuracy``).
 
 Block runs
 ----------
