@@ -94,8 +94,8 @@ of the eight range centres instead: code 40 there and 43, 42 and 44 at the other
 ``read_write_read`` alone. ``make -C rtl synth`` met every slack once the sequencer's controls took
 their bounds on the present timer (CK125 setup +0.070 ns slow, 34,907 cells, 6,020 flops).
 
-Attempt 7 was not landed. In the CI run of its commit (fef21db, SIGNOFF FAIL) every row it aims at
-held (tracking as in the table, the three faults caught), but the lane trained at ss_hot to data
+Attempt 7 was not landed. In the CI run of its commit (fef21db, SIGNOFF FAIL) the tracking run gave
+the figures of the table and the faults check caught all three faults, but the lane trained at ss_hot to data
 code 30 instead of 28 and stopped on its own check of the edge VREF at the first compared bit:
 5.3 mV off its code's value against a 5 mV window. The same read deck run to 46 ns instead of
 113.5 ns gave -0.2 mV there (+0.7 mV with device bypass off), so the edge VREF at that instant moves by

@@ -122,8 +122,8 @@ the first compared bit in the same 5 mV window as VREF.
 
 The check has little margin at ss_hot. In the CI run of commit fef21db (a logic not landed,
 tracking attempts note) the lane trained there to data code 30 and edge code 32, and the second
-read deck's edge VREF was 5.3 mV off at the first compared bit, while its VREFs sat 2 to 4 mV above
-their codes' values over the compared bits. The same deck stopped at 46 ns instead of 113.5 ns gave
+read deck's edge VREF was 5.3 mV off at the first compared bit, while over the compared bits the two
+read decks' VREFs sat 0.3 to 5.2 mV above their codes' values (4 ns means). The same deck stopped at 46 ns instead of 113.5 ns gave
 -0.2 mV at that bit (+0.7 mV with device bypass off), so a few millivolts of the figure follow the
 simulator's time steps, likely through the edge sampler's slow decisions at the crossing. The
 default tolerances of every deck are not checked yet (pending ``transient_accuracy``).
