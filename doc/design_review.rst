@@ -238,12 +238,12 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R35
      - During the eye scan the edge loop took its votes from the data sampler under scan and cleared its window on every flagged word, and the edge sampler compared against the scanned VREF, so at the far codes of an offset the loop stood still and the 100 kHz wander carried the edge away (training failed at ff_cold 90 degrees, 4,618 errors at 0 degrees; tt and ss_hot lost the loop too and passed by luck).
      - blocker
-     - During the scan each bit's loop takes its transitions and its old and new bits from a PRBS7 reference that locks on the training stream in the scan's lead-in and then runs free, and it votes through checker errors; a reference that never locks ends the training with ``ref_fail``. The edge sampler has its own VREF, a second decoder on the ladder and a filter per bit, held at the lead-in's code (``vref_edge_code``). The reacquisition periods stay (logic note, edge VREF note).
+     - During the scan each bit's loop takes its transitions and its old and new bits from a PRBS31 reference that locks on the scan's training stream in its lead-in and then runs free, and it votes through checker errors; a reference that never locks ends the training with ``ref_fail``. The edge sampler has its own VREF, a second decoder on the ladder and a filter per bit, held at the lead-in's code (``vref_edge_code``). The reacquisition periods stay (logic note, edge VREF note).
      - Bench ``blocks`` traces every scan half of the tracking run and prints the halves in which the loop lost its edge (row ``scan_lost_halves``, at most 0 at three corners and four wander phases), beside ``tracking_errors``. Logic bench cases ``scan_wrong_offset`` (the data sampler wrong at every point of one offset) and ``ref_no_lock``. Bench ``vref`` rows ``vref_edge_source`` and ``vref_edge_settle_step``; bench ``lane`` checks the edge VREF's level and reads with the logic's edge code.
    * - R36
      - Equal ranks went to offset 0 even where its own opening was the smallest (ff_cold 0 degrees, bit 1: 0, 2, 2, 14 and 32 codes), so the eye under tracking closed.
      - major
-     - Offset -1 or +1 replaces 0 when its rank is more than four codes above 0's, or when its rank is at most four below and its own opening more than four codes wider; an offset whose own opening is under half the widest of the three is never chosen while one at least that wide exists. The margin keeps 0 where openings differ by a scan's resolution; it was added for logic bench case ``track_3_4``, whose neighbours switch with the bit and close the eye after its centre, and which still fails on one bit with the registered logic (pending ``logic_failures``, tracking attempts note). Its cause lies in the scan's pattern, not in the rank: each point is one period of the per-bit PRBS7, whose lanes are shifts of one sequence, so the late-side crosstalk patterns never occur in the scan, and a failing +1 and a clean 0 measure within 0 to 8 codes of each other (tracking attempts note, the scan's pattern); with it ``logic_failures`` fails, so the logic fault on that row is pending too.
+     - Offset -1 or +1 replaces 0 when its rank is more than four codes above 0's, or when its rank is at most four below and its own opening more than four codes wider; an offset whose own opening is under half the widest of the three is never chosen while one at least that wide exists. The margin keeps 0 where openings differ by a scan's resolution. Logic bench case ``track_3_4``, whose neighbours switch with the bit and close the eye after its centre, failed on one bit with the registered logic, and its cause lay in the scan's pattern, not in the rank: each point was one period of the per-lane PRBS7, whose lanes are shifts of one sequence, so the late-side crosstalk patterns never occurred in the scan. The scan now runs on a PRBS31 of each lane's own seed, and ``track_3_4`` passes (tracking attempts note, the scan's pattern).
      - Logic bench cases ``scan_rank_tie`` (tied ranks whose own openings differ by six codes), ``track_3_4`` and ``xtalk_wander_0`` to ``xtalk_wander_270``; the tracking run at three corners.
    * - R37
      - Lesser points: the neighbours' pads were 60 ohm and 200 fF against the slice's 1,178 fF pad; the pin capacitance was not reported; the written pad stays above VDD for about a nanosecond after each rise; the tap mux MTBF was given per mux, not per lane.

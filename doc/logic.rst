@@ -97,8 +97,8 @@ Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train
    - Word alignment follows with ``mem_train`` = 2.
      After 64 cycles for the memory side to switch, each bit looks for the gearbox offset at which the word equals 8'h17, and keeps it after 16 matching words in a row.
      All bits must align within 1024 cycles.
-   - The eye scan runs with ``mem_train`` = 1, the PRBS7 checker and the edge loop running (see below).
-     Every bit's PRBS7 reference must lock within the scan's 128-cycle lead-in, or training stops with ``ref_fail``.
+   - The eye scan runs with ``mem_train`` = 3 (a PRBS31 of each lane's own seed), the PRBS31 checker and the edge loop running (see below).
+     Every bit's PRBS31 reference must lock within the scan's 128-cycle lead-in, or training stops with ``ref_fail``.
      The trained data tap is the centre plus the chosen offset, clamped to 0..14.
 #. Static or tracking mode by ``CTRL.track_en``, and ``train_done`` rises.
    In tracking mode the loop first runs for 256 cycles on the PRBS7 stream, taking votes from every word, because by the end of the scan the wander can have carried the edge two taps from the trained mean and the first read words may come at once.
@@ -253,8 +253,12 @@ The offset steps from -2 to +2, and each offset is scanned in two halves, from t
 At each code ``scan_settle`` cycles pass before ``scan_words`` words are checked.
 The scan's point markers are delayed by 7 cycles, so each point counts the error flags of words sampled at its own code and tap.
 
-The data sampler is wrong at many points of the scan, so during the scan the loop takes its transitions and its old and new bits from a PRBS7 reference of its own.
-In the scan's 128-cycle lead-in, at the middle code and offset 0, the reference loads the received bits until four words in a row follow the PRBS7 recurrence, and from then on it runs free.
+The memory side sends every lane its own PRBS31 during the scan, so each point of 16 words meets new joint patterns of a bit and its neighbours, as the reads of tracking do.
+The scan first ran on the per-lane PRBS7 of the earlier steps, and a point of 16 words was then one period of streams that are shifts of one sequence, so every point of a bit met the same 127 joint patterns.
+In logic bench case ``track_3_4``, whose neighbours switch with the bit, none of them closed the late side: offset +1 measured as wide as 0 and failed under tracking (tracking attempts note, the scan's pattern).
+
+The data sampler is wrong at many points of the scan, so during the scan the loop takes its transitions and its old and new bits from a PRBS31 reference of its own.
+In the scan's 128-cycle lead-in, at the middle code and offset 0, the reference loads the received bits until four words in a row follow the PRBS31 recurrence, and from then on it runs free.
 An all-zero history never counts, because it follows the recurrence too.
 At the end of the lead-in every bit's reference must have locked, otherwise training stops in ``FAIL`` with ``ref_fail`` and ``train_fail``.
 A loop that cleared its votes on every flagged word went blind at the far codes of an offset and lost the edge under the 100 kHz wander, which moves it up to 1.3 taps a microsecond (design review, R35).
@@ -270,13 +274,16 @@ For each bit and offset only the error-free run from the first code of each half
 The joined width is the opening at that offset.
 Each offset in -1..+1 is ranked by the smaller opening of itself and its earlier neighbour (one offset lower).
 Offset 0 stays unless -1 or +1 is clearly better: its rank is more than four codes above 0's, or its rank is at most four codes below and its own opening more than four codes wider (design review, R36).
-Openings a few codes apart lie within what a point of 16 PRBS7 words can resolve, and in logic bench case ``track_3_4``, whose neighbours switch with the victim, +1 measured one to three codes wider than 0 and then closed under tracking.
+Openings a few codes apart lie within what a point of 16 words can resolve.
 Between two clear offsets the higher rank wins, then the larger own opening, then -1.
 An offset whose own opening is under half the widest of the three is not chosen, because the rank does not see a closed offset on its late side (in logic bench case ``xtalk_wander_0`` bit 4 opened 5, 3, 0, 52 and 35 codes from -2 to +2, and the rank alone took -1).
 The later neighbour is left out, because under the running loop every opening already holds the loop's dither and tracking error, and its late side would be counted twice.
-The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words meets its worst patterns far less often than a long read does.
-Where the neighbours switch with the victim, the crosstalk closes the eye after the bit centre instead, and the rule can still take +1 there (logic bench case ``track_3_4`` fails on one bit, tracking attempts note).
-Because all bits share one VREF, the code is the middle of the intersection of the chosen offsets' error-free ranges.
+The earlier neighbour stays, because the crosstalk peaks before the edge-centred tap and a point of 16 words meets its worst patterns far less often than a long read does.
+Where the neighbours switch with the victim, the crosstalk closes the eye after the bit centre instead, and the PRBS31 points see that closure.
+
+All bits share one VREF, and its code is the mean of the centres of the chosen offsets' error-free ranges, rounded.
+With PRBS31 a point can fail well inside the eye on a rare pattern, and a run that stops at a half's first code leaves one bit with a narrow range.
+The middle of the intersection of the ranges, used before, followed such a bit: at ff_cold and 90 degrees one bit's run at +1 stopped at the middle code, the intersection shrank to codes 25 to 31, and at code 28 two other bits closed under tracking (2,690 errors in 8.0e6 bits; the mean gave code 40 and 9 errors, tracking attempts note).
 Training fails when a bit's chosen offset has no error-free code or the ranges do not overlap.
 
 Latencies
@@ -372,9 +379,10 @@ Timing
 The logic meets timing on CK125 and CK250 at the slow and fast corners with a 5 % derate (design review, R30).
 For that the reductions across the eight bits, the sequencer's controls and the paths of each bit's loop are registered:
 
-- The common VREF takes each bit's bounds into registers, reduces them through a tree with a register at every level and registers ``eye_vref`` and ``eye_fail`` again, five cycles in all, well inside the scan's 256-cycle drain.
+- The common VREF takes each bit's bounds and twice its centre into registers, reduces them through a tree with a register at every level (bounds by maximum and minimum, centres by sum) and registers ``eye_vref`` and ``eye_fail`` again, five cycles in all, well inside the scan's 256-cycle drain.
   Each bit's offset choice compares keys taken from registers.
 - The sequencer registers the tap mode, ``mean_clear``, ``mean_run``, ``divide_start``, ``align_en`` and ``catch_up`` from the coming state and timer, so they change on the same edges as a decode of the state would.
+  Their bounds on the coming timer are taken on the present timer less one, so the timer's increment and clear stay off those paths.
   ``scan_clear`` comes one cycle into the scan, ``latch_trained`` in the scan's last cycle, ``scan_offset`` one cycle after the scan counters, and the DLL time-out limit from a register.
 - Each bit registers its targets and ``idle``, so ``all_idle`` shows a new target two edges after the tap mode changes (``IDLE_DELAY``), and the waits for the taps in ``S_MOVE``, ``S_FINISH`` and ``S_RETURN`` count from there.
   The loop weighs its votes in a registered stage (see Votes and updates), and the checker's error count and the training mean's term each come one cycle later.

@@ -117,7 +117,7 @@ Cases
      - static training from reset
      - every bit chose +1 (offsets 0 and +1 both rank 6 codes), with a width of 12 codes and an opening of 6
    * - ``ref_no_lock``
-     - nominal, the memory side sends random bits in place of PRBS7 from the eye scan on
+     - nominal, the memory side sends random bits in place of its PRBS31 from the eye scan on
      - trains from reset
      - ``train_fail`` and ``STATUS.ref_fail`` set, ``train_done``, ``dll_fail`` and ``cal_fail`` clear, failed from the scan 126 to 131 cycles after it began (the end of its lead-in), no scan half run
 
@@ -130,7 +130,7 @@ The first cycle of a DLL wait and the rise of ``dll_fail`` are taken from values
 ``apb_errors`` uses write values that would change a writable register if a partial decode aliased an error address onto it, and all ones would start a retrain through ``CTRL.train_start``.
 Because ``train_start`` and ``prbs_clear`` read 0, the case watches both outputs of the register block while the error accesses run.
 
-The scan faults are set by the testbench in the model at the sequencer's scan points: ``data_wrong`` inverts every data decision, and the memory side's ``no_pattern`` replaces its PRBS7 stream with random bits.
+The scan faults are set by the testbench in the model at the sequencer's scan points: ``data_wrong`` inverts every data decision, and the memory side's ``no_pattern`` replaces its training streams with random bits.
 The code of a point is taken at the model's ``vref_code`` port, so the first inverted words of a point fall in its ``scan_settle`` cycles, as a real code change does.
 
 Every case traces the eye scan.
@@ -158,7 +158,7 @@ The settings of the test are always set by the target and replace any in the fil
 
 - ``seed`` 1, ``noise_mv`` 5, ``data_jitter_ps`` 10, ``wander_ui`` 0.25 at ``wander_khz`` 100, ``wander_phase_deg`` 0, 90, 180 and 270 (one run each);
 - ``skew_ui`` alternating -0.25 and +0.25 UI, so every victim's neighbours run 0.5 UI from it and carry their own PRBS31;
-- ``zq_pad`` 0, the PRBS7 seeds of the nominal set and the deserialiser release phases of ``gearbox_random``.
+- ``zq_pad`` 0, the PRBS7 and PRBS31 seeds of the nominal set and the deserialiser release phases of ``gearbox_random``.
 
 At each of the four wander phases it trains from reset in tracking mode and reads 125,000 PRBS31 words (1e6 bits on every bit).
 The four runs go side by side, one process each (``PHASE_JOBS``, 4 unless given), because the phase at which training meets the wander decides what the eye scan sees, and one phase alone can pass where another fails.

@@ -81,7 +81,7 @@ Sampler.
 The sampling instant is the mux edge plus ``sampler_aperture_ps``.
 The decision is v_pad - v_ref - offset + n > 0, where n is Gaussian with ``sampler_noise_mv`` rms and the channel noise (``noise_mv``) is added to v_pad.
 The data sampler takes v_ref from ``vref_code`` and the edge sampler from ``vref_edge_code``.
-For the logic bench's scan cases the testbench can invert every data decision (``data_wrong``) and let the memory side send random bits in place of its PRBS7 training stream (``no_pattern`` in ``memory_side``), neither a parameter of a set.
+For the logic bench's scan cases the testbench can invert every data decision (``data_wrong``) and let the memory side send random bits in place of its training streams (``no_pattern`` in ``memory_side``), neither a parameter of a set.
 While ``trace_on`` is set, the model follows each bit's data sampling instants less the bit centre without wrapping at the bit boundaries, for the testbench's scan trace.
 
 Channel.
@@ -141,7 +141,7 @@ An open pad holds its charge on ``zq_pad_pf`` until a replica leg drains it.
 
 Memory side.
 Bit m of lane b crosses 50% at the slice pad at m UI + ``data_path_ps`` + skew_b UI + A UI sin(2 pi f m UI + phi) + a Gaussian jitter, where RCK edge m crosses at the pads at m UI.
-``mem_train`` chooses the source: 0 read data queued by the testbench (idle high otherwise), 1 PRBS7 (x^7 + x^6 + 1) from each lane's own seed, 2 the alignment word 8'h17, bit 0 first.
+``mem_train`` chooses the source: 0 read data queued by the testbench (idle high otherwise), 1 PRBS7 (x^7 + x^6 + 1) from each lane's own seed, 2 the alignment word 8'h17, bit 0 first, 3 PRBS31 (x^31 + x^28 + 1) from each lane's own seed, the eye scan's pattern.
 Word c of the controller (``ck125`` cycle c) occupies bits 8c to 8c + 7 of every lane, and the alignment word is framed the same way.
 
 Eye figures
@@ -324,6 +324,9 @@ The block characterisation of each corner will write the same names from its blo
    * - ``prbs7_seed``
      - 
      - PRBS7 seed of each lane (8 values, 1 to 127)
+   * - ``prbs31_seed``
+     - 
+     - PRBS31 seed of each lane (8 values, 1 to 2147483647)
    * - ``data_jitter_ps``
      - ps rms
      - random jitter of each data transition
@@ -337,7 +340,7 @@ The block characterisation of each corner will write the same names from its blo
      - degrees
      - wander phase at time 0
 
-The block characterisation must supply every parameter above, ``data_path_ps``, ``channel_dc_ohm`` and the pulses included, except the seed and the memory-side settings (``skew_ui``, ``deser_release_phase``, ``prbs7_seed``, ``data_jitter_ps``, ``wander_*``, ``zq_pad``), which belong to the test.
+The block characterisation must supply every parameter above, ``data_path_ps``, ``channel_dc_ohm`` and the pulses included, except the seed and the memory-side settings (``skew_ui``, ``deser_release_phase``, ``prbs7_seed``, ``prbs31_seed``, ``data_jitter_ps``, ``wander_*``, ``zq_pad``), which belong to the test.
 
 Channel pulses
 --------------

@@ -129,7 +129,7 @@ Fields
      - 5
      - ``ref_fail``
      - 0
-     - a bit's PRBS7 reference did not lock in the eye scan's lead-in, training stopped
+     - a bit's PRBS31 reference did not lock in the eye scan's lead-in, training stopped
    * - STATUS
      - 11:8
      - ``state``

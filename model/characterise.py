@@ -86,6 +86,7 @@ TEST_SETTINGS = {
     "skew_ui": "-0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25",
     "deser_release_phase": "0 0 0 0 0 0 0 0",   # each word phase follows its own release, as deser4 takes it
     "prbs7_seed": "1 17 35 53 71 89 107 125",
+    "prbs31_seed": "495397697 792370277 112583123 1277816954 1944326543 899733186 1528794663 1657226045",
     "memory_driver_ohm": "40",
     "memory_termination_ohm": "60",
     "zq_resistor_ohm": "240",

@@ -10,17 +10,19 @@ module memory_side (
   real             skew_ui [8];
   real             wander_ui, wander_hz, wander_rad, jitter_ps, path_ps;
   logic [6:0]      prbs7 [8];
+  logic [30:0]     prbs31 [8];
   logic [7:0]      read_bits [longint];          // lanes by bit index at the pad
   logic [7:0]      sent [256];                   // last bits sent, by index modulo 256
   longint          sent_index [256];
   longint unsigned state, pattern_state;
-  bit              no_pattern;                   // set by a testbench: random bits in place of PRBS7
+  bit              no_pattern;                   // set by a testbench: random bits in place of the training PRBS
   logic [7:0]      captured [$];                 // write bits as received, lanes by bit
   int              capture_errors;
 
   initial begin
     real_list skews = get_fixed("skew_ui", 8);
     real_list seeds = get_fixed("prbs7_seed", 8);
+    real_list long_seeds = get_fixed("prbs31_seed", 8);
     wander_ui  = get("wander_ui");
     wander_hz  = 1e3 * get("wander_khz");
     wander_rad = get("wander_phase_deg") * 3.141592653589793 / 180.0;
@@ -33,6 +35,9 @@ module memory_side (
       prbs7[b] = 7'($rtoi(seeds[b]));
       if (skews[b] < -0.5 || skews[b] > 0.5) stop("skew_ui out of range");
       if (seeds[b] != $rtoi(seeds[b]) || prbs7[b] == 0 || seeds[b] > 127) stop("prbs7_seed must be 1 to 127");
+      if (long_seeds[b] != $rtoi(long_seeds[b]) || long_seeds[b] < 1 || long_seeds[b] > 2147483647.0)
+        stop("prbs31_seed must be 1 to 2147483647");
+      prbs31[b] = 31'($rtoi(long_seeds[b]));
     end
     state = seed_for(5, 0);
     pattern_state = seed_for(5, 1);
@@ -54,7 +59,7 @@ module memory_side (
 
   function automatic logic [7:0] next_bits(longint m);
     logic [7:0] lanes = '1;
-    if ($isunknown(mem_train) || mem_train == 2'd3) fail("memory_side", "mem_train unknown or 3");
+    if ($isunknown(mem_train)) fail("memory_side", "mem_train unknown");
     for (int b = 0; b < 8; b++)
       case (mem_train)
         2'd1: begin
@@ -62,6 +67,10 @@ module memory_side (
           prbs7[b] = {prbs7[b][5:0], prbs7[b][6] ^ prbs7[b][5]};
         end
         2'd2: lanes[b] = ALIGNMENT_WORD[(m % 8 + 8) % 8];
+        2'd3: begin
+          lanes[b] = no_pattern ? uniform(pattern_state) < 0.5 : prbs31[b][30] ^ prbs31[b][27];
+          prbs31[b] = {prbs31[b][29:0], prbs31[b][30] ^ prbs31[b][27]};
+        end
         default: if (read_bits.exists(m)) lanes[b] = read_bits[m][b];
       endcase
     if (read_bits.exists(m)) read_bits.delete(m);

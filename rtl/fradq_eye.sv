@@ -82,7 +82,7 @@ module fradq_eye (
   // Each candidate offset is ranked by the smaller opening of itself and its earlier neighbour.
   // The scan runs under the edge loop, so every opening already holds the loop's dither and
   // tracking error, and a later neighbour would count the late side twice. The earlier neighbour
-  // stays, because the crosstalk peaks before the edge-centred tap and a point of 16 PRBS7 words
+  // stays, because the crosstalk peaks before the edge-centred tap and a point of 16 words
   // meets its worst patterns far less often than a long read does.
   // Offset -1 or +1 replaces 0 only when it is clearly better: its rank is more than MARGIN codes
   // above 0's, or its rank is no more than MARGIN below and its own opening more than MARGIN above.

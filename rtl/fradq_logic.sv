@@ -198,7 +198,7 @@ module fradq_logic #(parameter int BITS = 8) (
 
     fradq_prbs #(.BIT(b)) u_prbs (
       .ck125, .rst125_n(prbs_rst_n),
-      .rx_word(data_word), .rx_prbs31(prbs31 && !scan_active),
+      .rx_word(data_word), .rx_prbs31(prbs31 || scan_active),
       .count_en(prbs_en && read_word), .clear(prbs_clear),
       .word_error, .errors(prbs_errors[b*24 +: 24]),
       .tx_prbs31(prbs31), .advance(wr_en && prbs_gen), .tx_word(tx_words[b*8 +: 8])
@@ -227,28 +227,33 @@ module fradq_logic #(parameter int BITS = 8) (
     else all_ref_locked <= &ref_locked;
 
   // COMMON VREF
-  // One code serves every bit, so it is the middle of the codes that are error-free on all of them.
+  // One code serves every bit. It is the mean of the bits' range centres rather than the middle of
+  // their intersection, because a rare PRBS31 pattern can stop one bit's run at a half's first code
+  // and the intersection would then follow that bit alone. The intersection must still exist.
   // The bounds are reduced through a tree with a register at every level, and registered again
   // before they reach the sequencer. The scan's drain waits far longer than these cycles.
   localparam int LEVELS = $clog2(BITS);
 
   logic [LEVELS:0][BITS-1:0][6:0] tree_low, tree_high;
   logic [LEVELS:0][BITS-1:0]      tree_no_eye;
+  logic [LEVELS:0][BITS-1:0][9:0] tree_sum;      // twice the centre summed, 8 x 126 at most
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
       tree_low[0]    <= '0;
       tree_high[0]   <= '0;
       tree_no_eye[0] <= '1;
+      tree_sum[0]    <= '0;
       eye_vref       <= 6'd32;
       eye_fail       <= 1'b1;
     end else begin
       for (int b = 0; b < BITS; b++) begin
         tree_low[0][b]  <= 7'(vref_low[b]);
         tree_high[0][b] <= 7'(vref_low[b]) + vref_width[b] - 7'd1;
+        tree_sum[0][b]  <= 10'({vref_low[b], 1'b0}) + 10'(vref_width[b]) - 10'd1;
       end
       tree_no_eye[0] <= no_eye;
-      eye_vref       <= 6'((tree_low[LEVELS][0] + tree_high[LEVELS][0]) >> 1);
+      eye_vref       <= 6'((tree_sum[LEVELS][0] + 10'(BITS)) / 10'(2 * BITS));
       eye_fail       <= tree_no_eye[LEVELS][0] || tree_high[LEVELS][0] < tree_low[LEVELS][0];
     end
 
@@ -262,16 +267,19 @@ module fradq_logic #(parameter int BITS = 8) (
           tree_low[level + 1][b]    <= '0;
           tree_high[level + 1][b]   <= '0;
           tree_no_eye[level + 1][b] <= 1'b1;
+          tree_sum[level + 1][b]    <= '0;
         end else if (PAIR) begin
           tree_low[level + 1][b]    <= tree_low[level][OTHER % BITS] > tree_low[level][b]
                                      ? tree_low[level][OTHER % BITS] : tree_low[level][b];
           tree_high[level + 1][b]   <= tree_high[level][OTHER % BITS] < tree_high[level][b]
                                      ? tree_high[level][OTHER % BITS] : tree_high[level][b];
           tree_no_eye[level + 1][b] <= tree_no_eye[level][OTHER % BITS] || tree_no_eye[level][b];
+          tree_sum[level + 1][b]    <= tree_sum[level][OTHER % BITS] + tree_sum[level][b];
         end else begin
           tree_low[level + 1][b]    <= tree_low[level][b];
           tree_high[level + 1][b]   <= tree_high[level][b];
           tree_no_eye[level + 1][b] <= tree_no_eye[level][b];
+          tree_sum[level + 1][b]    <= tree_sum[level][b];
         end
     end
   end

@@ -10,7 +10,7 @@ module fradq_phase (
   input  logic [7:0]        edge_word,
   input  logic              data_before,
   input  logic              word_ok,
-  input  logic              ref_search,     // scan lead-in: the PRBS7 reference locks on the data
+  input  logic              ref_search,     // scan lead-in: the PRBS31 reference locks on the data
   input  logic [3:0]        dead_band,
   input  logic [3:0]        hold_limit,
   // training mean
@@ -328,26 +328,26 @@ module fradq_phase (
       idle <= !moving && blank == 4'd0;
     end
 
-  // PRBS7 REFERENCE
+  // PRBS31 REFERENCE
   // In the eye scan the data sampler is wrong at many points, so the votes take their bits from a
   // reference instead. It loads the received bits in the scan's lead-in, at the middle code and
   // offset 0, until REF_CLEAN words in a row follow the sequence, and then runs free. An all-zero
   // history follows the recurrence too, so it never counts as clean.
   localparam int REF_CLEAN = 4;
 
-  logic [6:0]  ref_hist;                // last seven bits, index 6 newest
-  logic [14:0] ref_stream;
+  logic [30:0] ref_hist;                // last 31 bits, index 30 newest
+  logic [38:0] ref_stream;
   logic [7:0]  ref_word;
   logic [2:0]  ref_clean;
   logic        ref_match;
 
   always_comb begin
     ref_stream = {8'd0, ref_hist};
-    for (int i = 0; i < 8; i++) ref_stream[7 + i] = ref_stream[1 + i] ^ ref_stream[i];
+    for (int i = 0; i < 8; i++) ref_stream[31 + i] = ref_stream[3 + i] ^ ref_stream[i];
   end
 
-  assign ref_word  = ref_stream[14:7];
-  assign ref_match = ref_hist != 7'd0 && data_word == ref_word;
+  assign ref_word  = ref_stream[38:31];
+  assign ref_match = ref_hist != 31'd0 && data_word == ref_word;
 
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
@@ -355,13 +355,13 @@ module fradq_phase (
       ref_clean  <= '0;
       ref_locked <= 1'b0;
     end else if (mode != MODE_SCAN) begin
-      ref_hist   <= data_word[7:1];
+      ref_hist   <= {data_word, ref_hist[30:8]};
       ref_clean  <= '0;
       ref_locked <= 1'b0;
     end else if (ref_locked) begin
-      ref_hist <= ref_word[7:1];
+      ref_hist <= ref_stream[38:8];
     end else begin
-      ref_hist <= data_word[7:1];
+      ref_hist <= {data_word, ref_hist[30:8]};
       if (ref_search && ref_match) begin
         ref_clean <= ref_clean + 3'd1;
         if (ref_clean == 3'(REF_CLEAN - 1)) ref_locked <= 1'b1;
@@ -378,7 +378,7 @@ module fradq_phase (
 
   assign from_reference = mode == MODE_SCAN && ref_locked;
   assign vote_bits      = from_reference ? ref_word : data_word;
-  assign vote_before    = from_reference ? ref_hist[6] : data_before;
+  assign vote_before    = from_reference ? ref_hist[30] : data_before;
   assign prior          = {vote_bits[6:0], vote_before};
   assign transition     = prior ^ vote_bits;
 

@@ -118,6 +118,7 @@ module fradq_sequencer (
   localparam logic [1:0] TRAIN_DATA  = 2'd0;
   localparam logic [1:0] TRAIN_PRBS7 = 2'd1;
   localparam logic [1:0] TRAIN_ALIGN = 2'd2;
+  localparam logic [1:0] TRAIN_PRBS31 = 2'd3;
 
   localparam logic [1:0] SCAN_LEAD_IN = 2'd0;
   localparam logic [1:0] SCAN_STEP    = 2'd1;
@@ -194,7 +195,7 @@ module fradq_sequencer (
       S_ALIGN:
         if (all_aligned) next = S_SCAN;
         else if (timer >= 16'(MEM_SETTLE + ALIGN_TIMEOUT)) next = S_FAIL;
-      // Every bit's PRBS7 reference must have locked by the end of the lead-in.
+      // Every bit's PRBS31 reference must have locked by the end of the lead-in.
       S_SCAN:
         if (scan_step == SCAN_LEAD_IN && scan_timer == 10'(SCAN_LEAD - 1) && !all_ref_locked) fail_ref = 1'b1;
         else if (scan_step == SCAN_STEP && scan_timer >= 10'(STEP_TIMEOUT)) next = S_FAIL;
@@ -403,7 +404,8 @@ module fradq_sequencer (
         default:                          dll_cp_code <= cp_track;
       endcase
       case (next)
-        S_RX_RELEASE, S_EDGE, S_MEAN, S_MOVE, S_SCAN: mem_train <= TRAIN_PRBS7;
+        S_RX_RELEASE, S_EDGE, S_MEAN, S_MOVE:         mem_train <= TRAIN_PRBS7;
+        S_SCAN:                                       mem_train <= TRAIN_PRBS31;
         S_FINISH:                                     mem_train <= track_en ? TRAIN_PRBS7 : TRAIN_DATA;
         S_ALIGN:                                      mem_train <= TRAIN_ALIGN;
         default:                                      mem_train <= TRAIN_DATA;
@@ -415,6 +417,8 @@ module fradq_sequencer (
   // the state would have changed it. scan_clear comes one cycle into the scan, long before the
   // first point, and latch_trained in the last cycle of the scan, as the state leaves it.
   // scan_offset follows the scan counters a cycle late, inside SCAN_GAP.
+  // Within a state the coming timer is the present one plus 1, so its bounds are taken on the
+  // present timer less 1, which keeps the increment and its clear off these paths.
   always_ff @(posedge ck125 or negedge rst125_n)
     if (!rst125_n) begin
       tap_mode      <= MODE_RESET;
@@ -428,9 +432,9 @@ module fradq_sequencer (
       scan_offset   <= 3'sd0;
     end else begin
       mean_clear    <= next == S_EDGE;
-      mean_run      <= next == S_MEAN && timer_next < 16'(MEAN_CYCLES);
-      divide_start  <= next == S_MEAN && timer_next == 16'(MEAN_CYCLES);
-      align_en      <= next == S_ALIGN && timer_next >= 16'(MEM_SETTLE);
+      mean_run      <= next == S_MEAN && (state != S_MEAN || timer < 16'(MEAN_CYCLES - 1));
+      divide_start  <= next == S_MEAN && state == S_MEAN && timer == 16'(MEAN_CYCLES - 1);
+      align_en      <= next == S_ALIGN && state == S_ALIGN && timer >= 16'(MEM_SETTLE - 1);
       catch_up      <= next == S_FINISH && track_en;
       scan_clear    <= next == S_SCAN && state != S_SCAN;
       scan_offset   <= reacquire ? 3'sd0 : 3'(offset_index) - 3'sd2;
@@ -438,7 +442,7 @@ module fradq_sequencer (
                     && scan_timer == 10'(SCAN_REACQUIRE - 1) && !eye_fail;
       case (next)
         S_EDGE, S_MEAN:   tap_mode <= MODE_LOOP;
-        S_MOVE:           tap_mode <= timer_next < 16'(DIVIDE_CYCLES) ? MODE_LOOP : MODE_CENTRE;
+        S_MOVE:           tap_mode <= state != S_MOVE || timer < 16'(DIVIDE_CYCLES - 1) ? MODE_LOOP : MODE_CENTRE;
         S_ALIGN:          tap_mode <= MODE_CENTRE;
         S_SCAN:           tap_mode <= MODE_SCAN;
         S_FINISH, S_DONE: tap_mode <= track_en ? MODE_TRACK : MODE_TRAINED;

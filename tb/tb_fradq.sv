@@ -479,9 +479,12 @@ module tb_fradq;
   for (genvar g = 0; g < BITS; g++) begin : g_scan
     always @(posedge train_done) if (show_scan) begin
       automatic string widths = "";
-      foreach (u_logic.g_bit[g].u_eye.best_width[o])
+      automatic string lows = "";
+      foreach (u_logic.g_bit[g].u_eye.best_width[o]) begin
         widths = {widths, o > 0 ? " " : "", $sformatf("%0d", u_logic.g_bit[g].u_eye.best_width[o])};
-      $display("bit %0d: openings %s codes, offset %0d, centre %0d, trained tap %0d", g, widths,
+        lows = {lows, o > 0 ? " " : "", $sformatf("%0d", u_logic.g_bit[g].u_eye.best_low[o])};
+      end
+      $display("bit %0d: openings %s codes from %s, offset %0d, centre %0d, trained tap %0d", g, widths, lows,
                u_logic.g_bit[g].chosen_offset, u_logic.g_bit[g].u_phase.centre, u_logic.g_bit[g].trained_tap);
     end
   end
@@ -971,7 +974,7 @@ module tb_fradq;
     end
 
     // The data sampler is wrong at every point of offset +1, the offset that the nominal set chooses,
-    // under wander. The loop votes from the PRBS7 reference and must keep its edge through it.
+    // under wander. The loop votes from the PRBS31 reference and must keep its edge through it.
     else if (case_name == "scan_wrong_offset") begin
       string offsets = "";
       wrong_offset = 3;
@@ -1022,7 +1025,7 @@ module tb_fradq;
                             vref_code, train_us));
     end
 
-    // The memory side sends random bits from the scan on, so no bit's PRBS7 reference can lock.
+    // The memory side sends random bits from the scan on, so no bit's PRBS31 reference can lock.
     else if (case_name == "ref_no_lock") begin
       longint scan_cycle = -1;
       pattern_fault = 1;

@@ -58,11 +58,10 @@ RCK's first edge comes at 0.5 ns, the master line runs from 2.3 ns and ``sck_d``
   corner's block run, against the bit centre from the step run of the written ladder.
 
 The run fails when the DLL did not lock, the tap-3 detector reads high, the master line is not
-within 30 ps of one period over the compared bits, or VREF is more than 5 mV off its code's value
-over the first compared word. Device bypass is on in the read decks: in a 20 ns trial at tt it cut
-the analysis time from 216 s to 189 s and moved no edge of ``sck_d``, ``sck_e``, master tap 8 or
-CK250 by more than 5.4 ps, and the pad by no more than 1.5 mV. In the write deck it saved only 6 %
-(476 s against 447 s for 30 ns), and the write deck runs without it.
+within 30 ps of one period over the compared bits, or either VREF is more than 5 mV off its code's
+value over the first compared word. The read and write decks run without device bypass. In the read
+decks it saved 13 % of the time but left both VREFs up to 4 mV above their codes' values at ss_hot,
+against 0.5 mV in a tight reference run (edge VREF note); in the write deck it saved 6 %.
 
 What the cost is made of
 ------------------------

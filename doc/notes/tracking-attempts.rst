@@ -5,7 +5,7 @@ The tracking row (bench ``blocks``, ``tracking_errors`` max 0 over at least 1e6 
 is judged at four wander phases, each a run from reset, with the worst printed. The eye scan with
 frozen taps passed or failed by the phase at which training met the wander (R28), and the tracking
 data tap followed the edge loop's dither (R29), so the scan now runs under the running loop. The
-logic note's eye scan section describes the version kept, attempt 5.
+logic note's eye scan section describes the version kept, attempt 7.
 
 Every figure below is from the model: ``make -C tb blocks`` (or ``tb/run_logic.py --blocks``) on
 the block parameters of a sign-off run of bench blocks at each corner, 8,000,192 bits a phase.
@@ -46,7 +46,7 @@ Errors are given at 0, 90, 180 and 270 degrees.
      - 0, 0, 0, 0
      - 0, 0, 0, 0
      - 5, 2690, 3, 5
-   * - 7: as 6, common VREF at the mean of the range centres (not landed)
+   * - 7: as 6, common VREF at the mean of the range centres (kept)
      - 0, 0, 0, 0
      - 0, 0, 0, 0
      - 1, 9, 0, 0
@@ -94,14 +94,14 @@ of the eight range centres instead: code 40 there and 43, 42 and 44 at the other
 ``read_write_read`` alone. ``make -C rtl synth`` met every slack once the sequencer's controls took
 their bounds on the present timer (CK125 setup +0.070 ns slow, 34,907 cells, 6,020 flops).
 
-Attempt 7 was not landed. In the CI run of its commit (fef21db, SIGNOFF FAIL) the tracking run gave
-the figures of the table and the faults check caught all three faults, but the lane trained at ss_hot to data
-code 30 instead of 28 and stopped on its own check of the edge VREF at the first compared bit:
-5.3 mV off its code's value against a 5 mV window. The same read deck run to 46 ns instead of
-113.5 ns gave -0.2 mV there (+0.7 mV with device bypass off), so the edge VREF at that instant moves by
-several millivolts with the simulator's time steps (vref edge note). The check is not eased, and
-the logic stays at attempt 5 until the read deck's accuracy setting is chosen (pending
-``transient_accuracy``).
+Attempt 7 did not land at first. In the CI run of its commit (fef21db, SIGNOFF FAIL) the tracking
+run gave the figures of the table and the faults check caught all three faults, but the lane
+trained at ss_hot to data code 30 instead of 28 and stopped on its own check of the edge VREF at
+the first compared bit: 5.3 mV off its code's value against a 5 mV window. The cause was device
+bypass in the read decks, which left both VREFs up to 4 mV above their codes' values where a tight
+reference run held them within 0.6 mV (edge VREF note). The read decks now run without it, and
+the lane at ss_hot with attempt 7 trained to the same codes, read its VREFs 0.9 and 0.6 mV off
+their codes there and passed (``make lane CORNER=ss_hot``, schematic).
 
 The eye is thin at the nominal set too. ``+case=blocks`` on ``xtalk_wander_90``'s set (8.0e6
 bits, phase 90) gave 2 errors with the logic of commit 59d0686 and with attempt 7, and 3 with

@@ -117,16 +117,37 @@ filtered VREF, and left the decoders' nodes at 0 V. In a 20 ns trial at tt with 
 both decoders, both VREFs fell by 125 mV in the first 3 ns and were still 26 mV low at 16 to
 20 ns, recovering with a time constant of about 9 ns, which would fail the lane's 5 mV check at
 the first compared bit. With the operating-point start both stayed within 11 mV from the first
-nanosecond and within 2.3 mV (the mean kickback) from 16 ns. The lane checks the edge VREF at
-the first compared bit in the same 5 mV window as VREF.
+nanosecond and within 2.3 mV from 16 ns (with device bypass, see below). The lane checks the
+edge VREF at the first compared bit in the same 5 mV window as VREF.
 
-The check has little margin at ss_hot. In the CI run of commit fef21db (a logic not landed,
-tracking attempts note) the lane trained there to data code 30 and edge code 32, and the second
-read deck's edge VREF was 5.3 mV off at the first compared bit, while over the compared bits the two
-read decks' VREFs sat 0.3 to 5.2 mV above their codes' values (4 ns means). The same deck stopped at 46 ns instead of 113.5 ns gave
--0.2 mV at that bit (+0.7 mV with device bypass off), so a few millivolts of the figure follow the
-simulator's time steps, likely through the edge sampler's slow decisions at the crossing. The
-default tolerances of every deck are not checked yet (pending ``transient_accuracy``).
+Device bypass moved both VREFs. In the CI run of commit fef21db the lane at ss_hot stopped on
+this check (edge VREF 5.3 mV off at the first compared bit), and in that of commit 656e638 it read
+2.5 and 4.2 mV there. The second deck of the latter, cut to 46 ns and run three ways (one thread
+each), gave at the first compared bit (means over 39 to 43 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - read deck, ss_hot
+     - VREF, edge VREF off their codes (mV)
+     - ngspice seconds
+   * - default tolerances, device bypass (as in CI)
+     - 1.80, 3.07
+     - 375
+   * - default tolerances, no bypass
+     - 0.49, 0.55
+     - 424
+   * - reltol 1e-4, chgtol 1e-16, 2 ps steps, no bypass (reference)
+     - 0.49, 0.54
+     - 1528
+
+Bypass reuses the last evaluation of a device whose terminals hardly moved; on the VREF networks,
+where both samplers' kicks meet a 7 kohm source, the error it leaves probably builds up, to 4 mV
+above the codes' values here. With bypass, trtol 1 gave 3.8 and 4.2 mV, chgtol 1e-16 2.1 and 2.8 mV,
+and Gear integration 1.5 and 1.7 mV with clock edges 10.6 ps off the reference. The read decks run
+without bypass. Against the reference, the deck without bypass moved the edges of ``sck_d`` by 3.2
+ps on average (4.6 ps at most), ``sck_e`` by 2.3 ps and master taps 0 and 8 by 3.4 ps at most, CK250
+by 1.3 ps and the pad by 2.0 mV, over 30 to 46 ns.
 
 Block runs
 ----------
@@ -151,7 +172,5 @@ Cost
 devices against 2,351. Two 20 ns trials of the read deck at tt at tap 9 (start values from one
 block run, the decks before and after the change side by side, one thread each, on a shared
 machine) took 10.7 and 10.5 CPU s a simulated ns in the first pair and 8.6 and 8.8 in the second,
-so the difference lies within the spread between the pairs. Most of the decoder's devices never
-move in the deck, so the deck's device bypass probably skips them; we have not measured that
-apart. The whole read decks of the lane run above took 9.1 and 9.4 CPU s a simulated ns with two
-decks at a time.
+so the difference lies within the spread between the pairs. Those trials ran with device bypass,
+which the read decks no longer use (above).
