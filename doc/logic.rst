@@ -400,7 +400,7 @@ The constraints in ``rtl/flow/fradq.sdc`` set CK125 at 8 ns and CK250 at 4 ns wi
 The rise counter clocked by ``dll_pd`` is not timed.
 The check fails on a tool error, a latch, a missing figure or a negative slack.
 
-Worst slack in ns from ``make -C rtl synth`` on commit eb30333 (netlist without wires, 34,019 cells and 5,689 flops after repair):
+Worst slack in ns from ``make -C rtl synth`` on commit 25a800c (netlist without wires, 34,907 cells and 6,020 flops after repair):
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +409,7 @@ Worst slack in ns from ``make -C rtl synth`` on commit eb30333 (netlist without 
      - ss_100C_1v60
      - ff_n40C_1v95
    * - CK125 setup
-     - 0.215
+     - 0.070
      - 3.595
    * - CK125 hold
      - 0.548

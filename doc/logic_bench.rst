@@ -362,6 +362,7 @@ A planted bug, ``tests/faults/logic_votes_in_writes.patch``, lets tracking take 
 Applied to a copy of the tree with the write preamble and postamble, it fails ``read_write_read`` alone (``failures = 1``, ``cases = 16``).
 The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 8, and 13 read bit errors followed.
 ``write_burst`` passes with it, because that case reads in static mode.
+In the faults check of the CI run of commit 25a800c it failed ``read_write_read`` alone of the 29 cases: the data taps moved from 9 9 9 9 8 9 9 9 to 6 11 9 7 8 9 9 9 across the write, and 1 read bit error followed.
 
 Three more bugs were planted in copies of the tree, not kept, and each built testbench ran the cases named below alone.
 

@@ -130,133 +130,58 @@ Sign-off time
 
 The read deck used to power up from zero, release at 48 ns, align on three words and compare 32
 more, 220 to 233 ns in one deck. Starting settled, comparing at the model's latency and splitting
-the words over two decks brings each read deck to 101 to 117 ns.
+the words over two decks brings each read deck to 101 to 117 ns. Bench ``blocks`` reads the block
+runs that each lane made in the same sign-off run (block bench note).
 
-Bench ``blocks`` and bench ``lane`` once made the same block runs at each corner, about 16 CPU
-minutes a corner on a loaded machine, twice over. They now share one set a corner in a sign-off run
-(block bench note): in the run below each lane made them, and bench blocks, which the sign-off
-starts later, read them and ran only the logic on the model.
+In the CI run of commit 25a800c on a clean clone (eight cores, nothing else running) the spec
+check took 2164 s and the faults check 608 s. The spec check's end is set by the lane at
+ff_cold, whose read decks are the longest and the slowest a ns.
 
-The whole ``.ci/run`` on a clean clone of commit 9bb79d4 (eight cores, nothing else running) took
-2425 s (40 minutes): the spec check 1794 s (30 minutes) and the faults check 501 s (8 minutes), so
-``signoff run signoff/fradq.toml`` took 38.2 minutes from its first file (21:35:16) to its report
-(22:13:30), under the 60 minutes that it must stay under. It ended SIGNOFF OPEN with every failed
-row pending, 3 of 3 faults caught, and 171 tests passed. The run of commit 4b5febf before it, whose
-read deck and clock path block run held a whole tap gate on every tap, took 62.6 minutes (spec
-2871 s, faults 884 s), and the run of commit bb902e4, before the tap gate's second flop stage,
-53.5 minutes (spec 2424 s, faults 754 s).
-
-.. list-table:: Each bench of the spec check, minutes from the check's start (first and last file written in its run folders)
+.. list-table:: Each bench of that spec check, minutes from the check's start (first and last file written in its run folders)
    :header-rows: 1
 
    * - bench
      - runs
-     - started, finished: commit 9bb79d4
-     - started, finished: commit 4b5febf
+     - started
+     - finished
    * - lane
      - 3 corners
-     - 0, then 24.2 (tt), 24.7 (ss_hot), 29.9 (ff_cold)
-     - 0, then 41.5, 40.7, 47.8
+     - 0
+     - 28.5 (tt), 29.5 (ss_hot), 36.1 (ff_cold)
    * - dll
      - 3 corners and 10 mismatch samples at tt
-     - 0 to 6.9, finished 3.5 to 10.1
-     - 0 to 12.5, finished 5.8 to 18.2
+     - 0 to 6.8
+     - 2.8 to 11.0
    * - blocks
-     - 3 corners, block runs read from the lane's
-     - 7.9 to 10.7, finished 9.7 to 12.7
-     - 14.0 to 18.3, finished 16.9 to 21.3
+     - 3 corners, block runs read from the lane's, tracking at four phases
+     - 7.1 to 11.4
+     - 10.7 to 15.6
    * - slicer
      - 10 mismatch samples at tt
-     - 8.7 to 10.3, finished 9.4 to 11.1
-     - 15.4 to 17.9, finished 16.5 to 18.9
+     - 9.3 to 10.9
+     - 10.1 to 11.8
    * - logic
      - once
-     - 10.7, finished 11.7
-     - 18.4, finished 19.8
+     - 11.6
+     - 15.2
    * - muxdeser
      - 3 corners
-     - 10.9 to 11.7, finished 16.1 to 16.7
-     - 18.7 to 19.8, finished 28.1 to 29.2
+     - 11.8 to 15.2
+     - 18.8 to 20.0
    * - vref
      - 3 corners
-     - 12.3 to 13.1, finished 13.1 to 14.4
-     - 21.1 to 22.9, finished 22.9 to 24.7
+     - 15.3 to 18.4
+     - 18.4 to 21.6
    * - channel
      - once
-     - 13.6, finished 14.5
-     - 23.0, finished 24.5
+     - 18.7
+     - 19.4
 
-.. list-table:: The lane's stages, minutes (commit 4b5febf in brackets)
-   :header-rows: 1
+ngspice's own analysis time, summed over the runs of that spec check (it counts the time a deck
+waited for a core): lane 14,442 s (block runs 1,897, read decks 9,085, write decks 3,460), dll
+2,678 s, muxdeser 1,124 s, vref 494 s. The read decks took 13.3, 12.7 and 15.5 ngspice seconds a
+simulated ns at tt, ss_hot and ff_cold, and the write decks 7.7, 7.4 and 7.9.
 
-   * - stage
-     - tt
-     - ss_hot
-     - ff_cold
-   * - block runs and the logic on the model
-     - 5.6 (10.7)
-     - 4.9 (9.1)
-     - 6.1 (11.8)
-   * - read decks (101, 113.5 and 113.5 ns)
-     - 18.4, 18.5 (29.9, 30.8)
-     - 19.8, 19.6 (31.5, 31.6)
-     - 23.1, 23.8 (36.0, 35.6)
-   * - write deck (146 ns)
-     - 15.0 (24.1)
-     - 14.3 (22.9)
-     - 16.3 (25.9)
-   * - ngspice seconds a simulated ns, read and write
-     - 10.9, 6.1 (17.8, 9.9)
-     - 10.4, 5.9 (16.5, 9.4)
-     - 12.3, 6.7 (18.6, 10.6)
-
-.. list-table:: Analysis time of each bench's decks in the spec check, summed over its runs (ngspice's own times, which count the time a deck waited for a core)
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - deck seconds, commit 9bb79d4
-     - deck seconds, commit 4b5febf
-   * - lane
-     - 3
-     - 11,942 (block runs 1,880, read decks 7,336, write decks 2,727)
-     - 19,489 (block runs 3,565, read decks 11,573, write decks 4,351)
-   * - dll
-     - 3 corners and 10 mismatch samples
-     - 2,625
-     - 4,692
-   * - blocks
-     - 3
-     - 0 (read from the lane's)
-     - 0 (read from the lane's)
-   * - muxdeser
-     - 3
-     - 910
-     - 1,685
-   * - vref
-     - 3
-     - 148
-     - 270
-
-In the run of commit 9bb79d4 the faults check ran the blocks bench on the driver fault at three
-corners (8.3 minutes, its own block runs, since a patched copy has its own folder and digest; the
-signoff tool gave each fault two benches at a time, so the third corner started when the second
-ended), the dll bench on the detector fault at three corners (5.9 minutes) and the logic bench on
-the logic fault (2.6 minutes), side by side (14.7, 9.4 and 3.5 minutes for commit 4b5febf).
-
-The read decks held 2,307 devices at tt and 2,523 at ss_hot and ff_cold, against 3,009, and
-took some 35 to 40 % fewer seconds a simulated ns. The 20 ns trial gave 23 %. The benches beside
-them ran shorter too (the lane's block runs ended about five minutes sooner at each corner, the dll
-bench eight minutes sooner), so fewer decks shared the cores and the memory; we have not separated
-the two effects. The spec check's end is still set by the lane at ff_cold, whose read decks are the
-longest and the slowest a ns.
-
-The CI run of commit 640ba63, in which bench blocks runs the tracking at four wander phases side by
-side and the logic bench runs 26 cases, took 2897 s in all: the spec check 2149 s and the faults
-check 563 s, so ``signoff run`` took 45.2 minutes. For its first 33 minutes the logic bench of a
-copy with the logic fault planted ran beside it at the lowest priority, two processes at a time, so
-it is not a run on an otherwise idle machine. The lane at ff_cold ended at 35.8 minutes, its read
-decks at 15.2 ngspice seconds a simulated ns against 12.3 in the run of commit 9bb79d4; bench
-blocks ended at 15.8 minutes against 12.7, and the blocks bench on the driver fault took 9.3
-minutes against 8.3.
-
+The faults check runs the blocks bench on the driver fault at three corners (its own block runs,
+since a patched copy has its own folder and digest), the dll bench on the detector fault at three
+corners and the logic bench on the logic fault, side by side.

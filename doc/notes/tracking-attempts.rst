@@ -101,7 +101,8 @@ the first compared bit: 5.3 mV off its code's value against a 5 mV window. The c
 bypass in the read decks, which left both VREFs up to 4 mV above their codes' values where a tight
 reference run held them within 0.6 mV (edge VREF note). The read decks now run without it, and
 the lane at ss_hot with attempt 7 trained to the same codes, read its VREFs 0.9 and 0.6 mV off
-their codes there and passed (``make lane CORNER=ss_hot``, schematic).
+their codes there and passed (``make lane CORNER=ss_hot``, schematic). The CI run of commit 25a800c gave
+the table's figures for attempt 7 at every corner, and every logic bench case passed.
 
 The eye is thin at the nominal set too. ``+case=blocks`` on ``xtalk_wander_90``'s set (8.0e6
 bits, phase 90) gave 2 errors with the logic of commit 59d0686 and with attempt 7, and 3 with

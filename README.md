@@ -52,21 +52,21 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | PRBS7 write errors, 128 bits compared, aggressors switching (schematic DLL line) | 0 | 0 | 0 | CI, bench lane |
 | edge samples wrong, of those compared where the data holds | 0 of 64 | 0 of 63 | 0 of 64 | CI, bench lane |
 | aggressor transitions during the compared bits | 135 | 134 | 134 | CI, bench lane |
-| read eye at the data slicer input at the logic's tap, at the decision instants (mV) | 521 | 567 | 513 | CI, bench lane |
-| the model's eye of the same bit at the same tap (mV), difference (%, at most 20) | 493, 5.4 | 546, 3.7 | 479, 6.6 | CI, bench lane (model) |
-| decision instant from the bit centre, lane and model (ps) | -12, -31 | 26, 13 | 53, 33 | CI, bench lane |
+| read eye at the data slicer input at the logic's tap, at the decision instants (mV) | 525 | 569 | 515 | CI, bench lane |
+| the model's eye of the same bit at the same tap (mV), difference (%, at most 20) | 493, 6.1 | 546, 4.1 | 479, 7.0 | CI, bench lane (model) |
+| decision instant from the bit centre, lane and model (ps) | -13, -31 | 25, 13 | 52, 33 | CI, bench lane |
 | write eye at the memory pad (mV, stretch row) | 361 | 483 | 285 | CI, bench lane |
 | receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.7 | 10.6 | 13.1 | CI, bench lane |
-| the logic's data tap, edge tap, data and edge VREF codes on the model, word latency (UI) and edge slot | 9, 5, 33, 32, 12, 0 | 7, 3, 28, 32, 12, 0 | 11, 7, 38, 32, 12, 0 | CI, bench lane (model, then schematic) |
+| the logic's data tap, edge tap, data and edge VREF codes on the model, word latency (UI) and edge slot | 9, 5, 35, 32, 12, 0 | 7, 3, 30, 32, 12, 0 | 11, 7, 38, 32, 12, 0 | CI, bench lane (model, then schematic) |
 | driver pull-down and pull-up at the logic's ZQ code (ohm) | 40.0, 58.9 (code 34) | 39.3, 52.1 (code 46) | 38.7, 62.3 (code 27) | CI, bench lane and bench blocks |
 | write aggressors after the victim's edges (ps, 500 intended) | 474 | 248 | 685 | CI, bench lane |
-| read and write decks, ngspice seconds a simulated ns | 13.4, 8.3 | 12.7, 8.1 | 14.1, 9.0 | CI, bench lane |
+| read and write decks, ngspice seconds a simulated ns | 13.3, 7.7 | 12.7, 7.4 | 15.5, 7.9 | CI, bench lane |
 | DQ step delay of the written ladder at the slicer, the model's, difference (ps, at most 5) | 902.1, 901.3, 0.8 | 905.5, 904.9, 0.6 | 899.5, 898.5, 0.9 | CI, bench blocks (schematic step run, model) |
 | centre tap from the measured clock insertion, mux delay, aperture, step and data path | 9.07 | 6.70 | 10.87 | CI, bench blocks (schematic) |
 | data sampler clock high time (% of the UI), from the settled start (clock path start note) | 45.8 | 43.9 | 47.9 | CI, bench blocks (schematic) |
-| training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.2 | 126.7 | 128.0 | CI, bench blocks (model) |
-| PRBS31 tracking errors, 8.0e6 bits a phase, at 0, 90, 180 and 270 degrees of wander, with jitter, noise, skew, neighbours 0.5 UI off | 0, 0, 0, 0 | 0, 0, 0, 0 | 8, 2781, 2, 9 | CI, bench blocks (model estimate) |
-| eye with crosstalk over the quiet eye, worst bit and phase under tracking (stretch row) | 0.33 | 0.51 | 0.06 | CI, bench blocks (model) |
+| training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.8 | 126.7 | 128.3 | CI, bench blocks (model) |
+| PRBS31 tracking errors, 8.0e6 bits a phase, at 0, 90, 180 and 270 degrees of wander, with jitter, noise, skew, neighbours 0.5 UI off | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 9, 0, 0 | CI, bench blocks (model estimate) |
+| eye with crosstalk over the quiet eye, worst bit and phase under tracking (stretch row) | 0.38 | 0.47 | 0.09 | CI, bench blocks (model) |
 | eye scan halves in which the loop lost its edge, all bits and phases | 0 | 0 | 0 | CI, bench blocks (model) |
 | pin capacitance at the DQ pad (fF) | 1181 | 1348 | 1009 | CI, bench blocks (schematic) |
 | crosstalk pulse peak at the victim's slicer, one aggressor (mV) | 103.6 | 104.1 | 102.3 | CI, bench blocks (schematic step run) |
@@ -81,11 +81,11 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | VREF and edge VREF source impedance, largest (kohm); one-code step settling of each (ns) | 5.9; 11.3, 12.4 | 7.3; 12.9, 14.0 | 4.8; 9.7, 10.8 | CI, bench vref |
 | channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
 | far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
-| logic bench: cases, failed cases (track_3_4), outputs unknown after reset | 29, 1, 0 | | | CI, bench logic (no corner) |
-| logic without wires, worst slack: CK125 setup, hold of both clocks, reset recovery, reset removal (ns); cells, flops | 34,019, 5,689 | 0.215, 0.548, 1.807, 0.283 (ss_100C_1v60) | 3.595, 0.095, 3.135, 0.057 (ff_n40C_1v95) | CI, `make -C rtl synth` |
+| logic bench: cases, failed cases, outputs unknown after reset | 29, 0, 0 | | | CI, bench logic (no corner) |
+| logic without wires, worst slack: CK125 setup, hold of both clocks, reset recovery, reset removal (ns); cells, flops | 34,907, 6,020 | 0.070, 0.548, 1.807, 0.283 (ss_100C_1v60) | 3.595, 0.095, 3.135, 0.057 (ff_n40C_1v95) | CI, `make -C rtl synth` |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The model's tracking run scans the eye under the running edge loop, which votes through the scan from a per-bit PRBS7 reference while the edge sampler keeps its own VREF code (design review R35 and R36), on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, where at 90 degrees the common VREF code came out at 28 against 45 to 47 at the other phases (pending `tracking_errors`, tracking attempts note). The logic bench case track_3_4 fails on one bit: each point of the eye scan is one period of the memory side's PRBS7, whose lanes are shifts of one sequence, so a scan never meets the late-side crosstalk of neighbours that switch with the victim (pending `logic_failures`, and the logic fault on that row; tracking attempts note, the scan's pattern).
+The model's tracking run scans the eye on a PRBS31 of each lane's own seed under the running edge loop, which votes through the scan from a PRBS31 reference while the edge sampler keeps its own VREF code (design review R35 and R36), and sets the common VREF at the mean of the bits' range centres, on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, the thinnest eye of the three, with 1 and 9 errors at 0 and 90 degrees (pending `tracking_errors`, tracking attempts note). The read decks run without device bypass, which had left both VREFs up to 4 mV above their codes' values (edge VREF note).
 The full-range VREF step misses its 15 ns (vref-decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
