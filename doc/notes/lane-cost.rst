@@ -133,8 +133,9 @@ more, 220 to 233 ns in one deck. Starting settled, comparing at the model's late
 the words over two decks brings each read deck to 101 to 117 ns. Bench ``blocks`` reads the block
 runs that each lane made in the same sign-off run (block bench note).
 
-In the CI run of commit 25a800c on a clean clone (eight cores, nothing else running) the spec
-check took 2164 s and the faults check 608 s. The spec check's end is set by the lane at
+In the CI run of commit c149183 on a clean clone (eight cores, nothing else running) the spec
+check took 2353 s and the faults check 611 s (2164 s and 608 s for the same decks in the run of
+commit 25a800c). The spec check's end is set by the lane at
 ff_cold, whose read decks are the longest and the slowest a ns.
 
 .. list-table:: Each bench of that spec check, minutes from the check's start (first and last file written in its run folders)
@@ -147,40 +148,40 @@ ff_cold, whose read decks are the longest and the slowest a ns.
    * - lane
      - 3 corners
      - 0
-     - 28.5 (tt), 29.5 (ss_hot), 36.1 (ff_cold)
+     - 31.5 (tt), 32.6 (ss_hot), 39.2 (ff_cold)
    * - dll
      - 3 corners and 10 mismatch samples at tt
-     - 0 to 6.8
-     - 2.8 to 11.0
+     - 0 to 8.6
+     - 4.1 to 13.5
    * - blocks
      - 3 corners, block runs read from the lane's, tracking at four phases
-     - 7.1 to 11.4
-     - 10.7 to 15.6
+     - 10.0 to 14.0
+     - 13.9 to 18.7
    * - slicer
      - 10 mismatch samples at tt
-     - 9.3 to 10.9
-     - 10.1 to 11.8
+     - 11.4 to 13.5
+     - 12.2 to 14.4
    * - logic
      - once
-     - 11.6
-     - 15.2
+     - 14.1
+     - 18.0
    * - muxdeser
      - 3 corners
-     - 11.8 to 15.2
-     - 18.8 to 20.0
+     - 14.1 to 18.0
+     - 21.5 to 23.2
    * - vref
      - 3 corners
-     - 15.3 to 18.4
-     - 18.4 to 21.6
+     - 18.5 to 21.5
+     - 21.6 to 24.6
    * - channel
      - once
-     - 18.7
-     - 19.4
+     - 21.6
+     - 22.2
 
 ngspice's own analysis time, summed over the runs of that spec check (it counts the time a deck
-waited for a core): lane 14,442 s (block runs 1,897, read decks 9,085, write decks 3,460), dll
-2,678 s, muxdeser 1,124 s, vref 494 s. The read decks took 13.3, 12.7 and 15.5 ngspice seconds a
-simulated ns at tt, ss_hot and ff_cold, and the write decks 7.7, 7.4 and 7.9.
+waited for a core): lane 16,003 s (block runs 2,447, read decks 9,749, write decks 3,808), dll
+3,371 s, muxdeser 1,203 s, vref 469 s. The read decks took 14.2, 13.7 and 16.6 ngspice seconds a
+simulated ns at tt, ss_hot and ff_cold, and the write decks 8.1, 8.0 and 9.1.
 
 The faults check runs the blocks bench on the driver fault at three corners (its own block runs,
 since a patched copy has its own folder and digest), the dll bench on the detector fault at three
