@@ -71,9 +71,9 @@ xpad_b agg_b odt_en vddq 0 fradq_pad_load
 * the muxes pass their first taps' edges. The tap mux included above is bench/decks.py live_mux's:
 * whole gates on every tap that either mux passes in this deck, the load cell on the rest.
 @MUX_START@
-* No device bypass. With it, the devices whose terminals had hardly moved kept their old charges,
-* and both VREFs drifted up to 4 mV above their codes' values in the compared bits at ss_hot, where
-* the same deck without bypass held them within 1 mV for 13 % more time (lane-cost note).
+* No device bypass (ngspice's default). With it both VREFs sat up to 4 mV above their codes' values
+* in the compared bits at ss_hot; without it they stayed within 1 mV, as in a tight reference run,
+* for 13 % more time (read deck bypass note).
 .option bypass=0
 .tran 5p @STOP@ 0 50p uic
 

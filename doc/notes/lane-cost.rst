@@ -61,7 +61,7 @@ The run fails when the DLL did not lock, the tap-3 detector reads high, the mast
 within 30 ps of one period over the compared bits, or either VREF is more than 5 mV off its code's
 value over the first compared word. The read and write decks run without device bypass. In the read
 decks it saved 13 % of the time but left both VREFs up to 4 mV above their codes' values at ss_hot,
-against 0.5 mV in a tight reference run (edge VREF note); in the write deck it saved 6 %.
+against 0.5 mV in a tight reference run (read deck bypass note); in the write deck it saved 6 %.
 
 What the cost is made of
 ------------------------

@@ -99,7 +99,7 @@ run gave the figures of the table and the faults check caught all three faults, 
 trained at ss_hot to data code 30 instead of 28 and stopped on its own check of the edge VREF at
 the first compared bit: 5.3 mV off its code's value against a 5 mV window. The cause was device
 bypass in the read decks, which left both VREFs up to 4 mV above their codes' values where a tight
-reference run held them within 0.6 mV (edge VREF note). The read decks now run without it, and
+reference run held them within 0.6 mV (read deck bypass note). The read decks now run without it, and
 the lane at ss_hot with attempt 7 trained to the same codes, read its VREFs 0.9 and 0.6 mV off
 their codes there and passed (``make lane CORNER=ss_hot``, schematic). The CI run of commit 25a800c gave
 the table's figures for attempt 7 at every corner, and every logic bench case passed.

@@ -112,42 +112,14 @@ Read deck
 The read deck sets the edge code's bits from the model's ``vref_edge_code``, and a run without that
 figure fails. It starts every node of both VREF networks (ladder taps, decoder lines and group
 nodes, wires, filters) at their operating point at the deck's two codes, from a small deck of the
-network alone (``bench/lane_vref.sp``). The earlier start set only the ladder taps and the
-filtered VREF, and left the decoders' nodes at 0 V. In a 20 ns trial at tt with that start and
-both decoders, both VREFs fell by 125 mV in the first 3 ns and were still 26 mV low at 16 to
-20 ns, recovering with a time constant of about 9 ns, which would fail the lane's 5 mV check at
-the first compared bit. With the operating-point start both stayed within 11 mV from the first
-nanosecond and within 2.3 mV from 16 ns (with device bypass, see below). The lane checks the
-edge VREF at the first compared bit in the same 5 mV window as VREF.
+network alone (``bench/lane_vref.sp``). A start that set only the ladder taps and the filtered
+VREF left the decoders' nodes at 0 V, and in a 20 ns trial at tt both VREFs were still 26 mV low
+at 16 to 20 ns. The lane checks the edge VREF at the first compared bit in the same 5 mV window
+as VREF.
 
-Device bypass moved both VREFs. In the CI run of commit fef21db the lane at ss_hot stopped on
-this check (edge VREF 5.3 mV off at the first compared bit), and in that of commit 656e638 it read
-2.5 and 4.2 mV there. The second deck of the latter, cut to 46 ns and run three ways (one thread
-each), gave at the first compared bit (means over 39 to 43 ns):
-
-.. list-table::
-   :header-rows: 1
-
-   * - read deck, ss_hot
-     - VREF, edge VREF off their codes (mV)
-     - ngspice seconds
-   * - default tolerances, device bypass (as in CI)
-     - 1.80, 3.07
-     - 375
-   * - default tolerances, no bypass
-     - 0.49, 0.55
-     - 424
-   * - reltol 1e-4, chgtol 1e-16, 2 ps steps, no bypass (reference)
-     - 0.49, 0.54
-     - 1528
-
-Bypass reuses the last evaluation of a device whose terminals hardly moved; on the VREF networks,
-where both samplers' kicks meet a 7 kohm source, the error it leaves probably builds up, to 4 mV
-above the codes' values here. With bypass, trtol 1 gave 3.8 and 4.2 mV, chgtol 1e-16 2.1 and 2.8 mV,
-and Gear integration 1.5 and 1.7 mV with clock edges 10.6 ps off the reference. The read decks run
-without bypass. Against the reference, the deck without bypass moved the edges of ``sck_d`` by 3.2
-ps on average (4.6 ps at most), ``sck_e`` by 2.3 ps and master taps 0 and 8 by 3.4 ps at most, CK250
-by 1.3 ps and the pad by 2.0 mV, over 30 to 46 ns.
+Device bypass once left both VREFs up to 4 mV above their codes' values in the read decks, and
+the lane at ss_hot stopped on this check; the read decks now run without it (read deck bypass
+note).
 
 Block runs
 ----------

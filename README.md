@@ -85,7 +85,7 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | logic without wires, worst slack: CK125 setup, hold of both clocks, reset recovery, reset removal (ns); cells, flops | 34,907, 6,020 | 0.070, 0.548, 1.807, 0.283 (ss_100C_1v60) | 3.595, 0.095, 3.135, 0.057 (ff_n40C_1v95) | CI, `make -C rtl synth` |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The model's tracking run scans the eye on a PRBS31 of each lane's own seed under the running edge loop, which votes through the scan from a PRBS31 reference while the edge sampler keeps its own VREF code (design review R35 and R36), and sets the common VREF at the mean of the bits' range centres, on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, the thinnest eye of the three, with 1 and 9 errors at 0 and 90 degrees (pending `tracking_errors`, tracking attempts note). The read decks run without device bypass, which had left both VREFs up to 4 mV above their codes' values (edge VREF note).
+The model's tracking run scans the eye on a PRBS31 of each lane's own seed under the running edge loop, which votes through the scan from a PRBS31 reference while the edge sampler keeps its own VREF code (design review R35 and R36), and sets the common VREF at the mean of the bits' range centres, on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, the thinnest eye of the three, with 1 and 9 errors at 0 and 90 degrees (pending `tracking_errors`, tracking attempts note). The read decks run without device bypass, which had left both VREFs up to 4 mV above their codes' values (read deck bypass note).
 The full-range VREF step misses its 15 ns (vref-decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
