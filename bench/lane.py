@@ -37,10 +37,14 @@ VREF_CODES = 64
 # values and every memory-end source high. RCK's first edge comes at 0.5 ns, and the master line,
 # the slaved line and both muxes run within 4 ns. The deserialisers' release is launched on CK250
 # and taken on the next falling edge of sck, so it must wait for a running sck, as the logic's
-# release does after lock.
+# release does after lock. The dividers leave reset with rst_n before that, so CK250 runs while
+# rx_rst holds the deserialisers. Their release comes half a UI ahead of a ck1g edge, because the
+# ck1g edges lie within about 0.1 ns of whole nanoseconds in these decks, and a release inside a
+# flop's recovery window may take either edge.
 DATA_START = 1 * NS
 PUMP_START = 6 * NS        # the detector sees no steady clock before it
 RX_RESET_END = 9 * NS      # release at the reset taps
+DIVIDER_RESET_END = RX_RESET_END - 4.5 * UI
 FIRST_STEP = 15 * NS
 STEP_PERIOD = 8 * NS       # a make, and the break more than one CK250 cycle after it
 STEP_BREAK = 4.5 * NS
@@ -49,9 +53,11 @@ STEP_BREAK = 4.5 * NS
 SETTLE = 14 * NS
 WORDS = 32                 # 128 bits compared in each direction
 HALVES = 2                 # the read's compared words in two decks side by side
-WRITE_RESET_END = 8 * NS   # the write deck's dividers leave reset once its clock runs
+# The write deck's dividers and serialiser leave reset together once its clock runs, half a UI
+# ahead of a ck1g edge, so the serialiser sees CK250 low before its first rise.
+WRITE_RESET_END = 7.5 * NS
 WRITE_START = 14 * NS
-WORD_LAUNCH = 1 * NS
+WORD_LAUNCH = 1.5 * NS
 AGGRESSOR_LAUNCH = DATA_START + 1.1 * NS    # victim launch at tt (RCK to ck1g, serialiser, driver) plus half a UI
 TRACK_CODE = 1
 
@@ -367,6 +373,7 @@ def read_run(setup, bias, start, vref_code, vref_edge_code, data_tap, half=0):
     vdd = setup.vdd
     sources, victim = data_sources(count, vdd, half * 4 * WORDS // HALVES)
     lines = rck_sources(stop, vdd) + sources
+    lines += control("rst_n", [(0.0, 0), (DIVIDER_RESET_END, 1)], vdd)
     lines += control("rx_rst", [(0.0, 1), (RX_RESET_END, 0)], vdd)
     for prefix, path in (("sd", data_path), ("se", edge_path)):
         for tap, levels in enable_levels(path).items():
@@ -419,6 +426,9 @@ def read_figures(setup, run, vref_code_volts, vref_edge_code_volts, aperture, de
     before = sck[(sck > RX_RESET_END - 4 * UI) & (sck < RX_RESET_END + UI)]
     if len(before) < 4 or np.diff(before).max() > 1.2 * UI:
         raise LaneError("the data sampler's clock does not run steadily at the deserialisers' release")
+    divided = lm.crossings(time, lm.column(waves, "v(ck250)"), vdd / 2, +1)
+    if not np.any((divided > DIVIDER_RESET_END) & (divided < RX_RESET_END)):
+        raise LaneError("CK250 does not run while rx_rst holds the deserialisers")
 
     # The words are compared at the word latency and edge slot that the logic's training found on
     # the model, with no search.
@@ -507,7 +517,7 @@ def aggressor_transitions(time, value, start, stop):
 def write_run(setup, bias, pd_code, pu_code):
     """The logic's words as bench sources, launched just after each CK250 rising edge.
 
-    The dividers start CK250 on the first ck1g edge after rx_rst falls, so word m is launched
+    The dividers start CK250 on the first ck1g edge after rst_n rises, so word m is launched
     WORD_LAUNCH after the release plus m CK250 cycles; the serialiser loads it more than 2 ns later.
     The neighbours' drivers switch half a UI after the victim's launch as estimated at tt."""
     vdd = setup.vdd
@@ -517,6 +527,7 @@ def write_run(setup, bias, pd_code, pu_code):
     aggressor_a = lm.prbs(PRBS_AGGRESSOR_A[0], count, PRBS_AGGRESSOR_A[1])
     aggressor_b = lm.prbs(PRBS_AGGRESSOR_B[0], count, PRBS_AGGRESSOR_B[1])
     lines = rck_sources(stop, vdd)
+    lines += control("rst_n", [(0.0, 0), (WRITE_RESET_END, 1)], vdd)
     lines += control("rx_rst", [(0.0, 1), (WRITE_RESET_END, 0)], vdd)
     for bit in range(4):
         levels = [(0.0, words[bit])]

@@ -15,7 +15,7 @@ vbench vdd_bench 0 {vdd}
 xlane dq rck_t rck_c dll_rst dll_force_slow cp3 cp2 cp1 cp0 dll_pd dll_pd3
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14
-+ rx_rst odt_en vr5 vr4 vr3 vr2 vr1 vr0 ve5 ve4 ve3 ve2 ve1 ve0
++ rst_n rx_rst odt_en vr5 vr4 vr3 vr2 vr1 vr0 ve5 ve4 ve3 ve2 ve1 ve0
 + rx_data3 rx_data2 rx_data1 rx_data0 rx_edge3 rx_edge2 rx_edge1 rx_edge0
 + ck250 ck125 vddrx vddtx vddq 0 fradq_read
 

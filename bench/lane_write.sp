@@ -11,7 +11,7 @@ vq vddq 0 pwl(0 0 @RAMP@ {vdd})
 vbench vdd_bench 0 pwl(0 0 @RAMP@ {vdd})
 
 * WRITE PATH
-xlane dq rck_t rck_c rx_rst tx_data3 tx_data2 tx_data1 tx_data0 tx_oe pd5 pd4 pd3 pd2 pd1 pd0 pu5 pu4 pu3 pu2 pu1 pu0
+xlane dq rck_t rck_c rst_n rx_rst tx_data3 tx_data2 tx_data1 tx_data0 tx_oe pd5 pd4 pd3 pd2 pd1 pd0 pu5 pu4 pu3 pu2 pu1 pu0
 + vr5 vr4 vr3 vr2 vr1 vr0 ck1g ck250 ck125 vddrx vddtx vddq 0 fradq_write
 
 * LOGIC INPUT LOADS

@@ -24,7 +24,7 @@ xchanck rck_t rck_c rck_t_far rck_c_far 0 chanck
 * Receiver, buffer, DLL with the ck1g loads of the byte lane, padding cells, slaved line and
 * dividers, as in the read path. The pump is held at code 0, so the filter capacitor holds VCTRL
 * at its start value.
-xclock rck_t rck_c dll_rst dll_force_slow cp3 cp2 cp1 cp0 dll_pd dll_pd3 rx_rst
+xclock rck_t rck_c dll_rst dll_force_slow cp3 cp2 cp1 cp0 dll_pd dll_pd3 rst_n
 + ck1g t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 ck250 ck125 vddrx vddq 0 fradq_clock
 .ic v(xclock.vctrl)=@VCTRL@ v(xclock.vbp)=@VBP@
 
@@ -37,8 +37,8 @@ r_cp3 low cp3 200
 r_cp2 low cp2 200
 r_cp1 low cp1 200
 r_cp0 low cp0 200
-vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.04n 0)
-r_rx_rst rst_src rx_rst 200
+vrst_n rst_n_src 0 pwl(0 0 3n 0 3.04n {vdd})
+r_rst_n rst_n_src rst_n 200
 xload_pd dll_pd load_pd vddrx 0 inv1
 xload_pd3 dll_pd3 load_pd3 vddrx 0 inv1
 

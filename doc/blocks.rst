@@ -123,3 +123,48 @@ Levels above
      - ``chan3 an vn bn af vf bf ref`` (aggressor, victim, aggressor; near ends at the slice), ``chanck tn cn tf cf ref`` (RCK pair), written by ``channel/gen_channel.py``
    * - ``netlist/lane.spice``
      - ``fradq_rck`` (RCK pads, receiver, buffer), ``fradq_taps`` (padding cells and slaved line), ``fradq_clock`` (with the DLL and dividers), ``fradq_dq`` (DQ pad, termination, both VREFs with their filters, samplers), ``fradq_idle_drv``, and the two deck levels ``fradq_read`` and ``fradq_write``
+
+Ports of the deck levels
+------------------------
+
+``fradq_read`` holds the whole read path and ``fradq_write`` the write path, each with its own RCK receiver and dividers.
+Buses run from their top bit down, as in ``rx_data3 .. rx_data0``, except the one-hot enables ``rx_sel_d0 .. rx_sel_d14`` and ``rx_sel_e0 .. rx_sel_e14``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - ``fradq_read``
+     - ``fradq_write``
+     - domain
+   * - pads
+     - ``dq rck_t rck_c``
+     - ``dq rck_t rck_c``
+     - analog
+   * - DLL
+     - ``dll_rst dll_force_slow dll_cp_code3 .. 0`` in, ``dll_pd dll_pd3`` out
+     -
+     - CK125 in, RCK out
+   * - resets
+     - ``rst_n rx_rst`` in
+     - ``rst_n rx_rst`` in
+     - ``rst_n`` asynchronous, ``rx_rst`` CK250
+   * - read
+     - ``rx_sel_d0 .. 14 rx_sel_e0 .. 14 odt_en vref_code5 .. 0 vref_edge_code5 .. 0`` in, ``rx_data3 .. 0 rx_edge3 .. 0`` out
+     -
+     - CK250
+   * - write
+     -
+     - ``tx_data3 .. 0 tx_oe drv_pd_code5 .. 0 drv_pu_code5 .. 0 vref_code5 .. 0`` in
+     - CK250
+   * - clocks
+     - ``ck250 ck125`` out
+     - ``ck1g ck250 ck125`` out
+     - RCK/4, RCK/8
+   * - supplies
+     - ``vddrx vddtx vddq vss``
+     - ``vddrx vddtx vddq vss``
+     -
+
+``rst_n`` is the controller's reset, the same net as the logic's ``rst_n``, and it holds both dividers through an inverter (``div_rst``) while low.
+``rx_rst`` comes from the logic and holds the deserialisers and the serialiser, so the dividers and with them CK125 and CK250 run while the logic trains with ``rx_rst`` high.

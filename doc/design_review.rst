@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification and the plan.
-They worked by reading and arithmetic.
+The plan was read against the specification before any design work, from those two documents alone, by reading and arithmetic.
 A second reading of the plan added cases S1 to S3.
-Three later rounds read the landed work: the first lane (R10 to R23), the lane at three corners with the logic and the model (R24 to R34), and tracking under wander on the landed footing (R35 to R38).
+Four later rounds read the landed work: the first lane (R10 to R23), the lane at three corners with the logic and the model (R24 to R34), tracking under wander on the landed footing (R35 to R38), and the edge VREF, the registered logic and the last tracking miss (R39 to R48).
+D1 was found in the project's own runs.
 Each finding below has its failing case, its severity, the fix and the test or run that covers it.
 A finding whose part is not built yet names its row in ``signoff/pending``.
 
@@ -31,7 +31,7 @@ A finding whose part is not built yet names its row in ``signoff/pending``.
      - A binary tap select retimed on the mux output is caught mid-change for some tap and makes a runt or an extra sample, and an unused code can stop the clock.
      - blocker
      - One-hot selection in the mux's own clock domain, a latch clock gate per tap, make-before-break single steps through a two-flop synchroniser, reset to tap 9 (data) and tap 5 (edge).
-     - Bench ``muxdeser`` rows ``mux_edge_count``, ``mux_steps`` and ``deser_word_errors`` in CI at three corners. The enable's phase against each tap is covered under R33. The logic's assertion and the model's check every enable vector for one tap or two phase neighbours.
+     - Bench ``muxdeser`` rows ``mux_edge_count``, ``mux_steps`` and ``deser_word_errors`` in CI at three corners. The enable's phase against each tap is measured under R33, on benches outside CI whose enable edges are faster than the logic's (pending ``mux_bench_enable_edges``). The logic's assertion and the model's check every enable vector for one tap or two phase neighbours.
    * - R4
      - Far-end crosstalk of -22 dB over 6 dB of loss is a coupling near 50 ps, so two aggressors 0.5 UI off can take 320 to 460 mV of a 460 mV eye at the edge-centred tap.
      - blocker
@@ -132,7 +132,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
      - The tap-3 detector misreads at 62.5% duty, and nothing measured the duty cycle.
      - major
      - Bench ``dll`` prints the duty cycle of tap 0 and ``pd3_lock``.
-     - Bench ``dll`` figures ``duty_pct`` and ``pd3_lock``. A row on the duty cycle is not written yet (pending ``review_r17``).
+     - Bench ``dll`` rows ``dll_duty_min``, ``dll_duty_max`` (master tap 0) and ``dll_pd3_at_lock`` at three corners. The duty cycle at slaved tap 0 and at the data sampler clock has no row (pending ``review_r17``).
    * - R18
      - The driver code was an ideal pick with two pull-up targets.
      - minor
@@ -255,3 +255,58 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
      - major
      - Transitions fold into a lane's settled level only once they are older than the pulse span before the earliest instant any caller can still ask, so the sum at an instant is a pure function of that instant (note on the channel sum and the order of its callers).
      - ``tests/test_channel_order.py`` runs the block run's case at 90 degrees with the channel asked in two orders and requires identical lines; it fails on the channel before the fix.
+   * - R39
+     - Bench ``vref`` hangs one filter on each decoder, where a byte lane hangs eight, so its one-code settling rows (11.3 ns at tt) judge a load that is not the design's (53 to 93 ns with eight filters).
+     - major
+     - Not built yet: eight filters a decoder in bench ``vref`` and a buffer a decoder inside the VREF power budget.
+     - Pending ``review_r39``.
+   * - R40
+     - Each sampler decision kicks VREF by up to 10.5 mV within its bit, and the lane's VREF check averages over four UI, so the error at the decision instant is not seen.
+     - major
+     - Not built yet: a per-bit filter of several UI behind the buffer of R39, and the VREF error at the decision instants printed by bench ``lane``.
+     - Pending ``review_r40``.
+   * - R41
+     - Under tracking each bit's sampling instants spread over about 520 ps, four taps, against the 364 ps budgeted, so at ff_cold the worst bit samples into its neighbours' crosstalk.
+     - major
+     - Not built yet: the spread is to be measured at its source and cut there, a half rescanned when its first code fails.
+     - Pending ``tracking_errors`` and ``review_r41``.
+   * - R42
+     - The PRBS write takes the slice pad up to 2.101 V and the memory end up to 2.063 V at ff_cold, while the pending row quotes only the block run's word.
+     - minor
+     - Not built yet: the row restated from the write deck at three corners, and an absorber tried.
+     - Pending ``write_pad_overshoot`` and ``review_r42``.
+   * - R43
+     - ``make -C rtl synth`` leaves eight endpoints unconstrained (the rise counter on ``dll_pd`` and four synchroniser stages) and judges ideal clocks before any clock tree.
+     - major
+     - Not built yet: ``dll_pd`` as a clock, a failing count of unconstrained endpoints, and closure after the stock flow's clock tree.
+     - Pending ``review_r43`` and the flow rows.
+   * - R44
+     - A build with an observer added trained differently from the plain build at the same seed and parameters (ff_cold 90 degrees, 9 against 3 errors).
+     - major
+     - Not built yet: the dependence is to be found and removed, and the ff_cold counts given over a few seeds.
+     - Pending ``review_r44``.
+   * - R45
+     - Lesser points: the PRBS31 reference locks only in the lead-in, an edge-code step moves the data VREF by 1.1 to 6.6 mV, the native decoder devices lie outside the binned models, and the flow rows' reason is stale.
+     - minor
+     - Not built yet.
+     - Pending ``review_r45``.
+   * - R46
+     - The read aggressors switch 0.5 UI from the victim, while the crosstalk peak meets the decision instant with them about 0.73 UI after it (235.5 against 531.3 mV at tt).
+     - major
+     - Not built yet: the read deck and the model's training at the worst offset from the corner's step run, and both tracking skew sets.
+     - Pending ``review_r46``.
+   * - R47
+     - Bench ``lane`` reads the block runs of bench ``blocks`` from a shared store, so one bench's figures rest on the other's run.
+     - major
+     - Not built yet: each bench makes its own block runs, within the CI budget.
+     - Pending ``review_r47``.
+   * - R48
+     - Rules the tree broke: a skipped test, an unmeasured step printed as 0, a bench reading another's output, fault switches in the model, a patch comment claiming more than its run, sentences saying a person did something, notes cited by file name.
+     - minor
+     - The skipped ngspice test now fails when ngspice is missing, the patch comment names the row that catches it, and the sentences and citations are mended; the rest is not built yet.
+     - Pending ``review_r48``.
+   * - D1
+     - The dividers took ``rx_rst``, which the logic holds high until training lowers it, so CK125 never ran and the slice stayed in reset.
+     - blocker
+     - ``rst_n`` resets the dividers, and a retrain raises ``rx_rst`` first.
+     - Case ``reset_retrain``, rows ``divider_after_reset`` and ``divider_in_retrain``.

@@ -62,6 +62,7 @@ The CK250 side finds the coincident edges by sampling a CK125 toggle flop on eve
 In simulation both clocks must rise in the same time step from one process.
 A CK125 made from CK250 by a nonblocking assignment rises one delta later, so its flops take the new values of the CK250 flops and every word moves by four bits.
 
+Both clocks come from the slice's dividers, which ``rst_n`` alone resets, so they run while the logic's reset is released and while ``rx_rst`` holds the deserialisers.
 ``rst_n`` clears every flop at once and is released through a two-flop synchroniser in each domain.
 Each synchroniser drives one stage of leaf flops, one for each block and bit, which also assert with ``rst_n`` and release one edge after the synchroniser, so every flop of a domain is released on the same edge and no reset net reaches more than a few hundred flops.
 Yosys would merge the leaves, because they share their input, so the synthesis script marks them to be kept.
@@ -71,7 +72,7 @@ Training
 --------
 
 Training starts by itself after reset and again on a write of ``CTRL.train_start``.
-A retrain first steps the taps back to the reset taps, holds the deserialisers in reset and then starts from the DLL.
+A retrain raises ``rx_rst`` in its first cycle, steps the taps back to the reset taps and then starts from the DLL, so the deserialisers are held before the DLL reset moves the sampler clocks.
 Every wait has a time-out, and every failure ends in state ``FAIL`` with ``train_fail``, where the taps step back to the reset taps.
 
 #. DLL.

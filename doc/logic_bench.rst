@@ -9,9 +9,15 @@ Running
 -------
 
 ``make -C tb logic`` writes the channel pulses, builds the testbench once and runs ``tb/run_logic.py``, which runs every case in ``tests/cases/logic/`` with up to three at a time and fixed seeds (the model's ``seed`` and ``+verilator+seed+1``).
-It prints every case line, then ``failures = N``, ``cases = N`` and the ``reset_unknowns = N`` line of the Icarus reset test (``make -C rtl reset``).
-It exits non-zero only when something could not run: a build error, a case without its result line, or no ``reset_unknowns`` line.
+It prints every case line, then ``failures = N``, ``cases = N``, the CK125 edge counts of case ``reset_retrain`` (``reset_ck125_edges``, ``retrain_ck125_edges``, each left out when the case did not print it) and the ``reset_unknowns = N`` line of the Icarus reset test (``make -C rtl reset``).
+It exits non-zero only when something could not run: a build error, a netlist whose divider reset it cannot read, a case without its result line, or no ``reset_unknowns`` line.
 Logs of every case go to ``build/logic/cases/``.
+
+The model's dividers are reset as the slice's are.
+``run_logic.py`` reads ``netlist/lane.spice`` and passes ``+divider_reset=rst_n`` when the divider of ``fradq_clock`` and of ``fradq_write`` takes the complement of the slice's ``rst_n`` from an inverter, or ``+divider_reset=rx_rst`` when it takes ``rx_rst`` itself; any other wiring stops the run.
+Every case starts with ``rst_n`` high, pulls it low at 40 ns, so that every flop sees its reset's falling edge (Verilator starts every variable at 0), and releases it at 103.7 ns, 0.3 UI ahead of RCK edge 104.
+The controller side starts on the first CK125 edge after the release.
+A case in which CK125 stops for 2 us after the release fails with ``ck125_after_reset``, the sequencer state and ``rx_rst``, so a divider held in reset ends the run instead of hanging it.
 
 A case file names its base set with ``include = FILE`` and adds its own changes, and later lines override earlier ones.
 The base sets are ``nominal.params`` (the plan's figures, a skew-free bit centred on tap 9), ``slow.params`` (centre moved by -2 taps like the slow corner) and ``fast.params`` (+1.3 taps like the fast corner).
@@ -44,6 +50,10 @@ Cases
      - the three base sets
      - trains from reset, then 2000 words of PRBS7 reads with the checker counting
      - training done without failure, no read bit error, one latency, PRBS_ERR all zero
+   * - ``reset_retrain``
+     - nominal
+     - counts CK125 edges from the release of ``rst_n`` to 1 us after the first one, trains from reset, then retrains through ``CTRL.train_start`` and counts CK125 edges in the retrain's first 1 us
+     - at least 120 edges in each count, both trainings done without failure
    * - ``dll_timeout``
      - eight cells take 1.28 to 1.44 UI over the whole VCTRL range
      - trains from reset
@@ -234,98 +244,38 @@ The tracking attempts note gives the earlier versions of the scan, and the froze
 Results
 -------
 
-Last full run of ``make -C tb logic`` on commit eb30333 (the eye choice with its four-code margin, on the registered logic): 28 of 29 cases passed, ``reset_unknowns`` was 0, and ``track_3_4`` failed with 8 read bit errors, PRBS_ERR 24 on bit 1 alone. The figures in the table below are those of the run on commit 94ab48c, before the margin; the later run's figures of the other cases were not compared with them one by one.
-
-Run on commit 94ab48c (the logic with the eye scan's votes from the PRBS7 reference and the registers that close its timing, model figures):
+Run of ``make -C tb logic`` on the tree that resets the dividers from ``rst_n`` (model figures): 30 of 30 cases passed, and ``reset_unknowns`` was 0.
+Every read case returned its words at the receive latency of five cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - case
-     - result
-     - figures and misses
-   * - ``apb_errors``
-     - PASS
-     - 585 error accesses, every one answered ``pslverr``, error reads all 0, 31 registers unchanged, no ``train_start`` or ``prbs_clear`` pulse
+     - figures
+   * - ``reset_retrain``
+     - 126 CK125 edges after the release, trained in 123.0 us, 125 edges in the retrain's first microsecond, retrained in 122.8 us
+   * - ``train_nominal``, ``train_slow``, ``train_fast``
+     - trained in 123.0, 124.2 and 122.0 us, 2003 words each, no error
    * - ``dll_no_jitter``
-     - PASS
-     - locked, trained in 122.7 us, 503 words, no error
-   * - ``dll_slow_dither``
-     - PASS
-     - ``dll_fail`` and ``train_fail`` from acquisition 1025 cycles into it (time-out 1024), 63 changes of the counter's top bit, ``locked`` never high, stopped at 8.4 us
-   * - ``dll_stuck_early``
-     - PASS
-     - ``dll_fail`` and ``train_fail`` from acquisition 1025 cycles into it (time-out 1024), no change of the counter's top bit, ``locked`` never high, stopped at 8.4 us
-   * - ``dll_stuck_late``
-     - PASS
-     - as ``dll_stuck_early``
-   * - ``dll_timeout``
-     - PASS
-     - ``dll_fail`` and ``train_fail`` at 8.4 us
+     - locked, trained in 122.7 us, master line at 1000.2 ps, 503 words, no error
+   * - ``dll_timeout``, ``dll_stuck_early``, ``dll_stuck_late``, ``dll_slow_dither``
+     - ``dll_fail`` and ``train_fail`` at 8.4 us, from acquisition 1025 cycles into it in the last three (63 changes of the counter's top bit under the slow dither, none when stuck)
    * - ``dll_two_periods``
-     - PASS
-     - line at 1991 ps when the tap-3 check began, ``dll_fail`` and ``train_fail`` 5 cycles into it at 0.5 us, ``locked`` never high
-   * - ``edge_between_taps``
-     - PASS
-     - edge taps held on 4/5 for every bit, 2503 words, no error
-   * - ``gearbox_random``
-     - PASS
-     - gearbox offsets 3 4 2 4 5 5 5 5, data taps spread over five or six taps on every bit, 3003 words, no error
-   * - ``mode_change``
-     - PASS
-     - data taps 8 7 8 8 7 7 7 8 at the trough walked to 9 on every bit, 2416 words, no error
-   * - ``read_write_read``
-     - PASS
-     - taps unchanged across the write, 0 write bit errors, 1006 words, no error
-   * - ``ref_no_lock``
-     - PASS
-     - ``train_fail`` and ``STATUS.ref_fail`` from the scan 129 cycles after it began, at 47.6 us, no scan half run
-   * - ``scan_rank_tie``
-     - PASS
-     - every bit chose +1 with a width of 12 codes and an opening of 6, VREF code 32
-   * - ``scan_wrong_offset``
-     - PASS
-     - no half lost, every bit chose 0, 2003 words, no error
-   * - ``static_edge``
-     - PASS
-     - one data tap a bit after training (10 on seven bits, 9 on bit 2), edge taps held on 4/5, 3003 words, no error
-   * - ``track_3_4``
-     - FAIL (listed miss)
-     - all eight bits crossed 3/4 with the edge pair 0/7, 3003 words, 15 read bit errors, PRBS_ERR 24 on bit 1, 3 on bit 2, 6 on bit 4 and 12 on bit 5 (before the timing registers 9 read bit errors, PRBS_ERR 15 on bit 3 and 12 on bit 5, the two bits that chose +1, tracking attempts note)
-   * - ``train_fast``
-     - PASS
-     - trained in 122.0 us, 2003 words, no error
-   * - ``train_nominal``
-     - PASS
-     - trained in 122.8 us, 2003 words, no error
-   * - ``train_slow``
-     - PASS
-     - trained in 124.4 us, 2003 words, no error
-   * - ``wander_alignment``
-     - PASS
-     - gearbox offset 4 on every bit after all four trainings, 1212 words, no error
-   * - ``write_burst``
-     - PASS
-     - 6 words, 0 write bit errors, ``tx_oe`` high on 15 ``ck250`` edges, 606 words, no error
+     - line at 1991 ps when the tap-3 check began, ``dll_fail`` 5 cycles into it at 0.5 us
+   * - ``zq_open_high``, ``zq_open_low``, ``zq_short_vdd``, ``zq_short_vss``
+     - ``cal_fail``, driver at code 34
+   * - ``read_write_read``, ``write_burst``
+     - taps unchanged across 60 written words, 6 words in the burst with ``tx_oe`` on 15 ``ck250`` edges, no write or read bit error
+   * - ``wander_alignment``, ``mode_change``, ``gearbox_random``, ``track_3_4``, ``edge_between_taps``, ``static_edge``
+     - gearbox offset 4 on every bit after all four trainings, taps walked from the trough to 9, data taps spread over five or six taps, all eight bits across 3/4, edge taps held on 4/5, no error
    * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
-     - PASS
-     - trained in 125.0, 125.3, 125.2 and 125.7 us, 20003 PRBS31 words each, no error
-   * - ``zq_open_high``
-     - PASS
-     - ``cal_fail``, driver at 34 (calibration stopped at code 1)
-   * - ``zq_open_low``
-     - PASS
-     - ``cal_fail``, driver at 34
-   * - ``zq_short_vdd``
-     - PASS
-     - ``cal_fail``, driver at 34 (no flip by code 63)
-   * - ``zq_short_vss``
-     - PASS
-     - ``cal_fail``, driver at 34
+     - trained in 125.5, 125.3, 125.4 and 126.1 us, 20003 PRBS31 words each, no error
+   * - ``scan_wrong_offset``, ``scan_rank_tie``, ``ref_no_lock``
+     - no scan half lost, every bit chose +1 on the tie, ``ref_fail`` 129 cycles into the scan at 47.6 us
+   * - ``apb_errors``
+     - 585 error accesses, every one answered ``pslverr``, 31 registers unchanged
 
-Every read case returned its words at the receive latency of five cycles.
-That run printed ``failures = 1``, ``cases = 29`` and ``reset_unknowns = 0``.
-The eye scan under the running loop added about 23 us to every training.
+The same testbench on the netlist with both dividers reset by ``rx_rst`` fails all 30 cases: CK125 never runs after the release, the sequencer stays in ``RESET`` and ``rx_rst`` stays high, and ``reset_retrain`` prints 0 edges and never reaches its retrain.
 The same testbench built on the logic before the data tap's anchor fails ``static_edge``, with every bit's data tap on 8/9 after training and no read error.
 Built on the logic before the PRBS7 reference (its edge sampler on the scanned code) and the model before the channel merge, it fails all three scan cases: ``scan_wrong_offset`` lost 15 halves, 6 of them at +1, ``scan_rank_tie`` took 0 on every bit, and ``ref_no_lock`` ran the whole scan and failed 9517 cycles into it without ``ref_fail``.
 
@@ -386,6 +336,8 @@ What was not run
 ----------------
 
 - The tracking run at four phases with any other seed, wander amplitude or frequency.
+- A retrain on a netlist whose dividers take ``rx_rst``: training from reset never ends there, so ``reset_retrain`` never reaches its retrain.
+- A release of ``rst_n`` at another phase of RCK, which the model refuses (model note, Clock).
 - Cases with mismatch drawn from a characterised spread; the sets use fixed offsets.
 - The DLL start-up failure cases on the slow and fast sets, and any of them on the transistor DLL, where the detector faults do not exist.
 - APB transfers with ``psel`` dropped between the setup and access phases, or with ``paddr`` or ``pwrite`` changing between them.

@@ -54,6 +54,9 @@ Equations
 Clock.
 RCK edge n lands at n UI plus a Gaussian jitter (clipped at 0.2 UI).
 ``ck250`` rises on edges n = 0 mod 4 and ``ck125`` on n = 0 mod 8, both ``divider_delay_ps`` after the edge, so every other ``ck250`` rising edge coincides with a ``ck125`` rising edge.
+Both dividers are held low while ``divider_rst`` is high, and after its fall they start on the first RCK edge at the pads, which must then be a multiple of 8 (the model stops otherwise).
+The circuit starts on the first ``ck1g`` edge, which lags the pads by the clock receiver, so a release within that lag after a pad edge starts the model one edge early.
+The logic testbench drives ``divider_rst`` from the net that ``netlist/lane.spice`` gives the slice's dividers (logic bench note).
 The delay is taken from the RCK crossing at the pads, as the block bench measures it, and may be up to 3 UI.
 The divided edges are scheduled apart from RCK, and the serialiser, the deserialisers and the testbench count them by the RCK edge n that they follow, not by the last RCK edge.
 

@@ -1,6 +1,7 @@
 // Real-number model of the slice's analog side, eight bits wide, with its channel and memory side.
 `timescale 1ps/1fs
 module fradq_model (
+  input  logic         divider_rst,    // reset of both clock dividers
   output logic         ck125,
   output logic         ck250,
   // DLL
@@ -42,7 +43,7 @@ module fradq_model (
   real    vdd, edge_ramp_ps;
 
   // CLOCKS AND DLL
-  rck_source u_rck (.rck, .ck250, .ck125, .cycle, .edge_ps(cycle_ps), .divided_cycle);
+  rck_source u_rck (.divider_rst, .rck, .ck250, .ck125, .cycle, .edge_ps(cycle_ps), .divided_cycle);
 
   dll u_dll (.rck, .dll_rst, .dll_force_slow, .dll_cp_code, .dll_pd, .dll_pd3, .vctrl, .cell_ps, .line_ps);
 

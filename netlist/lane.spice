@@ -36,7 +36,7 @@ xline ins_out vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddrx 
 
 * CLOCK PATH
 * RCK pads, receiver, buffer, DLL, the clock insertion and one slaved line, and the dividers.
-.subckt fradq_clock rck_t rck_c dll_rst dll_force_slow dll_cp_code3 dll_cp_code2 dll_cp_code1 dll_cp_code0 dll_pd dll_pd3 rx_rst
+.subckt fradq_clock rck_t rck_c dll_rst dll_force_slow dll_cp_code3 dll_cp_code2 dll_cp_code1 dll_cp_code0 dll_pd dll_pd3 rst_n
 + ck1g t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 ck250 ck125 vddrx vddq vss
 xrck rck_t rck_c ck1g vddrx vddq vss fradq_rck
 xdll ck1g dll_rst dll_force_slow dll_cp_code3 dll_cp_code2 dll_cp_code1 dll_cp_code0 dll_pd dll_pd3 vctrl vbp vddrx vss dll
@@ -48,7 +48,13 @@ xload ck1g vctrl vbp vddrx vss fradq_ck1g_load
 xtaps ck1g vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddrx vss fradq_taps
 
 * DIVIDERS
-xckdiv ck1g rx_rst ck250 ck125 vddrx vss ckdiv
+* The dividers leave reset with rst_n, not with rx_rst, because the logic runs on CK125 and CK250
+* and holds rx_rst high until training lowers it. rst_n is released without regard to ck1g. That
+* is safe, because every divider state lies on its cycle and ck125 changes only as ck250 rises, so
+* a flop that misses the first edge moves only the dividers' phase.
+xrst_inv rst_n div_rst vddrx vss inv1
+cw_div_rst div_rst vss 5f $ wire estimate
+xckdiv ck1g div_rst ck250 ck125 vddrx vss ckdiv
 .ends
 
 * DQ PAD AND ITS RECEIVE BLOCKS
@@ -91,11 +97,11 @@ cw_pad dq vss 15f $ wire estimate
 + rx_sel_d8 rx_sel_d9 rx_sel_d10 rx_sel_d11 rx_sel_d12 rx_sel_d13 rx_sel_d14
 + rx_sel_e0 rx_sel_e1 rx_sel_e2 rx_sel_e3 rx_sel_e4 rx_sel_e5 rx_sel_e6 rx_sel_e7
 + rx_sel_e8 rx_sel_e9 rx_sel_e10 rx_sel_e11 rx_sel_e12 rx_sel_e13 rx_sel_e14
-+ rx_rst odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ rst_n rx_rst odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
 + vref_edge_code5 vref_edge_code4 vref_edge_code3 vref_edge_code2 vref_edge_code1 vref_edge_code0
 + rx_data3 rx_data2 rx_data1 rx_data0 rx_edge3 rx_edge2 rx_edge1 rx_edge0
 + ck250 ck125 vddrx vddtx vddq vss
-xclock rck_t rck_c dll_rst dll_force_slow dll_cp_code3 dll_cp_code2 dll_cp_code1 dll_cp_code0 dll_pd dll_pd3 rx_rst
+xclock rck_t rck_c dll_rst dll_force_slow dll_cp_code3 dll_cp_code2 dll_cp_code1 dll_cp_code0 dll_pd dll_pd3 rst_n
 + ck1g t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 ck250 ck125 vddrx vddq vss fradq_clock
 xdq dq odt_en vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
 + vref_edge_code5 vref_edge_code4 vref_edge_code3 vref_edge_code2 vref_edge_code1 vref_edge_code0
@@ -121,7 +127,7 @@ xdeser_e q_e sck_d ck250 rx_rst rx_edge0 rx_edge1 rx_edge2 rx_edge3 vddrx vss de
 * The serialiser and driver with every receive-side load on the pad. The samplers' clocks are
 * held low and the termination is off, as in a write. VCTRL of the ck1g loads is held by the
 * DLL's own filter capacitor. Both VREF decoders take the write's one code.
-.subckt fradq_write dq rck_t rck_c rx_rst
+.subckt fradq_write dq rck_t rck_c rst_n rx_rst
 + tx_data3 tx_data2 tx_data1 tx_data0 tx_oe drv_pd_code5 drv_pd_code4 drv_pd_code3 drv_pd_code2 drv_pd_code1 drv_pd_code0
 + drv_pu_code5 drv_pu_code4 drv_pu_code3 drv_pu_code2 drv_pu_code1 drv_pu_code0
 + vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 ck1g ck250 ck125 vddrx vddtx vddq vss
@@ -131,7 +137,9 @@ xmaster ck1g master_out master_tap vctrl vbp vddrx vss dlycell
 xins ck1g ins_out ins_tap vctrl vbp vddrx vss dlycell
 xbias vctrl vbp vddrx vss dllbias
 xfilter vctrl vss dllcap
-xckdiv ck1g rx_rst ck250 ck125 vddrx vss ckdiv
+xrst_inv rst_n div_rst vddrx vss inv1
+cw_div_rst div_rst vss 5f $ wire estimate
+xckdiv ck1g div_rst ck250 ck125 vddrx vss ckdiv
 
 * SERIALISER
 xser ck1g ck250 tx_data0 tx_data1 tx_data2 tx_data3 rx_rst tx_ser vddtx vss ser4

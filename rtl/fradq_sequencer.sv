@@ -285,6 +285,8 @@ module fradq_sequencer (
       else if (state != S_DONE && state != S_FAIL && train_cycles != 24'hFF_FFFF)
         train_cycles <= train_cycles + 24'd1;
 
+      // A retrain holds the deserialisers from its first cycle, so they are in reset before the
+      // DLL reset moves the sampler clocks.
       if (next == S_RETURN) begin
         locked     <= 1'b0;
         dll_fail   <= 1'b0;
@@ -292,8 +294,8 @@ module fradq_sequencer (
         train_fail <= 1'b0;
         ref_fail   <= 1'b0;
         odt_on     <= 1'b0;
+        rx_rst     <= 1'b1;
       end
-      if (state == S_RETURN && next == S_DLL_RESET) rx_rst <= 1'b1;
     end
 
   // EYE SCAN

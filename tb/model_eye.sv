@@ -7,7 +7,7 @@ module model_eye;
   localparam int EYE_CYCLES = 127 * 16;    // sixteen PRBS7 periods a tap
 
   logic         ck125, ck250, dll_pd, dll_pd3, zq_cmp;
-  logic         dll_rst = 1, dll_force_slow = 0, rx_rst = 1, odt_en = 1, tx_oe = 0, zq_en = 0;
+  logic         divider_rst = 1, dll_rst = 1, dll_force_slow = 0, rx_rst = 1, odt_en = 1, tx_oe = 0, zq_en = 0;
   logic [3:0]   dll_cp_code = 4'd1;
   logic [119:0] rx_sel_d, rx_sel_e;
   logic [5:0]   vref_code = 6'd32, vref_edge_code = 6'd32, drv_pd_code = 6'd34, drv_pu_code = 6'd34, zq_code = 6'd0;
@@ -15,6 +15,9 @@ module model_eye;
   logic [1:0]   mem_train = 2'd1;
 
   fradq_model u_model (.*);
+
+  // The dividers leave reset ahead of RCK edge 8, on the model's divider phase.
+  initial #7.7ns divider_rst = 0;
 
   real mux_ps, aperture_ps;
   initial begin

@@ -6,6 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 RESULT = re.compile(r"^CASE (\S+) (PASS|FAIL)\b(.*)$")
+NETLIST = Path(__file__).resolve().parents[1] / "netlist/lane.spice"
+# CK125 edges in the first microsecond after reset and after a retrain starts
+RESET_CASE = "reset_retrain"
+RESET_FIGURES = {"ck125_after_reset": "reset_ck125_edges", "ck125_in_retrain": "retrain_ck125_edges"}
 
 # SETTINGS OF THE BLOCK RUN
 # Neighbours alternate between -0.25 and +0.25 UI, so every victim's aggressors run 0.5 UI from it.
@@ -95,9 +99,94 @@ def is_case(path):
     return any(line.startswith("include") for line in path.read_text().splitlines())
 
 
-def run_case(binary, params, name):
-    command = [str(binary), f"+params={params}", f"+case={name}", "+verilator+seed+1",
-               "+verilator+error+limit+1000000"]
+# DIVIDER RESET
+# The testbench connects the model's dividers as the netlist connects the slice's.
+DIVIDER_LEVELS = ("fradq_clock", "fradq_write")
+DIVIDER_RESETS = {("rst_n", True): "rst_n", ("rx_rst", False): "rx_rst"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def spice_cards(text):
+    """The cards of a SPICE text as word lists, continuations joined and comments dropped."""
+    cards = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise NetlistError("a continuation line comes before any card")
+            cards[-1] += line[1:].split()
+        else:
+            cards.append(line.split())
+    return cards
+
+
+def subcircuits(text):
+    """Each subcircuit's ports and instance cards."""
+    found, current = {}, None
+    for card in spice_cards(text):
+        word = card[0].lower()
+        if word == ".subckt":
+            current = card[1]
+            found[current] = {"ports": card[2:], "instances": []}
+        elif word == ".ends":
+            current = None
+        elif current is not None and word.startswith("x"):
+            found[current]["instances"].append(card)
+    return found
+
+
+def divider_reset(text):
+    """The slice port that holds the clock dividers in reset, as the testbench names it: 'rx_rst' where
+    each divider takes that port, 'rst_n' where it takes that port's complement from an inverter."""
+    levels = subcircuits(text)
+    named = set()
+    for level in DIVIDER_LEVELS:
+        if level not in levels:
+            raise NetlistError(f"no subcircuit {level}")
+        ports, instances = levels[level]["ports"], levels[level]["instances"]
+        dividers = [card for card in instances if card[-1] == "ckdiv"]
+        if len(dividers) != 1 or len(dividers[0]) != 8:
+            raise NetlistError(f"{level} holds {len(dividers)} ckdiv instances, not one of six nodes")
+        net = dividers[0][2]
+        if net in ports:
+            port, inverted = net, False
+        else:
+            drivers = [card for card in instances if card[-1] == "inv1" and len(card) == 6 and card[2] == net]
+            if len(drivers) != 1 or drivers[0][1] not in ports:
+                raise NetlistError(f"the divider's reset {net} in {level} is neither a port nor a port's complement")
+            port, inverted = drivers[0][1], True
+        if (port, inverted) not in DIVIDER_RESETS:
+            shown = f"the complement of {port}" if inverted else port
+            raise NetlistError(f"the divider in {level} is reset by {shown}, which the testbench cannot connect")
+        for parent, contents in levels.items():
+            for card in contents["instances"]:
+                if card[-1] == level and (card[1 + ports.index(port)] != port or port not in contents["ports"]):
+                    raise NetlistError(f"{parent} does not pass its own {port} to {level}")
+        named.add(DIVIDER_RESETS[(port, inverted)])
+    if len(named) != 1:
+        raise NetlistError(f"the dividers take different resets: {', '.join(sorted(named))}")
+    return named.pop()
+
+
+def reset_figures(text):
+    """The CK125 edge counts that the reset case's result line gives ahead of its notes."""
+    figures = text.split("|", 1)[0]
+    found = {}
+    for figure, printed in RESET_FIGURES.items():
+        match = re.search(rf"(?:^|\s){figure}=(\d+)(?=\s|$)", figures)
+        if match:
+            found[printed] = int(match.group(1))
+    return found
+
+
+def run_case(binary, params, name, divider):
+    command = [str(binary), f"+params={params}", f"+case={name}", f"+divider_reset={divider}",
+               "+verilator+seed+1", "+verilator+error+limit+1000000"]
     done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
     results = [m for m in (RESULT.match(line) for line in output.splitlines()) if m]
@@ -171,7 +260,7 @@ def run_lane(args):
     flat = flat_set(args, args.lane, LANE_SETTINGS, "lane")
     if flat is None:
         return 2
-    name, code, results, errors, output = run_case(args.binary, flat, "lane")
+    name, code, results, errors, output = run_case(args.binary, flat, "lane", args.divider)
     (args.work / "lane.log").write_text(output)
     if len(results) != 1 or results[0].group(2) != "PASS" or errors:
         first = results[0].group(0) if results else f"no result line (exit {code})"
@@ -236,7 +325,7 @@ def block_phase(args, phase):
     flat = flat_set(args, args.blocks, BLOCK_SETTINGS | {"wander_phase_deg": phase}, f"blocks_{phase}")
     if flat is None:
         return {}, False, "no parameter set"
-    name, code, results, errors, output = run_case(args.binary, flat, "blocks")
+    name, code, results, errors, output = run_case(args.binary, flat, "blocks", args.divider)
     log = args.work / f"blocks_{phase}.log"
     log.write_text(output)
     return phase_outcome(output, results, errors, code, log)
@@ -308,6 +397,11 @@ def main():
     parser.add_argument("--work", type=Path, required=True)
     parser.add_argument("--jobs", type=int, default=3, help="cases, or wander phases of --blocks, run at once")
     args = parser.parse_args()
+    try:
+        args.divider = divider_reset(NETLIST.read_text())
+    except (OSError, NetlistError) as error:
+        print(f"{NETLIST}: {error}", file=sys.stderr)
+        return 2
 
     if args.blocks:
         return run_blocks(args)
@@ -342,7 +436,7 @@ def main():
         jobs.append((flat, path.stem))
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        outcomes = list(pool.map(lambda job: run_case(args.binary, *job), jobs))
+        outcomes = list(pool.map(lambda job: run_case(args.binary, *job, args.divider), jobs))
 
     failures, broken = [], []
     for name, code, results, errors, output in outcomes:
@@ -363,6 +457,10 @@ def main():
 
     print(f"failures = {len(failures)}")
     print(f"cases = {len(outcomes)}")
+    for name, code, results, errors, output in outcomes:
+        if name == RESET_CASE and len(results) == 1:
+            for printed, value in reset_figures(results[0].group(3)).items():
+                print(f"{printed} = {value}")
     if failures:
         print("failed: " + ", ".join(failures))
     sys.stdout.flush()

@@ -8,6 +8,9 @@ module tb_fradq;
   localparam int WRITE_LATENCY = 16;       // UI from the start of the wr_en cycle to the launch of bits 0 to 3
   localparam int WRITE_PREAMBLE = 1;       // CK250 cycles of tx_oe before a write word's first half
   localparam int WRITE_POSTAMBLE = 2;      // and after its second half
+  localparam real RESET_ASSERT_PS = 40e3;
+  localparam real RESET_RELEASE_PS = 103.7e3;  // rst_n rises 0.3 UI ahead of RCK edge 104
+  localparam real CK125_WINDOW_PS = 1e6;       // window of the CK125 edge counts
 
   // CONTRACT SIGNALS
   logic                 ck125, ck250, rst_n;
@@ -25,11 +28,12 @@ module tb_fradq;
   logic [5:0]           vref_code, vref_edge_code, drv_pd_code, drv_pu_code, zq_code;
   logic [BITS*4-1:0]    rx_data, rx_edge, tx_data;
   logic                 locked, dll_fail, cal_fail, train_fail, train_done;
+  logic                 divider_rst;
 
   fradq_logic #(.BITS(BITS)) u_logic (.*);
 
   fradq_model u_model (
-    .ck125, .ck250, .dll_rst, .dll_force_slow, .dll_cp_code, .dll_pd, .dll_pd3,
+    .divider_rst, .ck125, .ck250, .dll_rst, .dll_force_slow, .dll_cp_code, .dll_pd, .dll_pd3,
     .rx_sel_d, .rx_sel_e, .rx_rst, .odt_en, .vref_code, .vref_edge_code, .rx_data, .rx_edge,
     .tx_data, .tx_oe, .drv_pd_code, .drv_pu_code, .zq_en, .zq_code, .zq_cmp, .mem_train
   );
@@ -50,6 +54,41 @@ module tb_fradq;
              notes.len() > 0 ? " | " : "", notes);
     $finish;
   endtask
+
+  // DIVIDER RESET
+  // The model's dividers take the reset that netlist/lane.spice gives the slice's divider, which
+  // run_logic.py reads from the netlist: rst_n, or the logic's own rx_rst.
+  string divider_reset;
+  bit    divider_on_rx_rst;
+
+  assign divider_rst = divider_on_rx_rst ? rx_rst : !rst_n;
+
+  // CK125 WATCHDOG
+  // Every wait of the cases counts CK125 edges, so a divider held in reset would hang the run.
+  int  ck125_edges, edges_at_release;
+  real last_ck125_ps;
+  bit  released;
+
+  initial begin
+    ck125_edges = 0;
+    edges_at_release = 0;
+    last_ck125_ps = 0;
+    released = 0;
+  end
+
+  always @(posedge ck125) begin
+    ck125_edges++;
+    last_ck125_ps = $realtime;
+  end
+
+  initial forever begin
+    #(CK125_WINDOW_PS);
+    if (released && $realtime - last_ck125_ps > 2 * CK125_WINDOW_PS) begin
+      miss($sformatf("no CK125 edge for %0.1f us", 2e-6 * CK125_WINDOW_PS));
+      finish_case($sformatf("ck125_after_reset=%0d state=%0d rx_rst=%b", ck125_edges - edges_at_release,
+                            u_logic.state, rx_rst));
+    end
+  end
 
   // APB
   task automatic apb_write(logic [7:0] address, logic [31:0] value);
@@ -588,7 +627,7 @@ module tb_fradq;
   // CASES
   initial begin
     logic [31:0] value;
-    rst_n = 0;
+    rst_n = 1;
     psel = 0; penable = 0; pwrite = 0; paddr = 0; pwdata = 0;
     rd_en = 0; wr_en = 0; wr_data = 0;
     misses = 0;
@@ -598,12 +637,58 @@ module tb_fradq;
       $display("CASE none FAIL no +case given");
       $finish;
     end
-    #100ns;
-    @(posedge ck125);
+    if (!$value$plusargs("divider_reset=%s", divider_reset)) divider_reset = "";
+    divider_on_rx_rst = divider_reset == "rx_rst";
+    if (divider_reset != "rx_rst" && divider_reset != "rst_n") begin
+      $display("CASE %s FAIL no +divider_reset=rst_n or +divider_reset=rx_rst given", case_name);
+      $finish;
+    end
+
+    // RESET
+    // rst_n is high at power-up and falls at RESET_ASSERT_PS, so that every flop sees its reset's
+    // falling edge, the rise counter of dll_pd among them. Verilator starts every variable at 0,
+    // and a reset that is low from the start gives no edge. rst_n rises at a fixed time, because
+    // CK125 may stop during the reset.
+    #(RESET_ASSERT_PS) rst_n = 0;
+    #(RESET_RELEASE_PS - RESET_ASSERT_PS);
     rst_n = 1;
+    released = 1;
+    edges_at_release = ck125_edges;
+
+    // The controller side starts on the first CK125 edge after the release.
+    @(posedge ck125);
     reset_release_ps = $realtime;
 
-    if (case_name.substr(0, 5) == "train_") begin
+    // The dividers must run from the release of rst_n and through a retrain, during which the
+    // sequencer holds rx_rst high again.
+    if (case_name == "reset_retrain") begin
+      int    after_reset, in_retrain;
+      string figures;
+      #(CK125_WINDOW_PS);
+      after_reset = ck125_edges - edges_at_release;
+      figures = $sformatf("ck125_after_reset=%0d", after_reset);
+      if (after_reset < 120) miss($sformatf("%0d CK125 edges in the first us after reset", after_reset));
+      wait_training(400);
+      figures = {figures, $sformatf(" trained=%0d train_us=%0.1f", train_done && !train_fail, train_us)};
+      if (!train_done || train_fail) miss("training did not finish");
+      else begin
+        in_retrain = ck125_edges;
+        fork
+          retrain(400);
+          begin
+            #(CK125_WINDOW_PS);
+            in_retrain = ck125_edges - in_retrain;
+          end
+        join
+        if (in_retrain < 120) miss($sformatf("%0d CK125 edges in the first us of the retrain", in_retrain));
+        if (!train_done || train_fail) miss("the retrain did not finish");
+        figures = {figures, $sformatf(" ck125_in_retrain=%0d retrained=%0d retrain_us=%0.1f", in_retrain,
+                                      train_done && !train_fail, train_us)};
+      end
+      finish_case(figures);
+    end
+
+    else if (case_name.substr(0, 5) == "train_") begin
       wait_training(400);
       if (!train_done || train_fail) miss("training did not finish");
       else begin

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -63,7 +62,6 @@ def test_falling_frequencies_raise(tmp_path):
         measure.read_complex(path, 1)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_error_raises(tmp_path):
     deck = "broken\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nwrdata out.txt v(nowhere)\nquit\n.endc\n.end\n"
     with pytest.raises(MeasureError):

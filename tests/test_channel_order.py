@@ -15,8 +15,9 @@ PHASE = "90"
 
 def block_case(flat, *plusargs):
     """Printed lines of the block run's case, less the simulator's own report."""
-    command = [str(BUILD / "bench" / "tb_fradq"), f"+params={flat}", "+case=blocks", "+verilator+seed+1",
-               *plusargs]
+    divider = rl.divider_reset(rl.NETLIST.read_text())
+    command = [str(BUILD / "bench" / "tb_fradq"), f"+params={flat}", "+case=blocks", f"+divider_reset={divider}",
+               "+verilator+seed+1", *plusargs]
     done = subprocess.run(command, capture_output=True, text=True)
     lines = [line for line in (done.stdout + done.stderr).splitlines() if not line.startswith("- ")]
     return done.returncode, lines

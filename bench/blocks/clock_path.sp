@@ -32,9 +32,15 @@ xload ck1g vctrl vbp vddrx 0 fradq_ck1g_load
 xtaps ck1g vctrl vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddrx 0 fradq_taps
 
 * DIVIDERS
+* The dividers take their reset from rst_n through the slice's inverter and the deserialisers from
+* rx_rst, as in fradq_clock and fradq_read. Both are released at 3 ns.
+vrst_n rst_n_src 0 pwl(0 0 3n 0 3.04n {vdd})
+rrst_n rst_n_src rst_n 200
+xrst_inv rst_n div_rst vddrx 0 inv1
+cw_div_rst div_rst 0 5f $ wire estimate
+xckdiv ck1g div_rst ck250 ck125 vddrx 0 ckdiv
 vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.04n 0)
 rrst rst_src rx_rst 200
-xckdiv ck1g rx_rst ck250 ck125 vddrx 0 ckdiv
 xload250 ck250 load250 vddrx 0 inv4
 xload125 ck125 load125 vddrx 0 inv4
 

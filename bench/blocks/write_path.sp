@@ -32,9 +32,15 @@ xmaster ck1g master_out master_tap vctrl vbp vddrx 0 dlycell
 xins ck1g ins_out ins_tap vctrl vbp vddrx 0 dlycell
 
 * DIVIDERS
+* The dividers take their reset from rst_n through the slice's inverter and the serialiser from
+* rx_rst, as in fradq_write. Both are released together.
+vrst_n rst_n_src 0 pwl(0 0 @RELEASE@ 0 @RELEASE_END@ {vdd})
+rrst_n rst_n_src rst_n 200
+xrst_inv rst_n div_rst vddrx 0 inv1
+cw_div_rst div_rst 0 5f $ wire estimate
+xckdiv ck1g div_rst ck250 ck125 vddrx 0 ckdiv
 vrst rst_src 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 rrst rst_src rx_rst 200
-xckdiv ck1g rx_rst ck250 ck125 vddrx 0 ckdiv
 xload250 ck250 load250 vdd_bench 0 inv4
 xload125 ck125 load125 vdd_bench 0 inv4
 

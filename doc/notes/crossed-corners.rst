@@ -105,7 +105,7 @@ every corner, locked or crossed, and is already on the pending list.
 
 ``slicer_offset`` is a stretch row on mean plus three sigma over ten mismatch samples. These runs
 had no mismatch, so they give only the nominal offset, which stays within 0.5 mV of the locked
-corners. ``deser`` and ``dffq`` carry no row, and we judged them by their word errors and by the
+corners. ``deser`` and ``dffq`` carry no row, and their outcome here is their word errors and the
 retime margins against the setup time of ``dffq``.
 
 DLL

@@ -177,7 +177,7 @@ deck starts a few millivolts away from its own lock point and relocks in trackin
 are still those of a locked line.
 
 The ten mismatch samples at tt (seeds 1 to 10) were run with the split bench and the floor, two
-at a time by hand with the headers that signoff writes for them. Every sample locked, and the
+at a time, outside signoff, with the headers that signoff writes for them. Every sample locked, and the
 slaved steps came out at 117.7 to 133.1 ps. The note on the DLL control-voltage floor gives the
 floor figures of these samples.
 

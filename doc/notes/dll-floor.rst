@@ -183,7 +183,7 @@ Mismatch
 --------
 
 We ran bench ``dll`` on ten mismatch samples at tt (seeds 1 to 10, the sample headers that signoff
-writes, two samples at a time by hand), with the final replica. Every sample locked, with
+writes, two samples at a time outside signoff), with the final replica. Every sample locked, with
 ``pd3_lock`` = 0, the duty cycle at 48.0 to 49.6% and the slaved steps at 117.7 to 133.1 ps. The
 floor came out at 0.772 to 0.816 V (mean 0.799 V, standard deviation 14 mV), at least 51 mV
 below the sample's own lock point. The master line passed a clock at the floor in all ten

@@ -46,8 +46,9 @@ zero at the first time point and, through the bias capacitor to the receive supp
 bias 1.8 V above its value; the line then passes no clock for some 25 ns. With everything started,
 RCK's first edge comes at 0.5 ns, the master line runs from 2.3 ns and ``sck_d`` from 4.4 ns at tt.
 
-- The pump leaves code 0 at 6 ns, and the deserialisers and dividers leave reset at 9 ns at the
-  reset taps, after a steady ``sck_d`` over the four UI before (lane release note).
+- The dividers leave reset at 4.5 ns, half a UI ahead of a ``ck1g`` edge. The pump leaves code 0
+  at 6 ns, and the deserialisers leave reset at 9 ns at the reset taps, after a steady ``sck_d``
+  over the four UI before (lane release note).
 - From 15 ns both muxes step one tap at a time to the logic's taps (make, the break 4.5 ns later,
   the next make 8 ns after the last).
 - From 14 ns after the last break, 16 words are compared bit by bit at the model's word latency and

@@ -41,8 +41,8 @@ Settled start
 
 Since the read deck starts from its settled state (lane-cost note), the master line, the slaved
 line and both muxes run within 4 ns of the first RCK edge at 0.5 ns, and ``sck_d`` runs steadily
-from about 4.4 ns at tt. The deserialisers and dividers are now released at 9 ns and the steps
-start at 15 ns, and the check of a steady clock over the four UI before the release stands as
+from about 4.4 ns at tt. The deserialisers are released at 9 ns, the dividers at 4.5 ns, and the
+steps start at 15 ns, and the check of a steady clock over the four UI before the release stands as
 before. In the pre-run at three corners every word matched the latency that the model gave, so
 the release was taken on the same ``sck`` edge as in the model; at tt the internal nodes show it
 on the first falling edge after the launch (deserialiser model note).

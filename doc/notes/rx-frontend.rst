@@ -34,7 +34,7 @@ that place VREF between 0.55 and 0.85 VDD. We did not cover 0.5 VDD because 6 bi
 0.35 VDD would give 10.5 mV steps at 1.89 V. A two-level 8 by 8 selector of native nMOS
 switches behind one-hot predecoders connects the chosen tap to ``vref`` with a source
 impedance of at most 7.3 kohm. The ladder draws 177 uW at the typical corner (the energy
-budget allows about 0.2 mW). The design, its bench and its figures are in ``vref-decoder``.
+budget allows about 0.2 mW). The design, its bench and its figures are in the VREF ladder and decoder note.
 
 VREF filter
 -----------

@@ -73,7 +73,7 @@ The decoder is a two-level 8 by 8 selector.
 
 Only 9 of the 72 switches are on at any code, which keeps both the capacitance that the
 switches hang on the ladder and the charge they inject at a code step small (see
-``vref-tree-settling``). The switches are native devices because VREF sits between 0.55 and
+the VREF tree settling note). The switches are native devices because VREF sits between 0.55 and
 0.85 VDD, where both plain 1.8 V devices are weak. We ran a one-device operating-point deck
 with 10 mV across each candidate (W 1 um, gate at VDD for the nMOS and at VSS for the pMOS):
 
@@ -258,7 +258,7 @@ Open points
   start VREF at its code's value, so only single steps need to be fast.
 * The nominal slicer offset moved from -1.5 mV to -2.8 mV at tt, and from -0.1 mV to -2.5 mV
   at ff_cold, because the sampler's own kick is larger on the smaller capacitor at the moment
-  of decision. The ten-sample mismatch run at tt is in ``rx-frontend``.
+  of decision. The ten-sample mismatch run at tt is in the read front end note.
 * A start that sets only the ladder taps and the filtered VREF leaves the decoder's group nodes
   and predecoder lines at 0 V, and the filter empties into them. With one decoder, in a copy of
   this bench at tt, VREF was 0.8 mV low at 20 ns; with two decoders in the read deck it was 26 mV

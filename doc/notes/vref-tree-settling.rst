@@ -33,4 +33,4 @@ in series. The top and bottom resistors were redrawn as narrow strips (W 1.41 um
 removes nearly all of their capacitance and keeps their ratio to the unit chain. Wider
 switches than the chosen 3 um and 6 um lowered the impedance further but slowed the single
 step at ss_hot, because of their added charge. The design and its figures are in
-``vref-decoder``.
+the VREF ladder and decoder note.

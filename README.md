@@ -86,7 +86,7 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
 The model's tracking run scans the eye on a PRBS31 of each lane's own seed under the running edge loop, which votes through the scan from a PRBS31 reference while the edge sampler keeps its own VREF code (design review R35 and R36), and sets the common VREF at the mean of the bits' range centres, on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, the thinnest eye of the three, with 1 and 9 errors at 0 and 90 degrees (pending `tracking_errors`, tracking attempts note). The read decks run without device bypass, which had left both VREFs up to 4 mV above their codes' values (read deck bypass note).
-The full-range VREF step misses its 15 ns (vref-decoder note, pending).
+The full-range VREF step misses its 15 ns (VREF ladder and decoder note, pending).
 The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
 
 In that run `.ci/run` took 3374 s (56 minutes) on eight cores with nothing else running: the spec check 2353 s and the faults check 611 s, so `signoff run signoff/fradq.toml` took 49.4 minutes, under the 60 minutes that it must stay under (lane-cost note); the logic's timing check and the tests took the rest. Bench lane and bench blocks share one set of block runs a corner (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
