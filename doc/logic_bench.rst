@@ -244,7 +244,7 @@ The tracking attempts note gives the earlier versions of the scan, and the froze
 Results
 -------
 
-Run of ``make -C tb logic`` on the tree that resets the dividers from ``rst_n`` (model figures): 30 of 30 cases passed, and ``reset_unknowns`` was 0.
+Bench ``logic`` in the CI run of commit eb8bee9 (model figures): 30 of 30 cases passed, and ``reset_unknowns`` was 0.
 Every read case returned its words at the receive latency of five cycles.
 
 .. list-table::
@@ -312,7 +312,7 @@ A planted bug, ``tests/faults/logic_votes_in_writes.patch``, lets tracking take 
 Applied to a copy of the tree with the write preamble and postamble, it fails ``read_write_read`` alone (``failures = 1``, ``cases = 16``).
 The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 8, and 13 read bit errors followed.
 ``write_burst`` passes with it, because that case reads in static mode.
-In the faults check of the CI run of commit 25a800c it failed ``read_write_read`` alone of the 29 cases: the data taps moved from 9 9 9 9 8 9 9 9 to 6 11 9 7 8 9 9 9 across the write, and 1 read bit error followed.
+In the faults check of the CI run of commit eb8bee9 it failed ``read_write_read`` alone of the 30 cases: the data taps moved from 9 9 9 9 8 9 9 9 to 6 11 9 7 8 9 9 9 across the write, and 1 read bit error followed.
 
 Three more bugs were planted in copies of the tree, not kept, and each built testbench ran the cases named below alone.
 

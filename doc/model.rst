@@ -20,7 +20,7 @@ Blocks
    * - ``fradq_params.sv``
      - parameter reader, assertion count, seeded random sources, table interpolation
    * - ``rck_source.sv``
-     - RCK at the pad with random jitter, dividers for ``ck250`` and ``ck125``
+     - RCK at the pad with random jitter, dividers for ``ck250`` and ``ck125`` held by ``divider_rst``
    * - ``dll.sv``
      - bang-bang detector, tap-3 detector, pump and filter, cell delay against VCTRL
    * - ``delay_line.sv``
