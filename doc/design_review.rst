@@ -306,7 +306,7 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
      - The skipped ngspice test now fails when ngspice is missing, the patch comment names the row that catches it, and the sentences and citations are mended; the rest is not built yet.
      - Pending ``review_r48``.
    * - D1
-     - The dividers took ``rx_rst``, which the logic holds high until training lowers it, so CK125 never ran and the slice stayed in reset.
+     - The dividers took ``rx_rst``, which the logic holds high until training lowers it, so CK125 never ran.
      - blocker
      - ``rst_n`` resets the dividers, and a retrain raises ``rx_rst`` first.
      - Case ``reset_retrain``, rows ``divider_after_reset`` and ``divider_in_retrain``.
