@@ -108,6 +108,8 @@ def block_figures(measured):
         "pump_down_ua": measured["pump"]["down_ua"],
         "pump_boost_ua": measured["pump"]["boost_ua"],
         "filter_pf": measured["pump"]["filter_pf"],
+        "dll_dither_rck": measured["dither"]["spacing_rck"],
+        "dll_latency_rck": measured["dither"]["latency_rck"],
         "slicer_offset_mv": measured["slicer"]["offset_mv"],
         **offset_figures(measured["offsets"]),
         "sampler_noise_mv": measured["noise"]["noise_mv"],

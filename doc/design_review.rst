@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any design work, from those two documents alone, by reading and arithmetic.
 A second reading of the plan added cases S1 to S3.
 Four later rounds read the landed work: the first lane (R10 to R23), the lane at three corners with the logic and the model (R24 to R34), tracking under wander on the landed footing (R35 to R38), and the edge VREF, the registered logic and the last tracking miss (R39 to R48).
-D1 was found in the project's own runs.
+D1 and D2 were found in the project's own runs.
 Each finding below has its failing case, its severity, the fix and the test or run that covers it.
 A finding whose part is not built yet names its row in ``signoff/pending``.
 
@@ -303,10 +303,15 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R48
      - Rules the tree broke: a skipped test, an unmeasured step printed as 0, a bench reading another's output, fault switches in the model, a patch comment claiming more than its run, sentences saying a person did something, notes cited by file name.
      - minor
-     - The skipped ngspice test now fails when ngspice is missing, the patch comment names the row that catches it, and the sentences and citations are mended; the rest is not built yet.
+     - The skipped ngspice test now fails when ngspice is missing, the patch comment names the row that catches it, the DLL detector fault sits in the testbench, and the sentences and citations are mended; the rest is not built yet.
      - Pending ``review_r48``.
    * - D1
      - The dividers took ``rx_rst``, which the logic holds high until training lowers it, so CK125 never ran.
      - blocker
      - ``rst_n`` resets the dividers, and a retrain raises ``rx_rst`` first.
      - Case ``reset_retrain``, rows ``divider_after_reset`` and ``divider_in_retrain``.
+   * - D2
+     - The reset lock window accepted dithers to 8.25 RCK cycles; at ss_hot the transistor loop's is 11, so the logic never locked.
+     - blocker
+     - ``lock_window`` resets to 128; the model takes the loop's latency.
+     - Rows ``dll_logic_lock``, ``dll_dither_margin`` (bench ``dll``).

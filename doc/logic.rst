@@ -110,8 +110,8 @@ It runs again in the eye scan, so that every offset is judged at the sampling in
 Lock detector
 ~~~~~~~~~~~~~
 
-A bang-bang loop at lock dithers between early and late with a period of a few RCK cycles, and without RCK jitter it alternates on every cycle.
-A CK125 sample of ``dll_pd`` falls on the same RCK phase every time, so such a dither can read constant at CK125 and show no reversal at all.
+A bang-bang loop at lock dithers between early and late with a period set by its latency from the detector through the pump, the bias and the line.
+Without RCK jitter the dither is steady, and when its period divides into the CK125 period a CK125 sample of ``dll_pd`` falls on the same phase every time, so it can read constant at CK125 and show no reversal at all.
 The reversals are therefore counted in the detector's own domain.
 
 ``fradq_pd_counter`` is a 4-bit ripple counter clocked by the rising edges of ``dll_pd``, that is by every late-to-early reversal, and reset asynchronously by ``rst_n``.
@@ -120,9 +120,12 @@ The sequencer counts the changes of that bit during acquisition and ends it at `
 ``dll_pd`` comes from a flip-flop clocked by RCK, so it rises at most once every two RCK cycles and the top bit holds for at least 16 RCK cycles, two CK125 cycles.
 Every change is therefore sampled, whatever the dither period, including the period of two RCK cycles seen without jitter.
 
-The counter's phase at the start of acquisition is arbitrary, so the first change can follow a single rise.
-With the reset values (4 changes, ``lock_window`` = 32) a steady dither with a period of up to 8 RCK cycles gives at least 4 changes in every window, so acquisition ends by the end of the first full window.
-A slower dither needs a longer window, and otherwise the acquisition ends at its time-out with ``dll_fail``.
+Whatever the counter's phase at the start of acquisition, ``lock_reversals`` changes take at most 8 x ``lock_reversals`` rises.
+A window of ``lock_window`` + 1 cycles, 8 (``lock_window`` + 1) RCK cycles, therefore ends acquisition for every steady dither with a period of up to (``lock_window`` + 1) / ``lock_reversals`` RCK cycles.
+With the reset values (4 changes, ``lock_window`` = 128) that is 32.25 RCK cycles.
+Bench ``dll`` runs this logic on the transistor DLL from reset and prints the detector's rise spacing in acquisition at each corner (README, results); row ``dll_dither_margin`` requires the reset window to accept at least twice the slowest spacing.
+A loop that still slews gives no rise, so a long window does not end acquisition early, and a fast dither still ends it after its 8 x ``lock_reversals`` rises.
+A slower steady dither can end the acquisition at its time-out with ``dll_fail``.
 The counter is released from reset without regard to ``dll_pd``, which can cost one count and does no harm, because only changes of the top bit are used.
 
 Duration by design, in CK125 cycles of 8 ns:

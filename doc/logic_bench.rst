@@ -91,7 +91,7 @@ Cases
      - tracking mode, 3000 words of reads
      - no read bit error at the receive latency, every data tap spread over at least three tap steps
    * - ``dll_no_jitter``
-     - nominal, no RCK jitter
+     - nominal, no RCK jitter, loop latency 3 (a steady dither of 8 RCK cycles, the CK125 period)
      - trains from reset, then 500 words of reads
      - ``locked`` set, training done, no read bit error
    * - ``dll_stuck_early``, ``dll_stuck_late``
@@ -99,7 +99,7 @@ Cases
      - trains from reset
      - ``dll_fail`` and ``train_fail`` set from acquisition, between its time-out (``dll_timeout`` x 64 cycles as DLL_CFG reads) and 3 cycles later, ``locked`` never high, no ZQ calibration, the rise counter's top bit changed at most once
    * - ``dll_slow_dither``
-     - nominal, the detector a square wave of 16 RCK cycles from the end of the forced-slow phase
+     - nominal, the detector a square wave of 64 RCK cycles from the end of the forced-slow phase
      - trains from reset
      - as ``dll_stuck_early``, with at least 8 changes of the rise counter's top bit in acquisition
    * - ``dll_two_periods``
@@ -133,9 +133,10 @@ Cases
 
 The nominal case prints the training time from reset to ``train_done``.
 
-The detector faults of the DLL cases are set by the testbench in the DLL model (model note, DLL), and every other case runs with them off.
-A stuck detector drives the pump as well as ``dll_pd``, so VCTRL runs to the floor or to VDD while the logic waits.
-The dither of ``dll_slow_dither`` changes the rise counter's top bit every 16 cycles, twice the longest period that the reset lock window accepts, so no window sees more than three changes.
+The detector faults of the DLL cases replace the ``dll_pd`` that the logic reads, in the testbench, from the end of the forced-slow phase until the next ``dll_rst``; every other case runs with them off.
+The model's own loop runs on and locks while the logic reads the faulty detector.
+The dither of ``dll_slow_dither`` lasts 64 RCK cycles, twice the longest steady dither that the reset lock window accepts (32.25 cycles), so no window sees more than three changes of the rise counter's top bit.
+The test sets' ``dll_latency_rck`` (2 nominal, 2.5 slow, 1.5 fast, steady dithers of 10, 12 and 8 RCK cycles) follows the block run ``dll_dither.sp`` at tt, ss_hot and ff_cold (8.3, 11.0 and 6.5 cycles in the runs for the note on the DLL lock window), so each set's DLL dithers no faster than the transistor loop at that corner.
 The first cycle of a DLL wait and the rise of ``dll_fail`` are taken from values sampled at the ``ck125`` edges, so a failure at the time-out of 1024 cycles reads 1025 cycles into the wait.
 ``apb_errors`` uses write values that would change a writable register if a partial decode aliased an error address onto it, and all ones would start a retrain through ``CTRL.train_start``.
 Because ``train_start`` and ``prbs_clear`` read 0, the case watches both outputs of the register block while the error accesses run.
@@ -302,6 +303,8 @@ Causes found
 - ``dll_no_jitter`` timed out in acquisition with ``dll_fail`` at 8.4 us (logic).
   Without RCK jitter the locked loop dithers early and late on alternate RCK cycles, and a CK125 sample, eight cycles apart, lands on the same phase every time, so the sampled detector read early throughout and never reversed.
   The logic now counts the detector's rises in a ripple counter clocked by ``dll_pd`` and declares lock on changes of its top bit (logic note, Lock detector, and the note on DLL lock detector aliasing).
+- Once the model's DLL took the transistor loop's latency, ``train_nominal``, ``train_slow`` and ``dll_no_jitter`` failed with ``dll_fail`` at the acquisition's time-out, as bench ``dll`` showed the transistors do at ss_hot (logic).
+  The reset lock window accepted a steady dither of 8.25 RCK cycles; it now accepts 32.25 (note on the DLL lock window).
 - The driver's enable dropped while the last write word was still leaving the serialiser (logic).
   The model had carried ``tx_oe`` with its word, so no case could see it.
   The model's driver now takes ``tx_oe`` when the logic launches it, and the logic holds it with a preamble and a postamble (note on the write enable).

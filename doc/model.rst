@@ -66,11 +66,13 @@ With the master line delay D = 8 t_cell(VCTRL) + ``dll_pd_offset_ps`` and the ac
 Once an RCK cycle VCTRL moves by I T / C, with I = ``dll_cp_code`` times ``pump_unit_ua``, down (slower) when the line is early or ``dll_force_slow`` is high and up otherwise.
 While forced slow and reading late, ``pump_boost_ua`` adds to the sink.
 VCTRL is held between ``vctrl_floor_v`` and VDD, and ``dll_rst`` sets it to VDD.
-t_cell(VCTRL) is interpolated in the table ``cell_vctrl_v``, ``cell_delay_ps``.
+The line and the detectors take t_cell at VCTRL as it stood L = ``dll_latency_rck`` RCK cycles before the last pump step, for the lag of the bias and the line behind the pump; L is a whole or half number, and a half takes the mean of two steps.
+A steady dither then lasts 4 L + 2 RCK cycles.
+The block bench sets L from the block run ``dll_dither.sp``, the transistor loop at the acquisition code from just above its lock point: L is the shortest, in half cycles, with 4 L + 2 at least the detector's mean rise spacing there, so the model never dithers faster than the transistors.
+t_cell(VCTRL) is interpolated in the table ``cell_vctrl_v``, ``cell_delay_ps``, and the slaved lines take the same delayed t_cell.
 Both detectors are registered on every RCK rising edge, as the flip-flop of the transistor detector is.
-Because the detector sees the period jitter, its output dithers at lock as the silicon does. Without jitter a loop that updates every RCK cycle alternates early and late every cycle, which a CK125 sampler cannot see as reversals, so the logic counts the rises of ``dll_pd`` in a ripple counter clocked by ``dll_pd`` (logic note, Lock detector).
-For the logic bench's start-up failure cases the testbench can set a detector fault (``detector_fault`` and ``fault_period`` in ``dll``, not parameters of a set).
-From the end of the forced-slow phase until the next ``dll_rst`` the detector then reads early, late, or a square wave of ``fault_period`` RCK cycles, and the pump follows it as it follows the transistor detector.
+Because the detector sees the period jitter, its dither at lock is irregular; without jitter it is steady, and the logic counts the rises of ``dll_pd`` in a ripple counter clocked by ``dll_pd`` (logic note, Lock detector).
+The logic bench's start-up failure cases replace the ``dll_pd`` that the logic reads in the testbench, not in the model (logic bench note).
 
 Slaved line.
 Tap k of bit b lies at ``clock_insertion_ps`` plus the sum of k cells, each t_cell (1 + m), with m a Gaussian mismatch of ``cell_mismatch_pct`` drawn once for every cell of every bit.
@@ -213,6 +215,9 @@ The block characterisation of each corner will write the same names from its blo
    * - ``dll_pd_offset_ps``
      - ps
      - detector offset, added to the master line
+   * - ``dll_latency_rck``
+     - RCK cycles
+     - lag of the line's delay behind the pump, 0 to 15 in half cycles
    * - ``cell_vctrl_v``
      - V
      - VCTRL points of the cell table, rising

@@ -29,7 +29,7 @@ Map
    * - 0x08
      - DLL_CFG
      - RW
-     - 0x1020_411F
+     - 0x1080_411F
    * - 0x0C
      - ZQ_CFG
      - RW
@@ -158,8 +158,8 @@ Fields
    * - DLL_CFG
      - 23:16
      - ``lock_window``
-     - 32
-     - length of the lock window in CK125 cycles
+     - 128
+     - length of the lock window, ``lock_window`` + 1 CK125 cycles; a steady dither of up to (``lock_window`` + 1) / ``lock_reversals`` RCK cycles ends acquisition (logic note, Lock detector)
    * - DLL_CFG
      - 31:24
      - ``dll_timeout``

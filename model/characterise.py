@@ -50,6 +50,14 @@ RAMP_TURN_NS = 56.0
 VREF_STEP_NS = 2.02
 VREF_STOP_NS = 150.0
 
+# DLL DITHER
+# The closed loop at the acquisition code from just above the lock point: the detector's rises
+# are counted once the loop has slewed in, and a mean spacing of P RCK cycles sets the model's
+# latency to the shortest in half cycles whose steady dither, 4 x latency + 2 cycles, is not faster.
+DITHER_OFFSET_MV = 20
+DITHER_RUN_NS = 100
+DITHER_FROM_NS = 40
+
 # VCTRL points of the cell table above the floor, in volts; VDD closes the table.
 CELL_POINTS_V = [0.0, 0.03, 0.07, 0.15, 0.3, 0.6]
 
@@ -610,6 +618,24 @@ def run_load(setup, vctrl):
     return {"filter_pf": capacitance(values["vctrl_load"], AC_HZ) / 1e-12}
 
 
+def run_dither(setup, vctrl):
+    fields = setup.fields(VCTRL=f"{vctrl + DITHER_OFFSET_MV * 1e-3:.6f}", OFFSET_MV=DITHER_OFFSET_MV,
+                          TSTOP=DITHER_RUN_NS)
+    run_deck(setup, "dll_dither", deck_text(BLOCKS / "dll_dither.sp", fields))
+    table = waves(setup, "dither.txt")
+    rises = rising(column(table, "time"), column(table, "pd"), setup.vdd / 2, start=DITHER_FROM_NS * 1e-9)
+    if rises.size < 3:
+        raise CharacteriseError(f"the DLL dither run gave {rises.size} detector rises after {DITHER_FROM_NS} ns")
+    spacing = (rises[-1] - rises[0]) / (rises.size - 1) / (UI_PS * 1e-12)
+    return {"spacing_rck": spacing, "latency_rck": dither_latency(spacing)}
+
+
+def dither_latency(spacing):
+    """RCK cycles of latency, in half cycles, for a model dither of 4 x latency + 2 cycles not faster
+    than spacing."""
+    return max(0, math.ceil((spacing - 2) / 2 - 1e-6)) / 2
+
+
 def run_floor(setup, vctrl):
     run_deck(setup, "floor", deck_text(BLOCKS / "floor.sp", setup.fields(VCTRL=f"{vctrl:.6f}")))
     table = waves(setup, "floor.txt")
@@ -856,6 +882,7 @@ def parameters(measured, setup):
         "filter_pf": f"{measured['pump']['filter_pf']:.4g}",
         "tap0_duty": f"{dll_run['duty_pct'] / 100:.4f}",
         "dll_pd_offset_ps": f"{UI_PS - MASTER_CELLS * lock_cell:.1f}",
+        "dll_latency_rck": f"{measured['dither']['latency_rck']:g}",
         "cell_vctrl_v": number_list(cells["vctrl_v"]),
         "cell_delay_ps": number_list(cells["delay_ps"]),
         "clock_insertion_ps": f"{measured['clock']['insertion_ps']:.1f}",
@@ -1113,10 +1140,11 @@ def characterise(setup):
         vctrl = dll_job.result()["vctrl_lock"]
         pump = run_pump(setup, vctrl)
         pump.update(run_load(setup, vctrl))
+        dither = run_dither(setup, vctrl)
         floor = run_floor(setup, vctrl)
         cells = run_cells(setup, cell_points(floor["floor_v"], vctrl, setup.vdd), vctrl)
         return {"aperture": aperture, "flops": flops, "deser": deser_timing(flops), "pump": pump,
-                "floor": floor, "cells": cells}
+                "dither": dither, "floor": floor, "cells": cells}
 
     def slicer_branch():
         codes = run_codes(setup)

@@ -1,4 +1,7 @@
 // Master DLL: bang-bang detector, pump into the filter capacitor and the cell delay against VCTRL.
+// The line sees VCTRL as it stood dll_latency_rck RCK cycles before the last pump step, for the lag
+// of the bias and the line behind the pump; a half cycle takes the mean of two steps. A steady
+// dither then lasts 4 x latency + 2 cycles.
 `timescale 1ps/1fs
 module dll (
   input  logic       rck,
@@ -15,6 +18,10 @@ module dll (
 
   real      vdd, floor_v, unit_ua, boost_ua, filter_pf, duty, pd_offset_ps;
   real_list table_v, table_ps;
+  real      latency;
+  int       whole;                     // whole cycles of the latency
+  real      half;                      // 0.5 when the latency ends in a half cycle, else 0
+  real      steps[$];                  // VCTRL after each of the last whole + 2 pump steps, oldest first
 
   function automatic real cell_delay(real v);
     return interpolate(table_v, table_ps, v);
@@ -35,6 +42,7 @@ module dll (
     filter_pf    = get("filter_pf");
     duty         = get("tap0_duty");
     pd_offset_ps = get("dll_pd_offset_ps");
+    latency      = get("dll_latency_rck");
     table_v      = get_list("cell_vctrl_v");
     table_ps     = get_list("cell_delay_ps");
     if (table_v.size() != table_ps.size() || table_v.size() < 2)
@@ -45,21 +53,24 @@ module dll (
     if (floor_v <= 0 || floor_v >= vdd) stop("vctrl_floor_v out of range");
     if (filter_pf <= 0 || unit_ua <= 0 || boost_ua < 0) stop("pump or filter value out of range");
     if (duty <= 0.3 || duty >= 0.7) stop("tap0_duty out of range");
+    if (latency < 0 || latency > 15 || 2.0 * latency != $floor(2.0 * latency))
+      stop("dll_latency_rck must be a whole or half number of RCK cycles from 0 to 15");
+    whole   = int'($floor(latency));
+    half    = latency - $floor(latency);
     vctrl   = vdd;
+    steps   = {};
+    repeat (whole + 2) steps.push_back(vdd);
     cell_ps = cell_delay(vdd);
     line_ps = 8 * cell_ps;
     dll_pd  = 0;
     dll_pd3 = 0;
   end
 
-  // DETECTOR FAULTS
-  // Stimulus for the start-up failure cases, set by the testbench and off in every other run.
-  // Once the forced-slow phase has ended, the detector that drives both the pump and dll_pd
-  // reads early (1), late (2), or a square wave of fault_period RCK cycles (3).
-  int  detector_fault = 0;
-  int  fault_period = 32;
-  bit  slow_seen = 0;
-  int  fault_cycle = 0;
+  // VCTRL as the line sees it: the step of whole cycles before the last, or with a half cycle
+  // the mean of it and the one before
+  function automatic real seen();
+    return (1.0 - half) * steps[1] + half * steps[0];
+  endfunction
 
   // DETECTORS AND PUMP
   // dll_pd high means the line is early (tap 8 already high at the next tap 0 edge).
@@ -70,24 +81,11 @@ module dll (
     bit  early;
     period = (last_edge_ps > 0) ? $realtime - last_edge_ps : UI;
     last_edge_ps = $realtime;
-    delay = 8.0 * cell_delay(vctrl) + pd_offset_ps;
+    delay = 8.0 * cell_delay(seen()) + pd_offset_ps;
     early = high_at_next_edge(delay, period);
 
-    if (dll_rst) slow_seen = 0;
-    else if (dll_force_slow) slow_seen = 1;
-    else if (slow_seen)
-      case (detector_fault)
-        1: early = 1;
-        2: early = 0;
-        3: begin
-          early = fault_cycle < fault_period / 2;
-          fault_cycle = (fault_cycle + 1) % fault_period;
-        end
-        default: ;
-      endcase
-
     dll_pd  <= early;
-    dll_pd3 <= high_at_next_edge(3.0 * cell_delay(vctrl), period);
+    dll_pd3 <= high_at_next_edge(3.0 * cell_delay(seen()), period);
 
     if (dll_rst) vctrl = vdd;
     else begin
@@ -101,8 +99,13 @@ module dll (
       if (vctrl > vdd) vctrl = vdd;
       if (vctrl < floor_v) vctrl = floor_v;
     end
-    cell_ps <= cell_delay(vctrl);
-    line_ps <= 8.0 * cell_delay(vctrl);
+    if (dll_rst) foreach (steps[i]) steps[i] = vdd;
+    else begin
+      void'(steps.pop_front());
+      steps.push_back(vctrl);
+    end
+    cell_ps <= cell_delay(seen());
+    line_ps <= 8.0 * cell_delay(seen());
   end
 
   // CHECKS

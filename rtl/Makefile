@@ -7,7 +7,11 @@ RESET_TB := ../tb/reset/reset_tb.sv
 
 export TMPDIR := /tmp
 
-.PHONY: lint synth reset clean
+.PHONY: lint synth reset clean sources
+
+# The source list, for benches that compile the logic themselves (bench dll).
+sources:
+	@echo $(SOURCES)
 
 lint:
 	verilator --lint-only -Wall --top-module $(TOP) $(SOURCES)

@@ -147,7 +147,7 @@ module fradq_regs #(
       cp_track       <= 4'd1;
       cp_slow        <= 4'd1;
       lock_reversals <= 4'd4;
-      lock_window    <= 8'd32;
+      lock_window    <= 8'd128;
       dll_timeout    <= 8'd16;
       zq_low         <= 6'd20;
       zq_high        <= 6'd52;

@@ -30,10 +30,35 @@ module tb_fradq;
   logic                 locked, dll_fail, cal_fail, train_fail, train_done;
   logic                 divider_rst;
 
+  // DETECTOR FAULTS
+  // Stimulus of the start-up failure cases, off in every other run: once the forced-slow phase
+  // has ended, the logic reads a detector that is early (1), late (2), or a square wave of
+  // fault_period RCK cycles (3), registered on RCK as the detector is. The model's loop runs on.
+  logic model_pd, fault_pd;
+  int   detector_fault = 0;
+  int   fault_period = 32;
+  int   fault_cycle = 0;
+  bit   slow_seen = 0;
+
+  always @(posedge u_model.rck) begin
+    if (dll_rst) slow_seen <= 0;
+    else if (dll_force_slow) slow_seen <= 1;
+    case (detector_fault)
+      1: fault_pd <= 1'b1;
+      2: fault_pd <= 1'b0;
+      3: begin
+        fault_pd    <= fault_cycle < fault_period / 2;
+        fault_cycle <= (fault_cycle + 1) % fault_period;
+      end
+      default: fault_pd <= 1'b0;
+    endcase
+  end
+  assign dll_pd = detector_fault != 0 && slow_seen && !dll_force_slow ? fault_pd : model_pd;
+
   fradq_logic #(.BITS(BITS)) u_logic (.*);
 
   fradq_model u_model (
-    .divider_rst, .ck125, .ck250, .dll_rst, .dll_force_slow, .dll_cp_code, .dll_pd, .dll_pd3,
+    .divider_rst, .ck125, .ck250, .dll_rst, .dll_force_slow, .dll_cp_code, .dll_pd(model_pd), .dll_pd3,
     .rx_sel_d, .rx_sel_e, .rx_rst, .odt_en, .vref_code, .vref_edge_code, .rx_data, .rx_edge,
     .tx_data, .tx_oe, .drv_pd_code, .drv_pu_code, .zq_en, .zq_code, .zq_cmp, .mem_train
   );
@@ -928,12 +953,12 @@ module tb_fradq;
     end
 
     // The detector misbehaves from the moment the loop closes, so acquisition must end at its
-    // time-out. The dither reverses every 16 RCK cycles, twice the longest period that the reset
-    // window accepts, so the counter's top bit changes at most three times in one window.
+    // time-out. The dither lasts 64 RCK cycles, twice the longest steady dither that the reset
+    // window accepts (129 / 4 cycles), so the counter's top bit changes at most three times in one window.
     else if (case_name == "dll_stuck_early" || case_name == "dll_stuck_late" || case_name == "dll_slow_dither") begin
       int limit;
-      u_model.u_dll.detector_fault = case_name == "dll_stuck_early" ? 1 : case_name == "dll_stuck_late" ? 2 : 3;
-      u_model.u_dll.fault_period = 16;
+      detector_fault = case_name == "dll_stuck_early" ? 1 : case_name == "dll_stuck_late" ? 2 : 3;
+      fault_period = 64;
       wait_training(400);
       repeat (2) @(posedge ck125);               // let the monitor sample the failure
       apb_read(8'h08, value);

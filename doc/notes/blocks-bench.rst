@@ -37,7 +37,7 @@ Decks
      - circuit
      - gives
    * - ``bench/dll_startup.sp``
-     - master DLL from reset to lock (300 ns), the dll bench's own deck
+     - master DLL from reset to lock (300 ns) under the XSPICE stand-in for the logic's sequencer
      - ``vctrl_lock``, ``lock_d8_ps``, ``duty_pct``; the run stops if the DLL did not lock or pd3 reads high
    * - ``bench/lane_codes.sp``
      - VREF ladder and filter, driver with the pad held at 0.4 and 0.6 VDD, an operating point per code
@@ -57,6 +57,9 @@ Decks
    * - ``blocks/vctrl_load.sp``
      - the DLL and eight slaved lines with their padding cells, AC at 1 MHz
      - ``filter_pf``, every capacitance on VCTRL of a byte lane
+   * - ``blocks/dll_dither.sp``
+     - master DLL at the acquisition code (15), out of reset, from 20 mV above ``vctrl_lock``, 100 ns, ``trtol`` = 1 as the start-up deck has it
+     - the detector's mean rise spacing after 40 ns, and from it ``dll_latency_rck`` (model note, DLL)
    * - ``blocks/floor.sp``
      - pump, filter, bias and start-up switch, forced slow at code 1 from ``vctrl_lock``, 150 ns
      - ``vctrl_floor_v``, the mean of the last 10 ns
