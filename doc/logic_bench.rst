@@ -245,7 +245,7 @@ The tracking attempts note gives the earlier versions of the scan, and the froze
 Results
 -------
 
-Bench ``logic`` in the CI run of commit eb8bee9 (model figures): 30 of 30 cases passed, and ``reset_unknowns`` was 0.
+Bench ``logic`` in the CI run of commit 90e8d75 (model figures): 30 of 31 cases passed, ``track_3_4`` failed with one read bit error (pending ``logic_failures``), and ``reset_unknowns`` was 0.
 Every read case returned its words at the receive latency of five cycles.
 
 .. list-table::
@@ -254,29 +254,31 @@ Every read case returned its words at the receive latency of five cycles.
    * - case
      - figures
    * - ``reset_retrain``
-     - 126 CK125 edges after the release, trained in 123.0 us, 125 edges in the retrain's first microsecond, retrained in 122.8 us
-   * - ``train_nominal``, ``train_slow``, ``train_fast``
-     - trained in 123.0, 124.2 and 122.0 us, 2003 words each, no error
+     - 126 CK125 edges after the release, trained in 123.0 us, 125 edges in the retrain's first microsecond, retrained in 123.0 us
+   * - ``train_nominal``, ``train_slow``, ``train_fast``, ``train_slow_no_jitter``
+     - trained in 123.0, 124.5, 122.2 and 124.5 us, 2003 words each, no error
    * - ``dll_no_jitter``
-     - locked, trained in 122.7 us, master line at 1000.2 ps, 503 words, no error
+     - locked, trained in 123.0 us, master line at 1001.4 ps, 503 words, no error
    * - ``dll_timeout``, ``dll_stuck_early``, ``dll_stuck_late``, ``dll_slow_dither``
-     - ``dll_fail`` and ``train_fail`` at 8.4 us, from acquisition 1025 cycles into it in the last three (63 changes of the counter's top bit under the slow dither, none when stuck)
+     - ``dll_fail`` and ``train_fail`` at 8.4 us, from acquisition 1025 cycles into it in the last three (16 changes of the counter's top bit under the slow dither, none when stuck)
    * - ``dll_two_periods``
-     - line at 1991 ps when the tap-3 check began, ``dll_fail`` 5 cycles into it at 0.5 us
+     - line at 1909 ps when the tap-3 check began, ``dll_fail`` 5 cycles into it at 0.7 us
    * - ``zq_open_high``, ``zq_open_low``, ``zq_short_vdd``, ``zq_short_vss``
      - ``cal_fail``, driver at code 34
    * - ``read_write_read``, ``write_burst``
      - taps unchanged across 60 written words, 6 words in the burst with ``tx_oe`` on 15 ``ck250`` edges, no write or read bit error
-   * - ``wander_alignment``, ``mode_change``, ``gearbox_random``, ``track_3_4``, ``edge_between_taps``, ``static_edge``
-     - gearbox offset 4 on every bit after all four trainings, taps walked from the trough to 9, data taps spread over five or six taps, all eight bits across 3/4, edge taps held on 4/5, no error
+   * - ``wander_alignment``, ``mode_change``, ``gearbox_random``, ``edge_between_taps``, ``static_edge``
+     - gearbox offset 4 on every bit after all four trainings, taps walked from the trough to 9, data taps spread over five or six taps, edge taps held on 4/5, no error
+   * - ``track_3_4``
+     - all eight bits across 3/4, one read bit error on bit 6 in 3003 words, whose data tap reached 8 (FAIL)
    * - ``xtalk_wander_0``, ``xtalk_wander_90``, ``xtalk_wander_180``, ``xtalk_wander_270``
-     - trained in 125.5, 125.3, 125.4 and 126.1 us, 20003 PRBS31 words each, no error
+     - trained in 125.3, 125.5, 127.0 and 126.1 us, 20003 PRBS31 words each, no error
    * - ``scan_wrong_offset``, ``scan_rank_tie``, ``ref_no_lock``
-     - no scan half lost, every bit chose +1 on the tie, ``ref_fail`` 129 cycles into the scan at 47.6 us
+     - no scan half lost, every bit chose +1 on the tie, ``ref_fail`` 129 cycles into the scan at 47.7 us
    * - ``apb_errors``
      - 585 error accesses, every one answered ``pslverr``, 31 registers unchanged
 
-The same testbench on the netlist with both dividers reset by ``rx_rst`` fails all 30 cases: CK125 never runs after the release, the sequencer stays in ``RESET`` and ``rx_rst`` stays high, and ``reset_retrain`` prints 0 edges and never reaches its retrain.
+The testbench of commit eb8bee9 on the netlist with both dividers reset by ``rx_rst`` failed all 30 cases it then had: CK125 never ran after the release, the sequencer stayed in ``RESET`` and ``rx_rst`` stayed high, and ``reset_retrain`` printed 0 edges and never reached its retrain.
 The same testbench built on the logic before the data tap's anchor fails ``static_edge``, with every bit's data tap on 8/9 after training and no read error.
 Built on the logic before the PRBS7 reference (its edge sampler on the scanned code) and the model before the channel merge, it fails all three scan cases: ``scan_wrong_offset`` lost 15 halves, 6 of them at +1, ``scan_rank_tie`` took 0 on every bit, and ``ref_no_lock`` ran the whole scan and failed 9517 cycles into it without ``ref_fail``.
 
@@ -316,6 +318,7 @@ Applied to a copy of the tree with the write preamble and postamble, it fails ``
 The data taps moved across the write from 9 8 7 9 8 7 8 9 to 7 7 5 7 7 5 7 8, and 13 read bit errors followed.
 ``write_burst`` passes with it, because that case reads in static mode.
 In the faults check of the CI run of commit eb8bee9 it failed ``read_write_read`` alone of the 30 cases: the data taps moved from 9 9 9 9 8 9 9 9 to 6 11 9 7 8 9 9 9 across the write, and 1 read bit error followed.
+On a copy of commit fba990a it failed ``read_write_read`` (data taps from 9,9,9,9,8,9,9,9 to 6,9,9,7,8,9,9,7) and ``track_3_4``, which fails without it too, so the faults check cannot judge it until ``track_3_4`` passes (pending).
 
 Three more bugs were planted in copies of the tree, not kept, and each built testbench ran the cases named below alone.
 

@@ -26,7 +26,7 @@ The model's DLL takes a latency of ``dll_latency_rck`` cycles from the block run
 Results
 -------
 
-Bench ``dll`` (``signoff sim``, one corner a run), lock declared after the release of ``rst_n``: 0.73 us at tt, 0.83 us at ss_hot and at ss, 1.71 V, -30 C, 0.68 us at ff_cold, each with 33 rises in the window.
+Bench ``dll`` (``signoff sim``, one corner a run), lock declared after the release of ``rst_n``: 0.73 us at tt, 0.83 us at ss_hot and at ss, 1.71 V, -30 C, 0.68 us at ff_cold, each with 33 rises in the window; the CI runs of commits fba990a and 90e8d75 gave the same at the three corners (README).
 The block run ``dll_dither.sp`` gave mean rise spacings of 8.33, 11.00, 6.50 and 11.00 RCK cycles at tt, ss_hot, ff_cold and ss, 1.71 V, -30 C (run alone on the headers of those runs), against 8.16, 11.0, 6.78 and 11.0 in the lock deck.
 On a copy with ``lock_window`` back at 32, the logic bench case ``train_slow_no_jitter`` (slow set, no RCK jitter, a steady dither of 12 cycles) failed with ``dll_fail``, as the transistors do; with jitter the model's dither is irregular and the jittered cases locked there.
 With the nominal set's latency of 2, ``track_3_4`` fails with one read bit error on bit 6, sampled up to 273 ps after its bit centre under tracking; over seeds 1 to 8 it failed at seed 1 alone, and at seeds 4 and 7 without the latency, so it is the tracking spread of design review R41 (pending ``logic_failures``).

@@ -42,7 +42,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 Every transistor figure below is from a schematic simulation with junction areas and estimated wire loads.
 Nothing is extracted yet, so the DLL line in every lane and DLL row is the schematic's, not the drawn line that the specification names for `prbs_read`, `prbs_write` and the DLL rows.
-"CI" means the figure comes from the whole `.ci/run` on a clean clone of commit eb8bee9, which ended SIGNOFF OPEN (spec 45 of 53 items passed, every failed row in `signoff/pending`; faults 3 of 3 caught) and passed `make -C rtl synth` and `make test` (203 tests). "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
+"CI" means the figure comes from the whole `.ci/run` on a clean clone of commit 90e8d75, which ended SIGNOFF OPEN (spec 46 of 55 items passed and faults 2 of 3, every failed item in `signoff/pending`) and passed `make -C rtl synth` and `make test` (218 tests). "long" means `signoff sim bench/long.toml BENCH --corner C` (the make target of the same name), which is too slow for CI.
 At each corner the lane makes the block runs of bench blocks (or reads them when bench blocks made them first in the same sign-off run), trains the logic on the model with their parameters on the lane's footing, and samples at the data tap, data and edge VREF codes and driver codes that the logic found there. It compares its words at the word latency and edge slot of the logic's deserialiser on the model, with no search. Its eye is taken at each decision instant (the sampler clock's crossing plus the aperture of the corner's block run) against the bit centre from the step run of the written ladder, and the model's eye on the same footing (model footing note).
 A short run proves no low error rate: the lane compares 128 bits each way at each corner, and ngspice's devices are silent in transient.
 
@@ -52,61 +52,63 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 | PRBS7 write errors, 128 bits compared, aggressors switching (schematic DLL line) | 0 | 0 | 0 | CI, bench lane |
 | edge samples wrong, of those compared where the data holds | 0 of 64 | 0 of 63 | 0 of 64 | CI, bench lane |
 | aggressor transitions during the compared bits | 135 | 134 | 134 | CI, bench lane |
-| read eye at the data slicer input at the logic's tap, at the decision instants (mV) | 521 | 569 | 513 | CI, bench lane |
-| the model's eye of the same bit at the same tap (mV), difference (%, at most 20) | 493, 5.4 | 546, 4.1 | 479, 6.5 | CI, bench lane (model) |
-| decision instant from the bit centre, lane and model (ps) | -13, -31 | 25, 13 | 54, 33 | CI, bench lane |
+| read eye at the data slicer input at the logic's tap, at the decision instants (mV) | 522 | 569 | 504 | CI, bench lane |
+| the model's eye of the same bit at the same tap (mV), difference (%, at most 20) | 491, 5.9 | 545, 4.2 | 478, 5.1 | CI, bench lane (model) |
+| decision instant from the bit centre, lane and model (ps) | -14, -35 | 25, 13 | 54, 19 | CI, bench lane |
 | write eye at the memory pad (mV, stretch row) | 362 | 483 | 200 | CI, bench lane |
 | receive energy with DLL and clock buffers, termination excluded (pJ/bit) | 11.7 | 10.6 | 13.1 | CI, bench lane |
-| the logic's data tap, edge tap, data and edge VREF codes on the model, word latency (UI) and edge slot | 9, 5, 35, 32, 12, 0 | 7, 3, 30, 32, 12, 0 | 11, 7, 38, 32, 12, 0 | CI, bench lane (model, then schematic) |
+| the logic's data tap, edge tap, data and edge VREF codes on the model, word latency (UI) and edge slot | 9, 5, 34, 32, 12, 0 | 7, 3, 30, 32, 12, 0 | 11, 7, 39, 32, 12, 0 | CI, bench lane (model, then schematic) |
 | driver pull-down and pull-up at the logic's ZQ code (ohm) | 40.0, 58.9 (code 34) | 39.3, 52.1 (code 46) | 38.7, 62.3 (code 27) | CI, bench lane and bench blocks |
 | write aggressors after the victim's edges (ps, 500 intended) | 474 | 248 | 687 | CI, bench lane |
-| read and write decks, ngspice seconds a simulated ns | 17.8, 10.1 | 17.1, 10.0 | 21.5, 11.1 | CI, bench lane |
+| read and write decks, ngspice seconds a simulated ns | 14.9, 8.8 | 14.4, 8.5 | 17.2, 9.3 | CI, bench lane |
 | DQ step delay of the written ladder at the slicer, the model's, difference (ps, at most 5) | 902.1, 901.3, 0.8 | 905.5, 904.9, 0.6 | 899.5, 898.5, 0.9 | CI, bench blocks (schematic step run, model) |
 | centre tap from the measured clock insertion, mux delay, aperture, step and data path | 9.07 | 6.70 | 10.87 | CI, bench blocks (schematic) |
 | data sampler clock high time (% of the UI), from the settled start (clock path start note) | 45.8 | 43.9 | 47.9 | CI, bench blocks (schematic) |
-| training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.8 | 126.7 | 128.3 | CI, bench blocks (model) |
-| PRBS31 tracking errors, 8.0e6 bits a phase, at 0, 90, 180 and 270 degrees of wander, with jitter, noise, skew, neighbours 0.5 UI off | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 9, 0, 0 | CI, bench blocks (model estimate) |
-| eye with crosstalk over the quiet eye, worst bit and phase under tracking (stretch row) | 0.38 | 0.47 | 0.09 | CI, bench blocks (model) |
+| training from reset, 8 bits, DLL and calibration included, slowest of four wander phases (us) | 127.2 | 126.8 | 127.9 | CI, bench blocks (model) |
+| PRBS31 tracking errors, 8.0e6 bits a phase, at 0, 90, 180 and 270 degrees of wander, with jitter, noise, skew, neighbours 0.5 UI off | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 1 | CI, bench blocks (model estimate) |
+| eye with crosstalk over the quiet eye, worst bit and phase under tracking (stretch row) | 0.23 | 0.42 | 0.17 | CI, bench blocks (model) |
 | eye scan halves in which the loop lost its edge, all bits and phases | 0 | 0 | 0 | CI, bench blocks (model) |
 | pin capacitance at the DQ pad (fF) | 1181 | 1348 | 1009 | CI, bench blocks (schematic) |
 | crosstalk pulse peak at the victim's slicer, one aggressor (mV) | 103.6 | 104.1 | 102.3 | CI, bench blocks (schematic step run) |
-| locked DLL jitter (ps rms, stretch row) | 3.1 | 2.1 | 4.5 | CI, bench blocks (model) |
+| locked DLL jitter (ps rms, stretch row) | 3.4 | 2.1 | 4.7 | CI, bench blocks (model) |
+| DLL detector's rise spacing at the acquisition code from the lock point (RCK cycles), the model's loop latency from it (RCK cycles) | 8.33, 2 | 11.00, 2.5 | 7.13, 1.5 | CI, bench blocks (schematic block run, model) |
 | eight DLL cells at VCTRL = VDD (UI) | 0.561 | 0.735 | 0.427 | CI, bench dll |
-| tap 0 to tap 8 at the end of start-up (ps), locked, tap-3 detector | 1002.2, 1, 0 | 994.2, 1, 0 | 1006.6, 1, 0 | CI, bench dll |
-| duty cycle of master tap 0 at lock (%) | 48.9 | 48.6 | 48.8 | CI, bench dll |
-| slaved step, smallest and largest (ps) | 125.1, 125.6 | 125.2, 125.8 | 125.3, 125.9 | CI, bench dll |
-| VCTRL floor (V), tap 0 to tap 8 held there (ps) | 0.806, 1520 | 0.797, 1618 | 0.799, 1395 | CI, bench dll |
+| start-up from reset with the logic at its reset values: lock declared after the release of `rst_n` (us); tap 0 to tap 8 at the end (ps), locked, tap-3 detector | 0.73; 1001.2, 1, 0 | 0.83; 995.0, 1, 0 | 0.68; 1007.1, 1, 0 | CI, bench dll (schematic and logic) |
+| detector's rise spacing in acquisition (RCK cycles), slowest steady dither the reset lock window accepts over it (at least 2) | 8.16, 3.95 | 11.00, 2.93 | 6.78, 4.76 | CI, bench dll |
+| duty cycle of master tap 0 at lock (%) | 48.9 | 48.6 | 48.9 | CI, bench dll |
+| slaved step, smallest and largest (ps) | 124.9, 125.5 | 125.4, 125.8 | 126.0, 126.5 | CI, bench dll |
+| VCTRL floor (V), tap 0 to tap 8 held there (ps) | 0.806, 1520 | 0.797, 1620 | 0.799, 1396 | CI, bench dll |
 | tap mux stepping: sampler clock edges added or lost, single steps, word errors | 0, 20, 0 | 0, 20, 0 | 0, 20, 0 | CI, bench muxdeser |
 | VREF full-range step, settling to 1 mV (ns) | 43.5 | 52.2 | 35.7 | CI, bench vref |
 | VREF and edge VREF source impedance, largest (kohm); one-code step settling of each (ns) | 5.9; 11.3, 12.4 | 7.3; 12.9, 14.0 | 4.8; 9.7, 10.8 | CI, bench vref |
 | channel loss and FEXT at 500 MHz (dB) | 6.00, -22.0 | | | CI, bench channel (no corner) |
 | far-end coupling (ps), crosstalk peak per aggressor (mV) | 57.6, 111.7 | | | CI, bench channel |
-| logic bench: cases, failed cases, outputs unknown after reset | 30, 0, 0 | | | CI, bench logic (no corner) |
+| logic bench: cases, failed cases, outputs unknown after reset | 31, 1 (`track_3_4`, pending), 0 | | | CI, bench logic (no corner) |
 | CK125 edges from the release of `rst_n` to 1 us after the first, and in the first 1 us of a retrain, dividers reset as `netlist/lane.spice` resets the slice's | 126, 125 | | | CI, bench logic (model) |
 | logic without wires, worst slack: CK125 setup, hold of both clocks, reset recovery, reset removal (ns); cells, flops | 35,166, 6,020 | 0.028, 0.548, 1.807, 0.283 (ss_100C_1v60) | 3.595, 0.095, 3.135, 0.057 (ff_n40C_1v95) | CI, `make -C rtl synth` |
 | RCK pad to 1 GHz clock (ps) | 452 | 558 | 380 | long, bench clocks (earlier run) |
 
-The model's tracking run scans the eye on a PRBS31 of each lane's own seed under the running edge loop, which votes through the scan from a PRBS31 reference while the edge sampler keeps its own VREF code (design review R35 and R36), and sets the common VREF at the mean of the bits' range centres, on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, the thinnest eye of the three, with 1 and 9 errors at 0 and 90 degrees (pending `tracking_errors`, tracking attempts note). The read decks run without device bypass, which had left both VREFs up to 4 mV above their codes' values (read deck bypass note).
+The model's tracking run scans the eye on a PRBS31 of each lane's own seed under the running edge loop, which votes through the scan from a PRBS31 reference while the edge sampler keeps its own VREF code (design review R35 and R36), and sets the common VREF at the mean of the bits' range centres, on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, the thinnest eye of the three, with 1 error at 270 degrees (pending `tracking_errors`, tracking attempts note). The logic bench case `track_3_4` fails with one read bit error on bit 6 since the model's DLL takes the transistor loop's latency; over seeds 1 to 8 it fails at its own seed 1 alone, and at seeds 4 and 7 without the latency, so it is the same tracking spread (pending `logic_failures`; while that row fails, the faults check cannot judge the planted logic bug, pending `logic_votes_in_writes`). The read decks run without device bypass, which had left both VREFs up to 4 mV above their codes' values (read deck bypass note).
 The full-range VREF step misses its 15 ns (VREF ladder and decoder note, pending).
-The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`).
+The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`). Bench dll's start-up with the logic at ss, 1.71 V, -30 C declared lock 0.83 us after the release with a dither of 11.0 RCK cycles, a margin of 2.93 (note on the DLL lock window, outside CI).
 
-In that run `.ci/run` took 4133 s (69 minutes) on eight cores with nothing else running: the spec check 3018 s and the faults check 705 s, so `signoff run signoff/fradq.toml` took 62.0 minutes, over the 60 minutes that it must stay under (pending `signoff_time`); the logic's timing check and the tests took the rest. Every bench finished 21 to 28 % later than in the CI run of commit c149183, which took 49.4 minutes, the dll and slicer benches included, which this change left as they were (the dll bench's ngspice time was 4,111 s against 3,371 s). Bench lane and bench blocks share one set of block runs a corner (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
+In that run `.ci/run` took 4074 s (68 minutes) on eight cores with nothing else running: the spec check 2775 s and the faults check 918 s, so `signoff run signoff/fradq.toml` took 61.6 minutes, over the 60 minutes that it must stay under (pending `signoff_time`); the logic's timing check and the tests took the rest. The CI run of commit fba990a, with the same benches, took 2548 s and 676 s, 53.7 minutes. Bench lane and bench blocks share one set of block runs a corner (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
 
 | bench | runs | finished after (minutes) |
 | --- | --- | --- |
-| dll | 3 corners and 10 mismatch samples at tt | 4.6 to 16.4 |
-| blocks | 3 corners, four wander phases each | 16.6 to 22.3 |
-| slicer | 10 mismatch samples at tt | 15.0 to 18.0 |
-| logic | once, 30 cases | 21.9 |
-| muxdeser | 3 corners | 26.3 to 29.3 |
-| vref | 3 corners | 25.8 to 30.4 |
-| channel | once | 27.2 |
-| lane | 3 corners | 38.5, 40.0 and 50.3 (tt, ss_hot, ff_cold) |
+| dll | 3 corners (start-up with the logic) and 10 mismatch samples at tt | 3.9 to 16.6 |
+| blocks | 3 corners, four wander phases each | 16.0 to 21.6 |
+| slicer | 10 mismatch samples at tt | 15.0 to 17.8 |
+| logic | once, 31 cases | 21.6 |
+| muxdeser | 3 corners | 25.6 to 28.5 |
+| vref | 3 corners | 24.7 to 28.7 |
+| channel | once | 26.5 |
+| lane | 3 corners | 36.0, 38.2 and 46.2 (tt, ss_hot, ff_cold) |
 
-In the faults check the blocks bench on the driver fault took 11.7 minutes at three corners, the dll bench on the detector fault 7.6 and the logic bench on the logic fault 5.0, side by side.
+In the faults check the dll bench on the detector fault took 15.3 minutes at three corners, the blocks bench on the driver fault 13.3 and the logic bench on the logic fault 5.3, side by side.
 The times are those of the last file written in each run folder, counted from the first file of the check.
 
-The read eye at tt, at the trained tap with both aggressors switching, from the CI run of commit eb8bee9 (plotted by `bench/lane_eye.py` from the run folder):
+The read eye at tt, at the trained tap with both aggressors switching, from the CI run of commit 90e8d75 (plotted by `bench/lane_eye.py` from the run folder):
 
 ![read eye at tt](doc/read_eye_tt.png)
 
