@@ -1118,7 +1118,7 @@ def write_channel(setup):
 def characterise(setup):
     """Every block run of one corner, in three branches side by side, and the model's parameters.
     The branches are balanced on their CPU times at tt: the DLL start-up and the clock path; the
-    sampler's aperture and the flops, then the VCTRL pump, load, floor and cell table at lock; the
+    sampler's aperture and the flops, then the VCTRL pump, load, dither, floor and cell table at lock; the
     codes, the step runs of the ladder and the slicer's runs, then the cell mismatch and the write
     path at lock."""
     channel = write_channel(setup)

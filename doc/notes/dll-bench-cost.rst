@@ -12,7 +12,8 @@ Decks
 * ``dll_lock.sp``, at each corner: the master DLL with its own tap loads from reset, driven by
   ``fradq_logic`` at its register reset values, which the script compiles with Icarus from the
   logic's own source list (``make -C rtl sources``) and ngspice runs through ``d_cosim``. The
-  bench's wrapper ``dll_logic.sv`` holds the slice's dividers and a monitor that prints the
+  bench's wrapper ``dll_logic.sv`` holds a behavioural copy of the slice's dividers (CK250 and
+  CK125 from the ideal RCK source, held by ``rst_n``, not the transistor ``ckdiv``) and a monitor that prints the
   sequencer's states and, for each lock window of the acquisition, the detector's rises, their
   mean spacing and the top bit's changes. ``rst_n`` falls at 1.5 ns and is released at 20 ns. The
   run stops 44 ns after ``locked`` or ``dll_fail`` rises, at 1.4 us otherwise. ``locked`` is the
@@ -27,6 +28,11 @@ Decks
   alone. ``dll_startup.sp`` is the master DLL for 300 ns under an XSPICE stand-in for the
   sequencer: forced slow until eight early samples, the acquisition code for twelve CK125 cycles,
   then tracking. The block bench takes its lock point from the same deck.
+
+Every deck of the bench drives the master DLL from an ideal clock (40 ps edges through 100 ohm)
+in place of the receiver and clock buffer, and the lock deck's logic reads the detectors through
+XSPICE bridges. The lock deck and ``dll_startup.sp`` hold the same block of line and VCTRL
+measurements, taken over the last 12 and 40 ns of each run.
 
 Two details are needed for the figures to match the single deck:
 
