@@ -21,6 +21,7 @@ LOCK_RUN_NS = 1400
 RESET_RELEASE_NS = 20.0   # rst_n in dll_lock.sp
 STATE_ACQUIRE = 3
 STEP_FIGURES = ["step_min_ps", "step_max_ps", "line_passes"]
+SLAVED_STEPS = 14
 FLOOR_FIGURES = ["vctrl_floor", "floor_drift_mv", "d8_floor_ps", "pd3_floor"]
 
 # A failed measurement is left to the check of the figures below.
@@ -143,6 +144,14 @@ def finite(figures, key):
     return math.isfinite(figures.get(key, math.nan))
 
 
+def step_range(figures):
+    """Smallest and largest of the slaved line's 14 steps, or nothing unless every step was measured."""
+    steps = [figures.get(f"step{step}_ps", math.nan) for step in range(1, SLAVED_STEPS + 1)]
+    if not all(math.isfinite(step) for step in steps):
+        return {}
+    return {"step_min_ps": min(steps), "step_max_ps": max(steps)}
+
+
 def simulate(folder, name, fields, wanted, run=None, prefix="", fatal=FATAL, logic=False):
     run = run or name
     try:
@@ -155,6 +164,8 @@ def simulate(folder, name, fields, wanted, run=None, prefix="", fatal=FATAL, log
             figures[key] = float(value)
         except ValueError:
             continue
+    if name == "dll_steps":
+        figures.update(step_range(figures))
     for key in [*wanted, *(key for key in figures if key not in wanted)] if logic else wanted:
         if finite(figures, key):
             print(f"{prefix}{key} = {figures[key]:.10g}", flush=True)

@@ -150,26 +150,21 @@ let step11 = (line0t11 - line0t10 + line1t11 - line1t10 + line2t11 - line2t10 + 
 let step12 = (line0t12 - line0t11 + line1t12 - line1t11 + line2t12 - line2t11 + line3t12 - line3t11)/4/1p
 let step13 = (line0t13 - line0t12 + line1t13 - line1t12 + line2t13 - line2t12 + line3t13 - line3t12)/4/1p
 let step14 = (line0t14 - line0t13 + line1t14 - line1t13 + line2t14 - line2t13 + line3t14 - line3t13)/4/1p
-* A step whose crossings were not found keeps 0, which fails the step rows.
-let steps = 0 * vector(14)
-let steps[0] = step1
-let steps[1] = step2
-let steps[2] = step3
-let steps[3] = step4
-let steps[4] = step5
-let steps[5] = step6
-let steps[6] = step7
-let steps[7] = step8
-let steps[8] = step9
-let steps[9] = step10
-let steps[10] = step11
-let steps[11] = step12
-let steps[12] = step13
-let steps[13] = step14
-let step_min_ps = vecmin(steps)
-let step_max_ps = vecmax(steps)
-echo figure step_min_ps $&step_min_ps
-echo figure step_max_ps $&step_max_ps
+* Each step is printed alone, so a step whose crossings were not found gives no figure.
+echo figure step1_ps $&step1
+echo figure step2_ps $&step2
+echo figure step3_ps $&step3
+echo figure step4_ps $&step4
+echo figure step5_ps $&step5
+echo figure step6_ps $&step6
+echo figure step7_ps $&step7
+echo figure step8_ps $&step8
+echo figure step9_ps $&step9
+echo figure step10_ps $&step10
+echo figure step11_ps $&step11
+echo figure step12_ps $&step12
+echo figure step13_ps $&step13
+echo figure step14_ps $&step14
 
 * CLOCK AT THE LAST TAP
 * A line near its slow end loses pulses before it stops, so tap 14 must give at least 11 rising

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=pd}
+C {devices/ipin.sym} -300 -240 0 0 {name=p10 lab=slow}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=force_slow}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=c3}
 C {devices/ipin.sym} -300 -80 0 0 {name=p4 lab=c2}
@@ -51,16 +52,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l17 lab=up}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l18 lab=pd}
-C {devices/lab_pin.sym} 980 30 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 980 30 0 0 {name=l19 lab=nuf}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l20 lab=vss}
-T {up = !(pd | force_slow)} 1000 40 0 0 0.15 0.15 {}
+T {up = !((pd | force_slow) & en)} 1000 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNU2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l21 lab=up}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l22 lab=force_slow}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l23 lab=nuf}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPDN W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -411,39 +412,39 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=l192 lab=vctrl}
 C {devices/lab_pin.sym} -20 1600 0 1 {name=l193 lab=en}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l194 lab=sink}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l195 lab=vss}
-T {sinks stop while VCTRL is below the floor} 40 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1600 0 0 {name=MNFR W=1 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+T {sinks stop while the line is slower than the floor} 40 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1600 0 0 {name=MPUF W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 260 1570 0 0 {name=l196 lab=fs}
-C {devices/lab_pin.sym} 220 1600 0 1 {name=l197 lab=vctrl}
-C {devices/lab_pin.sym} 260 1630 0 0 {name=l198 lab=vss}
-C {devices/lab_pin.sym} 260 1600 0 0 {name=l199 lab=vss}
-T {four 1 um devices, narrow like the bias starving nMOS, for matching} 280 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1600 0 0 {name=MPFR W=3.2 L=1 nf=1 mult=12 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 260 1570 0 0 {name=l196 lab=vdd}
+C {devices/lab_pin.sym} 220 1600 0 1 {name=l197 lab=en}
+C {devices/lab_pin.sym} 260 1630 0 0 {name=l198 lab=up}
+C {devices/lab_pin.sym} 260 1600 0 0 {name=l199 lab=vdd}
+T {up while the line is slower than the floor} 280 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=MNUF W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1570 0 0 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 460 1600 0 1 {name=l201 lab=pref}
-C {devices/lab_pin.sym} 500 1630 0 0 {name=l202 lab=fs}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l203 lab=vdd}
-T {twelve unit legs set the floor current} 520 1640 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 500 1570 0 0 {name=l200 lab=nuf}
+C {devices/lab_pin.sym} 460 1600 0 1 {name=l201 lab=en}
+C {devices/lab_pin.sym} 500 1630 0 0 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l203 lab=vss}
+T {twice the width, in series with the pd and force_slow pair} 520 1640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1600 0 0 {name=MPFI W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 740 1570 0 0 {name=l204 lab=vdd}
-C {devices/lab_pin.sym} 700 1600 0 1 {name=l205 lab=fs}
+C {devices/lab_pin.sym} 700 1600 0 1 {name=l205 lab=slow}
 C {devices/lab_pin.sym} 740 1630 0 0 {name=l206 lab=en}
 C {devices/lab_pin.sym} 740 1600 0 0 {name=l207 lab=vdd}
-T {en = VCTRL above the floor} 760 1640 0 0 0.15 0.15 {}
+T {en = line faster than the floor} 760 1640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=MNFI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1570 0 0 {name=l208 lab=en}
-C {devices/lab_pin.sym} 940 1600 0 1 {name=l209 lab=fs}
+C {devices/lab_pin.sym} 940 1600 0 1 {name=l209 lab=slow}
 C {devices/lab_pin.sym} 980 1630 0 0 {name=l210 lab=vss}
 C {devices/lab_pin.sym} 980 1600 0 0 {name=l211 lab=vss}

@@ -7,10 +7,13 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -70 60 -70 60 70 -60 70 -60 -70 {}
+P 4 5 -60 -90 60 -90 60 90 -60 90 -60 -90 {}
+L 4 -80 -70 -60 -70 {}
+T {pd} -55 -76 0 0 0.15 0.15 {}
+B 5 -82.5 -72.5 -77.5 -67.5 {name=pd dir=in}
 L 4 -80 -50 -60 -50 {}
-T {pd} -55 -56 0 0 0.15 0.15 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=pd dir=in}
+T {slow} -55 -56 0 0 0.15 0.15 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=slow dir=in}
 L 4 -80 -30 -60 -30 {}
 T {force_slow} -55 -36 0 0 0.15 0.15 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=force_slow dir=in}
@@ -29,9 +32,9 @@ B 5 -82.5 47.5 -77.5 52.5 {name=c0 dir=in}
 L 4 60 -50 80 -50 {}
 T {vctrl} 55 -56 0 1 0.15 0.15 {}
 B 5 77.5 -52.5 82.5 -47.5 {name=vctrl dir=inout}
-L 4 0 -90 0 -70 {}
-B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout}
-L 4 0 90 0 70 {}
-B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
-T {@name} -55 -95 0 0 0.2 0.2 {}
-T {@symname} -55 75 0 0 0.2 0.2 {}
+L 4 0 -110 0 -90 {}
+B 5 -2.5 -112.5 2.5 -107.5 {name=vdd dir=inout}
+L 4 0 110 0 90 {}
+B 5 -2.5 107.5 2.5 112.5 {name=vss dir=inout}
+T {@name} -55 -115 0 0 0.2 0.2 {}
+T {@symname} -55 95 0 0 0.2 0.2 {}

@@ -79,8 +79,9 @@ Leaf cells
      - ``d clk rst q vdd vss``
      - bang-bang detector flip-flop
    * - ``dllcp``
-     - ``pd force_slow c3 c2 c1 c0 vctrl vdd vss``
-     - charge pump with a 4-bit current DAC, slower while ``pd`` or ``force_slow`` is high
+     - ``pd slow force_slow c3 c2 c1 c0 vctrl vdd vss``
+     - charge pump with a 4-bit current DAC, slower while ``pd`` or ``force_slow`` is high, faster
+       whenever ``slow`` is high
    * - ``dllcap``
      - ``vctrl vss``
      - MOS filter capacitor

@@ -116,7 +116,7 @@ The plan was then revised, and a reviewer who had no part in it read the revised
    * - R14
      - The lane's DLL run folded a lock at two periods into one and never looked at the tap-3 detector, and below about 0.76 V no clock passed the line at ff_cold.
      - major
-     - The lane runs the dll bench's start-up deck (tap 0 to tap 8 by chained crossings, ``locked`` and ``pd3_lock``) and stops unless the DLL locked with the tap-3 detector low. The lane decks start the supplies, VCTRL and the delay cells' pMOS bias at their values (lane bring-up and lane-cost notes). The read deck checks the master line by chained crossings and the tap-3 detector over the compared bits. A VCTRL floor keeps a clock in the line at the locked corners, but not at two crossed corners (pending ``dll_floor_crossed``, covered further under R27).
+     - The lane runs the dll bench's start-up deck (tap 0 to tap 8 by chained crossings, ``locked`` and ``pd3_lock``) and stops unless the DLL locked with the tap-3 detector low. The lane decks start the supplies, VCTRL and the delay cells' pMOS bias at their values (lane bring-up and lane-cost notes). The read deck checks the master line by chained crossings and the tap-3 detector over the compared bits. A floor on the line's own length keeps a clock in the line (R27).
      - Bench ``lane`` (its DLL run and the read deck's checks), bench ``dll``.
    * - R15
      - Bang-bang dither of 8 to 14 ps at the slaved taps.
@@ -196,10 +196,10 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
      - Each leg carries its poly-to-substrate capacitance from the kit's area and fringe figures, split at its ends, and the legs were narrowed to the width their write current needs. The pad still holds about 1.2 pF at tt, against some 440 fF without the poly's capacitance (driver ballast note).
      - Bench ``slicer`` prints ``pad_cap_ff`` and ``driver_cap_ff`` in CI. Bench ``lane``'s read eye at ss_hot (row ``read_eye``), ``rx_energy`` at tt, and ``prbs_read`` and ``prbs_write`` at three corners run with the capacitance in, and the write eye (stretch) fell to 247 mV at ff_cold in the pre-run.
    * - R27
-     - The DLL's VCTRL floor is set by a resistor and does not follow the line.
+     - The DLL's VCTRL floor is set by a resistor and does not follow the line: forced slow, it stopped the master line at ss, 1.71 V, -30 C and slaved tap 14 at ff, 1.89 V, -30 C with res and cap high, and in four of ten mismatch samples at tt.
      - major
-     - Not built yet.
-     - Pending ``dll_floor_crossed`` and ``dll_floor_mismatch``.
+     - A detector flip-flop samples tap 0, through an inverter, on tap 3's edge and reads high for a line longer than about 1.35 UI, and the pump then sources instead of sinking (DLL floor note).
+     - Row ``dll_floor_passes`` on bench ``dll`` at three corners in CI; the four crossed corners and ten mismatch samples at tt outside CI (DLL floor and crossed-corners notes).
    * - R28
      - The eye scan picks the tracking offset with the taps frozen while the data wanders.
      - blocker
@@ -303,8 +303,8 @@ The model's one-tap shift and the tracking miss turned out to be faults of the p
    * - R48
      - Rules the tree broke: a skipped test, an unmeasured step printed as 0, a bench reading another's output, fault switches in the model, a patch comment claiming more than its run, sentences saying a person did something, notes cited by file name.
      - minor
-     - The skipped ngspice test now fails when ngspice is missing, the patch comment names the row that catches it, the DLL detector fault sits in the testbench, and the sentences and citations are mended; the rest is not built yet.
-     - Pending ``review_r48``.
+     - The skipped ngspice test now fails when ngspice is missing, the patch comment names the row that catches it, the DLL detector fault sits in the testbench, bench ``dll`` takes the slaved steps' range only when every step was measured, and the sentences and citations are mended; the rest is not built yet.
+     - Tests of ``step_range`` in ``tests/test_dll_bench.py``; pending ``review_r48``.
    * - D1
      - The dividers took ``rx_rst``, which the logic holds high until training lowers it, so CK125 never ran.
      - blocker

@@ -358,7 +358,7 @@ Rules the logic keeps
 ---------------------
 
 - The DLL starts from its fastest setting, is forced slow until 8 early samples in a row, then closes the loop with the acquisition code and drops to the tracking code after lock, which needs reversals of the detector counted at RCK rate.
-  A time-out or a line outside 4/3 to 8/3 UI on the tap-3 detector sets ``dll_fail``.
+  A time-out, or ``dll_pd3`` high (a line between 4/3 and 8/3 UI, or one held at the DLL's floor), sets ``dll_fail``.
 - ZQ calibration needs a high comparator at code 0 and a result inside the window, or it sets ``cal_fail`` and the driver keeps its reset code.
 - The edge loop runs first, from the reset taps, and the eight-tap move is decided on the 40 us mean, into 3 to 11.
   Word alignment follows the move, and the eye scan comes last.

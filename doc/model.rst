@@ -62,10 +62,10 @@ The divided edges are scheduled apart from RCK, and the serialiser, the deserial
 
 DLL.
 With the master line delay D = 8 t_cell(VCTRL) + ``dll_pd_offset_ps`` and the actual RCK period T, ``dll_pd`` is 1 (line early) when frac(D/T) > 1 - ``tap0_duty``, that is when tap 8 is still high at the next tap 0 edge.
-``dll_pd3`` is the same test on 3 t_cell, so it reads high for a line between 4/3 and 8/3 UI at 50% duty.
+``dll_pd3`` is the same test on 3 t_cell, so it reads high for a line between 4/3 and 8/3 UI at 50% duty, and it also reads high while the line sees VCTRL below the floor.
 Once an RCK cycle VCTRL moves by I T / C, with I = ``dll_cp_code`` times ``pump_unit_ua``, down (slower) when the line is early or ``dll_force_slow`` is high and up otherwise.
 While forced slow and reading late, ``pump_boost_ua`` adds to the sink.
-VCTRL is held between ``vctrl_floor_v`` and VDD, and ``dll_rst`` sets it to VDD.
+While the line sees VCTRL below ``vctrl_floor_v``, the pump sources I T / C whatever the detector and ``dll_force_slow`` say, as the transistor pump does while its slow detector reads high, and ``dll_rst`` sets VCTRL to VDD.
 The line and the detectors take t_cell at VCTRL as it stood L = ``dll_latency_rck`` RCK cycles before the last pump step, for the lag of the bias and the line behind the pump; L is a whole or half number, and a half takes the mean of two steps.
 A steady dither then lasts 4 L + 2 RCK cycles.
 The block bench sets L from the block run ``dll_dither.sp``, the transistor loop at the acquisition code from just above its lock point: L is the shortest, in half cycles, with 4 L + 2 at least the detector's mean rise spacing there, so the model never dithers faster than the transistors.
@@ -168,7 +168,7 @@ Beyond those:
 - the data mux gives exactly one sampling edge a cycle while its deserialiser runs;
 - the channel receives bits in order, keeps enough transitions and is never asked for an instant further back than its look-back;
 - every bit of a marked write word leaves the serialiser with the driver's enable on over its whole span (k UI to k UI + 1 UI for RCK edge k);
-- the line's taps stay in order and VCTRL stays between its floor and VDD.
+- the line's taps stay in order and VCTRL stays between 50 mV below its floor and VDD.
 
 A parameter error (missing, unknown, given twice, unparsed or out of range) stops the run.
 
@@ -199,7 +199,7 @@ The block characterisation of each corner will write the same names from its blo
      - RCK crossing at the pads to the ``ck250`` and ``ck125`` edges, 0 to 3000
    * - ``vctrl_floor_v``
      - V
-     - lowest VCTRL that the pump reaches
+     - VCTRL below which the pump sources (the floor)
    * - ``pump_unit_ua``
      - uA
      - pump current per DAC code

@@ -639,7 +639,8 @@ def dither_latency(spacing):
 def run_floor(setup, vctrl):
     run_deck(setup, "floor", deck_text(BLOCKS / "floor.sp", setup.fields(VCTRL=f"{vctrl:.6f}")))
     table = waves(setup, "floor.txt")
-    level, drift = settled_level(column(table, "time"), column(table, "vctrl"), 10e-9, 10e-9)
+    # The floor dithers by some 10 mV, so the windows are longer than the dither's period.
+    level, drift = settled_level(column(table, "time"), column(table, "vctrl"), 20e-9, 20e-9)
     return {"floor_v": level, "drift_mv": drift / 1e-3}
 
 

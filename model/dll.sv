@@ -1,7 +1,9 @@
 // Master DLL: bang-bang detector, pump into the filter capacitor and the cell delay against VCTRL.
 // The line sees VCTRL as it stood dll_latency_rck RCK cycles before the last pump step, for the lag
 // of the bias and the line behind the pump; a half cycle takes the mean of two steps. A steady
-// dither then lasts 4 x latency + 2 cycles.
+// dither then lasts 4 x latency + 2 cycles. Below vctrl_floor_v, as the line sees it, the pump
+// sources at the code whatever the detector and force_slow say, so VCTRL dithers about the floor,
+// and dll_pd3 reads high there as the transistor DLL's does.
 `timescale 1ps/1fs
 module dll (
   input  logic       rck,
@@ -15,6 +17,8 @@ module dll (
   output real        line_ps           // master tap 0 to tap 8
 );
   import fradq_params::*;
+
+  localparam real FLOOR_BAND_V = 0.05;  // widest dither below the floor
 
   real      vdd, floor_v, unit_ua, boost_ua, filter_pf, duty, pd_offset_ps;
   real_list table_v, table_ps;
@@ -78,26 +82,27 @@ module dll (
 
   always @(posedge rck) begin
     real delay, step_mv, current, period;
-    bit  early;
+    bit  early, slow;
     period = (last_edge_ps > 0) ? $realtime - last_edge_ps : UI;
     last_edge_ps = $realtime;
     delay = 8.0 * cell_delay(seen()) + pd_offset_ps;
     early = high_at_next_edge(delay, period);
+    slow  = seen() < floor_v;
 
     dll_pd  <= early;
-    dll_pd3 <= high_at_next_edge(3.0 * cell_delay(seen()), period);
+    dll_pd3 <= high_at_next_edge(3.0 * cell_delay(seen()), period) || slow;
 
     if (dll_rst) vctrl = vdd;
     else begin
       current = real'(dll_cp_code) * unit_ua;
       step_mv = current * (UI * 1e-3) / filter_pf;
-      if (dll_force_slow) begin
+      if (slow) vctrl += step_mv * 1e-3;
+      else if (dll_force_slow) begin
         if (!early) step_mv += boost_ua * (UI * 1e-3) / filter_pf;
         vctrl -= step_mv * 1e-3;
       end else if (early) vctrl -= step_mv * 1e-3;
       else vctrl += step_mv * 1e-3;
       if (vctrl > vdd) vctrl = vdd;
-      if (vctrl < floor_v) vctrl = floor_v;
     end
     if (dll_rst) foreach (steps[i]) steps[i] = vdd;
     else begin
@@ -111,7 +116,7 @@ module dll (
   // CHECKS
   always @(posedge rck) begin
     if ($isunknown({dll_rst, dll_force_slow, dll_cp_code})) fail("dll", "control input unknown");
-    if (vctrl < floor_v - 1e-9 || vctrl > vdd + 1e-9) fail("dll", "VCTRL outside floor to VDD");
+    if (vctrl < floor_v - FLOOR_BAND_V || vctrl > vdd + 1e-9) fail("dll", "VCTRL outside the floor's band to VDD");
   end
 
 endmodule

@@ -15,13 +15,21 @@ xcell9 out8 out9 tap9 vctrl vbp vdd vss dlycell
 * DETECTORS
 * pd high: tap 8 is already high at the tap 0 edge, so the line is early
 xpd tap8 tap0 rst pd vdd vss bbpd
-xpd3 tap3 tap0 rst pd3 vdd vss bbpd
-* Matches the load of tap 8 to that of tap 0 (two flip-flop inputs each).
-xpdload tap8 vss vss loadq vdd vss bbpd
+xpd3 tap3 tap0 rst pd3raw vdd vss bbpd
+* slow high: tap 0 has fallen by the tap 3 edge, so the line is longer than 8/3 of tap 0's
+* high time plus the inverter, about 1.35 UI; the pump then stops sinking and sources instead.
+xtap0b tap0 tap0b vdd vss inv1
+xslow tap0b tap3 rst slow vdd vss bbpd
+* pd3 out: high for a line held at the floor too, so the logic's tap-3 check fails such a loop.
+xpd3nor pd3raw slow pd3b vdd vss nor2
+xpd3inv pd3b pd3 vdd vss inv1
+* Tap 8 carries three flip-flop input loads, as tap 0 does.
+xload8a tap8 load8a vdd vss inv1
+xload8b tap8 load8b vdd vss inv1
 
 * LOOP
 xbias vctrl vbp vdd vss dllbias
-xpump pd force_slow c3 c2 c1 c0 vctrl vdd vss dllcp
+xpump pd slow force_slow c3 c2 c1 c0 vctrl vdd vss dllcp
 xfilter vctrl vss dllcap
 xstart rst vctrl vdd vss dllstart
 
@@ -30,6 +38,7 @@ Cw0 tap0 vss 5f $ wire estimate
 Cw3 tap3 vss 5f $ wire estimate
 Cw8 tap8 vss 5f $ wire estimate
 Cwpd pd vss 5f $ wire estimate
+Cwslow slow vss 5f $ wire estimate
 Cwvc vctrl vss 20f $ wire estimate
 Cwvb vbp vss 20f $ wire estimate
 

@@ -92,3 +92,28 @@ def test_the_model_latency_never_dithers_faster_than_the_transistors(spacing, la
     assert ch.dither_latency(spacing) == latency
     assert 4 * latency + 2 >= spacing - 1e-9
     assert 4 * (latency - 0.5) + 2 < spacing
+
+
+# SLAVED STEPS
+
+def test_the_step_range_takes_the_smallest_and_largest_step():
+    figures = {f"step{step}_ps": 125.0 for step in range(1, 15)}
+    figures["step3_ps"] = 118.5
+    figures["step12_ps"] = 131.0
+    assert dll.step_range(figures) == {"step_min_ps": 118.5, "step_max_ps": 131.0}
+    figures["step3_ps"], figures["step12_ps"] = 131.0, 118.5
+    assert dll.step_range(figures) == {"step_min_ps": 118.5, "step_max_ps": 131.0}
+
+
+def test_an_unmeasured_step_gives_no_step_range():
+    figures = {f"step{step}_ps": 125.0 for step in range(1, 15)}
+    del figures["step14_ps"]
+    assert dll.step_range(figures) == {}
+    figures["step14_ps"] = float("nan")
+    assert dll.step_range(figures) == {}
+
+
+def test_a_deck_line_without_its_value_gives_no_figure():
+    output = "figure step13_ps 125.5\nfigure step14_ps\nfigure line_passes 0\n"
+    found = dict(dll.FIGURE.findall(output))
+    assert "step14_ps" not in found and found["line_passes"] == "0"

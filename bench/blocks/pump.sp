@@ -7,9 +7,10 @@ vsupply vdd 0 {vdd}
 
 * PUMP
 * VCTRL is held by a source whose current is the pump's output. The detector and force_slow
-* inputs come from sources through 200 ohm, as from the logic.
+* inputs come from sources through 200 ohm, as from the logic, and the slow detector reads low,
+* as it does for any line shorter than the floor.
 vhold vctrl 0 @VCTRL@
-xpump pd force c3 c2 c1 c0 vctrl vdd 0 dllcp
+xpump pd 0 force c3 c2 c1 c0 vctrl vdd 0 dllcp
 vpd pd_src 0 0
 rpd pd_src pd 200
 vforce force_src 0 0

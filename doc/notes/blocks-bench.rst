@@ -61,8 +61,8 @@ Decks
      - master DLL at the acquisition code (15), out of reset, from 20 mV above ``vctrl_lock``, 100 ns, ``trtol`` = 1 as the start-up deck has it
      - the detector's mean rise spacing after 40 ns, and from it ``dll_latency_rck`` (model note, DLL)
    * - ``blocks/floor.sp``
-     - pump, filter, bias and start-up switch, forced slow at code 1 from ``vctrl_lock``, 150 ns
-     - ``vctrl_floor_v``, the mean of the last 10 ns
+     - master DLL forced slow at code 1 from ``vctrl_lock``, 100 ns, ``trtol`` = 1 and bypass as the start-up run
+     - ``vctrl_floor_v``, the mean of the last 20 ns, about which VCTRL dithers
    * - ``blocks/cell_delay.sp``
      - the DLL and one slaved line with the load of both tap gates on every tap (``tapload``, tap load note), sharing the DLL's bias, VCTRL held by a source; a 5 ns run at each point
      - the cell table, and the master line at ``vctrl_lock`` as a check
@@ -223,9 +223,8 @@ with the whole number n that puts k nearest 9.
 Findings
 --------
 
-- With ``bypass=1`` the quiet VCTRL node of the floor deck rose by 0.4 mV/ns at tt while the pump
-  sank 3.4 uA at DC, and without it VCTRL fell to 0.805 V, as in the dll bench. The floor, cell and
-  VREF decks run without bypass.
+- With ``bypass=1`` a quiet VCTRL node held by the pump alone rose by 0.4 mV/ns at tt while the
+  pump sank 3.4 uA at DC. The cell and VREF decks run without bypass.
 - A line with a bias of its own ran 110.7 ps a cell at ``vctrl_lock`` (tt), against 123.6 ps for
   the same line sharing the DLL's bias, and the tolerances do not explain it (110.6 ps in a tight
   run). The cell table is therefore taken beside the DLL.
@@ -257,175 +256,8 @@ Findings
 Results
 -------
 
-Figures from the schematic, ``signoff sim signoff/fradq.toml blocks --corner CORNER --samples 0``
-at tt, ss_hot and ff_cold, one corner at a time. A second run at tt with the write deck moved to
-the clock branch gave the same figures (the noise to 0.01%).
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ``vctrl_lock`` (V)
-     - 0.8768
-     - 0.9111
-     - 0.8445
-   * - ``clock_insertion_ps``, ``slaved_step_ps``
-     - 1022.5, 124.0
-     - 1146.3, 123.7
-     - 942.1, 126.2
-   * - ``mux_delay_ps``, ``edge_mux_delay_ps``
-     - 500.5, 479.3
-     - 641.4, 612.2
-     - 402.8, 386.6
-   * - ``centre_tap``
-     - 8.62
-     - 6.38
-     - 9.99
-   * - ``sampler_aperture_ps``, ``sampler_c2q_ps``
-     - 41.6, 236.0
-     - 58.2, 313.4
-     - 26.0, 181.2
-   * - ``slicer_offset_mv`` (nominal sampler)
-     - -2.90
-     - -2.71
-     - -2.35
-   * - ``data_offset_mv``, bits 0 to 7
-     - -4.2 -7.3 1.9 -1.0 -7.3 -7.3 -10.3 -14.8
-     - -4.3 -7.1 1.8 -2.5 -5.6 -5.7 -8.9 -14.8
-     - -4.4 -5.9 1.8 -1.3 -5.9 -5.9 -9.0 -15.2
-   * - ``edge_offset_mv``, bits 0 to 7
-     - -2.7 1.8 -5.7 3.5 4.9 12.6 -5.9 -4.5
-     - -3.0 1.9 -4.1 3.3 6.4 12.6 -7.6 -4.4
-     - -3.0 3.2 -4.4 3.2 6.3 12.7 -7.6 -4.5
-   * - ``sampler_offset_sigma_mv`` (all sixteen)
-     - 6.66
-     - 6.57
-     - 6.67
-   * - ``sampler_noise_mv`` (``sampler_integration_ps``)
-     - 1.15 (96.5)
-     - 1.30 (126.1)
-     - 1.05 (69.7)
-   * - ``cell_mismatch_pct`` (mean cell in ps)
-     - 3.60 (121.5)
-     - 3.78 (122.0)
-     - 3.93 (122.3)
-   * - ``tx_delay_ps`` (rising, falling)
-     - 429.5 (407.7, 451.3)
-     - 545.9 (522.7, 569.0)
-     - 311.4 (295.5, 327.3)
-   * - ``tx_edge_ps`` (rising, falling)
-     - 165.2 (135.6, 194.8)
-     - 177.3 (152.3, 202.4)
-     - 138.7 (123.1, 154.3)
-   * - ``serialiser_load_ui``
-     - 3
-     - 3
-     - 3
-   * - write deck's driver code (ohm)
-     - 34 (40.04)
-     - 45 (40.07)
-     - 26 (40.46)
-
-The sixteen offsets change little from corner to corner, because every corner draws the same
-normal numbers for the same devices. Their spread (20 mV at 3 sigma) is less than the 25.7 mV that
-review finding R31 quotes from the slicer bench's mismatch samples, by about the scatter of a sigma
-taken from sixteen draws (18%). The pad's 50% crossing lies
-475.5 ps after ``ck1g`` on the rising bit at tt, where bench ``tx`` gave 476 ps on its lumped load.
-``centre_tap`` misses its row at ff_cold (9.99 against at most 9.5). It comes from the clock path
-deck alone, which did not change.
-
-The model then ran on each corner's parameters under the tracking row's conditions. The baseline
-is the same block runs with the parameters that the bench wrote before (the nominal slicer offset
-on all sixteen samplers, the data mux delay on the edge mux, and the former estimates of cell
-mismatch, sampler noise and the write path), on the model as it stood before. At tt it is the
-bench's own run before the change, and at ss_hot and ff_cold it is ``make -C tb blocks`` on that
-model with the parameters of these runs rewritten that way.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt before
-     - tt
-     - ss_hot before
-     - ss_hot
-     - ff_cold before
-     - ff_cold
-   * - ``train_us``
-     - 101.79
-     - 101.78
-     - 102.83
-     - 102.85
-     - 100.52
-     - 100.74
-   * - ``track_errors`` of 8,000,192
-     - 955
-     - 0
-     - 1775
-     - 8776
-     - 4769
-     - 2945
-   * - ``drv_pd_code`` (``drv_pd_ohm``)
-     - 34 (40.04)
-     - 34 (40.04)
-     - 45 (40.07)
-     - 45 (40.07)
-     - 27 (38.96)
-     - 27 (38.96)
-   * - ``vref_code``
-     - 33
-     - 33
-     - 35
-     - 28
-     - 52
-     - 51
-   * - ``data_tap_mean``
-     - 8.750
-     - 8.875
-     - 5.625
-     - 5.500
-     - 5.375
-     - 6.000
-   * - ``xtalk_eye_ratio``
-     - -0.1493
-     - 0.3383
-     - -0.4658
-     - -0.3609
-     - -0.2402
-     - -0.1589
-   * - ``eye_mv``
-     - -50.9
-     - 117.0
-     - -93.5
-     - -92.6
-     - -68.6
-     - -55.1
-   * - ``dll_jitter_ps``
-     - 3.136
-     - 3.136
-     - 2.064
-     - 2.064
-     - 4.534
-     - 4.534
-
-The tracking errors move with the eye scan's choice of offset on single bits, not with a better
-or worse eye. At tt the baseline's only closed eye is bit 3's (-50.9 mV). Its scan ranked offset 0
-first, with a smallest opening of 37 codes over that offset and its neighbours against 35 at +1.
-With the measured offsets the opening at -1 fell from 37 to 28 codes, so +1 ranked first, and the
-bit's eye opened to 179 mV. The same parameters with the nominal offset on every sampler gave 426 errors, and
-with the data mux delay on the edge mux 0 errors, so at tt the change comes from the offsets. At
-ss_hot the common VREF code fell from 35 to 28. The new parameters with the nominal offsets gave
-8136 errors, and with the data mux delay on the edge mux training stopped unfinished at 100.8 us
-and the case failed, so there the edge mux delay and the offsets both move the scan. These cases were
-run with ``make -C tb blocks`` on this branch's model. The scan's sensitivity is the open point of
-the model-eye note and of the eye-scan offset note.
-
-``make -C tb logic JOBS=2`` passed all 16 cases (``failures = 0``) with ``edge_mux_delay_ps`` of
-499, 491 and 504 ps in the nominal, slow and fast sets, the data mux delay less the edge mux's lead
-measured at tt, ss_hot and ff_cold.
+The bench's figures at each corner stand in the README's results table, from the CI run that it
+names, and the model's parameter file of each corner is written into the run folder.
 
 Cost
 ----
@@ -477,6 +309,9 @@ CPU seconds of each deck at tt in the second run, two decks at a time:
    * - total
      - 551.3
      - 
+
+The floor deck now holds the master DLL and took 26 CPU s alone at tt for its 100 ns, against
+part of the 3.5 s above for the pump-only deck that it replaced.
 
 The four new decks take 87.6 CPU s at tt: 0.74 CPU s a simulated ns for the offsets, 2.8 for the
 write path and 4.4 for the cell mismatch deck, of which about 4 s is the expansion of its netlist.

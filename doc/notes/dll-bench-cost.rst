@@ -23,7 +23,7 @@ Decks
   reset, ``force_slow`` and the code held in tracking (code 1), VCTRL started by ``.ic`` at the
   ``vctrl_lock`` of the lock deck; the steps are averaged over four edges after 12 to 21 ns of a
   24 ns run.
-* ``dll_floor.sp`` and the steps deck at the floor (DLL control-voltage floor note).
+* ``dll_floor.sp`` and the steps deck at the floor (DLL floor note).
 * A mismatch sample feeds only the step rows, so it runs ``dll_startup.sp`` and the steps deck
   alone. ``dll_startup.sp`` is the master DLL for 300 ns under an XSPICE stand-in for the
   sequencer: forced slow until eight early samples, the acquisition code for twelve CK125 cycles,

@@ -55,6 +55,5 @@ Slow end
 The slow end at ff_cold was taken from the same six-cell chain, built from the final cells with
 ``dllbias``. One cell takes 121 ps at VCTRL = 0.85 V, 173 ps at 0.80 V and 201 ps at 0.78 V.
 Below about 0.76 V a 1 GHz clock no longer passes the chain. The pump, held at "slower", used
-to pull VCTRL to 0 V in the full ``dll`` subcircuit and freeze the detector. It now stops at a
-floor near 0.80 V, where the master line takes 1.39 UI at ff_cold (see the note on the DLL
-control-voltage floor).
+to pull VCTRL to 0 V in the full ``dll`` subcircuit and freeze the detector. It now dithers about
+a floor where the master line takes about 1.36 UI, near 0.80 V at ff_cold (DLL floor note).

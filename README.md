@@ -90,7 +90,7 @@ A short run proves no low error rate: the lane compares 128 bits each way at eac
 
 The model's tracking run scans the eye on a PRBS31 of each lane's own seed under the running edge loop, which votes through the scan from a PRBS31 reference while the edge sampler keeps its own VREF code (design review R35 and R36), and sets the common VREF at the mean of the bits' range centres, on the registered logic that closes timing (R30). In the CI run it was clean at tt and ss_hot and lost no scan half anywhere, but missed at ff_cold, the thinnest eye of the three, with 1 error at 270 degrees (pending `tracking_errors`, tracking attempts note). The logic bench case `track_3_4` fails with one read bit error on bit 6 since the model's DLL takes the transistor loop's latency; over seeds 1 to 8 it fails at its own seed 1 alone, and at seeds 4 and 7 without the latency, so it is the same tracking spread (pending `logic_failures`; while that row fails, the faults check cannot judge the planted logic bug, pending `logic_votes_in_writes`). The read decks run without device bypass, which had left both VREFs up to 4 mV above their codes' values (read deck bypass note).
 The full-range VREF step misses its 15 ns (VREF ladder and decoder note, pending).
-The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI; every block bench held there except the DLL's VCTRL floor at two of them (crossed-corners note, pending `dll_floor_crossed`). Bench dll's start-up with the logic at ss, 1.71 V, -30 C declared lock 0.83 us after the release with a dither of 11.0 RCK cycles, a margin of 2.93 (note on the DLL lock window, outside CI).
+The crossed corners outside the locked three (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI with the shortest bench of each block. The first round found the DLL's VCTRL floor, then a comparator against a resistor-set current, stopping the line at two of them; the floor now follows the line's own length (DLL floor note), and in the second round every row that those benches carry held at all four, except the full-range VREF step, which misses at every corner (crossed-corners note). Bench dll's start-up with the logic at ss, 1.71 V, -30 C declared lock 0.83 us after the release with a dither of 11.0 RCK cycles, a margin of 2.93.
 
 In that run `.ci/run` took 4074 s (68 minutes) on eight cores with nothing else running: the spec check 2775 s and the faults check 918 s, so `signoff run signoff/fradq.toml` took 61.6 minutes, over the 60 minutes that it must stay under (pending `signoff_time`); the logic's timing check and the tests took the rest. The CI run of commit fba990a, with the same benches, took 2548 s and 676 s, 53.7 minutes. Bench lane and bench blocks share one set of block runs a corner (block bench note). Each bench of the spec check finished this long after the check began (lane-cost note):
 
