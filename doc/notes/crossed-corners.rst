@@ -35,11 +35,13 @@ crossings that the lock does not carry.
      - -30
      - high
 
-``bench/crossed.toml`` includes the locked limits and holds benches ``dll``, ``muxdeser``,
-``slicer`` and ``vref`` of the sign-off and ``deser``, ``dffq`` and ``clocks`` of the long benches,
-with their decks, cells and KLU unchanged. Each run is ``make crossed BENCH=NAME CORNER=C``, one
-thread, on the schematics with junction areas and estimated wire loads. The configuration does not
-carry the project's own rows, so each printed figure was compared with its row by reading it.
+``bench/crossed.toml`` includes ``signoff/fradq.toml``, so it carries the sign-off's benches, the
+locked limits and the project's own rows, and adds the four corners and the long benches
+``deser``, ``dffq`` and ``clocks``, with their decks, cells and KLU unchanged. Each run is
+``make crossed BENCH=NAME CORNER=C``, one thread, on the schematics with junction areas and
+estimated wire loads. Before the last two DLL runs named below, the configuration held copies of the benches
+and only the locked limits, so the other figures here were compared with their rows by reading
+them.
 
 Result
 ------
@@ -62,12 +64,12 @@ carries that floor, every row that these benches carry holds at all four corners
      - 0.83, 2.93, 125.2 to 125.9
      - 0.72, 4.06, 125.0 to 125.5
      - 0.80, 2.99, 124.8 to 125.4
-     - 0.68, 4.78, 125.7 to 126.2
+     - 0.68, 4.77, 125.8 to 126.0
    * - ``dll``: floor VCTRL (V), tap 0 to 8 there (ps), ``floor_passes``
      - 0.907, 1392, 1
      - 0.754, 1358, 1
      - 0.831, 1372, 1
-     - 0.801, 1390, 1
+     - 0.802, 1370, 1
    * - ``muxdeser``: edges added or lost, steps, word errors
      - 0, 20, 0
      - 0, 20, 0
@@ -99,9 +101,10 @@ carries that floor, every row that these benches carry holds at all four corners
      - 545, 51.4, 4.000 and 8.002
      - 381, 50.7, 4.000 and 8.002
 
-The DLL rows at ff_hot, ss_passive_low and ff_passive_high come from runs made before the floor
-detector's output was merged into ``pd3``, which does not touch the pump; ss_cold was run on the
-final netlist. ss_cold is the slowest corner for the DLL's dither and shares ss_hot's margin of
+The DLL rows at ss_cold and ff_passive_high come from runs on the final netlist through the
+configuration as it now stands, which printed every DLL row met there. Those at ff_hot and
+ss_passive_low come from runs made before the floor detector's output was merged into ``pd3``,
+which does not touch the pump. ss_cold is the slowest corner for the DLL's dither and shares ss_hot's margin of
 2.93. The full-range VREF step is slowest at ss_cold and ff_passive_high, where the edge VREF
 takes 52.7 and 52.8 ns against 52.2 ns at ss_hot. At ff_passive_high the deserialiser's take edge
 falls on the other side of its wrap, as at ff_cold, so its latency is one UI longer (3360 ps); the

@@ -36,9 +36,8 @@ seven corners, so no one current fits every corner with margin on both sides.
 Fix and figures
 ---------------
 
-Bench ``dll`` at each corner (``signoff sim``, schematic), on the final netlist except
-ff_passive_high, whose run came before the slow detector's output was merged into ``pd3`` (the
-merge does not touch the pump). ``floor_passes`` needs the master line to run at the floor and
+Bench ``dll`` at each corner (``signoff sim``, schematic, the crossed corners through
+``bench/crossed.toml``). ``floor_passes`` needs the master line to run at the floor and
 slaved tap 14 to give at least 11 rising edges in 12 ns there.
 
 .. list-table:: Floor, bench dll, schematic
@@ -76,9 +75,9 @@ slaved tap 14 to give at least 11 rising edges in 12 ns there.
      - 1
    * - ff_passive_high
      - 0.845
-     - 0.801
-     - 1390
-     - 162.9 to 173.1
+     - 0.802
+     - 1370
+     - 162.7 to 172.5
      - 1
 
 Ten mismatch samples at tt (seeds 1 to 10, sample headers as signoff writes them) ran in a scratch
