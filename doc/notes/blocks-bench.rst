@@ -256,8 +256,9 @@ Findings
 Results
 -------
 
-The bench's figures at each corner stand in the README's results table, from the CI run that it
-names, and the model's parameter file of each corner is written into the run folder.
+The bench's main figures at each corner stand in the README's results table, from the CI run that
+it names. Every figure is printed in the run's log, and the model's parameter file of each corner
+is written into the run folder (``blocks.params``).
 
 Cost
 ----
